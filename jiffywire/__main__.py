@@ -1,0 +1,3 @@
+from jiffywire.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,231 @@
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from jiffywire.delay import tree_delays
+from jiffywire.moments import tree_moments
+from jiffywire.pending import node_rows, read_pending
+from jiffywire.spice.decks import moment_deck, step_deck
+from jiffywire.spice.runner import run_decks
+from jiffywire.technology import technology
+from jiffywire.tree import load_tree
+
+BUNDLED_TREES = ("line", "short_line", "stubs")
+SPICE_SECTIONS = 64
+DELAY_BOUND_PCT = 7.5
+DELAY_FLOOR_PS = 2.0
+WITHIN_PCT = 5.0
+
+
+@dataclass
+class NodeResult:
+    tree: str
+    node_nm: int
+    node: str
+    m1: float
+    m2: float
+    inductive: float
+    b2: float
+    zeta: float | None
+    delay: float | None
+    m1_spice: float
+    m2_spice: float
+    delay_spice: float
+    delay_spice_coarse: float
+
+    @property
+    def label(self):
+        return f"{self.tree}/{self.node_nm}nm/{self.node}"
+
+    @property
+    def in_domain(self):
+        return self.delay is not None
+
+    @property
+    def m1_error_pct(self):
+        return 100.0 * abs(self.m1 - self.m1_spice) / abs(self.m1_spice)
+
+    @property
+    def m2_error_pct(self):
+        """m2 error on the scale of m1^2, because m2 crosses zero on inductive lines."""
+        return 100.0 * abs(self.m2 - self.m2_spice) / self.m1_spice ** 2
+
+    @property
+    def delay_error_pct(self):
+        return 100.0 * (self.delay - self.delay_spice) / self.delay_spice
+
+    @property
+    def delay_error_ps(self):
+        return (self.delay - self.delay_spice) * 1e12
+
+    @property
+    def floor_bound(self):
+        """True where 7.5% of the ngspice delay is under 2 ps, so 2 ps bounds it."""
+        return DELAY_BOUND_PCT / 100.0 * self.delay_spice * 1e12 < DELAY_FLOOR_PS
+
+    @property
+    def passes(self):
+        if self.floor_bound:
+            return abs(self.delay_error_ps) <= DELAY_FLOOR_PS
+        return abs(self.delay_error_pct) <= DELAY_BOUND_PCT
+
+    @property
+    def spice_pair_pct(self):
+        return 100.0 * abs(self.delay_spice_coarse - self.delay_spice) / self.delay_spice
+
+
+def worst(results, figure):
+    """(largest |figure|, its result); None for an empty list."""
+    best = None
+    for result in results:
+        value = abs(getattr(result, figure))
+        if best is None or value > best[0]:
+            best = (value, result)
+    return best
+
+
+def model_results(trees, cases):
+    for name in trees:
+        tree = load_tree(Path(cases) / f"{name}.json")
+        for node_nm in tree.technologies:
+            tech = technology(node_nm)
+            moments = tree_moments(tree, tech)
+            yield tree, tech, moments, tree_delays(moments)
+
+
+def simulate(trees, cases, build):
+    models = list(model_results(trees, cases))
+    decks = []
+    for tree, tech, _, _ in models:
+        decks += [step_deck(tree, tech, SPICE_SECTIONS),
+                  step_deck(tree, tech, 2 * SPICE_SECTIONS),
+                  moment_deck(tree, tech, 2 * SPICE_SECTIONS)]
+    values, fresh = run_decks(decks, build)
+
+    results = []
+    for index, (tree, tech, moments, delays) in enumerate(models):
+        coarse, fine, ac = values[3 * index:3 * index + 3]
+        for node in tree.nodes():
+            results.append(NodeResult(
+                tree=tree.name, node_nm=tech.node_nm, node=node,
+                m1=moments.m1[node], m2=moments.m2[node], inductive=moments.inductive[node],
+                b2=delays[node].b2, zeta=delays[node].zeta, delay=delays[node].delay,
+                m1_spice=ac["m1"][node], m2_spice=ac["m2"][node],
+                delay_spice=fine["delay"][node], delay_spice_coarse=coarse["delay"][node]))
+    return results, len(decks), fresh
+
+
+def pending_mismatches(results, rows, configuration):
+    """Every way in which signoff/pending and the measured nodes disagree."""
+    domain = node_rows(rows, configuration, "domain")
+    missed = node_rows(rows, configuration, "miss")
+    by_key = {(r.tree, r.node_nm, r.node): r for r in results}
+    problems = []
+    for key, result in by_key.items():
+        if not result.in_domain and key not in domain:
+            problems.append(f"{result.label} is outside the domain but has no "
+                            f"{configuration}:domain row")
+    for key, row in domain.items():
+        if key not in by_key:
+            problems.append(f"{row.key} names no node of the bench")
+        elif by_key[key].in_domain:
+            problems.append(f"{row.key} is listed outside the domain but is inside it")
+    for key, row in missed.items():
+        if key not in by_key:
+            problems.append(f"{row.key} names no node of the bench")
+        elif not by_key[key].in_domain:
+            problems.append(f"{row.key} is listed as a miss but is outside the domain")
+        elif by_key[key].passes:
+            problems.append(f"{row.key} is listed as a miss but now passes")
+    return problems, set(missed)
+
+
+def _ps(value):
+    return "-" if value is None else f"{value * 1e12:.3f}"
+
+
+def node_table(results, left_out):
+    header = (f"{'tree/node':<26} {'domain':<7} {'model ps':>10} {'ngspice ps':>11} "
+              f"{'err %':>7} {'err ps':>8} {'m1 err %':>9} {'m2 err %m1^2':>13} "
+              f"{'zeta':>6} {'CL/b2':>7} {'n/2n %':>7}")
+    lines = [header]
+    for r in results:
+        key = (r.tree, r.node_nm, r.node)
+        status = "out" if not r.in_domain else ("left" if key in left_out else "in")
+        error_pct = f"{r.delay_error_pct:+.2f}" if r.in_domain else "-"
+        error_ps = f"{r.delay_error_ps:+.3f}" if r.in_domain else "-"
+        zeta = f"{r.zeta:.3f}" if r.zeta is not None else "-"
+        share = f"{r.inductive / r.b2:.3f}" if r.b2 > 0 else "-"
+        lines.append(f"{r.label:<26} {status:<7} {_ps(r.delay):>10} {_ps(r.delay_spice):>11} "
+                     f"{error_pct:>7} {error_ps:>8} {r.m1_error_pct:>9.4f} {r.m2_error_pct:>13.4f} "
+                     f"{zeta:>6} {share:>7} {r.spice_pair_pct:>7.4f}")
+    return lines
+
+
+def suggested_rows(results, configuration):
+    lines = []
+    for r in results:
+        if not r.in_domain:
+            lines.append(f"{configuration}:domain:{r.label}  outside the two-pole domain "
+                         f"(b2 = m1^2 - m2 = {r.b2:.3e} s^2), so the model gives no delay; "
+                         f"ngspice step delay {r.delay_spice * 1e12:.3f} ps")
+        elif not r.passes:
+            lines.append(f"{configuration}:miss:{r.label}  model {_ps(r.delay)} ps against "
+                         f"ngspice {_ps(r.delay_spice)} ps, {r.delay_error_pct:+.2f}% "
+                         f"({r.delay_error_ps:+.3f} ps), zeta {r.zeta:.3f}; left out")
+    return lines
+
+
+def figures(results, left_out, problems):
+    judged = [r for r in results if r.in_domain and (r.tree, r.node_nm, r.node) not in left_out]
+    percent_class = [r for r in judged if not r.floor_bound]
+    floor_class = [r for r in judged if r.floor_bound]
+    if not results or not percent_class:
+        raise RuntimeError("the nominal bench judged no node in the domain")
+
+    picked = {
+        "m1_error_pct": worst(results, "m1_error_pct"),
+        "m2_error_pct": worst(results, "m2_error_pct"),
+        "delay_error_pct": worst(percent_class, "delay_error_pct"),
+        "spice_pair_pct": worst(results, "spice_pair_pct"),
+    }
+    if floor_class:
+        picked["delay_error_ps"] = worst(floor_class, "delay_error_ps")
+
+    values = {name: value for name, (value, _) in picked.items()}
+    where = {name: result.label for name, (_, result) in picked.items()}
+    values.update({
+        "nodes": len(results),
+        "nodes_in_domain": sum(r.in_domain for r in results),
+        "nodes_out_of_domain": sum(not r.in_domain for r in results),
+        "nodes_within_5pct": sum(r.in_domain and abs(r.delay_error_pct) <= WITHIN_PCT
+                                 for r in results),
+        "nodes_floor_bound": len(floor_class),
+        "nodes_left_out": len(left_out),
+        "pending_mismatches": len(problems),
+    })
+    return values, where
+
+
+def nominal(cases="tests/cases", build="build", pending="signoff/pending",
+            configuration="wires", trees=BUNDLED_TREES, out=sys.stdout, log=sys.stderr):
+    results, decks, fresh = simulate(trees, cases, build)
+    problems, left_out = pending_mismatches(results, read_pending(pending), configuration)
+    values, where = figures(results, left_out, problems)
+
+    report = [f"nominal bench: {len(results)} nodes, {decks} decks ({fresh} run, "
+              f"{decks - fresh} from the cache), {SPICE_SECTIONS} and {2 * SPICE_SECTIONS} "
+              "pi sections per piece, ngspice values from the finer run", ""]
+    report += node_table(results, left_out)
+    report += ["", "worst nodes:"] + [f"  {name}: {label}" for name, label in where.items()]
+    report += ["", "pending list problems:"] + [f"  {p}" for p in problems or ["none"]]
+
+    reports = Path(build) / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / "nominal.txt").write_text("\n".join(report) + "\n")
+    (reports / "nominal.pending").write_text("\n".join(suggested_rows(results, configuration)) + "\n")
+    print("\n".join(report), file=log)
+
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", file=out)
+    return values

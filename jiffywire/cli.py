@@ -1,0 +1,85 @@
+import argparse
+import sys
+from pathlib import Path
+
+from jiffywire import bench
+from jiffywire.delay import tree_delays
+from jiffywire.moments import ConvergenceError, tree_moments
+from jiffywire.spice.runner import SpiceError
+from jiffywire.pending import PendingError, accuracy_rows_pending, read_pending
+from jiffywire.technology import technology
+from jiffywire.tree import TreeError, load_tree
+
+
+def run(args):
+    """Moments and delay of every node of the bundled trees, model only."""
+    reports = Path(args.build) / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    lines = ["# jiffy-wire run: equivalent-Elmore model, Table 1 geometry, S = W, "
+             "midpoint permittivity",
+             f"{'tree/node':<26} {'m1 s':>12} {'m2 s^2':>12} {'b2 s^2':>12} {'zeta':>7} "
+             f"{'omega_n rad/s':>14} {'delay ps':>10}"]
+    for name in bench.BUNDLED_TREES:
+        tree = load_tree(Path(args.cases) / f"{name}.json")
+        for node_nm in tree.technologies:
+            tech = technology(node_nm)
+            moments = tree_moments(tree, tech)
+            delays = tree_delays(moments)
+            for node in tree.nodes():
+                d = delays[node]
+                label = f"{tree.name}/{node_nm}nm/{node}"
+                if d.in_domain:
+                    tail = f"{d.zeta:>7.3f} {d.omega_n:>14.4e} {d.delay * 1e12:>10.3f}"
+                else:
+                    tail = f"{'-':>7} {'-':>14} {'outside':>10}"
+                lines.append(f"{label:<26} {moments.m1[node]:>12.4e} {moments.m2[node]:>12.4e} "
+                             f"{d.b2:>12.4e} {tail}")
+    path = reports / "run.txt"
+    path.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"report written to {path}", file=sys.stderr)
+    return 0
+
+
+def run_bench(args):
+    if args.name != "nominal":
+        print(f"jiffy-wire: no bench named {args.name!r} (known: nominal)", file=sys.stderr)
+        return 2
+    bench.nominal(cases=args.cases, build=args.build, pending=args.pending)
+    return 0
+
+
+def check_pending(args):
+    rows = read_pending(args.pending)
+    for row in rows:
+        print(f"{row.key}  {row.reason}")
+    print(f"{len(rows)} pending rows", file=sys.stderr)
+    standing = []
+    for configuration in args.configuration:
+        standing += accuracy_rows_pending(rows, configuration)
+    if standing:
+        print("accuracy rows stand in the pending list: " + ", ".join(standing), file=sys.stderr)
+        return 1
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jiffy-wire")
+    parser.add_argument("--cases", default="tests/cases")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--pending", default="signoff/pending")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("run", help="the main job on the bundled trees")
+    bench_parser = commands.add_parser("bench", help="a signoff bench; prints name = value")
+    bench_parser.add_argument("name")
+    pending_parser = commands.add_parser(
+        "pending", help="print signoff/pending; fail if an accuracy row stands in it")
+    pending_parser.add_argument("configuration", nargs="+")
+    args = parser.parse_args(argv)
+
+    handlers = {"run": run, "bench": run_bench, "pending": check_pending}
+    try:
+        return handlers[args.command](args)
+    except (TreeError, PendingError, SpiceError, ConvergenceError) as error:
+        print(f"jiffy-wire: {error}", file=sys.stderr)
+        return 1

@@ -1,0 +1,113 @@
+import math
+from dataclasses import dataclass
+from importlib import resources
+from string import Template
+
+import networkx as nx
+
+# bounds used only to size the time window and the AC frequencies, so that
+# the decks never depend on the model's parasitic code
+_CAPACITANCE_PER_PERMITTIVITY = 14.0
+_INDUCTANCE_BOUND = 1e-5
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str
+    text: str
+    kind: str
+    nodes: tuple
+
+
+def _template(name):
+    return Template(resources.files("jiffywire.spice").joinpath("templates", name).read_text())
+
+
+def spice_name(node):
+    return node.lower()
+
+
+def wire_model(tech):
+    return _template("wire_model.sp").substitute(
+        node_nm=tech.node_nm,
+        width=repr(tech.width),
+        thickness=repr(tech.thickness),
+        height=repr(tech.dielectric_height),
+        spacing=repr(tech.spacing),
+        resistivity=repr(tech.resistivity),
+        permittivity=repr(tech.permittivity),
+    )
+
+
+def ladder(tree, sections):
+    """Symmetric pi sections (C/2, R, L, C/2), `sections` to every piece
+    between two tree nodes, with per-metre values left to ngspice."""
+    lines = []
+    index = {segment.name: i + 1 for i, segment in enumerate(tree.segments)}
+    for segment in tree.segments:
+        k = index[segment.name]
+        width = "w" if segment.width is None else repr(segment.width)
+        lines.append(f"* segment {segment.name}, {segment.length * 1e6:g} um")
+        lines.append(f".param r_{k}={{rpm({width})}} c_{k}={{cpm({width})}} "
+                     f"l_{k}={{lpm({width},{segment.length!r})}}")
+
+    count = {k: 0 for k in index.values()}
+    for start, end in nx.bfs_edges(tree.graph, tree.root):
+        edge = tree.graph.edges[start, end]
+        k = index[edge["segment"]]
+        step = repr(edge["length"] / sections)
+        here = spice_name(start)
+        for section in range(sections):
+            count[k] += 1
+            j = count[k]
+            middle = f"m{k}_{j}"
+            there = spice_name(end) if section == sections - 1 else f"x{k}_{j}"
+            lines.append(f"R{k}_{j} {here} {middle} {{r_{k}*{step}}}")
+            lines.append(f"L{k}_{j} {middle} {there} {{l_{k}*{step}}}")
+            lines.append(f"CA{k}_{j} {here} 0 {{c_{k}*{step}/2}}")
+            lines.append(f"CB{k}_{j} {there} 0 {{c_{k}*{step}/2}}")
+            here = there
+    return "\n".join(lines)
+
+
+def time_constant_bound(tree, tech):
+    """An upper bound on the largest Elmore delay of the tree (s)."""
+    longest = max(nx.shortest_path_length(tree.graph, tree.root, weight="length").values())
+    total = sum(segment.length for segment in tree.segments)
+    narrowest = min([tech.width] + [s.width for s in tree.segments if s.width])
+    resistance = tech.resistivity / (narrowest * tech.thickness) * longest
+    capacitance = (_CAPACITANCE_PER_PERMITTIVITY * 8.854187817e-12
+                   * tech.permittivity_range[1] * total)
+    flight = math.sqrt(_INDUCTANCE_BOUND * longest * capacitance)
+    return resistance * capacitance + flight
+
+
+def step_deck(tree, tech, sections):
+    nodes = tuple(tree.nodes())
+    tstop = time_constant_bound(tree, tech)
+    tmax = tstop / 2000
+    measures = "\n".join(
+        f"meas tran d_{spice_name(n)} trig v({spice_name(tree.root)}) val=0.5 rise=1 "
+        f"targ v({spice_name(n)}) val=0.5 rise=1" for n in nodes)
+    text = _template("step.sp").substitute(
+        tree=tree.name, node_nm=tech.node_nm, sections=sections,
+        wire_model=wire_model(tech), ladder=ladder(tree, sections), root=spice_name(tree.root),
+        tmax=f"{tmax:.4g}", tstop=f"{tstop:.4g}", measures=measures,
+        results=" ".join(f"d_{spice_name(n)}" for n in nodes))
+    return Deck(f"step_{tree.name}_{tech.node_nm}nm_{sections}", text, "step", nodes)
+
+
+def moment_deck(tree, tech, sections, octaves=12):
+    """AC points on a ladder of octaves from omega = 3e-3 / bound upwards,
+    so that every node finds a pair with omega |m1| near 2e-3."""
+    nodes = tuple(tree.nodes())
+    omega = 3e-3 / time_constant_bound(tree, tech)
+    f1 = float(f"{omega / (2 * math.pi):.6g}")
+    probes = " ".join(f"vr({spice_name(n)}) vi({spice_name(n)})" for n in nodes)
+    sweeps = "\n".join(f"ac lin 1 {f1 * 2 ** k!r} {f1 * 2 ** k!r}\nprint frequency {probes}"
+                       for k in range(octaves))
+    text = _template("moments.sp").substitute(
+        tree=tree.name, node_nm=tech.node_nm, sections=sections,
+        wire_model=wire_model(tech), ladder=ladder(tree, sections), root=spice_name(tree.root),
+        sweeps=sweeps)
+    return Deck(f"moments_{tree.name}_{tech.node_nm}nm_{sections}", text, "moments", nodes)

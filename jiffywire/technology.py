@@ -1,0 +1,65 @@
+from dataclasses import dataclass, replace
+
+
+class TechnologyError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Technology:
+    """Global wire geometry of one technology node, lengths in metres."""
+
+    node_nm: int
+    width: float
+    thickness: float
+    dielectric_height: float
+    spacing: float
+    resistivity: float
+    permittivity_range: tuple
+    permittivity: float
+
+    @property
+    def name(self):
+        return f"{self.node_nm}nm"
+
+
+# Table 1 of the paper: width, thickness, dielectric height in nm,
+# resistivity in micro-ohm cm, relative permittivity range
+_TABLE_1 = {
+    45: (67.5, 162.0, 148.5, 3.10, (2.6, 2.9)),
+    32: (48.0, 120.0, 110.4, 3.52, (2.4, 2.8)),
+    22: (33.0, 85.8, 79.2, 4.20, (2.1, 2.5)),
+}
+
+NODES = tuple(sorted(_TABLE_1))
+
+
+def technology(node_nm, permittivity="mid"):
+    """Nominal geometry with spacing equal to width and the permittivity
+    taken at the low end, the midpoint or the high end of the range."""
+    try:
+        width, thickness, height, resistivity, span = _TABLE_1[int(node_nm)]
+    except (KeyError, TypeError, ValueError):
+        raise TechnologyError(
+            f"unknown technology {node_nm!r}: known nodes are "
+            + ", ".join(f"{n} nm" for n in NODES)) from None
+
+    choices = {"low": span[0], "mid": 0.5 * (span[0] + span[1]), "high": span[1]}
+    if permittivity not in choices:
+        raise TechnologyError(f"unknown permittivity reading {permittivity!r}")
+
+    return Technology(
+        node_nm=int(node_nm),
+        width=width * 1e-9,
+        thickness=thickness * 1e-9,
+        dielectric_height=height * 1e-9,
+        spacing=width * 1e-9,
+        resistivity=resistivity * 1e-8,
+        permittivity_range=span,
+        permittivity=choices[permittivity],
+    )
+
+
+def with_width(tech, width):
+    """A wider or narrower wire on the same pitch grid: spacing stays nominal."""
+    return replace(tech, width=width)

@@ -1,0 +1,86 @@
+import pytest
+
+from jiffywire.bench import NodeResult, figures, pending_mismatches, suggested_rows, worst
+from jiffywire.pending import Row
+
+
+def node(name, delay_ps, spice_ps, m1=-1e-10, m1_spice=-1e-10, m2=4e-21, m2_spice=4e-21,
+         tree="line", node_nm=22, coarse_ps=None):
+    delay = None if delay_ps is None else delay_ps * 1e-12
+    return NodeResult(tree=tree, node_nm=node_nm, node=name, m1=m1, m2=m2, inductive=0.0,
+                      b2=(m1 * m1 - m2), zeta=None if delay is None else 1.2, delay=delay,
+                      m1_spice=m1_spice, m2_spice=m2_spice, delay_spice=spice_ps * 1e-12,
+                      delay_spice_coarse=(coarse_ps or spice_ps) * 1e-12)
+
+
+def test_worst_either_order():
+    small, large = node("a", 101, 100), node("b", 90, 100)
+    for order in ([small, large], [large, small]):
+        value, result = worst(order, "delay_error_pct")
+        assert result.node == "b" and value == pytest.approx(10.0)
+    assert worst([], "delay_error_pct") is None
+
+
+def test_delay_bound_just_past_each_limit():
+    # 7.5% class: 100 ps, so 7.5 ps allowed
+    assert node("a", 107.49, 100).passes
+    assert not node("a", 107.51, 100).passes
+    assert not node("a", 92.49, 100).passes
+    # floor class: 7.5% of 20 ps is 1.5 ps, so 2 ps allowed
+    assert node("b", 21.99, 20).floor_bound and node("b", 21.99, 20).passes
+    assert not node("b", 22.01, 20).passes
+    # the class edge: 7.5% of 26.67 ps is 2.0 ps
+    assert node("c", 26.6, 26.6).floor_bound
+    assert not node("c", 26.7, 26.7).floor_bound
+
+
+def test_m2_error_is_on_the_scale_of_m1_squared():
+    result = node("a", 100, 100, m2=1e-24, m2_spice=-1e-24, m1_spice=-1e-10)
+    assert result.m2_error_pct == pytest.approx(100 * 2e-24 / 1e-20)
+
+
+def test_figures_split_the_classes_and_count():
+    results = [node("a", 105, 100), node("b", 21, 20), node("c", None, 50),
+               node("d", 140, 100)]
+    values, where = figures(results, {("line", 22, "d")}, [])
+    assert values["delay_error_pct"] == pytest.approx(5.0)
+    assert values["delay_error_ps"] == pytest.approx(1.0)
+    assert where["delay_error_pct"] == "line/22nm/a"
+    assert (values["nodes_in_domain"], values["nodes_out_of_domain"]) == (3, 1)
+    assert values["nodes_within_5pct"] == 2
+    assert values["nodes_left_out"] == 1
+
+
+def test_figures_fail_with_nothing_to_judge():
+    with pytest.raises(RuntimeError, match="judged no node"):
+        figures([node("c", None, 50)], set(), [])
+    with pytest.raises(RuntimeError, match="judged no node"):
+        figures([], set(), [])
+
+
+def test_floor_figure_absent_when_no_node_needs_it():
+    values, _ = figures([node("a", 105, 100)], set(), [])
+    assert "delay_error_ps" not in values
+
+
+def test_pending_mismatches():
+    results = [node("a", 105, 100), node("c", None, 50), node("d", 140, 100)]
+    good = [Row("wires:domain:line/22nm/c", "outside", 1), Row("wires:miss:line/22nm/d", "miss", 2)]
+    problems, left_out = pending_mismatches(results, good, "wires")
+    assert problems == [] and left_out == {("line", 22, "d")}
+
+    bad = [Row("wires:domain:line/22nm/a", "x", 1), Row("wires:miss:line/22nm/a", "x", 2),
+           Row("wires:miss:line/45nm/zz", "x", 3)]
+    problems, _ = pending_mismatches(results, bad, "wires")
+    text = "\n".join(problems)
+    assert "line/22nm/c is outside the domain but has no wires:domain row" in text
+    assert "wires:domain:line/22nm/a is listed outside the domain but is inside it" in text
+    assert "wires:miss:line/22nm/a is listed as a miss but now passes" in text
+    assert "wires:miss:line/45nm/zz names no node" in text
+
+
+def test_suggested_rows():
+    rows = suggested_rows([node("c", None, 50), node("d", 140, 100), node("a", 105, 100)], "wires")
+    assert rows[0].startswith("wires:domain:line/22nm/c  outside the two-pole domain")
+    assert rows[1].startswith("wires:miss:line/22nm/d  model 140.000 ps against ngspice 100.000 ps")
+    assert len(rows) == 2

@@ -1,0 +1,70 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from jiffywire.parasitics import per_unit_length
+from jiffywire.spice.decks import Deck, ladder, moment_deck, step_deck, wire_model
+from jiffywire.spice.runner import run_in_folder
+from jiffywire.spice import measure
+from jiffywire.technology import technology
+from jiffywire.tree import load_tree
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.mark.parametrize("node_nm", [22, 45])
+def test_ngspice_evaluates_the_same_parasitics(node_nm, tmp_path, monkeypatch):
+    tech = technology(node_nm)
+    length = 250e-6
+    text = "\n".join([
+        f"parasitics of {node_nm} nm evaluated by ngspice",
+        wire_model(tech),
+        "vx a 0 1",
+        "rr a 0 {rpm(w)}",
+        "cg a 0 {cgpm(w)}",
+        "cc a 0 {ccpm(w)}",
+        "ct a 0 {cpm(w)}",
+        f"ls a b {{lselfpm(w,{length!r})}}",
+        f"lm b c {{lmutpm({length!r})}}",
+        f"lt c 0 {{lpm(w,{length!r})}}",
+        ".control", "set numdgt=15", "op",
+        "print @rr[resistance] @cg[capacitance] @cc[capacitance] @ct[capacitance] "
+        "@ls[inductance] @lm[inductance] @lt[inductance]",
+        ".endc", ".end", ""])
+    names = {"@rr[resistance]": "resistance", "@cg[capacitance]": "ground_capacitance",
+             "@cc[capacitance]": "coupling_capacitance", "@ct[capacitance]": "capacitance",
+             "@ls[inductance]": "self_inductance", "@lm[inductance]": "mutual_inductance",
+             "@lt[inductance]": "inductance"}
+
+    def parse(deck, output):
+        printed = dict(re.findall(r"^(@\w+\[\w+\]) = (\S+)$", output, re.MULTILINE))
+        return {names[k]: float(v) for k, v in printed.items() if k in names}
+
+    monkeypatch.setattr(measure, "parse", parse)
+    values = run_in_folder(Deck("parasitics", text, "parasitics", ()), tmp_path)
+    wire = per_unit_length(tech, length)
+    assert set(values) == set(names.values())
+    for name, value in values.items():
+        assert value == pytest.approx(getattr(wire, name), rel=1e-9), name
+
+
+def test_ladder_has_every_section_and_tree_node():
+    tree = load_tree(CASES / "line.json")
+    text = ladder(tree, 8)
+    lines = text.splitlines()
+    assert sum(line.startswith("R1_") for line in lines) == 4 * 8
+    assert sum(line.startswith("L1_") for line in lines) == 4 * 8
+    assert sum(line.startswith("CA1_") or line.startswith("CB1_") for line in lines) == 2 * 4 * 8
+    for node in tree.nodes():
+        assert f" {node} " in text
+
+
+def test_decks_do_not_depend_on_the_parasitic_code(monkeypatch):
+    tree = load_tree(CASES / "short_line.json")
+    tech = technology(45)
+    before = step_deck(tree, tech, 4).text, moment_deck(tree, tech, 4).text
+    import jiffywire.parasitics as parasitics
+    monkeypatch.setattr(parasitics.WireParasitics, "capacitance", property(lambda self: 0.0))
+    monkeypatch.setattr(parasitics, "resistance", lambda tech: 0.0)
+    assert (step_deck(tree, tech, 4).text, moment_deck(tree, tech, 4).text) == before

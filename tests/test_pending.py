@@ -1,0 +1,73 @@
+import pytest
+
+from jiffywire.pending import PendingError, accuracy_rows_pending, node_rows, read_pending
+
+CONFIG = """
+name = "wires"
+[[spec]]
+name = "m1"
+figure = "nominal.m1_error_pct"
+max = 1
+[[spec]]
+name = "count"
+figure = "nominal.nodes"
+min = 1
+"""
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_rows_and_comments(tmp_path):
+    rows = read_pending(write(tmp_path, "pending", "# list\n\nwires:domain:line/22nm/n250  outside\n"
+                                                  "drivers:liberty:INV/tt/present  not built\n"))
+    assert [r.key for r in rows] == ["wires:domain:line/22nm/n250", "drivers:liberty:INV/tt/present"]
+    assert node_rows(rows, "wires", "domain")[("line", 22, "n250")].reason == "outside"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("wires:domain:line/22nm/n250\n", "not a 'KEY reason' row"),
+    ("just words here\n", "not a 'KEY reason' row"),
+    ("a:b  one\na:b  two\n", "rows listed twice: a:b"),
+])
+def test_garbled_rows_fail(tmp_path, text, message):
+    with pytest.raises(PendingError, match=message):
+        read_pending(write(tmp_path, "pending", text))
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(PendingError, match="no pending list"):
+        read_pending(tmp_path / "pending")
+
+
+def test_bad_node_item_fails(tmp_path):
+    rows = read_pending(write(tmp_path, "pending", "wires:domain:line/n250  outside\n"))
+    with pytest.raises(PendingError, match="TREE/NODEnm/NODE"):
+        node_rows(rows, "wires", "domain")
+
+
+@pytest.mark.parametrize("key, standing", [
+    ("wires:spec:m1", True),
+    ("wires:spec:m*", True),
+    ("wires:spec", True),
+    ("wires:spec:count", False),
+    ("wires:domain:line/22nm/n250", False),
+    ("drivers:spec:m1", False),
+])
+def test_accuracy_rows_never_pending(tmp_path, key, standing):
+    config = write(tmp_path, "wires.toml", CONFIG)
+    rows = read_pending(write(tmp_path, "pending", f"{key}  reason\n"))
+    assert bool(accuracy_rows_pending(rows, config)) is standing
+
+
+def test_unreadable_configuration_fails(tmp_path):
+    rows = read_pending(write(tmp_path, "pending", "a:b  reason\n"))
+    with pytest.raises(PendingError, match="cannot read"):
+        accuracy_rows_pending(rows, tmp_path / "absent.toml")
+    with pytest.raises(PendingError, match="cannot read"):
+        accuracy_rows_pending(rows, write(tmp_path, "bad.toml", "[[spec]\n"))
+    with pytest.raises(PendingError, match="no \\[\\[spec\\]\\] rows"):
+        accuracy_rows_pending(rows, write(tmp_path, "empty.toml", "name = 'x'\n"))
