@@ -115,16 +115,16 @@ def simulate(trees, cases, build):
     return results, len(decks), fresh
 
 
-def pending_mismatches(results, rows, configuration):
+def pending_mismatches(results, rows, prefix="nodes"):
     """Every way in which signoff/pending and the measured nodes disagree."""
-    domain = node_rows(rows, configuration, "domain")
-    missed = node_rows(rows, configuration, "miss")
+    domain = node_rows(rows, prefix, "domain")
+    missed = node_rows(rows, prefix, "miss")
     by_key = {(r.tree, r.node_nm, r.node): r for r in results}
     problems = []
     for key, result in by_key.items():
         if not result.in_domain and key not in domain:
             problems.append(f"{result.label} is outside the domain but has no "
-                            f"{configuration}:domain row")
+                            f"{prefix}:domain row")
     for key, row in domain.items():
         if key not in by_key:
             problems.append(f"{row.key} names no node of the bench")
@@ -162,15 +162,15 @@ def node_table(results, left_out):
     return lines
 
 
-def suggested_rows(results, configuration):
+def suggested_rows(results, prefix="nodes"):
     lines = []
     for r in results:
         if not r.in_domain:
-            lines.append(f"{configuration}:domain:{r.label}  outside the two-pole domain "
+            lines.append(f"{prefix}:domain:{r.label}  outside the two-pole domain "
                          f"(b2 = m1^2 - m2 = {r.b2:.3e} s^2), so the model gives no delay; "
                          f"ngspice step delay {r.delay_spice * 1e12:.3f} ps")
         elif not r.passes:
-            lines.append(f"{configuration}:miss:{r.label}  model {_ps(r.delay)} ps against "
+            lines.append(f"{prefix}:miss:{r.label}  model {_ps(r.delay)} ps against "
                          f"ngspice {_ps(r.delay_spice)} ps, {r.delay_error_pct:+.2f}% "
                          f"({r.delay_error_ps:+.3f} ps), zeta {r.zeta:.3f}; left out")
     return lines
@@ -208,9 +208,9 @@ def figures(results, left_out, problems):
 
 
 def nominal(cases="tests/cases", build="build", pending="signoff/pending",
-            configuration="wires", trees=BUNDLED_TREES, out=sys.stdout, log=sys.stderr):
+            trees=BUNDLED_TREES, out=sys.stdout, log=sys.stderr):
     results, decks, fresh = simulate(trees, cases, build)
-    problems, left_out = pending_mismatches(results, read_pending(pending), configuration)
+    problems, left_out = pending_mismatches(results, read_pending(pending))
     values, where = figures(results, left_out, problems)
 
     report = [f"nominal bench: {len(results)} nodes, {decks} decks ({fresh} run, "
@@ -223,7 +223,7 @@ def nominal(cases="tests/cases", build="build", pending="signoff/pending",
     reports = Path(build) / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     (reports / "nominal.txt").write_text("\n".join(report) + "\n")
-    (reports / "nominal.pending").write_text("\n".join(suggested_rows(results, configuration)) + "\n")
+    (reports / "nominal.pending").write_text("\n".join(suggested_rows(results)) + "\n")
     print("\n".join(report), file=log)
 
     for name, value in values.items():

@@ -41,10 +41,10 @@ def read_pending(path):
     return rows
 
 
-def node_rows(rows, configuration, check):
-    """(tree, technology nm, node) of every row CONFIGURATION:CHECK:TREE/TECHnm/NODE."""
+def node_rows(rows, name, check):
+    """(tree, technology nm, node) of every row NAME:CHECK:TREE/TECHnm/NODE."""
     found = {}
-    prefix = f"{configuration}:{check}:"
+    prefix = f"{name}:{check}:"
     for row in rows:
         if not row.key.startswith(prefix):
             continue

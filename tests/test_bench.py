@@ -65,22 +65,22 @@ def test_floor_figure_absent_when_no_node_needs_it():
 
 def test_pending_mismatches():
     results = [node("a", 105, 100), node("c", None, 50), node("d", 140, 100)]
-    good = [Row("wires:domain:line/22nm/c", "outside", 1), Row("wires:miss:line/22nm/d", "miss", 2)]
-    problems, left_out = pending_mismatches(results, good, "wires")
+    good = [Row("nodes:domain:line/22nm/c", "outside", 1), Row("nodes:miss:line/22nm/d", "miss", 2)]
+    problems, left_out = pending_mismatches(results, good, "nodes")
     assert problems == [] and left_out == {("line", 22, "d")}
 
-    bad = [Row("wires:domain:line/22nm/a", "x", 1), Row("wires:miss:line/22nm/a", "x", 2),
-           Row("wires:miss:line/45nm/zz", "x", 3)]
-    problems, _ = pending_mismatches(results, bad, "wires")
+    bad = [Row("nodes:domain:line/22nm/a", "x", 1), Row("nodes:miss:line/22nm/a", "x", 2),
+           Row("nodes:miss:line/45nm/zz", "x", 3)]
+    problems, _ = pending_mismatches(results, bad, "nodes")
     text = "\n".join(problems)
-    assert "line/22nm/c is outside the domain but has no wires:domain row" in text
-    assert "wires:domain:line/22nm/a is listed outside the domain but is inside it" in text
-    assert "wires:miss:line/22nm/a is listed as a miss but now passes" in text
-    assert "wires:miss:line/45nm/zz names no node" in text
+    assert "line/22nm/c is outside the domain but has no nodes:domain row" in text
+    assert "nodes:domain:line/22nm/a is listed outside the domain but is inside it" in text
+    assert "nodes:miss:line/22nm/a is listed as a miss but now passes" in text
+    assert "nodes:miss:line/45nm/zz names no node" in text
 
 
 def test_suggested_rows():
-    rows = suggested_rows([node("c", None, 50), node("d", 140, 100), node("a", 105, 100)], "wires")
-    assert rows[0].startswith("wires:domain:line/22nm/c  outside the two-pole domain")
-    assert rows[1].startswith("wires:miss:line/22nm/d  model 140.000 ps against ngspice 100.000 ps")
+    rows = suggested_rows([node("c", None, 50), node("d", 140, 100), node("a", 105, 100)], "nodes")
+    assert rows[0].startswith("nodes:domain:line/22nm/c  outside the two-pole domain")
+    assert rows[1].startswith("nodes:miss:line/22nm/d  model 140.000 ps against ngspice 100.000 ps")
     assert len(rows) == 2

@@ -22,10 +22,10 @@ def write(tmp_path, name, text):
 
 
 def test_rows_and_comments(tmp_path):
-    rows = read_pending(write(tmp_path, "pending", "# list\n\nwires:domain:line/22nm/n250  outside\n"
+    rows = read_pending(write(tmp_path, "pending", "# list\n\nnodes:domain:line/22nm/n250  outside\n"
                                                   "drivers:liberty:INV/tt/present  not built\n"))
-    assert [r.key for r in rows] == ["wires:domain:line/22nm/n250", "drivers:liberty:INV/tt/present"]
-    assert node_rows(rows, "wires", "domain")[("line", 22, "n250")].reason == "outside"
+    assert [r.key for r in rows] == ["nodes:domain:line/22nm/n250", "drivers:liberty:INV/tt/present"]
+    assert node_rows(rows, "nodes", "domain")[("line", 22, "n250")].reason == "outside"
 
 
 @pytest.mark.parametrize("text, message", [
@@ -44,9 +44,9 @@ def test_missing_list_fails(tmp_path):
 
 
 def test_bad_node_item_fails(tmp_path):
-    rows = read_pending(write(tmp_path, "pending", "wires:domain:line/n250  outside\n"))
+    rows = read_pending(write(tmp_path, "pending", "nodes:domain:line/n250  outside\n"))
     with pytest.raises(PendingError, match="TREE/NODEnm/NODE"):
-        node_rows(rows, "wires", "domain")
+        node_rows(rows, "nodes", "domain")
 
 
 @pytest.mark.parametrize("key, standing", [

@@ -1,0 +1,38 @@
+# jiffy-wire
+
+jiffy-wire computes the moments and the equivalent-Elmore 50% delay of every node of an RLC interconnect tree, and checks each figure against ngspice. The method is that of "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13), m1 and m2 at every node, and the delay of equation (21). The statistical delay, the reduced models (pi model, SPEF, SDF) and the ASAP7 drivers are later releases, and `signoff/pending` lists each of them.
+
+## Set-up and use
+
+On a fresh machine, the main job on the bundled trees is
+
+    bash scripts/setup.sh && jiffy-wire run
+
+and the tests, with the sign-off, are
+
+    bash scripts/setup.sh && bash scripts/test.sh
+
+`jiffy-wire run` writes the per-node report to `build/reports/run.txt`. `jiffy-wire bench nominal` runs the ngspice reference on the bundled trees at 22, 32 and 45 nm, prints its figures as `name = value`, and writes the per-node table to `build/reports/nominal.txt`. `jiffy-wire pending signoff/wires.toml` prints the open items and fails if an accuracy row stands among them.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice | every reference figure, run in batch mode from the deck templates in `jiffywire/spice/templates` |
+| signoff | the project's sign-off, configured in `signoff/wires.toml` |
+| OpenSTA | reads the reduced models (Release 3) |
+| Yosys | maps designs with the written Liberty (Release 3) |
+
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Anything not yet met stands in `signoff/pending` with its reason.
+
+## Trees
+
+Trees are JSON files in `tests/cases`. Each names its root (the driving point), the technology nodes to run, its segments and its sinks. A segment is a straight wire from a parent node to a child node, with a length in um, optional named taps along it and an optional width in nm. The length of the segment sets its partial inductances.
+
+| tree | shape |
+|---|---|
+| `line` | 1 mm, taps at 1/4, 1/2 and 3/4 |
+| `short_line` | 400 um, taps from 20 um up |
+| `stubs` | open lines of 20 to 300 um from one root, whose ends cover the inductive range |
+
+The model and its readings are described in `doc/model.rst`, and the findings of the design review in `doc/design_review.rst`.
