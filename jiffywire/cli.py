@@ -1,5 +1,6 @@
 import argparse
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 from jiffywire import bench
@@ -7,8 +8,26 @@ from jiffywire.delay import tree_delays
 from jiffywire.moments import ConvergenceError, tree_moments
 from jiffywire.spice.runner import SpiceError
 from jiffywire.pending import PendingError, accuracy_rows_pending, read_pending
-from jiffywire.technology import technology
+from jiffywire.parasitics import mutual_inductance, per_unit_length
+from jiffywire.technology import NODES, technology
 from jiffywire.tree import TreeError, load_tree
+
+
+def technology_table():
+    """Per-unit-length values of a 1 mm segment at each node. Lmut is given
+    with the paper's edge spacing S, as used, and with the axis distance W + S."""
+    lines = [f"{'node':<6} {'R ohm/mm':>10} {'Cg fF/mm':>9} {'Cc fF/mm':>9} {'C fF/mm':>9} "
+             f"{'Lself nH/mm':>11} {'Lmut nH/mm':>10} {'Lmut(W+S)':>10} {'L nH/mm':>8}"]
+    for node_nm in NODES:
+        tech = technology(node_nm)
+        wire = per_unit_length(tech, 1e-3)
+        axis = mutual_inductance(replace(tech, spacing=tech.width + tech.spacing), 1e-3)
+        lines.append(f"{tech.name:<6} {wire.resistance * 1e-3:>10.1f} "
+                     f"{wire.ground_capacitance * 1e12:>9.2f} {wire.coupling_capacitance * 1e12:>9.2f} "
+                     f"{wire.capacitance * 1e12:>9.2f} {wire.self_inductance * 1e6:>11.4f} "
+                     f"{wire.mutual_inductance * 1e6:>10.4f} {axis * 1e6:>10.4f} "
+                     f"{wire.inductance * 1e6:>8.4f}")
+    return lines
 
 
 def run(args):
@@ -16,9 +35,10 @@ def run(args):
     reports = Path(args.build) / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     lines = ["# jiffy-wire run: equivalent-Elmore model, Table 1 geometry, S = W, "
-             "midpoint permittivity",
-             f"{'tree/node':<26} {'m1 s':>12} {'m2 s^2':>12} {'b2 s^2':>12} {'zeta':>7} "
-             f"{'omega_n rad/s':>14} {'delay ps':>10}"]
+             "midpoint permittivity", ""]
+    lines += technology_table() + [""]
+    lines += [f"{'tree/node':<26} {'m1 s':>12} {'m2 s^2':>12} {'b2 s^2':>12} {'zeta':>7} "
+              f"{'omega_n rad/s':>14} {'delay ps':>10}"]
     for name in bench.BUNDLED_TREES:
         tree = load_tree(Path(args.cases) / f"{name}.json")
         for node_nm in tree.technologies:

@@ -11,3 +11,6 @@ done
 
 echo "signoff/pending:"
 python3 -m jiffywire pending signoff/*.toml
+
+echo "nominal bench, as run by signoff:"
+cat build/reports/nominal.txt
