@@ -11,7 +11,7 @@ from jiffywire.spice.runner import run_decks
 from jiffywire.technology import technology
 from jiffywire.tree import load_tree
 
-BUNDLED_TREES = ("line", "short_line", "stubs")
+BUNDLED_TREES = ("line", "short_line", "stubs", "balanced", "unbalanced")
 SPICE_SECTIONS = 64
 DELAY_BOUND_PCT = 7.5
 DELAY_FLOOR_PS = 2.0

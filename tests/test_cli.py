@@ -9,7 +9,8 @@ def test_run_writes_every_node(tmp_path, capsys):
     assert main(["--cases", str(ROOT / "tests" / "cases"), "--build", str(tmp_path), "run"]) == 0
     text = (tmp_path / "reports" / "run.txt").read_text()
     assert "line/22nm/n1000" in text and "stubs/45nm/e20" in text
-    assert text.count("outside") == 27
+    rows = [line.split() for line in text.splitlines()]
+    assert sum(row[6:7] == ["outside"] for row in rows) == 48
 
 
 def test_pending_fails_when_an_accuracy_row_stands(tmp_path, capsys):

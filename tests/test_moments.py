@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 from scipy.optimize import brentq
@@ -6,7 +7,7 @@ from scipy.optimize import brentq
 from jiffywire.delay import equivalent_elmore
 from jiffywire.moments import ConvergenceError, Ladder, ladder_moments, tree_moments
 from jiffywire.technology import technology
-from jiffywire.tree import parse_tree
+from jiffywire.tree import load_tree, parse_tree
 
 
 def rc_line(sections, resistance=1.0, capacitance=1.0, inductance=0.0):
@@ -120,3 +121,11 @@ def test_equivalent_elmore_domain_edge():
     assert not equivalent_elmore(-1.0, 1.0).in_domain
     assert not equivalent_elmore(-1.0, 1.0 + 1e-12).in_domain
     assert equivalent_elmore(-1.0, 1.0 - 1e-9).in_domain
+
+
+def test_balanced_tree_sinks_are_equal():
+    tree = load_tree(Path(__file__).parent / "cases" / "balanced.json")
+    moments = tree_moments(tree, technology(45))
+    ends = [moments.m2[sink] for sink in tree.sinks]
+    assert len(ends) == 8
+    assert max(ends) == pytest.approx(min(ends), rel=1e-12)

@@ -16,7 +16,7 @@ def test_line_nodes_in_order():
 
 
 def test_bundled_trees_load():
-    for name in ("line", "short_line", "stubs"):
+    for name in ("line", "short_line", "stubs", "balanced", "unbalanced"):
         tree = load_tree(CASES / f"{name}.json")
         assert tree.technologies == (22, 32, 45)
         assert set(tree.sinks) <= set(tree.nodes())

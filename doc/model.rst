@@ -1,0 +1,155 @@
+The nominal wire model
+======================
+
+jiffy-wire follows "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 builds the nominal chain of that paper: the global-wire geometry of its Table 1, the parasitic equations (8) to (13), the moments of equation (16) at every node of a tree, and the equivalent-Elmore delay of equations (21) to (23). The paper leaves some quantities open and has slips in others, so each reading below is derived again and named with the test that covers it. Figures quoted here come from `jiffy-wire bench nominal` at commit e652dbf, whose per-node table is committed as `doc/reports/nominal.txt`.
+
+Geometry and parasitics
+-----------------------
+
+Table 1 gives width W, thickness T, dielectric height H, resistivity and a range of permittivity for the 45, 32 and 22 nm nodes. The readings used are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Reading
+     - Reason
+     - Test
+   * - Spacing S
+     - S = W
+     - Table 1 has no spacing. Equal line and space is the usual global-wire rule.
+     - ``test_parasitics.py::test_22nm_1mm_against_hand_calculation``
+   * - Permittivity
+     - midpoint of the range (2.3, 2.6, 2.75)
+     - Table 1 gives only a range. Both ends can be selected with ``technology(node, "low")`` and ``"high"``. The sweep over them is not built yet and is listed in ``signoff/pending``.
+     - ``test_parasitics.py::test_permittivity_readings``
+   * - S in equation (12)
+     - the edge spacing S, as printed
+     - The paper defines S as line spacing. The axis distance W + S would lower Lmut by about 7% (1.864 against 2.002 nH/mm at 22 nm) and is printed beside it in the ``jiffy-wire run`` report.
+     - ``jiffy-wire run`` technology table
+   * - Length l in equations (11) and (12)
+     - the length of the straight segment, not of a pi section
+     - The partial inductances per unit length depend on the whole wire's length. A section length would make L grow with every refinement.
+     - ``test_parasitics.py::test_inductance_follows_segment_length``
+   * - Totals, equation (13)
+     - C = Cg + 2Cc and L = Lself + 2Lmut
+     - one neighbour on each side
+     - hand calculation at 22 nm
+
+The hand calculation in ``tests/test_parasitics.py`` works every term of a 1 mm, 22 nm segment on paper: R = 14.834 kohm/mm, Cg = 34.05 fF/mm, Cc = 87.86 fF/mm, C = 209.8 fF/mm, Lself = 2.046 nH/mm, Lmut = 2.002 nH/mm and L = 6.051 nH/mm. The test holds each within 0.02%, so a factor of 2 in any term fails it. The ngspice decks evaluate the same equations in ``.func`` expressions of their own, and ``tests/test_decks.py`` compares the values that ngspice computes with the Python ones at 22 and 45 nm, to 1e-9.
+
+Trees and moments
+-----------------
+
+A tree file names a root (the driving point), segments from a parent node to a child node with taps along them, and sinks. Every piece of wire between two tree nodes is cut into n equal symmetric pi sections (C/2, R, L, C/2). For node i, equation (16) gives
+
+    m1(i) = -sum_k C_k R_ik
+    m2(i) = sum_k C_k R_ik (sum_j C_j R_kj) - sum_k C_k L_ik
+
+where R_ik and L_ik are the resistance and inductance of the path shared by the routes from the root to i and to k. Expanding V_i(s) = 1 - sum_k (R_ik + s L_ik) s C_k V_k(s) in powers of s gives the same two lines, so the paper's form is used as printed. Both moments are computed in two passes each: the capacitance (or the C_k m1(k) product) downstream of every branch, accumulated from the leaves, then the path sums from the root. The cost is linear in the number of sections. ``scripts/moments_scaling.py`` measured 1.6 us per section from 10^4 to 10^6 sections (1.63 s for one million).
+
+The section count starts at 8 per piece and is doubled until, at every tree node, m1 moves by less than 0.01% of m1 and b2 = m1^2 - m2 moves by less than 0.01% of m1^2. m2 crosses zero on inductive lines, so it is never its own scale. A tree that is still moving at 65536 sections per piece stops with an error. The bundled trees settle at 32 sections per piece.
+
+The driving-point admittance moments y1 = sum C_k, y2 = sum C_k m1(k) and y3 = sum C_k m2(k) are computed in the same passes for the pi model of Release 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Test
+   * - one RLC node: m1 = -RC, m2 = (RC)^2 - LC, omega_n = 1/sqrt(LC), zeta = (R/2) sqrt(C/L)
+     - ``test_moments.py::test_single_rlc_node_closed_form``
+   * - open end of a distributed RC line: m1 = -RC/2, m2 = 5(RC)^2/24
+     - ``test_moments.py::test_distributed_rc_line_open_end``
+   * - a two-node RLC chain worked by hand
+     - ``test_moments.py::test_two_node_tree_by_hand``
+   * - doubling converges, and the count limit stops it
+     - ``test_moments.py::test_section_doubling_converges_and_count_limit_stops_it``
+
+Equivalent-Elmore delay
+-----------------------
+
+The two-pole form H(s) = 1 / (1 + b1 s + b2 s^2) has the moments m1 = -b1 and m2 = b1^2 - b2. With b1 = 2 zeta / omega_n and b2 = 1 / omega_n^2,
+
+    omega_n = 1 / sqrt(m1^2 - m2)
+    zeta = -m1 / (2 sqrt(m1^2 - m2))
+    d = (1.047 exp(-zeta/0.85) + 1.39 zeta) / omega_n
+
+Three readings differ from the printed equations.
+
+* Equation (22) prints zeta = -m2 / (2 M1). That has the unit of time, while zeta is dimensionless. The match above gives -m1 / (2 M1).
+* Equation (21) prints exp(+zeta/0.85). For zeta = 0 (a lossless node) the 50% point of 1 - cos(omega_n t) is at omega_n t = pi/3 = 1.047, which either sign gives. For a large zeta the delay must tend to ln 2 times b1 = 1.39 zeta / omega_n, so the exponential term has to vanish, which needs exp(-zeta/0.85). This is the form of the equivalent Elmore model of Ismail, Friedman and Neves.
+* Equation (23) uses M1 = sqrt(m1^2 - m2), as printed.
+
+A node with b2 = m1^2 - m2 <= 0 has no real omega_n. It lies outside the model's domain and gets no delay. On a step-driven RC line b2 = tau^2 (5a^2 - 1)(a^2 - 1) / 24 with a = 1 - x/l, which is negative over the first 55% of the line (``test_moments.py::test_rc_line_near_root_is_outside_the_domain``). The bench lists every such node with its ngspice delay, and ``signoff/pending`` holds each by name (27 nodes of the bundled trees).
+
+At the open end of a distributed RC line zeta = sqrt(24)/4 = 1.2247 and d = 0.3981 RC. The exact 50% delay of that node, from the series solution of the diffusion equation, is 0.3787 RC, so the form is 5.1% high there (``test_distributed_rc_line_open_end`` computes both).
+
+The ngspice reference
+---------------------
+
+The decks in ``jiffywire/spice/templates`` carry the geometry as ``.param`` lines and evaluate equations (8) to (13) in ngspice, so they share no parasitic code with the model. The time window and AC frequencies are sized from a bound written in the deck code, never from the model. Each run has its own folder with HOME set to it, one ngspice thread, and a cache keyed as the design review asks (deck, ngspice version, every init file, included and OSDI files, parser version). A failed run raises an error that names the deck and is never cached.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Deck
+     - Reading
+   * - step delay
+     - ``step.sp``: a 1 fs ramp at the root, Gear integration, reltol 1e-4, time step at most 1/2000 of the window
+     - first 50% crossing at each node, from 64 and from 128 sections per piece, with the finer one reported
+   * - m1 and m2
+     - ``moments.sp``: AC points on twelve octaves, printed with 15 digits
+     - m1 = Im(H)/omega, m2 = (1 - Re(H))/omega^2, extrapolated to zero frequency from the pair (omega, 2 omega) at which omega abs(m1) is nearest 2e-3
+
+The trapezoidal rule left numerical ringing on the inductive nodes, where the 64 and 128 section runs differed by up to 40%. Gear integration brought the in-domain nodes of ``line`` and ``short_line`` together to 0.01%. At ringing nodes outside the domain and at stub ends of 150 um or less the two runs still differ by up to 12% (0.37 ps at the 75 um end at 32 nm), which the bench prints as ``spice_pair_pct``. That figure gates nothing yet, and ``signoff/pending`` says so. A single AC pair for the whole tree lost the m2 of 20 um stubs in the solver's rounding (16% of m1^2), which is why each node takes its own octave.
+
+Accuracy and the class bound
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bound
+     - Worst measured
+   * - m1 at every node
+     - 1%
+     - 7e-5%
+   * - m2 at every node, on the scale of m1^2
+     - 1%
+     - 0.002%
+   * - delay, in-domain nodes where 7.5% of the ngspice delay is at least 2 ps
+     - 7.5%
+     - 7.35% (short_line, 45 nm, 350 um)
+   * - delay, the other in-domain nodes
+     - 2 ps
+     - 1.97 ps (stubs, 45 nm, 150 um end)
+
+The specification's delay bound is 5% or 2 ps. The equivalent-Elmore form is a whole class held at 7.5%, 1.5 times that bound, for a measured reason. It is 5.1% high at the open end of a distributed RC line by its own closed form, and the bench measured +5.13%, +5.22% and +5.61% at the end of the 1 mm line at 22, 32 and 45 nm. Every report also counts the nodes within 5% (11 of 42 in-domain nodes). The paper's 3.5% is not used as a pass mark.
+
+Inductive line ends miss 7.5% for another reason, and the class bound does not cover them. Two nodes miss and are left out of the written models, each listed in ``signoff/pending``: the 400 um end of ``short_line`` at 45 nm (+7.86%, zeta 1.12) and the 300 um stub end at 45 nm (+9.68%, 2.25 ps, zeta 1.06).
+
+The 2 ps floor passes stub ends with large relative errors (the 45 nm, 150 um end is 38% high, 1.97 ps). The m2 row is what holds the inductance there: at 45 nm the sum of C_k L_ik is 25% of b2 at the 300 um stub end and 98% at the 20 um end, so dropping or scaling the inductance moves m2 by far more than 1% of m1^2. The planted faults show it (inductance times 1000 and times 0.001 both fail the m2 row).
+
+Bundled trees
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - Shape
+     - Nodes in the domain, of all, at 22/32/45 nm
+   * - line
+     - 1 mm with taps at 250, 500 and 750 um
+     - 2 of 4 at each node
+   * - short_line
+     - 400 um with taps at 20, 40, 60, 80, 100, 150, 200, 250, 300 and 350 um
+     - 4 of 11 at each node
+   * - stubs
+     - open lines of 20, 35, 50, 75, 100, 150, 200 and 300 um from one root
+     - 8 of 8 at each node
+
+Taps on one long line are inside the domain only beyond about 55% of its length, so ``short_line`` never reaches the inductive range (its zeta stays at 1.12 or more). The stub ends do: zeta is 1.02 at the 50 um end at 22 nm and 1.06 at the 300 um end at 45 nm, and falls to 0.17 at the 20 um end at 45 nm. Each stub is driven by the ideal source alone, so its moments are those of a lone line of its length (``test_moments.py::test_branch_moments_see_only_the_shared_path``).
