@@ -34,5 +34,7 @@ Trees are JSON files in `tests/cases`. Each names its root (the driving point), 
 | `line` | 1 mm, taps at 1/4, 1/2 and 3/4 |
 | `short_line` | 400 um, taps from 20 um up |
 | `stubs` | open lines of 20 to 300 um from one root, whose ends cover the inductive range |
+| `balanced` | H-tree of depth 3 with equal branches and eight sinks |
+| `unbalanced` | a trunk with short and long branches at several depths |
 
 The model and its readings are described in `doc/model.rst`, and the findings of the design review in `doc/design_review.rst`.
