@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second reading of the plan raised five further cases. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` at the commit named in ``doc/reports/nominal.txt``.
+A design review of the plan found thirteen faults before any design work, and a second reading of the plan raised five further cases. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` at the commit named in ``doc/reports/nominal.txt``.
 
 First review
 ------------

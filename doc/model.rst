@@ -1,7 +1,7 @@
 The nominal wire model
 ======================
 
-jiffy-wire follows "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 builds the nominal chain of that paper: the global-wire geometry of its Table 1, the parasitic equations (8) to (13), the moments of equation (16) at every node of a tree, and the equivalent-Elmore delay of equations (21) to (23). The paper leaves some quantities open and has slips in others, so each reading below is derived again and named with the test that covers it. Figures quoted here come from `jiffy-wire bench nominal` at commit e652dbf, whose per-node table is committed as `doc/reports/nominal.txt`.
+jiffy-wire follows "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 builds the nominal chain of that paper: the global-wire geometry of its Table 1, the parasitic equations (8) to (13), the moments of equation (16) at every node of a tree, and the equivalent-Elmore delay of equations (21) to (23). The paper leaves some quantities open and has slips in others, so each reading below is derived again and named with the test that covers it. Figures quoted here come from ``jiffy-wire bench nominal`` at commit bc63a5f, whose per-node table is committed as ``doc/reports/nominal.txt``.
 
 Geometry and parasitics
 -----------------------
@@ -81,7 +81,7 @@ Three readings differ from the printed equations.
 * Equation (21) prints exp(+zeta/0.85). For zeta = 0 (a lossless node) the 50% point of 1 - cos(omega_n t) is at omega_n t = pi/3 = 1.047, which either sign gives. For a large zeta the delay must tend to ln 2 times b1 = 1.39 zeta / omega_n, so the exponential term has to vanish, which needs exp(-zeta/0.85). This is the form of the equivalent Elmore model of Ismail, Friedman and Neves.
 * Equation (23) uses M1 = sqrt(m1^2 - m2), as printed.
 
-A node with b2 = m1^2 - m2 <= 0 has no real omega_n. It lies outside the model's domain and gets no delay. On a step-driven RC line b2 = tau^2 (5a^2 - 1)(a^2 - 1) / 24 with a = 1 - x/l, which is negative over the first 55% of the line (``test_moments.py::test_rc_line_near_root_is_outside_the_domain``). The bench lists every such node with its ngspice delay, and ``signoff/pending`` holds each by name (27 nodes of the bundled trees).
+A node with b2 = m1^2 - m2 <= 0 has no real omega_n. It lies outside the model's domain and gets no delay. On a step-driven RC line b2 = tau^2 (5a^2 - 1)(a^2 - 1) / 24 with a = 1 - x/l, which is negative over the first 55% of the line (``test_moments.py::test_rc_line_near_root_is_outside_the_domain``). The bench lists every such node with its ngspice delay, and ``signoff/pending`` holds each by name (48 nodes of the bundled trees).
 
 At the open end of a distributed RC line zeta = sqrt(24)/4 = 1.2247 and d = 0.3981 RC. The exact 50% delay of that node, from the series solution of the diffusion equation, is 0.3787 RC, so the form is 5.1% high there (``test_distributed_rc_line_open_end`` computes both).
 
@@ -119,7 +119,7 @@ Accuracy and the class bound
      - 7e-5%
    * - m2 at every node, on the scale of m1^2
      - 1%
-     - 0.002%
+     - 0.003%
    * - delay, in-domain nodes where 7.5% of the ngspice delay is at least 2 ps
      - 7.5%
      - 7.35% (short_line, 45 nm, 350 um)
@@ -127,7 +127,7 @@ Accuracy and the class bound
      - 2 ps
      - 1.97 ps (stubs, 45 nm, 150 um end)
 
-The specification's delay bound is 5% or 2 ps. The equivalent-Elmore form is a whole class held at 7.5%, 1.5 times that bound, for a measured reason. It is 5.1% high at the open end of a distributed RC line by its own closed form, and the bench measured +5.13%, +5.22% and +5.61% at the end of the 1 mm line at 22, 32 and 45 nm. Every report also counts the nodes within 5% (11 of 42 in-domain nodes). The paper's 3.5% is not used as a pass mark.
+The specification's delay bound is 5% or 2 ps. The equivalent-Elmore form is a whole class held at 7.5%, 1.5 times that bound, for a measured reason. It is 5.1% high at the open end of a distributed RC line by its own closed form, and the bench measured +5.13%, +5.22% and +5.61% at the end of the 1 mm line at 22, 32 and 45 nm. Every report also counts the nodes within 5% (71 of 102 in-domain nodes). The paper's 3.5% is not used as a pass mark.
 
 Inductive line ends miss 7.5% for another reason, and the class bound does not cover them. Two nodes miss and are left out of the written models, each listed in ``signoff/pending``: the 400 um end of ``short_line`` at 45 nm (+7.86%, zeta 1.12) and the 300 um stub end at 45 nm (+9.68%, 2.25 ps, zeta 1.06).
 
@@ -151,5 +151,11 @@ Bundled trees
    * - stubs
      - open lines of 20, 35, 50, 75, 100, 150, 200 and 300 um from one root
      - 8 of 8 at each node
+   * - balanced
+     - H-tree of depth 3: a 300 um trunk, then branches of 200, 150 and 100 um, eight sinks
+     - 14 of 15 at each node
+   * - unbalanced
+     - a 750 um trunk in three segments with stubs of 25 to 60 um and long branches of 350 to 500 um at several depths
+     - 6 of 12 at each node
 
 Taps on one long line are inside the domain only beyond about 55% of its length, so ``short_line`` never reaches the inductive range (its zeta stays at 1.12 or more). The stub ends do: zeta is 1.02 at the 50 um end at 22 nm and 1.06 at the 300 um end at 45 nm, and falls to 0.17 at the 20 um end at 45 nm. Each stub is driven by the ideal source alone, so its moments are those of a lone line of its length (``test_moments.py::test_branch_moments_see_only_the_shared_path``).
