@@ -97,3 +97,14 @@ def test_worker_count_follows_jobs(monkeypatch):
     monkeypatch.setenv("JIFFY_JOBS", "3")
     assert runner.worker_count(10) == 3
     assert runner.worker_count(2) == 2
+
+
+def test_ac_moments_of_one_rlc_node_match_the_closed_form(tmp_path):
+    # m1 = -RC = -1e-12 s, m2 = (RC)^2 - LC = 1e-24 - 5e-25 = 5e-25 s^2
+    sweeps = "\n".join(f"ac lin 1 {1e8 * 2 ** k!r} {1e8 * 2 ** k!r}\nprint frequency vr(n1) vi(n1)"
+                       for k in range(12))
+    text = (f"rlc moment probe\nvac in 0 dc 0 ac 1\nr1 in m 1k\nl1 m n1 5e-10\nc1 n1 0 1f\n"
+            f".control\nset numdgt=15\n{sweeps}\n.endc\n.end\n")
+    values = runner.run_in_folder(Deck("rlc", text, "moments", ("n1",)), tmp_path)
+    assert values["m1"]["n1"] == pytest.approx(-1e-12, rel=1e-6)
+    assert values["m2"]["n1"] == pytest.approx(5e-25, rel=1e-4)
