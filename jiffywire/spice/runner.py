@@ -137,7 +137,7 @@ def _run_job(deck, spiceinit):
 
 def worker_count(jobs):
     wanted = os.environ.get("JIFFY_JOBS")
-    count = int(wanted) if wanted else (os.cpu_count() or 1)
+    count = int(wanted) if wanted else len(os.sched_getaffinity(0))
     return max(1, min(count, jobs))
 
 
