@@ -58,7 +58,7 @@ First review
    * - R9
      - medium
      - The cache key left out init files, OSDI files and the parser, so stale numbers could be served.
-     - The key covers the deck, the ngspice version line, the run folder's and HOME's ``.spiceinit``, the system ``spinit``, included and OSDI files and the parser version. HOME is the run folder.
+     - The key covers the deck, the ngspice version line, the run folder's and HOME's ``.spiceinit``, the system ``spinit``, included and OSDI files, and the parser's version number and source text. HOME is the run folder.
      - ``test_runner.py::test_every_input_of_the_key_forces_a_fresh_run``
    * - R10
      - high

@@ -29,8 +29,12 @@ Table 1 gives width W, thickness T, dielectric height H, resistivity and a range
      - ``jiffy-wire run`` technology table
    * - Length l in equations (11) and (12)
      - the length of the straight segment, not of a pi section
-     - The partial inductances per unit length depend on the whole wire's length. A section length would make L grow with every refinement.
+     - The partial inductances per unit length depend on the whole wire's length. A section length would make L shrink with every refinement.
      - ``test_parasitics.py::test_inductance_follows_segment_length``
+   * - Exponents of equation (10)
+     - as printed, 0.25724 on both factors of the second term
+     - The paper is the specification here. The source formula of that term could not be consulted, so an exponent that differs there is not ruled out.
+     - hand calculation at 22 nm
    * - Totals, equation (13)
      - C = Cg + 2Cc and L = Lself + 2Lmut
      - one neighbour on each side
@@ -48,7 +52,7 @@ A tree file names a root (the driving point), segments from a parent node to a c
 
 where R_ik and L_ik are the resistance and inductance of the path shared by the routes from the root to i and to k. Expanding V_i(s) = 1 - sum_k (R_ik + s L_ik) s C_k V_k(s) in powers of s gives the same two lines, so the paper's form is used as printed. Both moments are computed in two passes each: the capacitance (or the C_k m1(k) product) downstream of every branch, accumulated from the leaves, then the path sums from the root. The cost is linear in the number of sections. ``scripts/moments_scaling.py`` measured 1.6 us per section from 10^4 to 10^6 sections (1.63 s for one million).
 
-The section count starts at 8 per piece and is doubled until, at every tree node, m1 moves by less than 0.01% of m1 and b2 = m1^2 - m2 moves by less than 0.01% of m1^2. m2 crosses zero on inductive lines, so it is never its own scale. A tree that is still moving at 65536 sections per piece stops with an error. The bundled trees settle at 32 sections per piece.
+The section count starts at 8 per piece and is doubled until, at every tree node, m1 moves by less than 0.01% of m1 and b2 = m1^2 - m2 moves by less than 0.01% of m1^2. m2 crosses zero on inductive lines, so it is never its own scale. A tree that is still moving at 65536 sections per piece stops with an error. The bundled trees settle at 32 sections per piece, and ``stubs`` at 128.
 
 The driving-point admittance moments y1 = sum C_k, y2 = sum C_k m1(k) and y3 = sum C_k m2(k) are computed in the same passes for the pi model of Release 3.
 
@@ -97,13 +101,13 @@ The decks in ``jiffywire/spice/templates`` carry the geometry as ``.param`` line
      - Deck
      - Reading
    * - step delay
-     - ``step.sp``: a 1 fs ramp at the root, Gear integration, reltol 1e-4, time step at most 1/2000 of the window
-     - first 50% crossing at each node, from 64 and from 128 sections per piece, with the finer one reported
+     - ``step.sp``: a 1 fs ramp at the root, Gear integration, reltol 1e-4
+     - first 50% crossing at each node, from 64 sections per piece with the time step at most 1/2000 of the window and from 128 with 1/4000, with the finer run reported
    * - m1 and m2
      - ``moments.sp``: AC points on twelve octaves, printed with 15 digits
      - m1 = Im(H)/omega, m2 = (1 - Re(H))/omega^2, extrapolated to zero frequency from the pair (omega, 2 omega) at which omega abs(m1) is nearest 2e-3
 
-The trapezoidal rule left numerical ringing on the inductive nodes, where the 64 and 128 section runs differed by up to 40%. Gear integration brought the in-domain nodes of ``line`` and ``short_line`` together to 0.01%. At ringing nodes outside the domain and at stub ends of 150 um or less the two runs still differ by up to 12% (0.37 ps at the 75 um end at 32 nm), which the bench prints as ``spice_pair_pct``. That figure gates nothing yet, and ``signoff/pending`` says so. A single AC pair for the whole tree lost the m2 of 20 um stubs in the solver's rounding (16% of m1^2), which is why each node takes its own octave.
+The trapezoidal rule left numerical ringing on the inductive nodes, where the 64 and 128 section runs differed by up to 40%. Gear integration brought the in-domain nodes of ``line`` and ``short_line`` together to 0.01%. The finer run also halves the largest time step, so the pair shows both errors. At ringing nodes outside the domain and at stub ends of 150 um or less the two runs still differ by up to 12% (0.37 ps at the 75 um end at 32 nm), which the bench prints as ``spice_pair_pct``. At that node a run with a tenth of the time step gave 3.05 ps against 2.97 ps, so the reference there is good to about 0.1 ps. The figure gates nothing yet, and ``signoff/pending`` says so. A single AC pair for the whole tree lost the m2 of 20 um stubs in the solver's rounding (16% of m1^2), which is why each node takes its own octave.
 
 Accuracy and the class bound
 ----------------------------
@@ -129,7 +133,7 @@ Accuracy and the class bound
 
 The specification's delay bound is 5% or 2 ps. The equivalent-Elmore form is a whole class held at 7.5%, 1.5 times that bound, for a measured reason. It is 5.1% high at the open end of a distributed RC line by its own closed form, and the bench measured +5.13%, +5.22% and +5.61% at the end of the 1 mm line at 22, 32 and 45 nm. Every report also counts the nodes within 5% (71 of 102 in-domain nodes). The paper's 3.5% is not used as a pass mark.
 
-Inductive line ends miss 7.5% for another reason, and the class bound does not cover them. Two nodes miss and are left out of the written models, each listed in ``signoff/pending``: the 400 um end of ``short_line`` at 45 nm (+7.86%, zeta 1.12) and the 300 um stub end at 45 nm (+9.68%, 2.25 ps, zeta 1.06).
+Inductive line ends miss 7.5% for another reason, and the class bound does not cover them. Inductance also raises nodes that pass: the 350 um tap of ``short_line`` is +4.74% at 22 nm and +7.35% at 45 nm, where the sum of C_k L_ik is 18% of b2, so it passes by a margin of 0.15%. Two nodes miss and are left out of the written models, each listed in ``signoff/pending``: the 400 um end of ``short_line`` at 45 nm (+7.86%, zeta 1.12) and the 300 um stub end at 45 nm (+9.68%, 2.25 ps, zeta 1.06).
 
 The 2 ps floor passes stub ends with large relative errors (the 45 nm, 150 um end is 38% high, 1.97 ps). The m2 row is what holds the inductance there: at 45 nm the sum of C_k L_ik is 25% of b2 at the 300 um stub end and 98% at the 20 um end, so dropping or scaling the inductance moves m2 by far more than 1% of m1^2. The planted faults show it (inductance times 1000 and times 0.001 both fail the m2 row).
 

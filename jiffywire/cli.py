@@ -7,7 +7,7 @@ from jiffywire import bench
 from jiffywire.delay import tree_delays
 from jiffywire.moments import ConvergenceError, tree_moments
 from jiffywire.spice.runner import SpiceError
-from jiffywire.pending import PendingError, accuracy_rows_pending, read_pending
+from jiffywire.pending import PendingError, guarded_rows_pending, read_pending
 from jiffywire.parasitics import mutual_inductance, per_unit_length
 from jiffywire.technology import NODES, technology
 from jiffywire.tree import TreeError, load_tree
@@ -82,9 +82,10 @@ def check_pending(args):
     print(f"{len(rows)} pending rows", file=sys.stderr)
     standing = []
     for configuration in args.configuration:
-        standing += accuracy_rows_pending(rows, configuration)
+        standing += guarded_rows_pending(rows, configuration)
     if standing:
-        print("accuracy rows stand in the pending list: " + ", ".join(standing), file=sys.stderr)
+        print("rows of the specification stand in the pending list: " + ", ".join(standing),
+              file=sys.stderr)
         return 1
     return 0
 
@@ -99,7 +100,7 @@ def main(argv=None):
     bench_parser = commands.add_parser("bench", help="a signoff bench; prints name = value")
     bench_parser.add_argument("name")
     pending_parser = commands.add_parser(
-        "pending", help="print signoff/pending; fail if an accuracy row stands in it")
+        "pending", help="print signoff/pending; fail if a [[spec]] row stands in it")
     pending_parser.add_argument("configuration", nargs="+")
     args = parser.parse_args(argv)
 

@@ -56,28 +56,28 @@ def node_rows(rows, name, check):
     return found
 
 
-def accuracy_rows(configuration_path):
-    """The configuration's name and its accuracy rows: the [[spec]] rows
-    whose figure is an error against ngspice (its name holds 'error')."""
+def guarded_rows(configuration_path):
+    """The configuration's name and the names of its [[spec]] rows. Every
+    one of them bounds an error against ngspice or guards this list, so
+    none may stand in it."""
     path = Path(configuration_path)
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise PendingError(f"{path}: cannot read: {error}") from None
-    name = data.get("name", path.stem)
     specs = data.get("spec", [])
     if not specs:
         raise PendingError(f"{path}: no [[spec]] rows")
-    rows = [spec["name"] for spec in specs if "error" in spec.get("figure", "")]
-    return name, rows
+    return data.get("name", path.stem), [spec["name"] for spec in specs]
 
 
-def accuracy_rows_pending(rows, configuration_path):
-    """Keys of pending rows that stand for an accuracy row; there must be none."""
-    name, accuracy = accuracy_rows(configuration_path)
+def guarded_rows_pending(rows, configuration_path):
+    """Keys of pending rows that stand for a row of the specification."""
+    name, specs = guarded_rows(configuration_path)
     found = []
     for row in rows:
-        if fnmatch.fnmatchcase(f"{name}:spec", row.key) or any(
-                fnmatch.fnmatchcase(f"{name}:spec:{spec}", row.key) for spec in accuracy):
+        key = row.key.lower()
+        if fnmatch.fnmatchcase(f"{name}:spec".lower(), key) or any(
+                fnmatch.fnmatchcase(f"{name}:spec:{spec}".lower(), key) for spec in specs):
             found.append(row.key)
     return found

@@ -61,5 +61,6 @@ def technology(node_nm, permittivity="mid"):
 
 
 def with_width(tech, width):
-    """A wider or narrower wire on the same pitch grid: spacing stays nominal."""
+    """A wider or narrower wire whose edge spacing to its neighbours stays
+    nominal, so the pitch changes with the width."""
     return replace(tech, width=width)

@@ -65,7 +65,8 @@ def test_floor_figure_absent_when_no_node_needs_it():
 
 def test_pending_mismatches():
     results = [node("a", 105, 100), node("c", None, 50), node("d", 140, 100)]
-    good = [Row("nodes:domain:line/22nm/c", "outside", 1), Row("nodes:miss:line/22nm/d", "miss", 2)]
+    good = [Row("nodes:domain:line/22nm/c", "outside; ngspice step delay 50.000 ps", 1),
+            Row("nodes:miss:line/22nm/d", "model 140 ps, +40.00% (+40 ps)", 2)]
     problems, left_out = pending_mismatches(results, good, "nodes")
     assert problems == [] and left_out == {("line", 22, "d")}
 
@@ -77,6 +78,19 @@ def test_pending_mismatches():
     assert "nodes:domain:line/22nm/a is listed outside the domain but is inside it" in text
     assert "nodes:miss:line/22nm/a is listed as a miss but now passes" in text
     assert "nodes:miss:line/45nm/zz names no node" in text
+
+    close = [Row("nodes:domain:line/22nm/c", "outside; ngspice step delay 50.0019 ps", 1),
+             Row("nodes:miss:line/22nm/d", "model 140 ps, +39.981% (+40 ps)", 2)]
+    assert pending_mismatches(results, close, "nodes")[0] == []
+    stale = [Row("nodes:domain:line/22nm/c", "outside; ngspice step delay 50.0021 ps", 1),
+             Row("nodes:miss:line/22nm/d", "model 140 ps, +39.979% (+40 ps)", 2)]
+    problems, _ = pending_mismatches(results, stale, "nodes")
+    assert problems == ["nodes:domain:line/22nm/c quotes ngspice delay 50.0021, measured 50.000",
+                        "nodes:miss:line/22nm/d quotes error % +39.979, measured +40.000"]
+    bare = [Row("nodes:domain:line/22nm/c", "outside", 1), Row("nodes:miss:line/22nm/d", "miss", 2)]
+    problems, _ = pending_mismatches(results, bare, "nodes")
+    assert problems == ["nodes:domain:line/22nm/c quotes no ngspice delay",
+                        "nodes:miss:line/22nm/d quotes no error %"]
 
 
 def test_suggested_rows():

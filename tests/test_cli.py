@@ -20,7 +20,7 @@ def test_pending_fails_when_an_accuracy_row_stands(tmp_path, capsys):
     assert main(["--pending", str(pending), "pending", config]) == 0
     pending.write_text("wires:spec:delay_pct  not met\n")
     assert main(["--pending", str(pending), "pending", config]) == 1
-    assert "accuracy rows stand" in capsys.readouterr().err
+    assert "rows of the specification stand" in capsys.readouterr().err
 
 
 def test_bad_tree_folder_fails(tmp_path, capsys):

@@ -3,12 +3,13 @@ from pathlib import Path
 
 import pytest
 
+from jiffywire.moments import build_ladder, ladder_moments
 from jiffywire.parasitics import per_unit_length
 from jiffywire.spice.decks import Deck, ladder, moment_deck, step_deck, wire_model
 from jiffywire.spice.runner import run_in_folder
 from jiffywire.spice import measure
 from jiffywire.technology import technology
-from jiffywire.tree import load_tree
+from jiffywire.tree import load_tree, parse_tree
 
 CASES = Path(__file__).parent / "cases"
 
@@ -46,7 +47,7 @@ def test_ngspice_evaluates_the_same_parasitics(node_nm, tmp_path, monkeypatch):
     wire = per_unit_length(tech, length)
     assert set(values) == set(names.values())
     for name, value in values.items():
-        assert value == pytest.approx(getattr(wire, name), rel=1e-9), name
+        assert value == pytest.approx(getattr(wire, name), rel=1e-9, abs=0), name
 
 
 def test_ladder_has_every_section_and_tree_node():
@@ -57,7 +58,7 @@ def test_ladder_has_every_section_and_tree_node():
     assert sum(line.startswith("L1_") for line in lines) == 4 * 8
     assert sum(line.startswith("CA1_") or line.startswith("CB1_") for line in lines) == 2 * 4 * 8
     for node in tree.nodes():
-        assert f" {node} " in text
+        assert f" t_{node} " in text
 
 
 def test_decks_do_not_depend_on_the_parasitic_code(monkeypatch):
@@ -68,3 +69,17 @@ def test_decks_do_not_depend_on_the_parasitic_code(monkeypatch):
     monkeypatch.setattr(parasitics.WireParasitics, "capacitance", property(lambda self: 0.0))
     monkeypatch.setattr(parasitics, "resistance", lambda tech: 0.0)
     assert (step_deck(tree, tech, 4).text, moment_deck(tree, tech, 4).text) == before
+
+
+def test_tree_names_that_look_like_ladder_nodes(tmp_path):
+    tree = parse_tree({
+        "name": "names", "root": "in", "technologies": [45],
+        "segments": [{"name": "w", "parent": "in", "child": "gnd", "length_um": 100,
+                      "taps": [{"node": "x1_2", "at_um": 30}, {"node": "m1_3", "at_um": 60}]}],
+        "sinks": ["gnd"]})
+    tech = technology(45)
+    values = run_in_folder(moment_deck(tree, tech, 4), tmp_path)
+    ladder = build_ladder(tree, tech, 4)
+    m1 = ladder_moments(ladder)[0]
+    for node in ("x1_2", "m1_3", "gnd"):
+        assert values["m1"][node] == pytest.approx(m1[ladder.tree_index[node]], rel=1e-6, abs=0)

@@ -28,27 +28,27 @@ def distributed_rc_step(t):
 def test_single_rlc_node_closed_form():
     r, l, c = 250.0, 2e-9, 40e-15
     m1, m2, inductive, admittance = ladder_moments(Ladder([0, 0], [0.0, r], [0.0, l], [0.0, c], {}))
-    assert m1[1] == pytest.approx(-r * c, rel=1e-12)
-    assert m2[1] == pytest.approx((r * c) ** 2 - l * c, rel=1e-12)
-    assert inductive[1] == pytest.approx(l * c, rel=1e-12)
-    assert admittance == pytest.approx((c, -r * c * c, c * ((r * c) ** 2 - l * c)), rel=1e-12)
+    assert m1[1] == pytest.approx(-r * c, rel=1e-12, abs=0)
+    assert m2[1] == pytest.approx((r * c) ** 2 - l * c, rel=1e-12, abs=0)
+    assert inductive[1] == pytest.approx(l * c, rel=1e-12, abs=0)
+    assert admittance == pytest.approx((c, -r * c * c, c * ((r * c) ** 2 - l * c)), rel=1e-12, abs=0)
 
     # H = 1 / (1 + RC s + LC s^2): omega_n = 1/sqrt(LC), zeta = (R/2) sqrt(C/L)
     node = equivalent_elmore(m1[1], m2[1])
-    assert node.omega_n == pytest.approx(1 / math.sqrt(l * c), rel=1e-12)
-    assert node.zeta == pytest.approx(r / 2 * math.sqrt(c / l), rel=1e-12)
+    assert node.omega_n == pytest.approx(1 / math.sqrt(l * c), rel=1e-12, abs=0)
+    assert node.zeta == pytest.approx(r / 2 * math.sqrt(c / l), rel=1e-12, abs=0)
     expected = (1.047 * math.exp(-node.zeta / 0.85) + 1.39 * node.zeta) * math.sqrt(l * c)
-    assert node.delay == pytest.approx(expected, rel=1e-12)
+    assert node.delay == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_distributed_rc_line_open_end():
     m1, m2, _, _ = ladder_moments(rc_line(2000))
-    assert m1[-1] == pytest.approx(-0.5, rel=1e-9)
-    assert m2[-1] == pytest.approx(5.0 / 24.0, rel=1e-5)
+    assert m1[-1] == pytest.approx(-0.5, rel=1e-9, abs=0)
+    assert m2[-1] == pytest.approx(5.0 / 24.0, rel=1e-5, abs=0)
 
     node = equivalent_elmore(m1[-1], m2[-1])
-    assert node.b2 == pytest.approx(1.0 / 24.0, rel=1e-4)
-    assert node.zeta == pytest.approx(math.sqrt(24) / 4, rel=1e-4)
+    assert node.b2 == pytest.approx(1.0 / 24.0, rel=1e-4, abs=0)
+    assert node.zeta == pytest.approx(math.sqrt(24) / 4, rel=1e-4, abs=0)
     assert node.delay == pytest.approx(0.3981, abs=5e-5)
 
     exact = brentq(lambda t: distributed_rc_step(t) - 0.5, 0.1, 1.0, xtol=1e-10)
@@ -78,11 +78,11 @@ def test_two_node_tree_by_hand():
     # m2b = m2a + R2 C2 * 7e-13 - L2 C2 = 1.67e-25 + 2.8e-25 - 4e-27       = 4.43e-25
     ladder = Ladder([0, 0, 1], [0.0, 100.0, 200.0], [0.0, 1e-12, 2e-12], [0.0, 1e-15, 2e-15], {})
     m1, m2, _, (y1, y2, y3) = ladder_moments(ladder)
-    assert m1[1:] == pytest.approx([-3e-13, -7e-13], rel=1e-12)
-    assert m2[1:] == pytest.approx([1.67e-25, 4.43e-25], rel=1e-12)
+    assert m1[1:] == pytest.approx([-3e-13, -7e-13], rel=1e-12, abs=0)
+    assert m2[1:] == pytest.approx([1.67e-25, 4.43e-25], rel=1e-12, abs=0)
     # y1 = C1 + C2, y2 = C1 m1a + C2 m1b = -3e-28 - 1.4e-27
-    assert (y1, y2) == pytest.approx((3e-15, -1.7e-27), rel=1e-12)
-    assert y3 == pytest.approx(1e-15 * 1.67e-25 + 2e-15 * 4.43e-25, rel=1e-12)
+    assert (y1, y2) == pytest.approx((3e-15, -1.7e-27), rel=1e-12, abs=0)
+    assert y3 == pytest.approx(1e-15 * 1.67e-25 + 2e-15 * 4.43e-25, rel=1e-12, abs=0)
 
 
 def test_branch_moments_see_only_the_shared_path():
@@ -99,8 +99,8 @@ def test_branch_moments_see_only_the_shared_path():
         "sinks": ["ea"]})
     tech = technology(22)
     both, one = tree_moments(tree, tech), tree_moments(alone, tech)
-    assert both.m1["ea"] == pytest.approx(one.m1["ea"], rel=1e-12)
-    assert both.m2["ea"] == pytest.approx(one.m2["ea"], rel=1e-12)
+    assert both.m1["ea"] == pytest.approx(one.m1["ea"], rel=1e-12, abs=0)
+    assert both.m2["ea"] == pytest.approx(one.m2["ea"], rel=1e-12, abs=0)
 
 
 def test_section_doubling_converges_and_count_limit_stops_it():
@@ -111,7 +111,7 @@ def test_section_doubling_converges_and_count_limit_stops_it():
     tech = technology(22)
     settled = tree_moments(tree, tech)
     finer = tree_moments(tree, tech, start_sections=settled.sections * 4)
-    assert settled.m1["e"] == pytest.approx(finer.m1["e"], rel=1e-4)
+    assert settled.m1["e"] == pytest.approx(finer.m1["e"], rel=1e-4, abs=0)
     assert settled.b2("e") == pytest.approx(finer.b2("e"), abs=1e-4 * settled.m1["e"] ** 2)
     with pytest.raises(ConvergenceError, match="still moving at 16 sections"):
         tree_moments(tree, tech, max_sections=16)
@@ -128,4 +128,4 @@ def test_balanced_tree_sinks_are_equal():
     moments = tree_moments(tree, technology(45))
     ends = [moments.m2[sink] for sink in tree.sinks]
     assert len(ends) == 8
-    assert max(ends) == pytest.approx(min(ends), rel=1e-12)
+    assert max(ends) == pytest.approx(min(ends), rel=1e-12, abs=0)

@@ -42,14 +42,14 @@ HAND = {
 @pytest.mark.parametrize("name", sorted(HAND))
 def test_22nm_1mm_against_hand_calculation(name):
     wire = per_unit_length(technology(22), 1e-3)
-    assert getattr(wire, name) == pytest.approx(HAND[name], rel=2e-4)
+    assert getattr(wire, name) == pytest.approx(HAND[name], rel=2e-4, abs=0)
 
 
 def test_inductance_follows_segment_length():
     short = per_unit_length(technology(22), 100e-6)
     long = per_unit_length(technology(22), 1e-3)
     # ln(10) more per metre for each of the three terms
-    assert long.inductance - short.inductance == pytest.approx(3 * 2e-7 * math.log(10), rel=1e-3)
+    assert long.inductance - short.inductance == pytest.approx(3 * 2e-7 * math.log(10), rel=1e-3, abs=0)
 
 
 def test_permittivity_readings():

@@ -1,6 +1,6 @@
 import pytest
 
-from jiffywire.pending import PendingError, accuracy_rows_pending, node_rows, read_pending
+from jiffywire.pending import PendingError, guarded_rows_pending, node_rows, read_pending
 
 CONFIG = """
 name = "wires"
@@ -53,21 +53,22 @@ def test_bad_node_item_fails(tmp_path):
     ("wires:spec:m1", True),
     ("wires:spec:m*", True),
     ("wires:spec", True),
-    ("wires:spec:count", False),
+    ("wires:spec:count", True),
+    ("wires:spec:M1", True),
     ("wires:domain:line/22nm/n250", False),
     ("drivers:spec:m1", False),
 ])
-def test_accuracy_rows_never_pending(tmp_path, key, standing):
+def test_specification_rows_never_pending(tmp_path, key, standing):
     config = write(tmp_path, "wires.toml", CONFIG)
     rows = read_pending(write(tmp_path, "pending", f"{key}  reason\n"))
-    assert bool(accuracy_rows_pending(rows, config)) is standing
+    assert bool(guarded_rows_pending(rows, config)) is standing
 
 
 def test_unreadable_configuration_fails(tmp_path):
     rows = read_pending(write(tmp_path, "pending", "a:b  reason\n"))
     with pytest.raises(PendingError, match="cannot read"):
-        accuracy_rows_pending(rows, tmp_path / "absent.toml")
+        guarded_rows_pending(rows, tmp_path / "absent.toml")
     with pytest.raises(PendingError, match="cannot read"):
-        accuracy_rows_pending(rows, write(tmp_path, "bad.toml", "[[spec]\n"))
+        guarded_rows_pending(rows, write(tmp_path, "bad.toml", "[[spec]\n"))
     with pytest.raises(PendingError, match="no \\[\\[spec\\]\\] rows"):
-        accuracy_rows_pending(rows, write(tmp_path, "empty.toml", "name = 'x'\n"))
+        guarded_rows_pending(rows, write(tmp_path, "empty.toml", "name = 'x'\n"))

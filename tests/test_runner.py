@@ -11,13 +11,13 @@ OSDI = Path("/opt/pdk/asap7/models/osdi/bsimcmg.osdi")
 RC_DECK = """rc step probe
 {include}
 vstep in 0 pwl(0 0 1f 1)
-r1 in n1 1k
-c1 n1 0 1p
+r1 in t_n1 1k
+c1 t_n1 0 1p
 .control
 set numdgt=15
 tran 1p 5n 0 5p
-meas tran d_n1 trig v(in) val=0.5 rise=1 targ v(n1) val=0.5 rise=1
-print d_n1
+meas tran d_t_n1 trig v(in) val=0.5 rise=1 targ v(t_n1) val=0.5 rise=1
+print d_t_n1
 .endc
 .end
 """
@@ -29,7 +29,7 @@ def rc_deck(include="", name="rc"):
 
 def test_rc_delay_is_ln2_rc(tmp_path):
     values = runner.run_in_folder(rc_deck(), tmp_path / "run")
-    assert values["delay"]["n1"] == pytest.approx(0.693147e-9, rel=1e-4)
+    assert values["delay"]["n1"] == pytest.approx(0.693147e-9, rel=1e-4, abs=0)
     assert (tmp_path / "run" / ".spiceinit").read_text() == runner.SPICEINIT
 
 
@@ -78,6 +78,8 @@ def test_every_input_of_the_key_forces_a_fresh_run(tmp_path, monkeypatch):
         "ngspice version": lambda: monkeypatch.setattr(
             runner, "ngspice_version", lambda: "ngspice-99 : another build"),
         "parser version": lambda: monkeypatch.setattr(measure, "PARSER_VERSION", 999),
+        "parser source": lambda: monkeypatch.setattr(
+            runner, "parser_source", lambda: "AC_TARGET = 1e-6\n"),
     }
     for what, change in changes.items():
         changed = change()
@@ -101,10 +103,10 @@ def test_worker_count_follows_jobs(monkeypatch):
 
 def test_ac_moments_of_one_rlc_node_match_the_closed_form(tmp_path):
     # m1 = -RC = -1e-12 s, m2 = (RC)^2 - LC = 1e-24 - 5e-25 = 5e-25 s^2
-    sweeps = "\n".join(f"ac lin 1 {1e8 * 2 ** k!r} {1e8 * 2 ** k!r}\nprint frequency vr(n1) vi(n1)"
+    sweeps = "\n".join(f"ac lin 1 {1e8 * 2 ** k!r} {1e8 * 2 ** k!r}\nprint frequency vr(t_n1) vi(t_n1)"
                        for k in range(12))
-    text = (f"rlc moment probe\nvac in 0 dc 0 ac 1\nr1 in m 1k\nl1 m n1 5e-10\nc1 n1 0 1f\n"
+    text = (f"rlc moment probe\nvac in 0 dc 0 ac 1\nr1 in m 1k\nl1 m t_n1 5e-10\nc1 t_n1 0 1f\n"
             f".control\nset numdgt=15\n{sweeps}\n.endc\n.end\n")
     values = runner.run_in_folder(Deck("rlc", text, "moments", ("n1",)), tmp_path)
-    assert values["m1"]["n1"] == pytest.approx(-1e-12, rel=1e-6)
-    assert values["m2"]["n1"] == pytest.approx(5e-25, rel=1e-4)
+    assert values["m1"]["n1"] == pytest.approx(-1e-12, rel=1e-6, abs=0)
+    assert values["m2"]["n1"] == pytest.approx(5e-25, rel=1e-4, abs=0)

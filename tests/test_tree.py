@@ -11,8 +11,8 @@ def test_line_nodes_in_order():
     tree = load_tree(CASES / "line.json")
     assert tree.nodes() == ["n250", "n500", "n750", "n1000"]
     lengths = [tree.graph.edges[e]["length"] for e in tree.graph.edges]
-    assert sum(lengths) == pytest.approx(1e-3)
-    assert all(tree.graph.edges[e]["segment_length"] == pytest.approx(1e-3) for e in tree.graph.edges)
+    assert sum(lengths) == pytest.approx(1e-3, rel=1e-12, abs=0)
+    assert all(tree.graph.edges[e]["segment_length"] == pytest.approx(1e-3, rel=1e-12, abs=0) for e in tree.graph.edges)
 
 
 def test_bundled_trees_load():

@@ -5,6 +5,8 @@ from string import Template
 
 import networkx as nx
 
+from jiffywire.spice.measure import spice_name
+
 # bounds used only to size the time window and the AC frequencies, so that
 # the decks never depend on the model's parasitic code
 _CAPACITANCE_PER_PERMITTIVITY = 14.0
@@ -21,10 +23,6 @@ class Deck:
 
 def _template(name):
     return Template(resources.files("jiffywire.spice").joinpath("templates", name).read_text())
-
-
-def spice_name(node):
-    return node.lower()
 
 
 def wire_model(tech):
@@ -82,10 +80,11 @@ def time_constant_bound(tree, tech):
     return resistance * capacitance + flight
 
 
-def step_deck(tree, tech, sections):
+def step_deck(tree, tech, sections, time_steps=2000):
+    """The time step is held to 1/time_steps of the window at the most."""
     nodes = tuple(tree.nodes())
     tstop = time_constant_bound(tree, tech)
-    tmax = tstop / 2000
+    tmax = tstop / time_steps
     measures = "\n".join(
         f"meas tran d_{spice_name(n)} trig v({spice_name(tree.root)}) val=0.5 rise=1 "
         f"targ v({spice_name(n)}) val=0.5 rise=1" for n in nodes)
@@ -94,7 +93,7 @@ def step_deck(tree, tech, sections):
         wire_model=wire_model(tech), ladder=ladder(tree, sections), root=spice_name(tree.root),
         tmax=f"{tmax:.4g}", tstop=f"{tstop:.4g}", measures=measures,
         results=" ".join(f"d_{spice_name(n)}" for n in nodes))
-    return Deck(f"step_{tree.name}_{tech.node_nm}nm_{sections}", text, "step", nodes)
+    return Deck(f"step_{tree.name}_{tech.node_nm}nm_{sections}_{time_steps}", text, "step", nodes)
 
 
 def moment_deck(tree, tech, sections, octaves=12):

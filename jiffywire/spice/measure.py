@@ -11,6 +11,12 @@ class MeasureError(ValueError):
     pass
 
 
+def spice_name(node):
+    """Deck name of a tree node. The prefix keeps tree names apart from the
+    ladder's own nodes and from names that ngspice reserves, such as gnd."""
+    return f"t_{node.lower()}"
+
+
 def _number(name, text):
     try:
         value = float(text)
@@ -36,7 +42,7 @@ def _printed(output):
 
 def parse_step(deck, output):
     delays = {}
-    wanted = {f"d_{node.lower()}": node for node in deck.nodes}
+    wanted = {f"d_{spice_name(node)}": node for node in deck.nodes}
     for name, text in _printed(output):
         if name in wanted:
             if wanted[name] in delays:
@@ -81,7 +87,7 @@ def parse_moments(deck, output):
     for node in deck.nodes:
         estimates = []
         for point in points:
-            real, imaginary = f"vr({node.lower()})", f"vi({node.lower()})"
+            real, imaginary = f"vr({spice_name(node)})", f"vi({spice_name(node)})"
             if real not in point or imaginary not in point:
                 raise MeasureError(f"no AC value for {node} at {point['frequency']} Hz")
             omega = 2 * math.pi * point["frequency"]

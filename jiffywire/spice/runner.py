@@ -52,6 +52,10 @@ def _environment(run_folder):
     return env
 
 
+def parser_source():
+    return Path(measure.__file__).read_text()
+
+
 def _file_digest(path, what, deck_name):
     path = Path(path)
     if not path.is_file():
@@ -61,15 +65,15 @@ def _file_digest(path, what, deck_name):
 
 def cache_key(deck, spiceinit=None, version=None, spinit=None):
     """SHA-256 over the deck, the ngspice version line, every init file that
-    ngspice reads (run folder, HOME, system), every included and loaded file
-    and the measurement parser's version."""
+    ngspice reads (run folder, HOME, system), every included and loaded file,
+    and the measurement parser's version number and source."""
     spiceinit = SPICEINIT if spiceinit is None else spiceinit
     version = ngspice_version() if version is None else version
     spinit = system_spinit() if spinit is None else Path(spinit)
     digest = hashlib.sha256()
     for part in (deck.text, version, spiceinit, spiceinit,
                  _file_digest(spinit, "system spinit", deck.name),
-                 str(measure.PARSER_VERSION)):
+                 str(measure.PARSER_VERSION), parser_source()):
         digest.update(part.encode())
         digest.update(b"\0")
     for path in _INCLUDE.findall(deck.text):
