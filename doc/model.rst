@@ -1,7 +1,7 @@
 The nominal wire model
 ======================
 
-jiffy-wire follows "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 builds the nominal chain of that paper: the global-wire geometry of its Table 1, the parasitic equations (8) to (13), the moments of equation (16) at every node of a tree, and the equivalent-Elmore delay of equations (21) to (23). The paper leaves some quantities open and has slips in others, so each reading below is derived again and named with the test that covers it. Figures quoted here come from ``jiffy-wire bench nominal`` at commit bc63a5f, whose per-node table is committed as ``doc/reports/nominal.txt``.
+jiffy-wire follows "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 builds the nominal chain of that paper: the global-wire geometry of its Table 1, the parasitic equations (8) to (13), the moments of equation (16) at every node of a tree, and the equivalent-Elmore delay of equations (21) to (23). The paper leaves some quantities open and has slips in others, so each reading below is derived again and named with the test that covers it. Figures quoted here come from ``jiffy-wire bench nominal`` at commit 657147f, whose per-node table is committed as ``doc/reports/nominal.txt``.
 
 Geometry and parasitics
 -----------------------
