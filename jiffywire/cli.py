@@ -10,7 +10,7 @@ from jiffywire.spice.runner import SpiceError
 from jiffywire.pending import PendingError, guarded_rows_pending, read_pending
 from jiffywire.parasitics import mutual_inductance, per_unit_length
 from jiffywire.technology import NODES, technology
-from jiffywire.tree import TreeError, load_tree
+from jiffywire.tree import TreeError
 
 
 def technology_table():
@@ -39,27 +39,21 @@ def run(args):
     lines += technology_table() + [""]
     lines += [f"{'tree/node':<26} {'m1 s':>12} {'m2 s^2':>12} {'b2 s^2':>12} {'zeta':>7} "
               f"{'omega_n rad/s':>14} {'delay ps':>10} {'eps low ps':>10} {'eps high ps':>11}"]
-    for name in bench.BUNDLED_TREES:
-        tree = load_tree(Path(args.cases) / f"{name}.json")
-        for node_nm in tree.technologies:
-            delays = {}
-            for reading in ("mid", "low", "high"):
-                moments = tree_moments(tree, technology(node_nm, reading))
-                delays[reading] = tree_delays(moments)
-                if reading == "mid":
-                    nominal = moments
-            for node in tree.nodes():
-                d = delays["mid"][node]
-                label = f"{tree.name}/{node_nm}nm/{node}"
-                if d.in_domain:
-                    ends = " ".join(f"{delays[r][node].delay * 1e12:>{w}.3f}"
-                                    if delays[r][node].in_domain else f"{'outside':>{w}}"
-                                    for r, w in (("low", 10), ("high", 11)))
-                    tail = f"{d.zeta:>7.3f} {d.omega_n:>14.4e} {d.delay * 1e12:>10.3f} {ends}"
-                else:
-                    tail = f"{'-':>7} {'-':>14} {'outside':>10} {'-':>10} {'-':>11}"
-                lines.append(f"{label:<26} {nominal.m1[node]:>12.4e} {nominal.m2[node]:>12.4e} "
-                             f"{d.b2:>12.4e} {tail}")
+    for tree, tech, moments, delays in bench.model_results(bench.BUNDLED_TREES, args.cases):
+        ends = {reading: tree_delays(tree_moments(tree, technology(tech.node_nm, reading)))
+                for reading in ("low", "high")}
+        for node in tree.nodes():
+            d = delays[node]
+            label = f"{tree.name}/{tech.name}/{node}"
+            if d.in_domain:
+                others = " ".join(f"{ends[r][node].delay * 1e12:>{w}.3f}"
+                                  if ends[r][node].in_domain else f"{'outside':>{w}}"
+                                  for r, w in (("low", 10), ("high", 11)))
+                tail = f"{d.zeta:>7.3f} {d.omega_n:>14.4e} {d.delay * 1e12:>10.3f} {others}"
+            else:
+                tail = f"{'-':>7} {'-':>14} {'outside':>10} {'-':>10} {'-':>11}"
+            lines.append(f"{label:<26} {moments.m1[node]:>12.4e} {moments.m2[node]:>12.4e} "
+                         f"{d.b2:>12.4e} {tail}")
     path = reports / "run.txt"
     path.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
