@@ -14,6 +14,8 @@ and the tests, with the sign-off, are
 
 `jiffy-wire run` writes the per-node report to `build/reports/run.txt`. `jiffy-wire bench nominal` runs the ngspice reference on the bundled trees at 22, 32 and 45 nm, prints its figures as `name = value`, and writes the per-node table to `build/reports/nominal.txt`. `jiffy-wire pending signoff/wires.toml` prints the open items and fails if an accuracy row stands among them.
 
+Two scripts serve the developers. `scripts/moments_scaling.py` times m1 and m2 on a 1 mm line of 10^4 to 10^6 sections, to show that the cost is linear. `scripts/update_pending.py` rewrites the node rows of `signoff/pending` from the last nominal bench, whose `pending_list` row fails until the list and the measurement agree.
+
 ## Tools
 
 | tool | used for |
