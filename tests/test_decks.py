@@ -83,3 +83,20 @@ def test_tree_names_that_look_like_ladder_nodes(tmp_path):
     m1 = ladder_moments(ladder)[0]
     for node in ("x1_2", "m1_3", "gnd"):
         assert values["m1"][node] == pytest.approx(m1[ladder.tree_index[node]], rel=1e-6, abs=0)
+
+
+def test_segment_width_reaches_model_and_deck(tmp_path):
+    tree = parse_tree({
+        "name": "wide", "root": "in", "technologies": [22],
+        "segments": [{"name": "trunk", "parent": "in", "child": "a", "length_um": 100},
+                     {"name": "wide", "parent": "a", "child": "b", "length_um": 100,
+                      "width_nm": 66}],
+        "sinks": ["b"]})
+    tech = technology(22)
+    ladder = build_ladder(tree, tech, 4)
+    # rho l / (W T) over the wide piece, at twice the width
+    wide = sum(ladder.resistance[1 + 4:])
+    assert wide == pytest.approx(4.2e-8 * 100e-6 / (66e-9 * 85.8e-9), rel=1e-12, abs=0)
+    values = run_in_folder(moment_deck(tree, tech, 4), tmp_path)
+    m1 = ladder_moments(ladder)[0]
+    assert values["m1"]["b"] == pytest.approx(m1[ladder.tree_index["b"]], rel=1e-6, abs=0)
