@@ -56,30 +56,43 @@ def parser_source():
     return Path(measure.__file__).read_text()
 
 
-def _file_digest(path, what, deck_name):
+def _file_digest(path, what, owner):
     path = Path(path)
     if not path.is_file():
-        raise SpiceError(f"deck {deck_name}: {what} {path} does not exist")
+        raise SpiceError(f"{owner}: {what} {path} does not exist")
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
-def cache_key(deck, spiceinit=None, version=None, spinit=None):
-    """SHA-256 over the deck, the ngspice version line, every init file that
-    ngspice reads (run folder, HOME, system), every included and loaded file,
-    and the measurement parser's version number and source."""
+def settings_digest(spiceinit=None, version=None, spinit=None):
+    """SHA-256 over what every deck of a run shares: the ngspice version line,
+    every init file that ngspice reads (run folder, HOME, system), the OSDI
+    files they load, and the measurement parser's version number and source."""
     spiceinit = SPICEINIT if spiceinit is None else spiceinit
     version = ngspice_version() if version is None else version
     spinit = system_spinit() if spinit is None else Path(spinit)
     digest = hashlib.sha256()
-    for part in (deck.text, version, spiceinit, spiceinit,
-                 _file_digest(spinit, "system spinit", deck.name),
+    for part in (version, spiceinit, spiceinit, _file_digest(spinit, "system spinit", "ngspice set-up"),
                  str(measure.PARSER_VERSION), parser_source()):
         digest.update(part.encode())
         digest.update(b"\0")
+    for path in _OSDI.findall(spiceinit):
+        digest.update(_file_digest(path, "OSDI file", "ngspice set-up").encode())
+    return digest.hexdigest()
+
+
+def cache_key(deck, spiceinit=None, version=None, spinit=None, settings=None):
+    """SHA-256 over the deck, every file that it includes or loads, and the
+    settings digest, which a caller of many decks can compute once."""
+    if settings is None:
+        settings = settings_digest(spiceinit, version, spinit)
+    digest = hashlib.sha256()
+    for part in (deck.text, settings):
+        digest.update(part.encode())
+        digest.update(b"\0")
     for path in _INCLUDE.findall(deck.text):
-        digest.update(_file_digest(path, "included file", deck.name).encode())
-    for path in _OSDI.findall(spiceinit) + _OSDI.findall(deck.text):
-        digest.update(_file_digest(path, "OSDI file", deck.name).encode())
+        digest.update(_file_digest(path, "included file", f"deck {deck.name}").encode())
+    for path in _OSDI.findall(deck.text):
+        digest.update(_file_digest(path, "OSDI file", f"deck {deck.name}").encode())
     return digest.hexdigest()
 
 
@@ -152,8 +165,9 @@ def run_decks(decks, build="build"):
     if len(decks) > RUN_LIMIT:
         raise SpiceError(f"{len(decks)} decks asked for, more than the limit of {RUN_LIMIT}")
     cache = Cache(Path(build) / "cache")
-    spiceinit, version, spinit = SPICEINIT, ngspice_version(), system_spinit()
-    keys = [cache_key(deck, spiceinit, version, spinit) for deck in decks]
+    spiceinit = SPICEINIT
+    settings = settings_digest(spiceinit)
+    keys = [cache_key(deck, settings=settings) for deck in decks]
     results = [cache.get(key) for key in keys]
     missing = [i for i, value in enumerate(results) if value is None]
 
