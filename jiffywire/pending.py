@@ -56,16 +56,28 @@ def node_rows(rows, name, check):
     return found
 
 
-def guarded_rows(configuration_path):
-    """The configuration's name and the names of its [[spec]] rows. Every
-    one of them bounds an error against ngspice or guards this list, so
-    none may stand in it."""
-    path = Path(configuration_path)
+def _read_toml(path):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise PendingError(f"{path}: cannot read: {error}") from None
-    specs = data.get("spec", [])
+
+
+def guarded_rows(configuration_path):
+    """The configuration's name and the names of its [[spec]] rows, its
+    included files' (the locked limits) among them. Every one of them
+    bounds an error against ngspice or guards this list, so none may
+    stand in it."""
+    path = Path(configuration_path)
+    data = _read_toml(path)
+    specs = list(data.get("spec", []))
+
+    # include paths are relative to the project root, the folder above signoff/
+    root = path.resolve().parent.parent
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        specs += _read_toml(root / name).get("spec", [])
+
     if not specs:
         raise PendingError(f"{path}: no [[spec]] rows")
     return data.get("name", path.stem), [spec["name"] for spec in specs]

@@ -17,6 +17,10 @@ class Technology:
     resistivity: float
     permittivity_range: tuple
     permittivity: float
+    equation_10: str
+    height_exponent: float
+    coupling: bool = True
+    mutual: bool = True
 
     @property
     def name(self):
@@ -33,10 +37,16 @@ _TABLE_1 = {
 
 NODES = tuple(sorted(_TABLE_1))
 
+# exponent of H/(H + 8.961S) in the fringe term of equation (10); the paper
+# prints 0.25724, which misses its own Table 2 drop without coupling by about
+# 3 points and makes C 16 to 17% high, while 0.7571 meets it
+EQUATION_10_READINGS = {"table2": 0.7571, "printed": 0.25724}
 
-def technology(node_nm, permittivity="mid"):
-    """Nominal geometry with spacing equal to width and the permittivity
-    taken at the low end, the midpoint or the high end of the range."""
+
+def technology(node_nm, permittivity="mid", equation_10="table2"):
+    """Nominal geometry with spacing equal to width, the permittivity taken
+    at the low end, the midpoint or the high end of the range, and a named
+    reading of equation (10)."""
     try:
         width, thickness, height, resistivity, span = _TABLE_1[int(node_nm)]
     except (KeyError, TypeError, ValueError):
@@ -47,6 +57,9 @@ def technology(node_nm, permittivity="mid"):
     choices = {"low": span[0], "mid": 0.5 * (span[0] + span[1]), "high": span[1]}
     if permittivity not in choices:
         raise TechnologyError(f"unknown permittivity reading {permittivity!r}")
+    if equation_10 not in EQUATION_10_READINGS:
+        raise TechnologyError(f"unknown reading of equation (10) {equation_10!r}: known are "
+                              + ", ".join(EQUATION_10_READINGS))
 
     return Technology(
         node_nm=int(node_nm),
@@ -57,7 +70,15 @@ def technology(node_nm, permittivity="mid"):
         resistivity=resistivity * 1e-8,
         permittivity_range=span,
         permittivity=choices[permittivity],
+        equation_10=equation_10,
+        height_exponent=EQUATION_10_READINGS[equation_10],
     )
+
+
+def without_neighbours(tech, coupling=False, mutual=False):
+    """The columns of Table 2: the same wire with its two neighbours'
+    coupling capacitance or mutual inductance left out of equation (13)."""
+    return replace(tech, coupling=coupling, mutual=mutual)
 
 
 def with_width(tech, width):

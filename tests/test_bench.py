@@ -1,6 +1,6 @@
 import pytest
 
-from jiffywire.bench import NodeResult, figures, pending_mismatches, suggested_rows, worst
+from jiffywire.bench import NodeResult, figures, node_table, pending_mismatches, suggested_rows, worst
 from jiffywire.pending import Row
 
 
@@ -98,3 +98,11 @@ def test_suggested_rows():
     assert rows[0].startswith("nodes:domain:line/22nm/c  outside the two-pole domain")
     assert rows[1].startswith("nodes:miss:line/22nm/d  model 140.000 ps against ngspice 100.000 ps")
     assert len(rows) == 2
+
+
+def test_node_table_status():
+    results = [node("a", 105, 100), node("c", None, 50), node("d", 140, 100), node("e", 110, 100)]
+    table = node_table(results, {("line", 22, "d")})
+    status = {line.split()[0]: line.split()[1] for line in table[1:]}
+    assert status == {"line/22nm/a": "in", "line/22nm/c": "out", "line/22nm/d": "left",
+                      "line/22nm/e": "miss"}

@@ -1,16 +1,63 @@
 from pathlib import Path
 
+import pytest
+
 from jiffywire.cli import main
 
 ROOT = Path(__file__).parent.parent
+CASES = ROOT / "tests" / "cases"
+FORK = str(CASES / "fork.json")
 
 
 def test_run_writes_every_node(tmp_path, capsys):
-    assert main(["--cases", str(ROOT / "tests" / "cases"), "--build", str(tmp_path), "run"]) == 0
+    assert main(["--cases", str(CASES), "--build", str(tmp_path), "run"]) == 0
     text = (tmp_path / "reports" / "run.txt").read_text()
     assert "line/22nm/n1000" in text and "stubs/45nm/e20" in text
     rows = [line.split() for line in text.splitlines()]
     assert sum(row[6:7] == ["outside"] for row in rows) == 48
+
+
+def test_run_on_a_tree_file_narrowed_to_one_technology(tmp_path, capsys):
+    assert main(["--build", str(tmp_path), "run", FORK, "--technology", "45"]) == 0
+    labels = [line.split()[0] for line in capsys.readouterr().out.splitlines()
+              if line.startswith("fork/")]
+    assert labels == ["fork/45nm/mid", "fork/45nm/split", "fork/45nm/far", "fork/45nm/near"]
+
+
+def test_compare_on_a_tree_file(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    assert main(["--build", str(tmp_path), "--pending", str(pending), "compare", FORK]) == 0
+    out = capsys.readouterr().out
+    rows = {line.split()[0]: line.split()[1] for line in out.splitlines()
+            if line.startswith("fork/")}
+    assert rows == {f"fork/{nm}nm/{node}": status for nm in (22, 45)
+                    for node, status in (("mid", "out"), ("split", "in"), ("far", "in"),
+                                         ("near", "in"))}
+    assert "6 nodes in the domain, 2 outside it" in out
+    assert not pending.exists()
+
+
+BAD = [
+    (["run", str(CASES / "absent.json")], "absent.json: cannot read"),
+    (["compare", str(CASES / "bad" / "invalid_json.json")], "invalid_json.json: invalid JSON at line"),
+    (["run", str(CASES / "bad" / "cycle.json")], "cycle.json: segment 'loop1', 'loop2': segments form a cycle"),
+    (["compare", str(CASES / "bad" / "unknown_technology.json")],
+     "unknown_technology.json: tree: unknown technology 65"),
+    (["run", FORK, "--technology", "90"], "--technology 90: unknown technology '90'"),
+    (["compare", FORK, "--technology", "32"], "fork.json: tree: runs at 22 nm, 45 nm only"),
+    (["run", FORK, str(CASES / "bad" / "two_parents.json")], "two_parents.json: segment"),
+]
+
+
+@pytest.mark.parametrize("args, message", BAD, ids=[" ".join(a[:1] + a[-1:]) for a, _ in BAD])
+def test_bad_input_is_one_line_and_writes_nothing(args, message, tmp_path, capsys):
+    build = tmp_path / "build"
+    assert main(["--build", str(build)] + args) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    lines = captured.err.splitlines()
+    assert len(lines) == 1 and message in lines[0], captured.err
+    assert not build.exists()
 
 
 def test_pending_fails_when_an_accuracy_row_stands(tmp_path, capsys):
@@ -18,14 +65,16 @@ def test_pending_fails_when_an_accuracy_row_stands(tmp_path, capsys):
     pending.write_text("nodes:domain:line/22nm/n250  outside\n")
     config = str(ROOT / "signoff" / "wires.toml")
     assert main(["--pending", str(pending), "pending", config]) == 0
-    pending.write_text("wires:spec:delay_pct  not met\n")
-    assert main(["--pending", str(pending), "pending", config]) == 1
-    assert "rows of the specification stand" in capsys.readouterr().err
+    for row in ("wires:spec:delay_pct", "wires:spec:pending_list"):
+        pending.write_text(f"{row}  not met\n")
+        assert main(["--pending", str(pending), "pending", config]) == 1
+        assert "rows of the specification stand" in capsys.readouterr().err
 
 
 def test_bad_tree_folder_fails(tmp_path, capsys):
-    assert main(["--cases", str(tmp_path), "--build", str(tmp_path), "run"]) == 1
+    assert main(["--cases", str(tmp_path), "--build", str(tmp_path / "build"), "run"]) == 2
     assert "cannot read" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
 
 
 def test_unknown_bench_fails(capsys):

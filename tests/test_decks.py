@@ -8,15 +8,18 @@ from jiffywire.parasitics import per_unit_length
 from jiffywire.spice.decks import Deck, ladder, moment_deck, step_deck, wire_model
 from jiffywire.spice.runner import run_in_folder
 from jiffywire.spice import measure
-from jiffywire.technology import technology
+from jiffywire.technology import technology, without_neighbours
 from jiffywire.tree import load_tree, parse_tree
 
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.mark.parametrize("node_nm", [22, 45])
-def test_ngspice_evaluates_the_same_parasitics(node_nm, tmp_path, monkeypatch):
-    tech = technology(node_nm)
+@pytest.mark.parametrize("node_nm, reading, coupling, mutual", [
+    (22, "table2", True, True), (45, "table2", True, True), (22, "printed", True, True),
+    (45, "table2", False, True), (45, "printed", True, False)])
+def test_ngspice_evaluates_the_same_parasitics(node_nm, reading, coupling, mutual, tmp_path,
+                                               monkeypatch):
+    tech = without_neighbours(technology(node_nm, equation_10=reading), coupling, mutual)
     length = 250e-6
     text = "\n".join([
         f"parasitics of {node_nm} nm evaluated by ngspice",
@@ -46,8 +49,12 @@ def test_ngspice_evaluates_the_same_parasitics(node_nm, tmp_path, monkeypatch):
     values = run_in_folder(Deck("parasitics", text, "parasitics", ()), tmp_path)
     wire = per_unit_length(tech, length)
     assert set(values) == set(names.values())
+    # a Table 2 column drops its term from the totals only; the deck still
+    # evaluates the term itself, which the model then reports as zero
+    full = per_unit_length(technology(node_nm, equation_10=reading), length)
     for name, value in values.items():
-        assert value == pytest.approx(getattr(wire, name), rel=1e-9, abs=0), name
+        expected = getattr(wire if name in ("capacitance", "inductance") else full, name)
+        assert value == pytest.approx(expected, rel=1e-9, abs=0), name
 
 
 def test_ladder_has_every_section_and_tree_node():

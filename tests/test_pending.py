@@ -72,3 +72,25 @@ def test_unreadable_configuration_fails(tmp_path):
         guarded_rows_pending(rows, write(tmp_path, "bad.toml", "[[spec]\n"))
     with pytest.raises(PendingError, match="no \\[\\[spec\\]\\] rows"):
         guarded_rows_pending(rows, write(tmp_path, "empty.toml", "name = 'x'\n"))
+
+
+def test_rows_of_an_included_lock_are_guarded(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    write(tmp_path, "signoff/wires.limits.toml", CONFIG.replace('name = "wires"\n', ""))
+    config = write(tmp_path, "signoff/wires.toml",
+                   'include = "signoff/wires.limits.toml"\n[[spec]]\nname = "own"\n'
+                   'figure = "nominal.x"\nmax = 0\n')
+    for key in ("wires:spec:m1", "wires:spec:count", "wires:spec:own"):
+        rows = read_pending(write(tmp_path, "pending", f"{key}  reason\n"))
+        assert guarded_rows_pending(rows, config) == [key]
+
+
+def test_missing_or_garbled_include_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    config = write(tmp_path, "signoff/wires.toml", 'include = "signoff/absent.toml"\n')
+    rows = read_pending(write(tmp_path, "pending", "a:b  reason\n"))
+    with pytest.raises(PendingError, match="absent.toml: cannot read"):
+        guarded_rows_pending(rows, config)
+    write(tmp_path, "signoff/absent.toml", "[[spec]\n")
+    with pytest.raises(PendingError, match="absent.toml: cannot read"):
+        guarded_rows_pending(rows, config)

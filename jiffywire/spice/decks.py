@@ -25,6 +25,14 @@ def _template(name):
     return Template(resources.files("jiffywire.spice").joinpath("templates", name).read_text())
 
 
+def _variant(tech):
+    """Deck-name suffix of a reading or Table 2 column other than the default."""
+    parts = [] if tech.equation_10 == "table2" else [f"eq10{tech.equation_10}"]
+    parts += [] if tech.coupling else ["nocc"]
+    parts += [] if tech.mutual else ["nolm"]
+    return "".join(f"_{part}" for part in parts)
+
+
 def wire_model(tech):
     return _template("wire_model.sp").substitute(
         node_nm=tech.node_nm,
@@ -34,6 +42,10 @@ def wire_model(tech):
         spacing=repr(tech.spacing),
         resistivity=repr(tech.resistivity),
         permittivity=repr(tech.permittivity),
+        equation_10=tech.equation_10,
+        height_exponent=repr(tech.height_exponent),
+        coupled=2 if tech.coupling else 0,
+        mutual=2 if tech.mutual else 0,
     )
 
 
@@ -93,7 +105,7 @@ def step_deck(tree, tech, sections, time_steps=2000):
         wire_model=wire_model(tech), ladder=ladder(tree, sections), root=spice_name(tree.root),
         tmax=f"{tmax:.4g}", tstop=f"{tstop:.4g}", measures=measures,
         results=" ".join(f"d_{spice_name(n)}" for n in nodes))
-    return Deck(f"step_{tree.name}_{tech.node_nm}nm_{sections}_{time_steps}", text, "step", nodes)
+    return Deck(f"step_{tree.name}_{tech.node_nm}nm{_variant(tech)}_{sections}_{time_steps}", text, "step", nodes)
 
 
 def moment_deck(tree, tech, sections, octaves=12):
@@ -109,4 +121,4 @@ def moment_deck(tree, tech, sections, octaves=12):
         tree=tree.name, node_nm=tech.node_nm, sections=sections,
         wire_model=wire_model(tech), ladder=ladder(tree, sections), root=spice_name(tree.root),
         sweeps=sweeps)
-    return Deck(f"moments_{tree.name}_{tech.node_nm}nm_{sections}", text, "moments", nodes)
+    return Deck(f"moments_{tree.name}_{tech.node_nm}nm{_variant(tech)}_{sections}", text, "moments", nodes)
