@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-A design review of the plan found thirteen faults before any design work, and a second reading of the plan raised five further cases. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` at the commit named in ``doc/reports/nominal.txt``.
+A design review of the plan found thirteen faults before any design work, and a second reading of the plan raised five further cases. A second review round after Release 1 found six more, D1 to D6, and changed the plan where they fell. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at the commits named in ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``.
 
 First review
 ------------
@@ -68,12 +68,12 @@ First review
    * - R11
      - high
      - CI had no budget for the driver-net bench or the Liberty it reads.
-     - The plan ran a sample in CI. The second reading (case 4 below) asks for the whole driver configuration in CI.
-     - Release 3; pending as ``unbuilt:drivers:ci_whole``.
+     - The driver-net bench in CI runs at the corners of a covering sample (D5).
+     - Release 3; pending as ``unbuilt:drivers:ci_sample``.
    * - R12
      - high
      - Derivative-based linear forms bias sigma low, so a correct model fails the sigma row too often.
-     - Gauss-Hermite projection, spacing held, one fixed set of 200 draws, and the false-fail chance printed.
+     - Gauss-Hermite projection, spacing held, one fixed set of 200 draws, and the false-fail chance printed. D2 reversed the first of these: the linear forms are derivatives at the nominal point, and projection is reported beside them.
      - Release 2; pending as ``unbuilt:wires:statistics/monte_carlo``.
    * - R13
      - medium
@@ -114,11 +114,57 @@ Five more cases were raised by reading the plan, without simulation. Each was ru
      - high
      - CI would judge two cells at two corners of 54 cell-corner pairs, so a fault in any other pair lands.
      - CI runs ``drivers.toml`` whole on what it has just built. The budget for that is planned with the driver release.
-     - Not built yet. Release 3, ``unbuilt:drivers:ci_whole``.
+     - Replaced by D5: CI runs a covering sample whole, and the release step runs the full library. Release 3, ``unbuilt:drivers:ci_sample`` and ``unbuilt:drivers:release_library``.
    * - S5
      - high
      - The projection of R onto z_W is -0.1042 against a central difference at z_W = +1 and -1 of -0.1010, 3.2% larger in magnitude. For the product RC at 22 nm with S held, the two are -0.0934 and -0.0913, 2.3% apart. A row that compares the projected d0j with the ngspice difference would fail correct nodes by that much on top of the 5.1% of the delay form.
      - The sensitivity row compares the model's own difference at z_j = +1 and -1 with the ngspice difference. The projected d0j serves mean and sigma, each checked against quadrature.
-     - Held. Release 2, ``unbuilt:wires:statistics/sensitivity_rows``.
+     - Replaced by D2, which compares the Galerkin d0j of derivative forms directly with the ngspice difference. Release 2, ``unbuilt:wires:statistics/sensitivity_rows``.
 
 Probe commands, from ``doc/probes/second_review``: ``ngspice -b aoi22_a1_states.sp``, ``ngspice -b maj_a_states.sp``, ``ngspice -b rc_line_ramp.sp``, ``python3 single_pole.py`` and ``python3 projection.py``. The MAJx2 deck took 18 minutes of CPU for a 1.1 ns transient, against 6 s for AOI22xp5, so characterisation of that cell needs a shorter stop time. No output slew and no other corner was measured.
+
+Second review round
+-------------------
+
+After Release 1 the plan was read again by one reviewer with only the requirements and the plan, who worked cases through the changed parts by hand and with small numpy scripts. D1 started the round. Each finding is in the plan now, and the rows below say what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - Equation (10) as printed, with 0.25724 on both factors of the fringe term, makes C 16 to 17% high (209.8 against 181.1 fF/mm at 22 nm). The model and the decks evaluate the same equation, so the error is in both and no ngspice comparison can see it. The paper's own Table 2 shows it: without the coupling term its delays drop by 80.9, 79.5 and 78.0%, while the printed exponent gives -83.75, -82.55 and -81.00% at the 1 mm line end.
+     - 0.7571 on H/(H + 8.961S) is the reading of record, in the model and in the deck's ``.func``. The printed exponent stays a named reading (``equation_10="printed"``).
+     - Issue 6. ``test_parasitics.py::test_table_2_drop_without_coupling`` holds 0.7571 within 0.5 points of Table 2 at every in-domain node of ``line`` (worst 0.28 points), and ``test_printed_reading_misses_table_2`` shows the printed reading more than 2 points off at each (2.85 to 3.05). The hand calculation was worked again (Cc = 73.53 fF/mm, C = 181.1 fF/mm). The Table 2 study, ``doc/reports/table2.txt``, gives the same drops in ngspice.
+   * - D2
+     - high
+     - With projected linear forms, the Galerkin chain at the 22 nm, 1 mm line end gives dW, dT = -100.2, -37.1 ps against -92.3, -32.6 ps for the exact distributed RC line (+8.6%, +13.7%), so no row holds the published d0j to ngspice. A row on the model's own difference passes at 5.1% and would pass a flipped d0W. Derivative forms give sigma 101.9 ps against 101.4 ps exact, projected forms 106.9 ps, which reverses R12.
+     - Derivative linear forms, as the paper prints them. Each Galerkin d0j is compared with the ngspice difference at z_j = +1 and -1. The algebra is held to the same Galerkin equations solved numerically. Projection is reported and gates nothing.
+     - Release 2: the chain and the numerical solver in issue 7, the dW, dT and dH rows and the dW sign fault in issue 8, the Monte Carlo with both forms reported in issue 9. Pending as ``unbuilt:wires:statistics/*`` and ``unbuilt:wires:fault/dw_sign``.
+   * - D3
+     - high
+     - OpenSTA takes the first value of an SDF triple for min and the last for max and never reads the middle one. A (mean - 3 sigma : mean : mean + 3 sigma) triple against a transistor run at nominal geometry fails 5% once the wire is more than about 17% of the path.
+     - A nominal SDF (mean : mean : mean) for the driver-plus-wire row, and a spread SDF whose min and max are compared with transistor runs at z = -3 d0/sigma and +3 d0/sigma.
+     - Release 3; pending as ``unbuilt:nets:sdf``.
+   * - D4
+     - high
+     - With one arc per side state and no case analysis, OpenSTA takes the slowest state for max and the fastest for min, while the transistor run holds one state. The AOI22xp5 A1 rise differs by 16 to 27% between states (S1), so min or max fails on driver-dominated nets.
+     - OpenSTA runs once per state with ``set_case_analysis`` on the side inputs, against the ngspice run in the same state.
+     - Release 3; pending as ``unbuilt:nets:driver_plus_wire`` and in the AOI22xp5 and MAJx2 cell rows.
+   * - D5
+     - medium
+     - The full driver library had two paths in the plan. If CI's loop over ``signoff/*.toml`` finds it, it fails for want of the library or builds it, about 33 minutes on 2 cores on top of the rest.
+     - One path, ``signoff/release/drivers.toml``, outside CI's loop and run by the release step, and a covering sample, ``signoff/drivers-sample.toml``, judged whole in CI.
+     - Release 3; pending as ``unbuilt:drivers:ci_sample`` and ``unbuilt:drivers:release_library``. ``scripts/test.sh`` prints the configurations that it runs, and leaves out the locked ``*.limits.toml`` files, which their configurations include.
+   * - D6
+     - low
+     - Figures quoted in the plan came from the printed exponent (210 to 240 fF for a 1 mm line, m2 crossing zero near 71 um at 45 nm, zeta 0.17 at the 20 um stub end).
+     - The plan's figures are restated under 0.7571.
+     - Issue 6 reran the nominal bench at caf6cd5 and relisted ``signoff/pending``. A 1 mm line is now 181.1, 199.1 and 204.8 fF at 22, 32 and 45 nm, m2 at the end of an open 45 nm line crosses zero between 76 and 78 um (``test_moments.py::test_m2_changes_sign_on_an_open_45nm_line``), and zeta at the 20 um stub end at 45 nm is 0.157. Every worst figure moved and is restated in ``doc/model.rst``. The 350 um tap of ``short_line`` at 45 nm moved from +7.35% to +7.77% and now stands in ``signoff/pending`` as a miss, with the bound unchanged. The dW figure waits for the sensitivity bench of issue 8.
+

@@ -1,7 +1,7 @@
 The nominal wire model
 ======================
 
-jiffy-wire follows "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 builds the nominal chain of that paper: the global-wire geometry of its Table 1, the parasitic equations (8) to (13), the moments of equation (16) at every node of a tree, and the equivalent-Elmore delay of equations (21) to (23). The paper leaves some quantities open and has slips in others, so each reading below is derived again and named with the test that covers it. Figures quoted here come from ``jiffy-wire bench nominal`` at commit 657147f, whose per-node table is committed as ``doc/reports/nominal.txt``.
+jiffy-wire follows "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 builds the nominal chain of that paper: the global-wire geometry of its Table 1, the parasitic equations (8) to (13), the moments of equation (16) at every node of a tree, and the equivalent-Elmore delay of equations (21) to (23). The paper leaves some quantities open and has slips in others, so each reading below is derived again and named with the test that covers it. Figures quoted here come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at commit caf6cd5, whose tables are committed as ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``.
 
 Geometry and parasitics
 -----------------------
@@ -31,16 +31,16 @@ Table 1 gives width W, thickness T, dielectric height H, resistivity and a range
      - the length of the straight segment, not of a pi section
      - The partial inductances per unit length depend on the whole wire's length. A section length would make L shrink with every refinement.
      - ``test_parasitics.py::test_inductance_follows_segment_length``
-   * - Exponents of equation (10)
-     - as printed, 0.25724 on both factors of the second term
-     - The paper is the specification here. The source formula of that term could not be consulted, so an exponent that differs there is not ruled out.
-     - hand calculation at 22 nm
+   * - Exponent of H/(H + 8.961S) in equation (10)
+     - 0.7571, with the printed 0.25724 kept on W/(W + 0.3078S)
+     - The paper prints 0.25724 on both factors. Its own Table 2 settles the H factor. Leaving out the coupling capacitance lowers its delays by 80.9, 79.5 and 78.0% at 22, 32 and 45 nm, and on an RC-dominated line that drop is close to Cg/(Cg + 2Cc) - 1, so it measures the coupling term directly. At the end of the bundled 1 mm line the model gives -81.18, -79.72 and -77.85% with 0.7571, and -83.75, -82.55 and -81.00% with the printed exponent, which makes C 16 to 17% high (209.8 against 181.1 fF/mm at 22 nm). No ngspice comparison can see that error, because the decks evaluate the same equation. The printed value stays selectable as ``technology(node, equation_10="printed")``.
+     - ``test_parasitics.py::test_table_2_drop_without_coupling`` (within 0.5 points at every in-domain node of ``line``), ``test_printed_reading_misses_table_2`` (more than 2 points off at each), and the Table 2 study below
    * - Totals, equation (13)
      - C = Cg + 2Cc and L = Lself + 2Lmut
      - one neighbour on each side
      - hand calculation at 22 nm
 
-The hand calculation in ``tests/test_parasitics.py`` works every term of a 1 mm, 22 nm segment on paper: R = 14.834 kohm/mm, Cg = 34.05 fF/mm, Cc = 87.86 fF/mm, C = 209.8 fF/mm, Lself = 2.046 nH/mm, Lmut = 2.002 nH/mm and L = 6.051 nH/mm. The test holds each within 0.02%, so a factor of 2 in any term fails it. The ngspice decks evaluate the same equations in ``.func`` expressions of their own, and ``tests/test_decks.py`` compares the values that ngspice computes with the Python ones at 22 and 45 nm, to 1e-9.
+The hand calculation in ``tests/test_parasitics.py`` works every term of a 1 mm, 22 nm segment on paper: R = 14.834 kohm/mm, Cg = 34.05 fF/mm, Cc = 73.53 fF/mm, C = 181.1 fF/mm, Lself = 2.046 nH/mm, Lmut = 2.002 nH/mm and L = 6.051 nH/mm. The test holds each within 0.02%, so a factor of 2 in any term fails it. The ngspice decks evaluate the same equations in ``.func`` expressions of their own, and ``tests/test_decks.py`` compares the values that ngspice computes with the Python ones at 22 and 45 nm, under both readings of equation (10) and with each Table 2 column, to 1e-9. A second test works the printed reading by hand (Cc = 87.86 fF/mm, C = 209.8 fF/mm), and a third holds the drop without coupling at the 22 nm line end to Cg/C - 1 from the hand values (-81.20%, and -83.77% printed) within 0.05 points.
 
 Trees and moments
 -----------------
@@ -107,7 +107,7 @@ The decks in ``jiffywire/spice/templates`` carry the geometry as ``.param`` line
      - ``moments.sp``: AC points on twelve octaves, printed with 15 digits
      - m1 = Im(H)/omega, m2 = (1 - Re(H))/omega^2, extrapolated to zero frequency from the pair (omega, 2 omega) at which omega abs(m1) is nearest 2e-3
 
-The trapezoidal rule left numerical ringing on the inductive nodes, where the 64 and 128 section runs differed by up to 40%. Gear integration brought the in-domain nodes of ``line`` and ``short_line`` together to 0.01%. The finer run also halves the largest time step, so the pair shows both errors. At ringing nodes outside the domain and at stub ends of 150 um or less the two runs still differ by up to 12% (0.37 ps at the 75 um end at 32 nm), which the bench prints as ``spice_pair_pct``. At that node a run with a tenth of the time step gave 3.05 ps against 2.97 ps, so the reference there is good to about 0.1 ps. The figure gates nothing yet, and ``signoff/pending`` says so. A single AC pair for the whole tree lost the m2 of 20 um stubs in the solver's rounding (16% of m1^2), which is why each node takes its own octave.
+The trapezoidal rule left numerical ringing on the inductive nodes, where the 64 and 128 section runs differed by up to 40%. Gear integration brought the in-domain nodes of ``line`` and ``short_line`` together to 0.01%. The finer run also halves the largest time step, so the pair shows both errors. At ringing nodes outside the domain the two runs still differ by up to 1.7% (the 40 um tap of ``short_line`` at 32 nm), and at stub ends by up to 0.68%, which the bench prints as ``spice_pair_pct``. A run with a tenth of the time step moved the 150 and 200 um stub ends at 45 nm by 0.071 and 0.078 ps (1.5% and 0.9%) and every other stub end by less than 0.02 ps (``python3 doc/probes/time_step/tenth_step.py`` at caf6cd5), so the reference there is good to about 0.1 ps. The figure gates nothing yet, and ``signoff/pending`` says so. A single AC pair for the whole tree lost the m2 of 20 um stubs in the solver's rounding (16% of m1^2), which is why each node takes its own octave.
 
 Accuracy and the class bound
 ----------------------------
@@ -120,22 +120,82 @@ Accuracy and the class bound
      - Worst measured
    * - m1 at every node
      - 1%
-     - 7e-5%
+     - 8e-5%
    * - m2 at every node, on the scale of m1^2
      - 1%
-     - 0.003%
+     - 0.004%
    * - delay, in-domain nodes where 7.5% of the ngspice delay is at least 2 ps
      - 7.5%
-     - 7.35% (short_line, 45 nm, 350 um)
+     - 6.41% (stubs, 32 nm, 300 um end)
    * - delay, the other in-domain nodes
      - 2 ps
-     - 1.97 ps (stubs, 45 nm, 150 um end)
+     - 1.52 ps (stubs, 45 nm, 200 um end)
 
-The specification's delay bound is 5% or 2 ps. The equivalent-Elmore form is a whole class held at 7.5%, 1.5 times that bound, for a measured reason. It is 5.1% high at the open end of a distributed RC line by its own closed form, and the bench measured +5.13%, +5.22% and +5.61% at the end of the 1 mm line at 22, 32 and 45 nm. Every report also counts the nodes within 5% (71 of 102 in-domain nodes). The paper's 3.5% is not used as a pass mark.
+The specification's delay bound is 5% or 2 ps. The equivalent-Elmore form is a whole class held at 7.5%, 1.5 times that bound, for a measured reason. It is 5.1% high at the open end of a distributed RC line by its own closed form, and the bench measured +5.13%, +5.24% and +5.70% at the end of the 1 mm line at 22, 32 and 45 nm under the 0.7571 reading (+5.13%, +5.22% and +5.61% under the printed one), so the measured reason stands. Every report also counts the nodes within 5% (71 of 102 in-domain nodes). The paper's 3.5% is not used as a pass mark.
 
-Inductive line ends miss 7.5% for another reason, and the class bound does not cover them. Inductance also raises nodes that pass: the 350 um tap of ``short_line`` is +4.74% at 22 nm and +7.35% at 45 nm, where the sum of C_k L_ik is 18% of b2, so it passes by a margin of 0.15%. Two nodes miss and are left out of the written models, each listed in ``signoff/pending``: the 400 um end of ``short_line`` at 45 nm (+7.86%, zeta 1.12) and the 300 um stub end at 45 nm (+9.68%, 2.25 ps, zeta 1.06).
+Inductive nodes near a line end miss 7.5% for another reason, and the class bound does not cover them. At 45 nm the 300 um tap of ``short_line`` is +6.24%, where the sum of C_k L_ik is 25% of b2. Three nodes miss and are left out of the written models, each listed in ``signoff/pending``: the 350 um tap of ``short_line`` at 45 nm (+7.77%, zeta 1.13, C_k L_ik 20% of b2), its 400 um end (+8.28%, zeta 1.10) and the 300 um stub end at 45 nm (+10.42%, 2.08 ps, zeta 1.04). The 350 um tap passed at +7.35% under the printed exponent. The lower C of the 0.7571 reading raises the inductive share of b2 there and moves it past the bound, so it is listed and the bound stays.
 
-The 2 ps floor passes stub ends with large relative errors (the 45 nm, 150 um end is 38% high, 1.97 ps). The m2 row is what holds the inductance there: at 45 nm the sum of C_k L_ik is 25% of b2 at the 300 um stub end and 98% at the 20 um end, so dropping or scaling the inductance moves m2 by far more than 1% of m1^2. The planted faults show it (inductance times 1000 and times 0.001 both fail the m2 row).
+The 2 ps floor passes stub ends with large relative errors (the 45 nm, 150 um end is 32% high, 1.52 ps, and the 32 nm, 75 um end 37% high, 0.87 ps). The m2 row is what holds the inductance there: at 45 nm the sum of C_k L_ik is 28% of b2 at the 300 um stub end and 98% at the 20 um end, so dropping or scaling the inductance moves m2 by far more than 1% of m1^2. The planted faults show it (inductance times 1000 and times 0.001 both fail the m2 row).
+
+The Table 2 study
+-----------------
+
+Table 2 of the paper lists the HSPICE delay of its Fig. 3 tree with the full model, without the mutual capacitance and without the mutual inductance. ``jiffy-wire bench table2`` reruns each column on the bundled ``line`` at 22, 32 and 45 nm, in the model and in ngspice (128 pi sections per piece), under both readings of equation (10). A column leaves 2Cc or 2Lmut out of equation (13) in the model and in the deck alike (``technology.without_neighbours``). The study compares drops, never absolute delays, because the tree of Fig. 3 is not given in the paper's text. It gates nothing, and CI runs it so that a failed run fails.
+
+.. list-table:: Drop at the 1 mm line end, in %
+   :header-rows: 1
+
+   * - Column
+     - Technology
+     - Model, 0.7571
+     - ngspice, 0.7571
+     - Model, printed
+     - ngspice, printed
+     - Table 2
+   * - without 2Cc
+     - 22 nm
+     - -81.18
+     - -81.20
+     - -83.75
+     - -83.77
+     - -80.9
+   * - without 2Cc
+     - 32 nm
+     - -79.72
+     - -79.82
+     - -82.55
+     - -82.65
+     - -79.5
+   * - without 2Cc
+     - 45 nm
+     - -77.85
+     - -78.27
+     - -81.00
+     - -81.38
+     - -78.0
+   * - without 2Lmut
+     - 22 nm
+     - -0.02
+     - -0.00
+     - -0.02
+     - -0.00
+     - -10.5
+   * - without 2Lmut
+     - 32 nm
+     - -0.10
+     - -0.01
+     - -0.08
+     - -0.01
+     - -11.3
+   * - without 2Lmut
+     - 45 nm
+     - -0.42
+     - -0.05
+     - -0.36
+     - -0.04
+     - -10.7
+
+The column without coupling is reproduced within 0.32 points under the 0.7571 reading, in the model and in ngspice, and missed by 2.85 to 3.38 points under the printed one. The column without mutual inductance is not reproduced. At the line end zeta is 1.20 to 1.22 and the sum of C_k L_ik is 0.2 to 3.9% of b2, so leaving out 2Lmut moves the 50% delay by under 0.5% in the model and under 0.1% in ngspice. A drop of 10 to 11% needs a node much nearer zeta = 1 than any node of a 1 mm line with these parasitics, and the paper's tree is not known, so the cause of its figure is not identified.
 
 Bundled trees
 -------------
@@ -162,4 +222,4 @@ Bundled trees
      - a 750 um trunk in three segments with stubs of 25 to 60 um and long branches of 350 to 500 um at several depths
      - 6 of 12 at each node
 
-Taps on one long line are inside the domain only beyond about 55% of its length, so ``short_line`` never reaches the inductive range (its zeta stays at 1.12 or more). The stub ends do: zeta is 1.02 at the 50 um end at 22 nm and 1.06 at the 300 um end at 45 nm, and falls to 0.17 at the 20 um end at 45 nm. Each stub is driven by the ideal source alone, so its moments are those of a lone line of its length (``test_moments.py::test_branch_moments_see_only_the_shared_path``).
+Taps on one long line are inside the domain only beyond about 55% of its length, so ``short_line`` never reaches the inductive range (its zeta stays at 1.10 or more). The stub ends do: zeta is 1.00 at the 50 um end at 22 nm and 1.04 at the 300 um end at 45 nm, and falls to 0.16 at the 20 um end at 45 nm. Each stub is driven by the ideal source alone, so its moments are those of a lone line of its length (``test_moments.py::test_branch_moments_see_only_the_shared_path``).

@@ -129,3 +129,20 @@ def test_balanced_tree_sinks_are_equal():
     ends = [moments.m2[sink] for sink in tree.sinks]
     assert len(ends) == 8
     assert max(ends) == pytest.approx(min(ends), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("reading, below, above", [("table2", 76, 78), ("printed", 70, 72)])
+def test_m2_changes_sign_on_an_open_45nm_line(reading, below, above):
+    # m2 at the open end of a lone line is positive (RC) on long lines and
+    # negative (LC) on short ones; the lower C of the 0.7571 reading moves
+    # the crossing from about 71 um to about 77 um
+    tech = technology(45, equation_10=reading)
+
+    def end_m2(length_um):
+        tree = parse_tree({
+            "name": "open", "root": "in", "technologies": [45],
+            "segments": [{"name": "w", "parent": "in", "child": "e", "length_um": length_um}],
+            "sinks": ["e"]})
+        return tree_moments(tree, tech).m2["e"]
+
+    assert end_m2(below) < 0 < end_m2(above)

@@ -1,6 +1,6 @@
 # jiffy-wire
 
-jiffy-wire computes the moments and the equivalent-Elmore 50% delay of every node of an RLC interconnect tree, and checks each figure against ngspice. The method is that of "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13), m1 and m2 at every node, and the delay of equation (21). The statistical delay, the reduced models (pi model, SPEF, SDF) and the ASAP7 drivers are later releases, and `signoff/pending` lists each of them.
+jiffy-wire computes the moments and the equivalent-Elmore 50% delay of every node of an RLC interconnect tree, and checks each figure against ngspice. The method is that of "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). The statistical delay, the reduced models (pi model, SPEF, SDF) and the ASAP7 drivers are later releases, and `signoff/pending` lists each of them.
 
 ## Set-up and use
 
@@ -12,7 +12,17 @@ and the tests, with the sign-off, are
 
     bash scripts/setup.sh && bash scripts/test.sh
 
-`jiffy-wire run` writes the per-node report to `build/reports/run.txt`. `jiffy-wire bench nominal` runs the ngspice reference on the bundled trees at 22, 32 and 45 nm, prints its figures as `name = value`, and writes the per-node table to `build/reports/nominal.txt`. `jiffy-wire pending signoff/wires.toml` prints the open items and fails if an accuracy row stands among them.
+`jiffy-wire run` writes the per-node report to `build/reports/run.txt`. `jiffy-wire bench nominal` runs the ngspice reference on the bundled trees at 22, 32 and 45 nm, prints its figures as `name = value`, and writes the per-node table to `build/reports/nominal.txt`. `jiffy-wire bench table2` reruns the columns of the paper's Table 2 on the bundled line, under both readings of equation (10), and writes `build/reports/table2.txt`. It is a study and gates nothing. `jiffy-wire pending signoff/wires.toml` prints the open items and fails if an accuracy row stands among them.
+
+On a tree of your own (the format is under Trees below), the model alone, narrowed to one technology node, is
+
+    jiffy-wire run my_net.json --technology 22
+
+and the model beside the ngspice reference, with the nominal bench's per-node table, is
+
+    jiffy-wire compare my_net.json
+
+`compare` neither reads nor writes `signoff/pending`. A tree file that can't be read or is not a tree, or an unknown technology, stops either command with one line that names the file and record, and exit status 2, before anything is written. `tests/cases/fork.json` is a small tree to start from.
 
 Two scripts serve the developers. `scripts/moments_scaling.py` times m1 and m2 on a 1 mm line of 10^4 to 10^6 sections, to show that the cost is linear. `scripts/update_pending.py` rewrites the node rows of `signoff/pending` from the last nominal bench, whose `pending_list` row fails until the list and the measurement agree.
 
@@ -21,7 +31,7 @@ Two scripts serve the developers. `scripts/moments_scaling.py` times m1 and m2 o
 | tool | used for |
 |---|---|
 | ngspice | every reference figure, run in batch mode from the deck templates in `jiffywire/spice/templates` |
-| signoff | the project's sign-off, configured in `signoff/wires.toml` |
+| signoff | the project's sign-off, configured in `signoff/wires.toml`, which includes the locked accuracy rows of `signoff/wires.limits.toml` (a copy of the project's lock, never edited) |
 | OpenSTA | reads the reduced models (Release 3) |
 | Yosys | maps designs with the written Liberty (Release 3) |
 
@@ -29,7 +39,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Anything not
 
 ## Trees
 
-Trees are JSON files in `tests/cases`. Each names its root (the driving point), the technology nodes to run, its segments and its sinks. A segment is a straight wire from a parent node to a child node, with a length in um, optional named taps along it and an optional width in nm. The length of the segment sets its partial inductances.
+The bundled trees are JSON files in `tests/cases`. Each names its root (the driving point), the technology nodes to run, its segments and its sinks. A segment is a straight wire from a parent node to a child node, with a length in um, optional named taps along it and an optional width in nm. The length of the segment sets its partial inductances.
 
 | tree | shape |
 |---|---|
