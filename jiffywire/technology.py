@@ -18,13 +18,17 @@ class Technology:
     permittivity_range: tuple
     permittivity: float
     equation_10: str
-    height_exponent: float
     coupling: bool = True
     mutual: bool = True
 
     @property
     def name(self):
         return f"{self.node_nm}nm"
+
+    @property
+    def height_exponent(self):
+        """Exponent of H/(H + 8.961S) in equation (10) under this reading."""
+        return EQUATION_10_READINGS[self.equation_10]
 
 
 # Table 1 of the paper: width, thickness, dielectric height in nm,
@@ -71,7 +75,6 @@ def technology(node_nm, permittivity="mid", equation_10="table2"):
         permittivity_range=span,
         permittivity=choices[permittivity],
         equation_10=equation_10,
-        height_exponent=EQUATION_10_READINGS[equation_10],
     )
 
 
