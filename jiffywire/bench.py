@@ -87,8 +87,12 @@ def worst(results, figure):
     return best
 
 
+def bundled_paths(cases="tests/cases"):
+    return [Path(cases) / f"{name}.json" for name in BUNDLED_TREES]
+
+
 def bundled_trees(cases="tests/cases"):
-    return [load_tree(Path(cases) / f"{name}.json") for name in BUNDLED_TREES]
+    return [load_tree(path) for path in bundled_paths(cases)]
 
 
 def model_results(trees, technologies=None):

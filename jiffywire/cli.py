@@ -50,7 +50,7 @@ def _technologies(args):
 def _trees(args, technologies):
     """The tree files given, or the bundled trees; each read whole before
     any work, so a bad file stops the command with nothing written."""
-    paths = args.trees or [Path(args.cases) / f"{name}.json" for name in bench.BUNDLED_TREES]
+    paths = args.trees or bench.bundled_paths(args.cases)
     trees = []
     for path in paths:
         tree = load_tree(path)

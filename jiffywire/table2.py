@@ -44,7 +44,7 @@ def drop_pct(value, full):
     return 100.0 * (value / full - 1.0)
 
 
-def _variant(reading, node_nm, column):
+def _column_technology(reading, node_nm, column):
     coupling, mutual = COLUMNS[column]
     return without_neighbours(technology(node_nm, equation_10=reading), coupling, mutual)
 
@@ -52,7 +52,7 @@ def _variant(reading, node_nm, column):
 def simulate(tree, build):
     keys = [(reading, node_nm, column) for reading in EQUATION_10_READINGS
             for node_nm in tree.technologies for column in COLUMNS]
-    techs = [_variant(*key) for key in keys]
+    techs = [_column_technology(*key) for key in keys]
     decks = [step_deck(tree, tech, 2 * SPICE_SECTIONS, 2 * TIME_STEPS) for tech in techs]
     values, fresh = run_decks(decks, build)
 
