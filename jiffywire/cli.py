@@ -3,9 +3,10 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from jiffywire import bench, table2
+from jiffywire import bench, statistics, table2
 from jiffywire.delay import tree_delays
 from jiffywire.moments import ConvergenceError, tree_moments
+from jiffywire.quadrature import SolverError
 from jiffywire.spice.runner import SpiceError
 from jiffywire.pending import PendingError, guarded_rows_pending, read_pending
 from jiffywire.parasitics import mutual_inductance, per_unit_length
@@ -63,8 +64,13 @@ def _trees(args, technologies):
 
 
 def run(args):
-    """Moments and delay of every node of the given trees, model only."""
+    """Moments, delay and statistical delay of every node of the given
+    trees, model only."""
     technologies = _technologies(args)
+    try:
+        args.variation = statistics.parse_variation(args.three_sigma)
+    except statistics.VariationError as error:
+        raise UsageError(f"--three-sigma {args.three_sigma}: {error}") from None
     trees = _trees(args, technologies)
     lines = ["# jiffy-wire run: equivalent-Elmore model, Table 1 geometry, S = W, "
              f"midpoint permittivity, equation (10) with {EQUATION_10_READINGS['table2']} on "
@@ -88,6 +94,7 @@ def run(args):
                 tail = f"{'-':>7} {'-':>14} {'outside':>10} {'-':>10} {'-':>11}"
             lines.append(f"{label:<26} {moments.m1[node]:>12.4e} {moments.m2[node]:>12.4e} "
                          f"{d.b2:>12.4e} {tail}")
+    lines += [""] + statistics_table(trees, technologies, args.variation, args.linear_forms)
     reports = Path(args.build) / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     path = reports / "run.txt"
@@ -95,6 +102,65 @@ def run(args):
     print("\n".join(lines))
     print(f"report written to {path}", file=sys.stderr)
     return 0
+
+
+def _ps(form, width):
+    return " ".join(f"{x * 1e12:>{width}.3f}" for x in form)
+
+
+def statistics_table(trees, technologies, variation, reading):
+    """d00, each d0j and sigma per node under the chosen linear forms, with
+    the other reading and the non-intrusive projection of the model's delay
+    beside them, and the check of the closed forms by the numerical solver."""
+    other = "projection" if reading == "derivative" else "derivative"
+    three_sigma = ", ".join(f"{100 * f:g}%" for f in variation.three_sigma)
+    lines = [f"statistics: 3 sigma of W, T, H = {three_sigma} of nominal, S held; linear forms "
+             f"by {reading} (the reading in use), the {other} reading beside them; "
+             f"statistical domain sqrt(sum Kj^2) <= K0 / {statistics.DOMAIN_K:g}; "
+             f"quadrature: the model's own delay projected onto (1, z) by a "
+             f"{statistics.DELAY_POINTS}-point Gauss-Hermite rule per axis", "",
+             f"{'tree/node':<26} {'domain':<11} {'q':>6} {'d00 ps':>10} {'dW ps':>9} {'dT ps':>9} "
+             f"{'dH ps':>9} {'sigma ps':>9} {'other d00':>10} {'other sig':>9} "
+             f"{'quad d00':>10} {'quad sig':>9} {'mean %':>7} {'sigma %':>7}"]
+    outside, departures, disagreements = [], [], []
+    for tree, tech, _, _ in bench.model_results(trees, technologies):
+        results, chain = statistics.tree_statistics(tree, tech, variation, reading)
+        for step, values in statistics.second_computation(tree, chain, results).items():
+            disagreements += [(float(v), step, r.label) for v, r in
+                              zip(values, [r for r in results if r.in_domain])]
+        for r in results:
+            q = f"{r.k_ratio:>6.3f}" if r.k_ratio < 100 else f"{'>100':>6}"
+            if not r.in_domain:
+                outside.append(r.label)
+                reason = "nominal" if not r.in_nominal_domain else "K"
+                lines.append(f"{r.label:<26} {'out-' + reason:<11} {q} {'-':>10}")
+                continue
+            other_text = (f"{r.other[0] * 1e12:>10.3f} {statistics.sigma_of(r.other) * 1e12:>9.3f}"
+                          if r.other else f"{'-':>10} {'-':>9}")
+            found = r.departure_pct()
+            if found:
+                departures.append((found, r.label))
+            quad = (f"{r.quadrature[0] * 1e12:>10.3f} "
+                    f"{statistics.sigma_of(r.quadrature) * 1e12:>9.3f} "
+                    f"{found[0]:>+7.2f} {found[1]:>+7.2f}" if found else
+                    f"{'-':>10} {'-':>9} {'-':>7} {'-':>7}")
+            lines.append(f"{r.label:<26} {'in':<11} {q} {r.d[0] * 1e12:>10.3f} {_ps(r.d[1:], 9)} "
+                         f"{r.sigma * 1e12:>9.3f} {other_text} {quad}")
+
+    lines.append("")
+    lines.append(f"{len(outside)} nodes outside the statistical domain (out-nominal: b2 <= 0; "
+                 "out-K: the K test), no mean or sigma given: " + (", ".join(outside) or "none"))
+    if departures:
+        mean = statistics.worst(departures, 0)
+        sigma = statistics.worst(departures, 1)
+        lines.append(f"Galerkin against the quadrature, figures only: worst mean "
+                     f"{mean[0][0]:+.2f}% ({mean[1]}), worst sigma {sigma[0][1]:+.2f}% ({sigma[1]})")
+    if disagreements:
+        value, step, label = max(disagreements)
+        lines.append(f"closed forms against the numerical Galerkin solver: worst relative "
+                     f"disagreement {value:.1e} ({step} at {label}) over "
+                     f"{len(disagreements) // len(statistics.CHAIN_STEPS)} nodes")
+    return lines
 
 
 def compare(args):
@@ -154,6 +220,13 @@ def main(argv=None):
         command.add_argument("trees", nargs="*" if name == "run" else "+", metavar="TREE.json")
         command.add_argument("--technology", action="append", metavar="NM",
                              help="22, 32 or 45; narrows the technology nodes run (repeatable)")
+        if name == "run":
+            command.add_argument("--three-sigma", default="30,30,30", metavar="W,T,H",
+                                 help="3 sigma of width, thickness and dielectric height in "
+                                      "percent of nominal (default 30,30,30)")
+            command.add_argument("--linear-forms", default="derivative",
+                                 choices=statistics.LINEAR_FORMS,
+                                 help="linear forms of R, C and L in z (default derivative)")
     bench_parser = commands.add_parser("bench", help="a bench or study; prints name = value")
     bench_parser.add_argument("name")
     pending_parser = commands.add_parser(
@@ -167,6 +240,6 @@ def main(argv=None):
     except (TreeError, TechnologyError, UsageError) as error:
         print(f"jiffy-wire: {error}", file=sys.stderr)
         return 2
-    except (PendingError, SpiceError, ConvergenceError) as error:
+    except (PendingError, SpiceError, ConvergenceError, SolverError) as error:
         print(f"jiffy-wire: {error}", file=sys.stderr)
         return 1

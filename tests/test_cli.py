@@ -21,7 +21,26 @@ def test_run_on_a_tree_file_narrowed_to_one_technology(tmp_path, capsys):
     assert main(["--build", str(tmp_path), "run", FORK, "--technology", "45"]) == 0
     labels = [line.split()[0] for line in capsys.readouterr().out.splitlines()
               if line.startswith("fork/")]
-    assert labels == ["fork/45nm/mid", "fork/45nm/split", "fork/45nm/far", "fork/45nm/near"]
+    # once in the moments table and once in the statistics table
+    assert labels == ["fork/45nm/mid", "fork/45nm/split", "fork/45nm/far", "fork/45nm/near"] * 2
+
+
+def test_run_prints_the_statistics_of_every_node(tmp_path, capsys):
+    assert main(["--build", str(tmp_path), "run", FORK, "--linear-forms", "projection",
+                 "--three-sigma", "30,30,15"]) == 0
+    out = capsys.readouterr().out
+    assert "linear forms by projection (the reading in use), the derivative reading beside them" in out
+    assert "3 sigma of W, T, H = 30%, 30%, 15% of nominal" in out
+    table = out[out.index("statistics:"):]
+    rows = {line.split()[0]: line.split() for line in table.splitlines()
+            if line.startswith("fork/")}
+    assert len(rows) == 8
+    assert rows["fork/22nm/mid"][1] == "out-nominal" and len(rows["fork/22nm/mid"]) == 4
+    far = rows["fork/45nm/far"]
+    assert far[1] == "in" and len(far) == 14
+    sigma = (float(far[4]) ** 2 + float(far[5]) ** 2 + float(far[6]) ** 2) ** 0.5
+    assert float(far[7]) == pytest.approx(sigma, abs=2e-3)
+    assert "closed forms against the numerical Galerkin solver" in out
 
 
 def test_compare_on_a_tree_file(tmp_path, capsys):
@@ -46,6 +65,9 @@ BAD = [
     (["run", FORK, "--technology", "90"], "--technology 90: unknown technology '90'"),
     (["compare", FORK, "--technology", "32"], "fork.json: tree: runs at 22 nm, 45 nm only"),
     (["run", FORK, str(CASES / "bad" / "two_parents.json")], "two_parents.json: segment"),
+    (["run", FORK, "--three-sigma", "30,30"], "--three-sigma 30,30: variation '30,30'"),
+    (["run", FORK, "--three-sigma", "30,abc,30"], "--three-sigma 30,abc,30: variation"),
+    (["run", FORK, "--three-sigma", "30,130,30"], "3 sigma of T must lie in [0, 1)"),
 ]
 
 
