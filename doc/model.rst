@@ -1,7 +1,7 @@
-The nominal wire model
-======================
+The wire model
+==============
 
-jiffy-wire follows "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 builds the nominal chain of that paper: the global-wire geometry of its Table 1, the parasitic equations (8) to (13), the moments of equation (16) at every node of a tree, and the equivalent-Elmore delay of equations (21) to (23). The paper leaves some quantities open and has slips in others, so each reading below is derived again and named with the test that covers it. Figures quoted here come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at commit caf6cd5, whose tables are committed as ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``.
+jiffy-wire follows "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 builds the nominal chain of that paper: the global-wire geometry of its Table 1, the parasitic equations (8) to (13), the moments of equation (16) at every node of a tree, and the equivalent-Elmore delay of equations (21) to (23). Release 2 adds the statistical delay of its sections 3 and 4, equations (14) to (35). The paper leaves some quantities open and has slips in others, so each reading below is derived again and named with the test that covers it. Figures of the nominal chain come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at commit caf6cd5, whose tables are committed as ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``. The section on the statistical delay names its own runs.
 
 Geometry and parasitics
 -----------------------
@@ -50,7 +50,7 @@ A tree file names a root (the driving point), segments from a parent node to a c
     m1(i) = -sum_k C_k R_ik
     m2(i) = sum_k C_k R_ik (sum_j C_j R_kj) - sum_k C_k L_ik
 
-where R_ik and L_ik are the resistance and inductance of the path shared by the routes from the root to i and to k. Expanding V_i(s) = 1 - sum_k (R_ik + s L_ik) s C_k V_k(s) in powers of s gives the same two lines, so the paper's form is used as printed. Both moments are computed in two passes each: the capacitance (or the C_k m1(k) product) downstream of every branch, accumulated from the leaves, then the path sums from the root. The cost is linear in the number of sections. ``scripts/moments_scaling.py`` measured 1.6 us per section from 10^4 to 10^6 sections (1.63 s for one million).
+where R_ik and L_ik are the resistance and inductance of the path shared by the routes from the root to i and to k. Expanding V_i(s) = 1 - sum_k (R_ik + s L_ik) s C_k V_k(s) in powers of s gives the same two lines, so the paper's form is used as printed. Both moments are computed in two passes each: the capacitance (or the C_k m1(k) product) downstream of every branch, accumulated from the leaves, then the path sums from the root. Each pass is one sparse triangular solve over the ladder, so the cost is linear in the number of sections. ``PYTHONPATH=. python3 scripts/moments_scaling.py`` at commit 74e0d3d measured 0.76 us per section at 10^6 sections (0.75 s), and 0.78 to 1.04 us from 10^4 up.
 
 The section count starts at 8 per piece and is doubled until, at every tree node, m1 moves by less than 0.01% of m1 and b2 = m1^2 - m2 moves by less than 0.01% of m1^2. m2 crosses zero on inductive lines, so it is never its own scale. A tree that is still moving at 65536 sections per piece stops with an error. The bundled trees settle at 32 sections per piece, and ``stubs`` at 128.
 
