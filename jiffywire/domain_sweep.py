@@ -166,9 +166,9 @@ def main(out=Path("doc/reports/statistical_domain.txt"), cases=Path("tests/cases
                                f"b2 > 0; smallest q past the bound {first_fail:.3f}; largest q "
                                f"within it below that {max((r['q'] for r in within), default=0):.3f}")
                 shown = [r for r in rows if 0.2 <= r["q"] <= 1.2][::3]
-                edge = [r for r in rows if r["q"] == first_fail]
+                at_edge = [r for r in rows if r["q"] == first_fail]
                 lines += [header] + [row_text(label, r) for r in sorted(
-                    {id(r): r for r in shown + edge}.values(), key=lambda r: -r["q"])] + [""]
+                    {id(r): r for r in shown + at_edge}.values(), key=lambda r: -r["q"])] + [""]
 
     if not failing_q:
         raise RuntimeError("the sweep found no sign change of b2 on the bundled trees")
