@@ -29,7 +29,7 @@ First review
      - high
      - Near the domain edge the Galerkin chain takes the root of a negative number or explodes.
      - A statistical domain test with k set from a measured sweep.
-     - Release 2; pending as ``unbuilt:wires:statistics/statistical_domain``.
+     - The test with k = 4 from the sweep of ``python3 -m jiffywire.domain_sweep`` (``doc/reports/statistical_domain.txt``), ``test_statistics.py::test_domain_limit_on_each_side`` and ``test_node_past_the_domain_edge_gets_no_figures``. Nodes outside are listed under ``statistics:domain`` in ``signoff/pending``. Their Monte Carlo values come with the Monte Carlo bench, pending as ``unbuilt:wires:statistics/monte_carlo``.
    * - R4
      - high
      - A pi model from RLC admittance moments gets a negative capacitor on short inductive nets.
@@ -146,7 +146,7 @@ After Release 1 the plan was read again by one reviewer with only the requiremen
      - high
      - With projected linear forms, the Galerkin chain at the 22 nm, 1 mm line end gives dW, dT = -100.2, -37.1 ps against -92.3, -32.6 ps for the exact distributed RC line (+8.6%, +13.7%), so no row holds the published d0j to ngspice. A row on the model's own difference passes at 5.1% and would pass a flipped d0W. Derivative forms give sigma 101.9 ps against 101.4 ps exact, projected forms 106.9 ps, which reverses R12.
      - Derivative linear forms, as the paper prints them. Each Galerkin d0j is compared with the ngspice difference at z_j = +1 and -1. The algebra is held to the same Galerkin equations solved numerically. Projection is reported and gates nothing.
-     - Release 2: the chain and the numerical solver in issue 7, the dW, dT and dH rows and the dW sign fault in issue 8, the Monte Carlo with both forms reported in issue 9. Pending as ``unbuilt:wires:statistics/*`` and ``unbuilt:wires:fault/dw_sign``.
+     - The chain with derivative forms and the numerical solver are built, with projection printed beside them by ``jiffy-wire run`` (``test_galerkin.py::test_closed_forms_agree_with_the_solver``, ``test_statistics.py::test_line_end_against_a_hand_calculation``). The dW, dT and dH rows and the dW sign fault, and the Monte Carlo with both forms reported, are pending as ``unbuilt:wires:statistics/sensitivity_rows``, ``unbuilt:wires:statistics/monte_carlo`` and ``unbuilt:wires:fault/dw_sign``.
    * - D3
      - high
      - OpenSTA takes the first value of an SDF triple for min and the last for max and never reads the middle one. A (mean - 3 sigma : mean : mean + 3 sigma) triple against a transistor run at nominal geometry fails 5% once the wire is more than about 17% of the path.

@@ -197,6 +197,117 @@ Table 2 of the paper lists the HSPICE delay of its Fig. 3 tree with the full mod
 
 The column without coupling is reproduced within 0.32 points under the 0.7571 reading, in the model and in ngspice, and missed by 2.85 to 3.38 points under the printed one. The column without mutual inductance is not reproduced. At the line end zeta is 1.20 to 1.22 and the sum of C_k L_ik is 0.2 to 3.9% of b2, so leaving out 2Lmut moves the 50% delay by under 0.5% in the model and under 0.1% in ngspice. A drop of 10 to 11% needs a node much nearer zeta = 1 than any node of a 1 mm line with these parasitics, and the paper's tree is not known, so the cause of its figure is not identified.
 
+Statistical delay
+-----------------
+
+W, T and H vary as independent normals whose 3 sigma is 30% of nominal, as in the paper. Each is scaled to z_j = dX_j / sigma_j, so every coefficient below is per unit of z_j, and the edge spacing S stays at its nominal value because equation (15) has no spacing term. R, C and L per unit length of each piece become linear forms X0 + sum Xj zj (equation (14)). The forms travel through the two passes of the moments with four numbers per quantity in place of one, every product of two forms taken by the Galerkin product rule, which gives m1 and m2 as forms at every node (equation (20)). The chain of section 4 then turns them into the forms of M2, K = M2 - m2, M1, zeta, omega_n, d2, d1 and the delay d = d00 + sum d0j zj. The mean is d00 and sigma is the root sum of squares of the d0j (equations (34) and (35)). ``jiffy-wire run`` prints d00, dW, dT, dH and sigma for every node, with the other reading of the linear forms and the quadrature figures described below beside them. ``--linear-forms`` picks the reading and ``--three-sigma W,T,H`` the variation in percent.
+
+Linear forms
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Paper
+     - Reading
+     - Test
+   * - Coefficients of equation (15)
+     - partial derivatives at the nominal point
+     - as printed. The derivatives of equations (8) to (13) are taken analytically and each is scaled by sigma_j = 0.1 X_nom. A segment with its own width varies by 10% of that width.
+     - ``test_statistics.py::test_derivatives_against_central_differences`` (each of R, C and L in W, T and H at all three nodes, both readings of equation (10) and without coupling, to 1e-7), ``test_derivative_forms_scale_by_sigma``
+   * - b2 of equation (15)
+     - (dC/dT) dT
+     - dC/dT times sigma_T. The printed dT is a slip, because z already carries the variation.
+     - ``test_derivative_forms_scale_by_sigma``
+   * - L in H, and c3
+     - c3 = 0
+     - as printed. Lmut depends only on S and the segment length, so L moves with W and T through equation (11) alone, and its coefficients in W and T are equal.
+     - ``test_derivatives_against_central_differences``
+   * - Second reading
+     - none
+     - the Gauss-Hermite projection of R, C and L at the varied geometry onto (1, z), 10 nodes per axis. It keeps the curvature of R = rho/(WT), whose mean is 2.07% above the nominal R.
+     - ``test_projected_forms_have_settled`` (14 nodes agree to 1e-9), ``test_projected_resistance_carries_the_curvature`` (E[1/(WT)] against its series by hand)
+
+The derivative reading is the reading of record, as finding D2 of the design review measured. Projection adds the model's own curvature to the two-pole form's 5% error, so its sensitivities sit further from an exact line.
+
+The Galerkin chain
+~~~~~~~~~~~~~~~~~~
+
+Each step is the Galerkin solution of a simple equation. The residual is made orthogonal to 1, z1, z2 and z3 under the standard normal, and E[zj zk] = delta_jk with every odd moment zero.
+
+* Product, equations (17) to (19). For F = F1 F2 the projection gives F30 = F10 F20 + sum F1j F2j and F3j = F10 F2j + F20 F1j, as printed.
+* Moments, equations (16) and (20). The passes take every product as soon as it is formed, in the order m1 = -sum r_s D_s over the path (D_s is the capacitance below section s, a sum of forms and so exact), then C_k times -m1(k), summed below each section, then r_s times that sum and l_s times D_s along the path. The Galerkin product is not associative in its z terms (the constant terms agree, the slopes do not), so this order is part of the reading. It is the order of the two passes, which the paper's recursive method implies.
+* M2 = m1 m1, equation (24). M20 = m10^2 + sum over j = 1..3 of m1j^2 and M2j = 2 m10 m1j. The paper prints M20 as the sum of m1j^2 from j = 0, which holds the term m10^2 once and so is the same number. The plan of the project listed it as a slip, but ``test_galerkin.py::test_printed_m20_from_j_0_is_the_reading`` shows the two agree to 1e-12, and that counting m10^2 twice is what would disagree with the solver.
+* M1 M1 = K, equation (25). M10^2 + sum M1j^2 = K0 and 2 M10 M1j = Kj, so x = M10^2 solves x^2 - K0 x + sum Kj^2 / 4 = 0 and x = (K0 +- sqrt(K0^2 - sum Kj^2)) / 2, with M1j = Kj / (2 M10). The paper prints the smaller root, which also solves the system but tends to zero as the variation vanishes. The larger root tends to sqrt(K0), the nominal 1/omega_n, and is the reading (``test_printed_smaller_root_is_not_the_solver_root``).
+* M1 zeta = -m1/2, equation (27), under the reading of equation (22). zeta0 = (1/2)(M10 m10 - sum M1j m1j) / (sum M1j^2 - M10^2) and zetaj = -(1/2) m1j / M10 - (M1j / M10) zeta0. The printed m2 in place of m1 is not dimensionless (``test_printed_equation_22_disagrees``).
+* omega_n M1 = 1, equation (28). omega_n0 = -M10 / (sum M1j^2 - M10^2) and omega_nj = -(M1j / M10) omega_n0. The paper prints M11 in the numerator, which gives a different number (``test_printed_m11_in_omega_n0_disagrees``). A planted fault, ``tests/faults/omega_n0_m11.patch``, puts the printed form into the code, and the solver test must then fail.
+* d2 = exp(-zeta/0.85), equation (29), with the sign of equation (21). For a = -zeta0/0.85 and b_j = -zetaj/0.85, E[exp(a + b.z)] = exp(a + sum b_j^2 / 2) and E[zj exp(a + b.z)] = b_j exp(a + sum b_j^2 / 2). So d20 = exp(-zeta0/0.85 + sum (zetaj/0.85)^2 / 2) and d2j = -(zetaj/0.85) d20. The paper prints /4 in the exponent and a factor 1/2 on d2j (``test_printed_equation_29_disagrees``). At the bundled nodes the zetaj are small, so /4 moves d20 by under 1e-6, which is still a thousand times the solver's agreement.
+* d1 = 1.047 d2 + 1.39 zeta, equation (30), as printed.
+* d omega_n = d1, equation (32). d00 = (sum d1j omega_nj - d10 omega_n0) / (sum omega_nj^2 - omega_n0^2), as printed, and d0j = d1j / omega_n0 - (omega_nj / omega_n0) d00 for j = 1..3. The paper lets j start at 0, but its second line at j = 0 gives d10/omega_n0 - d00, which is not d00 (``test_printed_d0j_with_j_0_disagrees``).
+
+With no variation the chain returns the nominal delay and zero sensitivities at every node (``test_statistics.py::test_no_variation_gives_the_nominal_delay``).
+
+The second computation
+~~~~~~~~~~~~~~~~~~~~~~
+
+``jiffywire/quadrature.py`` forms each of those Galerkin systems numerically and shares no algebra with the closed forms of ``jiffywire/galerkin.py``. A tensor Gauss-Hermite rule in the three variables gives E[A Gamma_a Gamma_b] and E[B Gamma_a], and a 4 by 4 linear solve gives the form X of A X = B. The square root is found by Newton's method from (sqrt(K0), 0, 0, 0) within 60 steps, and the exponential is projected by quadrature. The moments are carried again through node-by-node tree sums with each product projected by quadrature, in the order given above. Three nodes per axis make every product of up to four linear forms exact, and the exponential takes twelve.
+
+``test_galerkin.py::test_closed_forms_agree_with_the_solver`` holds every intermediate (m1, m2, M2, K, M1, zeta, omega_n, d2, d1 and d, every coefficient of each) to 1e-9 relative at every node in the statistical domain of the five bundled trees at 22, 32 and 45 nm. ``jiffy-wire run`` at commit 74e0d3d reported the worst disagreement as 1.6e-11 (d1 at the 22 nm line end) over 102 nodes.
+
+Beside the chain, the model's own nonlinear delay is projected onto (1, z) by a 7-node rule per axis. At each rule node the geometry is varied, equations (8) to (13) are evaluated exactly and the equivalent-Elmore delay is computed, so the projection carries no truncation. A node where some rule node has b2 <= 0 gets no quadrature figure. The Galerkin truncation is part of the paper's method, so its distance from this projection is a figure, not a gate. In the same run the Galerkin mean lay 0.17 to 2.06% below the projection (worst at the 45 nm t2 node of ``unbalanced``), and sigma lay between 5.59% below (45 nm, 100 um stub end) and 0.80% above. The single coefficients spread further where they are small. At the 45 nm, 100 um stub end dT is 37% below the projection and dH 21% above, on a sigma of 0.14 ps.
+
+.. list-table:: The 22 nm, 1 mm line end, in ps (``jiffy-wire run`` at commit 74e0d3d)
+   :header-rows: 1
+
+   * - Figure
+     - d00
+     - dW
+     - dT
+     - dH
+     - sigma
+   * - Galerkin, derivative forms
+     - 1061.38
+     - -95.68
+     - -33.95
+     - +3.29
+     - 101.58
+   * - Galerkin, projected forms
+     - 1083.50
+     - -99.87
+     - -37.10
+     - +3.18
+     - 106.59
+   * - projection of the model's delay
+     - 1083.47
+     - -99.19
+     - -35.35
+     - +3.16
+     - 105.35
+   * - design review, finding D2
+     - 
+     - -96.0
+     - -33.9
+     - 
+     - 101.9
+
+The derivative figures lie within 0.4% of those that finding D2 quoted, and the projected ones within 0.4% of its -100.2, -37.1 and 106.9 ps. D2's exact distributed RC line (-92.3 and -32.6 ps, sigma 101.4 ps) was not computed again here. The ngspice difference that will judge each coefficient is the sensitivity bench of Release 2. A hand check holds the ratios: an RC line end scales as R C, so d0j / d00 is close to a_j/a0 + b_j/b0, and ``test_line_end_against_a_hand_calculation`` holds each of the three within 2%.
+
+The moments of the statistical pass settle by the rule of the nominal ones, with every coefficient of m1 and of K held to 0.01% of m10 and m10^2 against half as many sections. The bundled trees settle at the nominal counts. On a 1 mm, 22 nm line, ``PYTHONPATH=. python3 scripts/moments_scaling.py`` at commit 74e0d3d took 1.96 s for the statistical pass on 10^6 sections (2.0 us per section, against 0.75 s for the nominal pass), and 2.3 and 1.7 us per section at 10^4 and 10^5.
+
+The statistical domain
+~~~~~~~~~~~~~~~~~~~~~~
+
+Equation (25) needs K0 > 0 and sqrt(sum Kj^2) <= K0. Near that edge the chain explodes. A node is in the statistical domain when it is in the nominal domain (b2 > 0), K0 > 0 and q = sqrt(sum Kj^2) / K0 <= 1/k. A node outside gets no mean and no sigma. ``jiffy-wire run`` marks it ``out-nominal`` or ``out-K``, and ``signoff/pending`` lists it under ``statistics:domain`` with its b2, K0 and sqrt(sum Kj^2). The nominal bench checks that list against the model (figure ``pending_mismatches``).
+
+On an RC line b2 scales as (RC)^2, so the Kj follow b2 and q stays near 2 sigma_RC / RC, about 0.19, however small b2 becomes. Where inductance enters, the Kj stay finite as b2 tends to zero, and q grows without bound. ``python3 -m jiffywire.domain_sweep`` measured the edge. It finds every sign change of b2 along a segment of the bundled trees (33 of them, at 22, 32 and 45 nm), places about 520 taps at 1e-4 to 30 um on either side, and compares the Galerkin d00 and sigma at each tap with the projection of the model's delay. Near the edge the 7-node rule reaches z where b2 <= 0, so the finest of the 7, 3 and 2-node rules that is defined is used there. A tap is past the bound where the mean leaves the projection by more than 7.5% or sigma by more than 15% (the Monte Carlo bounds), or where no rule is defined. The report is ``doc/reports/statistical_domain.txt``.
+
+The sweep at commit eedbd52 gives the following. At 30 of the 33 crossings the first tap past a bound lies at q = 0.38 to 0.63, where sigma first drops away from the projection, and beyond it d00 and sigma grow without bound as q nears 1 (at the 22 nm line, q = 0.41 has sigma 34% low and q = 0.47 has d00 above 0.1 us). At the other three, the 35 um stub at 22 nm, the 75 um stub at 32 nm and the 150 um stub at 45 nm, the chain does not explode at first. There sigma is only 0.04 to 0.1 ps on a delay of 0.9 to 3.5 ps, the Galerkin sigma is 11 to 16% below the projection for q from 0.2 to 0.34, and it falls further below beyond. The smallest q past a bound is 0.274 (the 75 um stub at 32 nm, sigma 0.061 ps against 0.072 ps, 15.4% low), so 1/q = 3.65.
+
+k is therefore 4. The measured 1/q was rounded up to a whole number to leave room for the reference's own error, because near the edge only the coarser rules are defined, and the two finest rules defined at a tap within the bound differed by up to 6.6%. Every in-domain node of the bundled trees has q of 0.189 or less, so none of them leaves the statistical domain. The 48 nodes outside the nominal domain are outside this one too.
+
+Nothing in this section has been held to ngspice yet. The sensitivity rows (each d0j against the ngspice difference at z_j = +1 and -1) and the Monte Carlo rows (mean and sigma against 200 samples) come next and stand in ``signoff/pending`` until then.
+
 Bundled trees
 -------------
 
