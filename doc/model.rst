@@ -302,7 +302,7 @@ Equation (25) needs K0 > 0 and sqrt(sum Kj^2) <= K0. Near that edge the chain ex
 
 On an RC line b2 scales as (RC)^2, so the Kj follow b2 and q stays near 2 sigma_RC / RC, about 0.19, however small b2 becomes. Where inductance enters, the Kj stay finite as b2 tends to zero, and q grows without bound. ``python3 -m jiffywire.domain_sweep`` measured the edge. It finds every sign change of b2 along a segment of the bundled trees (33 of them, at 22, 32 and 45 nm), places about 520 taps at 1e-4 to 30 um on either side, and compares the Galerkin d00 and sigma at each tap with the projection of the model's delay. Near the edge the 7-node rule reaches z where b2 <= 0, so the finest of the 7, 3 and 2-node rules that is defined is used there. A tap is past the bound where the mean leaves the projection by more than 7.5% or sigma by more than 15% (the Monte Carlo bounds), or where no rule is defined. The report is ``doc/reports/statistical_domain.txt``.
 
-The sweep at commit eedbd52 gives the following. At 30 of the 33 crossings the first tap past a bound lies at q = 0.38 to 0.63, where sigma first drops away from the projection, and beyond it d00 and sigma grow without bound as q nears 1 (at the 22 nm line, q = 0.41 has sigma 34% low and q = 0.47 has d00 above 0.1 us). At the other three, the 35 um stub at 22 nm, the 75 um stub at 32 nm and the 150 um stub at 45 nm, the chain does not explode at first. There sigma is only 0.04 to 0.1 ps on a delay of 0.9 to 3.5 ps, the Galerkin sigma is 11 to 16% below the projection for q from 0.2 to 0.34, and it falls further below beyond. The smallest q past a bound is 0.274 (the 75 um stub at 32 nm, sigma 0.061 ps against 0.072 ps, 15.4% low), so 1/q = 3.65.
+The sweep at commit aac44e2 gives the following. At 30 of the 33 crossings the first tap past a bound lies at q = 0.38 to 0.63, where sigma first drops away from the projection, and beyond it d00 and sigma grow without bound as q nears 1 (at the 22 nm line, q = 0.41 has sigma 34% low and q = 0.47 has d00 above 0.1 us). At the other three, the 35 um stub at 22 nm, the 75 um stub at 32 nm and the 150 um stub at 45 nm, the chain does not explode at first. There sigma is only 0.04 to 0.1 ps on a delay of 0.9 to 3.5 ps, the Galerkin sigma is 11 to 16% below the projection for q from 0.2 to 0.34, and it falls further below beyond. The smallest q past a bound is 0.274 (the 75 um stub at 32 nm, sigma 0.061 ps against 0.072 ps, 15.4% low), so 1/q = 3.65.
 
 k is therefore 4. The measured 1/q was rounded up to a whole number to leave room for the reference's own error, because near the edge only the coarser rules are defined, and the two finest rules defined at a tap within the bound differed by up to 6.6%. Every in-domain node of the bundled trees has q of 0.189 or less, so none of them leaves the statistical domain. The 48 nodes outside the nominal domain are outside this one too.
 

@@ -144,26 +144,36 @@ def _quoted(row, pattern, measured, tolerance, what, form=".3f"):
     return []
 
 
-def pending_mismatches(results, rows, prefix="nodes"):
-    """Every way in which signoff/pending and the measured nodes disagree,
-    including a row whose quoted figure is no longer the measured one."""
-    domain = node_rows(rows, prefix, "domain")
-    missed = node_rows(rows, prefix, "miss")
+def listed_outside(results, listed, row_name, domain, quoted):
+    """Problems of the rows that list the nodes outside a domain: a node
+    outside with no row, a row that names no node or a node inside, and a
+    row whose quoted figure is not the measured one."""
     by_key = {(r.tree, r.node_nm, r.node): r for r in results}
-    problems = []
-    for key, result in by_key.items():
-        if not result.in_domain and key not in domain:
-            problems.append(f"{result.label} is outside the domain but has no "
-                            f"{prefix}:domain row")
-    for key, row in domain.items():
+    problems = [f"{r.label} is outside {domain} but has no {row_name} row"
+                for key, r in by_key.items() if not r.in_domain and key not in listed]
+    for key, row in listed.items():
         if key not in by_key:
             problems.append(f"{row.key} names no node of the bench")
         elif by_key[key].in_domain:
-            problems.append(f"{row.key} is listed outside the domain but is inside it")
+            problems.append(f"{row.key} is listed outside {domain} but is inside it")
         else:
-            measured = by_key[key].delay_spice * 1e12
-            problems += _quoted(row, _QUOTED_DELAY, measured, max(2e-3, 1e-5 * measured),
-                                "ngspice delay")
+            problems += quoted(row, by_key[key])
+    return problems
+
+
+def pending_mismatches(results, rows, prefix="nodes"):
+    """Every way in which signoff/pending and the measured nodes disagree,
+    including a row whose quoted figure is no longer the measured one."""
+    missed = node_rows(rows, prefix, "miss")
+    by_key = {(r.tree, r.node_nm, r.node): r for r in results}
+
+    def quoted_delay(row, result):
+        measured = result.delay_spice * 1e12
+        return _quoted(row, _QUOTED_DELAY, measured, max(2e-3, 1e-5 * measured),
+                       "ngspice delay")
+
+    problems = listed_outside(results, node_rows(rows, prefix, "domain"), f"{prefix}:domain",
+                              "the domain", quoted_delay)
     for key, row in missed.items():
         if key not in by_key:
             problems.append(f"{row.key} names no node of the bench")
@@ -204,23 +214,11 @@ def statistics_rows(results, prefix="statistics"):
 def statistics_mismatches(results, rows, prefix="statistics"):
     """Every way in which the statistical domain rows of signoff/pending and
     the model disagree."""
-    listed = node_rows(rows, prefix, "domain")
-    by_key = {(r.tree, r.node_nm, r.node): r for r in results}
-    problems = [f"{r.label} is outside the statistical domain but has no {prefix}:domain row"
-                for key, r in by_key.items() if not r.in_domain and key not in listed]
-    for key, row in listed.items():
-        if key not in by_key:
-            problems.append(f"{row.key} names no node of the bench")
-        elif by_key[key].in_domain:
-            problems.append(f"{row.key} is listed outside the statistical domain but is inside it")
-        else:
-            found = _QUOTED_B2.search(row.reason)
-            b2 = by_key[key].b2
-            if not found:
-                problems.append(f"{row.key} quotes no b2")
-            elif abs(float(found.group(1)) - b2) > 2e-3 * abs(b2):
-                problems.append(f"{row.key} quotes b2 {found.group(1)}, model {b2:.3e}")
-    return problems
+    def quoted_b2(row, result):
+        return _quoted(row, _QUOTED_B2, result.b2, 2e-3 * abs(result.b2), "b2", ".3e")
+
+    return listed_outside(results, node_rows(rows, prefix, "domain"), f"{prefix}:domain",
+                          "the statistical domain", quoted_b2)
 
 
 def _ps(value):

@@ -1,7 +1,9 @@
 import pytest
 
-from jiffywire.bench import NodeResult, figures, node_table, pending_mismatches, suggested_rows, worst
-from jiffywire.pending import Row
+from jiffywire.bench import (NodeResult, figures, node_table, pending_mismatches,
+                             statistics_mismatches, statistics_rows, suggested_rows, worst)
+from jiffywire.pending import PendingError, Row
+from jiffywire.statistics import NodeStatistics
 
 
 def node(name, delay_ps, spice_ps, m1=-1e-10, m1_spice=-1e-10, m2=4e-21, m2_spice=4e-21,
@@ -106,3 +108,36 @@ def test_node_table_status():
     status = {line.split()[0]: line.split()[1] for line in table[1:]}
     assert status == {"line/22nm/a": "in", "line/22nm/c": "out", "line/22nm/d": "left",
                       "line/22nm/e": "miss"}
+
+
+def stat(name, b2, inside):
+    return NodeStatistics("line", 22, name, b2, (abs(b2), 0.5 * abs(b2), 0.0, 0.0), "derivative",
+                          (1e-10, -1e-11, 0.0, 0.0) if inside else None, None, None)
+
+
+def test_statistics_pending_mismatches():
+    results = [stat("a", 1e-20, True), stat("c", -2.5e-21, False), stat("e", 3e-22, False)]
+    rows = statistics_rows(results)
+    assert [r.split()[0] for r in rows] == ["statistics:domain:line/22nm/c",
+                                            "statistics:domain:line/22nm/e"]
+    assert "outside the two-pole domain too (b2 = m1^2 - m2 = -2.500e-21 s^2" in rows[0]
+    assert "past sqrt(sum Kj^2) <= K0 / 4" in rows[1]
+    listed = [Row(*r.split(None, 1), n) for n, r in enumerate(rows, 1)]
+    assert statistics_mismatches(results, listed) == []
+
+    wrong = [Row("statistics:domain:line/22nm/a", "b2 = m1^2 - m2 = 1.000e-20 s^2", 1),
+             Row("statistics:domain:line/22nm/c", "b2 = m1^2 - m2 = -2.506e-21 s^2", 2),
+             Row("statistics:domain:line/22nm/e", "no figure", 3),
+             Row("statistics:domain:line/45nm/zz", "b2 = m1^2 - m2 = 1e-20 s^2", 4)]
+    assert statistics_mismatches(results, wrong) == [
+        "statistics:domain:line/22nm/a is listed outside the statistical domain but is inside it",
+        "statistics:domain:line/22nm/c quotes b2 -2.506e-21, measured -2.500e-21",
+        "statistics:domain:line/22nm/e quotes no b2",
+        "statistics:domain:line/45nm/zz names no node of the bench"]
+    close = [Row("statistics:domain:line/22nm/c", "b2 = m1^2 - m2 = -2.504e-21 s^2", 1),
+             Row("statistics:domain:line/22nm/e", "b2 = m1^2 - m2 = 3.000e-22 s^2", 2)]
+    assert statistics_mismatches(results, close) == []
+    assert statistics_mismatches(results, close[:1]) == [
+        "line/22nm/e is outside the statistical domain but has no statistics:domain row"]
+    with pytest.raises(PendingError):
+        statistics_mismatches(results, [Row("statistics:domain:line/e", "x", 1)])
