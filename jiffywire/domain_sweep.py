@@ -69,8 +69,8 @@ def sweep(data, segment, centre, tech, variation):
     positions = np.concatenate([centre - OFFSETS_UM, centre + OFFSETS_UM])
     tree, where = with_taps(data, segment, positions)
     nominal = tree_moments(tree, tech)
-    nodes, m1, m2, sections = settled_form_moments(tree, tech, variation, "derivative",
-                                                   nominal.sections)
+    nodes, m1, m2, sections, _ = settled_form_moments(tree, tech, variation, "derivative",
+                                                      nominal.sections)
     with np.errstate(all="ignore"):
         steps = galerkin.chain(m1, m2)
     references = {p: model_delay_projection(tree, tech, variation, sections, points=p)

@@ -5,7 +5,7 @@ from numbers import Real
 import numpy as np
 
 from jiffywire import galerkin
-from jiffywire.delay import FIT_DECAY, FIT_EXP, FIT_ZETA
+from jiffywire.delay import fitted_delay
 from jiffywire.moments import ConvergenceError, ladder_moments, ladder_shape, tree_moments
 from jiffywire.parasitics import derivatives, per_unit_length
 from jiffywire.quadrature import Rule, solve_chain, solve_moments
@@ -120,7 +120,7 @@ def form_moments(tree, tech, variation, reading, sections):
     m1, m2, _, _ = ladder_moments(ladder, product=galerkin.product)
     nodes = tree.nodes()
     index = [shape.tree_index[n] for n in nodes]
-    return nodes, m1[index], m2[index]
+    return nodes, m1[index], m2[index], ladder
 
 
 def settled_form_moments(tree, tech, variation, reading, sections, max_sections=1 << 16,
@@ -129,15 +129,15 @@ def settled_form_moments(tree, tech, variation, reading, sections, max_sections=
     every coefficient of m1 moves less than `tolerance` of m10 and every
     coefficient of K = M2 - m2 less than `tolerance` of m10^2 against half
     as many sections."""
-    _, m1_half, m2_half = form_moments(tree, tech, variation, reading, max(1, sections // 2))
+    _, m1_half, m2_half, _ = form_moments(tree, tech, variation, reading, max(1, sections // 2))
     while sections <= max_sections:
-        nodes, m1, m2 = form_moments(tree, tech, variation, reading, sections)
+        nodes, m1, m2, ladder = form_moments(tree, tech, variation, reading, sections)
         scale = np.abs(m1[:, :1])
         k_now = galerkin.square(m1) - m2
         k_half = galerkin.square(m1_half) - m2_half
         if (np.all(np.abs(m1 - m1_half) < tolerance * scale)
                 and np.all(np.abs(k_now - k_half) < tolerance * scale ** 2)):
-            return nodes, m1, m2, sections
+            return nodes, m1, m2, sections, ladder
         m1_half, m2_half = m1, m2
         sections *= 2
     raise ConvergenceError(f"tree '{tree.name}' at {tech.name}: linear forms of the moments "
@@ -163,8 +163,7 @@ def model_delay_projection(tree, tech, variation, sections, points=DELAY_POINTS)
     b2 = m1 * m1 - m2
     with np.errstate(invalid="ignore", divide="ignore"):
         root_b2 = np.sqrt(b2)
-        zeta = -m1 / (2.0 * root_b2)
-        delay = (FIT_EXP * np.exp(-zeta / FIT_DECAY) + FIT_ZETA * zeta) * root_b2
+        delay = fitted_delay(-m1 / (2.0 * root_b2), 1.0 / root_b2)
     delay[~np.all(b2 > 0, axis=1)] = np.nan
     return rule.project(delay)
 
@@ -254,9 +253,9 @@ def tree_statistics(tree, tech, variation=Variation(), reading="derivative", qua
                              + ", ".join(LINEAR_FORMS))
     other = "projection" if reading == "derivative" else "derivative"
     nominal = tree_moments(tree, tech)
-    nodes, m1, m2, sections = settled_form_moments(tree, tech, variation, reading,
-                                                   nominal.sections)
-    _, m1_other, m2_other = form_moments(tree, tech, variation, other, sections)
+    nodes, m1, m2, sections, ladder = settled_form_moments(tree, tech, variation, reading,
+                                                           nominal.sections)
+    _, m1_other, m2_other, _ = form_moments(tree, tech, variation, other, sections)
     with np.errstate(invalid="ignore", divide="ignore", over="ignore"):
         steps = galerkin.chain(m1, m2)
         steps_other = galerkin.chain(m1_other, m2_other)
@@ -274,9 +273,7 @@ def tree_statistics(tree, tech, variation=Variation(), reading="derivative", qua
             other=_figures(steps_other["d"][i],
                            inside and in_statistical_domain(b2, steps_other["K"][i])),
             quadrature=_figures(projected[i], inside and quadrature)))
-    return results, TreeStatistics(nodes, steps, sections,
-                                   statistical_ladder(ladder_shape(tree, tech, sections),
-                                                      variation, reading))
+    return results, TreeStatistics(nodes, steps, sections, ladder)
 
 
 # rules of the second computation: 3 nodes per axis make every product of

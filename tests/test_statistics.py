@@ -183,9 +183,9 @@ def test_worst_picks_the_larger_in_either_order():
 def test_settled_forms_do_not_move_when_doubled():
     tree = bundled_trees()[2]
     tech = technology(45)
-    nodes, m1, m2, sections = statistics.settled_form_moments(
+    nodes, m1, m2, sections, _ = statistics.settled_form_moments(
         tree, tech, Variation(), "derivative", tree_moments(tree, tech).sections)
-    _, m1_fine, m2_fine = statistics.form_moments(tree, tech, Variation(), "derivative",
+    _, m1_fine, m2_fine, _ = statistics.form_moments(tree, tech, Variation(), "derivative",
                                                   2 * sections)
     scale = np.abs(m1[:, :1])
     assert np.all(np.abs(m1_fine - m1) < 1e-4 * scale)
