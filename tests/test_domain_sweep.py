@@ -1,10 +1,12 @@
 import json
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from jiffywire.domain_sweep import crossings, departures, edge, past_bound, with_taps
+from jiffywire.statistics import DOMAIN_K
 from jiffywire.technology import technology
 
 CASES = Path(__file__).parent / "cases"
@@ -54,3 +56,18 @@ def test_taps_are_added_inside_the_segment_only():
     tree, where = with_taps(data, "wire", [-1.0, 0.0, 100.0, 123.5, 400.0, 401.0])
     assert list(where.values()) == [123.5]
     assert "sweep3" in tree.nodes()
+
+
+def smallest_failing_q(text):
+    found = re.search(r"^smallest q past the bound: (\d+\.\d+) ", text, re.MULTILINE)
+    if not found:
+        raise ValueError("the report gives no smallest q past the bound")
+    return float(found.group(1))
+
+
+def test_domain_k_lies_inside_the_measured_edge():
+    report = (Path(__file__).parent.parent / "doc" / "reports" / "statistical_domain.txt")
+    q = smallest_failing_q(report.read_text())
+    assert DOMAIN_K * q > 1
+    with pytest.raises(ValueError):
+        smallest_failing_q("smallest q past the bound: none")
