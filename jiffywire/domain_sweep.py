@@ -81,20 +81,17 @@ def sweep(data, segment, centre, tech, variation):
         if node not in where or nominal.b2(node) <= 0:
             continue
         k_form, d = steps["K"][i], steps["d"][i]
-        ratio = np.sqrt(np.sum(k_form[1:] ** 2)) / k_form[0] if k_form[0] > 0 else np.inf
-        with np.errstate(over="ignore"):
-            sigma = np.sqrt(np.sum(d[1:] ** 2))
-        row = {"x": where[node], "b2": nominal.b2(node), "q": ratio, "d00": d[0],
-               "sigma": sigma, "rule": None, "spread": None}
+        row = {"x": where[node], "b2": nominal.b2(node), "q": galerkin.domain_ratio(k_form),
+               "d00": d[0], "sigma": galerkin.mean_and_sigma(d)[1], "rule": None, "spread": None}
         defined = [p for p in RULES if np.isfinite(references[p][i, 0])]
         if defined:
             ref = references[defined[0]][i]
             row["rule"] = defined[0]
-            row["ref_d00"], row["ref_sigma"] = ref[0], np.sqrt(np.sum(ref[1:] ** 2))
+            row["ref_d00"], row["ref_sigma"] = galerkin.mean_and_sigma(ref)
             if len(defined) > 1:
-                other = references[defined[1]][i]
-                row["spread"] = max(abs(other[0] / ref[0] - 1),
-                                    abs(np.sqrt(np.sum(other[1:] ** 2)) / row["ref_sigma"] - 1))
+                other_d00, other_sigma = galerkin.mean_and_sigma(references[defined[1]][i])
+                row["spread"] = max(abs(other_d00 / ref[0] - 1),
+                                    abs(other_sigma / row["ref_sigma"] - 1))
         rows.append(row)
     return sorted(rows, key=lambda r: -r["q"])
 

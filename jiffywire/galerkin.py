@@ -35,10 +35,11 @@ def square(m1):
 
 
 def domain_ratio(k_form):
-    """sqrt(sum Kj^2) / K0, the quantity that the statistical domain bounds."""
+    """sqrt(sum Kj^2) / K0, the quantity that the statistical domain bounds;
+    infinite where K0 <= 0."""
     k0, kj = _split(k_form)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        return np.sqrt(_dot(kj, kj)) / k0
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        return np.where(k0 > 0, np.sqrt(_dot(kj, kj)) / k0, np.inf)
 
 
 # equation (25), the root of M1 M1 = K that tends to sqrt(K0) as the
@@ -105,4 +106,5 @@ def chain(m1, m2):
 # equations (34) and (35)
 def mean_and_sigma(d):
     d00, d0j = _split(d)
-    return d00, np.sqrt(_dot(d0j, d0j))
+    with np.errstate(over="ignore"):
+        return d00, np.sqrt(_dot(d0j, d0j))

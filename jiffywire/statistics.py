@@ -190,12 +190,12 @@ class NodeStatistics:
 
     @property
     def k_norm(self):
-        return math.sqrt(sum(x * x for x in self.k[1:]))
+        return sigma_of(self.k)
 
     @property
     def k_ratio(self):
         """sqrt(sum Kj^2) / K0, infinite where K0 <= 0."""
-        return self.k_norm / self.k[0] if self.k[0] > 0 else math.inf
+        return float(galerkin.domain_ratio(self.k))
 
     @property
     def in_nominal_domain(self):
@@ -223,14 +223,15 @@ class NodeStatistics:
 
 
 def sigma_of(form):
-    return math.sqrt(sum(x * x for x in form[1:]))
+    """Root sum of squares of the coefficients in z, equation (35)."""
+    return float(galerkin.mean_and_sigma(form)[1])
 
 
 def in_statistical_domain(b2, k_form, k=None):
     """The nominal domain (b2 > 0) and K0 > 0 with sqrt(sum Kj^2) <= K0 / k."""
     k = DOMAIN_K if k is None else k
     k0 = k_form[0]
-    return bool(b2 > 0 and k0 > 0 and math.sqrt(sum(x * x for x in k_form[1:])) <= k0 / k)
+    return bool(b2 > 0 and k0 > 0 and sigma_of(k_form) <= k0 / k)
 
 
 def _figures(d_form, keep):
