@@ -3,7 +3,8 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from jiffywire import bench, statistics, table2
+from jiffywire import statistics
+from jiffywire.benches import common, nominal, sensitivity, table2
 from jiffywire.delay import tree_delays
 from jiffywire.moments import ConvergenceError, tree_moments
 from jiffywire.quadrature import SolverError
@@ -51,7 +52,7 @@ def _technologies(args):
 def _trees(args, technologies):
     """The tree files given, or the bundled trees; each read whole before
     any work, so a bad file stops the command with nothing written."""
-    paths = args.trees or bench.bundled_paths(args.cases)
+    paths = args.trees or common.bundled_paths(args.cases)
     trees = []
     for path in paths:
         tree = load_tree(path)
@@ -79,7 +80,7 @@ def run(args):
     lines += technology_table() + [""]
     lines += [f"{'tree/node':<26} {'m1 s':>12} {'m2 s^2':>12} {'b2 s^2':>12} {'zeta':>7} "
               f"{'omega_n rad/s':>14} {'delay ps':>10} {'eps low ps':>10} {'eps high ps':>11}"]
-    for tree, tech, moments, delays in bench.model_results(trees, technologies):
+    for tree, tech, moments, delays in common.model_results(trees, technologies):
         ends = {reading: tree_delays(tree_moments(tree, technology(tech.node_nm, reading)))
                 for reading in ("low", "high")}
         for node in tree.nodes():
@@ -123,7 +124,7 @@ def statistics_table(trees, technologies, variation, reading):
              f"{'dH ps':>9} {'sigma ps':>9} {'other d00':>10} {'other sig':>9} "
              f"{'quad d00':>10} {'quad sig':>9} {'mean %':>7} {'sigma %':>7}"]
     outside, departures, disagreements = [], [], []
-    for tree, tech, _, _ in bench.model_results(trees, technologies):
+    for tree, tech, _, _ in common.model_results(trees, technologies):
         results, chain = statistics.tree_statistics(tree, tech, variation, reading)
         for step, values in statistics.second_computation(tree, chain, results).items():
             disagreements += [(float(v), step, r.label) for v, r in
@@ -168,28 +169,32 @@ def compare(args):
     nominal bench's table; signoff/pending is neither read nor written."""
     technologies = _technologies(args)
     trees = _trees(args, technologies)
-    results, decks, fresh = bench.simulate(trees, args.build, technologies)
+    results, decks, fresh = nominal.simulate(trees, args.build, technologies)
     judged = [r for r in results if r.in_domain]
     misses = [r for r in judged if not r.passes]
     lines = [f"jiffy-wire compare: {len(results)} nodes, {decks} decks ({fresh} run, "
-             f"{decks - fresh} from the cache), bound 7.5% or 2 ps", bench.STATUS_KEY, ""]
-    lines += bench.node_table(results, set())
+             f"{decks - fresh} from the cache), bound 7.5% or 2 ps", nominal.STATUS_KEY, ""]
+    lines += nominal.node_table(results, set())
     lines += ["", f"{len(judged)} nodes in the domain, {len(results) - len(judged)} outside it, "
-              f"{sum(abs(r.delay_error_pct) <= bench.WITHIN_PCT for r in judged)} within 5%, "
+              f"{sum(abs(r.delay_error_pct) <= common.WITHIN_PCT for r in judged)} within 5%, "
               f"{len(misses)} past the bound" + (": " if misses else "")
               + ", ".join(r.label for r in misses)]
     print("\n".join(lines))
     return 0
 
 
+BENCHES = {"nominal": nominal, "sensitivity": sensitivity, "table2": table2}
+
+
 def run_bench(args):
-    if args.name == "nominal":
-        bench.nominal(cases=args.cases, build=args.build, pending=args.pending)
-    elif args.name == "table2":
-        table2.study(cases=args.cases, build=args.build)
-    else:
-        print(f"jiffy-wire: no bench named {args.name!r} (known: nominal, table2)", file=sys.stderr)
+    if args.name not in BENCHES:
+        print(f"jiffy-wire: no bench named {args.name!r} (known: {', '.join(BENCHES)})",
+              file=sys.stderr)
         return 2
+    if args.name == "table2":
+        table2.run(cases=args.cases, build=args.build)
+    else:
+        BENCHES[args.name].run(cases=args.cases, build=args.build, pending=args.pending)
     return 0
 
 

@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from jiffywire import galerkin
-from jiffywire.bench import BUNDLED_TREES, commit
+from jiffywire.benches.common import BUNDLED_TREES
+from jiffywire.benches.report import commit
 from jiffywire.moments import tree_moments
 from jiffywire.statistics import (DELAY_POINTS, DOMAIN_K, Variation, model_delay_projection,
                                   settled_form_moments)

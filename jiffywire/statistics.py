@@ -144,14 +144,14 @@ def settled_form_moments(tree, tech, variation, reading, sections, max_sections=
                            f"still moving at {max_sections} sections per piece")
 
 
-def model_delay_projection(tree, tech, variation, sections, points=DELAY_POINTS):
-    """The non-intrusive projection of the model's own delay onto (1, z):
-    the equivalent-Elmore delay at the exact geometry of every node of a
-    Gauss-Hermite rule, projected. NaN rows where some rule node has b2 <= 0."""
-    rule = _rule(points)
+def model_delays(tree, tech, variation, z, sections):
+    """The equivalent-Elmore delay of every tree node at the exact geometry
+    of each point z (an array of 3 rows, zW, zT and zH), as (nodes, points);
+    NaN where b2 <= 0."""
+    z = np.asarray(z, float)
     shape = ladder_shape(tree, tech, sections)
-    wires = [per_unit_length(variation.at(g, rule.z.T), length) for g, length in shape.pieces]
-    size = rule.weights.shape
+    wires = [per_unit_length(variation.at(g, z), length) for g, length in shape.pieces]
+    size = z.shape[1:]
 
     def column(name):
         return np.array([np.broadcast_to(getattr(w, name), size) for w in wires])
@@ -164,7 +164,17 @@ def model_delay_projection(tree, tech, variation, sections, points=DELAY_POINTS)
     with np.errstate(invalid="ignore", divide="ignore"):
         root_b2 = np.sqrt(b2)
         delay = fitted_delay(-m1 / (2.0 * root_b2), 1.0 / root_b2)
-    delay[~np.all(b2 > 0, axis=1)] = np.nan
+    delay[~(b2 > 0)] = np.nan
+    return delay
+
+
+def model_delay_projection(tree, tech, variation, sections, points=DELAY_POINTS):
+    """The non-intrusive projection of the model's own delay onto (1, z):
+    the equivalent-Elmore delay at the exact geometry of every node of a
+    Gauss-Hermite rule, projected. NaN rows where some rule node has b2 <= 0."""
+    rule = _rule(points)
+    delay = model_delays(tree, tech, variation, rule.z.T, sections)
+    delay[~np.all(np.isfinite(delay), axis=1)] = np.nan
     return rule.project(delay)
 
 

@@ -18,11 +18,20 @@ for configuration in "${configurations[@]}"; do
     signoff run "$configuration"
 done
 
+# wall times of the benches as signoff ran them (the spec run, with a cold cache in CI)
+echo "bench wall times:"
+for bench in nominal sensitivity; do
+    line=$(grep -m1 '^wall time' "build/reports/$bench.txt")
+    echo "  $bench: $line"
+done
+
 echo "signoff/pending:"
 python3 -m jiffywire pending "${configurations[@]}"
 
-echo "nominal bench, as run by signoff:"
-cat build/reports/nominal.txt
+echo "nominal and sensitivity benches, as run by signoff:"
+cat build/reports/nominal.txt build/reports/sensitivity.txt
 
 echo "Table 2 study, which gates nothing but must run:"
 python3 -m jiffywire bench table2
+line=$(grep -m1 '^wall time' build/reports/table2.txt)
+echo "  table2: $line"

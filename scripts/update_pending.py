@@ -1,21 +1,26 @@
 #!/usr/bin/env python3
-"""Replaces the nodes: and statistics: rows of signoff/pending with the ones
-that the last `jiffy-wire bench nominal` wrote to build/reports/nominal.pending.
-A miss row keeps the explanation that follows its measured figures."""
+"""Replaces the nodes:, statistics: and sensitivity: rows of signoff/pending
+with the ones that the last `jiffy-wire bench nominal` and `jiffy-wire bench
+sensitivity` wrote to build/reports/NAME.pending. A nominal miss row keeps
+the explanation that follows its measured figures."""
 import sys
 from pathlib import Path
 
 PENDING = Path("signoff/pending")
-SUGGESTED = Path("build/reports/nominal.pending")
+SUGGESTED = [Path("build/reports/nominal.pending"), Path("build/reports/sensitivity.pending")]
 MISS_HEADING = "# nominal delay misses, left out of every written model"
 DOMAIN_HEADING = "# nodes outside the two-pole domain (b2 <= 0): no model delay is given"
 STATISTICS_HEADING = "# nodes outside the statistical domain: no mean or sigma is given"
+SENSITIVITY_HEADING = ("# sensitivity misses (a Galerkin d0j past its class bound), left out of "
+                       "every written model")
+HEADINGS = (MISS_HEADING, DOMAIN_HEADING, STATISTICS_HEADING, SENSITIVITY_HEADING)
 
 
 def main():
     lines = PENDING.read_text().splitlines()
-    suggested = [line for line in SUGGESTED.read_text().splitlines() if line.strip()]
-    if any(h not in lines for h in (MISS_HEADING, DOMAIN_HEADING, STATISTICS_HEADING)):
+    suggested = [line for path in SUGGESTED for line in path.read_text().splitlines()
+                 if line.strip()]
+    if any(h not in lines for h in HEADINGS):
         sys.exit(f"{PENDING}: the node headings are missing")
 
     explanations = {}
@@ -33,14 +38,18 @@ def main():
             misses.append(line)
     domain = [line for line in suggested if line.startswith("nodes:domain:")]
     spread = [line for line in suggested if line.startswith("statistics:domain:")]
+    sensitivity = [line for line in suggested if line.startswith("sensitivity:")]
 
-    kept = [line for line in lines if not line.startswith(("nodes:", "statistics:"))]
+    kept = [line for line in lines if not line.startswith(("nodes:", "statistics:",
+                                                           "sensitivity:"))]
     kept[kept.index(MISS_HEADING) + 1:kept.index(MISS_HEADING) + 1] = misses
     kept[kept.index(DOMAIN_HEADING) + 1:kept.index(DOMAIN_HEADING) + 1] = domain
     kept[kept.index(STATISTICS_HEADING) + 1:kept.index(STATISTICS_HEADING) + 1] = spread
+    kept[kept.index(SENSITIVITY_HEADING) + 1:kept.index(SENSITIVITY_HEADING) + 1] = sensitivity
     PENDING.write_text("\n".join(kept) + "\n")
-    print(f"{PENDING}: {len(misses)} misses, {len(domain)} nodes outside the domain and "
-          f"{len(spread)} outside the statistical domain")
+    print(f"{PENDING}: {len(misses)} misses, {len(domain)} nodes outside the domain, "
+          f"{len(spread)} outside the statistical domain and {len(sensitivity)} sensitivity "
+          "misses")
 
 
 if __name__ == "__main__":

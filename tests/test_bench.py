@@ -1,7 +1,9 @@
 import pytest
 
-from jiffywire.bench import (NodeResult, figures, node_table, pending_mismatches,
-                             statistics_mismatches, statistics_rows, suggested_rows, worst)
+from jiffywire.benches.nominal import NodeResult, figures, node_table, suggested_rows
+from jiffywire.benches.pending_rows import (pending_mismatches, statistics_mismatches,
+                                            statistics_rows)
+from jiffywire.benches.report import worst
 from jiffywire.pending import PendingError, Row
 from jiffywire.statistics import NodeStatistics
 

@@ -1,4 +1,5 @@
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -107,3 +108,53 @@ def test_segment_width_reaches_model_and_deck(tmp_path):
     values = run_in_folder(moment_deck(tree, tech, 4), tmp_path)
     m1 = ladder_moments(ladder)[0]
     assert values["m1"]["b"] == pytest.approx(m1[ladder.tree_index["b"]], rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("shift", [(0.1, 0.0, 0.0), (0.0, -0.1, 0.0), (0.0, 0.0, 0.1),
+                                   (-0.05, 0.08, -0.12)])
+def test_ngspice_evaluates_the_moved_geometry(shift, tmp_path, monkeypatch):
+    tech = technology(32)
+    length = 250e-6
+    text = "\n".join([
+        "parasitics of a moved geometry evaluated by ngspice",
+        wire_model(tech, shift),
+        "vx a 0 1",
+        "rr a 0 {rpm(w)}",
+        "ct a 0 {cpm(w)}",
+        f"lt a 0 {{lpm(w,{length!r})}}",
+        "rw a 0 {rpm(96e-9*w/wnom)}",
+        ".control", "set numdgt=15", "op",
+        "print @rr[resistance] @ct[capacitance] @lt[inductance] @rw[resistance]",
+        ".endc", ".end", ""])
+
+    def parse(deck, output):
+        return {k: float(v) for k, v in re.findall(r"^@(\w+)\[\w+\] = (\S+)$", output,
+                                                  re.MULTILINE)}
+
+    monkeypatch.setattr(measure, "parse", parse)
+    values = run_in_folder(Deck("moved", text, "parasitics", ()), tmp_path)
+    moved = replace(tech, width=tech.width * (1 + shift[0]),
+                    thickness=tech.thickness * (1 + shift[1]),
+                    dielectric_height=tech.dielectric_height * (1 + shift[2]))
+    wire = per_unit_length(moved, length)
+    assert values["rr"] == pytest.approx(wire.resistance, rel=1e-9)
+    assert values["ct"] == pytest.approx(wire.capacitance, rel=1e-9)
+    assert values["lt"] == pytest.approx(wire.inductance, rel=1e-9)
+    # a segment of its own width moves by the same fraction
+    wide = per_unit_length(replace(moved, width=96e-9 * (1 + shift[0])), length)
+    assert values["rw"] == pytest.approx(wide.resistance, rel=1e-9)
+    assert re.search(r" s=(\S+)", text).group(1) == repr(tech.spacing)
+
+
+def test_moved_decks_are_named_apart_and_keep_the_window():
+    tree = load_tree(CASES / "short_line.json")
+    tech = technology(22)
+    nominal = step_deck(tree, tech, 4)
+    plus = step_deck(tree, tech, 4, shift=(0.1, 0.0, 0.0))
+    minus = step_deck(tree, tech, 4, shift=(-0.1, 0.0, 0.0))
+    assert len({nominal.name, plus.name, minus.name}) == 3
+    assert plus.name == "step_short_line_22nm_w+0.1_4_2000"
+    window = re.compile(r"^tran .*$", re.MULTILINE)
+    assert window.search(plus.text).group(0) == window.search(nominal.text).group(0)
+    assert "dwidth=0.1 dthick=0.0 dheight=0.0" in plus.text
+    assert "dwidth=0.0 dthick=0.0 dheight=0.0" in nominal.text

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from jiffywire import galerkin
-from jiffywire.bench import BUNDLED_TREES, bundled_trees
+from jiffywire.benches.common import BUNDLED_TREES, bundled_trees
 from jiffywire.quadrature import Rule, SolverError, solve_chain
 from jiffywire.statistics import (CHAIN_STEPS, EXPONENTIAL_POINTS, SOLVER_POINTS, Variation,
                                   second_computation, tree_statistics)

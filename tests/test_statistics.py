@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from jiffywire import statistics
-from jiffywire.bench import bundled_trees
+from jiffywire.benches.common import bundled_trees
 from jiffywire.delay import tree_delays
 from jiffywire.moments import tree_moments
 from jiffywire.parasitics import derivatives, per_unit_length

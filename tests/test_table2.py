@@ -1,6 +1,6 @@
 import pytest
 
-from jiffywire.table2 import PAPER_DROP_PCT, Column, drop_pct, figures, summary, table
+from jiffywire.benches.table2 import PAPER_DROP_PCT, Column, drop_pct, figures, summary, table
 from jiffywire.tree import parse_tree
 
 TREE = parse_tree({

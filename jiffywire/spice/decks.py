@@ -33,7 +33,15 @@ def _variant(tech):
     return "".join(f"_{part}" for part in parts)
 
 
-def wire_model(tech):
+def _shift_name(shift):
+    """Deck-name suffix of a geometry moved from nominal, as _w+0.1."""
+    return "".join(f"_{name}{value:+g}" for name, value in zip("wth", shift) if value)
+
+
+def wire_model(tech, shift=(0.0, 0.0, 0.0)):
+    """The parasitic equations in ngspice, at the geometry moved from
+    nominal by `shift`, the relative changes of W, T and H."""
+    dwidth, dthick, dheight = (float(x) for x in shift)
     return _template("wire_model.sp").substitute(
         node_nm=tech.node_nm,
         width=repr(tech.width),
@@ -46,6 +54,7 @@ def wire_model(tech):
         height_exponent=repr(tech.height_exponent),
         coupled=2 if tech.coupling else 0,
         mutual=2 if tech.mutual else 0,
+        dwidth=repr(dwidth), dthick=repr(dthick), dheight=repr(dheight),
     )
 
 
@@ -56,7 +65,7 @@ def ladder(tree, sections):
     index = {segment.name: i + 1 for i, segment in enumerate(tree.segments)}
     for segment in tree.segments:
         k = index[segment.name]
-        width = "w" if segment.width is None else repr(segment.width)
+        width = "w" if segment.width is None else f"{segment.width!r}*w/wnom"
         lines.append(f"* segment {segment.name}, {segment.length * 1e6:g} um")
         lines.append(f".param r_{k}={{rpm({width})}} c_{k}={{cpm({width})}} "
                      f"l_{k}={{lpm({width},{segment.length!r})}}")
@@ -92,8 +101,10 @@ def time_constant_bound(tree, tech):
     return resistance * capacitance + flight
 
 
-def step_deck(tree, tech, sections, time_steps=2000):
-    """The time step is held to 1/time_steps of the window at the most."""
+def step_deck(tree, tech, sections, time_steps=2000, shift=(0.0, 0.0, 0.0)):
+    """The time step is held to 1/time_steps of the window at the most. The
+    window is that of the nominal geometry whatever the shift, so that the
+    runs of one tree share their time grid bound."""
     nodes = tuple(tree.nodes())
     tstop = time_constant_bound(tree, tech)
     tmax = tstop / time_steps
@@ -102,10 +113,11 @@ def step_deck(tree, tech, sections, time_steps=2000):
         f"targ v({spice_name(n)}) val=0.5 rise=1" for n in nodes)
     text = _template("step.sp").substitute(
         tree=tree.name, node_nm=tech.node_nm, sections=sections,
-        wire_model=wire_model(tech), ladder=ladder(tree, sections), root=spice_name(tree.root),
-        tmax=f"{tmax:.4g}", tstop=f"{tstop:.4g}", measures=measures,
+        wire_model=wire_model(tech, shift), ladder=ladder(tree, sections),
+        root=spice_name(tree.root), tmax=f"{tmax:.4g}", tstop=f"{tstop:.4g}", measures=measures,
         results=" ".join(f"d_{spice_name(n)}" for n in nodes))
-    return Deck(f"step_{tree.name}_{tech.node_nm}nm{_variant(tech)}_{sections}_{time_steps}", text, "step", nodes)
+    name = f"step_{tree.name}_{tech.node_nm}nm{_variant(tech)}{_shift_name(shift)}"
+    return Deck(f"{name}_{sections}_{time_steps}", text, "step", nodes)
 
 
 def moment_deck(tree, tech, sections, octaves=12):

@@ -1,5 +1,9 @@
 * technology ${node_nm} nm, equal line and space, equation (10) read as ${equation_10}
-.param w=${width} t=${thickness} h=${height} s=${spacing}
+.param wnom=${width} tnom=${thickness} hnom=${height} s=${spacing}
+
+* relative changes of W, T and H from nominal; S stays nominal
+.param dwidth=${dwidth} dthick=${dthick} dheight=${dheight}
+.param w={wnom*(1+dwidth)} t={tnom*(1+dthick)} h={hnom*(1+dheight)}
 .param rho=${resistivity} epsr=${permittivity} hexp=${height_exponent}
 .param eps0=8.854187817e-12 mu0_2pi=2e-7
 .param epsox={epsr*eps0}

@@ -1,0 +1,50 @@
+from pathlib import Path
+
+from jiffywire.delay import tree_delays
+from jiffywire.moments import tree_moments
+from jiffywire.technology import technology
+from jiffywire.tree import load_tree
+
+BUNDLED_TREES = ("line", "short_line", "stubs", "balanced", "unbalanced")
+
+# ngspice ladders: n pi sections per piece for the step reference, whose
+# error the nominal bench measures against 2n
+SPICE_SECTIONS = 64
+TIME_STEPS = 2000
+
+# class bound of the equivalent-Elmore figures (findings R1 and D2): 7.5%
+# where 7.5% of the ngspice figure is at least 2 ps, and 2 ps below that
+DELAY_BOUND_PCT = 7.5
+DELAY_FLOOR_PS = 2.0
+WITHIN_PCT = 5.0
+
+
+def floor_bound(reference):
+    """True where 7.5% of the ngspice figure (s) is under 2 ps, so 2 ps bounds it."""
+    return DELAY_BOUND_PCT / 100.0 * abs(reference) * 1e12 < DELAY_FLOOR_PS
+
+
+def within_bound(value, reference):
+    """The class bound: 2 ps in the floor class, 7.5% of the ngspice figure above it."""
+    if floor_bound(reference):
+        return abs(value - reference) * 1e12 <= DELAY_FLOOR_PS
+    return abs(value - reference) <= DELAY_BOUND_PCT / 100.0 * abs(reference)
+
+
+def bundled_paths(cases="tests/cases"):
+    return [Path(cases) / f"{name}.json" for name in BUNDLED_TREES]
+
+
+def bundled_trees(cases="tests/cases"):
+    return [load_tree(path) for path in bundled_paths(cases)]
+
+
+def model_results(trees, technologies=None):
+    """(tree, technology, moments, delays) of every tree at each of its
+    technology nodes, or only at those given."""
+    for tree in trees:
+        for node_nm in tree.technologies:
+            if technologies is None or node_nm in technologies:
+                tech = technology(node_nm)
+                moments = tree_moments(tree, tech)
+                yield tree, tech, moments, tree_delays(moments)
