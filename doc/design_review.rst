@@ -119,7 +119,7 @@ Five more cases were raised by reading the plan, without simulation. Each was ru
      - high
      - The projection of R onto z_W is -0.1042 against a central difference at z_W = +1 and -1 of -0.1010, 3.2% larger in magnitude. For the product RC at 22 nm with S held, the two are -0.0934 and -0.0913, 2.3% apart. A row that compares the projected d0j with the ngspice difference would fail correct nodes by that much on top of the 5.1% of the delay form.
      - The sensitivity row compares the model's own difference at z_j = +1 and -1 with the ngspice difference. The projected d0j serves mean and sigma, each checked against quadrature.
-     - Replaced by D2, which compares the Galerkin d0j of derivative forms directly with the ngspice difference. Release 2, ``unbuilt:wires:statistics/sensitivity_rows``.
+     - Replaced by D2, which compares the Galerkin d0j of derivative forms directly with the ngspice difference. The sensitivity bench does so, and the model's own difference is printed beside it.
 
 Probe commands, from ``doc/probes/second_review``: ``ngspice -b aoi22_a1_states.sp``, ``ngspice -b maj_a_states.sp``, ``ngspice -b rc_line_ramp.sp``, ``python3 single_pole.py`` and ``python3 projection.py``. The MAJx2 deck took 18 minutes of CPU for a 1.1 ns transient, against 6 s for AOI22xp5, so characterisation of that cell needs a shorter stop time. No output slew and no other corner was measured.
 
@@ -146,7 +146,7 @@ After Release 1 the plan was read again by one reviewer with only the requiremen
      - high
      - With projected linear forms, the Galerkin chain at the 22 nm, 1 mm line end gives dW, dT = -100.2, -37.1 ps against -92.3, -32.6 ps for the exact distributed RC line (+8.6%, +13.7%), so no row holds the published d0j to ngspice. A row on the model's own difference passes at 5.1% and would pass a flipped d0W. Derivative forms give sigma 101.9 ps against 101.4 ps exact, projected forms 106.9 ps, which reverses R12.
      - Derivative linear forms, as the paper prints them. Each Galerkin d0j is compared with the ngspice difference at z_j = +1 and -1. The algebra is held to the same Galerkin equations solved numerically. Projection is reported and gates nothing.
-     - The chain with derivative forms and the numerical solver are built, with projection printed beside them by ``jiffy-wire run`` (``test_galerkin.py::test_closed_forms_agree_with_the_solver``, ``test_statistics.py::test_line_end_against_a_hand_calculation``). The dW, dT and dH rows and the dW sign fault, and the Monte Carlo with both forms reported, are pending as ``unbuilt:wires:statistics/sensitivity_rows``, ``unbuilt:wires:statistics/monte_carlo`` and ``unbuilt:wires:fault/dw_sign``.
+     - The chain with derivative forms and the numerical solver are built, with projection printed beside them by ``jiffy-wire run`` (``test_galerkin.py::test_closed_forms_agree_with_the_solver``, ``test_statistics.py::test_line_end_against_a_hand_calculation``). The sensitivity bench (``jiffy-wire bench sensitivity``) covers the finding: the rows ``dW_pct``, ``dW_ps``, ``dT_pct``, ``dT_ps`` and ``dH_ps`` hold every Galerkin d0j to the ngspice difference. At commit e804724 the 22 nm line end gave dW, dT = -95.68, -33.95 ps against -92.29, -32.60 ps from ngspice, and the worst nodes were 3.68%, 4.14% and 0.33 ps. The two dW sign faults (``w_form_sign``, ``d0w_sign``) fail both dW rows and leave the mean and sigma unchanged. The Monte Carlo with both forms reported is pending as ``unbuilt:wires:statistics/monte_carlo``.
    * - D3
      - high
      - OpenSTA takes the first value of an SDF triple for min and the last for max and never reads the middle one. A (mean - 3 sigma : mean : mean + 3 sigma) triple against a transistor run at nominal geometry fails 5% once the wire is more than about 17% of the path.

@@ -291,7 +291,7 @@ Beside the chain, the model's own nonlinear delay is projected onto (1, z) by a 
      - 
      - 101.9
 
-The derivative figures lie within 0.4% of those that finding D2 quoted, and the projected ones within 0.4% of its -100.2, -37.1 and 106.9 ps. D2's exact distributed RC line (-92.3 and -32.6 ps, sigma 101.4 ps) was not computed again here. The ngspice difference that will judge each coefficient is the sensitivity bench of Release 2. A hand check holds the ratios: an RC line end scales as R C, so d0j / d00 is close to a_j/a0 + b_j/b0, and ``test_line_end_against_a_hand_calculation`` holds each of the three within 2%.
+The derivative figures lie within 0.4% of those that finding D2 quoted, and the projected ones within 0.4% of its -100.2, -37.1 and 106.9 ps. D2's exact distributed RC line (-92.3 and -32.6 ps, sigma 101.4 ps) was not computed again here. The ngspice differences that judge each coefficient follow under Sensitivities against ngspice. A hand check holds the ratios: an RC line end scales as R C, so d0j / d00 is close to a_j/a0 + b_j/b0, and ``test_line_end_against_a_hand_calculation`` holds each of the three within 2%.
 
 The moments of the statistical pass settle by the rule of the nominal ones, with every coefficient of m1 and of K held to 0.01% of m10 and m10^2 against half as many sections. The bundled trees settle at the nominal counts. On a 1 mm, 22 nm line, ``PYTHONPATH=. python3 scripts/moments_scaling.py`` at commit 74e0d3d took 1.96 s for the statistical pass on 10^6 sections (2.0 us per section, against 0.75 s for the nominal pass), and 2.3 and 1.7 us per section at 10^4 and 10^5.
 
@@ -306,7 +306,101 @@ The sweep at commit aac44e2 gives the following. At 30 of the 33 crossings the f
 
 k is therefore 4. The measured 1/q was rounded up to a whole number to leave room for the reference's own error, because near the edge only the coarser rules are defined, and the two finest rules defined at a tap within the bound differed by up to 6.6%. Every in-domain node of the bundled trees has q of 0.189 or less, so none of them leaves the statistical domain. The 48 nodes outside the nominal domain are outside this one too.
 
-Nothing in this section has been held to ngspice yet. The sensitivity rows (each d0j against the ngspice difference at z_j = +1 and -1) and the Monte Carlo rows (mean and sigma against 200 samples) come next and stand in ``signoff/pending`` until then.
+Sensitivities against ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A flipped or scaled d0j can leave sigma, or the mean, where it was, so each coefficient is held to ngspice on its own. ``jiffy-wire bench sensitivity`` moves W, T and H in turn to z_j = +1 and -1 (10% of nominal, since 3 sigma is 30%) with the other two and S at nominal, and runs the step deck of the nominal bench at each of the six geometries. The deck takes the relative changes as ``.param dwidth``, ``dthick`` and ``dheight`` and evaluates equations (8) to (13) itself, so the reference shares no parasitic or derivative code with the model. A segment with its own width moves by the same fraction (``test_decks.py::test_ngspice_evaluates_the_moved_geometry``). The window and the largest time step are those of the nominal geometry, so the six runs of a tree share their time grid bound. The decks use n = 64 sections per piece.
+
+The reference is the central difference (d+ - d-) / 2 at every node. Beside it the bench prints the Galerkin d0j under derivative forms, the nominal model's own central difference at the same two geometries, and the ratio of each to ngspice. The second shows how much of the error is the equivalent-Elmore form's and how much the chain's. A run that fails, a measure that fails or a node without a delay stops the whole bench.
+
+Each coefficient has two rows in ``signoff/wires.toml``, one per class of the equivalent-Elmore figures, as for the nominal delay. The bound is 7.5% of the ngspice difference where that is at least 2 ps, and 2 ps below it. The class rests on findings R1 and D2 of the design review, and this run measures it again. The model's own difference inherits the form's error, so at the 1 mm line ends it is 5.08, 4.96 and 4.46% larger in size than the ngspice difference at 22, 32 and 45 nm, as the delay itself is about 5% high there (R1). The Galerkin d0j lands 1.4 points nearer, because the derivative forms leave out the curvature of 1/(WT) that the exact geometry carries. dH never reaches the 7.5% class on the bundled trees (that needs a dH of 26.7 ps or more), so dH has only its 2 ps row, and a row ``dH_percent_class`` fails if a node ever reaches it. A coefficient past its bound is left out of every written model and listed in ``signoff/pending`` as ``sensitivity:miss-dX:TREE/NODEnm/NODE`` with its error, which the bench checks (figure ``pending_mismatches``). Nodes outside the statistical domain get no figure, and the bench names and counts them.
+
+``python3 scripts/sensitivity_pair.py`` at commit e804724 ran the same differences at 2n sections and half the time step. Over the judged nodes they moved by 0.001% at most in the 7.5% class, and by 0.063, 0.096 and 0.002 ps at most in the 2 ps class of dW, dT and dH, the largest at ringing stub ends. The ngspice reference therefore carries under a twentieth of either bound.
+
+``jiffy-wire bench sensitivity`` at commit e804724 (``doc/reports/sensitivity.txt``) judged 102 nodes in the statistical domain on 90 step runs. Every coefficient is within its bound, and none is listed as a miss.
+
+.. list-table:: Sensitivity rows, ``jiffy-wire bench sensitivity`` at commit e804724
+   :header-rows: 1
+
+   * - Coefficient
+     - Worst in the 7.5% class
+     - Worst in the 2 ps class
+     - Nodes (7.5% / 2 ps class)
+     - Within 5%
+   * - dW
+     - 3.68% (line, 22 nm, n1000)
+     - 0.60 ps (line, 45 nm, n1000)
+     - 64 / 38
+     - 88 of 102
+   * - dT
+     - 4.14% (line, 22 nm, n1000)
+     - 0.59 ps (line, 32 nm, n1000)
+     - 25 / 77
+     - 82 of 102
+   * - dH
+     - none in the class
+     - 0.33 ps (unbalanced, 22 nm, l3)
+     - 0 / 102
+     - 46 of 102
+
+The coefficients at the sink of each tree and technology with the largest dW follow, in ps, from the same run. An error is (Galerkin - ngspice) / abs(ngspice), so a negative error on a negative coefficient is one that is too large in size. The 5% count is low for dH because its ngspice difference is a few tenths of a picosecond at most nodes, where the two-pole form's 5% and the chain's truncation are of the size of the coefficient's own error. At the 300 um stub end at 45 nm, a nominal miss that is left out of the models, dT is 11% high on 0.67 ps.
+
+======================== ==== ======== ======== ======== ======== ========
+Node                     Coef Galerkin model    ngspice  Galerkin model
+                                                         error %  error %
+======================== ==== ======== ======== ======== ======== ========
+line/22nm/n1000          dW    -95.684  -96.976  -92.291    -3.68    -5.08
+line/22nm/n1000          dT    -33.948  -34.236  -32.597    -4.14    -5.03
+line/22nm/n1000          dH      3.286    3.252    3.095    +6.17    +5.07
+line/32nm/n1000          dW    -42.967  -43.542  -41.486    -3.57    -4.96
+line/32nm/n1000          dT    -15.945  -16.081  -15.358    -3.82    -4.71
+line/32nm/n1000          dH      1.069    1.047    0.996    +7.33    +5.12
+line/45nm/n1000          dW    -20.220  -20.491  -19.617    -3.07    -4.46
+line/45nm/n1000          dT     -7.818   -7.889   -7.625    -2.53    -3.46
+line/45nm/n1000          dH      0.283    0.269    0.256   +10.55    +5.08
+short_line/22nm/n400     dW    -15.287  -15.494  -14.764    -3.54    -4.94
+short_line/22nm/n400     dT     -5.409   -5.456   -5.213    -3.76    -4.66
+short_line/22nm/n400     dH      0.526    0.520    0.495    +6.26    +5.05
+short_line/32nm/n400     dW     -6.822   -6.915   -6.631    -2.88    -4.28
+short_line/32nm/n400     dT     -2.499   -2.522   -2.451    -1.96    -2.90
+short_line/32nm/n400     dH      0.171    0.167    0.159    +7.55    +5.03
+short_line/45nm/n400     dW     -3.129   -3.175   -3.113    -0.51    -1.99
+short_line/45nm/n400     dT     -1.146   -1.159   -1.197    +4.26    +3.17
+short_line/45nm/n400     dH      0.045    0.043    0.041    +9.76    +4.88
+stubs/22nm/e300          dW     -8.587   -8.704   -8.303    -3.42    -4.83
+stubs/22nm/e300          dT     -3.032   -3.058   -2.931    -3.45    -4.33
+stubs/22nm/e300          dH      0.296    0.293    0.278    +6.47    +5.40
+stubs/32nm/e300          dW     -3.812   -3.865   -3.726    -2.31    -3.73
+stubs/32nm/e300          dT     -1.380   -1.394   -1.375    -0.36    -1.38
+stubs/32nm/e300          dH      0.096    0.094    0.090    +6.67    +4.44
+stubs/45nm/e300          dW     -1.712   -1.738   -1.751    +2.23    +0.74
+stubs/45nm/e300          dT     -0.596   -0.604   -0.671   +11.18    +9.99
+stubs/45nm/e300          dH      0.026    0.024    0.023   +13.04    +4.35
+balanced/22nm/s000       dW   -137.217 -139.139 -137.809    +0.43    -0.97
+balanced/22nm/s000       dT    -48.740  -49.133  -48.673    -0.14    -0.95
+balanced/22nm/s000       dH      4.709    4.665    4.620    +1.93    +0.97
+balanced/32nm/s000       dW    -61.656  -62.509  -61.941    +0.46    -0.92
+balanced/32nm/s000       dT    -22.927  -23.114  -22.926    -0.00    -0.82
+balanced/32nm/s000       dH      1.531    1.502    1.487    +2.96    +1.01
+balanced/45nm/s000       dW    -29.087  -29.488  -29.277    +0.65    -0.72
+balanced/45nm/s000       dT    -11.311  -11.408  -11.371    +0.53    -0.33
+balanced/45nm/s000       dH      0.406    0.386    0.383    +6.01    +0.78
+unbalanced/22nm/l3       dW   -193.336 -195.919 -188.058    -2.81    -4.18
+unbalanced/22nm/l3       dT    -68.604  -69.188  -66.425    -3.28    -4.16
+unbalanced/22nm/l3       dH      6.638    6.569    6.305    +5.28    +4.19
+unbalanced/32nm/l3       dW    -86.884  -88.034  -84.539    -2.77    -4.13
+unbalanced/32nm/l3       dT    -32.287  -32.564  -31.300    -3.15    -4.04
+unbalanced/32nm/l3       dH      2.159    2.115    2.029    +6.41    +4.24
+unbalanced/45nm/l3       dW    -41.022  -41.561  -39.985    -2.59    -3.94
+unbalanced/45nm/l3       dT    -15.963  -16.103  -15.550    -2.66    -3.56
+unbalanced/45nm/l3       dH      0.572    0.544    0.522    +9.58    +4.21
+======================== ==== ======== ======== ======== ======== ========
+
+At the 22 nm line end the Galerkin dW and dT of -95.68 and -33.95 ps and the ngspice -92.29 and -32.60 ps are the figures that finding D2 predicted (-96.0 and -33.9 against about -92.3 and -32.6), which D2 took from an exact distributed RC line.
+
+Two planted faults show that these rows catch a sign. ``tests/faults/w_form_sign.patch`` flips the W coefficient of the linear forms of R, L and C, and ``tests/faults/d0w_sign.patch`` flips d0W where the chain hands it on. Each is a ``[[fault]]`` on ``dW_pct`` and on ``dW_ps``. Under either, d00, dT, dH, the mean and sigma stay as they were to 1e-12 at every node, and d0W changes sign (``test_faults.py::test_sign_faults_leave_mean_sigma_dt_and_dh``), so no other row can see them. Under 1 ps the 2 ps floor hides a flipped sign (0.9 ps against -0.9 ps is 1.8 ps apart), so the larger nodes are the ones that catch it.
+
+The mean and sigma have not been held to ngspice yet. The Monte Carlo rows (mean and sigma against 200 samples) come next and stand in ``signoff/pending`` until then.
 
 Bundled trees
 -------------

@@ -233,7 +233,7 @@ def main(argv=None):
                                  choices=statistics.LINEAR_FORMS,
                                  help="linear forms of R, C and L in z (default derivative)")
     bench_parser = commands.add_parser("bench", help="a bench or study; prints name = value")
-    bench_parser.add_argument("name")
+    bench_parser.add_argument("name", help="nominal, sensitivity or table2")
     pending_parser = commands.add_parser(
         "pending", help="print signoff/pending; fail if a [[spec]] row stands in it")
     pending_parser.add_argument("configuration", nargs="+")

@@ -193,6 +193,30 @@ def test_settled_forms_do_not_move_when_doubled():
                   < 1e-4 * scale[:, 0] ** 2)
 
 
+def test_model_delays_at_moved_geometry_match_the_nominal_model():
+    """Each column is the nominal model at the geometry that z names, NaN
+    outside the two-pole domain."""
+    tree = bundled_trees()[0]
+    tech = technology(22)
+    sections = tree_moments(tree, tech).sections
+    z = np.array([[0.0, 1.0, 0.0, -0.5], [0.0, 0.0, -1.0, 0.7], [0.0, 0.0, 0.0, 1.2]])
+    found = statistics.model_delays(tree, tech, Variation(), z, sections)
+    for column in range(z.shape[1]):
+        zw, zt, zh = z[:, column]
+        moved = replace(tech, width=tech.width * (1 + 0.1 * zw),
+                        thickness=tech.thickness * (1 + 0.1 * zt),
+                        dielectric_height=tech.dielectric_height * (1 + 0.1 * zh))
+        delays = tree_delays(tree_moments(tree, moved))
+        for row, node in enumerate(tree.nodes()):
+            if delays[node].in_domain:
+                assert found[row, column] == pytest.approx(delays[node].delay, rel=1e-9)
+            else:
+                assert np.isnan(found[row, column])
+    # 10% wider is faster at the line end, by about a tenth
+    end = tree.nodes().index("n1000")
+    assert 0.85 < found[end, 1] / found[end, 0] < 0.95
+
+
 def test_model_delay_projection_has_settled():
     tree = bundled_trees()[0]
     tech = technology(32)
