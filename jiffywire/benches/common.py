@@ -19,6 +19,15 @@ DELAY_FLOOR_PS = 2.0
 WITHIN_PCT = 5.0
 
 
+def error_pct(value, reference):
+    """Error in % of the size of the ngspice figure."""
+    return 100.0 * (value - reference) / abs(reference)
+
+
+def error_ps(value, reference):
+    return (value - reference) * 1e12
+
+
 def floor_bound(reference):
     """True where 7.5% of the ngspice figure (s) is under 2 ps, so 2 ps bounds it."""
     return DELAY_BOUND_PCT / 100.0 * abs(reference) * 1e12 < DELAY_FLOOR_PS
@@ -27,8 +36,8 @@ def floor_bound(reference):
 def within_bound(value, reference):
     """The class bound: 2 ps in the floor class, 7.5% of the ngspice figure above it."""
     if floor_bound(reference):
-        return abs(value - reference) * 1e12 <= DELAY_FLOOR_PS
-    return abs(value - reference) <= DELAY_BOUND_PCT / 100.0 * abs(reference)
+        return abs(error_ps(value, reference)) <= DELAY_FLOOR_PS
+    return abs(error_pct(value, reference)) <= DELAY_BOUND_PCT
 
 
 def bundled_paths(cases="tests/cases"):

@@ -4,7 +4,8 @@ from dataclasses import dataclass
 
 from jiffywire.benches import report
 from jiffywire.benches.common import (SPICE_SECTIONS, TIME_STEPS, WITHIN_PCT, bundled_trees,
-                                      floor_bound, model_results, within_bound)
+                                      error_pct, error_ps, floor_bound, model_results,
+                                      within_bound)
 from jiffywire.benches.pending_rows import (pending_mismatches, statistics_mismatches,
                                             statistics_results, statistics_rows)
 from jiffywire.pending import read_pending
@@ -46,11 +47,11 @@ class NodeResult:
 
     @property
     def delay_error_pct(self):
-        return 100.0 * (self.delay - self.delay_spice) / self.delay_spice
+        return error_pct(self.delay, self.delay_spice)
 
     @property
     def delay_error_ps(self):
-        return (self.delay - self.delay_spice) * 1e12
+        return error_ps(self.delay, self.delay_spice)
 
     @property
     def floor_bound(self):

@@ -7,8 +7,8 @@ import numpy as np
 from jiffywire import statistics
 from jiffywire.benches import report
 from jiffywire.benches.common import (DELAY_BOUND_PCT, DELAY_FLOOR_PS, SPICE_SECTIONS,
-                                      TIME_STEPS, WITHIN_PCT, bundled_trees, floor_bound,
-                                      model_results, within_bound)
+                                      TIME_STEPS, WITHIN_PCT, bundled_trees, error_pct, error_ps,
+                                      floor_bound, model_results, within_bound)
 from jiffywire.benches.pending_rows import sensitivity_mismatches, sensitivity_rows
 from jiffywire.pending import read_pending
 from jiffywire.spice.decks import step_deck
@@ -58,11 +58,11 @@ class Coefficient:
 
     @property
     def error_pct(self):
-        return 100.0 * (self.galerkin - self.spice) / abs(self.spice)
+        return error_pct(self.galerkin, self.spice)
 
     @property
     def error_ps(self):
-        return (self.galerkin - self.spice) * 1e12
+        return error_ps(self.galerkin, self.spice)
 
     @property
     def floor_bound(self):
