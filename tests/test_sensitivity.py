@@ -5,6 +5,7 @@ from jiffywire.benches.pending_rows import sensitivity_mismatches, sensitivity_r
 from jiffywire.benches.sensitivity import Coefficient, coefficient_table, figures, moves
 from jiffywire.pending import Row
 from jiffywire.spice.decks import Deck
+from jiffywire.spice.runner import SpiceError
 from jiffywire.statistics import Variation
 from jiffywire.tree import parse_tree
 
@@ -102,7 +103,7 @@ def test_a_run_without_a_node_fails_the_bench():
                        "sinks": ["b"]})
     deck = Deck("step_two", "", "step", ("a", "b"))
     assert sensitivity._node_delays({"delay": {"a": 1e-12, "b": 2e-12}}, deck, tree)["b"] == 2e-12
-    with pytest.raises(RuntimeError, match="gave no delay at b"):
+    with pytest.raises(SpiceError, match="gave no delay at b"):
         sensitivity._node_delays({"delay": {"a": 1e-12}}, deck, tree)
 
 

@@ -8,11 +8,12 @@ from jiffywire import statistics
 from jiffywire.benches import report
 from jiffywire.benches.common import (DELAY_BOUND_PCT, DELAY_FLOOR_PS, SPICE_SECTIONS,
                                       TIME_STEPS, WITHIN_PCT, bundled_trees, error_pct, error_ps,
-                                      floor_bound, model_results, within_bound)
+                                      floor_bound, within_bound)
 from jiffywire.benches.pending_rows import sensitivity_mismatches, sensitivity_rows
 from jiffywire.pending import read_pending
 from jiffywire.spice.decks import step_deck
-from jiffywire.spice.runner import run_decks
+from jiffywire.spice.runner import SpiceError, run_decks
+from jiffywire.technology import technology
 
 # each variable is moved to z = +1 and -1 in turn, the others held nominal
 STEP_Z = 1.0
@@ -92,20 +93,20 @@ def _node_delays(values, deck, tree):
     """Every node's delay from one run; a node without one fails the bench."""
     missing = [node for node in tree.nodes() if node not in values["delay"]]
     if missing:
-        raise RuntimeError(f"deck {deck.name} gave no delay at " + ", ".join(missing))
+        raise SpiceError(f"deck {deck.name} gave no delay at " + ", ".join(missing))
     return values["delay"]
 
 
 def simulate(trees, build, variation=statistics.Variation(), sections=SPICE_SECTIONS,
              time_steps=TIME_STEPS):
-    models = list(model_results(trees))
+    models = [(tree, technology(node_nm)) for tree in trees for node_nm in tree.technologies]
     points = moves(variation)
     decks = [step_deck(tree, tech, sections, time_steps, shift)
-             for tree, tech, _, _ in models for _, shift in points]
+             for tree, tech in models for _, shift in points]
     values, fresh = run_decks(decks, build)
 
     results = []
-    for index, (tree, tech, _, _) in enumerate(models):
+    for index, (tree, tech) in enumerate(models):
         spread, chain = statistics.tree_statistics(tree, tech, variation, quadrature=False)
         z = np.array([z for z, _ in points]).T
         model = statistics.model_delays(tree, tech, variation, z, chain.sections)
