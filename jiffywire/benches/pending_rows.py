@@ -36,6 +36,25 @@ def listed_outside(results, listed, row_name, domain, quoted):
     return problems
 
 
+def listed_misses(results, listed, domain, figure):
+    """Problems of the rows that list misses left out of the models: a row
+    that names no result, one outside the domain or one that now passes,
+    and a quoted error that is not the measured one."""
+    problems = []
+    for key, row in listed.items():
+        result = results.get(key)
+        if result is None:
+            problems.append(f"{row.key} names no node of the bench")
+        elif not result.in_domain:
+            problems.append(f"{row.key} is listed as a miss but is outside {domain}")
+        elif result.passes:
+            problems.append(f"{row.key} is listed as a miss but now passes")
+        else:
+            problems += _quoted(row, _QUOTED_ERROR, getattr(result, figure), 0.02, "error %",
+                                "+.3f")
+    return problems
+
+
 def pending_mismatches(results, rows, prefix="nodes"):
     """Every way in which signoff/pending and the measured nodes disagree,
     including a row whose quoted figure is no longer the measured one."""
@@ -49,16 +68,7 @@ def pending_mismatches(results, rows, prefix="nodes"):
 
     problems = listed_outside(results, node_rows(rows, prefix, "domain"), f"{prefix}:domain",
                               "the domain", quoted_delay)
-    for key, row in missed.items():
-        if key not in by_key:
-            problems.append(f"{row.key} names no node of the bench")
-        elif not by_key[key].in_domain:
-            problems.append(f"{row.key} is listed as a miss but is outside the domain")
-        elif by_key[key].passes:
-            problems.append(f"{row.key} is listed as a miss but now passes")
-        else:
-            problems += _quoted(row, _QUOTED_ERROR, by_key[key].delay_error_pct, 0.02, "error %",
-                                "+.3f")
+    problems += listed_misses(by_key, missed, "the domain", "delay_error_pct")
     return problems, set(missed)
 
 
@@ -108,24 +118,10 @@ def sensitivity_mismatches(results, rows, prefix="sensitivity"):
     the measured coefficients disagree, and the (tree, nm, node, dX) left out."""
     by_key = {(r.tree, r.node_nm, r.node, r.name): r for r in results}
     names = [f"d{variable}" for variable in statistics.VARIABLES]
-    problems, left_out = [], set()
     known = {f"{prefix}:miss-{name}" for name in names}
-    for row in rows:
-        head = row.key.rsplit(":", 1)[0]
-        if row.key.startswith(f"{prefix}:") and head not in known:
-            problems.append(f"{row.key} is no sensitivity miss row")
-    for name in names:
-        for (tree, node_nm, node), row in node_rows(rows, prefix, f"miss-{name}").items():
-            key = (tree, node_nm, node, name)
-            if key not in by_key:
-                problems.append(f"{row.key} names no node of the bench")
-            elif not by_key[key].in_domain:
-                problems.append(f"{row.key} is listed as a miss but is outside the "
-                                "statistical domain")
-            elif by_key[key].passes:
-                problems.append(f"{row.key} is listed as a miss but now passes")
-            else:
-                left_out.add(key)
-                problems += _quoted(row, _QUOTED_ERROR, by_key[key].error_pct, 0.02, "error %",
-                                    "+.3f")
-    return problems, left_out
+    problems = [f"{row.key} is no sensitivity miss row" for row in rows
+                if row.key.startswith(f"{prefix}:") and row.key.rsplit(":", 1)[0] not in known]
+    listed = {(*key, name): row for name in names
+              for key, row in node_rows(rows, prefix, f"miss-{name}").items()}
+    problems += listed_misses(by_key, listed, "the statistical domain", "error_pct")
+    return problems, set(listed)
