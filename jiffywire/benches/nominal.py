@@ -12,6 +12,7 @@ from jiffywire.pending import read_pending
 from jiffywire.spice.decks import moment_deck, step_deck
 from jiffywire.spice.runner import run_decks
 
+
 @dataclass
 class NodeResult:
     tree: str
@@ -65,6 +66,7 @@ class NodeResult:
     def spice_pair_pct(self):
         return 100.0 * abs(self.delay_spice_coarse - self.delay_spice) / self.delay_spice
 
+
 def simulate(trees, build, technologies=None):
     models = list(model_results(trees, technologies))
     decks = []
@@ -86,8 +88,10 @@ def simulate(trees, build, technologies=None):
                 delay_spice=fine["delay"][node], delay_spice_coarse=coarse["delay"][node]))
     return results, len(decks), fresh
 
+
 STATUS_KEY = ("status: in (judged, within its bound), miss (judged, past its bound), "
               "left (a listed miss, left out of the models), out (b2 <= 0, no model delay)")
+
 
 def node_table(results, left_out):
     header = (f"{'tree/node':<26} {'status':<7} {'model ps':>10} {'ngspice ps':>11} "
@@ -109,6 +113,7 @@ def node_table(results, left_out):
                      f"{zeta:>6} {share:>7} {r.spice_pair_pct:>7.4f}")
     return lines
 
+
 def suggested_rows(results, prefix="nodes"):
     lines = []
     for r in results:
@@ -121,6 +126,7 @@ def suggested_rows(results, prefix="nodes"):
                          f"ngspice {report.ps(r.delay_spice)} ps, {r.delay_error_pct:+.2f}% "
                          f"({r.delay_error_ps:+.3f} ps), zeta {r.zeta:.3f}; left out")
     return lines
+
 
 def figures(results, left_out, problems):
     judged = [r for r in results if r.in_domain and (r.tree, r.node_nm, r.node) not in left_out]
@@ -151,6 +157,7 @@ def figures(results, left_out, problems):
         "pending_mismatches": len(problems),
     })
     return values, where
+
 
 def run(cases="tests/cases", build="build", pending="signoff/pending",
         out=sys.stdout, log=sys.stderr):
