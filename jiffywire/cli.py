@@ -4,7 +4,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from jiffywire import statistics
-from jiffywire.benches import common, nominal, sensitivity, table2
+from jiffywire.benches import common, montecarlo, nominal, sensitivity, table2
 from jiffywire.delay import tree_delays
 from jiffywire.moments import ConvergenceError, tree_moments
 from jiffywire.quadrature import SolverError
@@ -183,7 +183,8 @@ def compare(args):
     return 0
 
 
-BENCHES = {"nominal": nominal, "sensitivity": sensitivity, "table2": table2}
+BENCHES = {"nominal": nominal, "sensitivity": sensitivity, "montecarlo": montecarlo,
+           "table2": table2}
 
 
 def run_bench(args):
@@ -233,7 +234,7 @@ def main(argv=None):
                                  choices=statistics.LINEAR_FORMS,
                                  help="linear forms of R, C and L in z (default derivative)")
     bench_parser = commands.add_parser("bench", help="a bench or study; prints name = value")
-    bench_parser.add_argument("name", help="nominal, sensitivity or table2")
+    bench_parser.add_argument("name", help="nominal, sensitivity, montecarlo or table2")
     pending_parser = commands.add_parser(
         "pending", help="print signoff/pending; fail if a [[spec]] row stands in it")
     pending_parser.add_argument("configuration", nargs="+")
@@ -245,6 +246,7 @@ def main(argv=None):
     except (TreeError, TechnologyError, UsageError) as error:
         print(f"jiffy-wire: {error}", file=sys.stderr)
         return 2
-    except (PendingError, SpiceError, ConvergenceError, SolverError) as error:
+    except (PendingError, SpiceError, ConvergenceError, SolverError,
+            montecarlo.MonteCarloError) as error:
         print(f"jiffy-wire: {error}", file=sys.stderr)
         return 1

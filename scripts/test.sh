@@ -20,7 +20,7 @@ done
 
 # wall times of the benches as signoff ran them (the spec run, with a cold cache in CI)
 echo "bench wall times:"
-for bench in nominal sensitivity; do
+for bench in nominal sensitivity montecarlo; do
     line=$(grep -m1 '^wall time' "build/reports/$bench.txt")
     echo "  $bench: $line"
 done
@@ -28,8 +28,8 @@ done
 echo "signoff/pending:"
 python3 -m jiffywire pending "${configurations[@]}"
 
-echo "nominal and sensitivity benches, as run by signoff:"
-cat build/reports/nominal.txt build/reports/sensitivity.txt
+echo "nominal, sensitivity and Monte Carlo benches, as run by signoff:"
+cat build/reports/nominal.txt build/reports/sensitivity.txt build/reports/montecarlo.txt
 
 echo "Table 2 study, which gates nothing but must run:"
 python3 -m jiffywire bench table2

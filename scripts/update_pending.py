@@ -1,19 +1,24 @@
 #!/usr/bin/env python3
-"""Replaces the nodes:, statistics: and sensitivity: rows of signoff/pending
-with the ones that the last `jiffy-wire bench nominal` and `jiffy-wire bench
-sensitivity` wrote to build/reports/NAME.pending. A nominal miss row keeps
-the explanation that follows its measured figures."""
+"""Replaces the nodes:, statistics:, sensitivity: and montecarlo: rows of
+signoff/pending with the ones that the last `jiffy-wire bench nominal`,
+`jiffy-wire bench sensitivity` and `jiffy-wire bench montecarlo` wrote to
+build/reports/NAME.pending. A nominal miss row keeps the explanation that
+follows its measured figures."""
 import sys
 from pathlib import Path
 
 PENDING = Path("signoff/pending")
-SUGGESTED = [Path("build/reports/nominal.pending"), Path("build/reports/sensitivity.pending")]
+SUGGESTED = [Path(f"build/reports/{bench}.pending")
+             for bench in ("nominal", "sensitivity", "montecarlo")]
 MISS_HEADING = "# nominal delay misses, left out of every written model"
 DOMAIN_HEADING = "# nodes outside the two-pole domain (b2 <= 0): no model delay is given"
 STATISTICS_HEADING = "# nodes outside the statistical domain: no mean or sigma is given"
 SENSITIVITY_HEADING = ("# sensitivity misses (a Galerkin d0j past its class bound), left out of "
                        "every written model")
-HEADINGS = (MISS_HEADING, DOMAIN_HEADING, STATISTICS_HEADING, SENSITIVITY_HEADING)
+MONTECARLO_HEADING = ("# Monte Carlo misses (mean or sigma past its bound against 200 ngspice "
+                      "samples), left out of every written model")
+HEADINGS = (MISS_HEADING, DOMAIN_HEADING, STATISTICS_HEADING, SENSITIVITY_HEADING,
+            MONTECARLO_HEADING)
 
 
 def main():
@@ -39,17 +44,19 @@ def main():
     domain = [line for line in suggested if line.startswith("nodes:domain:")]
     spread = [line for line in suggested if line.startswith("statistics:domain:")]
     sensitivity = [line for line in suggested if line.startswith("sensitivity:")]
+    montecarlo = [line for line in suggested if line.startswith("montecarlo:")]
 
     kept = [line for line in lines if not line.startswith(("nodes:", "statistics:",
-                                                           "sensitivity:"))]
+                                                           "sensitivity:", "montecarlo:"))]
     kept[kept.index(MISS_HEADING) + 1:kept.index(MISS_HEADING) + 1] = misses
     kept[kept.index(DOMAIN_HEADING) + 1:kept.index(DOMAIN_HEADING) + 1] = domain
     kept[kept.index(STATISTICS_HEADING) + 1:kept.index(STATISTICS_HEADING) + 1] = spread
     kept[kept.index(SENSITIVITY_HEADING) + 1:kept.index(SENSITIVITY_HEADING) + 1] = sensitivity
+    kept[kept.index(MONTECARLO_HEADING) + 1:kept.index(MONTECARLO_HEADING) + 1] = montecarlo
     PENDING.write_text("\n".join(kept) + "\n")
     print(f"{PENDING}: {len(misses)} misses, {len(domain)} nodes outside the domain, "
-          f"{len(spread)} outside the statistical domain and {len(sensitivity)} sensitivity "
-          "misses")
+          f"{len(spread)} outside the statistical domain, {len(sensitivity)} sensitivity "
+          f"misses and {len(montecarlo)} Monte Carlo misses")
 
 
 if __name__ == "__main__":

@@ -101,4 +101,4 @@ def test_bad_tree_folder_fails(tmp_path, capsys):
 
 def test_unknown_bench_fails(capsys):
     assert main(["bench", "statistics"]) == 2
-    assert "known: nominal, sensitivity, table2" in capsys.readouterr().err
+    assert "known: nominal, sensitivity, montecarlo, table2" in capsys.readouterr().err

@@ -1,6 +1,6 @@
 import pytest
 
-from jiffywire.benches import sensitivity
+from jiffywire.benches import common
 from jiffywire.benches.pending_rows import sensitivity_mismatches, sensitivity_rows
 from jiffywire.benches.sensitivity import Coefficient, coefficient_table, figures, moves
 from jiffywire.pending import Row
@@ -102,9 +102,9 @@ def test_a_run_without_a_node_fails_the_bench():
                                      "length_um": 100, "taps": [{"node": "a", "at_um": 50}]}],
                        "sinks": ["b"]})
     deck = Deck("step_two", "", "step", ("a", "b"))
-    assert sensitivity._node_delays({"delay": {"a": 1e-12, "b": 2e-12}}, deck, tree)["b"] == 2e-12
+    assert common.node_delays({"delay": {"a": 1e-12, "b": 2e-12}}, deck, tree)["b"] == 2e-12
     with pytest.raises(SpiceError, match="gave no delay at b"):
-        sensitivity._node_delays({"delay": {"a": 1e-12}}, deck, tree)
+        common.node_delays({"delay": {"a": 1e-12}}, deck, tree)
 
 
 def test_table_marks_each_status():

@@ -2,6 +2,7 @@ from pathlib import Path
 
 from jiffywire.delay import tree_delays
 from jiffywire.moments import tree_moments
+from jiffywire.spice.runner import SpiceError
 from jiffywire.technology import technology
 from jiffywire.tree import load_tree
 
@@ -57,3 +58,11 @@ def model_results(trees, technologies=None):
                 tech = technology(node_nm)
                 moments = tree_moments(tree, tech)
                 yield tree, tech, moments, tree_delays(moments)
+
+
+def node_delays(values, deck, tree):
+    """Every node's delay from one step run; a node without one fails the bench."""
+    missing = [node for node in tree.nodes() if node not in values["delay"]]
+    if missing:
+        raise SpiceError(f"deck {deck.name} gave no delay at " + ", ".join(missing))
+    return values["delay"]

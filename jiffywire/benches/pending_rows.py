@@ -116,10 +116,24 @@ def sensitivity_rows(results, prefix="sensitivity"):
 def sensitivity_mismatches(results, rows, prefix="sensitivity"):
     """Every way in which the sensitivity miss rows of signoff/pending and
     the measured coefficients disagree, and the (tree, nm, node, dX) left out."""
+    return named_mismatches(results, rows, prefix,
+                            [f"d{variable}" for variable in statistics.VARIABLES])
+
+
+def montecarlo_rows(figures, prefix="montecarlo"):
+    return [f"{prefix}:miss-{f.name}:{f.label}  {f.error_pct:+.2f}%, model {f.name} "
+            f"{f.model * 1e12:.3f} ps against the sample {f.name} {f.sample * 1e12:.3f} ps "
+            f"(bootstrap 95% interval {f.interval[0] * 1e12:.3f} to {f.interval[1] * 1e12:.3f} ps); "
+            "left out"
+            for f in figures if f.in_domain and not f.passes]
+
+
+def named_mismatches(results, rows, prefix, names):
+    """Rows PREFIX:miss-NAME:TREE/NNnm/NODE against results keyed by
+    (tree, nm, node, name): the problems and the keys listed."""
     by_key = {(r.tree, r.node_nm, r.node, r.name): r for r in results}
-    names = [f"d{variable}" for variable in statistics.VARIABLES]
     known = {f"{prefix}:miss-{name}" for name in names}
-    problems = [f"{row.key} is no sensitivity miss row" for row in rows
+    problems = [f"{row.key} is no {prefix} miss row" for row in rows
                 if row.key.startswith(f"{prefix}:") and row.key.rsplit(":", 1)[0] not in known]
     listed = {(*key, name): row for name in names
               for key, row in node_rows(rows, prefix, f"miss-{name}").items()}

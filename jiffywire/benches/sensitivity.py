@@ -8,11 +8,11 @@ from jiffywire import statistics
 from jiffywire.benches import report
 from jiffywire.benches.common import (DELAY_BOUND_PCT, DELAY_FLOOR_PS, SPICE_SECTIONS,
                                       TIME_STEPS, WITHIN_PCT, bundled_trees, error_pct, error_ps,
-                                      floor_bound, within_bound)
+                                      floor_bound, node_delays, within_bound)
 from jiffywire.benches.pending_rows import sensitivity_mismatches, sensitivity_rows
 from jiffywire.pending import read_pending
 from jiffywire.spice.decks import step_deck
-from jiffywire.spice.runner import SpiceError, run_decks
+from jiffywire.spice.runner import run_decks
 from jiffywire.technology import technology
 
 # each variable is moved to z = +1 and -1 in turn, the others held nominal
@@ -89,14 +89,6 @@ def moves(variation):
     return found
 
 
-def _node_delays(values, deck, tree):
-    """Every node's delay from one run; a node without one fails the bench."""
-    missing = [node for node in tree.nodes() if node not in values["delay"]]
-    if missing:
-        raise SpiceError(f"deck {deck.name} gave no delay at " + ", ".join(missing))
-    return values["delay"]
-
-
 def simulate(trees, build, variation=statistics.Variation(), sections=SPICE_SECTIONS,
              time_steps=TIME_STEPS):
     models = [(tree, technology(node_nm)) for tree in trees for node_nm in tree.technologies]
@@ -111,7 +103,7 @@ def simulate(trees, build, variation=statistics.Variation(), sections=SPICE_SECT
         z = np.array([z for z, _ in points]).T
         model = statistics.model_delays(tree, tech, variation, z, chain.sections)
         first = index * len(points)
-        runs = [_node_delays(values[first + k], decks[first + k], tree)
+        runs = [node_delays(values[first + k], decks[first + k], tree)
                 for k in range(len(points))]
         for row, node in enumerate(tree.nodes()):
             node_figures = spread[row]
