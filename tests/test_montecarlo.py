@@ -411,7 +411,7 @@ def test_simulate_ladders_and_draw_order(monkeypatch):
     blocks, count, fresh = simulate([small_tree("stubs", [22]), small_tree("two", [22, 45])],
                                     "unused", z)
     assert (count, fresh, len(seen)) == (9, 9, 9)
-    assert all(deck.name.endswith("_64_2000") for deck in seen[:3])
+    assert all(deck.name.endswith("_64_1000") for deck in seen[:3])
     assert all(deck.name.endswith("_16_1000") for deck in seen[3:])
     assert [(tree.name, tech.node_nm) for tree, tech, _ in blocks] == [
         ("stubs", 22), ("two", 22), ("two", 45)]

@@ -26,13 +26,13 @@ RESAMPLES = 2000
 BOOTSTRAP_SEED = 20110119
 CONFIDENCE = 0.95
 
-# ladders of the samples, (pi sections per piece, steps of the window): the
-# sensitivity bench's on stubs, whose ringing ends need it, and a quarter of
-# its sections and half its steps elsewhere, which moves no sample mean or
-# sigma by a hundredth of a tenth of its bound (doc/reports/montecarlo_pair.txt)
-LADDERS = {"stubs": (SPICE_SECTIONS, TIME_STEPS)}
+# ladders of the samples, (pi sections per piece, steps of the window): half
+# the sensitivity bench's steps everywhere, its sections on stubs, whose
+# ringing ends need them, and a quarter of them elsewhere; the pair study in
+# doc/reports/montecarlo_pair.txt measures what each costs in mean and sigma
 MC_SECTIONS = SPICE_SECTIONS // 4
 MC_TIME_STEPS = TIME_STEPS // 2
+LADDERS = {"stubs": (SPICE_SECTIONS, MC_TIME_STEPS)}
 
 # mean of the equivalent-Elmore class (finding R1), sigma as specified
 MEAN_BOUND_PCT = DELAY_BOUND_PCT

@@ -2,7 +2,7 @@
 """Step delay of every stub end at 128 pi sections per piece, with the time
 step of the nominal bench's finer run (1/4000 of the window) and a tenth of
 it. Run from the project root: python3 doc/probes/time_step/tenth_step.py"""
-from jiffywire.bench import bundled_trees
+from jiffywire.benches.common import bundled_trees
 from jiffywire.spice.decks import step_deck
 from jiffywire.spice.runner import run_decks
 from jiffywire.technology import technology
