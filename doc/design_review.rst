@@ -29,7 +29,7 @@ First review
      - high
      - Near the domain edge the Galerkin chain takes the root of a negative number or explodes.
      - A statistical domain test with k set from a measured sweep.
-     - The test with k = 4 from the sweep of ``python3 -m jiffywire.domain_sweep`` (``doc/reports/statistical_domain.txt``), ``test_statistics.py::test_domain_limit_on_each_side`` and ``test_node_past_the_domain_edge_gets_no_figures``. Nodes outside are listed under ``statistics:domain`` in ``signoff/pending``. Their Monte Carlo values come with the Monte Carlo bench, pending as ``unbuilt:wires:statistics/monte_carlo``.
+     - The test with k = 4 from the sweep of ``python3 -m jiffywire.domain_sweep`` (``doc/reports/statistical_domain.txt``), ``test_statistics.py::test_domain_limit_on_each_side`` and ``test_node_past_the_domain_edge_gets_no_figures``. Nodes outside are listed under ``statistics:domain`` in ``signoff/pending``. The Monte Carlo bench prints their sample mean and sigma.
    * - R4
      - high
      - A pi model from RLC admittance moments gets a negative capacitor on short inductive nets.
@@ -64,7 +64,7 @@ First review
      - high
      - A Monte Carlo at 2n sections would take 17 to 22 minutes on 2 cores.
      - Only the nominal step run uses the n and 2n pair. Budgets are per tree.
-     - The nominal bench runs n = 64 and 2n = 128 per piece for the step, and AC at 2n. ``.ci/run`` prints its whole time. The Monte Carlo is Release 2.
+     - The nominal bench runs n = 64 and 2n = 128 per piece for the step, and AC at 2n. The Monte Carlo runs the stubs at n and the four RC-dominated trees at 16 sections and 1000 steps, which ``scripts/montecarlo_pair.py`` justifies (see the model document, Monte Carlo against ngspice). ``.ci/run`` prints the wall time of each bench and of the whole.
    * - R11
      - high
      - CI had no budget for the driver-net bench or the Liberty it reads.
@@ -74,7 +74,7 @@ First review
      - high
      - Derivative-based linear forms bias sigma low, so a correct model fails the sigma row too often.
      - Gauss-Hermite projection, spacing held, one fixed set of 200 draws, and the false-fail chance printed. D2 reversed the first of these: the linear forms are derivatives at the nominal point, and projection is reported beside them.
-     - Release 2; pending as ``unbuilt:wires:statistics/monte_carlo``.
+     - The Monte Carlo bench (``jiffy-wire bench montecarlo``) with one fixed set of 200 draws, the rows ``mean_pct`` and ``sigma_pct``, and the false-fail chance printed beside them. Projection is printed and gates nothing.
    * - R13
      - medium
      - Trees of 1 mm load a cell far past the kit's last load index.
@@ -146,7 +146,7 @@ After Release 1 the plan was read again by one reviewer with only the requiremen
      - high
      - With projected linear forms, the Galerkin chain at the 22 nm, 1 mm line end gives dW, dT = -100.2, -37.1 ps against -92.3, -32.6 ps for the exact distributed RC line (+8.6%, +13.7%), so no row holds the published d0j to ngspice. A row on the model's own difference passes at 5.1% and would pass a flipped d0W. Derivative forms give sigma 101.9 ps against 101.4 ps exact, projected forms 106.9 ps, which reverses R12.
      - Derivative linear forms, as the paper prints them. Each Galerkin d0j is compared with the ngspice difference at z_j = +1 and -1. The algebra is held to the same Galerkin equations solved numerically. Projection is reported and gates nothing.
-     - The chain with derivative forms and the numerical solver are built, with projection printed beside them by ``jiffy-wire run`` (``test_galerkin.py::test_closed_forms_agree_with_the_solver``, ``test_statistics.py::test_line_end_against_a_hand_calculation``). The sensitivity bench (``jiffy-wire bench sensitivity``) covers the finding: the rows ``dW_pct``, ``dW_ps``, ``dT_pct``, ``dT_ps`` and ``dH_ps`` hold every Galerkin d0j to the ngspice difference. At commit e804724 the 22 nm line end gave dW, dT = -95.68, -33.95 ps against -92.29, -32.60 ps from ngspice, and the worst nodes were 3.68%, 4.14% and 0.33 ps. The two dW sign faults (``w_form_sign``, ``d0w_sign``) fail both dW rows and leave the mean and sigma unchanged. The Monte Carlo with both forms reported is pending as ``unbuilt:wires:statistics/monte_carlo``.
+     - The chain with derivative forms and the numerical solver are built, with projection printed beside them by ``jiffy-wire run`` (``test_galerkin.py::test_closed_forms_agree_with_the_solver``, ``test_statistics.py::test_line_end_against_a_hand_calculation``). The sensitivity bench (``jiffy-wire bench sensitivity``) covers the finding: the rows ``dW_pct``, ``dW_ps``, ``dT_pct``, ``dT_ps`` and ``dH_ps`` hold every Galerkin d0j to the ngspice difference. At commit e804724 the 22 nm line end gave dW, dT = -95.68, -33.95 ps against -92.29, -32.60 ps from ngspice, and the worst nodes were 3.68%, 4.14% and 0.33 ps. The two dW sign faults (``w_form_sign``, ``d0w_sign``) fail both dW rows and leave the mean and sigma unchanged. The Monte Carlo bench prints the mean and sigma of both forms against 200 ngspice samples. On the projected forms the worst sigma error over the judged nodes is 18.1% against 12.3% on the derivative forms (commit fab8db5).
    * - D3
      - high
      - OpenSTA takes the first value of an SDF triple for min and the last for max and never reads the middle one. A (mean - 3 sigma : mean : mean + 3 sigma) triple against a transistor run at nominal geometry fails 5% once the wire is more than about 17% of the path.

@@ -400,7 +400,182 @@ At the 22 nm line end the Galerkin dW and dT of -95.68 and -33.95 ps and the ngs
 
 Two planted faults show that these rows catch a sign. ``tests/faults/w_form_sign.patch`` flips the W coefficient of the linear forms of R, L and C, and ``tests/faults/d0w_sign.patch`` flips d0W where the chain hands it on. Each is a ``[[fault]]`` on ``dW_pct`` and on ``dW_ps``. Under either, d00, dT, dH, the mean and sigma stay as they were to 1e-12 at every node, and d0W changes sign (``test_faults.py::test_sign_faults_leave_mean_sigma_dt_and_dh``), so no other row can see them. Under 1 ps the 2 ps floor hides a flipped sign (0.9 ps against -0.9 ps is 1.8 ps apart), so the larger nodes are the ones that catch it.
 
-The mean and sigma have not been held to ngspice yet. The Monte Carlo rows (mean and sigma against 200 samples) come next and stand in ``signoff/pending`` until then.
+Monte Carlo against ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mean d00 and the sigma of equation (35) are held to a 200-sample Monte Carlo in ngspice. ``jiffy-wire bench montecarlo`` draws 200 independent standard normals (zW, zT, zH) from a numpy generator with the fixed seed 20110118. One set of draws serves every bundled tree at 22, 32 and 45 nm, so the rows rest on one draw and not on fifteen. Each sample is the sensitivity bench's step deck at the drawn geometry (W, T and H moved by z_j times 10% of nominal, S held), so ngspice evaluates equations (8) to (13) itself at the exact geometry. A failed run or measure, or a node without a delay, fails the whole bench. No sample is dropped or drawn again. Each of the 3000 decks is cached by its own key.
+
+The sample mean and the sample sigma (n - 1 in the denominator) are the reference at every node in the statistical domain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+   * - ``mean_pct``
+     - d00 against the sample mean, worst judged node
+     - 7.5% of the sample mean, the class bound of the equivalent-Elmore figures (finding R1), with no 2 ps floor
+   * - ``sigma_pct``
+     - sigma against the sample sigma, worst judged node
+     - 15% of the sample sigma
+   * - ``montecarlo_pending``
+     - rows of ``signoff/pending`` that disagree with the measured misses
+     - 0
+
+A mean or sigma past its bound is left out of every written model and listed in ``signoff/pending`` as ``montecarlo:miss-mean:TREE/NODEnm/NODE`` or ``montecarlo:miss-sigma:...`` with its error, the model and sample values, and the bootstrap interval. The bench checks that list against what it measures.
+
+Ladders
+^^^^^^^
+
+The sample ladders are cut where the error allows it. Every sample runs at 1000 steps of the window, half the 2000 of the nominal bench's n run. The four RC-dominated trees (``line``, ``short_line``, ``balanced``, ``unbalanced``) run at 16 sections a piece, a quarter of n, and ``stubs`` at n = 64. ``python3 scripts/montecarlo_pair.py`` at commit fab8db5 ran the first 20 draws on these ladders and on the nominal bench's finer one (128 sections and 4000 steps), and ``doc/reports/montecarlo_pair.txt`` holds the result. On the RC-dominated trees no sample mean or sigma moved by more than 0.003%, far under a tenth of either bound (0.75% and 1.5%). On ``stubs`` the sample means moved by 0.44% at most, under a tenth of 7.5%, and the sample sigmas by up to 6.8% (the 150 um end at 45 nm), which is under half the 15% bound but not under a tenth of it. The 50% crossing of a ringing stub end moves with the ladder's own ringing, so the sigma of a few draws jitters by a few percent from one ladder to the next and does not settle as sections are added. ``python3 doc/probes/stub_ladder/lone_stub.py`` at commit fab8db5 ran a lone 150 um stub at 45 nm on the 20 draws with the stubs tree's window, and its end gave a sigma of 0.332, 0.324, 0.330 and 0.332 ps at 64, 128, 256 and 512 sections, against 0.165 and 0.293 ps at 16 and 32 sections. The stubs therefore keep 64 sections, and the reference there carries up to about 7% of the sigma. The step count moved none of these figures: 64 sections at 1000, 2000 and 4000 steps gave the same mean and sigma to four digits.
+
+Results beside the paper's Table 3
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The paper ran 10,000 HSPICE samples on its own tree (its Fig. 3) and reports in Table 3 errors within 3.5% of mean and sigma. That tree is not one of the bundled trees, so its errors are printed beside the project's and never used as a pass mark.
+
+.. list-table:: Release 2 results, ``jiffy-wire bench montecarlo`` at commit fab8db5 (``doc/reports/montecarlo.txt``), beside the paper's Table 3
+   :header-rows: 1
+
+   * - Tree
+     - nm
+     - Nodes judged (mean / sigma)
+     - Worst mean error %
+     - Worst sigma error %
+     - Model inside the 95% interval (mean / sigma)
+     - Table 3 mean / sigma error %
+   * - line
+     - 22
+     - 2 / 2
+     - +3.24
+     - +5.71
+     - 0 / 2
+     - +1.24 / -3.35
+   * - line
+     - 32
+     - 2 / 2
+     - +3.34
+     - +5.73
+     - 0 / 2
+     - -2.94 / -2.38
+   * - line
+     - 45
+     - 2 / 2
+     - +3.79
+     - +5.28
+     - 0 / 2
+     - -3.01 / -3.44
+   * - short_line
+     - 22
+     - 4 / 4
+     - +3.37
+     - +5.54
+     - 1 / 4
+     - +1.24 / -3.35
+   * - short_line
+     - 32
+     - 4 / 4
+     - +3.98
+     - +4.87
+     - 1 / 4
+     - -2.94 / -2.38
+   * - short_line
+     - 45
+     - 4 / 4
+     - +6.42
+     - +1.98
+     - 0 / 4
+     - -3.01 / -3.44
+   * - stubs
+     - 22
+     - 5 / 6
+     - +6.53
+     - +5.39
+     - 0 / 6
+     - +1.24 / -3.35
+   * - stubs
+     - 32
+     - 3 / 3
+     - +5.97
+     - +4.15
+     - 0 / 3
+     - -2.94 / -2.38
+   * - stubs
+     - 45
+     - 2 / 3
+     - +6.86
+     - +12.34
+     - 0 / 2
+     - -3.01 / -3.44
+   * - balanced
+     - 22
+     - 14 / 14
+     - -1.81
+     - +1.54
+     - 12 / 14
+     - +1.24 / -3.35
+   * - balanced
+     - 32
+     - 14 / 14
+     - -1.84
+     - +1.65
+     - 12 / 14
+     - -2.94 / -2.38
+   * - balanced
+     - 45
+     - 14 / 14
+     - -1.90
+     - +1.56
+     - 12 / 14
+     - -3.01 / -3.44
+   * - unbalanced
+     - 22
+     - 6 / 6
+     - +2.33
+     - +4.83
+     - 5 / 6
+     - +1.24 / -3.35
+   * - unbalanced
+     - 32
+     - 6 / 6
+     - +2.36
+     - +4.94
+     - 5 / 6
+     - -2.94 / -2.38
+   * - unbalanced
+     - 45
+     - 6 / 6
+     - +2.53
+     - +4.87
+     - 5 / 6
+     - -3.01 / -3.44
+
+On the RC-dominated trees every mean is within 6.42% and every sigma within 5.73%, which is further from ngspice than the paper's 3.5% and well inside both rows. At the line ends the two-pole form's own error (R1), less the 2% by which the derivative forms sit below the projected mean, leaves the mean 3.2 to 3.8% high, and the sigma lies 5.3 to 5.7% high. The balanced tree's sinks lie within 1.9% on the mean and 1.7% on the sigma. The worst judged figures are 6.86% (mean, ``stubs/45nm/e100``) and 12.34% (sigma, ``stubs/45nm/e75``), both on stub ends that pass.
+
+Misses
+^^^^^^
+
+Sixteen stub ends miss, 14 on the mean and 12 on the sigma, and stand in ``signoff/pending``. They lie in the inductive range, with delays of 0.5 to 20 ps, where the two-pole form is 8 to 28% from the sample mean. The nominal row passes them only under its 2 ps floor, and the mean row has no floor. The sigma misses reach -36% to +104% on sigmas of 0.014 to 1.1 ps. Two of them lie within the stubs reference's own 7% of the bound (the 35 um end at 32 nm at +18.2% and the 100 um end at 32 nm at -16.7%), and so does one judged sigma that passes (the 75 um end at 45 nm at +12.3%), so these three could change sides on a finer reference. Every other listed miss lies well past what the reference can explain. No RC-dominated node misses.
+
+Bootstrap intervals and the chance of a false fail
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+2000 resamples with the fixed seed 20110119, drawn once for all nodes of a tree and technology, give the 95% percentile interval of the sample mean and sigma at every node. The report marks a model outside its interval with ``!``. The interval of the mean reaches about 1.3% either side of the sample mean at the 22 nm line end, less than the form's own bias there, so only 53 of the 88 judged means lie inside it although all are within 7.5%. 89 of the 90 judged sigmas lie inside their interval, which reaches about 10% either side. ``test_montecarlo.py::test_bootstrap_intervals_against_normal_theory`` holds both widths on a normal sample of known sigma to 10% and 15% of the closed forms 2 x 1.96 s / sqrt(n) and 2 x 1.96 s / sqrt(2(n - 1)), which a factor of 2 fails.
+
+Beside the sigma row the bench prints the chance that a model equal to the true sigma fails 15% on a draw of 200. It is the share of resamples in which the sigma of some judged node lies more than 15% from the sample's, taken as the truth. At commit fab8db5 it is 17.0% over the 90 judged nodes together. The row stays at the specification's 15%. A miss on this one draw is listed, never redrawn.
+
+Skew and tails
+^^^^^^^^^^^^^^
+
+The delay goes as 1/(WT) at RC nodes, so its distribution is skewed. At the RC sinks in the domain the sample skew is +0.57 to +0.60. There the normal model's 5% point lies -4.8 to +4.0% from the sample's and its 95% point -0.8 to +5.9%, so a normal tail is good to about 6% of the delay at these sinks. At stub ends the skew runs from -0.24 to +2.76, and the model's tails lie up to 35% from the sample's.
+
+Error histograms
+^^^^^^^^^^^^^^^^
+
+For every node in the domain the bench takes the error of the linear model d00 + sum d0j z_jk against the ngspice delay of sample k. The report and the bench log print each as a twelve-bin text histogram with its mean, sigma and worst value. One PNG for each tree and technology goes to ``build/reports/montecarlo/``, with the per-node histograms and, at the sink of largest sigma, the sample histogram of the delay under the model's normal density, as the paper's Figs. 4 to 6 show. The PNGs and the sample values are not committed.
+
+The projected reading of the linear forms gives worst errors of 8.60% on the mean and 18.05% on the sigma over the judged nodes, both at stub ends (it is printed, never gated). That is what finding D2 predicted: projection keeps the form's own curvature, and the two-pole form's error then adds to it.
 
 Bundled trees
 -------------

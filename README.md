@@ -1,6 +1,6 @@
 # jiffy-wire
 
-jiffy-wire computes the moments and the equivalent-Elmore 50% delay of every node of an RLC interconnect tree, and checks each figure against ngspice. The method is that of "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay under width, thickness and dielectric-height variation: d00 and the sensitivities d0j at every node by the paper's Galerkin chain, with mean and sigma. Each d0j is held to the ngspice difference at z_j = +1 and -1. The Monte Carlo check of mean and sigma, the reduced models (pi model, SPEF, SDF) and the ASAP7 drivers are still to come, and `signoff/pending` lists each of them.
+jiffy-wire computes the moments and the equivalent-Elmore 50% delay of every node of an RLC interconnect tree, and checks each figure against ngspice. The method is that of "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay under width, thickness and dielectric-height variation: d00 and the sensitivities d0j at every node by the paper's Galerkin chain, with mean and sigma. Each d0j is held to the ngspice difference at z_j = +1 and -1, and the mean and sigma to a 200-sample ngspice Monte Carlo with bootstrap intervals. The reduced models (pi model, SPEF, SDF) and the ASAP7 drivers are still to come, and `signoff/pending` lists each of them.
 
 ## Set-up and use
 
@@ -14,7 +14,7 @@ and the tests, with the sign-off, are
 
 `.ci/run` runs the second command and prints the wall time of each bench and of the whole. On a clean clone at commit d6faf75, pinned to 2 cores (`taskset -c 0,1 bash .ci/run` with `CI=true` and an empty HOME), it took 224 s. The nominal and sensitivity benches, which signoff runs side by side, took 158 and 146 s of that.
 
-`jiffy-wire run` writes the per-node report to `build/reports/run.txt`: moments and delay, then d00, dW, dT, dH and sigma with the statistical domain, beside the other reading of the linear forms and the quadrature projection of the model's own delay. `--three-sigma W,T,H` sets the variation in percent of nominal (30,30,30 by default) and `--linear-forms projection` swaps the two readings. `jiffy-wire bench nominal` runs the ngspice reference on the bundled trees at 22, 32 and 45 nm, prints its figures as `name = value`, and writes the per-node table to `build/reports/nominal.txt`. `jiffy-wire bench sensitivity` moves W, T and H in turn to z = +1 and -1 in ngspice and compares each Galerkin d0j with the central difference, with the model's own difference beside it (`build/reports/sensitivity.txt`). `jiffy-wire bench table2` reruns the columns of the paper's Table 2 on the bundled line, under both readings of equation (10), and writes `build/reports/table2.txt`. It is a study and gates nothing. `jiffy-wire pending signoff/wires.toml` prints the open items and fails if an accuracy row stands among them.
+`jiffy-wire run` writes the per-node report to `build/reports/run.txt`: moments and delay, then d00, dW, dT, dH and sigma with the statistical domain, beside the other reading of the linear forms and the quadrature projection of the model's own delay. `--three-sigma W,T,H` sets the variation in percent of nominal (30,30,30 by default) and `--linear-forms projection` swaps the two readings. `jiffy-wire bench nominal` runs the ngspice reference on the bundled trees at 22, 32 and 45 nm, prints its figures as `name = value`, and writes the per-node table to `build/reports/nominal.txt`. `jiffy-wire bench sensitivity` moves W, T and H in turn to z = +1 and -1 in ngspice and compares each Galerkin d0j with the central difference, with the model's own difference beside it (`build/reports/sensitivity.txt`). `jiffy-wire bench montecarlo` runs 200 fixed draws of W, T and H on every bundled tree and technology in ngspice and compares the sample mean and sigma at every node with d00 and sigma, with 95% bootstrap intervals, the skew and tails at each sink and the error histograms of the linear model (`build/reports/montecarlo.txt`, and one PNG per tree and technology in `build/reports/montecarlo/`). `jiffy-wire bench table2` reruns the columns of the paper's Table 2 on the bundled line, under both readings of equation (10), and writes `build/reports/table2.txt`. It is a study and gates nothing. `jiffy-wire pending signoff/wires.toml` prints the open items and fails if an accuracy row stands among them.
 
 On a tree of your own (the format is under Trees below), the model alone, narrowed to one technology node, is
 
@@ -26,7 +26,7 @@ and the model beside the ngspice reference, with the nominal bench's per-node ta
 
 `compare` neither reads nor writes `signoff/pending`. A tree file that can't be read or is not a tree, or an unknown technology, stops either command with one line that names the file and record, and exit status 2, before anything is written. `tests/cases/fork.json` is a small tree to start from.
 
-Four tools serve the developers. `scripts/moments_scaling.py` times m1 and m2, nominal and as linear forms, on a 1 mm line of 10^4 to 10^6 sections, to show that the cost is linear. `python3 -m jiffywire.domain_sweep` sweeps the bundled trees across the edge of the statistical domain and rewrites `doc/reports/statistical_domain.txt`, from which the domain's factor k is set (about 4 minutes). `scripts/sensitivity_pair.py` reruns the sensitivity decks at twice the sections and half the time step and prints how far each ngspice difference moves (about 1 minute on 8 cores). `scripts/update_pending.py` rewrites the node and sensitivity rows of `signoff/pending` from the last nominal and sensitivity benches, whose `pending_list` and `sensitivity_pending` rows fail until the list and the measurement agree.
+Four tools serve the developers. `scripts/moments_scaling.py` times m1 and m2, nominal and as linear forms, on a 1 mm line of 10^4 to 10^6 sections, to show that the cost is linear. `python3 -m jiffywire.domain_sweep` sweeps the bundled trees across the edge of the statistical domain and rewrites `doc/reports/statistical_domain.txt`, from which the domain's factor k is set (about 4 minutes). `scripts/sensitivity_pair.py` reruns the sensitivity decks at twice the sections and half the time step and prints how far each ngspice difference moves (about 1 minute on 8 cores). `scripts/montecarlo_pair.py` runs the first 20 Monte Carlo draws on the bench's ladders and on 128 sections and 4000 steps and prints how far each sample mean and sigma moves (`doc/reports/montecarlo_pair.txt`). `scripts/update_pending.py` rewrites the node, sensitivity and Monte Carlo rows of `signoff/pending` from the last nominal, sensitivity and Monte Carlo benches, whose `pending_list`, `sensitivity_pending` and `montecarlo_pending` rows fail until the list and the measurement agree.
 
 ## Tools
 
@@ -34,6 +34,7 @@ Four tools serve the developers. `scripts/moments_scaling.py` times m1 and m2, n
 |---|---|
 | ngspice | every reference figure, run in batch mode from the deck templates in `jiffywire/spice/templates` |
 | signoff | the project's sign-off, configured in `signoff/wires.toml`, which includes the locked accuracy rows of `signoff/wires.limits.toml` (a copy of the project's lock, never edited) |
+| matplotlib | the Monte Carlo plots, written under `build/reports/` and never committed |
 | OpenSTA | reads the reduced models (Release 3) |
 | Yosys | maps designs with the written Liberty (Release 3) |
 
