@@ -12,7 +12,9 @@ from jiffywire.benches.montecarlo import (MonteCarloError, NodeSamples, bootstra
 from jiffywire.benches.pending_rows import montecarlo_rows, named_mismatches
 from jiffywire.pending import PendingError, Row
 from jiffywire.spice.runner import SpiceError
+from jiffywire import statistics
 from jiffywire.statistics import Variation
+from jiffywire.technology import technology
 from jiffywire.tree import parse_tree
 
 
@@ -450,3 +452,19 @@ def test_plots_per_tree_and_technology(tmp_path):
     assert paths == [tmp_path / "plots" / "line_22nm.png", tmp_path / "plots" / "line_45nm.png"]
     for path in paths:
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_node_samples_join_the_model_and_the_bootstrap():
+    tree = small_tree("line", [22])
+    delays = np.vstack([np.linspace(1.0, 2.0, 50), np.linspace(3.0, 5.0, 50)]) * 1e-12
+    results, sigmas = montecarlo.node_samples([(tree, technology(22), delays)], resamples=300)
+    assert [(r.node, r.sink) for r in results] == [("a", False), ("b", True)]
+    assert sigmas.shape == (2, 300)
+    assert results[1].sample_mean == pytest.approx(4e-12, rel=1e-12)
+    low, high = results[1].mean_interval
+    assert low < 4e-12 < high
+    model = statistics.tree_statistics(tree, technology(22), quadrature=False)[0][1]
+    assert results[1].d == model.d
+
+    with pytest.raises(MonteCarloError, match="same nodes"):
+        montecarlo.node_samples([(tree, technology(22), delays[:1])], resamples=10)

@@ -238,6 +238,9 @@ def node_samples(blocks, variation=statistics.Variation(), resamples=RESAMPLES):
     results, sigmas = [], []
     for tree, tech, delays in blocks:
         spread, _ = statistics.tree_statistics(tree, tech, variation, quadrature=False)
+        if [model.node for model in spread] != tree.nodes() or len(delays) != len(spread):
+            raise MonteCarloError(f"tree '{tree.name}' at {tech.name}: the samples and the "
+                                  "model do not list the same nodes")
         means, resampled = bootstrap(delays, resamples)
         mean_low, mean_high = interval(means)
         sigma_low, sigma_high = interval(resampled)
