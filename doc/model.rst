@@ -428,7 +428,7 @@ A mean or sigma past its bound is left out of every written model and listed in 
 Ladders
 ^^^^^^^
 
-The sample ladders are cut where the error allows it. Every sample runs at 1000 steps of the window, half the 2000 of the nominal bench's n run. The four RC-dominated trees (``line``, ``short_line``, ``balanced``, ``unbalanced``) run at 16 sections a piece, a quarter of n, and ``stubs`` at n = 64. ``python3 scripts/montecarlo_pair.py`` at commit fab8db5 ran the first 20 draws on these ladders and on the nominal bench's finer one (128 sections and 4000 steps), and ``doc/reports/montecarlo_pair.txt`` holds the result. On the RC-dominated trees no sample mean or sigma moved by more than 0.003%, far under a tenth of either bound (0.75% and 1.5%). On ``stubs`` the sample means moved by 0.44% at most, under a tenth of 7.5%, and the sample sigmas by up to 6.8% (the 150 um end at 45 nm), which is under half the 15% bound but not under a tenth of it. The 50% crossing of a ringing stub end moves with the ladder's own ringing, so the sigma of a few draws jitters by a few percent from one ladder to the next and does not settle as sections are added. ``python3 doc/probes/stub_ladder/lone_stub.py`` at commit fab8db5 ran a lone 150 um stub at 45 nm on the 20 draws with the stubs tree's window, and its end gave a sigma of 0.332, 0.324, 0.330 and 0.332 ps at 64, 128, 256 and 512 sections, against 0.165 and 0.293 ps at 16 and 32 sections. The stubs therefore keep 64 sections, and the reference there carries up to about 7% of the sigma. The step count moved none of these figures: 64 sections at 1000, 2000 and 4000 steps gave the same mean and sigma to four digits.
+The sample ladders are cut where the error allows it. Every sample runs at 1000 steps of the window, half the 2000 of the nominal bench's n run. The four RC-dominated trees (``line``, ``short_line``, ``balanced``, ``unbalanced``) run at 16 sections a piece, a quarter of n, and ``stubs`` at n = 64. ``python3 scripts/montecarlo_pair.py`` at commit fab8db5 ran the first 20 draws on these ladders and on the nominal bench's finer one (128 sections and 4000 steps), and ``doc/reports/montecarlo_pair.txt`` holds the result. On the RC-dominated trees no sample mean or sigma moved by more than 0.003%, far under a tenth of either bound (0.75% and 1.5%). On ``stubs`` the sample means moved by 0.44% at most, under a tenth of 7.5%, and the sample sigmas by up to 6.8% (the 150 um end at 45 nm), which is under half the 15% bound but not under a tenth of it. The 50% crossing of a ringing stub end moves with the ladder's own ringing, so the sigma of a few draws jitters by a few percent from one ladder to the next and does not settle as sections are added. ``python3 doc/probes/stub_ladder/lone_stub.py`` at commit fab8db5 ran a lone 150 um stub at 45 nm on the 20 draws with the stubs tree's window, and its end gave a sigma of 0.332, 0.324, 0.330 and 0.332 ps at 64, 128, 256 and 512 sections, against 0.165 and 0.293 ps at 16 and 32 sections. The stubs therefore keep 64 sections, and the reference there carries up to about 7% of the sigma. The step count moved none of these figures: 64 sections at 1000, 2000 and 4000 steps gave the same mean and sigma to four digits. With these ladders the bench took 653 s of the 1099 s of ``.ci/run`` on a clean clone at commit 27541c8 pinned to 2 cores, with a cold cache.
 
 Results beside the paper's Table 3
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
