@@ -191,6 +191,10 @@ class Figure:
         return f"{self.tree}/{self.node_nm}nm/{self.node}"
 
     @property
+    def key(self):
+        return (self.tree, self.node_nm, self.node, self.name)
+
+    @property
     def in_domain(self):
         return self.model is not None
 
@@ -266,7 +270,7 @@ def text_histogram(values, bins=HISTOGRAM_BINS):
 
 def judged_figures(results, left_out, name, reading="in use"):
     return [f for f in (r.figure(name, reading) for r in results)
-            if f.in_domain and (f.tree, f.node_nm, f.node, f.name) not in left_out]
+            if f.in_domain and f.key not in left_out]
 
 
 def figures(results, sigmas, left_out, problems):
@@ -320,7 +324,7 @@ STATUS_KEY = ("status: in (judged, within its bound), miss (judged, past its bou
 def _status(figure, left_out):
     if not figure.in_domain:
         return "out"
-    if (figure.tree, figure.node_nm, figure.node, figure.name) in left_out:
+    if figure.key in left_out:
         return "left"
     return "in" if figure.passes else "miss"
 
