@@ -110,3 +110,53 @@ def test_ac_moments_of_one_rlc_node_match_the_closed_form(tmp_path):
     values = runner.run_in_folder(Deck("rlc", text, "moments", ("n1",)), tmp_path)
     assert values["m1"]["n1"] == pytest.approx(-1e-12, rel=1e-6, abs=0)
     assert values["m2"]["n1"] == pytest.approx(5e-25, rel=1e-4, abs=0)
+
+
+CONCURRENT = """
+import json, sys
+from jiffywire.spice import runner
+from jiffywire.spice.decks import Deck
+text = open(sys.argv[2]).read()
+decks = [Deck("rc", text.replace("r1 in t_n1 1k", f"r1 in t_n1 {ohms}"), "step", ("n1",))
+         for ohms in json.loads(sys.argv[3])]
+values, fresh = runner.run_decks(decks, sys.argv[1])
+print(json.dumps([value["delay"]["n1"] for value in values]))
+"""
+
+
+def test_two_processes_share_one_build_folder(tmp_path):
+    # each process runs decks of the same name; the resistances differ, so
+    # a deck run in another process's folder gives a wrong delay
+    import json
+    import subprocess
+    import sys
+
+    deck_text = tmp_path / "rc.sp"
+    deck_text.write_text(RC_DECK.format(include=""))
+    script = tmp_path / "run.py"
+    script.write_text(CONCURRENT)
+    build = tmp_path / "build"
+    plans = [[1000 + 10 * k for k in range(12)], [2000 + 10 * k for k in range(12)]]
+    env = dict(__import__("os").environ, JIFFY_JOBS="2", PYTHONPATH=str(Path(__file__).parents[1]))
+    processes = [subprocess.Popen([sys.executable, str(script), str(build), str(deck_text), json.dumps(plan)],
+                                  stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=env)
+                 for plan in plans]
+    for process, plan in zip(processes, plans):
+        out, err = process.communicate(timeout=300)
+        assert process.returncode == 0, err
+        delays = json.loads(out)
+        assert len(delays) == len(plan)
+        for ohms, delay in zip(plan, delays):
+            assert delay == pytest.approx(0.693147 * ohms * 1e-12, rel=1e-4, abs=0)
+
+    # every pool took a folder of its own and removed it after success
+    assert list((build / "runs").iterdir()) == []
+
+
+def test_failed_pool_keeps_its_run_folder(tmp_path):
+    broken = Deck("broken", RC_DECK.format(include="").replace("val=0.5 rise=1 targ", "val=0.5 rise=9 targ"),
+                  "step", ("n1",))
+    with pytest.raises(runner.SpiceError):
+        runner.run_decks([broken], tmp_path)
+    logs = list((tmp_path / "runs").glob("pool*/worker*/broken.log"))
+    assert len(logs) == 1

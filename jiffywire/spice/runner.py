@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -140,12 +141,12 @@ def run_in_folder(deck, run_folder, spiceinit=None):
 _worker_folder = None
 
 
-def _start_worker(base, counter):
+def _start_worker(pool_folder, counter):
     global _worker_folder
     with counter.get_lock():
         counter.value += 1
         number = counter.value
-    _worker_folder = Path(base) / f"worker{number}"
+    _worker_folder = Path(pool_folder) / f"worker{number}"
 
 
 def _run_job(deck, spiceinit):
@@ -158,27 +159,34 @@ def worker_count(jobs):
     return max(1, min(count, jobs))
 
 
-def run_decks(decks, build="build"):
+def run_decks(decks, build="build", spiceinit=None):
     """Parsed values for every deck, from the cache where the key matches,
     else from a pool of workers with one run folder and one ngspice
     thread each. Only parsed values are cached, and never a failed run."""
     if len(decks) > RUN_LIMIT:
         raise SpiceError(f"{len(decks)} decks asked for, more than the limit of {RUN_LIMIT}")
     cache = Cache(Path(build) / "cache")
-    spiceinit = SPICEINIT
+    spiceinit = SPICEINIT if spiceinit is None else spiceinit
     settings = settings_digest(spiceinit)
     keys = [cache_key(deck, settings=settings) for deck in decks]
     results = [cache.get(key) for key in keys]
     missing = [i for i, value in enumerate(results) if value is None]
 
     if missing:
+        # benches run side by side in one checkout, so each pool takes a
+        # folder of its own and its workers number within it
         base = Path(build) / "runs"
+        base.mkdir(parents=True, exist_ok=True)
+        pool_folder = Path(tempfile.mkdtemp(prefix=f"pool{os.getpid()}-", dir=base))
         context = multiprocessing.get_context("fork")
         counter = context.Value("i", 0)
         with ProcessPoolExecutor(max_workers=worker_count(len(missing)), mp_context=context,
-                                 initializer=_start_worker, initargs=(base, counter)) as pool:
+                                 initializer=_start_worker, initargs=(pool_folder, counter)) as pool:
             futures = {i: pool.submit(_run_job, decks[i], spiceinit) for i in missing}
             for i, future in futures.items():
                 results[i] = future.result()
                 cache.put(keys[i], results[i])
+
+        # a failed pool keeps its folders and logs for reading
+        shutil.rmtree(pool_folder)
     return results, len(missing)
