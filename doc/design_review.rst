@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-A design review of the plan found thirteen faults before any design work, and a second reading of the plan raised five further cases. A second review round after Release 1 found six more, D1 to D6, and changed the plan where they fell. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at the commits named in ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``.
+A design review of the plan found thirteen faults before any design work, and a second reading of the plan raised five further cases. A second review round after Release 1 found six more, D1 to D6, and a third round before Release 3 found E1 to E6. Each round changed the plan where its findings fell. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at the commits named in ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``.
 
 First review
 ------------
@@ -161,10 +161,35 @@ After Release 1 the plan was read again by one reviewer with only the requiremen
      - medium
      - The full driver library had two paths in the plan. If CI's loop over ``signoff/*.toml`` finds it, it fails for want of the library or builds it, about 33 minutes on 2 cores on top of the rest.
      - One path, ``signoff/release/drivers.toml``, outside CI's loop and run by the release step, and a covering sample, ``signoff/drivers-sample.toml``, judged whole in CI.
-     - Release 3; pending as ``unbuilt:drivers:ci_sample`` and ``unbuilt:drivers:release_library``. ``scripts/test.sh`` prints the configurations that it runs, and leaves out the locked ``*.limits.toml`` files, which their configurations include.
+     - Issue 14 split the covering sample in two (E2 below). ``signoff/drivers-corners.toml`` is built and judged whole in CI, and ``signoff/drivers-cells.toml`` and ``signoff/release/drivers.toml`` stand in ``signoff/pending`` as ``unbuilt:drivers:ci_sample_cells`` and ``unbuilt:drivers:release_library``. ``scripts/test.sh`` prints the configurations that it runs, and leaves out the locked ``*.limits.toml`` files, which their configurations include. The corner table, ``signoff/corners/asap7.toml``, sits in a folder of its own so that the loop does not take it for a configuration.
    * - D6
      - low
      - Figures quoted in the plan came from the printed exponent (210 to 240 fF for a 1 mm line, m2 crossing zero near 71 um at 45 nm, zeta 0.17 at the 20 um stub end).
      - The plan's figures are restated under 0.7571.
      - Issue 6 reran the nominal bench at caf6cd5 and relisted ``signoff/pending``. A 1 mm line is now 181.1, 199.1 and 204.8 fF at 22, 32 and 45 nm, m2 at the end of an open 45 nm line crosses zero between 76 and 78 um (``test_moments.py::test_m2_changes_sign_on_an_open_45nm_line``), and zeta at the 20 um stub end at 45 nm is 0.157. Every worst figure moved and is restated in ``doc/model.rst``. The 350 um tap of ``short_line`` at 45 nm moved from +7.35% to +7.77% and now stands in ``signoff/pending`` as a miss, with the bound unchanged. The dW figure waits for the sensitivity bench of issue 8.
 
+
+Third review round
+------------------
+
+Before the Release 3 work was handed out, one reviewer with the requirements, the plan and the four work items worked cases through the drivers and nets with OpenSTA and Yosys probes. A fault found at the review of Release 2 started the round (E6). The rows below are those of the parts built so far. E1 and E3 to E5 belong to the nets and wait in ``signoff/pending`` under ``unbuilt:nets:``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E2
+     - high
+     - Yosys's ``abc`` refuses a library of one cell class ("only 1 cell classes") and of two, so an INVx1-only library at nine corners, or a BUFx8 and NAND2x2 library, could not be mapped, against the rule that every written library is mapped.
+     - The corner sample, ``signoff/drivers-corners.toml``, holds INVx1, BUFx8 and NAND2x2 at all nine corners, and each corner's library holds all three. The six-cell sample at one corner comes with the side-state cells. Every Liberty that CI writes is mapped.
+     - ``jiffywire/drivers/yosys_map.py`` maps ``tests/cases/parity4.v`` with ``abc -liberty`` on each file under ``build/lib``, checks that only that file's cells are used, and proves the mapped netlist against the source with a SAT miter. ``scripts/test.sh`` runs it on the nine written libraries. ``test_yosys_map.py`` shows that a library without NAND2 fails, that a planted non-equivalence fails the proof, and that the check runs once for each of three files in a folder and fails on an empty one.
+   * - E6
+     - medium
+     - signoff runs the nominal and sensitivity benches side by side in one checkout, and each bench's pool named its run folders ``build/runs/worker1`` to ``workerN``, so two ngspice processes could share a run folder. One cold sign-off run failed its spec and faults stages beside another checkout's CI and passed when run again.
+     - Each pool takes a folder of its own under ``build/runs`` (``tempfile.mkdtemp`` with the process id in its prefix), and its workers number within it. The folder is removed after a pool succeeds and kept with its logs after a failure.
+     - ``test_runner.py::test_two_processes_share_one_build_folder`` runs two processes at once on one build folder, each with twelve decks of one name and resistances that differ between the processes, and checks every delay. With the old folder names the same test failed on every one of three runs (a delay of 1.428 ns where 0.700 ns was due). ``test_failed_pool_keeps_its_run_folder`` covers the kept logs.

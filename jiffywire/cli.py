@@ -5,7 +5,17 @@ from pathlib import Path
 
 from jiffywire import statistics
 from jiffywire.benches import common, montecarlo, nominal, sensitivity, table2
+from jiffywire.drivers.characterise import CharacteriseError
+from jiffywire.drivers.corners import CornerError
+from jiffywire.drivers.kit import KitError
+from jiffywire.drivers.lef import LefError
+from jiffywire.drivers.liberty import LibertyError
+from jiffywire.drivers.liberty_header import LibertyHeaderError
+from jiffywire.drivers.library import LibraryError
+from jiffywire.drivers.logic import LogicError
+from jiffywire.drivers.report import ReportError, drivers_report
 from jiffywire.delay import tree_delays
+from jiffywire.drivers import library
 from jiffywire.moments import ConvergenceError, tree_moments
 from jiffywire.quadrature import SolverError
 from jiffywire.spice.runner import SpiceError
@@ -199,6 +209,33 @@ def run_bench(args):
     return 0
 
 
+def characterise_cells(args):
+    cells, corners = list(args.cells), list(args.corner or [])
+    if args.configuration:
+        listed_cells, listed_corners = library.configuration_cells(args.configuration)
+        cells = cells or listed_cells
+        corners = corners or listed_corners
+    if not cells or not corners:
+        raise UsageError("characterise: name cells and --corner, or give --configuration")
+    progress = lambda line: print(line, flush=True)
+    _, results = library.build_libraries(cells, corners, build=args.build, progress=progress)
+    if args.midpoints:
+        lines = library.midpoint_study(cells, corners, results, build=args.build, progress=progress)
+        print("\n".join(lines))
+    return 0
+
+
+def signoff_report(args):
+    lines = drivers_report(args.name, build=args.build,
+                           header=[f"# jiffy-wire report {args.name} at {library.commit()}, from "
+                                   f"{args.build}/signoff/{args.name}/report.json"])
+    path = Path(args.build) / "reports" / f"{args.name}.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
 def check_pending(args):
     rows = read_pending(args.pending)
     for row in rows:
@@ -238,15 +275,29 @@ def main(argv=None):
     pending_parser = commands.add_parser(
         "pending", help="print signoff/pending; fail if a [[spec]] row stands in it")
     pending_parser.add_argument("configuration", nargs="+")
+    characterise_parser = commands.add_parser(
+        "characterise", help="driver cells into one Liberty per corner under build/lib")
+    characterise_parser.add_argument("cells", nargs="*", metavar="CELL")
+    characterise_parser.add_argument("--corner", action="append", metavar="NAME",
+                                     help="a corner of signoff/corners/asap7.toml (repeatable)")
+    characterise_parser.add_argument("--configuration", metavar="FILE",
+                                     help="take the cells and corners that a signoff configuration names")
+    characterise_parser.add_argument("--midpoints", action="store_true",
+                                     help="then run every table's midpoints against ngspice, the grid rule")
+    report_parser = commands.add_parser(
+        "report", help="per cell and corner, the arc errors and kit medians of a signoff run")
+    report_parser.add_argument("name", help="the configuration's name, as drivers-corners")
     args = parser.parse_args(argv)
 
-    handlers = {"run": run, "compare": compare, "bench": run_bench, "pending": check_pending}
+    handlers = {"run": run, "compare": compare, "bench": run_bench, "pending": check_pending,
+                "characterise": characterise_cells, "report": signoff_report}
     try:
         return handlers[args.command](args)
-    except (TreeError, TechnologyError, UsageError) as error:
+    except (TreeError, TechnologyError, UsageError, CornerError, LibraryError) as error:
         print(f"jiffy-wire: {error}", file=sys.stderr)
         return 2
-    except (PendingError, SpiceError, ConvergenceError, SolverError,
-            montecarlo.MonteCarloError) as error:
+    except (PendingError, SpiceError, ConvergenceError, SolverError, montecarlo.MonteCarloError,
+            CharacteriseError, KitError, LefError, LibertyError, LibertyHeaderError,
+            LogicError, ReportError) as error:
         print(f"jiffy-wire: {error}", file=sys.stderr)
         return 1

@@ -63,33 +63,48 @@ def _read_toml(path):
         raise PendingError(f"{path}: cannot read: {error}") from None
 
 
+# signoff's accuracy checks of a written Liberty (models page): a miss
+# there leaves the part out and lists it under liberty:, never here
+LIBERTY_CHECKS = ("arcs", "reference")
+
+
 def guarded_rows(configuration_path):
-    """The configuration's name and the names of its [[spec]] rows, its
-    included files' (the locked limits) among them. Every one of them
-    bounds an error against ngspice or guards this list, so none may
-    stand in it."""
+    """The configuration's name, the names of its [[spec]] rows (its
+    included files' among them, the locked limits too) and the signoff
+    checks of its Liberty, if it writes one. Every one of them bounds an
+    error against ngspice or guards this list, so none may stand in it."""
     path = Path(configuration_path)
     data = _read_toml(path)
-    specs = list(data.get("spec", []))
+    parts = [data]
 
     # include paths are relative to the project root, the folder above signoff/
     root = path.resolve().parent.parent
     included = data.get("include", [])
     for name in [included] if isinstance(included, str) else included:
-        specs += _read_toml(root / name).get("spec", [])
+        parts.append(_read_toml(root / name))
 
-    if not specs:
-        raise PendingError(f"{path}: no [[spec]] rows")
-    return data.get("name", path.stem), [spec["name"] for spec in specs]
+    specs = [spec["name"] for part in parts for spec in part.get("spec", [])]
+    kinds = {part["kind"] for part in parts if "kind" in part}
+    writes_liberty = kinds == {"models"} and not any(
+        "no_liberty" in part.get("models", {}) for part in parts)
+    checks = LIBERTY_CHECKS if writes_liberty else ()
+    if not specs and not checks:
+        raise PendingError(f"{path}: no [[spec]] rows and no Liberty")
+    return data.get("name", path.stem), specs, checks
 
 
 def guarded_rows_pending(rows, configuration_path):
-    """Keys of pending rows that stand for a row of the specification."""
-    name, specs = guarded_rows(configuration_path)
+    """Keys of pending rows that stand for a row of the specification or
+    for an accuracy check of a written Liberty."""
+    name, specs, checks = guarded_rows(configuration_path)
     found = []
     for row in rows:
         key = row.key.lower()
+        parts = key.split(":")
         if fnmatch.fnmatchcase(f"{name}:spec".lower(), key) or any(
                 fnmatch.fnmatchcase(f"{name}:spec:{spec}".lower(), key) for spec in specs):
+            found.append(row.key)
+        elif fnmatch.fnmatchcase(name.lower(), parts[0]) and any(
+                fnmatch.fnmatchcase(check, parts[1]) for check in checks):
             found.append(row.key)
     return found

@@ -1,9 +1,16 @@
 #!/usr/bin/env bash
-# unit tests, the sign-off of every configuration, the pending list, the Table 2 study
+# unit tests, the driver Liberty, the sign-off of every configuration, the
+# Yosys maps, the pending list, the Table 2 study
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
 python3 -m pytest -q
+
+# the driver Liberty of every corner, characterised afresh from ngspice
+start=$SECONDS
+rm -rf build/lib
+python3 -m jiffywire characterise --configuration signoff/drivers-corners.toml
+echo "driver characterisation took $((SECONDS - start)) s"
 
 # the locked limits are included by their configuration, never run alone
 configurations=()
@@ -17,6 +24,13 @@ echo "sign-off configurations: ${configurations[*]}"
 for configuration in "${configurations[@]}"; do
     signoff run "$configuration"
 done
+
+# Yosys maps a design with every Liberty that the run wrote, one map a file
+TMPDIR=/tmp python3 -m jiffywire.drivers.yosys_map build/lib --design tests/cases/parity4.v \
+    --work build/yosys_map
+
+echo "driver Liberty against signoff's own runs and the kit's tables:"
+python3 -m jiffywire report drivers-corners
 
 # wall times of the benches as signoff ran them (the spec run, with a cold cache in CI)
 echo "bench wall times:"

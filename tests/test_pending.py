@@ -70,7 +70,7 @@ def test_unreadable_configuration_fails(tmp_path):
         guarded_rows_pending(rows, tmp_path / "absent.toml")
     with pytest.raises(PendingError, match="cannot read"):
         guarded_rows_pending(rows, write(tmp_path, "bad.toml", "[[spec]\n"))
-    with pytest.raises(PendingError, match="no \\[\\[spec\\]\\] rows"):
+    with pytest.raises(PendingError, match="no \\[\\[spec\\]\\] rows and no Liberty"):
         guarded_rows_pending(rows, write(tmp_path, "empty.toml", "name = 'x'\n"))
 
 
@@ -94,3 +94,27 @@ def test_missing_or_garbled_include_fails(tmp_path):
     write(tmp_path, "signoff/absent.toml", "[[spec]\n")
     with pytest.raises(PendingError, match="absent.toml: cannot read"):
         guarded_rows_pending(rows, config)
+
+
+LIBRARY = 'kind = "models"\nkit = "asap7"\n[library]\ncells = ["INVx1_ASAP7_75t_R"]\n'
+
+
+@pytest.mark.parametrize("key, standing", [
+    ("drivers-corners:arcs", True),
+    ("drivers-corners:arcs:INVx1_ASAP7_75t_R/tt_0p70v_25c/delay/A-Y/rise", True),
+    ("drivers-*:reference", True),
+    ("drivers-corners:re*", True),
+    ("drivers-corners:liberty:INVx1_ASAP7_75t_R/tt_0p70v_m40c/present", False),
+    ("drivers-cells:arcs", False),
+    ("drivers-corners:logic", False),
+])
+def test_liberty_accuracy_checks_never_pending(tmp_path, key, standing):
+    config = write(tmp_path, "drivers-corners.toml", LIBRARY)
+    rows = read_pending(write(tmp_path, "pending", f"{key}  reason\n"))
+    assert bool(guarded_rows_pending(rows, config)) is standing
+
+
+def test_no_liberty_configuration_guards_only_its_rows(tmp_path):
+    config = write(tmp_path, "wires.toml", CONFIG + '[models]\nno_liberty = "benches only"\n')
+    rows = read_pending(write(tmp_path, "pending", "wires:arcs  reason\n"))
+    assert guarded_rows_pending(rows, config) == []

@@ -1,7 +1,7 @@
 import math
 import re
 
-PARSER_VERSION = 2
+PARSER_VERSION = 3
 
 _VALUE = re.compile(r"^([a-z_][\w()]*) = (\S+)$")
 _FAILURE = re.compile(r"^\s*(error|.*\bfailed!|.*\bfatal\b)", re.IGNORECASE)
@@ -102,7 +102,24 @@ def parse_moments(deck, output):
     return {"m1": m1, "m2": m2}
 
 
+def parse_values(deck, output):
+    """Each name of deck.nodes printed exactly once, as a finite number."""
+    values = {}
+    wanted = set(deck.nodes)
+    for name, text in _printed(output):
+        if name in wanted:
+            if name in values:
+                raise MeasureError(f"{name} printed twice")
+            values[name] = _number(name, text)
+    missing = [name for name in deck.nodes if name not in values]
+    if missing:
+        raise MeasureError("no value for " + ", ".join(missing))
+    return values
+
+
 def parse(deck, output):
+    if deck.kind == "values":
+        return parse_values(deck, output)
     if deck.kind == "step":
         return parse_step(deck, output)
     if deck.kind == "moments":

@@ -1,0 +1,160 @@
+import math
+
+from jiffywire.drivers import liberty_header
+
+# units the tables are written in; the kit header must name the same
+TIME_UNIT = "1ps"
+CAPACITIVE_LOAD_UNIT = (1.0, "ff")
+UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+         "leakage_power_unit", "capacitive_load_unit")
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+              "slew_derate_from_library")
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def _number(value):
+    if not math.isfinite(value):
+        raise LibertyError(f"value {value} is not finite")
+    return f"{value:.6g}"
+
+
+def _index(values):
+    return '"' + ", ".join(_number(v) for v in values) + '"'
+
+
+def _table(name, template, grid, rows, where):
+    if len(rows) != len(grid.slews_ps) or any(len(row) != len(grid.loads_ff) for row in rows):
+        raise LibertyError(f"{where} {name}: table is not {len(grid.slews_ps)} by {len(grid.loads_ff)}")
+    for row in rows:
+        for value in row:
+            if not math.isfinite(value):
+                raise LibertyError(f"{where} {name}: value {value} is not finite")
+    lines = [f"        {name} ({template}) {{",
+             f"          index_1 ({_index(grid.slews_ps)});",
+             f"          index_2 ({_index(grid.loads_ff)});",
+             "          values ( \\"]
+    body = [f'            "{", ".join(_number(v) for v in row)}"' for row in rows]
+    lines += [",\\\n".join(body) + " \\", "          );", "        }"]
+    return lines
+
+
+def shared_header(cells):
+    """The kit header that every cell's own flavour agrees on, for units and
+    thresholds; cells from headers that differ stop the writer."""
+    first = cells[0].header
+    for cell in cells[1:]:
+        differ = liberty_header.compare_headers(first, cell.header)
+        if differ:
+            raise LibertyError(f"{cell.name}: kit header {cell.header.name} differs from "
+                               f"{first.name} in {', '.join(differ)}")
+    if first.time_unit != TIME_UNIT:
+        raise LibertyError(f"{first.name}: time_unit {first.time_unit}, tables are written in {TIME_UNIT}")
+    if tuple(first.capacitive_load_unit) != CAPACITIVE_LOAD_UNIT:
+        raise LibertyError(f"{first.name}: capacitive_load_unit {first.capacitive_load_unit}, "
+                           "tables are written in fF")
+    return first
+
+
+def template_name(cell):
+    grid = cell.grid
+    return f"delay_{cell.name}_{len(grid.slews_ps)}x{len(grid.loads_ff)}"
+
+
+def write_library(path, library_name, corner, results, generator):
+    """One Liberty for one corner holding every characterised cell."""
+    cells = [result.cell for result in results]
+    header = shared_header(cells)
+    vdd = corner.vdd
+    condition = f"PVT_{corner.name.upper()}"
+    lines = [f"/* {generator} */",
+             f"library ({library_name}) {{",
+             "  delay_model : table_lookup;",
+             f"  time_unit : \"{header.time_unit}\";",
+             f"  voltage_unit : \"{header.voltage_unit}\";",
+             f"  current_unit : \"{header.current_unit}\";",
+             f"  pulling_resistance_unit : \"{header.pulling_resistance_unit}\";",
+             f"  leakage_power_unit : \"{header.leakage_power_unit}\";",
+             f"  capacitive_load_unit ({_number(header.capacitive_load_unit[0])},{header.capacitive_load_unit[1]});",
+             f"  voltage_map (VDD, {_number(vdd)});",
+             "  voltage_map (VSS, 0);"]
+    lines += [f"  {name} : {_number(getattr(header, name))};" for name in THRESHOLDS]
+    lines += [f"  nom_process : 1;",
+              f"  nom_temperature : {_number(corner.temp)};",
+              f"  nom_voltage : {_number(vdd)};",
+              f"  operating_conditions ({condition}) {{",
+              "    process : 1;",
+              f"    temperature : {_number(corner.temp)};",
+              f"    voltage : {_number(vdd)};",
+              "  }",
+              f"  default_operating_conditions : {condition};"]
+
+    # one template per cell grid
+    for cell in cells:
+        lines += [f"  lu_table_template ({template_name(cell)}) {{",
+                  "    variable_1 : input_net_transition;",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f"    index_1 ({_index(cell.grid.slews_ps)});",
+                  f"    index_2 ({_index(cell.grid.loads_ff)});",
+                  "  }"]
+
+    for result in results:
+        lines += cell_group(result, vdd)
+    lines.append("}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def cell_group(result, vdd):
+    cell = result.cell
+    template = template_name(cell)
+    lines = [f"  cell ({cell.name}) {{",
+             f"    area : {_number(cell.area)};",
+             "    pg_pin (VDD) {", "      direction : input;", "      pg_type : primary_power;",
+             "      voltage_name : \"VDD\";", "    }",
+             "    pg_pin (VSS) {", "      direction : input;", "      pg_type : primary_ground;",
+             "      voltage_name : \"VSS\";", "    }"]
+
+    # inputs
+    for pin in cell.inputs:
+        low_rise, high_rise = result.capacitance_ff(pin, "rise", vdd)
+        low_fall, high_fall = result.capacitance_ff(pin, "fall", vdd)
+        lines += [f"    pin ({pin}) {{",
+                  "      direction : input;",
+                  "      related_power_pin : VDD;",
+                  "      related_ground_pin : VSS;",
+                  f"      max_transition : {_number(cell.grid.slews_ps[-1])};",
+                  f"      capacitance : {_number(max(high_rise, high_fall))};",
+                  f"      rise_capacitance : {_number(high_rise)};",
+                  f"      rise_capacitance_range ({_number(low_rise)}, {_number(high_rise)});",
+                  f"      fall_capacitance : {_number(high_fall)};",
+                  f"      fall_capacitance_range ({_number(low_fall)}, {_number(high_fall)});",
+                  "    }"]
+
+    # output and its arcs
+    lines += [f"    pin ({cell.output}) {{",
+              "      direction : output;",
+              f"      function : \"{result.function}\";",
+              "      related_power_pin : VDD;",
+              "      related_ground_pin : VSS;",
+              f"      max_capacitance : {_number(cell.grid.loads_ff[-1])};"]
+    for arc in result.arcs:
+        lines += ["      timing () {",
+                  f"        related_pin : \"{arc.pin}\";",
+                  f"        timing_sense : {arc.sense};",
+                  "        timing_type : combinational;"]
+        where = f"{cell.name} {arc.pin}->{cell.output}"
+        for output_edge in ("rise", "fall"):
+            input_edge = output_edge if arc.sense == "positive_unate" else ("fall" if output_edge == "rise" else "rise")
+            tables = result.tables[(arc, input_edge)]
+            lines += _table(f"cell_{output_edge}", template, cell.grid, tables.delay_ps, where)
+            lines += _table(f"{output_edge}_transition", template, cell.grid, tables.transition_ps, where)
+        lines.append("      }")
+    lines += ["    }", "  }"]
+    return lines

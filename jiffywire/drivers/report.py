@@ -1,0 +1,99 @@
+import csv
+import json
+import statistics
+from pathlib import Path
+
+
+class ReportError(ValueError):
+    pass
+
+
+def _load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"no signoff report {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: {error}") from None
+
+
+# the arcs bound: 5% of ngspice or 2 ps, whichever is larger
+BOUND_PCT = 5.0
+BOUND_PS = 2.0
+
+
+def bound_share(error_ps, spice_ps):
+    return abs(error_ps) / max(BOUND_PCT / 100 * abs(spice_ps), BOUND_PS)
+
+
+def arc_errors(report):
+    """(cell, corner, item, table_ps, ngspice_ps, error_ps, error_pct) of
+    every delay and slew that signoff simulated again."""
+    checks = report.get("checks", {})
+    if "arcs" not in checks:
+        raise ReportError("signoff report has no arcs check")
+    found = []
+    for item in checks["arcs"].get("items", []):
+        if "table_ps" not in item:
+            continue
+        cell, corner = item["name"].split("/")[:2]
+        table = item["table_ps"]
+        values = item.get("ngspice_ps") or []
+        if not values:
+            raise ReportError(f"arcs item {item['name']} has a table value and no ngspice value")
+        spice = max(values, key=lambda value: abs(table - value))
+        error = table - spice
+        found.append((cell, corner, item["name"], table, spice, error, 100 * error / abs(spice)))
+    return found
+
+
+def kit_medians(folder, corner):
+    """Median of |own / kit - 1| in % per cell, over the table entries that
+    signoff compared with the kit at one corner."""
+    path = Path(folder) / "models" / f"reference.{corner}.csv"
+    if not path.is_file():
+        raise ReportError(f"no kit comparison {path}")
+    errors = {}
+    with path.open() as stream:
+        for row in csv.DictReader(stream):
+            own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            errors.setdefault(row["cell"], []).append(100 * abs(own / kit - 1))
+    return {cell: statistics.median(values) for cell, values in errors.items()}
+
+
+def drivers_report(name, build="build", header=()):
+    """Per cell and corner: the worst delay or slew error of the arcs that
+    signoff ran again, and the median against the kit where it has tables."""
+    folder = Path(build) / "signoff" / name
+    report = _load(folder / "report.json")
+    errors = arc_errors(report)
+    if not errors:
+        raise ReportError(f"{folder}: signoff compared no delay or slew")
+    compared = [item["name"].split("/")[0]
+                for item in report["checks"].get("reference", {}).get("items", [])]
+    medians = {corner: kit_medians(folder, corner) for corner in compared}
+
+    lines = list(header)
+    lines += [f"signoff {name}: {report.get('verdict', 'no verdict')}", "",
+              "worst: the point nearest its bound (5% or 2 ps), as a share of that bound", "",
+              f"{'cell':<22} {'corner':<15} {'points':>6} {'worst':>6} {'error %':>8} {'error ps':>9} "
+              f"{'kit median %':>13}"]
+    cells = sorted({error[0] for error in errors})
+    corners = list(dict.fromkeys(error[1] for error in errors))
+    for cell in cells:
+        for corner in corners:
+            chosen = [error for error in errors if error[0] == cell and error[1] == corner]
+            if not chosen:
+                continue
+            worst = max(chosen, key=lambda error: (bound_share(error[5], error[4]), error[2]))
+            median = medians.get(corner, {}).get(cell)
+            kit = f"{median:>13.2f}" if median is not None else f"{'no kit tables':>13}"
+            lines.append(f"{cell:<22} {corner:<15} {len(chosen):>6} {bound_share(worst[5], worst[4]):>6.2f} "
+                         f"{worst[6]:>+8.2f} {worst[5]:>+9.2f} {kit}")
+    worst = max(errors, key=lambda error: (bound_share(error[5], error[4]), error[2]))
+    lines += ["", f"nearest its bound: {worst[2]}, table {worst[3]:.4g} ps against ngspice {worst[4]:.4g} ps "
+                  f"({worst[6]:+.2f}%, {worst[5]:+.3f} ps, {bound_share(worst[5], worst[4]):.2f} of the bound)"]
+    for item in report["checks"].get("reference", {}).get("items", []):
+        lines.append(f"kit median {item['name']}: {item['text']}")
+    return lines
