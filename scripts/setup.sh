@@ -11,7 +11,7 @@ if [ ${#missing[@]} -gt 0 ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
 
-for tool in ngspice signoff; do
+for tool in ngspice signoff yosys sta; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 

@@ -1,0 +1,166 @@
+Driver cells
+============
+
+Release 3 drives the wire trees from ASAP7 cells at automotive corners. The kit ships Liberty only at its own three conditions, so jiffy-wire characterises its driver cells itself with ngspice and writes one Liberty per corner under ``build/lib/CORNER/``. The cells are simulated from the kit's ``.sp`` netlists, the same extracted netlists that signoff simulates when it judges the written tables. No table, function, capacitance or area is taken from a shipped Liberty. The first three cells are built here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arcs
+     - Function found
+   * - INVx1_ASAP7_75t_R
+     - A to Y, negative unate
+     - ``!A``
+   * - BUFx8_ASAP7_75t_R
+     - A to Y, positive unate
+     - ``A``
+   * - NAND2x2_ASAP7_75t_SL
+     - A and B to Y, negative unate, the other input high
+     - ``!(B * A)``
+
+The characteriser runs by hand as
+
+::
+
+    jiffy-wire characterise INVx1_ASAP7_75t_R --corner tt_0p70v_m40c
+    jiffy-wire characterise --configuration signoff/drivers-corners.toml
+
+and prints its progress by count (points done of points asked). The second form takes the cells and corners that the sign-off configuration names, which is what CI runs.
+
+Corners
+-------
+
+The corner table is ``signoff/corners/asap7.toml``. The characteriser, the sign-off configuration (which includes it) and the tests read that one file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - VDD
+     - Temperature
+     - Role
+   * - tt_0p70v_m40c, tt_0p70v_125c
+     - 7nm_TT
+     - 0.70 V
+     - -40 C, 125 C
+     - mission
+   * - ss_0p63v_m40c, ss_0p63v_125c
+     - 7nm_SS
+     - 0.63 V
+     - -40 C, 125 C
+     - mission
+   * - ff_0p77v_m40c, ff_0p77v_125c
+     - 7nm_FF
+     - 0.77 V
+     - -40 C, 125 C
+     - mission
+   * - tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c
+     - as above
+     - as above
+     - 25 C, 100 C, 0 C
+     - kit comparison
+
+A corner's role is not listed. It is a kit comparison corner where the kit Liberty header of its process names its voltage and temperature as ``nom_voltage`` and ``nom_temperature``, and a mission corner elsewhere.
+
+Kit files
+---------
+
+The kit is found from ``PDK_ROOT`` (netlists, models, the OSDI file) and ``FLOW_HOME`` (the ORFS platform's Liberty and LEF). A missing kit, netlist, model file, Liberty, LEF or cell stops the run with one line that names it.
+
+Netlists
+  The cell's subcircuit and each ``PM_CELL%NET`` parasitic subcircuit that it instantiates are copied from ``netlist/asap7sc7p5t_28_{R,L,SL}.sp`` to ``build/kit/CELL.sp``. BSIM-CMG is loaded from ``models/osdi/bsimcmg.osdi`` through ``.spiceinit``, so each transistor instance is renamed to start with N and its ``W=`` is dropped (the model takes ``nfin``). Every other line is copied as it stands. The copy counts each change and stops on a line that it cannot read, for example a transistor without ``W=`` or ``nfin=``, an unknown element or an instance of a subcircuit that is not defined.
+
+Header
+  Units, the delay thresholds (50% in and out), the slew thresholds (10% and 90%), ``slew_derate_from_library`` and the index templates are read from the kit Liberty of the cell's own flavour and group (INVBUF RVT for INVx1 and BUFx8, SIMPLE SLVT for NAND2x2). The headers of every cell in one library must agree on units and thresholds, and a missing or garbled attribute stops the reader. The kit's dated file per group is the one that the platform's ``config.mk`` lists.
+
+Area
+  Width times height of the cell's ``SIZE`` in the kit LEF. Pin directions come from the same macro.
+
+Function
+  One DC deck per cell and corner steps through every input vector with ``op`` and reads the output. An output more than 10% of VDD from both rails stops the run. The truth table is minimised by Quine-McCluskey and written as the cheaper of a sum of products of the ones and the complement of one of the zeros. The sensitising side states of each input come from the same table. A pin with more than one side state would need arcs with ``when`` conditions, which the next drivers issue adds. Until then such a cell stops the characteriser with a message that says so.
+
+Measurement
+-----------
+
+Each arc, input edge and grid point is one ngspice transient (``jiffywire/drivers/templates/transient.sp``):
+
+- the kit netlist at the corner's models, VDD and temperature, with the side inputs held at their sensitising levels;
+- the input a straight ramp whose 10 to 90% time is the index slew, so the full swing takes the slew divided by 0.8 (the derate is 1), starting at 10 ps;
+- the load a capacitor of the index value on the output;
+- ``cell_rise`` and ``cell_fall`` from the input's 50% crossing to the output's, and ``rise_transition`` and ``fall_transition`` between the output's 10% and 90% crossings, each by ``.measure``.
+
+A behavioural source goes high once the ramp has ended and the output lies within 1% of its final rail, and ``stop when`` ends the run there. A run that reaches the 20 ns window without settling, a failed measure, a missing or garbled value, a transition that is not positive or an input charge of the wrong sign stops the characterisation and names the deck. No point gets a default or an interpolated value.
+
+The largest time step is 1/40 of the input's full swing, at least 0.05 ps and at most 1 ps. ``PYTHONPATH=. python3 doc/probes/drivers_step/step_pair.py`` at a527230 ran the three cells at the grid corners and centre with a fifth of that step. The largest move of a delay or a transition was 0.132% of the finer run. The decks run with ``reltol=1e-4`` and ``abstol=1e-10``. With the default abstol of 1 pA, the operating point of the SLVT NAND2x2 with A high and B low at tt_0p70v_m40c failed gmin and source stepping, and the transient operating point that ngspice then tried ran for minutes.
+
+The measurement is tested against closed forms in ``tests/test_characterise.py``. A resistor from A to Y stands in for the cell, so the load sees a ramp through an RC, and the 50% delay and the 10 to 90% transition are solved from the ramp response of the RC. Both match within 0.2%, the falling edge mirrors the rising one, and the charge that the input source gives equals C times the output voltage at the end of the run. Cases just inside and just past the 1% settle share, a swapped output edge, a missing printed value and a run too short to settle must fail.
+
+Pin capacitance
+---------------
+
+``rise_capacitance`` and ``fall_capacitance`` are the charge that the input source gives over its swing, divided by VDD, with the output loaded, taken as the largest over the grid points of that edge and of every arc from the pin. ``capacitance`` is the larger of the two, and ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and largest values seen. The charge is integrated from the start of the run until it stops, so it counts the Miller charge of the output's swing.
+
+Index grid
+----------
+
+The grid starts from the kit's ``delay_template_7x7_x1``: input slew 5 to 320 ps, and load 0.72 to 46.08 fF scaled by the cell's drive strength (x1, x2, x8). It gains points where the error between points needs them. The rule is run by
+
+::
+
+    jiffy-wire characterise --configuration signoff/drivers-corners.toml --midpoints
+
+which characterises the grid and then runs ngspice directly at every midpoint between grid points: the centre of every grid interval, and the midpoint along each axis on the other axis's grid points. Each table's bilinear value there is compared with the direct run. A midpoint misses where the table is more than 5% or 2 ps from ngspice, whichever is larger, as signoff's arcs check counts it. A missed axis midpoint adds its slew or load to the cell's grid, and a missed centre whose axis midpoints all pass adds both of its coordinates. The points added are kept in ``jiffywire/drivers/grids.toml``, which the characteriser reads.
+
+At a79ff86 the rule ran 8640 midpoints at all nine corners (17280 delays and transitions) and found no miss, so no point was added to any cell (``doc/reports/drivers_midpoints.txt``). The nearest to its bound was the NAND2x2 B rise delay at 240 ps and 17.28 fF at tt_0p70v_125c, 3.97% low (0.79 of the bound). INVx1 reached 0.63 of its bound and BUFx8 0.34. The interpolation is tested in ``tests/test_table.py`` on a table whose corners all differ, off the grid in both axes and in the last interval.
+
+The written Liberty
+-------------------
+
+One library per corner, ``jiffywire_asap7_CORNER``, holds the three cells, written by ``jiffywire/drivers/liberty.py``. It carries the kit header's units and thresholds, the corner's ``voltage_map``, nominal conditions and ``operating_conditions``, one ``lu_table_template`` per cell grid, and for each cell its ``area``, ``pg_pin`` groups for VDD and VSS as the kit has them, input pins with ``capacitance``, ``rise_capacitance``, ``fall_capacitance`` and ``max_transition`` (the last slew index), and the output pin with its ``function``, ``max_capacitance`` (the last load index) and one ``timing`` group per arc with ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``. A table that is not the grid's size or holds a value that is not finite stops the writer. The first line names the command and commit that wrote the file. ``doc/samples/INVx1_ASAP7_75t_R_tt_0p70v_m40c.lib`` is a sample, written by ``jiffy-wire characterise INVx1_ASAP7_75t_R --corner tt_0p70v_m40c`` at a79ff86.
+
+The libraries hold no power yet. ``internal_power``, ``leakage_power`` and ``cell_leakage_power`` come with the next drivers issue and stand in ``signoff/pending`` until then, so signoff compares no energy or leakage.
+
+Sign-off
+--------
+
+``signoff/drivers-corners.toml`` is kind ``models`` with kit asap7. It includes the corner table and names the three cells, so signoff judges each cell at all nine corners. CI characterises the libraries afresh and then runs ``signoff run`` on the configuration whole. signoff reads each library with OpenSTA and Yosys, checks pins, senses and functions against the transistors, runs each delay and slew table again in ngspice at one grid point and one point between grid points, compares pin capacitance, and compares the tables with the kit's at the corners where the kit has tables. No check of the project's own repeats these. Three cells are also the fewest with which Yosys's ``abc`` maps a design, which is why the corner sample holds all three.
+
+The kit ships no Liberty at -40 C or 125 C, so signoff's reference check notes each mission corner as not compared ("the kit ships none of its cells at tt, 0.7 V, -40 C"), and the configuration says so in a comment. The mission corners are held by the arcs check alone.
+
+``jiffy-wire report drivers-corners`` reads signoff's ``report.json`` and the kit comparison files and writes, per cell and corner, the delay or slew nearest its bound and the median error against the kit. ``doc/reports/drivers.txt`` is that report for ``signoff run signoff/drivers-corners.toml`` at a79ff86, which gave SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, at a79ff86
+     - Value
+   * - Delays and slews run again by signoff
+     - 288 (8 per cell and corner for INVx1 and BUFx8, 16 for NAND2x2)
+   * - Nearest its bound
+     - INVx1 A rise delay between grid points at ff_0p77v_0c, 41.16 against 42.36 ps (-2.82%, 0.56 of the bound)
+   * - Kit median, tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c
+     - 2.70%, 3.63%, 2.04% over 784 entries each (bound 25%)
+
+On values of 10 ps or more, the tables were -1.6% to +1.5% from signoff's runs at grid points, where the two simulations differ only in their settings (signoff integrates by Gear with a looser tolerance), and -2.8% to +0.8% between grid points, where the bilinear interpolation on a grid whose points double adds its own error, as the midpoint run shows.
+
+A cell, arc or corner that misses is left out of the written Liberty and listed in ``signoff/pending`` as ``drivers-corners:liberty:CELL/CORNER/present`` with its measured error. None is listed.
+
+Yosys maps a design
+-------------------
+
+``python3 -m jiffywire.drivers.yosys_map build/lib --design tests/cases/parity4.v`` maps a 4-bit parity tree with ``abc -liberty`` once for every Liberty under ``build/lib``, checks that the mapped netlist uses only cells of that file and holds at least one, and proves it equal to the source with a SAT miter over the cells' Liberty functions (``read_liberty`` without ``-lib``). An undecided proof, a cell from elsewhere, an empty map or a Yosys error fails. CI runs it on the nine libraries. The tests show that a library without NAND2 fails and that a planted change to the source fails the proof.
+
+Cost
+----
+
+The characterisation at nine corners is 3528 transients and 27 DC decks. On this machine with 8 workers it took 163 s of wall time and about 1050 core-seconds (BUFx8 and NAND2x2 at the largest loads and slews cost the most, up to about 1.3 s a run). The midpoint rule at nine corners took about 2240 core-seconds and runs outside CI.
+
+Limits
+------
+
+- Wire resistivity and the wire model are not involved here. The driver nets that join the two come in the nets issues.
+- The input is a straight ramp, as signoff drives it by default. The kit's own tables were made with a pre-driver waveform, which is one reason the kit median is not zero.
+- The characteriser sets no count limit on ngspice's own iterations. A deck whose operating point does not converge can run for minutes, and only CI's own time-out would stop it, as the NAND2x2 at -40 C did before the abstol was set.
+- A fault confined to one cell at one corner is caught by signoff only at the grid and between-grid points that it picks. The midpoint run covers every interval, but outside CI.

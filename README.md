@@ -1,6 +1,6 @@
 # jiffy-wire
 
-jiffy-wire computes the moments and the equivalent-Elmore 50% delay of every node of an RLC interconnect tree, and checks each figure against ngspice. The method is that of "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay under width, thickness and dielectric-height variation: d00 and the sensitivities d0j at every node by the paper's Galerkin chain, with mean and sigma. Each d0j is held to the ngspice difference at z_j = +1 and -1, and the mean and sigma to a 200-sample ngspice Monte Carlo with bootstrap intervals. The reduced models (pi model, SPEF, SDF) and the ASAP7 drivers are still to come, and `signoff/pending` lists each of them.
+jiffy-wire computes the moments and the equivalent-Elmore 50% delay of every node of an RLC interconnect tree, and checks each figure against ngspice. The method is that of "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay under width, thickness and dielectric-height variation: d00 and the sensitivities d0j at every node by the paper's Galerkin chain, with mean and sigma. Each d0j is held to the ngspice difference at z_j = +1 and -1, and the mean and sigma to a 200-sample ngspice Monte Carlo with bootstrap intervals. Release 3 has begun with the drivers: INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL are characterised from the kit's netlists in ngspice into the project's own Liberty at nine corners, the six automotive mission corners (-40 C and 125 C at TT, SS and FF) among them. The other driver cells, power, and the reduced models (pi model, SPEF, SDF) are still to come, and `signoff/pending` lists each of them.
 
 ## Set-up and use
 
@@ -12,9 +12,15 @@ and the tests, with the sign-off, are
 
     bash scripts/setup.sh && bash scripts/test.sh
 
-`.ci/run` runs the second command and prints the wall time of each bench and of the whole. On a clean clone at commit 27541c8, pinned to 2 cores (`taskset -c 0,1 bash .ci/run` with `CI=true` and an empty HOME), it took 1099 s, which leaves 42 of CI's 60 minutes. The nominal, sensitivity and Monte Carlo benches, which signoff runs side by side, took 303, 279 and 653 s of that, and the faults 76 s.
+The tests characterise the driver Liberty afresh (`build/lib/CORNER/`), run `signoff run` on every configuration in `signoff/`, and map a design with Yosys on every Liberty written. `.ci/run` runs the second command and prints the wall time of each bench and of the whole. On a clean clone at commit 27541c8, pinned to 2 cores (`taskset -c 0,1 bash .ci/run` with `CI=true` and an empty HOME), it took 1099 s, which leaves 42 of CI's 60 minutes. The nominal, sensitivity and Monte Carlo benches, which signoff runs side by side, took 303, 279 and 653 s of that, and the faults 76 s.
 
 `jiffy-wire run` writes the per-node report to `build/reports/run.txt`: moments and delay, then d00, dW, dT, dH and sigma with the statistical domain, beside the other reading of the linear forms and the quadrature projection of the model's own delay. `--three-sigma W,T,H` sets the variation in percent of nominal (30,30,30 by default) and `--linear-forms projection` swaps the two readings. `jiffy-wire bench nominal` runs the ngspice reference on the bundled trees at 22, 32 and 45 nm, prints its figures as `name = value`, and writes the per-node table to `build/reports/nominal.txt`. `jiffy-wire bench sensitivity` moves W, T and H in turn to z = +1 and -1 in ngspice and compares each Galerkin d0j with the central difference, with the model's own difference beside it (`build/reports/sensitivity.txt`). `jiffy-wire bench montecarlo` runs 200 fixed draws of W, T and H on every bundled tree and technology in ngspice and compares the sample mean and sigma at every node with d00 and sigma, with 95% bootstrap intervals, the skew and tails at each sink and the error histograms of the linear model (`build/reports/montecarlo.txt`, and one PNG per tree and technology in `build/reports/montecarlo/`). `jiffy-wire bench table2` reruns the columns of the paper's Table 2 on the bundled line, under both readings of equation (10), and writes `build/reports/table2.txt`. It is a study and gates nothing. `jiffy-wire pending signoff/wires.toml` prints the open items and fails if an accuracy row stands among them.
+
+The driver cells are characterised by hand with
+
+    jiffy-wire characterise INVx1_ASAP7_75t_R --corner tt_0p70v_m40c
+
+which writes one Liberty per corner under `build/lib/` and prints its progress by count. `--configuration signoff/drivers-corners.toml` takes the cells and corners that the sign-off configuration names, as CI does, and `--midpoints` then runs the grid rule of `doc/drivers.rst` (every midpoint of every table against ngspice, about 6 minutes on 8 cores for nine corners). The corners are those of `signoff/corners/asap7.toml`. `jiffy-wire report drivers-corners` prints, per cell and corner, the delay or slew of signoff's last run that came nearest its bound and the median against the kit's tables, and `python3 -m jiffywire.drivers.yosys_map build/lib` maps `tests/cases/parity4.v` with every written Liberty and proves each map.
 
 On a tree of your own (the format is under Trees below), the model alone, narrowed to one technology node, is
 
@@ -33,10 +39,11 @@ Four tools serve the developers. `scripts/moments_scaling.py` times m1 and m2, n
 | tool | used for |
 |---|---|
 | ngspice | every reference figure, run in batch mode from the deck templates in `jiffywire/spice/templates` |
-| signoff | the project's sign-off, configured in `signoff/wires.toml`, which includes the locked accuracy rows of `signoff/wires.limits.toml` (a copy of the project's lock, never edited) |
+| signoff | the project's sign-off, configured in `signoff/wires.toml`, which includes the locked accuracy rows of `signoff/wires.limits.toml` (a copy of the project's lock, never edited), and in `signoff/drivers-corners.toml`, which judges the driver Liberty of INVx1, BUFx8 and NAND2x2 at all nine corners |
 | matplotlib | the Monte Carlo plots, written under `build/reports/` and never committed |
-| OpenSTA | reads the reduced models (Release 3) |
-| Yosys | maps designs with the written Liberty (Release 3) |
+| OpenSTA | reads the written Liberty (in signoff's own check), and the reduced models to come |
+| Yosys | maps a design with every written Liberty, and proves the map by SAT |
+| ASAP7 | the cell netlists, BSIM-CMG models and OSDI file under `$PDK_ROOT/asap7`, and the platform's Liberty headers and LEF under `$FLOW_HOME/platforms/asap7` |
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Anything not yet met stands in `signoff/pending` with its reason.
 
@@ -52,4 +59,4 @@ The bundled trees are JSON files in `tests/cases`. Each names its root (the driv
 | `balanced` | H-tree of depth 3 with equal branches and eight sinks |
 | `unbalanced` | a trunk with short and long branches at several depths |
 
-The model and its readings are described in `doc/model.rst`, and the findings of the design review in `doc/design_review.rst`.
+The model and its readings are described in `doc/model.rst`, the driver characteriser in `doc/drivers.rst`, and the findings of the design review in `doc/design_review.rst`.
