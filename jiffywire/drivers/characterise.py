@@ -66,6 +66,9 @@ class Arc:
             return input_edge
         return "fall" if input_edge == "rise" else "rise"
 
+    # a unate arc maps edges one to one, so the inverse is the same map
+    input_edge = output_edge
+
 
 @dataclass
 class Tables:

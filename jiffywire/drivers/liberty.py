@@ -5,13 +5,6 @@ from jiffywire.drivers import liberty_header
 # units the tables are written in; the kit header must name the same
 TIME_UNIT = "1ps"
 CAPACITIVE_LOAD_UNIT = (1.0, "ff")
-UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
-         "leakage_power_unit", "capacitive_load_unit")
-THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
-              "output_threshold_pct_rise", "output_threshold_pct_fall",
-              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-              "slew_derate_from_library")
 
 
 class LibertyError(ValueError):
@@ -83,7 +76,7 @@ def write_library(path, library_name, corner, results, generator):
              f"  capacitive_load_unit ({_number(header.capacitive_load_unit[0])},{header.capacitive_load_unit[1]});",
              f"  voltage_map (VDD, {_number(vdd)});",
              "  voltage_map (VSS, 0);"]
-    lines += [f"  {name} : {_number(getattr(header, name))};" for name in THRESHOLDS]
+    lines += [f"  {name} : {_number(getattr(header, name))};" for name in liberty_header.THRESHOLDS]
     lines += [f"  nom_process : 1;",
               f"  nom_temperature : {_number(corner.temp)};",
               f"  nom_voltage : {_number(vdd)};",
@@ -151,8 +144,7 @@ def cell_group(result, vdd):
                   "        timing_type : combinational;"]
         where = f"{cell.name} {arc.pin}->{cell.output}"
         for output_edge in ("rise", "fall"):
-            input_edge = output_edge if arc.sense == "positive_unate" else ("fall" if output_edge == "rise" else "rise")
-            tables = result.tables[(arc, input_edge)]
+            tables = result.tables[(arc, arc.input_edge(output_edge))]
             lines += _table(f"cell_{output_edge}", template, cell.grid, tables.delay_ps, where)
             lines += _table(f"{output_edge}_transition", template, cell.grid, tables.transition_ps, where)
         lines.append("      }")
