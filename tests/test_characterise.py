@@ -142,3 +142,14 @@ def test_dc_levels_give_the_function(rc_cell, tmp_path):
     deck = ch.dc_deck(cell, CORNER, kit)
     table = ch.logic_of(cell, CORNER, runner.run_in_folder(deck, tmp_path / "dc"))
     assert table.rows == (0, 1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_capacitance_takes_least_and_largest_in_either_order(rc_cell, order):
+    cell, _ = rc_cell
+    arc = ch.Arc("A", "positive_unate", ())
+    result = ch.CellResult(cell, "A", [arc])
+    charges = [[0.35, 0.42][::order], [0.49, 0.28][::order]]
+    result.tables[(arc, "rise")] = ch.Tables([[0.0] * 2] * 2, [[1.0] * 2] * 2, charges)
+    low, high = result.capacitance_ff("A", "rise", 0.7)
+    assert (low, high) == (pytest.approx(0.4), pytest.approx(0.7))
