@@ -115,15 +115,19 @@ def merge_grid(grid, extra_slews=(), extra_loads=()):
                 tuple(sorted(set(grid.loads_ff) | set(extra_loads))))
 
 
-def prepare_cell(kit, name, process, build, extra=None):
+def convert(kit, name, build):
+    """The cell's kit netlist copied for ngspice to build/kit/CELL.sp."""
+    destination = (Path(build) / "kit" / f"{name}.sp").resolve()
+    return kits.convert_cell(kit.netlist(kits.cell_flavour(name)), name, destination)
+
+
+def prepare_cell(kit, name, process, build, extra=None, conversion=None):
     """Converted netlist, header of the cell's own flavour and group, size
     and grid of one cell. Pin directions come from the kit's LEF."""
     flavour = kits.cell_flavour(name)
     group = kit.liberty_group(name, flavour, process)
     header = liberty_header.read_header(kit.liberty(group, flavour, process))
-    destination = (Path(build) / "kit" / f"{name}.sp").resolve()
-    destination.parent.mkdir(parents=True, exist_ok=True)
-    conversion = kits.convert_cell(kit.netlist(flavour), name, destination)
+    conversion = conversion or convert(kit, name, build)
     lef_path = kit.lef(flavour)
     width, height = lef.cell_size(lef_path, name)
     directions = lef.pin_directions(lef_path, name)
@@ -140,7 +144,7 @@ def prepare_cell(kit, name, process, build, extra=None):
     grid = kit_grid(header, name)
     if extra:
         grid = merge_grid(grid, extra.get("slews_ps", ()), extra.get("loads_ff", ()))
-    return Cell(name, flavour, group, tuple(conversion.ports), inputs, outputs[0], destination,
+    return Cell(name, flavour, group, tuple(conversion.ports), inputs, outputs[0], conversion.destination,
                 header, grid, width, height)
 
 
@@ -266,7 +270,9 @@ def characterise(kit, cell_names, corners, build="build", progress=print, extra_
     extra_points = extra_points or {}
     build = Path(build)
     init = spiceinit(kit)
-    prepared = [(corner, prepare_cell(kit, name, corner.process, build, extra_points.get(name)))
+    conversions = {name: convert(kit, name, build) for name in cell_names}
+    prepared = [(corner, prepare_cell(kit, name, corner.process, build, extra_points.get(name),
+                                      conversions[name]))
                 for corner in corners for name in cell_names]
 
     # logic from dc runs over every input vector
