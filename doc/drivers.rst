@@ -155,7 +155,7 @@ Yosys maps a design
 Cost
 ----
 
-The characterisation at nine corners is 3528 transients and 27 DC decks. On this machine with 8 workers it took 163 s of wall time and about 1050 core-seconds (BUFx8 and NAND2x2 at the largest loads and slews cost the most, up to about 1.3 s a run). The midpoint rule at nine corners took about 2240 core-seconds and runs outside CI.
+The characterisation at nine corners is 3528 transients and 27 DC decks. On this machine with 8 workers it took 163 s of wall time and about 1050 core-seconds (BUFx8 and NAND2x2 at the largest loads and slews cost the most, up to about 1.3 s a run). In ``.ci/run`` pinned to 2 cores at a527230 it took 494 s, and signoff's judgement of the nine libraries about 20 s more. The midpoint rule at nine corners took about 2240 core-seconds and runs outside CI.
 
 Limits
 ------
