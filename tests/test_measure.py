@@ -90,3 +90,23 @@ def test_moment_failures(output, message):
 def test_unknown_deck_kind():
     with pytest.raises(MeasureError, match="no parser"):
         parse(Deck("x", "", "noise", ()), "")
+
+
+VALUES_DECK = Deck("cell", "", "values", ("cell_delay", "transition"))
+
+
+def test_values_each_printed_once():
+    output = "cell_delay = 1.5e-11\ntransition = 2.5e-11\nother = 3\n"
+    assert parse(VALUES_DECK, output) == {"cell_delay": 1.5e-11, "transition": 2.5e-11}
+
+
+@pytest.mark.parametrize("output, message", [
+    ("cell_delay = 1.5e-11\n", "no value for transition"),
+    ("cell_delay = 1.5e-11\ncell_delay = 1.6e-11\ntransition = 2e-11\n", "cell_delay printed twice"),
+    ("cell_delay = nan\ntransition = 2e-11\n", "not finite"),
+    ("cell_delay = 1.5e-1x\ntransition = 2e-11\n", "not a number"),
+    ("meas tran cell_delay trig v(a) val=0.35 rise=1 failed!\ntransition = 2e-11\n", "ngspice reported"),
+])
+def test_missing_or_garbled_values_fail(output, message):
+    with pytest.raises(MeasureError, match=message):
+        parse(VALUES_DECK, output)
