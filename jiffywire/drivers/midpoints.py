@@ -30,6 +30,10 @@ class Midpoint:
         return 100.0 * self.error_ps / abs(self.spice_ps)
 
     @property
+    def bound_share(self):
+        return bound_share(self.error_ps, self.spice_ps)
+
+    @property
     def misses(self):
         return misses(self.table_ps, self.spice_ps)
 
@@ -93,8 +97,9 @@ def added_points(found):
     return {cell: (sorted(slews), sorted(loads)) for cell, (slews, loads) in added.items()}
 
 
-def bound_share(point):
-    return abs(point.error_ps) / max(BOUND_PCT / 100 * abs(point.spice_ps), BOUND_PS)
+def bound_share(error_ps, spice_ps):
+    """An error as a share of its bound; past 1 is a miss."""
+    return abs(error_ps) / max(BOUND_PCT / 100 * abs(spice_ps), BOUND_PS)
 
 
 def report(found):
@@ -108,9 +113,9 @@ def report(found):
             chosen = [p for p in found if p.cell == cell and p.kind == kind]
             if not chosen:
                 continue
-            worst = max(chosen, key=lambda p: (bound_share(p), p.corner, p.pin, p.slew_ps, p.load_ff))
+            worst = max(chosen, key=lambda p: (p.bound_share, p.corner, p.pin, p.slew_ps, p.load_ff))
             lines.append(f"{cell:<22} {kind:<7} {len(chosen):>7} {sum(p.misses for p in chosen):>6} "
-                         f"{bound_share(worst):>6.2f} {worst.error_pct:>+8.2f} {worst.error_ps:>+9.2f}  "
+                         f"{worst.bound_share:>6.2f} {worst.error_pct:>+8.2f} {worst.error_ps:>+9.2f}  "
                          f"{worst.corner} {worst.pin} input {worst.input_edge} {worst.quantity} "
                          f"at {worst.slew_ps:g} ps, {worst.load_ff:g} fF")
     misses_found = [p for p in found if p.misses]

@@ -3,6 +3,8 @@ import json
 import statistics
 from pathlib import Path
 
+from jiffywire.drivers.midpoints import bound_share
+
 
 class ReportError(ValueError):
     pass
@@ -16,15 +18,6 @@ def _load(path):
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ReportError(f"{path}: {error}") from None
-
-
-# the arcs bound: 5% of ngspice or 2 ps, whichever is larger
-BOUND_PCT = 5.0
-BOUND_PS = 2.0
-
-
-def bound_share(error_ps, spice_ps):
-    return abs(error_ps) / max(BOUND_PCT / 100 * abs(spice_ps), BOUND_PS)
 
 
 def arc_errors(report):
