@@ -5,6 +5,7 @@ from pathlib import Path
 
 from jiffywire import statistics
 from jiffywire.benches import common, montecarlo, nominal, sensitivity, table2
+from jiffywire.benches import nets as nets_bench
 from jiffywire.drivers.characterise import CharacteriseError
 from jiffywire.drivers.corners import CornerError
 from jiffywire.drivers.kit import KitError
@@ -194,7 +195,7 @@ def compare(args):
 
 
 BENCHES = {"nominal": nominal, "sensitivity": sensitivity, "montecarlo": montecarlo,
-           "table2": table2}
+           "nets": nets_bench, "table2": table2}
 
 
 def run_bench(args):

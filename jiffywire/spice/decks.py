@@ -58,9 +58,10 @@ def wire_model(tech, shift=(0.0, 0.0, 0.0)):
     )
 
 
-def ladder(tree, sections):
+def ladder(tree, sections, inductance=True):
     """Symmetric pi sections (C/2, R, L, C/2), `sections` to every piece
-    between two tree nodes, with per-metre values left to ngspice."""
+    between two tree nodes, with per-metre values left to ngspice; without
+    inductance the sections are (C/2, R, C/2)."""
     lines = []
     index = {segment.name: i + 1 for i, segment in enumerate(tree.segments)}
     for segment in tree.segments:
@@ -79,24 +80,29 @@ def ladder(tree, sections):
         for section in range(sections):
             count[k] += 1
             j = count[k]
-            middle = f"m{k}_{j}"
+            middle = f"m{k}_{j}" if inductance else None
             there = spice_name(end) if section == sections - 1 else f"x{k}_{j}"
-            lines.append(f"R{k}_{j} {here} {middle} {{r_{k}*{step}}}")
-            lines.append(f"L{k}_{j} {middle} {there} {{l_{k}*{step}}}")
+            lines.append(f"R{k}_{j} {here} {middle or there} {{r_{k}*{step}}}")
+            if inductance:
+                lines.append(f"L{k}_{j} {middle} {there} {{l_{k}*{step}}}")
             lines.append(f"CA{k}_{j} {here} 0 {{c_{k}*{step}/2}}")
             lines.append(f"CB{k}_{j} {there} 0 {{c_{k}*{step}/2}}")
             here = there
     return "\n".join(lines)
 
 
+def capacitance_bound(tree, tech):
+    """An upper bound on the tree's total capacitance (F)."""
+    total = sum(segment.length for segment in tree.segments)
+    return _CAPACITANCE_PER_PERMITTIVITY * 8.854187817e-12 * tech.permittivity_range[1] * total
+
+
 def time_constant_bound(tree, tech):
     """An upper bound on the largest Elmore delay of the tree (s)."""
     longest = max(nx.shortest_path_length(tree.graph, tree.root, weight="length").values())
-    total = sum(segment.length for segment in tree.segments)
     narrowest = min([tech.width] + [s.width for s in tree.segments if s.width])
     resistance = tech.resistivity / (narrowest * tech.thickness) * longest
-    capacitance = (_CAPACITANCE_PER_PERMITTIVITY * 8.854187817e-12
-                   * tech.permittivity_range[1] * total)
+    capacitance = capacitance_bound(tree, tech)
     flight = math.sqrt(_INDUCTANCE_BOUND * longest * capacitance)
     return resistance * capacitance + flight
 
@@ -134,3 +140,47 @@ def moment_deck(tree, tech, sections, octaves=12):
         wire_model=wire_model(tech), ladder=ladder(tree, sections), root=spice_name(tree.root),
         sweeps=sweeps)
     return Deck(f"moments_{tree.name}_{tech.node_nm}nm{_variant(tech)}_{sections}", text, "moments", nodes)
+
+
+# Thevenin driver of the playback decks: a linear ramp behind a resistance
+# of the order of an x1 cell's output (INVx1_ASAP7_75t_R rises about 3.7 ps
+# per fF at TT, about 5.3 kohm)
+PLAYBACK_RESISTANCE = 5e3
+PLAYBACK_SLEW = 20e-12
+PLAYBACK_STEPS = 4000
+
+
+def playback_deck(name, what, tree, tech, network, drive, targets, slew_at=None):
+    """`network` is the net's SPICE text and `drive` its driving-point
+    node. The delay to each target node is from the ramp's 50% to the
+    node's 50%, and the slew at `slew_at` is its 10 to 90% time. The
+    window comes from the tree and technology alone, so that every
+    playback of one net shares its time grid."""
+    ramp = PLAYBACK_SLEW / 0.8
+    settle = PLAYBACK_RESISTANCE * capacitance_bound(tree, tech) + time_constant_bound(tree, tech)
+    tstop = ramp + 4.0 * settle
+    tmax = tstop / PLAYBACK_STEPS
+    measures = [f"meas tran d_{node} trig v(src) val=0.5 rise=1 targ v({node}) val=0.5 rise=1"
+                for node in targets]
+    results = [f"d_{node}" for node in targets]
+    if slew_at is not None:
+        measures.append(f"meas tran s_{slew_at} trig v({slew_at}) val=0.1 rise=1 "
+                        f"targ v({slew_at}) val=0.9 rise=1")
+        results.append(f"s_{slew_at}")
+    text = _template("playback.sp").substitute(
+        what=what, slew_ps=f"{PLAYBACK_SLEW * 1e12:g}", resistance=f"{PLAYBACK_RESISTANCE:g}",
+        ramp=f"{ramp:.6g}", drive=drive, network=network, tmax=f"{tmax:.4g}",
+        tstop=f"{tstop:.4g}", measures="\n".join(measures), results=" ".join(results))
+    return Deck(name, text, "values", tuple(results))
+
+
+def tree_playback_deck(tree, tech, sections, inductance=True):
+    """The full tree behind the playback driver, every sink's delay and
+    the driving point's delay and slew."""
+    root = spice_name(tree.root)
+    network = wire_model(tech) + "\n" + ladder(tree, sections, inductance)
+    form = "RLC" if inductance else "RC"
+    return playback_deck(
+        f"playback_tree_{tree.name}_{tech.node_nm}nm_{form.lower()}_{sections}",
+        f"tree {tree.name} at {tech.node_nm} nm, {form}, {sections} pi sections per piece",
+        tree, tech, network, root, [root] + [spice_name(s) for s in tree.sinks], slew_at=root)

@@ -1,0 +1,168 @@
+import re
+import sys
+import time
+
+from jiffywire import nets
+from jiffywire.benches import report
+from jiffywire.benches.common import bundled_trees
+from jiffywire.drivers import kit as kits
+from jiffywire.pending import PendingError, read_pending
+from jiffywire.spice.decks import PLAYBACK_RESISTANCE, PLAYBACK_SLEW
+from jiffywire.technology import technology
+
+# the bundled nets are driven and loaded by the kit's x1 inverter
+DRIVER = LOAD = "INVx1_ASAP7_75t_R"
+COMMAND = "jiffy-wire bench nets"
+_QUOTED_DELAY = re.compile(r"delay ([+-]\d+\.\d+)%")
+
+
+class NetsBenchError(RuntimeError):
+    pass
+
+
+def bundled_pairs(cases):
+    return [(tree, technology(node_nm)) for tree in bundled_trees(cases)
+            for node_nm in tree.technologies]
+
+
+def pi_row(result):
+    delay, slew = result.pi
+    return (f"nets:pi_miss:{result.models.label}  the pi model misses at the driving point: "
+            f"delay {delay.error_pct:+.3f}% ({report.ps(delay.value)} ps against "
+            f"{report.ps(delay.reference)} ps for the full tree), slew {slew.error_pct:+.3f}% "
+            f"({report.ps(slew.value)} ps against {report.ps(slew.reference)} ps), bound 5% or "
+            "2 ps; no reduced SPEF or pi model is written, the detailed SPEF stands")
+
+
+def check_row(result):
+    return (f"nets:pi_check:{result.models.label}  no reduced SPEF or pi model: "
+            f"{result.models.pi_error}")
+
+
+def listed(rows, check):
+    """{TREE/NMnm: row} of the rows nets:CHECK:TREE/NMnm."""
+    found = {}
+    for row in rows:
+        prefix = f"nets:{check}:"
+        if row.key.startswith(prefix):
+            item = row.key[len(prefix):]
+            if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*/\d+nm", item):
+                raise PendingError(f"pending row {row.key} (line {row.line}): item must be "
+                                   "TREE/NODEnm")
+            found[item] = row
+    return found
+
+
+def pending_mismatches(results, rows):
+    """Every net whose pi model was withheld and not listed, every row
+    that names a net that passes or none, and a quoted delay error that is
+    not the measured one."""
+    by_label = {r.models.label: r for r in results}
+    problems = []
+    for check, failed in (("pi_miss", lambda r: r.pi_missed),
+                          ("pi_check", lambda r: bool(r.models.pi_error))):
+        rows_of = listed(rows, check)
+        for label, result in by_label.items():
+            if failed(result) and label not in rows_of:
+                problems.append(f"{label} has no nets:{check} row")
+        for label, row in rows_of.items():
+            if label not in by_label:
+                problems.append(f"{row.key} names no net of the bench")
+            elif not failed(by_label[label]):
+                problems.append(f"{row.key} is listed but its net passes")
+            elif check == "pi_miss":
+                quoted = _QUOTED_DELAY.search(row.reason)
+                measured = by_label[label].pi[0].error_pct
+                if not quoted or abs(float(quoted.group(1)) - measured) > 0.02:
+                    problems.append(f"{row.key} quotes delay "
+                                    f"{quoted.group(1) if quoted else 'none'}%, measured "
+                                    f"{measured:+.3f}%")
+    return problems
+
+
+def figures(results, problems):
+    spef = [c for r in results for c in r.spef]
+    judged = [c for r in results if not r.pi_missed for c in r.pi]
+    delays = [c for c in judged if c.what == "pi delay"]
+    slews = [c for c in judged if c.what == "pi slew"]
+    if not spef or not delays or not slews:
+        raise NetsBenchError("the nets bench judged no sink or no pi model")
+    reads = [annotation for r in results for annotation in r.reads.values()]
+    picked = {"spef_delay_pct": report.worst(spef, "error_pct"),
+              "pi_delay_pct": report.worst(delays, "error_pct"),
+              "pi_slew_pct": report.worst(slews, "error_pct")}
+    values = {name: value for name, (value, _) in picked.items()}
+    where = {name: f"{c.net} {c.what} at {c.where}" for name, (_, c) in picked.items()}
+    values.update({
+        "spef_delay_min_ps": min(c.reference for c in spef) * 1e12,
+        "pi_delay_min_ps": min(c.reference for c in delays) * 1e12,
+        "pi_slew_min_ps": min(c.reference for c in slews) * 1e12,
+        "nets": len(results),
+        "sinks": sum(len(r.models.tree.sinks) for r in results),
+        "pi_models": len(delays),
+        "pi_rejected": sum(bool(r.models.pi_error) for r in results),
+        "pi_missed": sum(r.pi_missed for r in results),
+        "files_read": len(reads),
+        "files_failed": sum(not a.whole for a in reads),
+        "pending_mismatches": len(problems),
+    })
+    return values, where
+
+
+def net_table(results):
+    lines = [f"{'net':<16} {'n':>4} {'c2 fF':>8} {'rpi ohm':>9} {'c1 fF':>8} {'pi delay %':>10} "
+             f"{'pi slew %':>9} {'spef worst %':>12} {'files':>5} {'read':<6} reduced model"]
+    for r in results:
+        m = r.models
+        pi = (f"{m.pi.c2 * 1e15:>8.3f} {m.pi.rpi:>9.1f} {m.pi.c1 * 1e15:>8.3f}" if m.pi
+              else f"{'-':>8} {'-':>9} {'-':>8}")
+        errors = (f"{r.pi[0].error_pct:>+10.3f} {r.pi[1].error_pct:>+9.3f}" if r.pi
+                  else f"{'-':>10} {'-':>9}")
+        worst = max(abs(c.error_pct) for c in r.spef)
+        whole = "whole" if all(a.whole for a in r.reads.values()) else "FAILED"
+        state = ("rejected" if m.pi_error else "withheld (pi miss)" if r.pi_missed
+                 else "written")
+        lines.append(f"{m.label:<16} {m.sections:>4} {pi} {errors} {worst:>12.2e} "
+                     f"{len(r.reads):>5} {whole:<6} {state}")
+    return lines
+
+
+def read_problems(results):
+    lines = []
+    for r in results:
+        for path, annotation in r.reads.items():
+            lines += [f"  {path}: {problem}" for problem in annotation.problems]
+    return lines or ["  none"]
+
+
+def run(cases="tests/cases", build="build", pending="signoff/pending",
+        out=sys.stdout, log=sys.stderr):
+    started = time.monotonic()
+    kit = kits.find_kit()
+    commit = report.commit()
+    results, decks, fresh = nets.process_nets(bundled_pairs(cases), kit, DRIVER, LOAD, build,
+                                              COMMAND, commit)
+    problems = pending_mismatches(results, read_pending(pending))
+    values, where = figures(results, problems)
+
+    expected = sorted(results[0].models.netlist.unwired_drivers())
+    lines = [f"generated by {COMMAND} at commit {commit}",
+             f"nets bench: {len(results)} nets, driver and loads {DRIVER}, {decks} playback decks "
+             f"({fresh} run, {decks - fresh} from the cache); playback driver a "
+             f"{PLAYBACK_SLEW * 1e12:g} ps ramp behind {PLAYBACK_RESISTANCE:g} ohm, delays from "
+             "the ramp's 50%; OpenSTA reads the detailed RC and the reduced SPEF of each net with "
+             "the kit's TT Liberty",
+             report.wall_time(started), "",
+             "n: pi sections per piece of the detailed SPEF; pi errors at the driving point "
+             "against the full RLC tree; spef worst: both detailed forms at every sink", ""]
+    lines += net_table(results)
+    lines += ["", f"drivers that carry no wire by design, named by OpenSTA on every file "
+                  f"(on {results[0].models.label}): {', '.join(expected)}",
+              "", "worst figures:"] + [f"  {name}: {label}" for name, label in where.items()]
+    lines += ["", "OpenSTA reading problems:"] + read_problems(results)
+    lines += ["", "pending list problems:"] + [f"  {p}" for p in problems or ["none"]]
+    suggested = [check_row(r) for r in results if r.models.pi_error]
+    suggested += [pi_row(r) for r in results if r.pi_missed]
+    report.write(build, "nets", lines, suggested, log)
+    report.print_figures(values, out)
+    return values
