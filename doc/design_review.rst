@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-A design review of the plan found thirteen faults before any design work, and a second reading of the plan raised five further cases. A second review round after Release 1 found six more, D1 to D6, and a third round before Release 3 found E1 to E6. Each round changed the plan where its findings fell. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at the commits named in ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``.
+A design review of the plan found thirteen faults before any design work, and a second reading of the plan raised five further cases. A second review round after Release 1 found six more, D1 to D6, and a third round before Release 3 found E1 to E6. Building the nets found B1. Each round changed the plan where its findings fell. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at the commits named in ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``.
 
 First review
 ------------
@@ -34,22 +34,22 @@ First review
      - high
      - A pi model from RLC admittance moments gets a negative capacitor on short inductive nets.
      - The pi model uses RC moments only and is checked non-negative, with R1 at most the net's R.
-     - Release 3. The admittance moments y1 to y3 are computed now (``test_moments.py::test_two_node_tree_by_hand``); the pi model is pending.
+     - ``jiffywire/reduce.py`` builds the pi model from ``rc_admittance`` and ``check_pi`` rejects a negative or non-finite element and rpi past the net's total resistance. ``test_reduce.py::test_rlc_pi_of_a_short_inductive_net_is_negative`` shows on a 50 um net at 45 nm that the RLC moments give c1 = -6.42 fF, which the check rejects, while the RC moments give C/6, 12R/25 and 5C/6. ``test_open_rc_line_closed_form`` and ``test_swapped_near_and_far_capacitors_fail_the_hand_comparison`` hold the hand calculation.
    * - R5
      - high
      - ``*RC`` written as delay / ln 2 is read by OpenSTA as a single-pole time constant.
      - ``*RC`` carries the Elmore value -m1, and the equivalent-Elmore delay goes to the SDF.
-     - Release 3; pending as ``unbuilt:nets:spef``.
+     - ``test_spef.py::test_reduced_spef_rc_is_the_elmore_value_of_the_line`` holds every ``*RC`` of the bundled line at 22 nm to RC(a - a^2/2), RC/2 at the open end, and shows that a value divided by ln 2 fails the same comparison. The run driven by the cell's own ramp comes with the driver-plus-wire bench.
    * - R6
      - high
      - A load without ``*RC`` gets zero wire delay in OpenSTA without a message.
      - The writer raises an error naming the net and load.
-     - Release 3; the rule stands in ``unbuilt:nets:spef``.
+     - ``test_spef.py::test_reduced_spef_load_without_a_value_fails`` (a missing, None, nan, negative or infinite value names the net and load), and ``test_annotation.py::test_reduced_spef_without_one_rc_line_fails``, in which OpenSTA reports the driver partly annotated and the reading check fails.
    * - R7
      - medium
      - OpenSTA drops ``*INDUC`` silently, so a writer's inductance slip passes.
      - Playback of the detailed SPEF in ngspice, and a writer-side inductance fault.
-     - Release 3; pending as ``unbuilt:nets:playback`` and ``unbuilt:nets:fault/spef_inductance``.
+     - The ``spef_playback_pct`` row of ``signoff/wires.toml`` plays back both detailed forms of every bundled net against the full tree at every sink, and the fault ``spef_inductance_x1000`` (the writer's ``*INDUC`` times 1000) must fail it. ``test_playback.py::test_detailed_spef_plays_back_as_the_tree`` shows the same fault moving a sink by 11.6 to 20%. The playback found that OpenSTA does more than drop the inductors, see B1 below.
    * - R8
      - medium
      - Delays of a few ps pass the 2 ps floor without any inductance, and m2 crosses zero on inductive lines.
@@ -172,7 +172,7 @@ After Release 1 the plan was read again by one reviewer with only the requiremen
 Third review round
 ------------------
 
-Before the Release 3 work was handed out, one reviewer with the requirements, the plan and the four work items worked cases through the drivers and nets with OpenSTA and Yosys probes. A fault found at the review of Release 2 started the round (E6). The rows below are those of the parts built so far. E1 and E3 to E5 belong to the nets and wait in ``signoff/pending`` under ``unbuilt:nets:``.
+Before the Release 3 work was handed out, one reviewer with the requirements, the plan and the four work items worked cases through the drivers and nets with OpenSTA and Yosys probes. A fault found at the review of Release 2 started the round (E6). The rows below are those of the parts built so far. E3 to E5 belong to the driver nets and wait in ``signoff/pending`` under ``unbuilt:nets:``.
 
 .. list-table::
    :header-rows: 1
@@ -183,6 +183,11 @@ Before the Release 3 work was handed out, one reviewer with the requirements, th
      - Failing case
      - Fix
      - Covered by
+   * - E1
+     - high
+     - ``report_parasitic_annotation -report_unannotated`` names the input port and each load cell's output even with a correct SPEF, because those nets carry no wire. Held at zero, the reading row would fail on every net.
+     - The reading check requires that no driver of a written net is named, fully or partly, and that the drivers named are exactly the input ports and the load outputs (``Netlist.unwired_drivers``).
+     - ``test_annotation.py::test_extra_driver_in_the_netlist_fails`` adds a real second path from an input port through a cell to an output port, and the check fails on both of its drivers. ``test_expected_set_without_a_load_output_fails`` and the committed logs in ``tests/cases/sta/`` cover a missing driver, a written net's driver, a partly annotated driver, a warning, an error, an unread line and a cut report. The bench's ``spef_read`` row holds the count of failed files at 0.
    * - E2
      - high
      - Yosys's ``abc`` refuses a library of one cell class ("only 1 cell classes") and of two, so an INVx1-only library at nine corners, or a BUFx8 and NAND2x2 library, could not be mapped, against the rule that every written library is mapped.
@@ -193,3 +198,21 @@ Before the Release 3 work was handed out, one reviewer with the requirements, th
      - signoff runs the nominal and sensitivity benches side by side in one checkout, and each bench's pool named its run folders ``build/runs/worker1`` to ``workerN``, so two ngspice processes could share a run folder. One cold sign-off run failed its spec and faults stages beside another checkout's CI and passed when run again.
      - Each pool takes a folder of its own under ``build/runs`` (``tempfile.mkdtemp`` with the process id in its prefix), and its workers number within it. The folder is removed after a pool succeeds and kept with its logs after a failure.
      - ``test_runner.py::test_two_processes_share_one_build_folder`` runs two processes at once on one build folder, each with twelve decks of one name and resistances that differ between the processes, and checks every delay. With the old folder names the same test failed on every one of three runs (a delay of 1.428 ns where 0.700 ns was due). ``test_failed_pool_keeps_its_run_folder`` covers the kept logs.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - high
+     - A detailed SPEF with each inductor in series with its resistor, as IEEE 1481 reads two-terminal elements, is read by OpenSTA with ``*INDUC`` dropped and so with every series branch open. The loads then hang off an open branch and OpenSTA reports the driver partly unannotated. Finding R7 had assumed that only the inductance would be lost.
+     - The detailed SPEF is written in two forms. ``MODULE.detailed.spef`` keeps the inductors in series and is played back in ngspice. ``MODULE.detailed_rc.spef`` is the same tree without them and is the form that OpenSTA reads. Inductance reaches OpenSTA only through the SDF, as the plan has it.
+     - ``test_annotation.py::test_detailed_rlc_spef_leaves_loads_on_an_open_branch``; the ``spef_playback_pct`` row covers both forms.

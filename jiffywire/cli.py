@@ -6,6 +6,13 @@ from pathlib import Path
 from jiffywire import statistics
 from jiffywire.benches import common, montecarlo, nominal, sensitivity, table2
 from jiffywire.benches import nets as nets_bench
+from jiffywire.benches import report
+from jiffywire import nets
+from jiffywire.writers.netlist import NetlistError
+from jiffywire.writers.spef import SpefError
+from jiffywire.spef_reader import SpefReadError
+from jiffywire.sta.annotation import StaError
+from jiffywire.drivers.kit import find_kit
 from jiffywire.drivers.characterise import CharacteriseError
 from jiffywire.drivers.corners import CornerError
 from jiffywire.drivers.kit import KitError
@@ -226,6 +233,31 @@ def characterise_cells(args):
     return 0
 
 
+def write_net(args):
+    """The netlist, SPEF and pi model of one tree, with the playback and
+    OpenSTA's reading of each written file; exit 1 when a model is
+    withheld or a file fails its check."""
+    tech = technology(args.technology)
+    tree = load_tree(args.tree)
+    if tech.node_nm not in tree.technologies:
+        listed = ", ".join(f"{n} nm" for n in tree.technologies)
+        raise TreeError(f"{args.tree}: tree: runs at {listed} only, not at {tech.node_nm} nm")
+    kit = find_kit()
+    for option, cell in (("--driver", args.driver), ("--load", args.load)):
+        try:
+            nets.cell_pins(kit, cell)
+        except (KitError, LefError) as error:
+            raise UsageError(f"{option} {cell}: {error}") from None
+    try:
+        results, _, _ = nets.process_nets([(tree, tech)], kit, args.driver, args.load, args.build,
+                                          f"jiffy-wire write {args.tree}", report.commit())
+    except NetlistError as error:
+        raise UsageError(str(error)) from None
+    lines, failed = nets.write_summary(results[0])
+    print("\n".join(lines))
+    return 1 if failed else 0
+
+
 def signoff_report(args):
     lines = drivers_report(args.name, build=args.build,
                            header=[f"# jiffy-wire report {args.name} at {library.commit()}, from "
@@ -285,13 +317,21 @@ def main(argv=None):
                                      help="take the cells and corners that a signoff configuration names")
     characterise_parser.add_argument("--midpoints", action="store_true",
                                      help="then run every table's midpoints against ngspice, the grid rule")
+    write_parser = commands.add_parser(
+        "write", help="Verilog, detailed and reduced SPEF and pi model of one tree under build/nets")
+    write_parser.add_argument("tree", metavar="TREE.json")
+    write_parser.add_argument("--technology", required=True, metavar="NM", help="22, 32 or 45")
+    write_parser.add_argument("--driver", required=True, metavar="CELL",
+                              help="kit cell that drives the net, as INVx1_ASAP7_75t_R")
+    write_parser.add_argument("--load", required=True, metavar="CELL",
+                              help="one-input kit cell placed at every sink")
     report_parser = commands.add_parser(
         "report", help="per cell and corner, the arc errors and kit medians of a signoff run")
     report_parser.add_argument("name", help="the configuration's name, as drivers-corners")
     args = parser.parse_args(argv)
 
     handlers = {"run": run, "compare": compare, "bench": run_bench, "pending": check_pending,
-                "characterise": characterise_cells, "report": signoff_report}
+                "characterise": characterise_cells, "report": signoff_report, "write": write_net}
     try:
         return handlers[args.command](args)
     except (TreeError, TechnologyError, UsageError, CornerError, LibraryError) as error:
@@ -299,6 +339,7 @@ def main(argv=None):
         return 2
     except (PendingError, SpiceError, ConvergenceError, SolverError, montecarlo.MonteCarloError,
             CharacteriseError, KitError, LefError, LibertyError, LibertyHeaderError,
-            LogicError, ReportError) as error:
+            LogicError, ReportError, StaError, SpefError, SpefReadError,
+            nets_bench.NetsBenchError) as error:
         print(f"jiffy-wire: {error}", file=sys.stderr)
         return 1

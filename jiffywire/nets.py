@@ -262,3 +262,41 @@ def process_nets(pairs, kit, driver, load, build, command, commit):
     for result, read in zip(results, reads):
         result.reads = read
     return results, len(decks), fresh
+
+
+def write_summary(result):
+    """Lines that say what was written and how each file was checked, and
+    whether anything was withheld or failed."""
+    m, f = result.models, result.files
+    failed = False
+    lines = [f"jiffy-wire write: tree {m.tree.name} at {m.tech.node_nm} nm into {f.folder}",
+             f"  {f.verilog.name}"]
+    for form in FORMS:
+        comparisons = [c for c in result.spef if c.what == f"{form} delay"]
+        worst = max(comparisons, key=lambda c: abs(c.error_pct))
+        missed = [c for c in comparisons
+                  if not passes(c.value, c.reference, SPEF_BOUND_PCT, SPEF_FLOOR_PS)]
+        failed |= bool(missed)
+        text = (f"  {f.spef[form].name}: {m.sections} pi sections per piece, played back "
+                f"against the full tree, worst {worst.error_pct:+.4f}% at {worst.where}"
+                + (f", {len(missed)} sinks past 0.1% or 0.01 ps" if missed else ""))
+        lines.append(text)
+    if m.pi_error:
+        failed = True
+        lines.append(f"  no reduced SPEF or pi model: {m.pi_error}")
+    elif result.pi_missed:
+        failed = True
+        delay, slew = result.pi
+        lines.append(f"  no reduced SPEF or pi model: at the driving point the pi model is "
+                     f"{delay.error_pct:+.3f}% in delay and {slew.error_pct:+.3f}% in slew "
+                     "against the full tree, bound 5% or 2 ps")
+    else:
+        delay, slew = result.pi
+        lines.append(f"  {f.reduced.name} and {f.pi.name}: c2 {m.pi.c2 * 1e15:.4g} fF, "
+                     f"rpi {m.pi.rpi:.5g} ohm, c1 {m.pi.c1 * 1e15:.4g} fF; at the driving point "
+                     f"{delay.error_pct:+.3f}% in delay and {slew.error_pct:+.3f}% in slew")
+    for path, annotation in result.reads.items():
+        failed |= not annotation.whole
+        lines.append(f"  OpenSTA read {path.name}: "
+                     + ("whole" if annotation.whole else "; ".join(annotation.problems)))
+    return lines, failed

@@ -34,7 +34,7 @@ python3 -m jiffywire report drivers-corners
 
 # wall times of the benches as signoff ran them (the spec run, with a cold cache in CI)
 echo "bench wall times:"
-for bench in nominal sensitivity montecarlo; do
+for bench in nominal sensitivity montecarlo nets; do
     line=$(grep -m1 '^wall time' "build/reports/$bench.txt")
     echo "  $bench: $line"
 done
@@ -42,8 +42,9 @@ done
 echo "signoff/pending:"
 python3 -m jiffywire pending "${configurations[@]}"
 
-echo "nominal, sensitivity and Monte Carlo benches, as run by signoff:"
-cat build/reports/nominal.txt build/reports/sensitivity.txt build/reports/montecarlo.txt
+echo "nominal, sensitivity, Monte Carlo and nets benches, as run by signoff:"
+cat build/reports/nominal.txt build/reports/sensitivity.txt build/reports/montecarlo.txt \
+    build/reports/nets.txt
 
 echo "Table 2 study, which gates nothing but must run:"
 python3 -m jiffywire bench table2

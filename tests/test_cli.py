@@ -7,6 +7,8 @@ from jiffywire.cli import main
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
 FORK = str(CASES / "fork.json")
+INV = "INVx1_ASAP7_75t_R"
+CELLS = ["--driver", INV, "--load", INV]
 
 
 def test_run_writes_every_node(tmp_path, capsys):
@@ -68,6 +70,16 @@ BAD = [
     (["run", FORK, "--three-sigma", "30,30"], "--three-sigma 30,30: variation '30,30'"),
     (["run", FORK, "--three-sigma", "30,abc,30"], "--three-sigma 30,abc,30: variation"),
     (["run", FORK, "--three-sigma", "30,130,30"], "3 sigma of T must lie in [0, 1)"),
+    (["write", str(CASES / "bad" / "cycle.json"), "--technology", "22"] + CELLS,
+     "cycle.json: segment 'loop1', 'loop2': segments form a cycle"),
+    (["write", FORK, "--technology", "32"] + CELLS, "fork.json: tree: runs at 22 nm, 45 nm only"),
+    (["write", FORK, "--technology", "90"] + CELLS, "unknown technology '90'"),
+    (["write", FORK, "--technology", "45", "--driver", "INVx9_ASAP7_75t_R", "--load", INV],
+     "--driver INVx9_ASAP7_75t_R: "),
+    (["write", FORK, "--technology", "45", "--driver", INV, "--load", "INVx1_nokit"],
+     "--load INVx1_nokit: "),
+    (["write", FORK, "--technology", "45", "--driver", INV, "--load", "NAND2x2_ASAP7_75t_SL"],
+     "a load must have one input"),
 ]
 
 
@@ -101,4 +113,26 @@ def test_bad_tree_folder_fails(tmp_path, capsys):
 
 def test_unknown_bench_fails(capsys):
     assert main(["bench", "statistics"]) == 2
-    assert "known: nominal, sensitivity, montecarlo, table2" in capsys.readouterr().err
+    assert "known: nominal, sensitivity, montecarlo, nets, table2" in capsys.readouterr().err
+
+
+def test_write_a_tree_file(tmp_path, capsys):
+    assert main(["--build", str(tmp_path), "write", FORK, "--technology", "45"] + CELLS) == 0
+    out = capsys.readouterr().out
+    folder = tmp_path / "nets" / "fork_45nm"
+    names = ["fork_45nm.v", "fork_45nm.detailed.spef", "fork_45nm.detailed_rc.spef",
+             "fork_45nm.reduced.spef", "fork_45nm_pi.sp"]
+    assert all((folder / name).is_file() for name in names)
+    assert "OpenSTA read fork_45nm.detailed_rc.spef: whole" in out
+    assert "OpenSTA read fork_45nm.reduced.spef: whole" in out
+
+
+def test_write_withholds_a_pi_model_that_misses(tmp_path, capsys):
+    line = str(CASES / "line.json")
+    assert main(["--build", str(tmp_path), "write", line, "--technology", "22"] + CELLS) == 1
+    out = capsys.readouterr().out
+    assert "no reduced SPEF or pi model: at the driving point the pi model is -10.897% in delay" in out
+    folder = tmp_path / "nets" / "line_22nm"
+    assert (folder / "line_22nm.detailed.spef").is_file()
+    assert not (folder / "line_22nm.reduced.spef").exists()
+    assert not (folder / "line_22nm_pi.sp").exists()

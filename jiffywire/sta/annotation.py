@@ -48,7 +48,6 @@ def read_annotation_log(text, expected, written):
     lines = [line.rstrip() for line in text.splitlines()]
     if BEGIN not in lines or END not in lines or lines.index(BEGIN) > lines.index(END):
         result.problems.append("the annotation report is missing or cut short")
-        return result
 
     sections, current = {}, None
     for number, line in enumerate(lines, 1):

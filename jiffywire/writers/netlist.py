@@ -108,7 +108,8 @@ def tree_netlist(tree, node_nm, driver_cell, driver_pins, load_cell, load_pins):
         outputs.append(port)
         loads[sink] = (name, load_input)
 
-    names = ports + outputs + [net]
+    # nets and instances share the module's name space
+    names = ports + outputs + [net] + [instance.name for instance in instances]
     doubles = sorted({n for n in names if names.count(n) > 1})
     if doubles:
         raise NetlistError(f"tree {tree.name}: names used twice in the netlist: "

@@ -1,0 +1,85 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+from scipy.optimize import brentq
+
+from jiffywire.drivers.kit import find_kit
+from jiffywire.nets import net_models, spef_playback_deck, write_files
+from jiffywire.spice.decks import (PLAYBACK_RESISTANCE, PLAYBACK_SLEW, playback_deck,
+                                   tree_playback_deck)
+from jiffywire.spice.measure import spice_name
+from jiffywire.spice.runner import run_decks
+from jiffywire.technology import technology
+from jiffywire.tree import load_tree
+
+CASES = Path(__file__).parent / "cases"
+INV = "INVx1_ASAP7_75t_R"
+
+# single load capacitor
+CAPACITANCE = 100e-15
+TAU = PLAYBACK_RESISTANCE * CAPACITANCE
+RAMP = PLAYBACK_SLEW / 0.8
+
+
+def ramp_rc(t, tau):
+    """Capacitor voltage for a 0 to 1 V ramp of length RAMP through R."""
+    if t <= RAMP:
+        return (t - tau * (1.0 - math.exp(-t / tau))) / RAMP
+    return 1.0 - tau / RAMP * (math.exp(RAMP / tau) - 1.0) * math.exp(-t / tau)
+
+
+def crossing(level, tau=TAU):
+    return brentq(lambda t: ramp_rc(t, tau) - level, 0.0, 100.0 * tau, xtol=1e-18, rtol=1e-12)
+
+
+def test_single_capacitor_against_hand_calculation(tmp_path):
+    # line.json at 22 nm only sets the simulation window
+    tree, tech = load_tree(CASES / "line.json"), technology(22)
+    deck = playback_deck("playback_one_capacitor", "one capacitor", tree, tech,
+                         f"c1 n1 0 {CAPACITANCE!r}", "n1", ["n1"], slew_at="n1")
+    tstop = float(re.search(r"^tran \S+ (\S+) ", deck.text, re.MULTILINE).group(1))
+    assert crossing(0.9) < tstop / 4
+
+    (values,), _ = run_decks([deck], tmp_path)
+    delay = crossing(0.5) - RAMP / 2
+    slew = crossing(0.9) - crossing(0.1)
+    assert values["d_n1"] == pytest.approx(delay, rel=1e-3)
+    assert values["s_n1"] == pytest.approx(slew, rel=1e-3)
+
+    # doubled tau or 10 to 50% time must miss
+    assert values["d_n1"] != pytest.approx(crossing(0.5, 2 * TAU) - RAMP / 2, rel=1e-3)
+    assert values["d_n1"] != pytest.approx(crossing(0.5) - crossing(0.1), rel=1e-3)
+
+
+def scaled_inductance(text, factor):
+    head, tail = text.split("*INDUC\n")
+    body, end = tail.split("*END\n")
+    lines = []
+    for line in body.splitlines():
+        number, a, b, value = line.split()
+        lines.append(f"{number} {a} {b} {float(value) * factor:.9g}")
+    assert lines
+    return head + "*INDUC\n" + "\n".join(lines) + "\n*END\n" + end
+
+
+def test_detailed_spef_plays_back_as_the_tree(tmp_path):
+    tree, tech = load_tree(CASES / "fork.json"), technology(45)
+    models = net_models(tree, tech, find_kit(), INV, INV)
+    files = write_files(models, tmp_path, "test_playback", "test")
+    written = files.spef["detailed"]
+    assert "*INDUC" in written.read_text()
+    scaled = files.folder / "inductance_x1000.spef"
+    scaled.write_text(scaled_inductance(written.read_text(), 1000.0))
+
+    decks = [tree_playback_deck(tree, tech, models.sections, inductance=True),
+             spef_playback_deck(models, written, "detailed"),
+             spef_playback_deck(models, scaled, "inductance_x1000")]
+    (reference, read_back, wrong), _ = run_decks(decks, tmp_path)
+
+    sinks = [f"d_{spice_name(sink)}" for sink in tree.sinks]
+    for name in sinks:
+        assert read_back[name] == pytest.approx(reference[name], rel=1e-6), name
+    errors = [abs(wrong[name] / reference[name] - 1.0) for name in sinks]
+    assert max(errors) > 1e-6, errors

@@ -1,6 +1,6 @@
 # jiffy-wire
 
-jiffy-wire computes the moments and the equivalent-Elmore 50% delay of every node of an RLC interconnect tree, and checks each figure against ngspice. The method is that of "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay under width, thickness and dielectric-height variation: d00 and the sensitivities d0j at every node by the paper's Galerkin chain, with mean and sigma. Each d0j is held to the ngspice difference at z_j = +1 and -1, and the mean and sigma to a 200-sample ngspice Monte Carlo with bootstrap intervals. Release 3 has begun with the drivers: INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL are characterised from the kit's netlists in ngspice into the project's own Liberty at nine corners, the six automotive mission corners (-40 C and 125 C at TT, SS and FF) among them. The other driver cells, power, and the reduced models (pi model, SPEF, SDF) are still to come, and `signoff/pending` lists each of them.
+jiffy-wire computes the moments and the equivalent-Elmore 50% delay of every node of an RLC interconnect tree, and checks each figure against ngspice. The method is that of "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay under width, thickness and dielectric-height variation: d00 and the sensitivities d0j at every node by the paper's Galerkin chain, with mean and sigma. Each d0j is held to the ngspice difference at z_j = +1 and -1, and the mean and sigma to a 200-sample ngspice Monte Carlo with bootstrap intervals. Release 3 has begun with the drivers: INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL are characterised from the kit's netlists in ngspice into the project's own Liberty at nine corners, the six automotive mission corners (-40 C and 125 C at TT, SS and FF) among them. For every net it writes a Verilog netlist, a detailed SPEF, a reduced SPEF with the driving-point pi model and the Elmore delay at each load, and the pi model as a subcircuit, plays each model back against the full tree in ngspice, and has OpenSTA prove each SPEF that it reads whole. The other driver cells, power, the SDF and the driver-plus-wire comparison are still to come, and `signoff/pending` lists each of them.
 
 ## Set-up and use
 
@@ -22,6 +22,12 @@ The driver cells are characterised by hand with
 
 which writes one Liberty per corner under `build/lib/` and prints its progress by count. `--configuration signoff/drivers-corners.toml` takes the cells and corners that the sign-off configuration names, as CI does, and `--midpoints` then runs the grid rule of `doc/drivers.rst` (every midpoint of every table against ngspice, about 6 minutes on 8 cores for nine corners). The corners are those of `signoff/corners/asap7.toml`. `jiffy-wire report drivers-corners` prints, per cell and corner, the delay or slew of signoff's last run that came nearest its bound and the median against the kit's tables, and `python3 -m jiffywire.drivers.yosys_map build/lib` maps `tests/cases/parity4.v` with every written Liberty and proves each map.
 
+The files that a timing flow reads are written for one tree, driver and load cell by
+
+    jiffy-wire write tests/cases/fork.json --technology 45 --driver INVx1_ASAP7_75t_R --load INVx1_ASAP7_75t_R
+
+into `build/nets/fork_45nm/`: the Verilog netlist, the detailed SPEF with and without its inductors, the reduced SPEF and the pi subcircuit. The command plays each model back against the full tree in ngspice, has OpenSTA read each SPEF that it is meant for with the kit's TT Liberty, and prints the result of each check. It exits with 1 when the pi model misses and no reduced model is written, or when a check fails, and with 2 on a bad tree file, technology or cell. `jiffy-wire bench nets` does the same on every bundled tree and technology with INVx1_ASAP7_75t_R as driver and loads, and writes `build/reports/nets.txt`. `doc/nets.rst` describes the files and their checks.
+
 On a tree of your own (the format is under Trees below), the model alone, narrowed to one technology node, is
 
     jiffy-wire run my_net.json --technology 22
@@ -41,7 +47,7 @@ Four tools serve the developers. `scripts/moments_scaling.py` times m1 and m2, n
 | ngspice | every reference figure, run in batch mode from the deck templates in `jiffywire/spice/templates` |
 | signoff | the project's sign-off, configured in `signoff/wires.toml`, which includes the locked accuracy rows of `signoff/wires.limits.toml` (a copy of the project's lock, never edited), and in `signoff/drivers-corners.toml`, which judges the driver Liberty of INVx1, BUFx8 and NAND2x2 at all nine corners |
 | matplotlib | the Monte Carlo plots, written under `build/reports/` and never committed |
-| OpenSTA | reads the written Liberty (in signoff's own check), and the reduced models to come |
+| OpenSTA | reads the written Liberty (in signoff's own check), and the written Verilog and SPEF in the project's reading check (`jiffywire/sta/annotation.tcl`) |
 | Yosys | maps a design with every written Liberty, and proves the map by SAT |
 | ASAP7 | the cell netlists, BSIM-CMG models and OSDI file under `$PDK_ROOT/asap7`, and the platform's Liberty headers and LEF under `$FLOW_HOME/platforms/asap7` |
 
@@ -59,4 +65,4 @@ The bundled trees are JSON files in `tests/cases`. Each names its root (the driv
 | `balanced` | H-tree of depth 3 with equal branches and eight sinks |
 | `unbalanced` | a trunk with short and long branches at several depths |
 
-The model and its readings are described in `doc/model.rst`, the driver characteriser in `doc/drivers.rst`, and the findings of the design review in `doc/design_review.rst`.
+The model and its readings are described in `doc/model.rst`, the driver characteriser in `doc/drivers.rst`, the written net models in `doc/nets.rst`, and the findings of the design review in `doc/design_review.rst`.
