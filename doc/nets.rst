@@ -36,7 +36,7 @@ The driver's inputs become input ports named after its pins in lower case, and t
 Pi model
 --------
 
-The reduced model is the driving-point pi network of O'Brien and Savarino ("Modeling the driving-point characteristic of resistive interconnect for accurate delay estimation", ICCAD 1989, section 3), which matches the first three moments of the net's admittance Y(s) = y1 s + y2 s^2 + y3 s^3 + ...
+The reduced model is the driving-point pi network of O'Brien and Savarino ("Modeling the driving-point characteristic of resistive interconnect for accurate delay estimation", ICCAD 1989), which matches the first three moments of the net's admittance Y(s) = y1 s + y2 s^2 + y3 s^3 + ...
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,7 @@ The reduced model is the driving-point pi network of O'Brien and Savarino ("Mode
      - y1 - c1
      - driving point
 
-The names are OpenSTA's (``set_pi_model drvr_pin c2 rpi c1``) and SPEF's ``*C2_R1_C1``, which both put the driving-point capacitor first. The moments are those of the RC tree, with the inductance left out. RLC admittance moments give negative elements on short inductive nets (c2 = -10 fF on a 50 um net at 45 nm was found in the design review), and OpenSTA reads such a model without a message. The sections per piece are doubled until y2 and y3 move less than 0.01%.
+The names are OpenSTA's (``set_pi_model drvr_pin c2 rpi c1``) and SPEF's ``*C2_R1_C1``, which both put the driving-point capacitor first. The moments are those of the RC tree, with the inductance left out. RLC admittance moments give negative elements on short inductive nets (c1 = -6.42 fF on a 50 um net at 45 nm in ``tests/test_reduce.py``), and OpenSTA reads such a model without a message. The sections per piece are doubled until y2 and y3 move less than 0.01%.
 
 Each element must be finite and non-negative, and rpi must not exceed the net's total wire resistance. A net that fails gets no reduced SPEF and no pi subcircuit, is named by the command, and stands in ``signoff/pending`` under ``nets:pi_check``. For a uniform open RC line of total R and C, y1 = C, y2 = -RC^2/3 and y3 = 2R^2C^3/15, so c2 = C/6, rpi = 12R/25 and c1 = 5C/6. ``tests/test_reduce.py`` holds this hand calculation.
 

@@ -68,9 +68,8 @@ def kit_liberties(kit, cells, process="tt"):
     return paths
 
 
-def net_models(tree, tech, kit, driver, load):
-    netlist = tree_netlist(tree, tech.node_nm, driver, cell_pins(kit, driver), load,
-                           cell_pins(kit, load))
+def net_models(tree, tech, driver, driver_pins, load, load_pins):
+    netlist = tree_netlist(tree, tech.node_nm, driver, driver_pins, load, load_pins)
     moments = tree_moments(tree, tech)
     admittance = rc_admittance(tree, tech)
     models = NetModels(
@@ -118,7 +117,7 @@ def write_files(models, build, command, commit):
     for form, inductance in FORMS.items():
         what = "RLC" if inductance else "RC, inductance left out"
         path = folder / f"{netlist.module}.{form}.spef"
-        path.write_text(detailed_spef(netlist, tree, models.ladder, [
+        path.write_text(detailed_spef(netlist, models.ladder, [
             generated, f"detailed SPEF ({what}) of tree {tree.name} at {tech.node_nm} nm, "
                        f"{models.sections} pi sections per piece"], date, inductance))
         files.spef[form] = path
@@ -228,7 +227,8 @@ def process_nets(pairs, kit, driver, load, build, command, commit):
     """Writes every (tree, technology) net, plays the written models back
     against the full tree in ngspice, withdraws the reduced SPEF and pi
     model of a net whose pi misses, and has OpenSTA read what is left."""
-    models = [net_models(tree, tech, kit, driver, load) for tree, tech in pairs]
+    pins = (driver, cell_pins(kit, driver), load, cell_pins(kit, load))
+    models = [net_models(tree, tech, *pins) for tree, tech in pairs]
     files = [write_files(m, build, command, commit) for m in models]
 
     decks, where = [], []

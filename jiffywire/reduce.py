@@ -1,17 +1,16 @@
 # The driving-point pi model of P. R. O'Brien and T. L. Savarino,
 # "Modeling the driving-point characteristic of resistive interconnect for
-# accurate delay estimation" (ICCAD 1989), section 3: the pi network whose
+# accurate delay estimation" (ICCAD 1989): the pi network whose
 # admittance matches y1, y2 and y3 of Y(s) = y1 s + y2 s^2 + y3 s^3 + ...
 # Names follow OpenSTA and SPEF's *C2_R1_C1: c2 at the driver, rpi, c1 at
 # the far end. The moments are those of the RC tree (L = 0), because RLC
 # moments give negative elements on short inductive nets.
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
-from jiffywire.moments import ConvergenceError, ladder_moments, ladder_shape
-from jiffywire.parasitics import per_unit_length
+from jiffywire.moments import ConvergenceError, build_ladder, ladder_moments
 
 # relative change of y2 and y3 between section counts that ends the doubling
 ADMITTANCE_TOLERANCE = 1e-4
@@ -61,9 +60,7 @@ def check_pi(pi, total_resistance, net):
 
 def total_resistance(tree, tech):
     """Sum of every piece's series resistance (ohm)."""
-    shape = ladder_shape(tree, tech, 1)
-    return float(sum(per_unit_length(geometry, length).resistance * piece_length
-                     for (geometry, length), piece_length in zip(shape.pieces, shape.series.data)))
+    return float(np.sum(build_ladder(tree, tech, 1).resistance))
 
 
 def rc_admittance(tree, tech, start_sections=8, max_sections=1 << 14,
@@ -73,11 +70,8 @@ def rc_admittance(tree, tech, start_sections=8, max_sections=1 << 14,
     sections = start_sections
     previous = None
     while sections <= max_sections:
-        shape = ladder_shape(tree, tech, sections)
-        wires = [per_unit_length(geometry, length) for geometry, length in shape.pieces]
-        ladder = shape.ladder([w.resistance for w in wires], np.zeros(len(wires)),
-                              [w.capacitance for w in wires])
-        _, _, _, admittance = ladder_moments(ladder)
+        ladder = build_ladder(tree, tech, sections)
+        _, _, _, admittance = ladder_moments(replace(ladder, inductance=np.zeros(len(ladder.parent))))
         current = RcAdmittance(*(float(y) for y in admittance), sections)
         if previous is not None and all(
                 abs(getattr(current, y) - getattr(previous, y)) < tolerance * abs(getattr(current, y))

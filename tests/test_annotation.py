@@ -1,5 +1,6 @@
 import dataclasses
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -7,7 +8,7 @@ import pytest
 from jiffywire.drivers.kit import find_kit
 from jiffywire.moments import build_ladder, tree_moments
 from jiffywire.nets import kit_liberties
-from jiffywire.reduce import pi_model, rc_admittance
+from jiffywire.reduce import PiModel, pi_model, rc_admittance
 from jiffywire.sta.annotation import StaError, check_annotation, read_annotation_log
 from jiffywire.technology import technology
 from jiffywire.tree import parse_tree
@@ -119,8 +120,8 @@ def pair(tmp_path_factory):
 
     paths = {}
     for name, text in (
-            ("detailed_rc", detailed_spef(netlist, tree, ladder, ["RC"], DATE, inductance=False)),
-            ("detailed_rlc", detailed_spef(netlist, tree, ladder, ["RLC"], DATE, inductance=True)),
+            ("detailed_rc", detailed_spef(netlist, ladder, ["RC"], DATE, inductance=False)),
+            ("detailed_rlc", detailed_spef(netlist, ladder, ["RLC"], DATE, inductance=True)),
             ("reduced", reduced_spef(netlist, pi, elmore, ["reduced"], DATE))):
         paths[name] = folder / f"{netlist.module}.{name}.spef"
         paths[name].write_text(text)
@@ -208,3 +209,32 @@ def test_missing_sta_raises(pair, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(empty))
     with pytest.raises(StaError, match="OpenSTA \\(sta\\) is not on PATH"):
         pair.check(pair.reduced, folder="sta_missing")
+
+
+def driver_delay_ps(pair, spef, folder):
+    """OpenSTA's delay of drv from a 20 ps input ramp, read from its path report."""
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "delay.tcl"
+    script.write_text("".join(f"read_liberty {{{path}}}\n" for path in pair.liberties)
+                      + f"read_verilog {{{pair.verilog}}}\nlink_design {pair.netlist.module}\n"
+                      f"read_spef {{{spef}}}\nset_input_transition 20 [get_ports a]\n"
+                      "report_checks -unconstrained -through drv/Y -digits 3\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = re.findall(r"^\s+(\d+\.\d+)\s+\d+\.\d+ [v^] drv/Y ", run.stdout, re.M)
+    assert len(found) == 1, run.stdout
+    return float(found[0])
+
+
+def test_opensta_reads_the_near_capacitor_first(pair):
+    # 40 fF at the driver loads it at once, 40 fF behind 5 kohm hardly at all
+    tree = parse_tree(PAIR)
+    elmore = {sink: 1e-12 for sink in tree.sinks}
+    delays = {}
+    for name, pi in (("near", PiModel(c2=40e-15, rpi=5e3, c1=1e-15)),
+                     ("far", PiModel(c2=1e-15, rpi=5e3, c1=40e-15))):
+        spef = pair.folder / f"pi_{name}.spef"
+        spef.write_text(reduced_spef(pair.netlist, pi, elmore, [name], DATE))
+        delays[name] = driver_delay_ps(pair, spef, pair.folder / f"delay_{name}")
+    assert delays["near"] > 3 * delays["far"], delays

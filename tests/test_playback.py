@@ -6,7 +6,7 @@ import pytest
 from scipy.optimize import brentq
 
 from jiffywire.drivers.kit import find_kit
-from jiffywire.nets import net_models, spef_playback_deck, write_files
+from jiffywire.nets import cell_pins, net_models, spef_playback_deck, write_files
 from jiffywire.spice.decks import (PLAYBACK_RESISTANCE, PLAYBACK_SLEW, playback_deck,
                                    tree_playback_deck)
 from jiffywire.spice.measure import spice_name
@@ -66,7 +66,8 @@ def scaled_inductance(text, factor):
 
 def test_detailed_spef_plays_back_as_the_tree(tmp_path):
     tree, tech = load_tree(CASES / "fork.json"), technology(45)
-    models = net_models(tree, tech, find_kit(), INV, INV)
+    kit = find_kit()
+    models = net_models(tree, tech, INV, cell_pins(kit, INV), INV, cell_pins(kit, INV))
     files = write_files(models, tmp_path, "test_playback", "test")
     written = files.spef["detailed"]
     assert "*INDUC" in written.read_text()

@@ -119,7 +119,7 @@ def test_keyword_net_is_escaped_in_verilog_and_plain_in_spef():
     # bare keyword only in the output declarations
     assert len(re.findall(r"(?<![\\\w])output(?!\w)", text)) == 2
 
-    spef = detailed_spef(netlist, tree, build_ladder(tree, technology(45), 2), [], DATE)
+    spef = detailed_spef(netlist, build_ladder(tree, technology(45), 2), [], DATE)
     assert re.search(r"^\*D_NET output \S+$", spef, re.M)
     assert "\\output" not in spef
     internal = {n for line in sections(spef, "*RES") for n in line.split()[1:3]
@@ -170,7 +170,7 @@ def written(request):
 
 def test_detailed_spef_header_and_connections(written):
     tree, ladder, netlist = written
-    text = detailed_spef(netlist, tree, ladder, ["hello"], DATE)
+    text = detailed_spef(netlist, ladder, ["hello"], DATE)
     lines = text.splitlines()
     for line in ("*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 KOHM", "*L_UNIT 1 HENRY",
                  '*SPEF "IEEE 1481-1998"', '*DESIGN "tiny_45nm"', f'*DATE "{DATE}"',
@@ -185,7 +185,7 @@ def test_detailed_spef_header_and_connections(written):
 
 def test_detailed_spef_capacitance_sums(written):
     tree, ladder, netlist = written
-    text = detailed_spef(netlist, tree, ladder, [], DATE)
+    text = detailed_spef(netlist, ladder, [], DATE)
     total = float(re.search(r"^\*D_NET tiny (\S+)$", text, re.M).group(1))
     caps = [line.split() for line in sections(text, "*CAP")]
     assert [int(c[0]) for c in caps] == list(range(1, len(ladder.capacitance) + 1))
@@ -215,7 +215,7 @@ def element_graph(text, inductance):
 @pytest.mark.parametrize("inductance", [True, False])
 def test_detailed_spef_resistance_along_the_path(written, inductance):
     tree, ladder, netlist = written
-    text = detailed_spef(netlist, tree, ladder, [], DATE, inductance)
+    text = detailed_spef(netlist, ladder, [], DATE, inductance)
     graph = element_graph(text, inductance)
     assert nx.is_tree(nx.Graph(graph))
 
@@ -234,8 +234,8 @@ def test_detailed_spef_resistance_along_the_path(written, inductance):
 
 def test_detailed_spef_induc_only_with_inductance(written):
     tree, ladder, netlist = written
-    rlc = detailed_spef(netlist, tree, ladder, [], DATE, inductance=True)
-    rc = detailed_spef(netlist, tree, ladder, [], DATE, inductance=False)
+    rlc = detailed_spef(netlist, ladder, [], DATE, inductance=True)
+    rc = detailed_spef(netlist, ladder, [], DATE, inductance=False)
     assert "*INDUC" in rlc.splitlines()
     assert "*INDUC" not in rc
     assert len(sections(rlc, "*INDUC")) == len(ladder.parent) - 1
@@ -249,7 +249,7 @@ def test_detailed_spef_induc_only_with_inductance(written):
 
 def test_detailed_spef_rlc_branches_are_r_then_l_in_series(written):
     tree, ladder, netlist = written
-    text = detailed_spef(netlist, tree, ladder, [], DATE, inductance=True)
+    text = detailed_spef(netlist, ladder, [], DATE, inductance=True)
     cap_nodes = {line.split()[1] for line in sections(text, "*CAP")}
     resistors = [line.split()[1:] for line in sections(text, "*RES")]
     inductors = [line.split()[1:] for line in sections(text, "*INDUC")]
@@ -279,7 +279,7 @@ def test_detailed_spef_bad_element_names_the_net(written, field, value):
     tree, ladder, netlist = written
     bad = damaged(ladder, field, 2, value)
     with pytest.raises(SpefError, match="^net tiny: "):
-        detailed_spef(netlist, tree, bad, [], DATE, inductance=True)
+        detailed_spef(netlist, bad, [], DATE, inductance=True)
 
 
 # reduced SPEF
@@ -380,7 +380,7 @@ def test_pi_subcircuit():
 def test_read_detailed_returns_the_ladder(written, tmp_path, inductance):
     tree, ladder, netlist = written
     path = tmp_path / "net.spef"
-    path.write_text(detailed_spef(netlist, tree, ladder, ["x"], DATE, inductance))
+    path.write_text(detailed_spef(netlist, ladder, ["x"], DATE, inductance))
     nets = read_detailed(path)
     assert list(nets) == ["tiny"]
     net = nets["tiny"]
@@ -400,7 +400,7 @@ def test_read_detailed_returns_the_ladder(written, tmp_path, inductance):
 @pytest.fixture
 def good_text(written):
     tree, ladder, netlist = written
-    return detailed_spef(netlist, tree, ladder, [], DATE, inductance=True)
+    return detailed_spef(netlist, ladder, [], DATE, inductance=True)
 
 
 def first_line(text, prefix):
@@ -493,7 +493,7 @@ def test_read_detailed_scales_units_to_si(tmp_path):
 def test_spice_elements_names_pins_and_internal_nodes(written, tmp_path):
     tree, ladder, netlist = written
     path = tmp_path / "net.spef"
-    path.write_text(detailed_spef(netlist, tree, ladder, [], DATE, inductance=True))
+    path.write_text(detailed_spef(netlist, ladder, [], DATE, inductance=True))
     net = read_detailed(path)["tiny"]
     nodes = {"drv:Y": spice_name("in"), "load_mid:A": spice_name("mid"),
              "load_e:A": spice_name("e")}
@@ -526,7 +526,7 @@ def test_spice_elements_names_pins_and_internal_nodes(written, tmp_path):
 def test_spice_elements_pin_that_meets_no_element_fails(written, tmp_path):
     tree, ladder, netlist = written
     path = tmp_path / "net.spef"
-    path.write_text(detailed_spef(netlist, tree, ladder, [], DATE, inductance=False))
+    path.write_text(detailed_spef(netlist, ladder, [], DATE, inductance=False))
     net = read_detailed(path)["tiny"]
     nodes = {"drv:Y": "t_in", "load_e:A": "t_e", "load_gone:A": "t_gone"}
     with pytest.raises(SpefReadError, match="^net tiny: pins load_gone:A meet no element$"):

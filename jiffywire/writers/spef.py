@@ -50,7 +50,7 @@ def pin_name(instance, pin):
     return f"{spef_name(instance)}:{spef_name(pin)}"
 
 
-def detailed_spef(netlist, tree, ladder, comment, date, inductance=True):
+def detailed_spef(netlist, ladder, comment, date, inductance=True):
     """*D_NET of a ladder of numbers (ohm, H, F). Ladder node 0 is the
     driver's pin and each sink's node is its load's pin. With inductance,
     each series branch is R to a node of its own and then L, as in the
