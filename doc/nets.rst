@@ -168,7 +168,7 @@ The figures below are from ``jiffy-wire bench nets`` at commit 67b7aab (``doc/re
      - 27 (15 detailed RC, 12 reduced), none with a warning or an unexpected unannotated driver
      - 0 failed
    * - ``spef_inductance_x1000`` fault, planted by signoff
-     - the detailed playback moves by 91%, in the sign-off run of the working tree that became 67b7aab
+     - the detailed playback moves by 91.2% (``signoff run signoff/wires.toml`` in ``.ci/run`` at commit 79e3381)
      - must fail ``spef_playback_pct``
 
 The pi model misses on three nets at 22 nm, where the wire's resistance is three to six times the driver's 5 kohm (``line``, 14.8 kohm, -10.9%; ``balanced``, -19.0%; ``unbalanced``, -15.8%, all in delay). Their slews are within 0.3%, but the pi model's single far capacitor charges too late to hold the driving point's 50% crossing. These nets keep their detailed SPEF, get no reduced SPEF or pi subcircuit, and stand in ``signoff/pending`` with their figures. They are the wire-dominated nets that the driver-plus-wire comparison will time with the detailed SPEF and a multi-pole calculator. No net failed the element check.
