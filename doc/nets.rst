@@ -117,7 +117,7 @@ Each file that OpenSTA is given is proved whole by OpenSTA itself. The script ``
 - no partly annotated driver, and no driver of the written net named;
 - the unannotated drivers named to be exactly those that carry no wire by design: each input port and each load cell's output.
 
-OpenSTA's exit status must be 0. Each check runs in ``build/nets/MODULE/sta/``, which keeps its script and log.
+OpenSTA's exit status must be 0. Each check runs in ``build/nets/MODULE/sta/``, which keeps its script and log. The kit's SIMPLE Liberty files (which hold NAND2x2, XOR2xp5 and MAJx2) make OpenSTA print warning 1212 for FAx1's arcs from an output port, so a net whose driver or load comes from one of them fails this check for now. The exception for exactly that warning from exactly those files comes with the driver nets, and ``signoff/pending`` holds it as ``unbuilt:nets:sta_kit_warning``.
 
 Playback in ngspice
 -------------------
