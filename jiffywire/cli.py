@@ -12,10 +12,9 @@ from jiffywire.writers.netlist import NetlistError
 from jiffywire.writers.spef import SpefError
 from jiffywire.spef_reader import SpefReadError
 from jiffywire.sta.annotation import StaError
-from jiffywire.drivers.kit import find_kit
 from jiffywire.drivers.characterise import CharacteriseError
 from jiffywire.drivers.corners import CornerError
-from jiffywire.drivers.kit import KitError
+from jiffywire.drivers.kit import KitError, find_kit
 from jiffywire.drivers.lef import LefError
 from jiffywire.drivers.liberty import LibertyError
 from jiffywire.drivers.liberty_header import LibertyHeaderError

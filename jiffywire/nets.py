@@ -176,10 +176,6 @@ class Comparison:
     def error_pct(self):
         return 100.0 * (self.value - self.reference) / abs(self.reference)
 
-    @property
-    def error_ps(self):
-        return (self.value - self.reference) * 1e12
-
 
 def pi_comparisons(models, tree_values, pi_values):
     root = spice_name(models.tree.root)

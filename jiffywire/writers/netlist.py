@@ -48,16 +48,10 @@ class Netlist:
     def unwired_drivers(self):
         """Drivers of the nets that carry no wire by design: every input
         port and each load cell's output."""
-        return set(self.inputs) | {f"{instance}/{pin}" for instance, pin in self.load_outputs}
-
-    @property
-    def load_outputs(self):
-        found = []
-        for instance in self.instances:
-            if instance.name == self.driver[0]:
-                continue
-            found += [(instance.name, pin) for pin, net in instance.pins if net not in (self.net,)]
-        return found
+        loads = {name for name, _ in self.loads.values()}
+        return set(self.inputs) | {f"{instance.name}/{pin}" for instance in self.instances
+                                   if instance.name in loads
+                                   for pin, net in instance.pins if net != self.net}
 
 
 def verilog_name(name):
