@@ -11,7 +11,7 @@ from jiffywire import nets
 from jiffywire.writers.netlist import NetlistError
 from jiffywire.writers.spef import SpefError
 from jiffywire.spef_reader import SpefReadError
-from jiffywire.sta.annotation import StaError
+from jiffywire.sta.reading import StaError
 from jiffywire.drivers.characterise import CharacteriseError
 from jiffywire.drivers.corners import CornerError
 from jiffywire.drivers.kit import KitError, find_kit
@@ -22,7 +22,7 @@ from jiffywire.drivers.library import LibraryError
 from jiffywire.drivers.logic import LogicError
 from jiffywire.drivers.report import ReportError, drivers_report
 from jiffywire.delay import tree_delays
-from jiffywire.drivers import library
+from jiffywire.drivers import corners as corner_table, library
 from jiffywire.moments import ConvergenceError, tree_moments
 from jiffywire.quadrature import SolverError
 from jiffywire.spice.runner import SpiceError
@@ -241,18 +241,23 @@ def write_net(args):
     if tech.node_nm not in tree.technologies:
         listed = ", ".join(f"{n} nm" for n in tree.technologies)
         raise TreeError(f"{args.tree}: tree: runs at {listed} only, not at {tech.node_nm} nm")
+    corner = corner_table.corner(args.corner)
     kit = find_kit()
     for option, cell in (("--driver", args.driver), ("--load", args.load)):
         try:
             nets.cell_pins(kit, cell)
         except (KitError, LefError) as error:
             raise UsageError(f"{option} {cell}: {error}") from None
+    progress = lambda line: print(line, flush=True)
     try:
         results, _, _ = nets.process_nets([(tree, tech)], kit, args.driver, args.load, args.build,
-                                          f"jiffy-wire write {args.tree}", report.commit())
+                                          f"jiffy-wire write {args.tree} --corner {corner.name}",
+                                          report.commit(), corner.name, progress)
     except NetlistError as error:
         raise UsageError(str(error)) from None
     lines, failed = nets.write_summary(results[0])
+    summary = results[0].files.folder / f"{results[0].models.netlist.module}.summary.txt"
+    summary.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 1 if failed else 0
 
@@ -317,13 +322,18 @@ def main(argv=None):
     characterise_parser.add_argument("--midpoints", action="store_true",
                                      help="then run every table's midpoints against ngspice, the grid rule")
     write_parser = commands.add_parser(
-        "write", help="Verilog, detailed and reduced SPEF and pi model of one tree under build/nets")
+        "write", help="Verilog, detailed and reduced SPEF, pi subcircuit and pi Tcl form of one "
+                      "tree under build/nets")
     write_parser.add_argument("tree", metavar="TREE.json")
     write_parser.add_argument("--technology", required=True, metavar="NM", help="22, 32 or 45")
     write_parser.add_argument("--driver", required=True, metavar="CELL",
                               help="kit cell that drives the net, as INVx1_ASAP7_75t_R")
     write_parser.add_argument("--load", required=True, metavar="CELL",
                               help="one-input kit cell placed at every sink")
+    write_parser.add_argument("--corner", default=nets.DEFAULT_CORNER, metavar="NAME",
+                              help="corner of the project's Liberty that OpenSTA reads and whose "
+                                   f"pin capacitances the pi model counts (default "
+                                   f"{nets.DEFAULT_CORNER}); characterised first if missing")
     report_parser = commands.add_parser(
         "report", help="per cell and corner, the arc errors and kit medians of a signoff run")
     report_parser.add_argument("name", help="the configuration's name, as drivers-corners")

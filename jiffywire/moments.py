@@ -90,11 +90,16 @@ def ladder_shape(tree, tech, sections):
     return LadderShape(parent, series, shunt, tree_index, pieces)
 
 
-def build_ladder(tree, tech, sections):
+def build_ladder(tree, tech, sections, loads=None):
+    """`loads` maps tree nodes to a capacitance (F) placed at the node, as
+    the input pin of a cell at a sink."""
     shape = ladder_shape(tree, tech, sections)
     wires = [per_unit_length(geometry, length) for geometry, length in shape.pieces]
-    return shape.ladder([w.resistance for w in wires], [w.inductance for w in wires],
-                        [w.capacitance for w in wires])
+    ladder = shape.ladder([w.resistance for w in wires], [w.inductance for w in wires],
+                          [w.capacitance for w in wires])
+    for node, capacitance in (loads or {}).items():
+        ladder.capacitance[shape.tree_index[node]] += capacitance
+    return ladder
 
 
 class TreeSums:
@@ -140,15 +145,15 @@ def ladder_moments(ladder, product=np.multiply):
     return m1, m2, inductive, (y1, y2, y3)
 
 
-def tree_moments(tree, tech, start_sections=8, max_sections=1 << 16, tolerance=1e-4):
+def tree_moments(tree, tech, start_sections=8, max_sections=1 << 16, tolerance=1e-4, loads=None):
     """Doubles the sections per piece until m1 moves less than
     `tolerance` of m1 and b2 = m1^2 - m2 less than `tolerance` of m1^2
-    at every tree node."""
+    at every tree node. `loads` as for build_ladder."""
     nodes = tree.nodes()
     sections = start_sections
     previous = None
     while sections <= max_sections:
-        ladder = build_ladder(tree, tech, sections)
+        ladder = build_ladder(tree, tech, sections, loads)
         m1, m2, inductive, admittance = ladder_moments(ladder)
         current = TreeMoments(
             m1={n: float(m1[ladder.tree_index[n]]) for n in nodes},

@@ -4,22 +4,31 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from jiffywire.drivers import kit as kits
-from jiffywire.drivers import lef
+from jiffywire.drivers import lef, library
+from jiffywire.drivers.liberty_header import read_pin_capacitance
 from jiffywire.moments import build_ladder, tree_moments
 from jiffywire.reduce import PiModelError, check_pi, pi_model, rc_admittance, total_resistance
 from jiffywire.spef_reader import read_detailed, spice_elements
-from jiffywire.spice.decks import playback_deck, tree_playback_deck
+from jiffywire.spice.decks import pin_loads, playback_deck, tree_playback_deck
 from jiffywire.spice.measure import spice_name
 from jiffywire.spice.runner import run_decks, worker_count
-from jiffywire.sta.annotation import check_annotation
+from jiffywire.sta.reading import ReadingCase, StaError, check_reading, pi_total_bounds
 from jiffywire.writers.netlist import tree_netlist, write_verilog
-from jiffywire.writers.pi import pi_subcircuit
+from jiffywire.writers.pi import pi_subcircuit, pi_tcl
 from jiffywire.writers.spef import pin_name, detailed_spef, reduced_spef
 
 # the pi model at the driving point against the full tree: 5% or 2 ps,
 # whichever is larger; the detailed SPEF against the tree: 0.1% or 0.01 ps
 PI_BOUND_PCT, PI_FLOOR_PS = 5.0, 2.0
 SPEF_BOUND_PCT, SPEF_FLOOR_PS = 0.1, 0.01
+
+# OpenSTA's arrivals with the pi Tcl form against those with the detailed
+# RC SPEF, which OpenSTA reduces by the same three moments
+TCL_BOUND_PCT = 1.0
+
+# input slew of every OpenSTA run, between the kit grid's 20 and 40 ps
+STA_SLEW_PS = 30.0
+DEFAULT_CORNER = "tt_0p70v_25c"
 
 # the detailed SPEF of one net in two forms: with its inductors in series
 # (for ngspice), and without them, which is what OpenSTA can read, because
@@ -37,6 +46,9 @@ def passes(value, reference, percent, floor_ps):
 
 @dataclass
 class NetModels:
+    """`pins` holds each sink's PinCapacitance from the corner's Liberty;
+    the pi model and the Elmore values count them, the ladder of the
+    detailed SPEF does not, because OpenSTA adds them to it itself."""
     tree: object
     tech: object
     netlist: object
@@ -45,12 +57,34 @@ class NetModels:
     admittance: object
     total_resistance: float
     elmore: dict
+    corner: str
+    pins: dict
     pi: object = None
     pi_error: str = ""
 
     @property
     def label(self):
         return f"{self.tree.name}/{self.tech.node_nm}nm"
+
+    @property
+    def loads(self):
+        """Pin capacitance (F) at each sink."""
+        return {sink: pin.capacitance for sink, pin in self.pins.items()}
+
+    @property
+    def wire_capacitance(self):
+        return float(sum(self.ladder.capacitance))
+
+    def reading_case(self):
+        netlist = self.netlist
+        driver = next(i for i in netlist.instances if i.name == netlist.driver[0])
+        input_pin = next(pin for pin, net in driver.pins if net == netlist.path_input)
+        low, high = pi_total_bounds(self.wire_capacitance * 1e15, list(self.pins.values()))
+        return ReadingCase(
+            module=netlist.module, expected=frozenset(netlist.unwired_drivers()),
+            written=frozenset({"/".join(netlist.driver)}), input_pin=(driver.name, input_pin),
+            driver_pin=netlist.driver, load_pins=tuple(netlist.loads.values()),
+            pi_low_ff=low, pi_high_ff=high, slew_ps=STA_SLEW_PS)
 
 
 def cell_pins(kit, cell):
@@ -68,15 +102,24 @@ def kit_liberties(kit, cells, process="tt"):
     return paths
 
 
-def net_models(tree, tech, driver, driver_pins, load, load_pins):
-    netlist = tree_netlist(tree, tech.node_nm, driver, driver_pins, load, load_pins)
+def load_pin_capacitances(liberty, netlist):
+    """{sink: PinCapacitance} of each load's input pin in the Liberty."""
+    cells = {i.name: i.cell for i in netlist.instances}
+    return {sink: read_pin_capacitance(liberty, cells[instance], pin)
+            for sink, (instance, pin) in netlist.loads.items()}
+
+
+def net_models(tree, tech, netlist, liberty, corner):
+    pins = load_pin_capacitances(liberty, netlist)
+    loads = {sink: pin.capacitance for sink, pin in pins.items()}
     moments = tree_moments(tree, tech)
-    admittance = rc_admittance(tree, tech)
+    loaded = tree_moments(tree, tech, loads=loads)
+    admittance = rc_admittance(tree, tech, loads=loads)
     models = NetModels(
         tree=tree, tech=tech, netlist=netlist, sections=moments.sections,
         ladder=build_ladder(tree, tech, moments.sections), admittance=admittance,
         total_resistance=total_resistance(tree, tech),
-        elmore={sink: -moments.m1[sink] for sink in tree.sinks})
+        elmore={sink: -loaded.m1[sink] for sink in tree.sinks}, corner=corner, pins=pins)
     pi = pi_model(admittance.y1, admittance.y2, admittance.y3)
     try:
         models.pi = check_pi(pi, models.total_resistance, models.label)
@@ -92,17 +135,34 @@ class NetFiles:
     spef: dict = field(default_factory=dict)
     reduced: Path = None
     pi: Path = None
+    tcl: Path = None
 
     def remove_reduced(self):
-        for path in (self.reduced, self.pi):
+        for path in (self.reduced, self.pi, self.tcl):
             if path is not None:
                 path.unlink(missing_ok=True)
-        self.reduced = self.pi = None
+        self.reduced = self.pi = self.tcl = None
+
+    def sta_forms(self):
+        """The files that OpenSTA is given, by form: the detailed RC SPEF,
+        and the pi Tcl form where the net has a reduced model."""
+        forms = {"detailed_rc": self.spef["detailed_rc"]}
+        if self.tcl is not None:
+            forms["pi_tcl"] = self.tcl
+        return forms
+
+
+def pins_note(models):
+    loads = ", ".join(sorted({f"{p.cell}/{p.pin} {p.capacitance * 1e15:.6g} fF"
+                              for p in models.pins.values()}))
+    return (f"each sink loaded by its pin capacitance from the Liberty of corner {models.corner} "
+            f"({loads}), because OpenSTA takes a pi model as the driver's whole load")
 
 
 def write_files(models, build, command, commit):
-    """Verilog, both detailed SPEF forms, and the reduced SPEF and pi
-    subcircuit where the pi model passed its check, under build/nets."""
+    """Verilog, both detailed SPEF forms, and the reduced SPEF, pi
+    subcircuit and pi Tcl form where the pi model passed its check, under
+    build/nets."""
     netlist, tree, tech = models.netlist, models.tree, models.tech
     folder = Path(build) / "nets" / netlist.module
     folder.mkdir(parents=True, exist_ok=True)
@@ -122,14 +182,24 @@ def write_files(models, build, command, commit):
                        f"{models.sections} pi sections per piece"], date, inductance))
         files.spef[form] = path
     if models.pi is not None:
+        pins = pins_note(models)
         files.reduced = folder / f"{netlist.module}.reduced.spef"
         files.reduced.write_text(reduced_spef(netlist, models.pi, models.elmore, [
             generated, f"reduced SPEF of tree {tree.name} at {tech.node_nm} nm: pi model from "
-                       "the RC admittance moments, *RC the Elmore delay"], date))
+                       "the RC admittance moments, *RC the Elmore delay", pins,
+            "OpenSTA keeps this pi model for the rising output edge at max only; give it "
+            f"{netlist.module}.{models.corner}.pi.tcl instead"], date))
         files.pi = folder / f"{netlist.module}_pi.sp"
         files.pi.write_text(pi_subcircuit(f"{netlist.module}_pi", models.label, models.pi, [
             generated, f"pi model of tree {tree.name} at {tech.node_nm} nm from the RC "
-                       "admittance moments: c2 at the driving point, rpi, c1 at the far end"]))
+                       "admittance moments: c2 at the driving point, rpi, c1 at the far end",
+            pins]))
+        files.tcl = folder / f"{netlist.module}.{models.corner}.pi.tcl"
+        files.tcl.write_text(pi_tcl(netlist, models.pi, models.elmore, [
+            generated, f"pi model and Elmore delays of net {netlist.net} (tree {tree.name} at "
+                       f"{tech.node_nm} nm) for OpenSTA under dmp_ceff_elmore, after "
+                       f"link_design {netlist.module}", pins,
+            "set_cmd_units below holds for the rest of the session"]))
     return files
 
 
@@ -146,11 +216,13 @@ def spef_playback_deck(models, path, form):
     nets = read_detailed(path)
     if list(nets) != [netlist.net]:
         raise ValueError(f"{path}: holds nets {', '.join(nets)}, expected {netlist.net}")
-    network = "\n".join(spice_elements(nets[netlist.net], spef_nodes(netlist, tree)))
+    network = "\n".join(spice_elements(nets[netlist.net], spef_nodes(netlist, tree))
+                        + [pin_loads(models.loads)])
     root = spice_name(tree.root)
     return playback_deck(f"playback_spef_{netlist.module}_{form}_{models.sections}",
-                         f"{Path(path).name} read back", tree, tech, network, root,
-                         [root] + [spice_name(s) for s in tree.sinks], slew_at=root)
+                         f"{Path(path).name} read back, sinks loaded by their pins", tree, tech,
+                         network, root, [root] + [spice_name(s) for s in tree.sinks],
+                         slew_at=root, loads=models.loads)
 
 
 def pi_playback_deck(models, path):
@@ -159,7 +231,7 @@ def pi_playback_deck(models, path):
     root = spice_name(tree.root)
     network = Path(path).read_text() + f"xpi {root} {name}\n"
     return playback_deck(f"playback_pi_{models.netlist.module}", f"{Path(path).name}", tree,
-                         tech, network, root, [root], slew_at=root)
+                         tech, network, root, [root], slew_at=root, loads=models.loads)
 
 
 @dataclass
@@ -195,15 +267,36 @@ def spef_comparisons(models, form, tree_values, spef_values):
             for sink in models.tree.sinks]
 
 
-def read_checks(models, files, liberties):
-    """OpenSTA reads the detailed RC SPEF and the reduced SPEF, each alone;
-    {path: Annotation}."""
-    netlist = models.netlist
-    written = {"/".join(netlist.driver)}
-    paths = [files.spef["detailed_rc"]] + ([files.reduced] if files.reduced else [])
-    return {path: check_annotation(liberties, files.verilog, netlist.module, path,
-                                   files.folder / "sta", netlist.unwired_drivers(), written)
-            for path in paths}
+def read_checks(models, files, liberty):
+    """OpenSTA reads each file that it is given, each in a fresh process,
+    with the project's Liberty of the models' corner; {form: Reading}."""
+    case = models.reading_case()
+    return {form: check_reading([liberty], files.verilog, path, files.folder / "sta", case)
+            for form, path in files.sta_forms().items()}
+
+
+def tcl_comparisons(models, reads):
+    """Arrival of the driver's pin and of every load, on both edges at min
+    and max, with the pi Tcl form against the detailed RC SPEF; none where
+    the net has no Tcl form. An arrival that either run lacks stops here,
+    because the comparison cannot then be made."""
+    if "pi_tcl" not in reads:
+        return []
+    found = []
+    for pin in models.reading_case().arrival_pins():
+        name = "/".join(pin)
+        values, references = (reads[form].arrivals.get(name) for form in ("pi_tcl", "detailed_rc"))
+        if values is None or references is None:
+            raise StaError(f"net {models.label}: no arrival at {name} to compare the pi Tcl "
+                           "form with the detailed RC SPEF")
+        for (edge, analysis), reference in references.items():
+            found.append(Comparison(models.label, "tcl arrival", f"{name} {edge} {analysis}",
+                                    values[(edge, analysis)] * 1e-12, reference * 1e-12))
+    return found
+
+
+def tcl_passes(comparisons):
+    return all(abs(c.error_pct) <= TCL_BOUND_PCT for c in comparisons)
 
 
 @dataclass
@@ -213,24 +306,35 @@ class NetResult:
     spef: list
     pi: list
     reads: dict
+    tcl: list = field(default_factory=list)
 
     @property
     def pi_missed(self):
         return bool(self.pi) and not pi_passes(self.pi)
 
+    @property
+    def violations(self):
+        """Limit violations of the detailed RC SPEF's run, the net as it is."""
+        return self.reads["detailed_rc"].violations if "detailed_rc" in self.reads else []
 
-def process_nets(pairs, kit, driver, load, build, command, commit):
-    """Writes every (tree, technology) net, plays the written models back
-    against the full tree in ngspice, withdraws the reduced SPEF and pi
-    model of a net whose pi misses, and has OpenSTA read what is left."""
+
+def process_nets(pairs, kit, driver, load, build, command, commit, corner=DEFAULT_CORNER,
+                 progress=None):
+    """Writes every (tree, technology) net with the pin capacitances of the
+    project's Liberty at `corner`, plays the written models back against
+    the full tree in ngspice, withdraws the reduced models of a net whose
+    pi misses, and has OpenSTA read and time what is left."""
     pins = (driver, cell_pins(kit, driver), load, cell_pins(kit, load))
-    models = [net_models(tree, tech, *pins) for tree, tech in pairs]
+    netlists = [tree_netlist(tree, tech.node_nm, *pins) for tree, tech in pairs]
+    liberty = library.ensure_library([driver, load], corner, build, progress)
+    models = [net_models(tree, tech, netlist, liberty, corner)
+              for (tree, tech), netlist in zip(pairs, netlists)]
     files = [write_files(m, build, command, commit) for m in models]
 
     decks, where = [], []
     for index, (m, f) in enumerate(zip(models, files)):
         for form, inductance in FORMS.items():
-            decks += [tree_playback_deck(m.tree, m.tech, m.sections, inductance),
+            decks += [tree_playback_deck(m.tree, m.tech, m.sections, inductance, m.loads),
                       spef_playback_deck(m, f.spef[form], form)]
             where += [(index, form, "tree"), (index, form, "spef")]
         if f.pi is not None:
@@ -239,7 +343,6 @@ def process_nets(pairs, kit, driver, load, build, command, commit):
     values, fresh = run_decks(decks, build)
     found = {key: value for key, value in zip(where, values)}
 
-    liberties = kit_liberties(kit, [driver, load])
     results = []
     for index, (m, f) in enumerate(zip(models, files)):
         spef = []
@@ -254,9 +357,10 @@ def process_nets(pairs, kit, driver, load, build, command, commit):
         results.append(NetResult(m, f, spef, pi, {}))
 
     with ThreadPoolExecutor(max_workers=worker_count(len(results))) as pool:
-        reads = list(pool.map(lambda r: read_checks(r.models, r.files, liberties), results))
+        reads = list(pool.map(lambda r: read_checks(r.models, r.files, liberty), results))
     for result, read in zip(results, reads):
         result.reads = read
+        result.tcl = tcl_comparisons(result.models, read)
     return results, len(decks), fresh
 
 
@@ -288,11 +392,31 @@ def write_summary(result):
                      "against the full tree, bound 5% or 2 ps")
     else:
         delay, slew = result.pi
-        lines.append(f"  {f.reduced.name} and {f.pi.name}: c2 {m.pi.c2 * 1e15:.4g} fF, "
-                     f"rpi {m.pi.rpi:.5g} ohm, c1 {m.pi.c1 * 1e15:.4g} fF; at the driving point "
-                     f"{delay.error_pct:+.3f}% in delay and {slew.error_pct:+.3f}% in slew")
-    for path, annotation in result.reads.items():
-        failed |= not annotation.whole
-        lines.append(f"  OpenSTA read {path.name}: "
-                     + ("whole" if annotation.whole else "; ".join(annotation.problems)))
+        lines.append(f"  {f.reduced.name}, {f.pi.name} and {f.tcl.name}: c2 {m.pi.c2 * 1e15:.4g} fF, "
+                     f"rpi {m.pi.rpi:.5g} ohm, c1 {m.pi.c1 * 1e15:.4g} fF with the sinks' pins at "
+                     f"{m.corner}; at the driving point {delay.error_pct:+.3f}% in delay and "
+                     f"{slew.error_pct:+.3f}% in slew against the full tree")
+    forms = f.sta_forms()
+    for form, reading in result.reads.items():
+        failed |= not reading.whole
+        if reading.whole:
+            lines.append(f"  OpenSTA used {forms[form].name} whole: a pi model of the wire and "
+                         "pins on both output edges at min and max, and a wire delay at every "
+                         "load on both edges")
+        else:
+            lines.append(f"  OpenSTA with {forms[form].name}: " + "; ".join(reading.problems))
+    if result.tcl:
+        worst = max(result.tcl, key=lambda c: abs(c.error_pct))
+        missed = not tcl_passes(result.tcl)
+        failed |= missed
+        lines.append(f"  {f.tcl.name} against {f.spef['detailed_rc'].name} in OpenSTA "
+                     f"(dmp_ceff_elmore, {STA_SLEW_PS:g} ps input slew): worst arrival "
+                     f"{worst.error_pct:+.4f}% at {worst.where}, "
+                     + ("past" if missed else "within") + f" {TCL_BOUND_PCT:g}%")
+    if result.violations:
+        lines.append(f"  limits at {m.corner}: {len(result.violations)} violated, so OpenSTA "
+                     "times this net by extrapolating the Liberty's tables:")
+        lines += [f"    {violation.text()}" for violation in result.violations]
+    elif "detailed_rc" in result.reads:
+        lines.append(f"  limits at {m.corner}: no max_capacitance or max_transition violated")
     return lines, failed

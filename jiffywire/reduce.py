@@ -64,13 +64,14 @@ def total_resistance(tree, tech):
 
 
 def rc_admittance(tree, tech, start_sections=8, max_sections=1 << 14,
-                  tolerance=ADMITTANCE_TOLERANCE):
+                  tolerance=ADMITTANCE_TOLERANCE, loads=None):
     """y1, y2, y3 of the tree with its inductance left out, the sections
-    per piece doubled until y2 and y3 move less than `tolerance`."""
+    per piece doubled until y2 and y3 move less than `tolerance`. `loads`
+    maps tree nodes to a capacitance (F) placed there."""
     sections = start_sections
     previous = None
     while sections <= max_sections:
-        ladder = build_ladder(tree, tech, sections)
+        ladder = build_ladder(tree, tech, sections, loads)
         _, _, _, admittance = ladder_moments(replace(ladder, inductance=np.zeros(len(ladder.parent))))
         current = RcAdmittance(*(float(y) for y in admittance), sections)
         if previous is not None and all(

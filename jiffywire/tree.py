@@ -68,7 +68,7 @@ def _name(source, record, data, key):
     if key not in data:
         _fail(source, record, f"missing field '{key}'")
     value = data[key]
-    if not isinstance(value, str) or not _NAME.match(value):
+    if not isinstance(value, str) or not _NAME.fullmatch(value):
         _fail(source, record, f"'{key}' must be a name of letters, digits and '_', got {value!r}")
     return value
 

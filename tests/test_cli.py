@@ -1,8 +1,13 @@
+import re
 from pathlib import Path
 
 import pytest
 
 from jiffywire.cli import main
+from jiffywire.drivers.liberty_header import read_pin_capacitance
+from jiffywire.parasitics import per_unit_length
+from jiffywire.technology import technology, with_width
+from jiffywire.tree import load_tree
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -80,6 +85,8 @@ BAD = [
      "--load INVx1_nokit: "),
     (["write", FORK, "--technology", "45", "--driver", INV, "--load", "NAND2x2_ASAP7_75t_SL"],
      "a load must have one input"),
+    (["write", FORK, "--technology", "45"] + CELLS + ["--corner", "nosuch_corner"],
+     "unknown corner 'nosuch_corner'"),
 ]
 
 
@@ -116,23 +123,73 @@ def test_unknown_bench_fails(capsys):
     assert "known: nominal, sensitivity, montecarlo, nets, table2" in capsys.readouterr().err
 
 
-def test_write_a_tree_file(tmp_path, capsys):
-    assert main(["--build", str(tmp_path), "write", FORK, "--technology", "45"] + CELLS) == 0
-    out = capsys.readouterr().out
-    folder = tmp_path / "nets" / "fork_45nm"
+def write(build, tree, node_nm, capsys):
+    status = main(["--build", str(build), "write", str(CASES / f"{tree}.json"),
+                   "--technology", str(node_nm)] + CELLS)
+    return status, capsys.readouterr().out
+
+
+def test_write_a_tree_file(liberty_build, capsys):
+    status, out = write(liberty_build, "fork", 45, capsys)
+    assert status == 0
+    folder = liberty_build / "nets" / "fork_45nm"
     names = ["fork_45nm.v", "fork_45nm.detailed.spef", "fork_45nm.detailed_rc.spef",
-             "fork_45nm.reduced.spef", "fork_45nm_pi.sp"]
+             "fork_45nm.reduced.spef", "fork_45nm_pi.sp", "fork_45nm.tt_0p70v_25c.pi.tcl",
+             "fork_45nm.summary.txt"]
     assert all((folder / name).is_file() for name in names)
-    assert "OpenSTA read fork_45nm.detailed_rc.spef: whole" in out
-    assert "OpenSTA read fork_45nm.reduced.spef: whole" in out
+
+    # the Liberty was there already, so only the summary is printed
+    assert (folder / "fork_45nm.summary.txt").read_text() == out
+    assert out.startswith("jiffy-wire write: tree fork at 45 nm into ")
+    for line in ("  OpenSTA used fork_45nm.detailed_rc.spef whole: ",
+                 "  OpenSTA used fork_45nm.tt_0p70v_25c.pi.tcl whole: "):
+        assert line in out
+    timed = re.search("^  " + re.escape(
+        "fork_45nm.tt_0p70v_25c.pi.tcl against fork_45nm.detailed_rc.spef in OpenSTA "
+        "(dmp_ceff_elmore, 30 ps input slew): worst arrival ")
+        + r"([+-]\d+\.\d+)% at \S+ (rise|fall) (min|max), within 1%$", out, re.M)
+    assert timed and abs(float(timed.group(1))) <= 1.0
+
+    tcl = (folder / "fork_45nm.tt_0p70v_25c.pi.tcl").read_text()
+    commands = [line for line in tcl.splitlines() if not line.startswith("#")]
+    assert commands[0] == "set_cmd_units -time ps -capacitance fF -resistance kohm"
+    assert commands[1].startswith("sta::set_pi_model drv/Y ")
+    assert sorted(line.split()[2] for line in commands[2:]) == ["load_far/A", "load_near/A"]
 
 
-def test_write_withholds_a_pi_model_that_misses(tmp_path, capsys):
-    line = str(CASES / "line.json")
-    assert main(["--build", str(tmp_path), "write", line, "--technology", "22"] + CELLS) == 1
-    out = capsys.readouterr().out
-    assert "no reduced SPEF or pi model: at the driving point the pi model is -10.897% in delay" in out
-    folder = tmp_path / "nets" / "line_22nm"
+def test_write_withholds_a_pi_model_that_misses(liberty_build, capsys):
+    status, out = write(liberty_build, "line", 22, capsys)
+    assert status == 1
+    assert "no reduced SPEF or pi model: at the driving point the pi model is -10.818% in delay" in out
+    folder = liberty_build / "nets" / "line_22nm"
     assert (folder / "line_22nm.detailed.spef").is_file()
-    assert not (folder / "line_22nm.reduced.spef").exists()
-    assert not (folder / "line_22nm_pi.sp").exists()
+    assert (folder / "line_22nm.summary.txt").read_text() == out
+    for name in ("line_22nm.reduced.spef", "line_22nm_pi.sp", "line_22nm.tt_0p70v_25c.pi.tcl"):
+        assert not (folder / name).exists(), name
+    assert "OpenSTA used line_22nm.detailed_rc.spef whole" in out
+    assert "pi.tcl against" not in out
+
+
+def test_write_within_the_limits_prints_no_violation(liberty_build, capsys):
+    status, out = write(liberty_build, "branch", 45, capsys)
+    assert status == 0
+    assert "  limits at tt_0p70v_25c: no max_capacitance or max_transition violated" in out
+    assert "past its max_" not in out
+
+
+def test_write_prints_the_drivers_max_capacitance_violation(liberty_build, capsys, project_liberty):
+    # the wire and both INVx1 pins load drv/Y past its 46.08 fF. The violation
+    # is printed but does not fail the write
+    status, out = write(liberty_build, "fork", 45, capsys)
+    assert status == 0
+    found = re.search(r"^    drv/Y capacitance (\S+) fF past its max_capacitance of (\S+) fF$",
+                      out, re.M)
+    assert found, out
+    tree, tech = load_tree(CASES / "fork.json"), technology(45)
+    wire = sum(per_unit_length(tech if s.width is None else with_width(tech, s.width),
+                               s.length).capacitance * s.length for s in tree.segments)
+    pin = read_pin_capacitance(project_liberty, INV, "A").capacitance
+    assert float(found.group(1)) == pytest.approx((wire + 2 * pin) * 1e15, abs=0.01)
+    assert float(found.group(2)) == 46.08
+    assert re.search(r"^  limits at tt_0p70v_25c: \d+ violated, so OpenSTA times this net by "
+                     "extrapolating", out, re.M)

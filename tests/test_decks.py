@@ -6,7 +6,8 @@ import pytest
 
 from jiffywire.moments import build_ladder, ladder_moments
 from jiffywire.parasitics import per_unit_length
-from jiffywire.spice.decks import Deck, ladder, moment_deck, step_deck, wire_model
+from jiffywire.spice.decks import (PLAYBACK_RESISTANCE, Deck, ladder, moment_deck, pin_loads,
+                                   step_deck, tree_playback_deck, wire_model)
 from jiffywire.spice.runner import run_in_folder
 from jiffywire.spice import measure
 from jiffywire.technology import technology, without_neighbours
@@ -158,3 +159,40 @@ def test_moved_decks_are_named_apart_and_keep_the_window():
     assert window.search(plus.text).group(0) == window.search(nominal.text).group(0)
     assert "dwidth=0.1 dthick=0.0 dheight=0.0" in plus.text
     assert "dwidth=0.0 dthick=0.0 dheight=0.0" in nominal.text
+
+
+# pin loads of the playback decks
+
+def test_pin_loads_text():
+    assert pin_loads({"far": 1.5e-15, "Near": 6e-16}).splitlines() == [
+        "cpin_t_far t_far 0 1.5e-15",
+        "cpin_t_near t_near 0 6e-16"]
+    assert pin_loads({}) == pin_loads(None) == ""
+
+
+def window(deck):
+    step, stop = re.search(r"^tran (\S+) (\S+) 0 \S+$", deck.text, re.MULTILINE).groups()
+    return float(step), float(stop)
+
+
+def test_tree_playback_deck_loads_every_sink_and_widens_the_window():
+    tree, tech = load_tree(CASES / "fork.json"), technology(45)
+    loads = {"far": 100e-15, "near": 50e-15}
+    open_deck = tree_playback_deck(tree, tech, 4)
+    loaded = tree_playback_deck(tree, tech, 4, loads=loads)
+
+    capacitors = [line.split() for line in loaded.text.splitlines() if line.startswith("cpin_")]
+    assert capacitors == [["cpin_t_far", "t_far", "0", "1e-13"],
+                          ["cpin_t_near", "t_near", "0", "5e-14"]]
+    assert not any(line.startswith("cpin_") for line in open_deck.text.splitlines())
+    assert "sinks loaded by their pins" in loaded.text and "sinks open" in open_deck.text
+
+    # the window settles 4 (R_drive sum CL) later; tstop is printed to 4 digits
+    assert window(loaded)[1] - window(open_deck)[1] == pytest.approx(
+        4 * PLAYBACK_RESISTANCE * sum(loads.values()), abs=1.5e-12)
+    assert window(loaded)[0] > window(open_deck)[0]
+
+    # otherwise only the title and the window differ
+    lines = open_deck.text.splitlines()
+    dropped = set(lines) - set(loaded.text.splitlines())
+    assert dropped == {lines[0]} | {line for line in lines if line.startswith("tran ")}

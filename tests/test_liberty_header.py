@@ -6,9 +6,13 @@ import pytest
 
 from jiffywire.drivers import kit as kits
 from jiffywire.drivers.liberty_header import (THRESHOLDS, UNITS, LibertyHeaderError, compare_headers,
-                                              read_header)
+                                              read_header, read_pin_capacitance)
 
-SMALL = Path(__file__).parent / "cases" / "liberty_header.lib"
+CASES = Path(__file__).parent / "cases"
+SMALL = CASES / "liberty_header.lib"
+PINS = CASES / "pin_capacitance.lib"
+PINS_PF = CASES / "pin_capacitance_pf.lib"
+PINS_BAD = CASES / "pin_capacitance_bad.lib"
 INDEX_1 = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
 INDEX_2 = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
 
@@ -162,3 +166,82 @@ def test_attribute_repeated_alike_is_read(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(LibertyHeaderError, match="no such file"):
         read_header(tmp_path / "none.lib")
+
+
+# pin capacitance
+
+def _farads(value_ff):
+    return pytest.approx(value_ff * 1e-15, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("cell, capacitance, least, greatest", [
+    # least in the first statement, greatest in the last
+    ("EARLY_LEAST", 0.52, 0.41, 0.69),
+    # greatest in the first statement, least in the last
+    ("LATE_LEAST", 0.53, 0.43, 0.71),
+])
+def test_pin_capacitance_least_and_greatest(cell, capacitance, least, greatest):
+    pin = read_pin_capacitance(PINS, cell, "A")
+    assert (pin.cell, pin.pin) == (cell, "A")
+    assert pin.capacitance == _farads(capacitance)
+    assert pin.least == _farads(least)
+    assert pin.greatest == _farads(greatest)
+
+
+def test_pin_capacitance_at_its_limits():
+    # zero and a range of one value are the last accepted
+    pin = read_pin_capacitance(PINS, "EDGE_VALUES", "A")
+    assert (pin.capacitance, pin.least, pin.greatest) == (0.0, 0.0, _farads(0.3))
+
+
+def test_pin_capacitance_of_the_named_pin():
+    assert read_pin_capacitance(PINS, "TWO_INPUTS", "A").capacitance == _farads(0.61)
+    pin = read_pin_capacitance(PINS, "TWO_INPUTS", "B")
+    assert (pin.capacitance, pin.least, pin.greatest) == (_farads(0.93),) * 3
+
+
+def test_pin_capacitance_in_pf_and_gzipped(tmp_path):
+    femto = read_pin_capacitance(PINS, "EARLY_LEAST", "A")
+    pico = read_pin_capacitance(PINS_PF, "EARLY_LEAST", "A")
+    for name in ("capacitance", "least", "greatest"):
+        assert getattr(pico, name) == pytest.approx(getattr(femto, name), rel=1e-12, abs=0), name
+    packed = tmp_path / "pins.lib.gz"
+    packed.write_bytes(gzip.compress(PINS.read_bytes()))
+    assert read_pin_capacitance(packed, "EARLY_LEAST", "A") == femto
+
+
+BAD_PINS = [
+    (PINS, "NOCELL", "A", "no cell NOCELL"),
+    (PINS, "EARLY_LEAST", "B", "cell EARLY_LEAST has 0 groups pin (B)"),
+    (PINS_BAD, "PIN_TWICE", "A", "cell PIN_TWICE has 2 groups pin (A)"),
+    (PINS_BAD, "NO_CAPACITANCE", "A", "cell NO_CAPACITANCE pin A: capacitance is missing"),
+    (PINS_BAD, "REVERSED_RANGE", "A", "rise_capacitance_range runs from 0.4 down to 0.3999"),
+    (PINS_BAD, "SHORT_RANGE", "A", "fall_capacitance_range is not (low, high)"),
+    (PINS_BAD, "GARBLED_VALUE", "A", "capacitance: '0.5x' is not a number"),
+    (PINS_BAD, "GARBLED_FORM", "A", "cell GARBLED_FORM pin A: capacitance garbled"),
+    (PINS_BAD, "NEGATIVE_VALUE", "A", "fall_capacitance: -0.0001 is outside 0"),
+    (PINS_BAD, "TWO_VALUES", "A", "capacitance given again as 0.6"),
+]
+
+
+@pytest.mark.parametrize("path, cell, pin, message", BAD_PINS,
+                         ids=[f"{cell}/{pin}" for _, cell, pin, _ in BAD_PINS])
+def test_bad_pin_capacitance_fails(path, cell, pin, message):
+    with pytest.raises(LibertyHeaderError) as error:
+        read_pin_capacitance(path, cell, pin)
+    assert message in str(error.value)
+    assert str(path) in str(error.value)
+
+
+def test_pin_capacitance_unit_other_than_ff_or_pf_fails(tmp_path):
+    text = PINS_PF.read_text()
+    assert "capacitive_load_unit (1,pf);" in text
+    path = tmp_path / "nf.lib"
+    path.write_text(text.replace("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,nf);"))
+    with pytest.raises(LibertyHeaderError, match="capacitive_load_unit nf is not ff or pf"):
+        read_pin_capacitance(path, "EARLY_LEAST", "A")
+
+
+def test_pin_capacitance_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(LibertyHeaderError, match="no such file"):
+        read_pin_capacitance(tmp_path / "none.lib", "EARLY_LEAST", "A")

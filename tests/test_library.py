@@ -1,10 +1,14 @@
+import shutil
 from pathlib import Path
 
 import pytest
 
 from jiffywire.cli import main
-from jiffywire.drivers import library
+from jiffywire.drivers import corners, library
+from jiffywire.drivers import kit as kits
+from jiffywire.drivers.corners import CornerError
 from jiffywire.drivers.kit import KitError
+from jiffywire.drivers.liberty_header import read_pin_capacitance
 
 ROOT = Path(__file__).parents[1]
 
@@ -50,3 +54,43 @@ def test_command_line_errors(tmp_path, monkeypatch, capsys):
     assert main(["--build", str(tmp_path), "characterise", "NOCELLx1_ASAP7_75t_R",
                  "--corner", "tt_0p70v_25c"]) == 1
     assert "NOCELLx1_ASAP7_75t_R" in capsys.readouterr().err
+
+
+# the project's Liberty of one corner, built where it lacks a cell
+
+INV = "INVx1_ASAP7_75t_R"
+CORNER = "tt_0p70v_25c"
+
+
+def copied_build(tmp_path, liberty):
+    build = tmp_path / "build"
+    path = library.library_path(build, corners.corner(CORNER))
+    path.parent.mkdir(parents=True)
+    shutil.copy2(liberty, path)
+    return build, path
+
+
+def test_library_that_holds_the_cells_is_left_alone(tmp_path, project_liberty):
+    build, path = copied_build(tmp_path, project_liberty)
+    before = path.stat().st_mtime_ns
+    said = []
+    assert library.ensure_library([INV, INV], CORNER, build, said.append) == path
+    assert path.stat().st_mtime_ns == before
+    assert said == []
+    assert not (build / "cache").exists()
+
+
+def test_missing_cell_is_characterised_beside_the_held_ones(tmp_path, project_liberty):
+    build, path = copied_build(tmp_path, project_liberty)
+    said = []
+    assert library.ensure_library(["BUFx8_ASAP7_75t_R"], CORNER, build, said.append) == path
+    assert said[0] == f"{path}: has no BUFx8_ASAP7_75t_R; characterising at {CORNER}"
+    assert kits.liberty_cells(path) == {INV: 1, "BUFx8_ASAP7_75t_R": 1}
+    assert read_pin_capacitance(path, INV, "A") == read_pin_capacitance(project_liberty, INV, "A")
+    assert sorted(p.name for p in path.parent.iterdir()) == [path.name]
+
+
+def test_unknown_corner_fails_before_any_work(tmp_path):
+    with pytest.raises(CornerError, match="unknown corner 'nosuch_corner'"):
+        library.ensure_library([INV], "nosuch_corner", tmp_path, None)
+    assert list(tmp_path.iterdir()) == []

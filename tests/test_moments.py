@@ -1,11 +1,13 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 from scipy.optimize import brentq
 
 from jiffywire.delay import equivalent_elmore
-from jiffywire.moments import ConvergenceError, Ladder, ladder_moments, tree_moments
+from jiffywire.moments import ConvergenceError, Ladder, build_ladder, ladder_moments, tree_moments
+from jiffywire.parasitics import per_unit_length
 from jiffywire.technology import technology
 from jiffywire.tree import load_tree, parse_tree
 
@@ -146,3 +148,67 @@ def test_m2_changes_sign_on_an_open_45nm_line(reading, below, above):
         return tree_moments(tree, tech).m2["e"]
 
     assert end_m2(below) < 0 < end_m2(above)
+
+
+# pin loads at tree nodes
+
+def one_line(length_um):
+    return parse_tree({
+        "name": "loaded", "root": "in", "technologies": [45],
+        "segments": [{"name": "w", "parent": "in", "child": "e", "length_um": length_um}],
+        "sinks": ["e"]})
+
+
+def test_load_at_the_end_of_a_line_by_hand():
+    # m1 at the end of a uniform RC line is -(R C / 2 + R CL), and exact on
+    # pi sections; CL is of the order of the line's C so that neither term hides
+    tree, tech = one_line(200), technology(45)
+    wire = per_unit_length(tech, 200e-6)
+    r, c = wire.resistance * 200e-6, wire.capacitance * 200e-6
+    load = 7.5e-15
+    loaded = tree_moments(tree, tech, loads={"e": load})
+    assert loaded.m1["e"] == pytest.approx(-(r * c / 2 + r * load), rel=1e-9, abs=0)
+    assert loaded.admittance[0] == pytest.approx(c + load, rel=1e-12, abs=0)
+    # the load counted twice, or at the driving end, must miss
+    assert loaded.m1["e"] != pytest.approx(-(r * c / 2 + 2 * r * load), rel=1e-3)
+    assert loaded.m1["e"] != pytest.approx(-r * c / 2, rel=1e-3)
+
+
+def test_load_moves_the_ladder_node_of_its_tree_node_only():
+    tree, tech = one_line(200), technology(45)
+    bare = build_ladder(tree, tech, 8)
+    loaded = build_ladder(tree, tech, 8, {"e": 2e-15})
+    added = np.asarray(loaded.capacitance) - np.asarray(bare.capacitance)
+    assert added[bare.tree_index["e"]] == pytest.approx(2e-15, rel=1e-12, abs=0)
+    assert np.count_nonzero(added) == 1
+    assert list(loaded.resistance) == list(bare.resistance)
+
+
+def test_load_at_an_unknown_node_fails():
+    with pytest.raises(KeyError, match="nowhere"):
+        build_ladder(one_line(200), technology(45), 8, {"nowhere": 1e-15})
+
+
+def test_load_at_a_branch_node_moves_only_its_path():
+    # in -trunk- split, then split -a- ea and split -b- eb. CL at ea adds
+    # -R_shared CL to m1, R_shared being the resistance that a node shares
+    # with the path from in to ea
+    tree = parse_tree({
+        "name": "branches", "root": "in", "technologies": [22],
+        "segments": [
+            {"name": "trunk", "parent": "in", "child": "split", "length_um": 100},
+            {"name": "a", "parent": "split", "child": "ea", "length_um": 300},
+            {"name": "b", "parent": "split", "child": "eb", "length_um": 50}],
+        "sinks": ["ea", "eb"]})
+    tech = technology(22)
+    per_metre = per_unit_length(tech, 100e-6).resistance
+    load = 3e-15
+    bare = tree_moments(tree, tech)
+    loaded = tree_moments(tree, tech, loads={"ea": load})
+    shared = {"split": 100e-6, "eb": 100e-6, "ea": 400e-6}
+    assert set(loaded.m1) == set(shared)
+    for node, length in shared.items():
+        moved = loaded.m1[node] - bare.m1[node]
+        assert moved == pytest.approx(-per_metre * length * load, rel=1e-9, abs=0), node
+    assert loaded.m1["eb"] - bare.m1["eb"] != pytest.approx(
+        loaded.m1["ea"] - bare.m1["ea"], rel=1e-3)

@@ -1,11 +1,15 @@
 from dataclasses import dataclass, field
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from jiffywire.benches import nets as bench
-from jiffywire.nets import Comparison, bound_ps, passes, pi_passes
+from jiffywire.nets import (FORMS, TCL_BOUND_PCT, Comparison, NetFiles, NetResult, bound_ps, passes,
+                            pi_passes, tcl_comparisons, tcl_passes, write_summary)
 from jiffywire.pending import PendingError, Row
-from jiffywire.sta.annotation import Annotation
+from jiffywire.reduce import PiModel
+from jiffywire.sta.reading import Reading, ReadingCase, StaError, Violation
 
 
 @dataclass
@@ -21,11 +25,19 @@ class Tree:
 
 
 @dataclass
+class Files:
+    tcl: object = None
+
+
+@dataclass
 class Result:
     models: Models
     spef: list
     pi: list
     reads: dict = field(default_factory=dict)
+    files: Files = field(default_factory=Files)
+    tcl: list = field(default_factory=list)
+    violations: list = field(default_factory=list)
 
     @property
     def pi_missed(self):
@@ -42,10 +54,24 @@ def spef(label, errors_pct, reference=200e-12):
             for k, e in enumerate(errors_pct)]
 
 
-def result(label, delay_pct=1.0, slew_pct=0.5, spef_pct=(0.0, 0.0), pi_error="", whole=True):
-    reads = {f"{label}.spef": Annotation(problems=[] if whole else ["line 1: Warning: x"])}
+def tcl(label, errors_pct, reference=50e-12):
+    return [Comparison(label, "tcl arrival", f"load_s{k}/A rise max",
+                       reference * (1 + e / 100), reference) for k, e in enumerate(errors_pct)]
+
+
+def result(label, delay_pct=1.0, slew_pct=0.5, spef_pct=(0.0, 0.0), pi_error="", whole=True,
+           tcl_pct=(0.01, -0.02), violations=0):
+    """A net with a Tcl form and its comparisons, unless it has no pi model
+    or `tcl_pct` is None."""
+    reads = {"detailed_rc": Reading(problems=[] if whole else ["line 1: Warning: x"])}
+    timed = not pi_error and tcl_pct is not None
+    if timed:
+        reads["pi_tcl"] = Reading()
     return Result(Models(label, pi_error, Tree()), spef(label, spef_pct),
-                  [] if pi_error else pi(label, delay_pct, slew_pct), reads)
+                  [] if pi_error else pi(label, delay_pct, slew_pct), reads,
+                  Files(f"{label}.pi.tcl" if timed else None),
+                  tcl(label, tcl_pct) if timed else [],
+                  [Violation("capacitance", "drv/Y", 64.71, 46.08, -18.63)] * violations)
 
 
 def row(key, reason="reason"):
@@ -107,10 +133,13 @@ def test_missed_pi_is_left_out_of_the_rows():
 
 
 def test_counts_of_files_read_and_failed():
-    values, _ = bench.figures([result("a/22nm"), result("b/22nm", whole=False)], ["x"])
-    assert values["files_read"] == 2
+    untimed = result("c/22nm", pi_error="net c/22nm: pi model c1 = -1 is negative")
+    values, _ = bench.figures([result("a/22nm"), result("b/22nm", whole=False), untimed], ["x"])
+    # two files of each net with a Tcl form, the detailed RC SPEF alone of the other
+    assert values["files_read"] == 5
     assert values["files_failed"] == 1
     assert values["pending_mismatches"] == 1
+    assert values["tcl_nets"] == 2
 
 
 def test_nothing_judged_fails():
@@ -118,6 +147,136 @@ def test_nothing_judged_fails():
         bench.figures([result("a/22nm", pi_error="net a/22nm: pi model c1 = -1 is negative")], [])
     with pytest.raises(bench.NetsBenchError):
         bench.figures([], [])
+
+
+# the pi Tcl form in OpenSTA
+
+def test_tcl_bound_just_inside_and_just_past():
+    assert TCL_BOUND_PCT == 1.0
+    assert tcl_passes(tcl("n", [0.999, -0.999]))
+    assert not tcl_passes(tcl("n", [0.5, 1.001]))
+    assert not tcl_passes(tcl("n", [-1.001, 0.5]))
+    assert tcl_passes([])
+
+
+def test_worst_tcl_arrival_and_least_reference_in_both_orders():
+    first = result("a/22nm", tcl_pct=(0.2, -0.6), violations=3)
+    second = result("b/22nm", tcl_pct=(0.4, 0.1), violations=1)
+    second.tcl[1].reference = second.tcl[1].value = 20e-12
+    for order in ([first, second], [second, first]):
+        values, where = bench.figures(order, [])
+        assert values["tcl_arrival_pct"] == pytest.approx(0.6, rel=1e-9)
+        assert where["tcl_arrival_pct"] == "a/22nm tcl arrival at load_s1/A rise max"
+        assert values["tcl_arrival_min_ps"] == pytest.approx(20.0, rel=1e-12)
+        assert values["tcl_nets"] == 2
+        assert values["limit_violations"] == 4
+
+
+def test_net_with_a_tcl_form_and_no_comparison_fails():
+    untimed = result("b/22nm")
+    untimed.tcl = []
+    for order in ([result("a/22nm"), untimed], [untimed, result("a/22nm")]):
+        with pytest.raises(bench.NetsBenchError, match="not timed against the detailed RC SPEF "
+                                                       "on b/22nm$"):
+            bench.figures(order, [])
+
+
+def test_bench_without_any_tcl_form_fails():
+    with pytest.raises(bench.NetsBenchError, match="timed no pi Tcl form"):
+        bench.figures([result("a/22nm", tcl_pct=None)], [])
+
+
+INPUT, DRIVER = ("drv", "A"), ("drv", "Y")
+LOADS = (("load_s1", "A"), ("load_s2", "A"))
+KEYS = [("rise", "min"), ("rise", "max"), ("fall", "min"), ("fall", "max")]
+
+
+class Timed:
+    label = "fork/45nm"
+
+    def reading_case(self):
+        return ReadingCase(module="fork_45nm", expected=frozenset({"a"}),
+                           written=frozenset({"drv/Y"}), input_pin=INPUT, driver_pin=DRIVER,
+                           load_pins=LOADS, pi_low_ff=60.0, pi_high_ff=70.0, slew_ps=30.0)
+
+
+def arrivals(scale, leave_out=None):
+    """Arrivals in ps, each pin and edge its own value."""
+    pins = ["drv/Y", "load_s1/A", "load_s2/A"]
+    return {pin: {key: (10.0 * (p + 1) + k) * scale for k, key in enumerate(KEYS)}
+            for p, pin in enumerate(pins) if pin != leave_out}
+
+
+def test_tcl_comparisons_by_hand():
+    reads = {"detailed_rc": Reading(arrivals=arrivals(1.0)),
+             "pi_tcl": Reading(arrivals=arrivals(1.005))}
+    found = tcl_comparisons(Timed(), reads)
+    assert len(found) == 3 * 4
+    assert {c.where for c in found} == {f"{pin} {edge} {analysis}"
+                                        for pin in ("drv/Y", "load_s1/A", "load_s2/A")
+                                        for edge, analysis in KEYS}
+    far = next(c for c in found if c.where == "load_s2/A fall max")
+    # 30 + 3 ps against 1.005 times that, in s
+    assert (far.value, far.reference) == pytest.approx((33.165e-12, 33e-12), rel=1e-12)
+    assert all(c.error_pct == pytest.approx(0.5, rel=1e-9) for c in found)
+    assert all(c.net == "fork/45nm" and c.what == "tcl arrival" for c in found)
+
+
+def test_tcl_comparisons_without_a_tcl_form_are_none():
+    assert tcl_comparisons(Timed(), {"detailed_rc": Reading(arrivals=arrivals(1.0))}) == []
+
+
+@pytest.mark.parametrize("form", ["pi_tcl", "detailed_rc"])
+@pytest.mark.parametrize("pin", ["drv/Y", "load_s2/A"])
+def test_tcl_comparisons_missing_arrival_fails(form, pin):
+    reads = {"detailed_rc": Reading(arrivals=arrivals(1.0)),
+             "pi_tcl": Reading(arrivals=arrivals(1.0))}
+    reads[form] = Reading(arrivals=arrivals(1.0, leave_out=pin))
+    with pytest.raises(StaError, match=f"^net fork/45nm: no arrival at {pin} "):
+        tcl_comparisons(Timed(), reads)
+
+
+def summary(tcl_pct):
+    label = "fork/45nm"
+    models = SimpleNamespace(label=label, tree=SimpleNamespace(name="fork"),
+                             tech=SimpleNamespace(node_nm=45), sections=32, pi_error="",
+                             pi=PiModel(9.33e-15, 373.6, 55.4e-15), corner="tt_0p70v_25c")
+    folder = Path("build/nets/fork_45nm")
+    files = NetFiles(folder, folder / "fork_45nm.v",
+                     {form: folder / f"fork_45nm.{form}.spef" for form in FORMS},
+                     folder / "fork_45nm.reduced.spef", folder / "fork_45nm_pi.sp",
+                     folder / "fork_45nm.tt_0p70v_25c.pi.tcl")
+    played = [Comparison(label, f"{form} delay", "far", 20e-12, 20e-12) for form in FORMS]
+    reads = {"detailed_rc": Reading(), "pi_tcl": Reading()}
+    return write_summary(NetResult(models, files, played, pi(label, 1.0, 0.5), reads,
+                                   tcl(label, tcl_pct)))
+
+
+@pytest.mark.parametrize("tcl_pct", [(0.3, -0.7), (-0.7, 0.3)])
+def test_summary_names_the_worst_tcl_arrival_in_both_orders(tcl_pct):
+    lines, failed = summary(tcl_pct)
+    at = tcl_pct.index(-0.7)
+    assert ("  fork_45nm.tt_0p70v_25c.pi.tcl against fork_45nm.detailed_rc.spef in OpenSTA "
+            f"(dmp_ceff_elmore, 30 ps input slew): worst arrival -0.7000% at load_s{at}/A rise "
+            "max, within 1%") in lines
+    assert not failed
+
+
+@pytest.mark.parametrize("tcl_pct, missed", [((0.5, 0.999), False), ((0.5, 1.001), True),
+                                              ((-1.001, 0.5), True)])
+def test_summary_fails_a_tcl_arrival_past_the_bound(tcl_pct, missed):
+    lines, failed = summary(tcl_pct)
+    assert failed is missed
+    timed = [line for line in lines if " against fork_45nm.detailed_rc.spef " in line]
+    assert len(timed) == 1 and timed[0].endswith("past 1%" if missed else "within 1%")
+
+
+def test_violations_are_those_of_the_detailed_rc_run():
+    found = [Violation("slew", "load_s1/A", 627.83, 320.0, -307.83)]
+    reads = {"detailed_rc": Reading(violations=found),
+             "pi_tcl": Reading(violations=[Violation("slew", "load_s2/A", 1.0, 0.5, -0.5)])}
+    assert NetResult(None, None, [], [], reads).violations == found
+    assert NetResult(None, None, [], [], {}).violations == []
 
 
 # pending rows

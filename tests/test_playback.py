@@ -13,9 +13,11 @@ from jiffywire.spice.measure import spice_name
 from jiffywire.spice.runner import run_decks
 from jiffywire.technology import technology
 from jiffywire.tree import load_tree
+from jiffywire.writers.netlist import tree_netlist
 
 CASES = Path(__file__).parent / "cases"
 INV = "INVx1_ASAP7_75t_R"
+CORNER = "tt_0p70v_25c"
 
 # single load capacitor
 CAPACITANCE = 100e-15
@@ -64,17 +66,20 @@ def scaled_inductance(text, factor):
     return head + "*INDUC\n" + "\n".join(lines) + "\n*END\n" + end
 
 
-def test_detailed_spef_plays_back_as_the_tree(tmp_path):
+def test_detailed_spef_plays_back_as_the_tree(tmp_path, project_liberty):
     tree, tech = load_tree(CASES / "fork.json"), technology(45)
-    kit = find_kit()
-    models = net_models(tree, tech, INV, cell_pins(kit, INV), INV, cell_pins(kit, INV))
+    pins = cell_pins(find_kit(), INV)
+    netlist = tree_netlist(tree, tech.node_nm, INV, pins, INV, pins)
+    models = net_models(tree, tech, netlist, project_liberty, CORNER)
     files = write_files(models, tmp_path, "test_playback", "test")
     written = files.spef["detailed"]
     assert "*INDUC" in written.read_text()
     scaled = files.folder / "inductance_x1000.spef"
     scaled.write_text(scaled_inductance(written.read_text(), 1000.0))
 
-    decks = [tree_playback_deck(tree, tech, models.sections, inductance=True),
+    # the SPEF deck loads the sinks by their pins, so the tree deck must too
+    assert set(models.loads) == set(tree.sinks)
+    decks = [tree_playback_deck(tree, tech, models.sections, inductance=True, loads=models.loads),
              spef_playback_deck(models, written, "detailed"),
              spef_playback_deck(models, scaled, "inductance_x1000")]
     (reference, read_back, wrong), _ = run_decks(decks, tmp_path)

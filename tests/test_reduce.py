@@ -4,14 +4,18 @@ from pathlib import Path
 
 import pytest
 
+from jiffywire.drivers.liberty_header import read_pin_capacitance
 from jiffywire.moments import ConvergenceError, Ladder, ladder_moments, ladder_shape, tree_moments
+from jiffywire.nets import net_models
 from jiffywire.parasitics import per_unit_length, resistance
 from jiffywire.reduce import (PiModel, PiModelError, check_pi, pi_model, rc_admittance,
                               total_resistance)
 from jiffywire.technology import technology, with_width
 from jiffywire.tree import load_tree, parse_tree
+from jiffywire.writers.netlist import tree_netlist
 
 CASES = Path(__file__).parent / "cases"
+CORNER = "tt_0p70v_25c"
 
 
 def rc_line(sections, resistance=1.0, capacitance=1.0, inductance=0.0):
@@ -191,3 +195,42 @@ def test_rc_admittance_section_limit():
     with pytest.raises(ConvergenceError, match="tree 'line' at 22nm: .* still moving at "
                                                "8 sections"):
         rc_admittance(tree, tech, max_sections=8)
+
+
+# sinks loaded by their pins from the project's Liberty
+
+INV = "INVx1_ASAP7_75t_R"
+INV_PINS = {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+
+
+def loaded_models(case, node, liberty):
+    tree, tech = load_tree(CASES / f"{case}.json"), technology(node)
+    netlist = tree_netlist(tree, node, INV, INV_PINS, INV, INV_PINS)
+    return tree, tech, net_models(tree, tech, netlist, liberty, CORNER)
+
+
+def test_pi_capacitance_is_the_wire_and_the_pins(project_liberty):
+    tree, tech, models = loaded_models("fork", 45, project_liberty)
+    pin = read_pin_capacitance(project_liberty, INV, "A")
+    wire = total_capacitance(tree, tech)
+    assert models.pins == {"far": pin, "near": pin}
+    assert models.pi.c2 + models.pi.c1 == pytest.approx(wire + 2 * pin.capacitance,
+                                                        rel=1e-9, abs=0)
+    # the detailed SPEF's ladder holds the wire alone, because OpenSTA adds the pins itself
+    assert models.wire_capacitance == pytest.approx(wire, rel=1e-12, abs=0)
+
+
+def test_loaded_elmore_value_of_a_line_by_hand(project_liberty):
+    # every sink of the line carries CL, so sink i gains r' CL sum_k min(x_i, x_k)
+    # over the open line, r' being the resistance per metre
+    tree, tech, models = loaded_models("line", 22, project_liberty)
+    load = read_pin_capacitance(project_liberty, INV, "A").capacitance
+    open_line = tree_moments(tree, tech)
+    at = {sink: int(sink[1:]) * 1e-6 for sink in tree.sinks}
+    for sink, x in at.items():
+        added = resistance(tech) * load * sum(min(x, other) for other in at.values())
+        gained = models.elmore[sink] + open_line.m1[sink]
+        assert gained == pytest.approx(added, rel=1e-6, abs=0), sink
+    # the far end gains 2.5 mm of r' CL, 1 + 0.25 + 0.5 + 0.75 mm
+    assert models.elmore["n1000"] + open_line.m1["n1000"] == pytest.approx(
+        resistance(tech) * 2.5e-3 * load, rel=1e-6, abs=0)

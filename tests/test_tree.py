@@ -34,6 +34,7 @@ def test_bundled_trees_load():
     ("unknown_technology", r"tree: unknown technology 65"),
     ("tap_outside", r"segment 'trunk' tap #1: tap 't' at 12 um is not inside"),
     ("unknown_field", r"segment 'trunk': unknown field 'layer'"),
+    ("newline_name", r"segment 'arm': 'child' must be a name of letters, digits and '_'"),
 ])
 def test_garbled_tree_names_the_record(case, message):
     with pytest.raises(TreeError, match=message):

@@ -1,6 +1,7 @@
 import re
 import sys
 import time
+from pathlib import Path
 
 from jiffywire import nets
 from jiffywire.benches import report
@@ -9,9 +10,15 @@ from jiffywire.drivers import kit as kits
 from jiffywire.pending import PendingError, read_pending
 from jiffywire.spice.decks import PLAYBACK_RESISTANCE, PLAYBACK_SLEW
 from jiffywire.technology import technology
+from jiffywire.tree import load_tree
 
-# the bundled nets are driven and loaded by the kit's x1 inverter
+# the bundled nets are driven and loaded by the kit's x1 inverter, with the
+# project's Liberty of the kit's own typical conditions
 DRIVER = LOAD = "INVx1_ASAP7_75t_R"
+CORNER = nets.DEFAULT_CORNER
+# every bundled tree loads INVx1 past its max_capacitance, so OpenSTA
+# extrapolates its tables there; this net lies inside them
+EXTRA_TREES = ("branch",)
 COMMAND = "jiffy-wire bench nets"
 _QUOTED_DELAY = re.compile(r"delay ([+-]\d+\.\d+)%")
 
@@ -20,9 +27,13 @@ class NetsBenchError(RuntimeError):
     pass
 
 
+def log_line(log):
+    return lambda line: print(line, file=log, flush=True)
+
+
 def bundled_pairs(cases):
-    return [(tree, technology(node_nm)) for tree in bundled_trees(cases)
-            for node_nm in tree.technologies]
+    trees = bundled_trees(cases) + [load_tree(Path(cases) / f"{name}.json") for name in EXTRA_TREES]
+    return [(tree, technology(node_nm)) for tree in trees for node_nm in tree.technologies]
 
 
 def pi_row(result):
@@ -87,10 +98,18 @@ def figures(results, problems):
     slews = [c for c in judged if c.what == "pi slew"]
     if not spef or not delays or not slews:
         raise NetsBenchError("the nets bench judged no sink or no pi model")
-    reads = [annotation for r in results for annotation in r.reads.values()]
+    untimed = [r.models.label for r in results if r.files.tcl is not None and not r.tcl]
+    if untimed:
+        raise NetsBenchError("the pi Tcl form was not timed against the detailed RC SPEF on "
+                             + ", ".join(untimed))
+    tcl = [c for r in results for c in r.tcl]
+    if not tcl:
+        raise NetsBenchError("the nets bench timed no pi Tcl form")
+    reads = [reading for r in results for reading in r.reads.values()]
     picked = {"spef_delay_pct": report.worst(spef, "error_pct"),
               "pi_delay_pct": report.worst(delays, "error_pct"),
-              "pi_slew_pct": report.worst(slews, "error_pct")}
+              "pi_slew_pct": report.worst(slews, "error_pct"),
+              "tcl_arrival_pct": report.worst(tcl, "error_pct")}
     values = {name: value for name, (value, _) in picked.items()}
     where = {name: f"{c.net} {c.what} at {c.where}" for name, (_, c) in picked.items()}
     values.update({
@@ -102,8 +121,11 @@ def figures(results, problems):
         "pi_models": len(delays),
         "pi_rejected": sum(bool(r.models.pi_error) for r in results),
         "pi_missed": sum(r.pi_missed for r in results),
+        "tcl_arrival_min_ps": min(c.reference for c in tcl) * 1e12,
+        "tcl_nets": sum(bool(r.tcl) for r in results),
         "files_read": len(reads),
         "files_failed": sum(not a.whole for a in reads),
+        "limit_violations": sum(len(r.violations) for r in results),
         "pending_mismatches": len(problems),
     })
     return values, where
@@ -111,7 +133,8 @@ def figures(results, problems):
 
 def net_table(results):
     lines = [f"{'net':<16} {'n':>4} {'c2 fF':>8} {'rpi ohm':>9} {'c1 fF':>8} {'pi delay %':>10} "
-             f"{'pi slew %':>9} {'spef worst %':>12} {'files':>5} {'read':<6} reduced model"]
+             f"{'pi slew %':>9} {'spef worst %':>12} {'tcl %':>8} {'files':>5} {'read':<6} "
+             f"{'limits':>6} reduced model"]
     for r in results:
         m = r.models
         pi = (f"{m.pi.c2 * 1e15:>8.3f} {m.pi.rpi:>9.1f} {m.pi.c1 * 1e15:>8.3f}" if m.pi
@@ -119,19 +142,21 @@ def net_table(results):
         errors = (f"{r.pi[0].error_pct:>+10.3f} {r.pi[1].error_pct:>+9.3f}" if r.pi
                   else f"{'-':>10} {'-':>9}")
         worst = max(abs(c.error_pct) for c in r.spef)
+        tcl = f"{max(abs(c.error_pct) for c in r.tcl):>8.4f}" if r.tcl else f"{'-':>8}"
         whole = "whole" if all(a.whole for a in r.reads.values()) else "FAILED"
         state = ("rejected" if m.pi_error else "withheld (pi miss)" if r.pi_missed
                  else "written")
-        lines.append(f"{m.label:<16} {m.sections:>4} {pi} {errors} {worst:>12.2e} "
-                     f"{len(r.reads):>5} {whole:<6} {state}")
+        lines.append(f"{m.label:<16} {m.sections:>4} {pi} {errors} {worst:>12.2e} {tcl} "
+                     f"{len(r.reads):>5} {whole:<6} {len(r.violations):>6} {state}")
     return lines
 
 
 def read_problems(results):
     lines = []
     for r in results:
-        for path, annotation in r.reads.items():
-            lines += [f"  {path}: {problem}" for problem in annotation.problems]
+        forms = r.files.sta_forms()
+        for form, reading in r.reads.items():
+            lines += [f"  {forms[form]}: {problem}" for problem in reading.problems]
     return lines or ["  none"]
 
 
@@ -141,7 +166,7 @@ def run(cases="tests/cases", build="build", pending="signoff/pending",
     kit = kits.find_kit()
     commit = report.commit()
     results, decks, fresh = nets.process_nets(bundled_pairs(cases), kit, DRIVER, LOAD, build,
-                                              COMMAND, commit)
+                                              COMMAND, commit, CORNER, log_line(log))
     problems = pending_mismatches(results, read_pending(pending))
     values, where = figures(results, problems)
 
@@ -150,11 +175,16 @@ def run(cases="tests/cases", build="build", pending="signoff/pending",
              f"nets bench: {len(results)} nets, driver and loads {DRIVER}, {decks} playback decks "
              f"({fresh} run, {decks - fresh} from the cache); playback driver a "
              f"{PLAYBACK_SLEW * 1e12:g} ps ramp behind {PLAYBACK_RESISTANCE:g} ohm, delays from "
-             "the ramp's 50%; OpenSTA reads the detailed RC and the reduced SPEF of each net with "
-             "the kit's TT Liberty",
+             f"the ramp's 50%, every sink loaded by its pin capacitance at {CORNER}; OpenSTA reads "
+             "the detailed RC SPEF and the pi Tcl form of each net, each in a fresh process, with "
+             f"the project's Liberty at {CORNER} under dmp_ceff_elmore and a "
+             f"{nets.STA_SLEW_PS:g} ps input slew",
              report.wall_time(started), "",
              "n: pi sections per piece of the detailed SPEF; pi errors at the driving point "
-             "against the full RLC tree; spef worst: both detailed forms at every sink", ""]
+             "against the full RLC tree; spef worst: both detailed forms at every sink; tcl: "
+             "worst |%| of OpenSTA's arrivals with the pi Tcl form against the detailed RC SPEF "
+             "(driver pin and loads, both edges, min and max); limits: max_capacitance and "
+             "max_transition violations, which make OpenSTA extrapolate", ""]
     lines += net_table(results)
     lines += ["", f"drivers that carry no wire by design, named by OpenSTA on every file "
                   f"(on {results[0].models.label}): {', '.join(expected)}",

@@ -153,6 +153,12 @@ def _liberty_cells(path, mtime_ns, size):
             tail = text[cut:]
 
 
+def liberty_cells(path):
+    """{cell: times its group opens} of one Liberty file."""
+    path = Path(path)
+    return _liberty_cells(str(path), *_stamp(path))
+
+
 def cell_flavour(cell):
     match = CELL_SUFFIX.match(cell)
     if match is None:

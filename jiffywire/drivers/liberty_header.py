@@ -395,3 +395,87 @@ def read_header(path):
     if not values["lu_table_template"]:
         raise LibertyHeaderError(f"{path}: lu_table_template is missing")
     return Header(**{f.name: values[f.name] for f in fields(Header)})
+
+
+# pin capacitance of a written library
+
+FARADS = {"ff": 1e-15, "pf": 1e-12}
+PIN_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+PIN_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
+
+
+@dataclass(frozen=True)
+class PinCapacitance:
+    """An input pin's `capacitance` (F), and the least and greatest of it,
+    its rise and fall values and their ranges; OpenSTA takes the range's
+    low end for min analysis."""
+    cell: str
+    pin: str
+    capacitance: float
+    least: float
+    greatest: float
+
+
+def _whole_text(path):
+    opener = gzip.open if str(path).endswith(".gz") else open
+    try:
+        with opener(path, "rt", encoding="utf-8", errors="replace") as stream:
+            return stream.read()
+    except OSError as error:
+        raise LibertyHeaderError(f"{path}: cannot read: {error}") from None
+
+
+def _pin_capacitance(path, cell, pin, statements, scale):
+    values, where = {}, f"cell {cell} pin {pin}"
+    for statement in statements:
+        if statement.name in PIN_CAPACITANCES:
+            if statement.kind != "simple":
+                raise LibertyHeaderError(f"{path}: line {statement.line}: {where}: "
+                                         f"{statement.name} garbled")
+            values.setdefault(statement.name, []).append(
+                (statement.line, _number(path, statement.line, statement.name, statement.value, 0)))
+        elif statement.name in PIN_RANGES:
+            if statement.kind != "complex" or len(statement.args) != 2:
+                raise LibertyHeaderError(f"{path}: line {statement.line}: {where}: "
+                                         f"{statement.name} is not (low, high)")
+            low, high = (_number(path, statement.line, statement.name, text, 0)
+                         for text in statement.args)
+            if high < low:
+                raise LibertyHeaderError(f"{path}: line {statement.line}: {where}: "
+                                         f"{statement.name} runs from {low} down to {high}")
+            values.setdefault(statement.name, []).append((statement.line, low))
+            values[statement.name].append((statement.line, high))
+    if "capacitance" not in values:
+        raise LibertyHeaderError(f"{path}: {where}: capacitance is missing")
+    capacitance = _once(path, f"{where} capacitance", values["capacitance"])
+    every = [value for found in values.values() for _, value in found]
+    return PinCapacitance(cell, pin, capacitance * scale, min(every) * scale, max(every) * scale)
+
+
+def read_pin_capacitance(path, cell, pin):
+    """The capacitance of one input pin of one cell in a Liberty file,
+    gzipped or plain, in the file's capacitive_load_unit turned into F."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyHeaderError(f"{path}: no such file")
+    header = read_header(path)
+    scale, unit = header.capacitive_load_unit
+    if unit.lower() not in FARADS:
+        raise LibertyHeaderError(f"{path}: capacitive_load_unit {unit} is not ff or pf")
+    parser = _Parser(_tokens(_whole_text(path), path), path)
+    parser.library()
+    while True:
+        token = parser.peek()
+        if token.kind == "end":
+            raise LibertyHeaderError(f"{path}: library is never closed")
+        if token.kind == "punct" and token.text == "}":
+            break
+        statement = parser.statement([f"library ({header.library})"])
+        if statement.kind != "group" or statement.name != "cell" or statement.args != (cell,):
+            continue
+        pins = [part for part in statement.body
+                if part.kind == "group" and part.name == "pin" and part.args == (pin,)]
+        if len(pins) != 1:
+            raise LibertyHeaderError(f"{path}: cell {cell} has {len(pins)} groups pin ({pin})")
+        return _pin_capacitance(path, cell, pin, pins[0].body, scale * FARADS[unit.lower()])
+    raise LibertyHeaderError(f"{path}: no cell {cell}")

@@ -77,6 +77,24 @@ def build_libraries(cell_names, corner_names, build="build", progress=print, kit
     return written, results
 
 
+def ensure_library(cell_names, corner_name, build="build", progress=print, kit_name="asap7"):
+    """The project's Liberty of one corner, characterised first where it is
+    missing or lacks one of `cell_names`. The cells that it held already
+    are characterised again beside them, mostly from the run cache, so
+    that the file keeps them."""
+    corner = corner_table.corner(corner_name)
+    path = library_path(build, corner)
+    held = list(kits.liberty_cells(path)) if path.is_file() else []
+    missing = [cell for cell in cell_names if cell not in held]
+    if missing:
+        if progress:
+            progress(f"{path}: " + ("has no " + ", ".join(missing) if held else "not built yet")
+                     + f"; characterising at {corner.name}")
+        build_libraries(held + [cell for cell in dict.fromkeys(missing)], [corner.name], build,
+                        progress, kit_name)
+    return path
+
+
 def midpoint_study(cell_names, corner_names, results, build="build", progress=print, kit_name="asap7"):
     """The grid rule's run: every table's bilinear value at the midpoints
     against ngspice, with the points that the rule would add. Writes

@@ -150,14 +150,23 @@ PLAYBACK_SLEW = 20e-12
 PLAYBACK_STEPS = 4000
 
 
-def playback_deck(name, what, tree, tech, network, drive, targets, slew_at=None):
+def pin_loads(loads):
+    """A capacitor (F) from each named tree node to ground, as the input
+    pin of the cell at a sink."""
+    return "\n".join(f"cpin_{spice_name(node)} {spice_name(node)} 0 {capacitance!r}"
+                     for node, capacitance in (loads or {}).items())
+
+
+def playback_deck(name, what, tree, tech, network, drive, targets, slew_at=None, loads=None):
     """`network` is the net's SPICE text and `drive` its driving-point
-    node. The delay to each target node is from the ramp's 50% to the
-    node's 50%, and the slew at `slew_at` is its 10 to 90% time. The
-    window comes from the tree and technology alone, so that every
-    playback of one net shares its time grid."""
+    node, and `loads` the pin capacitances (F) at its sinks, which the
+    network itself may hold instead. The delay to each target node is
+    from the ramp's 50% to the node's 50%, and the slew at `slew_at` is
+    its 10 to 90% time. The window comes from the tree, technology and
+    loads alone, so that every playback of one net shares its time grid."""
     ramp = PLAYBACK_SLEW / 0.8
-    settle = PLAYBACK_RESISTANCE * capacitance_bound(tree, tech) + time_constant_bound(tree, tech)
+    capacitance = capacitance_bound(tree, tech) + sum((loads or {}).values())
+    settle = PLAYBACK_RESISTANCE * capacitance + time_constant_bound(tree, tech)
     tstop = ramp + 4.0 * settle
     tmax = tstop / PLAYBACK_STEPS
     measures = [f"meas tran d_{node} trig v(src) val=0.5 rise=1 targ v({node}) val=0.5 rise=1"
@@ -174,13 +183,15 @@ def playback_deck(name, what, tree, tech, network, drive, targets, slew_at=None)
     return Deck(name, text, "values", tuple(results))
 
 
-def tree_playback_deck(tree, tech, sections, inductance=True):
-    """The full tree behind the playback driver, every sink's delay and
-    the driving point's delay and slew."""
+def tree_playback_deck(tree, tech, sections, inductance=True, loads=None):
+    """The full tree behind the playback driver with `loads` (F) at its
+    sinks, every sink's delay and the driving point's delay and slew."""
     root = spice_name(tree.root)
-    network = wire_model(tech) + "\n" + ladder(tree, sections, inductance)
+    network = "\n".join([wire_model(tech), ladder(tree, sections, inductance), pin_loads(loads)])
     form = "RLC" if inductance else "RC"
     return playback_deck(
         f"playback_tree_{tree.name}_{tech.node_nm}nm_{form.lower()}_{sections}",
-        f"tree {tree.name} at {tech.node_nm} nm, {form}, {sections} pi sections per piece",
-        tree, tech, network, root, [root] + [spice_name(s) for s in tree.sinks], slew_at=root)
+        f"tree {tree.name} at {tech.node_nm} nm, {form}, {sections} pi sections per piece, "
+        + ("sinks loaded by their pins" if loads else "sinks open"),
+        tree, tech, network, root, [root] + [spice_name(s) for s in tree.sinks], slew_at=root,
+        loads=loads)

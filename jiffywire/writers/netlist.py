@@ -55,7 +55,7 @@ class Netlist:
 
 
 def verilog_name(name):
-    if _SIMPLE.match(name) and name not in VERILOG_KEYWORDS:
+    if _SIMPLE.fullmatch(name) and name not in VERILOG_KEYWORDS:
         return name
     return f"\\{name} "
 

@@ -1,0 +1,376 @@
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from importlib import resources
+from pathlib import Path
+from string import Template
+
+from jiffywire.writers.pi import tcl_pin_name
+
+SECTIONS = ("annotation", "dcalc max", "dcalc min", "edges", "limits", "arrivals")
+MARK = "jiffy-wire: section "
+END = "jiffy-wire: end"
+EDGES = {"^": "rise", "v": "fall"}
+
+# report_dcalc and report_arrival print this many decimals, so c2 + c1 read
+# back is within one unit of the last of them of its true sum
+DIGITS = 4
+PRINT_ROUNDING_FF = 10.0 ** -DIGITS
+
+_NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+_FOUND = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
+_ENTRY = re.compile(r"^ (\S+)$")
+_LOAD = re.compile(r"^  (\S+)$")
+_ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
+_PI = re.compile(rf"^Pi model C2=({_NUMBER}) Rpi=({_NUMBER}) C1=({_NUMBER}), Ceff=({_NUMBER})$")
+_LOAD_CAPACITANCE = re.compile(rf"^\|\s+total_output_net_capacitance = ({_NUMBER})$")
+_DCALC_OTHER = [re.compile(pattern) for pattern in (
+    r"^Library: \S+$", r"^Cell: \S+$", r"^Arc sense: \S+$", r"^Arc type: \S+$",
+    rf"^P = {_NUMBER} V = {_NUMBER} T = {_NUMBER}$",
+    rf"^-+ input_net_transition = {_NUMBER}$",
+    rf"^\|(\s+{_NUMBER})+$", r"^v\s+-+$", rf"^{_NUMBER} \|(\s+{_NUMBER})+$",
+    rf"^Table value = {_NUMBER}$", rf"^PVT scale factor = {_NUMBER}$",
+    rf"^Delay = {_NUMBER}$", rf"^Slew = {_NUMBER}$", rf"^Driver waveform slew = {_NUMBER}$",
+    r"^\.+$")]
+_EDGE = re.compile(r"^(\S+) -> (\S+) (\S+)$")
+_WIRE_DELAY = re.compile(rf"^  ([\^v]) -> ([\^v]) ({_NUMBER}):({_NUMBER})$")
+_LIMIT_KIND = re.compile(r"^max (slew|capacitance)$")
+_LIMIT_HEAD = re.compile(r"^Pin\s+Limit\s+(Slew|Cap)\s+Slack$")
+_LIMIT_ROW = re.compile(rf"^(\S+)\s+({_NUMBER})\s+({_NUMBER})\s+({_NUMBER}) \((VIOLATED|MET)\)$")
+_RULE = re.compile(r"^-+$")
+_ARRIVAL_PIN = re.compile(r"^pin (\S+)$")
+_ARRIVAL = re.compile(rf"^ r ({_NUMBER}):({_NUMBER}) f ({_NUMBER}):({_NUMBER})$")
+
+
+class StaError(RuntimeError):
+    pass
+
+
+def sta_path():
+    path = shutil.which("sta")
+    if path is None:
+        raise StaError("OpenSTA (sta) is not on PATH")
+    return path
+
+
+@dataclass(frozen=True)
+class ReadingCase:
+    """What an OpenSTA run on one written net must show. Pins are
+    (instance, pin); `expected` holds the drivers that carry no wire by
+    design and `written` those of the nets that the files write. c2 + c1
+    must lie from `pi_low_ff` to `pi_high_ff`."""
+    module: str
+    expected: frozenset
+    written: frozenset
+    input_pin: tuple
+    driver_pin: tuple
+    load_pins: tuple
+    pi_low_ff: float
+    pi_high_ff: float
+    slew_ps: float
+
+    def arrival_pins(self):
+        return [self.driver_pin] + list(self.load_pins)
+
+
+def pi_total_bounds(wire_ff, pins, digits=DIGITS):
+    """Least and greatest c2 + c1 (fF) that OpenSTA may show for a net of
+    `wire_ff` loaded by `pins` (PinCapacitance): each pin counts anywhere
+    from its least to its greatest Liberty value, and c2 and c1 are each
+    rounded to `digits` decimals."""
+    rounding = 10.0 ** -digits
+    return (wire_ff + sum(p.least for p in pins) * 1e15 - rounding,
+            wire_ff + sum(p.greatest for p in pins) * 1e15 + rounding)
+
+
+@dataclass
+class Violation:
+    limit: str
+    pin: str
+    value: float
+    bound: float
+    slack: float
+
+    def text(self):
+        unit = "fF" if self.limit == "capacitance" else "ps"
+        name = "max_capacitance" if self.limit == "capacitance" else "max_transition"
+        return (f"{self.pin} {self.limit} {self.value:g} {unit} past its {name} of "
+                f"{self.bound:g} {unit}")
+
+
+@dataclass
+class Reading:
+    """What OpenSTA's reports on one written net showed, and every way in
+    which the log fails the reading check. `pi` and `loads` are keyed by
+    (analysis, output edge), `wires` by load pin and edge, `arrivals` by
+    pin and (edge, analysis)."""
+    unannotated: list = field(default_factory=list)
+    partial: dict = field(default_factory=dict)
+    pi: dict = field(default_factory=dict)
+    loads: dict = field(default_factory=dict)
+    wires: dict = field(default_factory=dict)
+    violations: list = field(default_factory=list)
+    arrivals: dict = field(default_factory=dict)
+    problems: list = field(default_factory=list)
+
+    @property
+    def whole(self):
+        return not self.problems
+
+
+def split_log(text, problems):
+    """{section: [(line number, text)]} of a log; a line outside every
+    section, a section given twice or missing, and a missing end fail."""
+    sections, current, ended = {}, None, False
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.rstrip()
+        if line == END:
+            ended = True
+            current = None
+            continue
+        if line.startswith(MARK):
+            name = line[len(MARK):]
+            if name not in SECTIONS:
+                problems.append(f"line {number}: unknown section '{name}'")
+            elif name in sections:
+                problems.append(f"line {number}: second '{name}' section")
+            current = name
+            sections.setdefault(name, [])
+            continue
+        if not line:
+            continue
+        if current is None or ended:
+            problems.append(f"line {number}: " + (line if line.startswith(("Warning", "Error"))
+                                                  else f"not read: {line}"))
+            continue
+        sections[current].append((number, line))
+    if not ended:
+        problems.append("the log is cut short before its end line")
+    for name in SECTIONS:
+        if name not in sections:
+            problems.append(f"no '{name}' section in the log")
+    return sections
+
+
+def _not_read(problems, number, line):
+    problems.append(f"line {number}: " + (line if line.startswith(("Warning", "Error"))
+                                          else f"not read: {line}"))
+
+
+def plain_name(name):
+    """The annotation report escapes brackets within a name (load\\[1\\]/Y),
+    where report_edges and the netlist's own names do not."""
+    return re.sub(r"\\(.)", r"\1", name)
+
+
+def read_annotation(lines, case, reading):
+    counts, current = {}, None
+    for number, line in lines:
+        found = _FOUND.match(line)
+        if found:
+            current = found.group(2)
+            if current in counts:
+                reading.problems.append(f"line {number}: second '{current}' list")
+            counts[current] = int(found.group(1))
+            continue
+        entry, load = _ENTRY.match(line), _LOAD.match(line)
+        if current == "unannotated" and entry:
+            reading.unannotated.append(plain_name(entry.group(1)))
+        elif current == "partially unannotated" and entry:
+            reading.partial[plain_name(entry.group(1))] = []
+        elif current == "partially unannotated" and load and reading.partial:
+            reading.partial[list(reading.partial)[-1]].append(plain_name(load.group(1)))
+        else:
+            _not_read(reading.problems, number, line)
+
+    for kind, listed in (("unannotated", reading.unannotated),
+                         ("partially unannotated", list(reading.partial))):
+        if kind not in counts:
+            reading.problems.append(f"no '{kind}' list in the annotation report")
+        elif counts[kind] != len(listed):
+            reading.problems.append(f"the annotation report counts {counts[kind]} {kind} drivers "
+                                    f"and lists {len(listed)}")
+    for driver, loads in reading.partial.items():
+        reading.problems.append(f"driver {driver} is partly annotated, loads without a wire: "
+                                + (", ".join(loads) or "none listed"))
+    named = set(reading.unannotated)
+    for driver in sorted(named & case.written):
+        reading.problems.append(f"driver {driver} of a written net is unannotated")
+    for driver in sorted(named - case.expected - case.written):
+        reading.problems.append(f"unannotated driver {driver} is outside the expected set")
+    for driver in sorted(case.expected - named):
+        reading.problems.append(f"expected unannotated driver {driver} is not named")
+    if len(named) != len(reading.unannotated):
+        reading.problems.append("a driver is named twice")
+
+
+def read_dcalc(lines, analysis, case, reading):
+    """Both arcs from the path input to the driver's output must carry a
+    pi model whose c2 + c1 is the wire and the sinks' pins."""
+    where = f"report_dcalc -{analysis}"
+    arc = None
+    for number, line in lines:
+        head = _ARC.match(line)
+        if head:
+            if (head.group(1), head.group(3)) != (case.input_pin[1], case.driver_pin[1]):
+                reading.problems.append(f"line {number}: {where}: arc {line} is not "
+                                        f"{case.input_pin[1]} to {case.driver_pin[1]}")
+            arc = (analysis, EDGES[head.group(4)])
+            if arc in reading.loads:
+                reading.problems.append(f"line {number}: {where}: output {arc[1]} given twice")
+            reading.loads[arc] = None
+            continue
+        pi, load = _PI.match(line), _LOAD_CAPACITANCE.match(line)
+        if (pi or load) and arc is None:
+            reading.problems.append(f"line {number}: {where}: {line} comes before any arc")
+        elif pi:
+            reading.pi[arc] = tuple(float(pi.group(k)) for k in (1, 2, 3))
+        elif load:
+            reading.loads[arc] = float(load.group(1))
+        elif not any(pattern.match(line) for pattern in _DCALC_OTHER):
+            _not_read(reading.problems, number, line)
+
+    for edge in EDGES.values():
+        key = (analysis, edge)
+        if key not in reading.loads:
+            reading.problems.append(f"{where}: no arc to the output {edge}")
+        elif key not in reading.pi:
+            shown = reading.loads[key]
+            reading.problems.append(
+                f"{where}: output {edge} has no pi model; it is loaded by "
+                + (f"{shown:g} fF" if shown is not None else "nothing shown")
+                + f", against {case.pi_low_ff:.4f} to {case.pi_high_ff:.4f} fF of wire and pins")
+        else:
+            c2, _, c1 = reading.pi[key]
+            if not case.pi_low_ff <= c2 + c1 <= case.pi_high_ff:
+                reading.problems.append(
+                    f"{where}: output {edge}: c2 + c1 = {c2 + c1:.4f} fF, outside "
+                    f"{case.pi_low_ff:.4f} to {case.pi_high_ff:.4f} fF of wire and pins")
+
+
+def read_edges(lines, case, reading):
+    """Every load must have a wire delay above zero on both edges, at min
+    and at max, and no other edge may leave the driver."""
+    loads = {"/".join(pin) for pin in case.load_pins}
+    target = None
+    for number, line in lines:
+        head, delay = _EDGE.match(line), _WIRE_DELAY.match(line)
+        if head:
+            target = head.group(2)
+            if head.group(1) != case.driver_pin[1] or head.group(3) != "wire":
+                reading.problems.append(f"line {number}: report_edges: {line} is not a wire "
+                                        f"from {case.driver_pin[1]}")
+            if target not in loads:
+                reading.problems.append(f"line {number}: report_edges: {target} is not a load "
+                                        "of the net")
+            if target in reading.wires:
+                reading.problems.append(f"line {number}: report_edges: {target} given twice")
+            reading.wires[target] = {}
+        elif delay and target is not None:
+            if delay.group(1) != delay.group(2):
+                reading.problems.append(f"line {number}: report_edges: a wire turns {line.strip()}")
+                continue
+            values = (float(delay.group(3)), float(delay.group(4)))
+            reading.wires[target][EDGES[delay.group(1)]] = values
+        else:
+            _not_read(reading.problems, number, line)
+
+    for load in sorted(loads):
+        found = reading.wires.get(load)
+        if found is None:
+            reading.problems.append(f"report_edges: load {load} has no wire edge")
+            continue
+        for edge in EDGES.values():
+            if edge not in found:
+                reading.problems.append(f"report_edges: load {load} has no {edge} wire delay")
+            elif min(found[edge]) <= 0:
+                reading.problems.append(f"report_edges: load {load} {edge} wire delay is "
+                                        f"{found[edge][0]:g}:{found[edge][1]:g} ps (min:max)")
+
+
+def read_limits(lines, reading):
+    kind = None
+    for number, line in lines:
+        head, row = _LIMIT_KIND.match(line), _LIMIT_ROW.match(line)
+        if head:
+            kind = head.group(1)
+        elif kind and (_LIMIT_HEAD.match(line) or _RULE.match(line)):
+            continue
+        elif kind and row:
+            if row.group(5) == "VIOLATED":
+                reading.violations.append(Violation(kind, row.group(1), float(row.group(3)),
+                                                    float(row.group(2)), float(row.group(4))))
+        else:
+            _not_read(reading.problems, number, line)
+
+
+def read_arrivals(lines, case, reading):
+    wanted = ["/".join(pin) for pin in case.arrival_pins()]
+    pin = None
+    for number, line in lines:
+        head, found = _ARRIVAL_PIN.match(line), _ARRIVAL.match(line)
+        if head:
+            pin = head.group(1)
+            if pin not in wanted or pin in reading.arrivals:
+                reading.problems.append(f"line {number}: arrivals: {pin} is not asked for once")
+        elif found and pin is not None and pin not in reading.arrivals:
+            rise_min, rise_max, fall_min, fall_max = (float(x) for x in found.groups())
+            reading.arrivals[pin] = {("rise", "min"): rise_min, ("rise", "max"): rise_max,
+                                     ("fall", "min"): fall_min, ("fall", "max"): fall_max}
+        else:
+            _not_read(reading.problems, number, line)
+    for name in wanted:
+        if name not in reading.arrivals:
+            reading.problems.append(f"arrivals: no arrival at {name}")
+
+
+def read_log(text, case):
+    reading = Reading()
+    sections = split_log(text, reading.problems)
+    read_annotation(sections.get("annotation", []), case, reading)
+    for analysis in ("max", "min"):
+        read_dcalc(sections.get(f"dcalc {analysis}", []), analysis, case, reading)
+    read_edges(sections.get("edges", []), case, reading)
+    read_limits(sections.get("limits", []), reading)
+    read_arrivals(sections.get("arrivals", []), case, reading)
+    return reading
+
+
+def parasitics_command(path):
+    """A SPEF is read, a Tcl form of the pi model is sourced."""
+    path = Path(path).resolve()
+    if path.suffix == ".spef":
+        return f"read_spef {{{path}}}"
+    if path.suffix == ".tcl":
+        return f"source {{{path}}}"
+    raise StaError(f"{path}: neither a SPEF nor a Tcl file")
+
+
+def reading_script(liberties, verilog, parasitics, case):
+    template = Template(resources.files("jiffywire.sta").joinpath("reading.tcl").read_text())
+    arrivals = "\n".join(f'puts {{pin {"/".join(pin)}}}\nreport_arrival {tcl_pin_name(*pin)} '
+                         f"-digits {DIGITS}" for pin in case.arrival_pins())
+    return template.substitute(
+        liberties="\n".join(f"read_liberty {{{Path(path).resolve()}}}" for path in liberties),
+        verilog=Path(verilog).resolve(), module=case.module,
+        parasitics=parasitics_command(parasitics), slew_ps=f"{case.slew_ps:g}",
+        input_pin=tcl_pin_name(*case.input_pin), driver_pin=tcl_pin_name(*case.driver_pin),
+        digits=DIGITS, arrivals=arrivals)
+
+
+def check_reading(liberties, verilog, parasitics, folder, case):
+    """One fresh OpenSTA process on one written file in `folder`, which
+    keeps its script and log; a non-zero exit is a problem too."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / f"{Path(parasitics).name}.sta.tcl"
+    script.write_text(reading_script(liberties, verilog, parasitics, case))
+    run = subprocess.run([sta_path(), "-no_init", "-no_splash", "-exit", script.name],
+                         cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = run.stdout + run.stderr
+    (folder / f"{Path(parasitics).name}.log").write_text(log)
+    reading = read_log(log, case)
+    if run.returncode != 0:
+        reading.problems.append(f"OpenSTA exited with status {run.returncode}")
+    return reading
