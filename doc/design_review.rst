@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-A design review of the plan found thirteen faults before any design work, and a second reading of the plan raised five further cases. A second review round after Release 1 found six more, D1 to D6, and a third round before Release 3 found E1 to E6. Building the nets found B1. Each round changed the plan where its findings fell. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at the commits named in ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``.
+A design review of the plan found thirteen faults before any design work, and a second reading of the plan raised five further cases. A second review round after Release 1 found six more, D1 to D6, and a third round before Release 3 found E1 to E6. Building the nets found B1, and a fourth round at the review of Release 3's first landings found F1 to F5. Each round changed the plan where its findings fell. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at the commits named in ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``.
 
 First review
 ------------
@@ -44,7 +44,7 @@ First review
      - high
      - A load without ``*RC`` gets zero wire delay in OpenSTA without a message.
      - The writer raises an error naming the net and load.
-     - ``test_spef.py::test_reduced_spef_load_without_a_value_fails`` (a missing, None, nan, negative or infinite value names the net and load), and ``test_annotation.py::test_reduced_spef_without_one_rc_line_fails``, in which OpenSTA reports the driver partly annotated and the reading check fails.
+     - ``test_spef.py::test_reduced_spef_load_without_a_value_fails`` (a missing, None, nan, negative or infinite value names the net and load), and ``test_reading.py::test_reduced_spef_without_one_rc_line_fails``, in which OpenSTA reports the driver partly annotated and the reading check fails.
    * - R7
      - medium
      - OpenSTA drops ``*INDUC`` silently, so a writer's inductance slip passes.
@@ -187,7 +187,7 @@ Before the Release 3 work was handed out, one reviewer with the requirements, th
      - high
      - ``report_parasitic_annotation -report_unannotated`` names the input port and each load cell's output even with a correct SPEF, because those nets carry no wire. Held at zero, the reading row would fail on every net.
      - The reading check requires that no driver of a written net is named, fully or partly, and that the drivers named are exactly the input ports and the load outputs (``Netlist.unwired_drivers``).
-     - ``test_annotation.py::test_extra_driver_in_the_netlist_fails`` adds a real second path from an input port through a cell to an output port, and the check fails on both of its drivers. ``test_expected_set_without_a_load_output_fails`` and the committed logs in ``tests/cases/sta/`` cover a missing driver, a written net's driver, a partly annotated driver, a warning, an error, an unread line and a cut report. The bench's ``spef_read`` row holds the count of failed files at 0.
+     - ``test_reading.py::test_extra_driver_in_the_netlist_fails`` adds a real second path from an input port through a cell to an output port, and the check fails on both of its drivers. ``test_expected_set_without_a_load_output_fails`` and the committed logs in ``tests/cases/sta/`` cover a missing driver, a written net's driver, a partly annotated driver, a warning, an error, an unread line and a cut report. The bench's ``spef_read`` row holds the count of failed files at 0.
    * - E2
      - high
      - Yosys's ``abc`` refuses a library of one cell class ("only 1 cell classes") and of two, so an INVx1-only library at nine corners, or a BUFx8 and NAND2x2 library, could not be mapped, against the rule that every written library is mapped.
@@ -198,6 +198,46 @@ Before the Release 3 work was handed out, one reviewer with the requirements, th
      - signoff runs the nominal and sensitivity benches side by side in one checkout, and each bench's pool named its run folders ``build/runs/worker1`` to ``workerN``, so two ngspice processes could share a run folder. One cold sign-off run failed its spec and faults stages beside another checkout's CI and passed when run again.
      - Each pool takes a folder of its own under ``build/runs`` (``tempfile.mkdtemp`` with the process id in its prefix), and its workers number within it. The folder is removed after a pool succeeds and kept with its logs after a failure.
      - ``test_runner.py::test_two_processes_share_one_build_folder`` runs two processes at once on one build folder, each with twelve decks of one name and resistances that differ between the processes, and checks every delay. With the old folder names the same test failed on every one of three runs (a delay of 1.428 ns where 0.700 ns was due). ``test_failed_pool_keeps_its_run_folder`` covers the kept logs.
+
+Fourth review round
+-------------------
+
+Two probes at the review of the drivers and nets issues ran the written files through OpenSTA as a user would, one of them against transistor-level ngspice on nets that the project had never seen. One reviewer with the requirements, the plan and the change then worked cases through it with OpenSTA probes. The figures in the failing cases are the review's. The repairs below were measured on the project's own runs, named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - OpenSTA 3.1.0 keeps a reduced SPEF's pi model under the rising output edge at max only. On a 95 um net at 22 nm behind INVx1 at TT 25 C, ``A ^ -> Y v`` was loaded by 1.23 fF of pins, and none of 72 falling sink delays came within 5% of ngspice (30 to 99% low). OpenSTA printed nothing, its annotation report called each net annotated, and the reading check passed every reduced file.
+     - The pi model reaches OpenSTA as ``sta::set_pi_model`` and ``sta::set_elmore`` in ``MODULE.CORNER.pi.tcl``, which set both edges at min and max. The reduced SPEF is still written, for tools that read ``*R_NET`` whole, and is no longer given to OpenSTA.
+     - ``test_reading.py::test_opensta_reads_the_reduced_spef_at_rise_max_only`` runs OpenSTA on a written reduced SPEF and requires the reading check to fail on the falling edge; it fails, and says why, if a later OpenSTA reads both edges. ``test_reduced_spef_log_fails_at_the_pins_alone`` holds the same on the committed log. ``test_opensta_reads_the_written_form_whole[pi_tcl]`` and the ``spef_read`` and ``pi_tcl_pct`` rows cover the Tcl form.
+   * - F2
+     - high
+     - OpenSTA takes a pi model as the driver's whole load and adds no pin capacitance. A wire-only pi made both sinks of the same net 6.1% early on both edges against the detailed RC SPEF.
+     - The pi model and the Elmore values count each sink's pin capacitance from the corner's Liberty at its node, so the Tcl form and the reduced SPEF are written for one corner. The playback loads the full tree's sinks with the same pins.
+     - ``test_reduce.py::test_pi_capacitance_is_the_wire_and_the_pins`` holds c2 + c1 to the wire plus the pins. The ``pi_tcl_pct`` row holds OpenSTA's arrivals with the Tcl form to those with the detailed RC SPEF within 1% on both edges at min and max (0.030% at worst on 14 nets, ``jiffy-wire bench nets`` at 9fa804f), and the fault ``pi_tcl_units`` (capacitances in pF where fF are written) must fail it.
+   * - F3
+     - medium
+     - The reading check proved annotation, not use. ``report_dcalc`` prints nothing for a wire arc, and its Delay line under ``arnoldi`` is a table lookup at the full capacitance (83.62 ps) while the arrival timed at the driver was 73.29 ps.
+     - Each reading run also prints ``report_dcalc`` of the driver's arc at min and at max, ``report_edges`` from the driver and the arrivals. Both output edges must show a pi model whose c2 + c1 is the wire and the pins, and every load must have a wire delay above zero on both edges. Delays are read from ``report_edges`` and ``report_arrival`` only.
+     - Committed logs in ``tests/cases/sta/`` with an edge at the pins alone (``reduced.txt``), a load at 0.0000 (``zero_wire.txt``), an empty ``report_edges`` (``no_edges.txt``), a missing section (``no_dcalc_min.txt``) and a garbled line in every section, each of which must fail (``test_reading.py``).
+   * - F4
+     - medium
+     - Switching from ``dmp_ceff_elmore`` to ``dmp_ceff_two_pole`` in one session reused the first reduction, and every load got zero wire delay. ``dmp_ceff_two_pole`` gives the Tcl form's loads zero wire delay and ``arnoldi`` ignores the Tcl form. Reading an arrival before any report crashed OpenSTA. On the detailed RC SPEF ``arnoldi`` missed 6 of 16 sink delays on the 22 nm net (up to +7.1%), where ``dmp_ceff_elmore`` held all.
+     - One OpenSTA process per file and calculator, arrivals read after the reports, and the Tcl form under ``dmp_ceff_elmore`` only. The rules and the probe are in ``doc/nets.rst``. The calculator for the detailed SPEF in the driver-plus-wire row is chosen by measurement when that row is built.
+     - ``doc/probes/opensta_runs/calculators.py`` shows the first three on ``branch`` at 22 nm (run at 9fa804f). ``jiffywire/sta/reading.py`` starts a fresh process for each file. The calculator choice stands in ``signoff/pending`` under ``unbuilt:nets:driver_plus_wire``.
+   * - F5
+     - medium
+     - The README's example (``fork`` at 45 nm behind INVx1) loads 63.5 fF on a table that ends at 46.08 fF, and OpenSTA extrapolated without a message.
+     - ``jiffy-wire write`` runs ``report_check_types -max_capacitance -max_slew -violators`` with the project's Liberty of its corner and prints each violation with its value and limit. The README's example is ``branch``, which passes, and the README shows a violation on ``fork``.
+     - ``test_cli.py::test_write_prints_the_drivers_max_capacitance_violation`` and ``test_write_within_the_limits_prints_no_violation``. The nets bench reports the count (132 on the 15 bundled trees, none on ``branch``).
 
 Found while building
 --------------------
@@ -215,4 +255,4 @@ Found while building
      - high
      - A detailed SPEF with each inductor in series with its resistor, as IEEE 1481 reads two-terminal elements, is read by OpenSTA with ``*INDUC`` dropped and so with every series branch open. The loads then hang off an open branch and OpenSTA reports the driver partly unannotated. Finding R7 had assumed that only the inductance would be lost.
      - The detailed SPEF is written in two forms. ``MODULE.detailed.spef`` keeps the inductors in series and is played back in ngspice. ``MODULE.detailed_rc.spef`` is the same tree without them and is the form that OpenSTA reads. Inductance reaches OpenSTA only through the SDF, as the plan has it.
-     - ``test_annotation.py::test_detailed_rlc_spef_leaves_loads_on_an_open_branch``; the ``spef_playback_pct`` row covers both forms.
+     - ``test_reading.py::test_detailed_rlc_spef_leaves_loads_on_an_open_branch``; the ``spef_playback_pct`` row covers both forms.

@@ -1,7 +1,7 @@
 Nets
 ====
 
-For each net jiffy-wire writes the files that a timing flow reads: a Verilog netlist of the driver, the net and its loads, a detailed SPEF of the discretised tree, a reduced SPEF with the driving-point pi model and one Elmore delay per load, and the pi model as a SPICE subcircuit. Every file is checked when it is written. ngspice plays each model back against the full tree, and OpenSTA must read each file that it is given with nothing left unannotated.
+For each net jiffy-wire writes the files that a timing flow reads: a Verilog netlist of the driver, the net and its loads, a detailed SPEF of the discretised tree, the driving-point pi model with one Elmore delay per load (as OpenSTA commands, as a reduced SPEF and as a SPICE subcircuit), and a summary of the checks. Every file is checked when it is written. ngspice plays each model back against the full tree, and OpenSTA must read each file that it is given whole, use it on both output edges at min and at max, and time it.
 
 .. list-table::
    :header-rows: 1
@@ -12,26 +12,32 @@ For each net jiffy-wire writes the files that a timing flow reads: a Verilog net
    * - ``MODULE.v``
      - the driver cell, the tree's net, one load cell per sink
      - OpenSTA, Yosys
-   * - ``MODULE.detailed.spef``
-     - ``*D_NET`` of the tree with ``*CAP``, ``*RES`` and ``*INDUC``, each inductor in series with its resistor
-     - ngspice playback, and any tool that takes inductance
    * - ``MODULE.detailed_rc.spef``
-     - the same ``*D_NET`` without inductors
-     - OpenSTA
+     - ``*D_NET`` of the tree with ``*CAP`` and ``*RES``, without inductors
+     - OpenSTA, under any delay calculator
+   * - ``MODULE.CORNER.pi.tcl``
+     - ``sta::set_pi_model`` and ``sta::set_elmore`` for every load, with the pins of the corner's Liberty counted
+     - OpenSTA under ``dmp_ceff_elmore`` only
+   * - ``MODULE.detailed.spef``
+     - the same ``*D_NET`` with ``*INDUC``, each inductor in series with its resistor
+     - ngspice playback, and tools that take inductance; not OpenSTA
    * - ``MODULE.reduced.spef``
-     - ``*R_NET`` with ``*C2_R1_C1`` and ``*RC`` at every load
-     - OpenSTA
+     - ``*R_NET`` with ``*C2_R1_C1`` and ``*RC`` at every load, for the corner named in its header
+     - tools that read ``*R_NET`` whole; not OpenSTA
    * - ``MODULE_pi.sp``
      - the pi model as ``.subckt MODULE_pi drive``
      - ngspice
+   * - ``MODULE.summary.txt``
+     - the lines that ``jiffy-wire write`` prints
+     - the user
 
-``MODULE`` is the tree's name and technology node, as ``line_22nm``. One tree is written by
+``MODULE`` is the tree's name and technology node, as ``branch_45nm``, and ``CORNER`` a corner of ``signoff/corners/asap7.toml``. A user gives OpenSTA the Verilog with either the detailed RC SPEF or the pi Tcl form. The detailed RC SPEF is the main input, because OpenSTA reduces it for every delay calculator and both analyses. The Tcl form is the reduced model for OpenSTA, and holds only for the corner whose Liberty it was computed with. The reduced SPEF is not given to OpenSTA, which keeps its pi model for one output edge only (see below). One tree is written by
 
 ::
 
-    jiffy-wire write tests/cases/fork.json --technology 45 --driver INVx1_ASAP7_75t_R --load INVx1_ASAP7_75t_R
+    jiffy-wire write tests/cases/branch.json --technology 45 --driver INVx1_ASAP7_75t_R --load INVx1_ASAP7_75t_R
 
-The driver's inputs become input ports named after its pins in lower case, and the first of them carries the path. Its output drives the net, which takes the tree's name. Each sink is the input of an instance ``load_SINK`` of the load cell, whose output drives the output port ``y_SINK``. A load cell must have one input. Pin names and directions come from the kit's LEF. The command prints each file with the result of its checks. It exits with 1 when the reduced model is withheld or a check fails, and with 2 on a bad tree file, an unknown technology or a cell that the kit does not hold.
+The driver's inputs become input ports named after its pins in lower case, and the first of them carries the path. Its output drives the net, which takes the tree's name. Each sink is the input of an instance ``load_SINK`` of the load cell, whose output drives the output port ``y_SINK``. A load cell must have one input. Pin names and directions come from the kit's LEF. ``--corner`` names the project's Liberty that OpenSTA reads and whose pin capacitances the pi model counts (tt_0p70v_25c by default). Where ``build/lib/CORNER/`` lacks that Liberty, or the Liberty lacks the driver or the load, the cells are characterised at that corner first, together with those that the file already holds. The command prints each file with the result of its checks and writes the same lines to ``MODULE.summary.txt``. It exits with 1 when the reduced model is withheld or a check fails, and with 2 on a bad tree file, technology, corner or cell.
 
 Pi model
 --------
@@ -56,39 +62,52 @@ The reduced model is the driving-point pi network of O'Brien and Savarino ("Mode
 
 The names are OpenSTA's (``set_pi_model drvr_pin c2 rpi c1``) and SPEF's ``*C2_R1_C1``, which both put the driving-point capacitor first. The moments are those of the RC tree, with the inductance left out. RLC admittance moments give negative elements on short inductive nets (c1 = -6.42 fF on a 50 um net at 45 nm in ``tests/test_reduce.py``), and OpenSTA reads such a model without a message. The sections per piece are doubled until y2 and y3 move less than 0.01%.
 
-Each element must be finite and non-negative, and rpi must not exceed the net's total wire resistance. A net that fails gets no reduced SPEF and no pi subcircuit, is named by the command, and stands in ``signoff/pending`` under ``nets:pi_check``. For a uniform open RC line of total R and C, y1 = C, y2 = -RC^2/3 and y3 = 2R^2C^3/15, so c2 = C/6, rpi = 12R/25 and c1 = 5C/6. ``tests/test_reduce.py`` holds this hand calculation.
+OpenSTA takes a pi model as the driver's whole load and adds no pin capacitance to it. Each sink's input-pin capacitance (the Liberty's ``capacitance`` of the load cell's pin at the chosen corner) is therefore placed at its node before the moments are taken, for the pi model and for each load's Elmore delay alike, so c2 + c1 is the wire capacitance plus the pins. A wire-only pi made both sinks of a 95 um net at 22 nm about 6% early against the detailed SPEF (finding F2 of ``doc/design_review.rst``). The reduced models are therefore written for one corner, which their headers name.
+
+Each element must be finite and non-negative, and rpi must not exceed the net's total wire resistance. A net that fails gets no reduced model in any form, is named by the command, and stands in ``signoff/pending`` under ``nets:pi_check``. For a uniform open RC line of total R and C, y1 = C, y2 = -RC^2/3 and y3 = 2R^2C^3/15, so c2 = C/6, rpi = 12R/25 and c1 = 5C/6. ``tests/test_reduce.py`` holds this hand calculation.
+
+Pi model in Tcl
+---------------
+
+``MODULE.CORNER.pi.tcl`` gives the pi model to OpenSTA as commands, to be sourced after ``link_design``:
+
+::
+
+    set_cmd_units -time ps -capacitance fF -resistance kohm
+    sta::set_pi_model drv/Y 2.74391158 0.111153855 17.9463435
+    sta::set_elmore drv/Y load_east_end/A 2.36513301
+    sta::set_elmore drv/Y load_west_end/A 2.20251933
+
+Both commands exist in OpenSTA 3.1.0 only with the ``sta::`` prefix. Each sets the rising and the falling edge, and without ``-min`` or ``-max`` both analyses. ``set_pi_model`` comes first, because a ``set_elmore`` before it is dropped and the driver then shows as partly unannotated. The file states its own units, so that it means the same after any Liberty, and ``set_cmd_units`` holds for the rest of the session. Pins are named as OpenSTA names them, with brackets, ``*``, ``?`` and ``/`` within a name escaped and the whole braced (``{load\[1\]/A}``). The elements and the Elmore values are those of the reduced SPEF, with nine significant digits. The form is timed under ``dmp_ceff_elmore`` only (see OpenSTA runs).
 
 Detailed SPEF
 -------------
 
-The detailed SPEF is the ladder of the model itself: every piece of wire between two tree nodes is cut into the sections at which the moments converged (32 per piece on most bundled trees and 128 on ``stubs``), each a symmetric pi of C/2, R, L and C/2. Node 0 of the ladder is the driver's output pin and each sink is its load's input pin. Every other node is ``NET:K``. The coupling capacitance 2Cc to the two neighbours is written to ground, as the model counts it with quiet neighbours, and the file's header comment says so.
+The detailed SPEF is the ladder of the model itself: every piece of wire between two tree nodes is cut into the sections at which the moments converged (32 per piece on most bundled trees, 64 on ``branch`` and 128 on ``stubs``), each a symmetric pi of C/2, R, L and C/2. Node 0 of the ladder is the driver's output pin and each sink is its load's input pin. Every other node is ``NET:K``. The coupling capacitance 2Cc to the two neighbours is written to ground, as the model counts it with quiet neighbours, and the file's header comment says so. The pins are not in the detailed SPEF, because OpenSTA adds them from the Liberty.
 
 Every SPEF carries ``*T_UNIT 1 PS``, ``*C_UNIT 1 FF``, ``*R_UNIT 1 KOHM`` and ``*L_UNIT 1 HENRY``. OpenSTA stops reading a file that lacks ``*L_UNIT``. Values are written with nine significant digits. A negative or non-finite element stops the writer with the net's name.
 
-The two forms differ only in the inductors. In ``MODULE.detailed.spef`` each section's R runs to a node of its own and its L from there to the next ladder node, as IEEE 1481 reads a netlist of two-terminal elements. OpenSTA drops ``*INDUC`` without a message, and with it every series inductor, so the loads of that form hang off an open branch and OpenSTA reports the driver partly unannotated (``tests/test_annotation.py``). OpenSTA is therefore given ``MODULE.detailed_rc.spef``, the same tree with each R running straight to the next node. Inductance reaches OpenSTA only through the SDF.
+The two forms differ only in the inductors. In ``MODULE.detailed.spef`` each section's R runs to a node of its own and its L from there to the next ladder node, as IEEE 1481 reads a netlist of two-terminal elements. OpenSTA drops ``*INDUC`` without a message, and with it every series inductor, so the loads of that form hang off an open branch and OpenSTA reports the driver partly unannotated (``tests/test_reading.py``). OpenSTA is therefore given ``MODULE.detailed_rc.spef``, the same tree with each R running straight to the next node. Inductance reaches OpenSTA only through the SDF.
 
-A short excerpt of a detailed SPEF (``doc/samples/fork_45nm.detailed.spef`` holds the whole file, and ``fork_45nm.detailed_rc.spef`` its RC form):
+A short excerpt of a detailed SPEF (``doc/samples/branch_45nm.detailed.spef`` holds the whole file, and ``branch_45nm.detailed_rc.spef`` its RC form):
 
 ::
 
-    *D_NET fork 63.4814387
+    *D_NET branch 19.4604791
     *CONN
     *I drv:Y O
-    *I load_far:A I
-    *I load_near:A I
+    *I load_east_end:A I
+    *I load_west_end:A I
     *CAP
-    1 drv:Y 0.240055252
-    2 fork:1 0.480110503
-    ...
-    *RES
-    1 drv:Y fork:2 0.00664437586
+    1 drv:Y 0.0720165755
+    2 branch:1 0.144033151
     ...
     *INDUC
-    1 fork:2 fork:1 1.0535483e-11
+    1 branch:2 branch:1 2.65312638e-12
     ...
     *END
 
-The net takes its name from the tree. ``fork`` is a Verilog keyword, so the netlist writes it escaped (``\fork``) while the SPEF writes it plain, and OpenSTA joins the two.
+The net takes its name from the tree. A tree named as a Verilog keyword (``fork``) is written escaped in the netlist (``\fork``) and plain in the SPEF, and OpenSTA joins the two.
 
 Reduced SPEF
 ------------
@@ -97,32 +116,92 @@ The reduced SPEF holds one ``*R_NET`` per net: ``*DRIVER`` and ``*CELL`` name th
 
 ::
 
-    *R_NET fork 63.4814387
+    *R_NET branch 20.6902551
     *DRIVER drv:Y
     *CELL INVx1_ASAP7_75t_R
-    *C2_R1_C1 9.24424149 0.37023401 54.2371972
+    *C2_R1_C1 2.74391158 0.111153855 17.9463435
     *LOADS
-    *RC load_far:A 24.6429018
-    *RC load_near:A 20.9355727
+    *RC load_east_end:A 2.36513301
+    *RC load_west_end:A 2.20251933
     *END
 
-``doc/samples/fork_45nm.reduced.spef`` holds the whole file, and ``fork_45nm_pi.sp`` and ``fork_45nm.v`` the pi subcircuit and the netlist of the same net. All five samples were written by ``jiffy-wire write tests/cases/fork.json --technology 45 --driver INVx1_ASAP7_75t_R --load INVx1_ASAP7_75t_R`` at commit 67b7aab.
+OpenSTA 3.1.0 keeps the pi model of an ``*R_NET`` under the rising output edge at max only (its SPEF reader's source says "Only one parasitic, save it under rise transition"). A falling output and every min analysis then see the pins alone: on ``fork`` at 45 nm, ``report_dcalc`` of ``A ^ -> Y v`` shows 1.23 fF of load where the net holds 64.7 fF, and ``report_edges`` gives both loads 0.000 ps of wire on the falling edge, while ``report_parasitic_annotation`` calls the net annotated and nothing is printed. ``arnoldi`` ignores the reduced net and ``dmp_ceff_two_pole`` gives its loads no wire delay (finding F1). The reduced SPEF is therefore written for tools that read ``*R_NET`` whole, and its header says which file to give OpenSTA instead. ``tests/test_reading.py`` runs OpenSTA on a written reduced SPEF and requires the reading check to fail on the falling edge. If a later OpenSTA reads both edges, that test fails and says so.
+
+The samples in ``doc/samples/`` (``branch_45nm.v``, both detailed forms, ``branch_45nm.reduced.spef``, ``branch_45nm_pi.sp`` and ``branch_45nm.tt_0p70v_25c.pi.tcl``) were written by the command above at the commit named in their first line.
 
 Reading by OpenSTA
 ------------------
 
-Each file that OpenSTA is given is proved whole by OpenSTA itself. The script ``jiffywire/sta/annotation.tcl`` reads the kit's TT Liberty of the driver and load cells, the written Verilog and one SPEF, and runs ``report_parasitic_annotation -report_unannotated`` between two marker lines. The log reader then requires:
+Each file that OpenSTA is given is proved by OpenSTA itself, in a process of its own. The script ``jiffywire/sta/reading.tcl`` reads the project's Liberty of the corner, the written Verilog and one file (``read_spef`` for the detailed RC SPEF, ``source`` for the Tcl form), selects ``dmp_ceff_elmore``, sets a 30 ps input slew on every input, and prints six marked sections. The log reader in ``jiffywire/sta/reading.py`` fails a file on any of the following.
 
-- no warning, no error and no line that it cannot place, and both report sections present with counts that match the names listed;
-- no partly annotated driver, and no driver of the written net named;
-- the unannotated drivers named to be exactly those that carry no wire by design: each input port and each load cell's output.
+.. list-table::
+   :header-rows: 1
 
-OpenSTA's exit status must be 0. Each check runs in ``build/nets/MODULE/sta/``, which keeps its script and log. The kit's SIMPLE Liberty files (which hold NAND2x2, XOR2xp5 and MAJx2) make OpenSTA print warning 1212 for FAx1's arcs from an output port, so a net whose driver or load comes from one of them fails this check for now. The exception for exactly that warning from exactly those files comes with the driver nets, and ``signoff/pending`` holds it as ``unbuilt:nets:sta_kit_warning``.
+   * - Section
+     - Report
+     - Fails on
+   * - annotation
+     - ``report_parasitic_annotation -report_unannotated``
+     - a partly annotated driver, a driver of the written net named, or a set of unannotated drivers other than the input ports and each load cell's output, which carry no wire by design
+   * - dcalc max, dcalc min
+     - ``report_dcalc`` of the driver's arc from the path input, ``-max`` and ``-min``
+     - an output edge missing, or shown without a pi model, or with c2 + c1 off the wire capacitance plus the sinks' pins
+   * - edges
+     - ``report_edges -from`` the driver's output
+     - a load without a wire edge, or with 0.000 (or less) on either edge at min or max, or an edge to a pin that is not a load
+   * - limits
+     - ``report_check_types -max_capacitance -max_slew -violators``
+     - nothing; violations are recorded (see Driver limits)
+   * - arrivals
+     - ``report_arrival`` of the driver's output and of every load
+     - a pin without its rise and fall arrivals at min and max
+
+Beyond these, every warning, error or line that the reader cannot place fails, as does a missing or repeated section, a log cut short before its end line and a non-zero exit of OpenSTA. Each run keeps its script and log in ``build/nets/MODULE/sta/``.
+
+c2 + c1 may lie from the wire capacitance plus the least of each pin's Liberty values (``capacitance``, ``rise_capacitance``, ``fall_capacitance`` and their ranges) to the wire plus the greatest, widened by one unit in the fourth decimal for the rounding of c2 and c1 in the report. OpenSTA counts a pin's rise or fall value by edge, and the low end of its range under ``-min``. A dropped edge shows the pins alone, about 1.2 fF against tens of fF, which this catches by orders of magnitude. Delays are read from ``report_edges`` and ``report_arrival`` only. ``report_dcalc`` prints nothing for a wire arc, and its Delay line under ``arnoldi`` is a table lookup at the full capacitance rather than the delay timed.
+
+OpenSTA runs
+------------
+
+The rules below hold for every OpenSTA run of the project. ``doc/probes/opensta_runs/calculators.py`` shows each on ``branch`` at 22 nm behind INVx1 with the project's Liberty at tt_0p70v_25c (``python3 doc/probes/opensta_runs/calculators.py`` at commit 9fa804f; arrivals below are at max, rising at the load).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Reason, as the probe shows it
+   * - One OpenSTA process per delay calculator.
+     - After ``dmp_ceff_elmore`` in one session, ``dmp_ceff_two_pole`` reused the first reduction and gave both loads 0.000 ps of wire (arrival 81.61 ps at a load against 92.68 ps from a fresh process), without a message.
+   * - Arrivals are read only after a report has updated the timing.
+     - ``get_property`` of a pin's arrival before any report ended OpenSTA with a segmentation fault.
+   * - The pi Tcl form is timed under ``dmp_ceff_elmore`` only.
+     - Under ``dmp_ceff_two_pole`` its loads got 0.000 ps of wire, and ``arnoldi`` ignored the pi model and timed the pins alone (16.18 ps at a load against 92.53 ps), both without a message.
+   * - The calculator for the detailed RC SPEF is chosen by measurement on the driver nets, and the rule is written with its run.
+     - On this net ``arnoldi`` gave arrivals of 86.99 ps (rise) and 82.99 ps (fall) at a load, against 92.53 and 79.45 ps from ``dmp_ceff_elmore`` and 92.68 and 79.67 ps from ``dmp_ceff_two_pole``. A review probe on a 95 um net at 22 and 45 nm found ``dmp_ceff_elmore`` and ``dmp_ceff_two_pole`` within 5% or 2 ps of transistor-level ngspice at all 64 sink delays, and ``arnoldi`` past it at 6 of 16 (up to +7.1%). The driver-plus-wire comparison measures the choice again. Until then the reading check and the Tcl-form comparison use ``dmp_ceff_elmore``.
+
+The Tcl form against the detailed SPEF
+--------------------------------------
+
+OpenSTA reduces a detailed SPEF under ``dmp_ceff_elmore`` by the same three admittance moments, with the pins of its Liberty at the sinks, so the Tcl form must time a net as its detailed RC SPEF does. Each net that has a reduced model is timed twice, once with each form, each in a fresh OpenSTA process with the same Liberty, driver and input slew. The arrival of the driver's output pin (which is the driver's delay, since the input arrives at 0) and of every load, on both edges at min and at max, must agree within 1%. ``jiffy-wire write`` prints the worst, and the ``pi_tcl_pct`` row of ``signoff/wires.toml`` holds it over the bench nets. The fault ``tests/faults/pi_tcl_units.patch`` states the Tcl form's capacitances in pF while they are written in fF, and must fail that row.
+
+Driver limits
+-------------
+
+A net loaded past its driver's ``max_capacitance``, or with a sink slew past its load's ``max_transition``, is timed by OpenSTA by extrapolating the Liberty's tables, without a message. The reading run of the detailed RC SPEF therefore includes ``report_check_types -max_capacitance -max_slew -violators``, and ``jiffy-wire write`` prints each violation with its value and limit:
+
+::
+
+    limits at tt_0p70v_25c: 3 violated, so OpenSTA times this net by extrapolating the Liberty's tables:
+      load_far/A slew 627.83 ps past its max_transition of 320 ps
+      load_near/A slew 626.94 ps past its max_transition of 320 ps
+      drv/Y capacitance 64.71 fF past its max_capacitance of 46.08 fF
+
+This is ``fork`` at 45 nm behind INVx1 at tt_0p70v_25c, whose 63.5 fF of wire is past the last load index of INVx1 (46.08 fF). A violation does not change the exit status, because the written files still describe the net exactly. It says that the driver is too weak for the net, and that OpenSTA's delays for it rest on extrapolation. ``branch`` passes at both of its nodes.
 
 Playback in ngspice
 -------------------
 
-The written models are played back against the full tree, driven from a linear 20 ps (10 to 90%) ramp behind 5 kohm, which is of the order of an x1 cell's output resistance (INVx1_ASAP7_75t_R rises about 3.7 ps per fF at TT). Delays are measured from the ramp's 50% to each node's 50%, and the slew is the 10 to 90% time at the driving point. The full tree is the reference deck with the parasitic equations evaluated by ngspice, at the same sections as the SPEF. The decks of one net share their time window and step, which come from the tree alone.
+The written models are played back against the full tree, driven from a linear 20 ps (10 to 90%) ramp behind 5 kohm, which is of the order of an x1 cell's output resistance (INVx1_ASAP7_75t_R rises about 3.7 ps per fF at TT). Every sink is loaded by its pin capacitance at the chosen corner on both sides, so that the pi model, which counts the pins, and the full tree stay one network. Delays are measured from the ramp's 50% to each node's 50%, and the slew is the 10 to 90% time at the driving point. The full tree is the reference deck with the parasitic equations evaluated by ngspice, at the same sections as the SPEF. The decks of one net share their time window and step, which come from the tree and its loads alone.
 
 .. list-table::
    :header-rows: 1
@@ -140,14 +219,14 @@ The written models are played back against the full tree, driven from a linear 2
      - driving point, delay and slew
      - 5% or 2 ps, whichever is larger
 
-The detailed SPEF and the full tree are the same network, so only the writing and reading lie between them. Its discretisation is judged by the nominal bench's pair of section counts. Every delay here exceeds 10 ps and every driving-point delay and slew exceeds 40 ps, so the percentage is the larger bound throughout, and the ``*_floor`` rows of ``signoff/wires.toml`` hold that. A net whose pi model misses keeps its detailed SPEF, gets no reduced SPEF or pi subcircuit, and stands in ``signoff/pending`` under ``nets:pi_miss`` with its figures.
+The detailed SPEF and the full tree are the same network, so only the writing and reading lie between them. Its discretisation is judged by the nominal bench's pair of section counts. Every delay here exceeds 10 ps and every driving-point delay and slew exceeds 40 ps, so the percentage is the larger bound throughout, and the ``*_floor`` rows of ``signoff/wires.limits.toml`` hold that. A net whose pi model misses keeps its detailed SPEF, gets no reduced model in any form, and stands in ``signoff/pending`` under ``nets:pi_miss`` with its figures.
 
-The bench ``jiffy-wire bench nets`` writes and checks every bundled tree at each of its technology nodes, with INVx1_ASAP7_75t_R as driver and loads, and prints the figures that ``signoff/wires.toml`` holds. The fault ``tests/faults/spef_inductance_x1000.patch`` multiplies the writer's ``*INDUC`` values by 1000 and must fail the ``spef_playback_pct`` row.
+The bench ``jiffy-wire bench nets`` writes and checks every bundled tree at each of its technology nodes, and ``branch`` at 22 and 45 nm, with INVx1_ASAP7_75t_R as driver and loads and the project's Liberty at tt_0p70v_25c, and prints the figures that ``signoff/wires.toml`` holds. Every bundled tree loads INVx1 past its ``max_capacitance``, so there OpenSTA compares the two forms on extrapolated tables; ``branch`` lies inside them. The fault ``tests/faults/spef_inductance_x1000.patch`` multiplies the writer's ``*INDUC`` values by 1000 and must fail the ``spef_playback_pct`` row.
 
 Results
 -------
 
-The figures below are from ``jiffy-wire bench nets`` at commit 67b7aab (``doc/reports/nets.txt``). The rows of ``signoff/wires.toml`` judge the same figures in every CI run.
+The figures below are from ``jiffy-wire bench nets`` at commit 9fa804f (``doc/reports/nets.txt``). The rows of ``signoff/wires.toml`` and ``signoff/wires.limits.toml`` judge the same figures in every CI run.
 
 .. list-table::
    :header-rows: 1
@@ -155,20 +234,23 @@ The figures below are from ``jiffy-wire bench nets`` at commit 67b7aab (``doc/re
    * - Figure
      - Result
      - Bound
-   * - detailed SPEF against the full tree, both forms, 117 sinks of 15 nets
+   * - detailed SPEF against the full tree, both forms, 121 sinks of 17 nets
      - no difference in the 7 digits that ngspice's ``.measure`` prints
      - 0.1%
-   * - pi delay at the driving point, 12 nets with a reduced model
-     - 0.74% at worst (``line`` at 32 nm)
+   * - pi delay at the driving point, 14 nets with a reduced model
+     - 0.75% at worst (``line`` at 32 nm)
      - 5%
-   * - pi slew at the driving point, the same 12 nets
+   * - pi slew at the driving point, the same 14 nets
      - 0.35% at worst (``line`` at 32 nm)
      - 5%
+   * - OpenSTA arrivals, pi Tcl form against the detailed RC SPEF, the same 14 nets
+     - 0.030% at worst (``short_line`` at 22 nm, the driver's output falling, min)
+     - 1%
    * - files that OpenSTA read
-     - 27 (15 detailed RC, 12 reduced), none with a warning or an unexpected unannotated driver
+     - 31 (17 detailed RC SPEF, 14 Tcl forms), each whole and used on both edges at min and max
      - 0 failed
-   * - ``spef_inductance_x1000`` fault, planted by signoff
-     - the detailed playback moves by 91.2% (``signoff run signoff/wires.toml`` in ``.ci/run`` at commit 79e3381)
-     - must fail ``spef_playback_pct``
+   * - limit violations
+     - 132 on the 15 bundled nets, none on ``branch``
+     - reported only
 
-The pi model misses on three nets at 22 nm, where the wire's resistance is three to six times the driver's 5 kohm (``line``, 14.8 kohm, -10.9%; ``balanced``, -19.0%; ``unbalanced``, -15.8%, all in delay). Their slews are within 0.3%, but the pi model's single far capacitor charges too late to hold the driving point's 50% crossing. These nets keep their detailed SPEF, get no reduced SPEF or pi subcircuit, and stand in ``signoff/pending`` with their figures. They are the wire-dominated nets that the driver-plus-wire comparison will time with the detailed SPEF and a multi-pole calculator. No net failed the element check.
+The pi model misses on three nets at 22 nm, where the wire's resistance is three to six times the driver's 5 kohm (``line``, 14.8 kohm, -10.8%; ``balanced``, -19.0%; ``unbalanced``, -15.8%, all in delay). Their slews are within 0.3%, but the pi model's single far capacitor charges too late to hold the driving point's 50% crossing. These nets keep their detailed SPEF, get no reduced model, and stand in ``signoff/pending`` with their figures. They are the wire-dominated nets that the driver-plus-wire comparison will time with the detailed SPEF. No net failed the element check.

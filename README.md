@@ -1,6 +1,6 @@
 # jiffy-wire
 
-jiffy-wire computes the moments and the equivalent-Elmore 50% delay of every node of an RLC interconnect tree, and checks each figure against ngspice. The method is that of "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay under width, thickness and dielectric-height variation: d00 and the sensitivities d0j at every node by the paper's Galerkin chain, with mean and sigma. Each d0j is held to the ngspice difference at z_j = +1 and -1, and the mean and sigma to a 200-sample ngspice Monte Carlo with bootstrap intervals. Release 3 has begun with the drivers: INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL are characterised from the kit's netlists in ngspice into the project's own Liberty at nine corners, the six automotive mission corners (-40 C and 125 C at TT, SS and FF) among them. For every net it writes a Verilog netlist, a detailed SPEF, a reduced SPEF with the driving-point pi model and the Elmore delay at each load, and the pi model as a subcircuit, plays each model back against the full tree in ngspice, and has OpenSTA prove each SPEF that it reads whole. The other driver cells, power, the SDF and the driver-plus-wire comparison are still to come, and `signoff/pending` lists each of them.
+jiffy-wire computes the moments and the equivalent-Elmore 50% delay of every node of an RLC interconnect tree, and checks each figure against ngspice. The method is that of "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay under width, thickness and dielectric-height variation: d00 and the sensitivities d0j at every node by the paper's Galerkin chain, with mean and sigma. Each d0j is held to the ngspice difference at z_j = +1 and -1, and the mean and sigma to a 200-sample ngspice Monte Carlo with bootstrap intervals. Release 3 has begun with the drivers: INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL are characterised from the kit's netlists in ngspice into the project's own Liberty at nine corners, the six automotive mission corners (-40 C and 125 C at TT, SS and FF) among them. For every net it writes a Verilog netlist, a detailed SPEF, and the driving-point pi model with the Elmore delay at each load as OpenSTA commands, as a reduced SPEF and as a subcircuit, plays each model back against the full tree in ngspice, and has OpenSTA prove each file that it is given read whole and used on both edges at min and max. The other driver cells, power, the SDF and the driver-plus-wire comparison are still to come, and `signoff/pending` lists each of them.
 
 ## Set-up and use
 
@@ -24,9 +24,27 @@ which writes one Liberty per corner under `build/lib/` and prints its progress b
 
 The files that a timing flow reads are written for one tree, driver and load cell by
 
-    jiffy-wire write tests/cases/fork.json --technology 45 --driver INVx1_ASAP7_75t_R --load INVx1_ASAP7_75t_R
+    jiffy-wire write tests/cases/branch.json --technology 45 --driver INVx1_ASAP7_75t_R --load INVx1_ASAP7_75t_R
 
-into `build/nets/fork_45nm/`: the Verilog netlist, the detailed SPEF with and without its inductors, the reduced SPEF and the pi subcircuit. The command plays each model back against the full tree in ngspice, has OpenSTA read each SPEF that it is meant for with the kit's TT Liberty, and prints the result of each check. It exits with 1 when the pi model misses and no reduced model is written, or when a check fails, and with 2 on a bad tree file, technology or cell. `jiffy-wire bench nets` does the same on every bundled tree and technology with INVx1_ASAP7_75t_R as driver and loads, and writes `build/reports/nets.txt`. `doc/nets.rst` describes the files and their checks.
+into `build/nets/branch_45nm/`. The pi model and the Elmore values count each sink's pin capacitance from the project's Liberty of one corner (`--corner`, tt_0p70v_25c by default, characterised first if `build/lib` lacks it), because OpenSTA takes a pi model as the driver's whole load.
+
+| file | give it to |
+|---|---|
+| `MODULE.v` | OpenSTA and Yosys, the netlist of the driver, the net and one load cell per sink |
+| `MODULE.detailed_rc.spef` | OpenSTA, under any delay calculator: the discretised tree without inductors, the main input |
+| `MODULE.CORNER.pi.tcl` | OpenSTA under `dmp_ceff_elmore` only, sourced after `link_design`: the pi model and Elmore delays as `sta::set_pi_model` and `sta::set_elmore` |
+| `MODULE.detailed.spef` | ngspice and tools that take inductance, never OpenSTA, which drops `*INDUC` and so opens every series inductor |
+| `MODULE.reduced.spef` | tools that read `*R_NET` whole, never OpenSTA 3.1.0, which keeps its pi model for the rising output edge at max only |
+| `MODULE_pi.sp` | ngspice, the pi model as a subcircuit |
+
+The command plays each model back against the full tree in ngspice, has OpenSTA read the detailed RC SPEF and the Tcl form with the project's Liberty, each in a process of its own, proves that each is used on both output edges at min and at max, times the Tcl form against the detailed SPEF, and prints the result of each check (also in `MODULE.summary.txt`). It exits with 1 when the pi model misses and no reduced model is written, or when a check fails, and with 2 on a bad tree file, technology, corner or cell. It also prints each `max_capacitance` and `max_transition` violation that OpenSTA reports, because OpenSTA then times the net by extrapolating the Liberty's tables. A violation leaves the exit status alone. `tests/cases/fork.json` at 45 nm behind INVx1, whose 63.5 fF of wire is past INVx1's last load index of 46.08 fF, prints
+
+    limits at tt_0p70v_25c: 3 violated, so OpenSTA times this net by extrapolating the Liberty's tables:
+      load_far/A slew 627.83 ps past its max_transition of 320 ps
+      load_near/A slew 626.94 ps past its max_transition of 320 ps
+      drv/Y capacitance 64.71 fF past its max_capacitance of 46.08 fF
+
+`jiffy-wire bench nets` does the same on every bundled tree and technology and on `branch`, with INVx1_ASAP7_75t_R as driver and loads at tt_0p70v_25c, and writes `build/reports/nets.txt`. `doc/nets.rst` describes the files, their checks and the rules of every OpenSTA run.
 
 On a tree of your own (the format is under Trees below), the model alone, narrowed to one technology node, is
 
@@ -36,7 +54,7 @@ and the model beside the ngspice reference, with the nominal bench's per-node ta
 
     jiffy-wire compare my_net.json
 
-`compare` neither reads nor writes `signoff/pending`. A tree file that can't be read or is not a tree, or an unknown technology, stops either command with one line that names the file and record, and exit status 2, before anything is written. `tests/cases/fork.json` is a small tree to start from.
+`compare` neither reads nor writes `signoff/pending`. A tree file that can't be read or is not a tree, or an unknown technology, stops either command with one line that names the file and record, and exit status 2, before anything is written. `tests/cases/branch.json` is a small tree to start from.
 
 Four tools serve the developers. `scripts/moments_scaling.py` times m1 and m2, nominal and as linear forms, on a 1 mm line of 10^4 to 10^6 sections, to show that the cost is linear. `python3 -m jiffywire.domain_sweep` sweeps the bundled trees across the edge of the statistical domain and rewrites `doc/reports/statistical_domain.txt`, from which the domain's factor k is set (about 4 minutes). `scripts/sensitivity_pair.py` reruns the sensitivity decks at twice the sections and half the time step and prints how far each ngspice difference moves (about 1 minute on 8 cores). `scripts/montecarlo_pair.py` runs the first 20 Monte Carlo draws on the bench's ladders and on 128 sections and 4000 steps and prints how far each sample mean and sigma moves (`doc/reports/montecarlo_pair.txt`). `scripts/update_pending.py` rewrites the node, sensitivity and Monte Carlo rows of `signoff/pending` from the last nominal, sensitivity and Monte Carlo benches, whose `pending_list`, `sensitivity_pending` and `montecarlo_pending` rows fail until the list and the measurement agree.
 
@@ -47,7 +65,7 @@ Four tools serve the developers. `scripts/moments_scaling.py` times m1 and m2, n
 | ngspice | every reference figure, run in batch mode from the deck templates in `jiffywire/spice/templates` |
 | signoff | the project's sign-off, configured in `signoff/wires.toml`, which includes the locked accuracy rows of `signoff/wires.limits.toml` (a copy of the project's lock, never edited), and in `signoff/drivers-corners.toml`, which judges the driver Liberty of INVx1, BUFx8 and NAND2x2 at all nine corners |
 | matplotlib | the Monte Carlo plots, written under `build/reports/` and never committed |
-| OpenSTA | reads the written Liberty (in signoff's own check), and the written Verilog and SPEF in the project's reading check (`jiffywire/sta/annotation.tcl`) |
+| OpenSTA | reads the written Liberty (in signoff's own check), and the written Verilog with the detailed RC SPEF or the pi Tcl form in the project's reading check (`jiffywire/sta/reading.tcl`) |
 | Yosys | maps a design with every written Liberty, and proves the map by SAT |
 | ASAP7 | the cell netlists, BSIM-CMG models and OSDI file under `$PDK_ROOT/asap7`, and the platform's Liberty headers and LEF under `$FLOW_HOME/platforms/asap7` |
 
@@ -64,5 +82,7 @@ The bundled trees are JSON files in `tests/cases`. Each names its root (the driv
 | `stubs` | open lines of 20 to 300 um from one root, whose ends cover the inductive range |
 | `balanced` | H-tree of depth 3 with equal branches and eight sinks |
 | `unbalanced` | a trunk with short and long branches at several depths |
+
+Two small trees serve `write`. `branch` (a 45 um trunk with branches of 30 and 20 um, at 22 and 45 nm) is loaded by INVx1 inside its Liberty's limits and also joins the nets bench. `fork` (310 um at 22 and 45 nm) is past them.
 
 The model and its readings are described in `doc/model.rst`, the driver characteriser in `doc/drivers.rst`, the written net models in `doc/nets.rst`, and the findings of the design review in `doc/design_review.rst`.
