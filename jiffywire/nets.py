@@ -91,17 +91,6 @@ def cell_pins(kit, cell):
     return lef.pin_directions(kit.lef(kits.cell_flavour(cell)), cell)
 
 
-def kit_liberties(kit, cells, process="tt"):
-    """The kit Liberty files of one process that hold the given cells."""
-    paths = []
-    for cell in cells:
-        flavour = kits.cell_flavour(cell)
-        path = kit.liberty(kit.liberty_group(cell, flavour, process), flavour, process)
-        if path not in paths:
-            paths.append(path)
-    return paths
-
-
 def load_pin_capacitances(liberty, netlist):
     """{sink: PinCapacitance} of each load's input pin in the Liberty."""
     cells = {i.name: i.cell for i in netlist.instances}

@@ -119,6 +119,11 @@ class Reading:
         return not self.problems
 
 
+def _not_read(problems, number, line):
+    problems.append(f"line {number}: " + (line if line.startswith(("Warning", "Error"))
+                                          else f"not read: {line}"))
+
+
 def split_log(text, problems):
     """{section: [(line number, text)]} of a log; a line outside every
     section, a section given twice or missing, and a missing end fail."""
@@ -141,8 +146,7 @@ def split_log(text, problems):
         if not line:
             continue
         if current is None or ended:
-            problems.append(f"line {number}: " + (line if line.startswith(("Warning", "Error"))
-                                                  else f"not read: {line}"))
+            _not_read(problems, number, line)
             continue
         sections[current].append((number, line))
     if not ended:
@@ -151,11 +155,6 @@ def split_log(text, problems):
         if name not in sections:
             problems.append(f"no '{name}' section in the log")
     return sections
-
-
-def _not_read(problems, number, line):
-    problems.append(f"line {number}: " + (line if line.startswith(("Warning", "Error"))
-                                          else f"not read: {line}"))
 
 
 def plain_name(name):
