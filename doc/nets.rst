@@ -252,5 +252,11 @@ The figures below are from ``jiffy-wire bench nets`` at commit 9fa804f (``doc/re
    * - limit violations
      - 132 on the 15 bundled nets, none on ``branch``
      - reported only
+   * - ``pi_tcl_units`` fault, planted by signoff
+     - the Tcl form's arrivals move by 99191% (``signoff run signoff/wires.toml`` in ``.ci/run`` at commit 1909153)
+     - must fail ``pi_tcl_pct``
+   * - ``spef_inductance_x1000`` fault, planted by signoff
+     - the detailed playback moves by 91.2% (the same run)
+     - must fail ``spef_playback_pct``
 
 The pi model misses on three nets at 22 nm, where the wire's resistance is three to six times the driver's 5 kohm (``line``, 14.8 kohm, -10.8%; ``balanced``, -19.0%; ``unbalanced``, -15.8%, all in delay). Their slews are within 0.3%, but the pi model's single far capacitor charges too late to hold the driving point's 50% crossing. These nets keep their detailed SPEF, get no reduced model, and stand in ``signoff/pending`` with their figures. They are the wire-dominated nets that the driver-plus-wire comparison will time with the detailed SPEF. No net failed the element check.
