@@ -92,10 +92,12 @@ def cell_pins(kit, cell):
 
 
 def load_pin_capacitances(liberty, netlist):
-    """{sink: PinCapacitance} of each load's input pin in the Liberty."""
+    """{sink: PinCapacitance} of each load's input pin in the Liberty,
+    each cell's pin read once however many sinks it loads."""
     cells = {i.name: i.cell for i in netlist.instances}
-    return {sink: read_pin_capacitance(liberty, cells[instance], pin)
-            for sink, (instance, pin) in netlist.loads.items()}
+    pins = {(cells[instance], pin) for instance, pin in netlist.loads.values()}
+    found = {key: read_pin_capacitance(liberty, *key) for key in pins}
+    return {sink: found[cells[instance], pin] for sink, (instance, pin) in netlist.loads.items()}
 
 
 def net_models(tree, tech, netlist, liberty, corner):

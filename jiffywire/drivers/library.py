@@ -90,7 +90,7 @@ def ensure_library(cell_names, corner_name, build="build", progress=print, kit_n
         if progress:
             progress(f"{path}: " + ("has no " + ", ".join(missing) if held else "not built yet")
                      + f"; characterising at {corner.name}")
-        build_libraries(held + [cell for cell in dict.fromkeys(missing)], [corner.name], build,
+        build_libraries(held + list(dict.fromkeys(missing)), [corner.name], build,
                         progress, kit_name)
     return path
 

@@ -13,10 +13,8 @@ MARK = "jiffy-wire: section "
 END = "jiffy-wire: end"
 EDGES = {"^": "rise", "v": "fall"}
 
-# report_dcalc and report_arrival print this many decimals, so c2 + c1 read
-# back is within one unit of the last of them of its true sum
+# decimals that report_dcalc, report_edges and report_arrival print
 DIGITS = 4
-PRINT_ROUNDING_FF = 10.0 ** -DIGITS
 
 _NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 _FOUND = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
