@@ -6,7 +6,7 @@ For each net jiffy-wire writes the files that a timing flow reads: a Verilog net
 .. list-table::
    :header-rows: 1
 
-   * - File under ``build/nets/MODULE/``
+   * - File under ``build/nets/MODULE/`` (or ``MODULE.failed/``)
      - Contents
      - Read by
    * - ``MODULE.v``
@@ -38,6 +38,8 @@ For each net jiffy-wire writes the files that a timing flow reads: a Verilog net
     jiffy-wire write tests/cases/branch.json --technology 45 --driver INVx1_ASAP7_75t_R --load INVx1_ASAP7_75t_R
 
 The driver's inputs become input ports named after its pins in lower case, and the first of them carries the path. Its output drives the net, which takes the tree's name. Each sink is the input of an instance ``load_SINK`` of the load cell, whose output drives the output port ``y_SINK``. A load cell must have one input. Pin names and directions come from the kit's LEF. ``--corner`` names the project's Liberty that OpenSTA reads and whose pin capacitances the pi model counts (tt_0p70v_25c by default). Where ``build/lib/CORNER/`` lacks that Liberty, or the Liberty lacks the driver or the load, the cells are characterised at that corner first, together with those that the file already holds. The command prints each file with the result of its checks and writes the same lines to ``MODULE.summary.txt``. It exits with 1 when the reduced model is withheld or a check fails, and with 2 on a bad tree file, technology, corner or cell.
+
+The files are written into a staging folder, ``build/nets/MODULE.partial.*``, and are renamed to ``build/nets/MODULE/`` only when every check of the net has passed, so a folder under the module's own name always holds checked files. Before anything is written, the earlier output of the module is removed, whether good or failed, together with any staging folder that a killed run left. A net whose reduced model is withheld, or whose playback or OpenSTA check fails, is renamed to ``build/nets/MODULE.failed/`` instead, with ``FAILED.txt`` listing the failed checks. A run stopped by an error or an interrupt (an ngspice time-out, Ctrl-C) does the same for every net that it had begun, with the reason in ``FAILED.txt``. The OpenSTA scripts under ``sta/`` name the staging folder in which they ran. The bench writes its nets the same way, so the three nets at 22 nm whose pi model misses stand under ``MODULE.failed``.
 
 Pi model
 --------
@@ -83,7 +85,7 @@ Both commands exist in OpenSTA 3.1.0 only with the ``sta::`` prefix. Each sets t
 Detailed SPEF
 -------------
 
-The detailed SPEF is the ladder of the model itself: every piece of wire between two tree nodes is cut into the sections at which the moments converged (32 per piece on most bundled trees, 64 on ``branch`` and 128 on ``stubs``), each a symmetric pi of C/2, R, L and C/2. Node 0 of the ladder is the driver's output pin and each sink is its load's input pin. Every other node is ``NET:K``. The coupling capacitance 2Cc to the two neighbours is written to ground, as the model counts it with quiet neighbours, and the file's header comment says so. The pins are not in the detailed SPEF, because OpenSTA adds them from the Liberty.
+The detailed SPEF is the ladder of the model itself: every piece of wire between two tree nodes is cut into the sections at which the moments converged (32 per piece on most bundled trees, 64 on ``branch`` and 128 on ``stubs``), each a symmetric pi of C/2, R, L and C/2. Node 0 of the ladder is the driver's output pin and each sink is its load's input pin. Every other node is ``NET:K``. The coupling capacitance 2Cc to the two neighbours is written to ground, as the model counts it with quiet neighbours, and a comment after the file's header says so. The pins are not in the detailed SPEF, because OpenSTA adds them from the Liberty.
 
 Every SPEF carries ``*T_UNIT 1 PS``, ``*C_UNIT 1 FF``, ``*R_UNIT 1 KOHM`` and ``*L_UNIT 1 HENRY``. OpenSTA stops reading a file that lacks ``*L_UNIT``. Values are written with nine significant digits. A negative or non-finite element stops the writer with the net's name.
 
@@ -127,7 +129,7 @@ The reduced SPEF holds one ``*R_NET`` per net: ``*DRIVER`` and ``*CELL`` name th
 
 OpenSTA 3.1.0 keeps the pi model of an ``*R_NET`` under the rising output edge at max only (its SPEF reader's source says "Only one parasitic, save it under rise transition"). A falling output and every min analysis then see the pins alone: on ``fork`` at 45 nm, ``report_dcalc`` of ``A ^ -> Y v`` shows 1.23 fF of load where the net holds 64.7 fF, and ``report_edges`` gives both loads 0.000 ps of wire on the falling edge, while ``report_parasitic_annotation`` calls the net annotated and nothing is printed. ``arnoldi`` ignores the reduced net and ``dmp_ceff_two_pole`` gives its loads no wire delay (finding F1). The reduced SPEF is therefore written for tools that read ``*R_NET`` whole, and its header says which file to give OpenSTA instead. ``tests/test_reading.py`` runs OpenSTA on a written reduced SPEF and requires the reading check to fail on the falling edge. If a later OpenSTA reads both edges, that test fails and says so.
 
-The samples in ``doc/samples/`` (``branch_45nm.v``, both detailed forms, ``branch_45nm.reduced.spef``, ``branch_45nm_pi.sp`` and ``branch_45nm.tt_0p70v_25c.pi.tcl``) were written by the command above at the commit named in their first line.
+The samples in ``doc/samples/`` (``branch_45nm.v``, both detailed forms, ``branch_45nm.reduced.spef``, ``branch_45nm_pi.sp`` and ``branch_45nm.tt_0p70v_25c.pi.tcl``) were written by the command above at the commit that each names, in ``*VERSION`` for a SPEF and in the first line of every other file.
 
 Reading by OpenSTA
 ------------------
@@ -156,7 +158,7 @@ Each file that OpenSTA is given is proved by OpenSTA itself, in a process of its
      - ``report_arrival`` of the driver's output and of every load
      - a pin without its rise and fall arrivals at min and max
 
-Beyond these, every warning, error or line that the reader cannot place fails, as does a missing or repeated section, a log cut short before its end line and a non-zero exit of OpenSTA. Each run keeps its script and log in ``build/nets/MODULE/sta/``.
+Beyond these, every warning, error or line that the reader cannot place fails, as does a missing or repeated section, a log cut short before its end line and a non-zero exit of OpenSTA. Each run keeps its script and log in ``sta/`` beside the files.
 
 c2 + c1 may lie from the wire capacitance plus the least of each pin's Liberty values (``capacitance``, ``rise_capacitance``, ``fall_capacitance`` and their ranges) to the wire plus the greatest, widened by one unit in the fourth decimal for the rounding of c2 and c1 in the report. OpenSTA counts a pin's rise or fall value by edge, and the low end of its range under ``-min``. A dropped edge shows the pins alone, about 1.2 fF against tens of fF, which this catches by orders of magnitude. Delays are read from ``report_edges`` and ``report_arrival`` only. ``report_dcalc`` prints nothing for a wire arc, and its Delay line under ``arnoldi`` is a table lookup at the full capacitance rather than the delay timed.
 
@@ -220,6 +222,8 @@ The written models are played back against the full tree, driven from a linear 2
      - 5% or 2 ps, whichever is larger
 
 The detailed SPEF and the full tree are the same network, so only the writing and reading lie between them. Its discretisation is judged by the nominal bench's pair of section counts. Every delay here exceeds 10 ps and every driving-point delay and slew exceeds 40 ps, so the percentage is the larger bound throughout, and the ``*_floor`` rows of ``signoff/wires.limits.toml`` hold that. A net whose pi model misses keeps its detailed SPEF, gets no reduced model in any form, and stands in ``signoff/pending`` under ``nets:pi_miss`` with its figures.
+
+The reader stops, with the file, the line number and the reason, on anything that it cannot trust. A unit must be one of IEEE 1481's (``NS`` or ``PS``, ``PF`` or ``FF``, ``OHM`` or ``KOHM``, ``HENRY``, ``MH`` or ``UH``) with a positive multiplier. Every element value must be finite and positive. A zero element is refused like a negative one, because the writer never emits one, a zero resistance or inductance would join two nodes into one, and a zero capacitance can only come from a damaged file. Every node of a ``*D_NET`` must be a pin of its ``*CONN``, which comes first, or a numbered node ``NET:N`` of that net, and every pin and element id must be unique within its section. A ``*RES`` line repeated under its own id moved the played-back delay by only -0.053%, inside the 0.1% bound, which is why the reader refuses it rather than leaving it to the playback. ``tests/test_spef_reader.py`` holds one damaged sample per rule, and the committed samples, which must be read.
 
 The bench ``jiffy-wire bench nets`` writes and checks every bundled tree at each of its technology nodes, and ``branch`` at 22 and 45 nm, with INVx1_ASAP7_75t_R as driver and loads and the project's Liberty at tt_0p70v_25c, and prints the figures that ``signoff/wires.toml`` holds. Every bundled tree loads INVx1 past its ``max_capacitance``, so there OpenSTA compares the two forms on extrapolated tables; ``branch`` lies inside them. The fault ``tests/faults/spef_inductance_x1000.patch`` multiplies the writer's ``*INDUC`` values by 1000 and must fail the ``spef_playback_pct`` row.
 

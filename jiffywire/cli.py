@@ -224,6 +224,10 @@ def characterise_cells(args):
         corners = corners or listed_corners
     if not cells or not corners:
         raise UsageError("characterise: name cells and --corner, or give --configuration")
+    table = corner_table.load_corners()
+    for name in corners:
+        corner_table.corner(name, table)
+    _known_cells(find_kit(), [("characterise", cell) for cell in cells])
     progress = lambda line: print(line, flush=True)
     _, results = library.build_libraries(cells, corners, build=args.build, progress=progress)
     if args.midpoints:
@@ -232,34 +236,41 @@ def characterise_cells(args):
     return 0
 
 
+def _known_cells(kit, named):
+    """Stops on a cell that the kit's LEF does not hold, before any work."""
+    for option, cell in named:
+        try:
+            nets.cell_pins(kit, cell)
+        except (KitError, LefError) as error:
+            raise UsageError(f"{option} {cell}: {error}") from None
+
+
 def write_net(args):
     """The netlist, SPEF and pi model of one tree, with the playback and
     OpenSTA's reading of each written file; exit 1 when a model is
     withheld or a file fails its check."""
-    tech = technology(args.technology)
+    try:
+        tech = technology(args.technology)
+    except TechnologyError as error:
+        raise UsageError(f"--technology {args.technology}: {error}") from None
     tree = load_tree(args.tree)
     if tech.node_nm not in tree.technologies:
         listed = ", ".join(f"{n} nm" for n in tree.technologies)
         raise TreeError(f"{args.tree}: tree: runs at {listed} only, not at {tech.node_nm} nm")
     corner = corner_table.corner(args.corner)
     kit = find_kit()
-    for option, cell in (("--driver", args.driver), ("--load", args.load)):
-        try:
-            nets.cell_pins(kit, cell)
-        except (KitError, LefError) as error:
-            raise UsageError(f"{option} {cell}: {error}") from None
+    _known_cells(kit, [("--driver", args.driver), ("--load", args.load)])
     progress = lambda line: print(line, flush=True)
     try:
         results, _, _ = nets.process_nets([(tree, tech)], kit, args.driver, args.load, args.build,
-                                          f"jiffy-wire write {args.tree} --corner {corner.name}",
+                                          f"jiffy-wire write {Path(args.tree).name} --technology "
+                                          f"{tech.node_nm} --driver {args.driver} --load "
+                                          f"{args.load} --corner {corner.name}",
                                           report.commit(), corner.name, progress)
     except NetlistError as error:
         raise UsageError(str(error)) from None
-    lines, failed = nets.write_summary(results[0])
-    summary = results[0].files.folder / f"{results[0].models.netlist.module}.summary.txt"
-    summary.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 1 if failed else 0
+    print("\n".join(results[0].summary))
+    return 1 if results[0].problems else 0
 
 
 def signoff_report(args):

@@ -9,8 +9,25 @@ from jiffywire.parasitics import per_unit_length
 from jiffywire.technology import with_width
 
 
+# sections of a whole ladder, whatever the tree; past it no moment pass
+# runs and no deck is written, which bounds ngspice's memory and time
+MAX_LADDER_SECTIONS = 1 << 15
+
+
 class ConvergenceError(RuntimeError):
     pass
+
+
+class LadderSizeError(ConvergenceError):
+    pass
+
+
+def check_ladder_size(tree, sections):
+    pieces = tree.graph.number_of_edges()
+    if pieces * sections > MAX_LADDER_SECTIONS:
+        raise LadderSizeError(
+            f"tree '{tree.name}': {sections} sections per piece on {pieces} pieces make "
+            f"{pieces * sections}, past the ladder limit of {MAX_LADDER_SECTIONS} sections")
 
 
 @dataclass
@@ -61,6 +78,7 @@ def ladder_shape(tree, tech, sections):
     """Every piece of wire between two tree nodes is cut into `sections`
     equal symmetric pi sections, so doubling it halves every section.
     Pieces are (geometry, segment length) in the order of their columns."""
+    check_ladder_size(tree, sections)
     edges = list(nx.bfs_edges(tree.graph, tree.root))
     size = 1 + len(edges) * sections
     parent = np.zeros(size, dtype=np.int64)

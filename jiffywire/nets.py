@@ -1,8 +1,11 @@
 import datetime
+import shutil
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from jiffywire import __version__
 from jiffywire.drivers import kit as kits
 from jiffywire.drivers import lef, library
 from jiffywire.drivers.liberty_header import read_pin_capacitance
@@ -134,6 +137,14 @@ class NetFiles:
                 path.unlink(missing_ok=True)
         self.reduced = self.pi = self.tcl = None
 
+    def moved(self, folder):
+        """The same files under another folder, after it was renamed."""
+        def under(path):
+            return None if path is None else folder / path.name
+        return NetFiles(folder, under(self.verilog),
+                        {form: under(path) for form, path in self.spef.items()},
+                        under(self.reduced), under(self.pi), under(self.tcl))
+
     def sta_forms(self):
         """The files that OpenSTA is given, by form: the detailed RC SPEF,
         and the pi Tcl form where the net has a reduced model."""
@@ -150,12 +161,12 @@ def pins_note(models):
             f"({loads}), because OpenSTA takes a pi model as the driver's whole load")
 
 
-def write_files(models, build, command, commit):
+def write_files(models, folder, command, commit):
     """Verilog, both detailed SPEF forms, and the reduced SPEF, pi
-    subcircuit and pi Tcl form where the pi model passed its check, under
-    build/nets."""
+    subcircuit and pi Tcl form where the pi model passed its check, in
+    `folder`."""
     netlist, tree, tech = models.netlist, models.tree, models.tech
-    folder = Path(build) / "nets" / netlist.module
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
     cells = (f"driver {netlist.instances[0].cell}, one {netlist.instances[-1].cell} "
@@ -165,21 +176,22 @@ def write_files(models, build, command, commit):
     files = NetFiles(folder, folder / f"{netlist.module}.v")
     files.verilog.write_text(write_verilog(netlist, [
         generated, f"tree {tree.name} at {tech.node_nm} nm: {cells}"]))
+    version = f"{__version__} at commit {commit}"
     for form, inductance in FORMS.items():
         what = "RLC" if inductance else "RC, inductance left out"
         path = folder / f"{netlist.module}.{form}.spef"
         path.write_text(detailed_spef(netlist, models.ladder, [
-            generated, f"detailed SPEF ({what}) of tree {tree.name} at {tech.node_nm} nm, "
-                       f"{models.sections} pi sections per piece"], date, inductance))
+            f"detailed SPEF ({what}) of tree {tree.name} at {tech.node_nm} nm, "
+            f"{models.sections} pi sections per piece"], date, command, version, inductance))
         files.spef[form] = path
     if models.pi is not None:
         pins = pins_note(models)
         files.reduced = folder / f"{netlist.module}.reduced.spef"
         files.reduced.write_text(reduced_spef(netlist, models.pi, models.elmore, [
-            generated, f"reduced SPEF of tree {tree.name} at {tech.node_nm} nm: pi model from "
-                       "the RC admittance moments, *RC the Elmore delay", pins,
+            f"reduced SPEF of tree {tree.name} at {tech.node_nm} nm: pi model from "
+            "the RC admittance moments, *RC the Elmore delay", pins,
             "OpenSTA keeps this pi model for the rising output edge at max only; give it "
-            f"{netlist.module}.{models.corner}.pi.tcl instead"], date))
+            f"{netlist.module}.{models.corner}.pi.tcl instead"], date, command, version))
         files.pi = folder / f"{netlist.module}_pi.sp"
         files.pi.write_text(pi_subcircuit(f"{netlist.module}_pi", models.label, models.pi, [
             generated, f"pi model of tree {tree.name} at {tech.node_nm} nm from the RC "
@@ -298,6 +310,8 @@ class NetResult:
     pi: list
     reads: dict
     tcl: list = field(default_factory=list)
+    summary: list = field(default_factory=list)
+    problems: list = field(default_factory=list)
 
     @property
     def pi_missed(self):
@@ -309,19 +323,77 @@ class NetResult:
         return self.reads["detailed_rc"].violations if "detailed_rc" in self.reads else []
 
 
+def output_folders(build, module):
+    """Where a net's files go: the folder of a net whose every check
+    passed, and the one that holds the files of a failed or stopped run."""
+    nets = Path(build) / "nets"
+    return nets / module, nets / f"{module}.failed"
+
+
+def _clear(build, module):
+    """Takes away an earlier run's output of the module, good or failed,
+    and any staging folder that a killed run left, before anything is
+    written, so that no file of an earlier run stands beside a later one."""
+    for folder in output_folders(build, module):
+        shutil.rmtree(folder, ignore_errors=True)
+    for staging in (Path(build) / "nets").glob(f"{module}.partial.*"):
+        shutil.rmtree(staging, ignore_errors=True)
+
+
+def _settle(files, destination, reasons):
+    """Renames the staging folder to its destination; a failed net's
+    reasons go beside its files in FAILED.txt."""
+    files.folder.rename(destination)
+    if reasons:
+        (destination / "FAILED.txt").write_text(
+            "these files failed their checks and are not a model to use:\n"
+            + "".join(f"  {reason}\n" for reason in reasons))
+    return files.moved(destination)
+
+
 def process_nets(pairs, kit, driver, load, build, command, commit, corner=DEFAULT_CORNER,
                  progress=None):
     """Writes every (tree, technology) net with the pin capacitances of the
     project's Liberty at `corner`, plays the written models back against
     the full tree in ngspice, withdraws the reduced models of a net whose
-    pi misses, and has OpenSTA read and time what is left."""
+    pi misses, and has OpenSTA read and time what is left. Each net is
+    written into a staging folder, build/nets/MODULE.partial.*, and moved
+    to build/nets/MODULE only once every check has passed; a net that
+    fails, or a run that stops, leaves its files in MODULE.failed."""
     pins = (driver, cell_pins(kit, driver), load, cell_pins(kit, load))
     netlists = [tree_netlist(tree, tech.node_nm, *pins) for tree, tech in pairs]
     liberty = library.ensure_library([driver, load], corner, build, progress)
     models = [net_models(tree, tech, netlist, liberty, corner)
               for (tree, tech), netlist in zip(pairs, netlists)]
-    files = [write_files(m, build, command, commit) for m in models]
 
+    nets = Path(build) / "nets"
+    nets.mkdir(parents=True, exist_ok=True)
+    files = []
+    try:
+        for m in models:
+            _clear(build, m.netlist.module)
+            staging = Path(tempfile.mkdtemp(prefix=f"{m.netlist.module}.partial.", dir=nets))
+            files.append(NetFiles(staging, None))
+            files[-1] = write_files(m, staging, command, commit)
+        results, decks, fresh = _check_nets(models, files, build, liberty)
+    except BaseException as error:
+        reason = f"stopped before every check had run: {type(error).__name__}: {error}"
+        for m, f in zip(models, files):
+            _settle(f, output_folders(build, m.netlist.module)[1], [reason])
+        raise
+
+    for result in results:
+        _, result.problems = write_summary(result)
+        good, failed = output_folders(build, result.models.netlist.module)
+        result.files = _settle(result.files, failed if result.problems else good,
+                               result.problems)
+        result.summary, _ = write_summary(result)
+        summary = result.files.folder / f"{result.models.netlist.module}.summary.txt"
+        summary.write_text("\n".join(result.summary) + "\n")
+    return results, decks, fresh
+
+
+def _check_nets(models, files, build, liberty):
     decks, where = [], []
     for index, (m, f) in enumerate(zip(models, files)):
         for form, inductance in FORMS.items():
@@ -357,9 +429,10 @@ def process_nets(pairs, kit, driver, load, build, command, commit, corner=DEFAUL
 
 def write_summary(result):
     """Lines that say what was written and how each file was checked, and
-    whether anything was withheld or failed."""
+    whether anything was withheld or failed; (lines, problems), where
+    problems names each check that failed."""
     m, f = result.models, result.files
-    failed = False
+    problems = []
     lines = [f"jiffy-wire write: tree {m.tree.name} at {m.tech.node_nm} nm into {f.folder}",
              f"  {f.verilog.name}"]
     for form in FORMS:
@@ -367,20 +440,21 @@ def write_summary(result):
         worst = max(comparisons, key=lambda c: abs(c.error_pct))
         missed = [c for c in comparisons
                   if not passes(c.value, c.reference, SPEF_BOUND_PCT, SPEF_FLOOR_PS)]
-        failed |= bool(missed)
         text = (f"  {f.spef[form].name}: {m.sections} pi sections per piece, played back "
                 f"against the full tree, worst {worst.error_pct:+.4f}% at {worst.where}"
                 + (f", {len(missed)} sinks past 0.1% or 0.01 ps" if missed else ""))
         lines.append(text)
+        if missed:
+            problems.append(text.strip())
     if m.pi_error:
-        failed = True
         lines.append(f"  no reduced SPEF or pi model: {m.pi_error}")
+        problems.append(lines[-1].strip())
     elif result.pi_missed:
-        failed = True
         delay, slew = result.pi
         lines.append(f"  no reduced SPEF or pi model: at the driving point the pi model is "
                      f"{delay.error_pct:+.3f}% in delay and {slew.error_pct:+.3f}% in slew "
                      "against the full tree, bound 5% or 2 ps")
+        problems.append(lines[-1].strip())
     else:
         delay, slew = result.pi
         lines.append(f"  {f.reduced.name}, {f.pi.name} and {f.tcl.name}: c2 {m.pi.c2 * 1e15:.4g} fF, "
@@ -389,25 +463,26 @@ def write_summary(result):
                      f"{slew.error_pct:+.3f}% in slew against the full tree")
     forms = f.sta_forms()
     for form, reading in result.reads.items():
-        failed |= not reading.whole
         if reading.whole:
             lines.append(f"  OpenSTA used {forms[form].name} whole: a pi model of the wire and "
                          "pins on both output edges at min and max, and a wire delay at every "
                          "load on both edges")
         else:
             lines.append(f"  OpenSTA with {forms[form].name}: " + "; ".join(reading.problems))
+            problems.append(lines[-1].strip())
     if result.tcl:
         worst = max(result.tcl, key=lambda c: abs(c.error_pct))
         missed = not tcl_passes(result.tcl)
-        failed |= missed
         lines.append(f"  {f.tcl.name} against {f.spef['detailed_rc'].name} in OpenSTA "
                      f"(dmp_ceff_elmore, {STA_SLEW_PS:g} ps input slew): worst arrival "
                      f"{worst.error_pct:+.4f}% at {worst.where}, "
                      + ("past" if missed else "within") + f" {TCL_BOUND_PCT:g}%")
+        if missed:
+            problems.append(lines[-1].strip())
     if result.violations:
         lines.append(f"  limits at {m.corner}: {len(result.violations)} violated, so OpenSTA "
                      "times this net by extrapolating the Liberty's tables:")
         lines += [f"    {violation.text()}" for violation in result.violations]
     elif "detailed_rc" in result.reads:
         lines.append(f"  limits at {m.corner}: no max_capacitance or max_transition violated")
-    return lines, failed
+    return lines, problems

@@ -1,10 +1,12 @@
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+# IEEE 1481's unit names, each with its factor to SI
 UNITS = {
-    "*T_UNIT": {"S": 1.0, "NS": 1e-9, "PS": 1e-12},
-    "*C_UNIT": {"F": 1.0, "PF": 1e-12, "FF": 1e-15},
+    "*T_UNIT": {"NS": 1e-9, "PS": 1e-12},
+    "*C_UNIT": {"PF": 1e-12, "FF": 1e-15},
     "*R_UNIT": {"OHM": 1.0, "KOHM": 1e3},
     "*L_UNIT": {"HENRY": 1.0, "MH": 1e-3, "UH": 1e-6},
 }
@@ -12,6 +14,10 @@ HEADER = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESI
           "*DIVIDER", "*DELIMITER", "*BUS_DELIMITER")
 # the total that *D_NET states against the sum of its *CAP lines
 TOTAL_TOLERANCE = 1e-6
+# IEEE 1481's hierarchy characters, one of which *DELIMITER names
+DELIMITERS = (".", "/", ":", "|")
+# the index of an internal node NET:N, a positive integer without leading zeros
+NODE_INDEX = re.compile(r"[1-9][0-9]*")
 
 
 class SpefReadError(ValueError):
@@ -40,18 +46,62 @@ def _number(path, number, text):
     return value
 
 
+def _unit(path, number, line, words):
+    """Factor to SI of a unit line: a positive multiplier and a unit name
+    of IEEE 1481."""
+    keyword = words[0]
+    if len(words) != 3 or words[2].upper() not in UNITS[keyword]:
+        raise SpefReadError(f"{path} line {number}: unit line {line.strip()!r} not read, "
+                            f"{keyword} takes a positive number and one of "
+                            + ", ".join(UNITS[keyword]))
+    multiplier = _number(path, number, words[1])
+    factor = multiplier * UNITS[keyword][words[2].upper()]
+    if not 0 < factor < math.inf:
+        raise SpefReadError(f"{path} line {number}: unit line {line.strip()!r} not read, "
+                            f"the multiplier {words[1]} is "
+                            + ("not positive" if multiplier <= 0 else "out of range"))
+    return factor
+
+
+def _value(path, number, text, factor, what):
+    """Element value in SI units, finite and positive."""
+    value = _number(path, number, text)
+    # A zero element is refused like a negative one: the writer never emits
+    # one, a zero resistance or inductance would join two nodes into one,
+    # and a zero capacitance can only come from a damaged file.
+    if value <= 0:
+        raise SpefReadError(f"{path} line {number}: {what} = {text} is "
+                            + ("zero" if value == 0 else "negative"))
+    if not 0 < value * factor < math.inf:
+        raise SpefReadError(f"{path} line {number}: {what} = {text} is out of range "
+                            f"in SI units ({value * factor!r})")
+    return value * factor
+
+
+def _node(path, number, net, name, delimiter):
+    """A node of the net: a pin of its *CONN or NET:N, N a positive integer."""
+    prefix = net.name + delimiter
+    if name in net.pins or (name.startswith(prefix)
+                            and NODE_INDEX.fullmatch(name[len(prefix):])):
+        return name
+    raise SpefReadError(f"{path} line {number}: node {name} is neither a *CONN pin of net "
+                        f"{net.name} nor a numbered node {prefix}N")
+
+
 def read_detailed(path):
     """{net: DetailedNet} of every *D_NET. Grounded capacitors, resistors
-    and inductors only; any other line, a missing unit, a coupling
-    capacitor or an *R_NET stops the reader."""
+    and inductors only; any other line, a missing or non-standard unit, a
+    value that is not positive, a node outside the net, an id or pin used
+    twice in a section, a coupling capacitor or an *R_NET stops the
+    reader."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise SpefReadError(f"{path}: cannot read: {error.strerror}") from None
 
-    scale, seen, nets = {}, set(), {}
-    net, section = None, None
+    scale, seen, nets, delimiter = {}, set(), {}, ":"
+    net, section, first = None, None, {}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split("//", 1)[0].split()
         if not words:
@@ -60,9 +110,13 @@ def read_detailed(path):
 
         # header
         if net is None and keyword in UNITS:
-            if len(words) != 3 or words[2].upper() not in UNITS[keyword]:
-                raise SpefReadError(f"{path} line {number}: unit line {line.strip()!r} not read")
-            scale[keyword] = _number(path, number, words[1]) * UNITS[keyword][words[2].upper()]
+            scale[keyword] = _unit(path, number, line, words)
+            continue
+        if net is None and keyword == "*DELIMITER":
+            if len(words) != 2 or words[1] not in DELIMITERS:
+                raise SpefReadError(f"{path} line {number}: delimiter line {line.strip()!r} "
+                                    f"not read, it takes one of {' '.join(DELIMITERS)}")
+            delimiter = words[1]
             continue
         if net is None and keyword in HEADER:
             seen.add(keyword)
@@ -83,10 +137,13 @@ def read_detailed(path):
             net = DetailedNet(words[1], _number(path, number, words[2]) * scale["*C_UNIT"])
             if net.name in nets:
                 raise SpefReadError(f"{path} line {number}: net {net.name} twice")
-            section = None
+            section, first = None, {}
             continue
         if net is None:
             raise SpefReadError(f"{path} line {number}: {line.strip()!r} not read")
+        if keyword == "*CONN" and section is not None:
+            raise SpefReadError(f"{path} line {number}: *CONN of net {net.name} after "
+                                f"{section}, it must be the net's first section")
         if keyword in ("*CONN", "*CAP", "*RES", "*INDUC"):
             section = keyword
             continue
@@ -97,17 +154,23 @@ def read_detailed(path):
             continue
 
         if section == "*CONN" and keyword in ("*I", "*P") and len(words) >= 3:
+            _once(path, number, net, first, section, words[1], "pin")
             net.pins[words[1]] = words[2]
         elif section == "*CAP" and len(words) == 3:
-            net.capacitors.append((words[1], _number(path, number, words[2]) * scale["*C_UNIT"]))
+            _once(path, number, net, first, section, keyword, "id")
+            net.capacitors.append((_node(path, number, net, words[1], delimiter),
+                                   _value(path, number, words[2], scale["*C_UNIT"],
+                                          f"capacitance at {words[1]}")))
         elif section == "*CAP" and len(words) == 4:
             raise SpefReadError(f"{path} line {number}: coupling capacitor {words[0]} of net "
                                 f"{net.name} is not played back by this reader")
         elif section in ("*RES", "*INDUC") and len(words) == 4:
-            unit = "*R_UNIT" if section == "*RES" else "*L_UNIT"
-            value = _number(path, number, words[3]) * scale[unit]
-            (net.resistors if section == "*RES" else net.inductors).append(
-                (words[1], words[2], value))
+            _once(path, number, net, first, section, keyword, "id")
+            unit, what = (("*R_UNIT", "resistance") if section == "*RES"
+                          else ("*L_UNIT", "inductance"))
+            a, b = (_node(path, number, net, word, delimiter) for word in words[1:3])
+            value = _value(path, number, words[3], scale[unit], f"{what} {a} {b}")
+            (net.resistors if section == "*RES" else net.inductors).append((a, b, value))
         else:
             raise SpefReadError(f"{path} line {number}: {line.strip()!r} not read")
 
@@ -116,6 +179,17 @@ def read_detailed(path):
     if not nets:
         raise SpefReadError(f"{path}: no *D_NET")
     return nets
+
+
+def _once(path, number, net, first, section, name, what):
+    """Records the first line of a pin or an element id in its section of
+    the net; an id is a number, so 01 and 1 are one id."""
+    numeric = what == "id" and re.fullmatch(r"[0-9]+", name)
+    key = (section, int(name) if numeric else name)
+    if key in first:
+        raise SpefReadError(f"{path} line {number}: {section} {what} {name} of net {net.name} "
+                            f"already on line {first[key]}")
+    first[key] = number
 
 
 def _check_total(path, number, net):

@@ -51,12 +51,15 @@ def technology(node_nm, permittivity="mid", equation_10="table2"):
     """Nominal geometry with spacing equal to width, the permittivity taken
     at the low end, the midpoint or the high end of the range, and a named
     reading of equation (10)."""
-    try:
-        width, thickness, height, resistivity, span = _TABLE_1[int(node_nm)]
-    except (KeyError, TypeError, ValueError):
+    # a node is named exactly, as 45 or "45", never cut down from 45.9
+    exact = (isinstance(node_nm, int) and not isinstance(node_nm, bool)) or (
+        isinstance(node_nm, str) and node_nm.isascii() and node_nm.isdigit()
+        and node_nm == str(int(node_nm)))
+    if not exact or int(node_nm) not in _TABLE_1:
         raise TechnologyError(
             f"unknown technology {node_nm!r}: known nodes are "
-            + ", ".join(f"{n} nm" for n in NODES)) from None
+            + ", ".join(f"{n} nm" for n in NODES))
+    width, thickness, height, resistivity, span = _TABLE_1[int(node_nm)]
 
     choices = {"low": span[0], "mid": 0.5 * (span[0] + span[1]), "high": span[1]}
     if permittivity not in choices:

@@ -1,11 +1,17 @@
 import json
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import networkx as nx
 
-from jiffywire.technology import TechnologyError, technology
+from jiffywire.technology import NODES, technology
+
+# bounds of every length and width, in um and in multiples of the node's
+# Table 1 width; the README's tree table gives their reasons
+LENGTH_UM = (0.1, 10_000.0)
+WIDTH_FACTOR = (0.5, 20.0)
 
 _NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 _TREE_KEYS = {"name", "root", "technologies", "segments", "sinks"}
@@ -53,14 +59,18 @@ def _fail(source, record, message):
     raise TreeError(f"{source}: {record}: {message}")
 
 
-def _number(source, record, data, key):
+def _number(source, record, data, key, low=None, high=None):
     if key not in data:
         _fail(source, record, f"missing field '{key}'")
     value = data[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         _fail(source, record, f"'{key}' must be a number, got {value!r}")
+    if not math.isfinite(value):
+        _fail(source, record, f"'{key}' must be finite, got {value!r}")
     if not value > 0:
         _fail(source, record, f"'{key}' must be positive, got {value!r}")
+    if low is not None and not low <= value <= high:
+        _fail(source, record, f"'{key}' = {value!r} lies outside {low:g} to {high:g}")
     return float(value)
 
 
@@ -90,7 +100,7 @@ def _segment(source, index, data):
     name = _name(source, record, data, "name")
     parent = _name(source, record, data, "parent")
     child = _name(source, record, data, "child")
-    length = _number(source, record, data, "length_um") * 1e-6
+    length = _number(source, record, data, "length_um", *LENGTH_UM) * 1e-6
     width = _number(source, record, data, "width_nm") * 1e-9 if "width_nm" in data else None
 
     taps = []
@@ -130,15 +140,25 @@ def parse_tree(data, source="<tree>"):
     if not isinstance(data["technologies"], list) or not data["technologies"]:
         _fail(source, "tree", "'technologies' must be a non-empty list of nodes in nm")
     for node in data["technologies"]:
-        try:
-            technology(node)
-        except TechnologyError as error:
-            _fail(source, "tree", str(error))
-    technologies = tuple(int(node) for node in data["technologies"])
+        if isinstance(node, bool) or not isinstance(node, int) or node not in NODES:
+            _fail(source, "tree", f"unknown technology {node!r} in 'technologies': known nodes "
+                                  "are " + ", ".join(str(n) for n in NODES) + ", written as "
+                                  "whole numbers")
+    technologies = tuple(data["technologies"])
 
     if not isinstance(data["segments"], list) or not data["segments"]:
         _fail(source, "tree", "'segments' must be a non-empty list")
     segments = [_segment(source, i, s) for i, s in enumerate(data["segments"])]
+    for segment in segments:
+        if segment.width is None:
+            continue
+        for node_nm in technologies:
+            low, high = (factor * technology(node_nm).width for factor in WIDTH_FACTOR)
+            if not low <= segment.width <= high:
+                _fail(source, f"segment '{segment.name}'",
+                      f"'width_nm' = {segment.width * 1e9:g} lies outside {low * 1e9:g} to "
+                      f"{high * 1e9:g} nm, {WIDTH_FACTOR[0]:g} to {WIDTH_FACTOR[1]:g} times "
+                      f"the {node_nm} nm wire's width")
 
     # one parent per node, and no name used twice
     owner = {root.lower(): "the root"}
@@ -179,7 +199,9 @@ def parse_tree(data, source="<tree>"):
     if not isinstance(data["sinks"], list) or not data["sinks"]:
         _fail(source, "tree", "'sinks' must be a non-empty list of node names")
     for sink in data["sinks"]:
-        if not isinstance(sink, str) or sink not in graph or sink == root:
+        if sink == root:
+            _fail(source, f"sink {sink!r}", "is the root, the driving point, which can't be a sink")
+        if not isinstance(sink, str) or sink not in graph:
             _fail(source, f"sink {sink!r}", "unknown node")
 
     return Tree(name, root, technologies, tuple(segments), tuple(data["sinks"]), graph)

@@ -87,6 +87,29 @@ BAD = [
      "a load must have one input"),
     (["write", FORK, "--technology", "45"] + CELLS + ["--corner", "nosuch_corner"],
      "unknown corner 'nosuch_corner'"),
+    (["write", FORK, "--technology", "45.0"] + CELLS, "--technology 45.0: unknown technology"),
+    (["write", FORK, "--technology", "45.9"] + CELLS, "--technology 45.9: unknown technology"),
+    (["write", str(CASES / "bad" / "fractional_technology.json"), "--technology", "22"] + CELLS,
+     "fractional_technology.json: tree: unknown technology 45.9"),
+    (["write", str(CASES / "bad" / "infinite_length.json"), "--technology", "45"] + CELLS,
+     "infinite_length.json: segment 'stub': 'length_um' must be finite, got inf"),
+    (["write", str(CASES / "bad" / "huge_length.json"), "--technology", "45"] + CELLS,
+     "huge_length.json: segment 'stub': 'length_um' = 1e+300 lies outside"),
+    (["write", str(CASES / "bad" / "metre_length.json"), "--technology", "45"] + CELLS,
+     "metre_length.json: segment 'stub': 'length_um' = 1000000.0 lies outside"),
+    (["write", str(CASES / "bad" / "wide_wire.json"), "--technology", "45"] + CELLS,
+     "wide_wire.json: segment 'stub': 'width_nm' = 1e+07 lies outside"),
+    (["write", str(CASES / "bad" / "root_sink.json"), "--technology", "45"] + CELLS,
+     "root_sink.json: sink 'in': is the root"),
+    (["run", str(CASES / "bad" / "fractional_technology.json")],
+     "fractional_technology.json: tree: unknown technology 45.9"),
+    (["characterise", "nokit_INVx1", "--corner", "tt_0p70v_25c"], "characterise nokit_INVx1: "),
+    (["characterise", "--configuration", str(CASES / "bad" / "no_such.toml")],
+     "no_such.toml: cannot read: No such file or directory"),
+    (["characterise", "--configuration", str(CASES / "bad" / "broken.toml")],
+     "broken.toml: not TOML: "),
+    (["characterise", "--configuration", str(CASES / "bad" / "unnamed_corner.toml")],
+     "unnamed_corner.toml: [[corner]] #2 has no name"),
 ]
 
 
@@ -161,9 +184,12 @@ def test_write_withholds_a_pi_model_that_misses(liberty_build, capsys):
     status, out = write(liberty_build, "line", 22, capsys)
     assert status == 1
     assert "no reduced SPEF or pi model: at the driving point the pi model is -10.818% in delay" in out
-    folder = liberty_build / "nets" / "line_22nm"
+    # a withheld model is a failed check, so the files stand under the failed name
+    assert not (liberty_build / "nets" / "line_22nm").exists()
+    folder = liberty_build / "nets" / "line_22nm.failed"
     assert (folder / "line_22nm.detailed.spef").is_file()
     assert (folder / "line_22nm.summary.txt").read_text() == out
+    assert "no reduced SPEF or pi model: at the driving point" in (folder / "FAILED.txt").read_text()
     for name in ("line_22nm.reduced.spef", "line_22nm_pi.sp", "line_22nm.tt_0p70v_25c.pi.tcl"):
         assert not (folder / name).exists(), name
     assert "OpenSTA used line_22nm.detailed_rc.spef whole" in out

@@ -5,11 +5,16 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from jiffywire import moments
 from jiffywire.delay import equivalent_elmore
 from jiffywire.moments import ConvergenceError, Ladder, build_ladder, ladder_moments, tree_moments
+from jiffywire.moments import MAX_LADDER_SECTIONS, LadderSizeError, ladder_shape
 from jiffywire.parasitics import per_unit_length
+from jiffywire.spice.decks import ladder
 from jiffywire.technology import technology
 from jiffywire.tree import load_tree, parse_tree
+
+CASES = Path(__file__).parent / "cases"
 
 
 def rc_line(sections, resistance=1.0, capacitance=1.0, inductance=0.0):
@@ -212,3 +217,22 @@ def test_load_at_a_branch_node_moves_only_its_path():
         assert moved == pytest.approx(-per_metre * length * load, rel=1e-9, abs=0), node
     assert loaded.m1["eb"] - bare.m1["eb"] != pytest.approx(
         loaded.m1["ea"] - bare.m1["ea"], rel=1e-3)
+
+
+def test_ladder_limit_by_count_before_any_ladder_or_deck():
+    tree = load_tree(CASES / "line.json")
+    pieces = tree.graph.number_of_edges()
+    inside, past = MAX_LADDER_SECTIONS // pieces, MAX_LADDER_SECTIONS // pieces + 1
+    assert inside * pieces <= MAX_LADDER_SECTIONS < past * pieces
+    assert len(ladder_shape(tree, technology(45), inside).parent) == 1 + inside * pieces
+    for build in (lambda: ladder_shape(tree, technology(45), past), lambda: ladder(tree, past)):
+        with pytest.raises(LadderSizeError, match=f"{past} sections per piece on {pieces} pieces "
+                                                  f"make {past * pieces}, past the ladder limit"):
+            build()
+
+
+def test_moments_stop_at_the_ladder_limit(monkeypatch):
+    monkeypatch.setattr(moments, "MAX_LADDER_SECTIONS", 4 * 16)
+    tree = load_tree(CASES / "line.json")
+    with pytest.raises(LadderSizeError, match="32 sections per piece on 4 pieces"):
+        moments.tree_moments(tree, technology(45))

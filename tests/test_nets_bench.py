@@ -17,6 +17,9 @@ class Models:
     label: str
     pi_error: str = ""
     tree: object = None
+    sections: int = 32
+    pi: object = None
+    netlist: object = None
 
 
 @dataclass
@@ -27,6 +30,18 @@ class Tree:
 @dataclass
 class Files:
     tcl: object = None
+    detailed_rc: object = None
+
+    def sta_forms(self):
+        forms = {"detailed_rc": self.detailed_rc}
+        if self.tcl is not None:
+            forms["pi_tcl"] = self.tcl
+        return forms
+
+
+class Netlist:
+    def unwired_drivers(self):
+        return {"load_s2/Y", "a", "load_s1/Y"}
 
 
 @dataclass
@@ -67,9 +82,10 @@ def result(label, delay_pct=1.0, slew_pct=0.5, spef_pct=(0.0, 0.0), pi_error="",
     timed = not pi_error and tcl_pct is not None
     if timed:
         reads["pi_tcl"] = Reading()
-    return Result(Models(label, pi_error, Tree()), spef(label, spef_pct),
-                  [] if pi_error else pi(label, delay_pct, slew_pct), reads,
-                  Files(f"{label}.pi.tcl" if timed else None),
+    return Result(Models(label, pi_error, Tree(), 32,
+                         None if pi_error else PiModel(12.5e-15, 1234.5, 48.25e-15), Netlist()),
+                  spef(label, spef_pct), [] if pi_error else pi(label, delay_pct, slew_pct), reads,
+                  Files(f"{label}.pi.tcl" if timed else None, f"{label}.detailed_rc.spef"),
                   tcl(label, tcl_pct) if timed else [],
                   [Violation("capacitance", "drv/Y", 64.71, 46.08, -18.63)] * violations)
 
@@ -124,6 +140,37 @@ def test_worst_and_least_in_both_orders():
         assert where["pi_slew_pct"].startswith("a/22nm")
 
 
+def least(comparison, reference, error_pct):
+    """`comparison` moved to `reference` (s), its value `error_pct` off it."""
+    comparison.reference = reference
+    comparison.value = reference * (1 + error_pct / 100)
+
+
+def test_least_figures_in_both_orders():
+    # each least reference on its own net, none of them the first met, each
+    # value apart from its reference; the missed net's pi figures, smaller
+    # still, are left out as its percentages are
+    first = result("a/22nm", delay_pct=1.0, slew_pct=-3.0)
+    second = result("b/22nm", delay_pct=-2.0, slew_pct=0.5)
+    missed = result("c/22nm", delay_pct=-19.0, tcl_pct=None)
+    least(second.pi[0], 70e-12, -2.0)
+    least(first.pi[1], 90e-12, -3.0)
+    # 5.7 ps past its 30 ps delay, beyond the 2 ps floor
+    least(missed.pi[0], 30e-12, -19.0)
+    least(missed.pi[1], 30e-12, 0.0)
+    least(first.spef[1], 150e-12, 0.01)
+    least(second.tcl[1], 20e-12, 0.1)
+    for order in ([first, second, missed], [missed, second, first]):
+        values, _ = bench.figures(order, [])
+        assert values["pi_delay_min_ps"] == pytest.approx(70.0, rel=1e-12)
+        assert values["pi_slew_min_ps"] == pytest.approx(90.0, rel=1e-12)
+        assert values["spef_delay_min_ps"] == pytest.approx(150.0, rel=1e-12)
+        assert values["tcl_arrival_min_ps"] == pytest.approx(20.0, rel=1e-12)
+        assert values["pi_delay_pct"] == pytest.approx(2.0, rel=1e-9)
+        assert values["pi_slew_pct"] == pytest.approx(3.0, rel=1e-9)
+        assert values["pi_missed"] == 1
+
+
 def test_missed_pi_is_left_out_of_the_rows():
     kept = result("a/22nm", delay_pct=1.0)
     missed = result("b/22nm", delay_pct=-19.0)
@@ -147,6 +194,88 @@ def test_nothing_judged_fails():
         bench.figures([result("a/22nm", pi_error="net a/22nm: pi model c1 = -1 is negative")], [])
     with pytest.raises(bench.NetsBenchError):
         bench.figures([], [])
+
+
+# the report
+
+def test_report_by_hand():
+    # the detailed RC SPEF read with a warning, the pi Tcl form whole
+    written = result("a/22nm", delay_pct=1.5, slew_pct=-3.0, spef_pct=(0.01, -0.05),
+                     whole=False, tcl_pct=(0.2, -0.6), violations=2)
+    # 19% past 100 ps, beyond the 5% bound: withheld, and timed by no Tcl form
+    missed = result("b/45nm", delay_pct=-19.0, slew_pct=0.5, spef_pct=(0.02, 0.0),
+                    tcl_pct=None)
+    rejected = result("c/32nm", pi_error="net c/32nm: pi model c1 = -1 is negative")
+    rejected.spef = spef("c/32nm", (0.0, 0.03), reference=150e-12)
+    problems = ["nets:pi_check:x/22nm names no net of the bench"]
+    lines, suggested, values = bench.bench_report([written, missed, rejected], problems,
+                                                  "abc1234", 15, 5, "wall time 1.0 s on 2 cores")
+
+    # worst |%| among the judged pi models (the missed one left out), least
+    # references in ps, counts
+    assert values == pytest.approx({
+        "spef_delay_pct": 0.05, "pi_delay_pct": 1.5, "pi_slew_pct": 3.0,
+        "tcl_arrival_pct": 0.6, "spef_delay_min_ps": 150.0, "pi_delay_min_ps": 100.0,
+        "pi_slew_min_ps": 100.0, "nets": 3, "sinks": 6, "pi_models": 1, "pi_rejected": 1,
+        "pi_missed": 1, "tcl_arrival_min_ps": 50.0, "tcl_nets": 1, "files_read": 4,
+        "files_failed": 1, "limit_violations": 2, "pending_mismatches": 1}, rel=1e-9)
+    assert list(values) == ["spef_delay_pct", "pi_delay_pct", "pi_slew_pct", "tcl_arrival_pct",
+                            "spef_delay_min_ps", "pi_delay_min_ps", "pi_slew_min_ps", "nets",
+                            "sinks", "pi_models", "pi_rejected", "pi_missed",
+                            "tcl_arrival_min_ps", "tcl_nets", "files_read", "files_failed",
+                            "limit_violations", "pending_mismatches"]
+
+    assert lines[0] == "generated by jiffy-wire bench nets at commit abc1234"
+    assert lines[1].startswith("nets bench: 3 nets, driver and loads INVx1_ASAP7_75t_R, 15 "
+                               "playback decks (5 run, 10 from the cache); playback driver a "
+                               "20 ps ramp behind 5000 ohm, delays from the ramp's 50%")
+    assert lines[2:4] == ["wall time 1.0 s on 2 cores", ""]
+    table = lines.index(next(line for line in lines if line.startswith("net ")))
+    # pi errors signed, value against reference: +1.5% and -3% on a, -19% and +0.5% on b;
+    # spef and tcl the worst |%|
+    assert lines[table + 1:] == [
+        "a/22nm             32   12.500    1234.5   48.250     +1.500    -3.000     5.00e-02"
+        "   0.6000     2 FAILED      2 written",
+        "b/45nm             32   12.500    1234.5   48.250    -19.000    +0.500     2.00e-02"
+        "        -     1 whole       0 withheld (pi miss)",
+        "c/32nm             32        -         -        -          -         -     3.00e-02"
+        "        -     1 whole       0 rejected",
+        "",
+        "drivers that carry no wire by design, named by OpenSTA on every file (on a/22nm): "
+        "a, load_s1/Y, load_s2/Y",
+        "",
+        "worst figures:",
+        "  spef_delay_pct: a/22nm detailed delay at s1",
+        "  pi_delay_pct: a/22nm pi delay at in",
+        "  pi_slew_pct: a/22nm pi slew at in",
+        "  tcl_arrival_pct: a/22nm tcl arrival at load_s1/A rise max",
+        "",
+        "OpenSTA reading problems:",
+        "  a/22nm.detailed_rc.spef: line 1: Warning: x",
+        "",
+        "pending list problems:",
+        "  nets:pi_check:x/22nm names no net of the bench"]
+
+    # 100 ps less 19% is 81 ps; 100 ps and 0.5% is 100.5 ps
+    assert suggested == [
+        "nets:pi_check:c/32nm  no reduced SPEF or pi model: net c/32nm: pi model c1 = -1 is "
+        "negative",
+        "nets:pi_miss:b/45nm  the pi model misses at the driving point: delay -19.000% "
+        "(81.000 ps against 100.000 ps for the full tree), slew +0.500% (100.500 ps against "
+        "100.000 ps), bound 5% or 2 ps; no reduced SPEF or pi model is written, the detailed "
+        "SPEF stands"]
+    # the row that the bench suggests is one that the pending list accepts
+    assert bench.pending_mismatches([written, missed, rejected],
+                                    [row(*line.split("  ", 1)) for line in suggested]) == []
+
+
+def test_report_without_problems_says_none():
+    lines, suggested, _ = bench.bench_report([result("a/22nm")], [], "abc1234", 1, 0, "wall")
+    assert lines[-5:] == ["OpenSTA reading problems:", "  none", "", "pending list problems:",
+                          "  none"]
+    assert suggested == []
+    assert "nets bench: 1 nets, driver and loads INVx1_ASAP7_75t_R, 1 playback decks (0 run, " \
+           "1 from the cache)" in lines[1]
 
 
 # the pi Tcl form in OpenSTA
@@ -254,19 +383,21 @@ def summary(tcl_pct):
 
 @pytest.mark.parametrize("tcl_pct", [(0.3, -0.7), (-0.7, 0.3)])
 def test_summary_names_the_worst_tcl_arrival_in_both_orders(tcl_pct):
-    lines, failed = summary(tcl_pct)
+    lines, problems = summary(tcl_pct)
     at = tcl_pct.index(-0.7)
     assert ("  fork_45nm.tt_0p70v_25c.pi.tcl against fork_45nm.detailed_rc.spef in OpenSTA "
             f"(dmp_ceff_elmore, 30 ps input slew): worst arrival -0.7000% at load_s{at}/A rise "
             "max, within 1%") in lines
-    assert not failed
+    assert problems == []
 
 
 @pytest.mark.parametrize("tcl_pct, missed", [((0.5, 0.999), False), ((0.5, 1.001), True),
                                               ((-1.001, 0.5), True)])
 def test_summary_fails_a_tcl_arrival_past_the_bound(tcl_pct, missed):
-    lines, failed = summary(tcl_pct)
-    assert failed is missed
+    lines, problems = summary(tcl_pct)
+    assert bool(problems) is missed
+    assert problems == ([line.strip() for line in lines if line.endswith("past 1%")] if missed
+                        else [])
     timed = [line for line in lines if " against fork_45nm.detailed_rc.spef " in line]
     assert len(timed) == 1 and timed[0].endswith("past 1%" if missed else "within 1%")
 

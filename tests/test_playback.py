@@ -12,7 +12,7 @@ from jiffywire.spice.decks import (PLAYBACK_RESISTANCE, PLAYBACK_SLEW, playback_
 from jiffywire.spice.measure import spice_name
 from jiffywire.spice.runner import run_decks
 from jiffywire.technology import technology
-from jiffywire.tree import load_tree
+from jiffywire.tree import load_tree, parse_tree
 from jiffywire.writers.netlist import tree_netlist
 
 CASES = Path(__file__).parent / "cases"
@@ -53,6 +53,51 @@ def test_single_capacitor_against_hand_calculation(tmp_path):
     # doubled tau or 10 to 50% time must miss
     assert values["d_n1"] != pytest.approx(crossing(0.5, 2 * TAU) - RAMP / 2, rel=1e-3)
     assert values["d_n1"] != pytest.approx(crossing(0.5) - crossing(0.1), rel=1e-3)
+
+
+def test_small_capacitor_tells_the_ramp_time(tmp_path):
+    # the deck's ramp by hand: 20 ps from 10 to 90%, so 0 to 1 V in 25 ps,
+    # behind 5 kohm; a 2 fF load (tau 10 ps, below the ramp's length) makes
+    # the delay and slew depend on the ramp, unlike the 500 ps of the test above
+    slew_ps, resistance = 20e-12, 5e3
+    ramp, tau = slew_ps / 0.8, resistance * 2e-15
+
+    def at(t, ramp):
+        if t <= ramp:
+            return (t - tau * (1.0 - math.exp(-t / tau))) / ramp
+        return 1.0 - tau / ramp * (math.exp(ramp / tau) - 1.0) * math.exp(-t / tau)
+
+    def crossing(level, ramp):
+        return brentq(lambda t: at(t, ramp) - level, 0.0, ramp + 100.0 * tau, xtol=1e-18,
+                      rtol=1e-12)
+
+    def delay(ramp):
+        return crossing(0.5, ramp) - ramp / 2
+
+    def slew(ramp):
+        return crossing(0.9, ramp) - crossing(0.1, ramp)
+
+    # a 20 um wire at 45 nm sets the window: short enough for time steps far
+    # below tau, long enough to hold the 90% crossing
+    tree = parse_tree({"name": "stub", "root": "in", "technologies": [45],
+                       "segments": [{"name": "w", "parent": "in", "child": "e",
+                                     "length_um": 20}], "sinks": ["e"]})
+    deck = playback_deck("playback_small_capacitor", "small capacitor", tree, technology(45),
+                         "c1 n1 0 2e-15", "n1", ["n1"], slew_at="n1")
+    tran = re.search(r"^tran (\S+) (\S+) ", deck.text, re.MULTILINE)
+    tmax, tstop = float(tran.group(1)), float(tran.group(2))
+    assert crossing(0.9, ramp) < tstop / 2 and tmax < tau / 100
+
+    (values,), _ = run_decks([deck], tmp_path)
+    # 8.813 ps and 29.994 ps from 25 ps; from a 31.25 ps ramp (25 ps from 10 to
+    # 90%) 9.161 and 33.333 ps, and from a 20 ps one 8.414 and 27.573 ps
+    assert values["d_n1"] == pytest.approx(delay(ramp), rel=1e-3, abs=0)
+    assert values["s_n1"] == pytest.approx(slew(ramp), rel=1e-3, abs=0)
+    for other in (25e-12 / 0.8, 20e-12):
+        assert abs(delay(other) / delay(ramp) - 1) > 0.03
+        assert abs(slew(other) / slew(ramp) - 1) > 0.05
+        assert values["d_n1"] != pytest.approx(delay(other), rel=1e-2, abs=0)
+        assert values["s_n1"] != pytest.approx(slew(other), rel=1e-2, abs=0)
 
 
 def scaled_inductance(text, factor):

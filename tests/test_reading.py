@@ -453,11 +453,11 @@ def pair(tmp_path_factory, project_liberty):
     paths = {}
     for name, suffix, text in (
             ("detailed_rc", "spef", detailed_spef(netlist, models.ladder, ["RC"], DATE,
-                                                  inductance=False)),
+                                                  "test_reading", "0", inductance=False)),
             ("detailed_rlc", "spef", detailed_spef(netlist, models.ladder, ["RLC"], DATE,
-                                                   inductance=True)),
+                                                   "test_reading", "0", inductance=True)),
             ("reduced", "spef", reduced_spef(netlist, models.pi, models.elmore, ["reduced"],
-                                             DATE)),
+                                             DATE, "test_reading", "0")),
             ("pi_tcl", "tcl", pi_tcl(netlist, models.pi, models.elmore, ["pi"]))):
         paths[name] = folder / f"{netlist.module}.{name}.{suffix}"
         paths[name].write_text(text)
@@ -617,7 +617,8 @@ def test_opensta_reads_the_near_capacitor_first(pair, form):
                      ("far", PiModel(c2=1e-15, rpi=5e3, c1=40e-15))):
         if form == "reduced":
             path = pair.folder / f"pi_{name}.spef"
-            path.write_text(reduced_spef(netlist, pi, elmore, [name], DATE))
+            path.write_text(reduced_spef(netlist, pi, elmore, [name], DATE, "test_reading",
+                                         "0"))
         else:
             path = pair.folder / f"pi_{name}.tcl"
             path.write_text(pi_tcl(netlist, pi, elmore, [name]))

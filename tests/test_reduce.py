@@ -1,15 +1,18 @@
 import math
 import re
+from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from jiffywire.drivers.liberty_header import read_pin_capacitance
-from jiffywire.moments import ConvergenceError, Ladder, ladder_moments, ladder_shape, tree_moments
+from jiffywire.moments import (ConvergenceError, Ladder, build_ladder, ladder_moments, ladder_shape,
+                               tree_moments)
 from jiffywire.nets import net_models
 from jiffywire.parasitics import per_unit_length, resistance
-from jiffywire.reduce import (PiModel, PiModelError, check_pi, pi_model, rc_admittance,
-                              total_resistance)
+from jiffywire.reduce import (ADMITTANCE_TOLERANCE, PiModel, PiModelError, check_pi, pi_model,
+                              rc_admittance, total_resistance)
 from jiffywire.technology import technology, with_width
 from jiffywire.tree import load_tree, parse_tree
 from jiffywire.writers.netlist import tree_netlist
@@ -188,6 +191,48 @@ def test_rc_admittance_of_the_line_meets_the_closed_form():
     assert rc.y1 == pytest.approx(line_c, rel=1e-12, abs=0)
     assert rc.y2 == pytest.approx(-line_r * line_c ** 2 / 3, rel=1e-4, abs=0)
     assert rc.y3 == pytest.approx(2 * line_r ** 2 * line_c ** 3 / 15, rel=1e-4, abs=0)
+
+
+def rc_moments_at(tree, tech, sections, loads=None):
+    """y1, y2, y3 of the tree's RC ladder at `sections` per piece."""
+    ladder = build_ladder(tree, tech, sections, loads)
+    *_, admittance = ladder_moments(replace(ladder, inductance=np.zeros(len(ladder.parent))))
+    return [float(y) for y in admittance]
+
+
+def test_rc_admittance_waits_for_y3_as_well_as_y2():
+    # on the balanced tree y3 settles more slowly than y2: from 8 to 16
+    # sections per piece y2 moves 4.3e-5 of itself and y3 1.4e-4, from 16 to
+    # 32 y3 moves 3.6e-5; so the doubling from 8 stops at 32, not at 16
+    tree, tech = load_tree(CASES / "balanced.json"), technology(22)
+    rc = rc_admittance(tree, tech)
+    assert rc.sections == 32
+    _, y2, y3 = rc_moments_at(tree, tech, rc.sections // 2)
+    assert abs(rc.y2 - y2) < ADMITTANCE_TOLERANCE * abs(rc.y2)
+    assert abs(rc.y3 - y3) < ADMITTANCE_TOLERANCE * abs(rc.y3)
+    # y2 alone settles a doubling earlier
+    _, y2_8, y3_8 = rc_moments_at(tree, tech, 8)
+    assert abs(y2 - y2_8) < ADMITTANCE_TOLERANCE * abs(y2)
+    assert abs(y3 - y3_8) > ADMITTANCE_TOLERANCE * abs(y3)
+
+
+def test_rc_admittance_y3_meets_its_limit_where_y2_settles_early():
+    # 100 fF at one end of the branch tree: y2 is mostly the load's and
+    # settles fast (it moves 7.2e-5 of itself from 2 to 4 sections per piece)
+    # while y3 moves 1.1e-3 there and 2.7e-4 from 4 to 8; stopped on y2 alone
+    # at 4, y3 would be some 3.6e-4 off its limit
+    tree, tech = load_tree(CASES / "branch.json"), technology(22)
+    loads = {"east_end": 100e-15}
+    rc = rc_admittance(tree, tech, start_sections=2, loads=loads)
+    finest = rc_admittance(tree, tech, start_sections=1024, loads=loads)
+    assert rc.sections == 16
+    assert rc.y2 == pytest.approx(finest.y2, rel=ADMITTANCE_TOLERANCE, abs=0)
+    assert rc.y3 == pytest.approx(finest.y3, rel=ADMITTANCE_TOLERANCE, abs=0)
+    # the early stop that y2 alone allows, and how far its y3 misses
+    y4 = rc_moments_at(tree, tech, 4, loads)
+    y2_2 = rc_moments_at(tree, tech, 2, loads)[1]
+    assert abs(y4[1] - y2_2) < ADMITTANCE_TOLERANCE * abs(y4[1])
+    assert y4[2] != pytest.approx(finest.y3, rel=3 * ADMITTANCE_TOLERANCE, abs=0)
 
 
 def test_rc_admittance_section_limit():

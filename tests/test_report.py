@@ -49,7 +49,9 @@ def test_kit_median_by_hand(tmp_path):
 
 
 def test_missing_or_garbled_input_fails(tmp_path):
-    with pytest.raises(report.ReportError, match="no signoff report"):
+    with pytest.raises(report.ReportError, match="no signoff report .*absent/report.json: it is "
+                       "written by 'signoff run signoff/absent.toml', after 'jiffy-wire "
+                       "characterise --configuration signoff/absent.toml'"):
         report.drivers_report("absent", build=tmp_path)
     folder = tmp_path / "signoff" / "bad"
     folder.mkdir(parents=True)

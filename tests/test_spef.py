@@ -21,6 +21,8 @@ from jiffywire.writers.spef import GROUND_NOTE, SpefError, detailed_spef, reduce
 
 CASES = Path(__file__).parent / "cases"
 DATE = "2024-01-01 00:00:00 UTC"
+PROGRAM = "jiffy-wire nets tests/cases/tiny.json --node 45"
+VERSION = "0.1.0 a79ff86"
 
 # pin directions as in the kit LEF
 BUF = {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
@@ -119,7 +121,7 @@ def test_keyword_net_is_escaped_in_verilog_and_plain_in_spef():
     # bare keyword only in the output declarations
     assert len(re.findall(r"(?<![\\\w])output(?!\w)", text)) == 2
 
-    spef = detailed_spef(netlist, build_ladder(tree, technology(45), 2), [], DATE)
+    spef = detailed_spef(netlist, build_ladder(tree, technology(45), 2), [], DATE, PROGRAM, VERSION)
     assert re.search(r"^\*D_NET output \S+$", spef, re.M)
     assert "\\output" not in spef
     internal = {n for line in sections(spef, "*RES") for n in line.split()[1:3]
@@ -170,22 +172,84 @@ def written(request):
 
 def test_detailed_spef_header_and_connections(written):
     tree, ladder, netlist = written
-    text = detailed_spef(netlist, ladder, ["hello"], DATE)
+    text = detailed_spef(netlist, ladder, ["hello"], DATE, PROGRAM, VERSION)
     lines = text.splitlines()
     for line in ("*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 KOHM", "*L_UNIT 1 HENRY",
                  '*SPEF "IEEE 1481-1998"', '*DESIGN "tiny_45nm"', f'*DATE "{DATE}"',
                  "*DIVIDER /", "*DELIMITER :"):
         assert line in lines
-    assert lines[0] == "// hello"
+    assert lines[0] == '*SPEF "IEEE 1481-1998"'
+    assert "// hello" in lines
     assert f"// {GROUND_NOTE}" in lines
     assert "written to ground" in GROUND_NOTE
     assert sections(text, "*CONN") == ["*I drv:Y O", "*I load_mid:A I", "*I load_e:A I"]
     assert lines[-1] == "*END"
 
 
+def header_lines(text):
+    """The lines ahead of the first net."""
+    lines = text.splitlines()
+    return lines[:next(k for k, line in enumerate(lines) if line.startswith(("*D_NET", "*R_NET")))]
+
+
+def check_header(text, notes):
+    lines = header_lines(text)
+    assert lines[0] == '*SPEF "IEEE 1481-1998"'
+    assert [line for line in lines if line.startswith(("*PROGRAM", "*VERSION"))] == [
+        f'*PROGRAM "{PROGRAM}"', f'*VERSION "{VERSION}"']
+    # notes after the last unit line, and no comment ahead of it
+    units = max(lines.index(f"{unit} 1 {name}") for unit, name in (
+        ("*T_UNIT", "PS"), ("*C_UNIT", "FF"), ("*R_UNIT", "KOHM"), ("*L_UNIT", "HENRY")))
+    comments = [k for k, line in enumerate(lines) if line.startswith("//")]
+    assert comments and min(comments) > units
+    assert [lines[k] for k in comments] == [f"// {note}" for note in notes + [GROUND_NOTE]]
+    assert all(line.startswith("*") for line in lines[:units + 1])
+
+
+@pytest.mark.parametrize("inductance", [True, False])
+def test_detailed_spef_program_version_and_notes(written, inductance):
+    tree, ladder, netlist = written
+    notes = ["generated for a test", "detailed SPEF of tree tiny"]
+    check_header(detailed_spef(netlist, ladder, notes, DATE, PROGRAM, VERSION, inductance), notes)
+
+
+def test_reduced_spef_program_version_and_notes():
+    notes = ["generated for a test", "reduced SPEF of tree tiny"]
+    check_header(reduced_spef(netlist_of(small_tree()), PI, ELMORE, notes, DATE, PROGRAM, VERSION),
+                 notes)
+
+
+BROKEN_STRINGS = [
+    ("program", 'jiffy-wire nets "tiny.json"', VERSION),
+    ("version", PROGRAM, '0.1.0 "a79ff86"'),
+    ("program", "jiffy-wire nets\ntiny.json", VERSION),
+    ("version", PROGRAM, "0.1.0 a79ff86\n"),
+    ("version", PROGRAM, "0.1.0 a79ff86\\"),
+]
+
+
+@pytest.mark.parametrize("what, program, version", BROKEN_STRINGS)
+def test_detailed_spef_quote_in_program_or_version_fails(written, what, program, version):
+    tree, ladder, netlist = written
+    with pytest.raises(SpefError, match=f"^{what} .* a SPEF quoted string cannot hold"):
+        detailed_spef(netlist, ladder, [], DATE, program, version)
+
+
+@pytest.mark.parametrize("what, program, version", BROKEN_STRINGS)
+def test_reduced_spef_quote_in_program_or_version_fails(what, program, version):
+    with pytest.raises(SpefError, match=f"^{what} .* a SPEF quoted string cannot hold"):
+        reduced_spef(netlist_of(small_tree()), PI, ELMORE, [], DATE, program, version)
+
+
+def test_note_with_a_line_break_fails(written):
+    tree, ladder, netlist = written
+    with pytest.raises(SpefError, match="^note .*two.*lines.* holds a line break$"):
+        detailed_spef(netlist, ladder, ["two\nlines"], DATE, PROGRAM, VERSION)
+
+
 def test_detailed_spef_capacitance_sums(written):
     tree, ladder, netlist = written
-    text = detailed_spef(netlist, ladder, [], DATE)
+    text = detailed_spef(netlist, ladder, [], DATE, PROGRAM, VERSION)
     total = float(re.search(r"^\*D_NET tiny (\S+)$", text, re.M).group(1))
     caps = [line.split() for line in sections(text, "*CAP")]
     assert [int(c[0]) for c in caps] == list(range(1, len(ladder.capacitance) + 1))
@@ -215,7 +279,7 @@ def element_graph(text, inductance):
 @pytest.mark.parametrize("inductance", [True, False])
 def test_detailed_spef_resistance_along_the_path(written, inductance):
     tree, ladder, netlist = written
-    text = detailed_spef(netlist, ladder, [], DATE, inductance)
+    text = detailed_spef(netlist, ladder, [], DATE, PROGRAM, VERSION, inductance)
     graph = element_graph(text, inductance)
     assert nx.is_tree(nx.Graph(graph))
 
@@ -234,8 +298,8 @@ def test_detailed_spef_resistance_along_the_path(written, inductance):
 
 def test_detailed_spef_induc_only_with_inductance(written):
     tree, ladder, netlist = written
-    rlc = detailed_spef(netlist, ladder, [], DATE, inductance=True)
-    rc = detailed_spef(netlist, ladder, [], DATE, inductance=False)
+    rlc = detailed_spef(netlist, ladder, [], DATE, PROGRAM, VERSION, inductance=True)
+    rc = detailed_spef(netlist, ladder, [], DATE, PROGRAM, VERSION, inductance=False)
     assert "*INDUC" in rlc.splitlines()
     assert "*INDUC" not in rc
     assert len(sections(rlc, "*INDUC")) == len(ladder.parent) - 1
@@ -249,7 +313,7 @@ def test_detailed_spef_induc_only_with_inductance(written):
 
 def test_detailed_spef_rlc_branches_are_r_then_l_in_series(written):
     tree, ladder, netlist = written
-    text = detailed_spef(netlist, ladder, [], DATE, inductance=True)
+    text = detailed_spef(netlist, ladder, [], DATE, PROGRAM, VERSION, inductance=True)
     cap_nodes = {line.split()[1] for line in sections(text, "*CAP")}
     resistors = [line.split()[1:] for line in sections(text, "*RES")]
     inductors = [line.split()[1:] for line in sections(text, "*INDUC")]
@@ -279,7 +343,7 @@ def test_detailed_spef_bad_element_names_the_net(written, field, value):
     tree, ladder, netlist = written
     bad = damaged(ladder, field, 2, value)
     with pytest.raises(SpefError, match="^net tiny: "):
-        detailed_spef(netlist, bad, [], DATE, inductance=True)
+        detailed_spef(netlist, bad, [], DATE, PROGRAM, VERSION, inductance=True)
 
 
 # reduced SPEF
@@ -290,7 +354,7 @@ ELMORE = {"mid": 1.25e-12, "e": 3.5e-12}
 
 def test_reduced_spef_pi_and_rc():
     netlist = netlist_of(small_tree())
-    text = reduced_spef(netlist, PI, ELMORE, ["hi"], DATE)
+    text = reduced_spef(netlist, PI, ELMORE, ["hi"], DATE, PROGRAM, VERSION)
     lines = text.splitlines()
     for line in ("*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 KOHM"):
         assert line in lines
@@ -319,7 +383,7 @@ def test_reduced_spef_load_without_a_value_fails(elmore):
     # design-review finding R6
     netlist = netlist_of(small_tree())
     with pytest.raises(SpefError, match=r"^net tiny: .*load_e:A"):
-        reduced_spef(netlist, PI, elmore, [], DATE)
+        reduced_spef(netlist, PI, elmore, [], DATE, PROGRAM, VERSION)
 
 
 @pytest.mark.parametrize("element", ["c2", "rpi", "c1"])
@@ -327,7 +391,7 @@ def test_reduced_spef_negative_pi_element_fails(element):
     netlist = netlist_of(small_tree())
     pi = dataclasses.replace(PI, **{element: -1e-18})
     with pytest.raises(SpefError, match=f"^net tiny: {element} = "):
-        reduced_spef(netlist, pi, ELMORE, [], DATE)
+        reduced_spef(netlist, pi, ELMORE, [], DATE, PROGRAM, VERSION)
 
 
 def test_reduced_spef_rc_is_the_elmore_value_of_the_line():
@@ -341,7 +405,7 @@ def test_reduced_spef_rc_is_the_elmore_value_of_the_line():
     rc = rc_admittance(tree, tech)
     pi = check_pi(pi_model(rc.y1, rc.y2, rc.y3), total_resistance(tree, tech), "line/22nm")
     netlist = tree_netlist(tree, 22, "BUFx2", BUF, "INVx1", BUF)
-    text = reduced_spef(netlist, pi, elmore, [], DATE)
+    text = reduced_spef(netlist, pi, elmore, [], DATE, PROGRAM, VERSION)
     written = {m.group(1): float(m.group(2))
                for m in re.finditer(r"^\*RC load_(\w+):A (\S+)$", text, re.M)}
     assert set(written) == set(tree.sinks)
@@ -380,7 +444,7 @@ def test_pi_subcircuit():
 def test_read_detailed_returns_the_ladder(written, tmp_path, inductance):
     tree, ladder, netlist = written
     path = tmp_path / "net.spef"
-    path.write_text(detailed_spef(netlist, ladder, ["x"], DATE, inductance))
+    path.write_text(detailed_spef(netlist, ladder, ["x"], DATE, PROGRAM, VERSION, inductance))
     nets = read_detailed(path)
     assert list(nets) == ["tiny"]
     net = nets["tiny"]
@@ -400,7 +464,7 @@ def test_read_detailed_returns_the_ladder(written, tmp_path, inductance):
 @pytest.fixture
 def good_text(written):
     tree, ladder, netlist = written
-    return detailed_spef(netlist, ladder, [], DATE, inductance=True)
+    return detailed_spef(netlist, ladder, [], DATE, PROGRAM, VERSION, inductance=True)
 
 
 def first_line(text, prefix):
@@ -493,7 +557,7 @@ def test_read_detailed_scales_units_to_si(tmp_path):
 def test_spice_elements_names_pins_and_internal_nodes(written, tmp_path):
     tree, ladder, netlist = written
     path = tmp_path / "net.spef"
-    path.write_text(detailed_spef(netlist, ladder, [], DATE, inductance=True))
+    path.write_text(detailed_spef(netlist, ladder, [], DATE, PROGRAM, VERSION, inductance=True))
     net = read_detailed(path)["tiny"]
     nodes = {"drv:Y": spice_name("in"), "load_mid:A": spice_name("mid"),
              "load_e:A": spice_name("e")}
@@ -526,7 +590,7 @@ def test_spice_elements_names_pins_and_internal_nodes(written, tmp_path):
 def test_spice_elements_pin_that_meets_no_element_fails(written, tmp_path):
     tree, ladder, netlist = written
     path = tmp_path / "net.spef"
-    path.write_text(detailed_spef(netlist, ladder, [], DATE, inductance=False))
+    path.write_text(detailed_spef(netlist, ladder, [], DATE, PROGRAM, VERSION, inductance=False))
     net = read_detailed(path)["tiny"]
     nodes = {"drv:Y": "t_in", "load_e:A": "t_e", "load_gone:A": "t_gone"}
     with pytest.raises(SpefReadError, match="^net tiny: pins load_gone:A meet no element$"):

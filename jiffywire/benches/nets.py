@@ -160,14 +160,10 @@ def read_problems(results):
     return lines or ["  none"]
 
 
-def run(cases="tests/cases", build="build", pending="signoff/pending",
-        out=sys.stdout, log=sys.stderr):
-    started = time.monotonic()
-    kit = kits.find_kit()
-    commit = report.commit()
-    results, decks, fresh = nets.process_nets(bundled_pairs(cases), kit, DRIVER, LOAD, build,
-                                              COMMAND, commit, CORNER, log_line(log))
-    problems = pending_mismatches(results, read_pending(pending))
+def bench_report(results, problems, commit, decks, fresh, wall_time):
+    """(lines of the report, pending rows it suggests, figures) from the nets'
+    results and the pending list's `problems`; `decks` playback decks, of
+    which `fresh` were run, and `wall_time` the report's wall time line."""
     values, where = figures(results, problems)
 
     expected = sorted(results[0].models.netlist.unwired_drivers())
@@ -179,7 +175,7 @@ def run(cases="tests/cases", build="build", pending="signoff/pending",
              "the detailed RC SPEF and the pi Tcl form of each net, each in a fresh process, with "
              f"the project's Liberty at {CORNER} under dmp_ceff_elmore and a "
              f"{nets.STA_SLEW_PS:g} ps input slew",
-             report.wall_time(started), "",
+             wall_time, "",
              "n: pi sections per piece of the detailed SPEF; pi errors at the driving point "
              "against the full RLC tree; spef worst: both detailed forms at every sink; tcl: "
              "worst |%| of OpenSTA's arrivals with the pi Tcl form against the detailed RC SPEF "
@@ -193,6 +189,19 @@ def run(cases="tests/cases", build="build", pending="signoff/pending",
     lines += ["", "pending list problems:"] + [f"  {p}" for p in problems or ["none"]]
     suggested = [check_row(r) for r in results if r.models.pi_error]
     suggested += [pi_row(r) for r in results if r.pi_missed]
+    return lines, suggested, values
+
+
+def run(cases="tests/cases", build="build", pending="signoff/pending",
+        out=sys.stdout, log=sys.stderr):
+    started = time.monotonic()
+    kit = kits.find_kit()
+    commit = report.commit()
+    results, decks, fresh = nets.process_nets(bundled_pairs(cases), kit, DRIVER, LOAD, build,
+                                              COMMAND, commit, CORNER, log_line(log))
+    problems = pending_mismatches(results, read_pending(pending))
+    lines, suggested, values = bench_report(results, problems, commit, decks, fresh,
+                                            report.wall_time(started))
     report.write(build, "nets", lines, suggested, log)
     report.print_figures(values, out)
     return values

@@ -54,19 +54,53 @@ def shared_header(cells):
     return first
 
 
-def template_name(cell):
-    grid = cell.grid
-    return f"delay_{cell.name}_{len(grid.slews_ps)}x{len(grid.loads_ff)}"
+def _string(value, what):
+    """A Liberty quoted string. A double quote, a backslash (OpenSTA's
+    escape) or a line break would end or garble it, so they stop the
+    writer rather than being escaped."""
+    text = str(value)
+    bad = sorted({c for c in text if c in '"\\' or not c.isprintable()})
+    if bad:
+        raise LibertyError(f"{what} {text!r} holds {', '.join(repr(c) for c in bad)}, "
+                           "which a Liberty string cannot hold")
+    return f'"{text}"'
 
 
-def write_library(path, library_name, corner, results, generator):
-    """One Liberty for one corner holding every characterised cell."""
+def _grid_key(grid):
+    """The grid's two indices as written, so that grids that are written
+    alike share a template."""
+    return _index(grid.slews_ps), _index(grid.loads_ff)
+
+
+def template_names(cells):
+    """{(index_1, index_2): name}, one lu_table_template per distinct grid,
+    named as the kit names delay_template_7x7_x1: the grid's size, then a
+    number that tells apart the grids of one size, counted in the order of
+    the cells."""
+    names, sizes = {}, {}
+    for cell in cells:
+        key = _grid_key(cell.grid)
+        if key in names:
+            continue
+        size = f"{len(cell.grid.slews_ps)}x{len(cell.grid.loads_ff)}"
+        sizes[size] = sizes.get(size, 0) + 1
+        names[key] = f"delay_template_{size}_{sizes[size]}"
+    return names
+
+
+def write_library(path, library_name, corner, results, comment, revision):
+    """One Liberty for one corner holding every characterised cell.
+    `comment` (what wrote it) and `revision` (the commit) go into the
+    library's own comment and revision attributes."""
     cells = [result.cell for result in results]
     header = shared_header(cells)
+    comment, revision = _string(comment, "comment"), _string(revision, "revision")
+    templates = template_names(cells)
     vdd = corner.vdd
     condition = f"PVT_{corner.name.upper()}"
-    lines = [f"/* {generator} */",
-             f"library ({library_name}) {{",
+    lines = [f"library ({library_name}) {{",
+             f"  comment : {comment};",
+             f"  revision : {revision};",
              "  delay_model : table_lookup;",
              f"  time_unit : \"{header.time_unit}\";",
              f"  voltage_unit : \"{header.voltage_unit}\";",
@@ -87,26 +121,25 @@ def write_library(path, library_name, corner, results, generator):
               "  }",
               f"  default_operating_conditions : {condition};"]
 
-    # one template per cell grid
-    for cell in cells:
-        lines += [f"  lu_table_template ({template_name(cell)}) {{",
+    # one template per distinct grid, shared by the cells that have it
+    for (index_1, index_2), name in templates.items():
+        lines += [f"  lu_table_template ({name}) {{",
                   "    variable_1 : input_net_transition;",
                   "    variable_2 : total_output_net_capacitance;",
-                  f"    index_1 ({_index(cell.grid.slews_ps)});",
-                  f"    index_2 ({_index(cell.grid.loads_ff)});",
+                  f"    index_1 ({index_1});",
+                  f"    index_2 ({index_2});",
                   "  }"]
 
     for result in results:
-        lines += cell_group(result, vdd)
+        lines += cell_group(result, vdd, templates[_grid_key(result.cell.grid)])
     lines.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def cell_group(result, vdd):
+def cell_group(result, vdd, template):
     cell = result.cell
-    template = template_name(cell)
     lines = [f"  cell ({cell.name}) {{",
              f"    area : {_number(cell.area)};",
              "    pg_pin (VDD) {", "      direction : input;", "      pg_type : primary_power;",

@@ -59,6 +59,10 @@ def drivers_report(name, build="build", header=()):
     """Per cell and corner: the worst delay or slew error of the arcs that
     signoff ran again, and the median against the kit where it has tables."""
     folder = Path(build) / "signoff" / name
+    if not (folder / "report.json").is_file():
+        raise ReportError(f"no signoff report {folder / 'report.json'}: it is written by "
+                          f"'signoff run signoff/{name}.toml', after 'jiffy-wire characterise "
+                          f"--configuration signoff/{name}.toml' has built the libraries")
     report = _load(folder / "report.json")
     errors = arc_errors(report)
     if not errors:

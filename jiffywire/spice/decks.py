@@ -5,6 +5,7 @@ from string import Template
 
 import networkx as nx
 
+from jiffywire.moments import check_ladder_size
 from jiffywire.spice.measure import spice_name
 
 # bounds used only to size the time window and the AC frequencies, so that
@@ -62,6 +63,7 @@ def ladder(tree, sections, inductance=True):
     """Symmetric pi sections (C/2, R, L, C/2), `sections` to every piece
     between two tree nodes, with per-metre values left to ngspice; without
     inductance the sections are (C/2, R, C/2)."""
+    check_ladder_size(tree, sections)
     lines = []
     index = {segment.name: i + 1 for i, segment in enumerate(tree.segments)}
     for segment in tree.segments:

@@ -1,6 +1,5 @@
 import math
 
-from jiffywire import __version__
 from jiffywire.writers.netlist import spef_name
 
 # SPEF units, and the factor from SI to each
@@ -24,15 +23,29 @@ def _value(number, net, what):
     return f"{number:.{DIGITS}g}"
 
 
-def header(netlist, comment, date):
-    lines = [f"// {line}" for line in comment]
-    lines += [
+def _qstring(text, what):
+    """An IEEE 1481 qstring. A double quote, a backslash (the escape) or a
+    line break would end or garble it, so they stop the writer rather than
+    being escaped."""
+    text = str(text)
+    bad = sorted({c for c in text if c in '"\\' or not c.isprintable()})
+    if bad:
+        raise SpefError(f"{what} {text!r} holds {', '.join(repr(c) for c in bad)}, "
+                        "which a SPEF quoted string cannot hold")
+    return f'"{text}"'
+
+
+def header(netlist, notes, date, program, version):
+    """The header, from *SPEF on; `program` (the command that wrote the
+    file) and `version` (the package version and commit) go into *PROGRAM
+    and *VERSION, and the notes follow the units as comment lines."""
+    lines = [
         '*SPEF "IEEE 1481-1998"',
-        f'*DESIGN "{netlist.module}"',
-        f'*DATE "{date}"',
+        f'*DESIGN {_qstring(netlist.module, "design")}',
+        f'*DATE {_qstring(date, "date")}',
         '*VENDOR "jiffy-wire"',
-        '*PROGRAM "jiffy-wire"',
-        f'*VERSION "{__version__}"',
+        f'*PROGRAM {_qstring(program, "program")}',
+        f'*VERSION {_qstring(version, "version")}',
         '*DESIGN_FLOW "NETLIST_TYPE_VERILOG"',
         "*DIVIDER /",
         "*DELIMITER :",
@@ -43,6 +56,12 @@ def header(netlist, comment, date):
         f"*L_UNIT {L_UNIT}",
         "",
     ]
+    for line in notes:
+        if any(c in line for c in "\r\n"):
+            raise SpefError(f"note {line!r} holds a line break")
+        lines.append(f"// {line}")
+    if notes:
+        lines.append("")
     return lines
 
 
@@ -50,7 +69,7 @@ def pin_name(instance, pin):
     return f"{spef_name(instance)}:{spef_name(pin)}"
 
 
-def detailed_spef(netlist, ladder, comment, date, inductance=True):
+def detailed_spef(netlist, ladder, notes, date, program, version, inductance=True):
     """*D_NET of a ladder of numbers (ohm, H, F). Ladder node 0 is the
     driver's pin and each sink's node is its load's pin. With inductance,
     each series branch is R to a node of its own and then L, as in the
@@ -82,7 +101,7 @@ def detailed_spef(netlist, ladder, comment, date, inductance=True):
     capacitors = [(node(index), float(c)) for index, c in enumerate(ladder.capacitance)]
     total = sum(c for _, c in capacitors)
 
-    lines = header(netlist, comment + [GROUND_NOTE], date)
+    lines = header(netlist, list(notes) + [GROUND_NOTE], date, program, version)
     lines += [f"*D_NET {spef_name(net)} {_value(total * PER_FARAD, net, 'total capacitance')}",
               "*CONN", f"*I {names[0]} O"]
     lines += [f"*I {pin_name(*pin)} I" for pin in netlist.loads.values()]
@@ -100,14 +119,14 @@ def detailed_spef(netlist, ladder, comment, date, inductance=True):
     return "\n".join(lines) + "\n"
 
 
-def reduced_spef(netlist, pi, elmore, comment, date):
+def reduced_spef(netlist, pi, elmore, notes, date, program, version):
     """*R_NET with the pi model at the driver and *RC, the Elmore delay
     (s), at every load; a load with no value stops the writer, because
     OpenSTA gives such a load zero wire delay and says nothing."""
     net = netlist.net
     driver_instance = netlist.driver[0]
     cell = next(i.cell for i in netlist.instances if i.name == driver_instance)
-    lines = header(netlist, comment + [GROUND_NOTE], date)
+    lines = header(netlist, list(notes) + [GROUND_NOTE], date, program, version)
     lines += [f"*R_NET {spef_name(net)} "
               f"{_value((pi.c2 + pi.c1) * PER_FARAD, net, 'total capacitance')}",
               f"*DRIVER {pin_name(*netlist.driver)}",

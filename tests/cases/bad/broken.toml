@@ -1,0 +1,3 @@
+kind = "models"
+[library
+cells = ["INVx1_ASAP7_75t_R"]

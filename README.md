@@ -20,7 +20,7 @@ The driver cells are characterised by hand with
 
     jiffy-wire characterise INVx1_ASAP7_75t_R --corner tt_0p70v_m40c
 
-which writes one Liberty per corner under `build/lib/` and prints its progress by count. `--configuration signoff/drivers-corners.toml` takes the cells and corners that the sign-off configuration names, as CI does, and `--midpoints` then runs the grid rule of `doc/drivers.rst` (every midpoint of every table against ngspice, about 6 minutes on 8 cores for nine corners). The corners are those of `signoff/corners/asap7.toml`. `jiffy-wire report drivers-corners` prints, per cell and corner, the delay or slew of signoff's last run that came nearest its bound and the median against the kit's tables, and `python3 -m jiffywire.drivers.yosys_map build/lib` maps `tests/cases/parity4.v` with every written Liberty and proves each map.
+which writes one Liberty per corner under `build/lib/` and prints its progress by count. `--configuration signoff/drivers-corners.toml` takes the cells and corners that the sign-off configuration names, as CI does, and `--midpoints` then runs the grid rule of `doc/drivers.rst` (every midpoint of every table against ngspice, about 6 minutes on 8 cores for nine corners). The corners are those of `signoff/corners/asap7.toml`. A corner's library holds every cell characterised for it so far, because each run keeps the cells that the library already held. A cell that the kit lacks, an unknown corner, or a configuration that is missing, is not TOML or has a corner without a name stops the command with exit status 2 and one line, before any run. `jiffy-wire report drivers-corners` prints, per cell and corner, the delay or slew of signoff's last run that came nearest its bound and the median against the kit's tables, and `python3 -m jiffywire.drivers.yosys_map build/lib` maps `tests/cases/parity4.v` with every written Liberty and proves each map.
 
 The files that a timing flow reads are written for one tree, driver and load cell by
 
@@ -37,7 +37,7 @@ into `build/nets/branch_45nm/`. The pi model and the Elmore values count each si
 | `MODULE.reduced.spef` | tools that read `*R_NET` whole, never OpenSTA 3.1.0, which keeps its pi model for the rising output edge at max only |
 | `MODULE_pi.sp` | ngspice, the pi model as a subcircuit |
 
-The command plays each model back against the full tree in ngspice, has OpenSTA read the detailed RC SPEF and the Tcl form with the project's Liberty, each in a process of its own, proves that each is used on both output edges at min and at max, times the Tcl form against the detailed SPEF, and prints the result of each check (also in `MODULE.summary.txt`). It exits with 1 when the pi model misses and no reduced model is written, or when a check fails, and with 2 on a bad tree file, technology, corner or cell. It also prints each `max_capacitance` and `max_transition` violation that OpenSTA reports, because OpenSTA then times the net by extrapolating the Liberty's tables. A violation leaves the exit status alone. `tests/cases/fork.json` at 45 nm behind INVx1, whose 63.5 fF of wire is past INVx1's last load index of 46.08 fF, prints
+The command plays each model back against the full tree in ngspice, has OpenSTA read the detailed RC SPEF and the Tcl form with the project's Liberty, each in a process of its own, proves that each is used on both output edges at min and at max, times the Tcl form against the detailed SPEF, and prints the result of each check (also in `MODULE.summary.txt`). The files are written into a staging folder, `build/nets/MODULE.partial.*`, and moved to `build/nets/MODULE/` only when every check has passed. An earlier output of the same module, good or failed, is removed before anything is written. When the pi model misses (and no reduced model is written) or a check fails, the files go to `build/nets/MODULE.failed/` instead, with the failed checks in `FAILED.txt` beside them, and the command exits with 1. A run that is stopped by an error or an interrupt does the same, and a run that is killed leaves only the staging folder, which the next run removes. The command exits with 2 on a bad tree file, technology, corner or cell. It also prints each `max_capacitance` and `max_transition` violation that OpenSTA reports, because OpenSTA then times the net by extrapolating the Liberty's tables. A violation leaves the exit status alone. `tests/cases/fork.json` at 45 nm behind INVx1, whose 63.5 fF of wire is past INVx1's last load index of 46.08 fF, prints
 
     limits at tt_0p70v_25c: 3 violated, so OpenSTA times this net by extrapolating the Liberty's tables:
       load_far/A slew 627.83 ps past its max_transition of 320 ps
@@ -74,6 +74,20 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Anything not
 ## Trees
 
 The bundled trees are JSON files in `tests/cases`. Each names its root (the driving point), the technology nodes to run, its segments and its sinks. A segment is a straight wire from a parent node to a child node, with a length in um, optional named taps along it and an optional width in nm. The length of the segment sets its partial inductances.
+
+| key | in | unit | default | bounds |
+|---|---|---|---|---|
+| `name` | tree, segment | | required | a letter, then letters, digits and `_` |
+| `root` | tree | node name | required | the driving point, never a sink |
+| `technologies` | tree | nm | required | 22, 32 or 45, as whole numbers |
+| `segments` | tree | | required | at least one |
+| `sinks` | tree | node names | required | nodes of the tree other than the root |
+| `parent`, `child` | segment | node name | required | one parent per node, no cycle |
+| `length_um` | segment | um | required | 0.1 to 10,000 |
+| `width_nm` | segment | nm | the node's width in Table 1 (33, 48 or 67.5) | 0.5 to 20 times that width, at every listed node |
+| `taps` | segment | `{"node", "at_um"}` | none | inside the segment, no two at one point |
+
+The least length is about one and a half widths of the 45 nm wire. A shorter segment is wider than it is long, and the partial inductances of equations (11) and (12) are written for a line much longer than its cross-section. The greatest length is ten times the bundled `line`, well past any wire that these nodes run without a repeater. The width may halve, and may grow to 20 times the node's, which keeps W/H below 9.1 at every node, as for the widened 66 nm segment of `fork`. A value outside its bounds, one that is not finite, or a technology such as 45.9 stops every command with exit status 2 and one line that names the file, the record and the value. Every ladder, whether for the moments or for an ngspice deck, is limited to 32,768 sections in all, checked before it is built. The bundled trees settle at 128 to 1,024, and a tree that would need more stops with a message that names the limit.
 
 | tree | shape |
 |---|---|
