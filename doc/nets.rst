@@ -223,7 +223,7 @@ The written models are played back against the full tree, driven from a linear 2
 
 The detailed SPEF and the full tree are the same network, so only the writing and reading lie between them. Its discretisation is judged by the nominal bench's pair of section counts. Every delay here exceeds 10 ps and every driving-point delay and slew exceeds 40 ps, so the percentage is the larger bound throughout, and the ``*_floor`` rows of ``signoff/wires.limits.toml`` hold that. A net whose pi model misses keeps its detailed SPEF, gets no reduced model in any form, and stands in ``signoff/pending`` under ``nets:pi_miss`` with its figures.
 
-The reader stops, with the file, the line number and the reason, on anything that it cannot trust. A unit must be one of IEEE 1481's (``NS`` or ``PS``, ``PF`` or ``FF``, ``OHM`` or ``KOHM``, ``HENRY``, ``MH`` or ``UH``) with a positive multiplier. Every element value must be finite and positive. A zero element is refused like a negative one, because the writer never emits one, a zero resistance or inductance would join two nodes into one, and a zero capacitance can only come from a damaged file. Every node of a ``*D_NET`` must be a pin of its ``*CONN``, which comes first, or a numbered node ``NET:N`` of that net, and every pin and element id must be unique within its section. A ``*RES`` line repeated under its own id moved the played-back delay by only -0.053%, inside the 0.1% bound, which is why the reader refuses it rather than leaving it to the playback. ``tests/test_spef_reader.py`` holds one damaged sample per rule, and the committed samples, which must be read.
+The reader stops, with the file, the line number and the reason, on anything that it cannot trust. A unit must be one of IEEE 1481's (``NS`` or ``PS``, ``PF`` or ``FF``, ``OHM`` or ``KOHM``, ``HENRY``, ``MH`` or ``UH``) with a positive multiplier. Every element value must be finite and positive. A zero element is refused like a negative one, because the writer never emits one, a zero resistance or inductance would join two nodes into one, and a zero capacitance can only come from a damaged file. Every node of a ``*D_NET`` must be a pin of its ``*CONN``, which comes first, or a numbered node ``NET:N`` of that net, and every pin and element id must be unique within its section. A resistor or inductor must join two different nodes, each net must hold ``*CAP`` and ``*RES`` lines, and every header line must come once, ahead of the first net, so that one set of units holds for the whole file. A ``*RES`` line repeated under its own id moved the played-back delay by only -0.053%, inside the 0.1% bound, which is why the reader refuses it rather than leaving it to the playback. ``tests/test_spef_reader.py`` holds one damaged sample per rule, and the committed samples, which must be read.
 
 The bench ``jiffy-wire bench nets`` writes and checks every bundled tree at each of its technology nodes, and ``branch`` at 22 and 45 nm, with INVx1_ASAP7_75t_R as driver and loads and the project's Liberty at tt_0p70v_25c, and prints the figures that ``signoff/wires.toml`` holds. Every bundled tree loads INVx1 past its ``max_capacitance``, so there OpenSTA compares the two forms on extrapolated tables; ``branch`` lies inside them. The fault ``tests/faults/spef_inductance_x1000.patch`` multiplies the writer's ``*INDUC`` values by 1000 and must fail the ``spef_playback_pct`` row.
 

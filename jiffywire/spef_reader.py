@@ -108,18 +108,24 @@ def read_detailed(path):
             continue
         keyword = words[0]
 
-        # header
-        if net is None and keyword in UNITS:
+        # header, once and ahead of every net, so that one scale holds for all
+        if keyword in UNITS or keyword in HEADER:
+            if nets or net is not None:
+                raise SpefReadError(f"{path} line {number}: header line {keyword} after the "
+                                    "first *D_NET")
+            if keyword in seen:
+                raise SpefReadError(f"{path} line {number}: header line {keyword} twice")
+            seen.add(keyword)
+        if keyword in UNITS:
             scale[keyword] = _unit(path, number, line, words)
             continue
-        if net is None and keyword == "*DELIMITER":
+        if keyword == "*DELIMITER":
             if len(words) != 2 or words[1] not in DELIMITERS:
                 raise SpefReadError(f"{path} line {number}: delimiter line {line.strip()!r} "
                                     f"not read, it takes one of {' '.join(DELIMITERS)}")
             delimiter = words[1]
             continue
-        if net is None and keyword in HEADER:
-            seen.add(keyword)
+        if keyword in HEADER:
             continue
 
         # nets
@@ -169,6 +175,8 @@ def read_detailed(path):
             unit, what = (("*R_UNIT", "resistance") if section == "*RES"
                           else ("*L_UNIT", "inductance"))
             a, b = (_node(path, number, net, word, delimiter) for word in words[1:3])
+            if a == b:
+                raise SpefReadError(f"{path} line {number}: {what} from node {a} to itself")
             value = _value(path, number, words[3], scale[unit], f"{what} {a} {b}")
             (net.resistors if section == "*RES" else net.inductors).append((a, b, value))
         else:
@@ -193,6 +201,9 @@ def _once(path, number, net, first, section, name, what):
 
 
 def _check_total(path, number, net):
+    if not net.capacitors or not net.resistors:
+        raise SpefReadError(f"{path} line {number}: net {net.name} has no "
+                            + ("*CAP" if not net.capacitors else "*RES") + " line")
     total = sum(c for _, c in net.capacitors)
     if abs(total - net.total) > TOTAL_TOLERANCE * max(abs(net.total), abs(total)):
         raise SpefReadError(f"{path} line {number}: net {net.name} states {net.total:.6g} F in "

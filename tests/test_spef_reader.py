@@ -145,6 +145,17 @@ def conn_after_induc(text):
     return moved, moved.splitlines().index(lines_of(moved, "*CAP")[0]) + 1
 
 
+def no_section(text, section):
+    """`text` without a section and its lines, the *D_NET total made zero
+    where the section is *CAP, and the number of the *END line."""
+    gone = [section] + lines_of(text, section)
+    lines = [line for line in text.splitlines() if line not in gone]
+    if section == "*CAP":
+        old = next(line for line in lines if line.startswith("*D_NET "))
+        lines[lines.index(old)] = " ".join(old.split()[:2] + ["0"])
+    return "\n".join(lines) + "\n", lines.index("*END") + 1
+
+
 BROKEN = {
     # rule 1: units positive, finite and IEEE 1481's
     "c_unit_zero": (lambda t: unit(t, "*C_UNIT", "0 FF"), "not positive"),
@@ -192,6 +203,19 @@ BROKEN = {
     "induc_repeated": (lambda t: repeated(t, "*INDUC", 2), "already on line"),
     "conn_pin_twice": (lambda t: insert(t, "*CAP", "*I load_mid:A I"), "already on line"),
     "conn_pin_as_port": (lambda t: insert(t, "*CAP", "*P drv:Y O"), "already on line"),
+    # one header ahead of every net, each line once
+    "unit_twice": (lambda t: insert(t, "*D_NET " + t.split("*D_NET ")[1].splitlines()[0],
+                                    "*C_UNIT 1 PF"), "header line *C_UNIT twice"),
+    "unit_inside_net": (lambda t: insert(t, "*CAP", "*C_UNIT 1 PF"), "after the first *D_NET"),
+    "unit_after_net": (lambda t: (t + "*C_UNIT 1 PF\n", len(t.splitlines()) + 1),
+                       "after the first *D_NET"),
+    # an element joins two nodes, and a net has both kinds
+    "res_to_itself": (lambda t: element(t, "*RES", 1, 2, lines_of(t, "*RES")[1].split()[1]),
+                      "to itself"),
+    "induc_to_itself": (lambda t: element(t, "*INDUC", 1, 2, lines_of(t, "*INDUC")[1].split()[1]),
+                        "to itself"),
+    "no_cap": (lambda t: no_section(t, "*CAP"), "has no *CAP line"),
+    "no_res": (lambda t: no_section(t, "*RES"), "has no *RES line"),
 }
 
 
