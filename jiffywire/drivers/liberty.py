@@ -1,6 +1,7 @@
 import math
 
 from jiffywire.drivers import liberty_header
+from jiffywire.writers.netlist import unquotable
 
 # units the tables are written in; the kit header must name the same
 TIME_UNIT = "1ps"
@@ -55,14 +56,10 @@ def shared_header(cells):
 
 
 def _string(value, what):
-    """A Liberty quoted string. A double quote, a backslash (OpenSTA's
-    escape) or a line break would end or garble it, so they stop the
-    writer rather than being escaped."""
     text = str(value)
-    bad = sorted({c for c in text if c in '"\\' or not c.isprintable()})
+    bad = unquotable(text)
     if bad:
-        raise LibertyError(f"{what} {text!r} holds {', '.join(repr(c) for c in bad)}, "
-                           "which a Liberty string cannot hold")
+        raise LibertyError(f"{what} {text!r} holds {bad}, which a Liberty string cannot hold")
     return f'"{text}"'
 
 

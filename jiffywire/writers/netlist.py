@@ -60,6 +60,15 @@ def verilog_name(name):
     return f"\\{name} "
 
 
+def unquotable(text):
+    """The characters of `text` that a quoted string of Liberty or SPEF
+    cannot hold as written: a double quote, the backslash escape, and
+    anything unprintable such as a line break. Each writer stops on them
+    rather than escaping them."""
+    bad = {c for c in text if c in '"\\' or not c.isprintable()}
+    return ", ".join(repr(c) for c in sorted(bad))
+
+
 def spef_name(name):
     return "".join(c if _SPEF_PLAIN.match(c) else f"\\{c}" for c in name)
 

@@ -1,6 +1,6 @@
 import math
 
-from jiffywire.writers.netlist import spef_name
+from jiffywire.writers.netlist import spef_name, unquotable
 
 # SPEF units, and the factor from SI to each
 T_UNIT, C_UNIT, R_UNIT, L_UNIT = "1 PS", "1 FF", "1 KOHM", "1 HENRY"
@@ -24,14 +24,10 @@ def _value(number, net, what):
 
 
 def _qstring(text, what):
-    """An IEEE 1481 qstring. A double quote, a backslash (the escape) or a
-    line break would end or garble it, so they stop the writer rather than
-    being escaped."""
     text = str(text)
-    bad = sorted({c for c in text if c in '"\\' or not c.isprintable()})
+    bad = unquotable(text)
     if bad:
-        raise SpefError(f"{what} {text!r} holds {', '.join(repr(c) for c in bad)}, "
-                        "which a SPEF quoted string cannot hold")
+        raise SpefError(f"{what} {text!r} holds {bad}, which a SPEF quoted string cannot hold")
     return f'"{text}"'
 
 
