@@ -368,16 +368,18 @@ def process_nets(pairs, kit, driver, load, build, command, commit, corner=DEFAUL
 
     nets = Path(build) / "nets"
     nets.mkdir(parents=True, exist_ok=True)
+    for m in models:
+        _clear(build, m.netlist.module)
     files = []
     try:
         for m in models:
-            _clear(build, m.netlist.module)
             staging = Path(tempfile.mkdtemp(prefix=f"{m.netlist.module}.partial.", dir=nets))
             files.append(NetFiles(staging, None))
             files[-1] = write_files(m, staging, command, commit)
         results, decks, fresh = _check_nets(models, files, build, liberty)
     except BaseException as error:
-        reason = f"stopped before every check had run: {type(error).__name__}: {error}"
+        reason = f"stopped before every check had run: {type(error).__name__}" + (
+            f": {error}" if str(error) else "")
         for m, f in zip(models, files):
             _settle(f, output_folders(build, m.netlist.module)[1], [reason])
         raise
