@@ -79,7 +79,7 @@ First review
      - medium
      - Trees of 1 mm load a cell far past the kit's last load index.
      - Driver nets are sized inside the load index, and the axis is extended only where a bench net needs it.
-     - Release 3; pending under the driver cells.
+     - ``check_grid`` in ``jiffywire/driver_nets.py`` stops the driver-net bench when a net's wire and sink pins lie outside its driver's load index, or a slew lies on or outside the slew index, at the corner it runs. ``test_driver_nets.py`` covers a total just past each end of the index. Every OpenSTA run of the bench reads ``report_check_types``, and a net past ``max_capacitance`` or ``max_transition`` fails it. The bench's nets lie inside the kit's index at all nine corners, so no axis was extended.
 
 Second reading
 --------------
@@ -172,7 +172,7 @@ After Release 1 the plan was read again by one reviewer with only the requiremen
 Third review round
 ------------------
 
-Before the Release 3 work was handed out, one reviewer with the requirements, the plan and the four work items worked cases through the drivers and nets with OpenSTA and Yosys probes. A fault found at the review of Release 2 started the round (E6). The rows below are those of the parts built so far. E3 to E5 belong to the driver nets and wait in ``signoff/pending`` under ``unbuilt:nets:``.
+Before the Release 3 work was handed out, one reviewer with the requirements, the plan and the four work items worked cases through the drivers and nets with OpenSTA and Yosys probes. A fault found at the review of Release 2 started the round (E6). The rows below are those of the parts built so far. E5 belongs to the spread SDF and waits in ``signoff/pending`` under ``unbuilt:nets:sdf``.
 
 .. list-table::
    :header-rows: 1
@@ -193,6 +193,16 @@ Before the Release 3 work was handed out, one reviewer with the requirements, th
      - Yosys's ``abc`` refuses a library of one cell class ("only 1 cell classes") and of two, so an INVx1-only library at nine corners, or a BUFx8 and NAND2x2 library, could not be mapped, against the rule that every written library is mapped.
      - The corner sample, ``signoff/drivers-corners.toml``, holds INVx1, BUFx8 and NAND2x2 at all nine corners, and each corner's library holds all three. The six-cell sample at one corner comes with the side-state cells. Every Liberty that CI writes is mapped.
      - ``jiffywire/drivers/yosys_map.py`` maps ``tests/cases/parity4.v`` with ``abc -liberty`` on each file under ``build/lib``, checks that only that file's cells are used, and proves the mapped netlist against the source with a SAT miter. ``scripts/test.sh`` runs it on the nine written libraries. ``test_yosys_map.py`` shows that a library without NAND2 fails, that a planted non-equivalence fails the proof, and that the check runs once for each of three files in a folder and fails on an empty one.
+   * - E3
+     - high
+     - The kit's SIMPLE Liberty files (NAND2x2, XOR2xp5, MAJx2) make OpenSTA print warning 1212 ten times when they are read, for output-port arcs of FAx1 and HAxp5. A reader that fails on any warning fails every kit-Liberty run of a NAND2x2 net.
+     - The reader accepts exactly warning 1212 with its exact text, before the first report, from the nine SIMPLE files that ``Kit.liberty`` names (``KIT_WARNINGS`` in ``jiffywire/sta/reading.py``, with the reason). Every accepted line is kept in the reading. The project's own files get no exception.
+     - ``test_reading.py`` reads ten such lines from a committed log, and the same warning naming the project's Liberty, another kit file or another number fails. A live test reads each of the nine files and counts ten accepted lines. The driver-net bench reads the kit's SIMPLE file at its three corners in CI (``nand_files_failed``).
+   * - E4
+     - high
+     - The driver-net bench as first planned is 544 decks, which at the probe's 5 to 20 ps steps does not fit the CI budget.
+     - CI runs per cell and corner one driver-dominated and one branched wire-dominated net at one unseen slew and both edges, each at the 1 ps step and at half of it (216 decks, of which 108 are the half-step pair). The second slew, the L = 0 runs and a third net go into ``jiffy-wire bench driver-nets --full``.
+     - The rows ``*_step_pair`` hold every sink's difference between the two steps to a tenth of the bound at every corner (at most 0.0066 of it in the sign-off run of the three benches). The README gives the CI time on 2 cores with its commit.
    * - E6
      - medium
      - signoff runs the nominal and sensitivity benches side by side in one checkout, and each bench's pool named its run folders ``build/runs/worker1`` to ``workerN``, so two ngspice processes could share a run folder. One cold sign-off run failed its spec and faults stages beside another checkout's CI and passed when run again.

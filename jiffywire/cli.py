@@ -5,6 +5,7 @@ from pathlib import Path
 
 from jiffywire import statistics
 from jiffywire.benches import common, montecarlo, nominal, sensitivity, table2
+from jiffywire.benches import driver_nets as driver_nets_bench
 from jiffywire.benches import nets as nets_bench
 from jiffywire.benches import report
 from jiffywire import nets
@@ -22,6 +23,7 @@ from jiffywire.drivers.library import LibraryError
 from jiffywire.drivers.logic import LogicError
 from jiffywire.drivers.report import ReportError, drivers_report
 from jiffywire.delay import tree_delays
+from jiffywire.driver_nets import DriverNetsError, load_driver_nets, wire_capacitance_ff
 from jiffywire.drivers import corners as corner_table, library
 from jiffywire.moments import ConvergenceError, tree_moments
 from jiffywire.quadrature import SolverError
@@ -201,7 +203,7 @@ def compare(args):
 
 
 BENCHES = {"nominal": nominal, "sensitivity": sensitivity, "montecarlo": montecarlo,
-           "nets": nets_bench, "table2": table2}
+           "nets": nets_bench, "table2": table2, "driver-nets": driver_nets_bench}
 
 
 def run_bench(args):
@@ -209,7 +211,16 @@ def run_bench(args):
         print(f"jiffy-wire: no bench named {args.name!r} (known: {', '.join(BENCHES)})",
               file=sys.stderr)
         return 2
-    if args.name == "table2":
+    if args.name != "driver-nets" and (args.cell or args.full):
+        raise UsageError(f"bench {args.name}: --cell and --full belong to driver-nets")
+    if args.name == "driver-nets":
+        if args.full == bool(args.cell):
+            raise UsageError("bench driver-nets: give --cell CELL (from signoff) or --full")
+        if args.full:
+            driver_nets_bench.run_full(build=args.build)
+        else:
+            driver_nets_bench.run(args.cell, build=args.build, pending=args.pending)
+    elif args.name == "table2":
         table2.run(cases=args.cases, build=args.build)
     else:
         BENCHES[args.name].run(cases=args.cases, build=args.build, pending=args.pending)
@@ -299,6 +310,16 @@ def check_pending(args):
     return 0
 
 
+def check_driver_nets(args):
+    cells, _ = library.configuration_cells(args.configuration)
+    entries = load_driver_nets(args.file, cells)
+    for net in entries.nets:
+        print(f"{net.name:<16} {net.driver:<22} {net.net_class:<6} "
+              f"{'ci' if net.ci else '-':<2} {net.node_nm} nm {len(net.tree.sinks):>3} sinks "
+              f"{wire_capacitance_ff(net):>9.3f} fF wire")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jiffy-wire")
     parser.add_argument("--cases", default="tests/cases")
@@ -319,7 +340,14 @@ def main(argv=None):
                                  choices=statistics.LINEAR_FORMS,
                                  help="linear forms of R, C and L in z (default derivative)")
     bench_parser = commands.add_parser("bench", help="a bench or study; prints name = value")
-    bench_parser.add_argument("name", help="nominal, sensitivity, montecarlo or table2")
+    bench_parser.add_argument("name", help="nominal, sensitivity, montecarlo, nets, driver-nets "
+                                           "or table2")
+    bench_parser.add_argument("--cell", metavar="CELL",
+                              help="driver-nets: the driver cell of signoff's [[bench]], at the "
+                                   "corner that signoff gives")
+    bench_parser.add_argument("--full", action="store_true",
+                              help="driver-nets: every net, slew and corner, with L = 0 runs and "
+                                   f"every calculator, into {driver_nets_bench.REPORT}")
     pending_parser = commands.add_parser(
         "pending", help="print signoff/pending; fail if a [[spec]] row stands in it")
     pending_parser.add_argument("configuration", nargs="+")
@@ -348,18 +376,30 @@ def main(argv=None):
     report_parser = commands.add_parser(
         "report", help="per cell and corner, the arc errors and kit medians of a signoff run")
     report_parser.add_argument("name", help="the configuration's name, as drivers-corners")
+    driver_nets_parser = commands.add_parser(
+        "driver-nets", help="the nets of the driver-plus-wire bench")
+    driver_nets_actions = driver_nets_parser.add_subparsers(dest="action", required=True)
+    driver_nets_check = driver_nets_actions.add_parser(
+        "check", help="read a driver-net list and print one line per net")
+    driver_nets_check.add_argument("file", metavar="FILE")
+    driver_nets_check.add_argument("--configuration", default="signoff/drivers-corners.toml",
+                                   metavar="FILE",
+                                   help="signoff configuration whose cells the drivers and the "
+                                        "sink cell must be (default signoff/drivers-corners.toml)")
     args = parser.parse_args(argv)
 
     handlers = {"run": run, "compare": compare, "bench": run_bench, "pending": check_pending,
-                "characterise": characterise_cells, "report": signoff_report, "write": write_net}
+                "characterise": characterise_cells, "report": signoff_report, "write": write_net,
+                "driver-nets": check_driver_nets}
     try:
         return handlers[args.command](args)
-    except (TreeError, TechnologyError, UsageError, CornerError, LibraryError) as error:
+    except (TreeError, TechnologyError, UsageError, CornerError, LibraryError,
+            DriverNetsError) as error:
         print(f"jiffy-wire: {error}", file=sys.stderr)
         return 2
     except (PendingError, SpiceError, ConvergenceError, SolverError, montecarlo.MonteCarloError,
             CharacteriseError, KitError, LefError, LibertyError, LibertyHeaderError,
             LogicError, ReportError, StaError, SpefError, SpefReadError,
-            nets_bench.NetsBenchError) as error:
+            nets_bench.NetsBenchError, driver_nets_bench.DriverNetsBenchError) as error:
         print(f"jiffy-wire: {error}", file=sys.stderr)
         return 1

@@ -39,6 +39,14 @@ for bench in nominal sensitivity montecarlo nets; do
     echo "  $bench: $line"
 done
 
+echo "driver-plus-wire bench, per cell and corner as signoff ran it:"
+for report in build/reports/driver_nets_*.txt; do
+    cell_corner=$(basename "$report" .txt)
+    line=$(grep -m1 '^wall time' "$report")
+    figure=$(grep -m1 'error_over_bound' "$report")
+    echo "  ${cell_corner#driver_nets_}: $figure, $line"
+done
+
 echo "signoff/pending:"
 python3 -m jiffywire pending "${configurations[@]}"
 

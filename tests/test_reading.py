@@ -1,15 +1,18 @@
 import dataclasses
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
+from jiffywire.drivers import kit as kits
 from jiffywire.drivers.liberty_header import PinCapacitance
 from jiffywire.nets import net_models
 from jiffywire.reduce import PiModel
-from jiffywire.sta.reading import (Reading, ReadingCase, StaError, Violation, check_reading,
-                                   parasitics_command, pi_total_bounds, read_annotation,
-                                   read_limits, read_log)
+from jiffywire.sta.reading import (CALCULATORS, KIT_WARNINGS, Reading, ReadingCase, StaError,
+                                   Violation, check_reading, kit_warning, parasitics_command,
+                                   pi_total_bounds, read_annotation, read_limits, read_log,
+                                   reading_script, sta_path)
 from jiffywire.technology import technology
 from jiffywire.tree import parse_tree
 from jiffywire.writers.netlist import Instance, Netlist, tree_netlist, write_verilog
@@ -423,6 +426,215 @@ def test_parasitics_of_another_kind_are_refused(tmp_path):
         parasitics_command(tmp_path / "pair_45nm.dspf")
 
 
+# delay calculators
+
+ARNOLDI_CASE = dataclasses.replace(PAIR_CASE, calculator="arnoldi")
+PRIMA_CASE = dataclasses.replace(PAIR_CASE, calculator="prima")
+PI_LINE = "Pi model C2=4.8681 Rpi=0.0451 C1=12.7495, Ceff=17.5298"
+
+
+@pytest.mark.parametrize("name, case", [("arnoldi.txt", ARNOLDI_CASE),
+                                        ("prima.txt", PRIMA_CASE)])
+def test_log_without_a_pi_model_passes_under_arnoldi_and_prima(name, case):
+    found = read_case(name, case)
+    assert found.whole, found.problems
+    assert found.pi == {}
+    assert set(found.loads) == {(a, e) for a in ("max", "min") for e in ("rise", "fall")}
+    assert all(case.pi_low_ff <= load <= case.pi_high_ff for load in found.loads.values())
+
+
+@pytest.mark.parametrize("name, case", [("arnoldi.txt", ARNOLDI_CASE),
+                                        ("prima.txt", PRIMA_CASE)])
+def test_pi_model_under_arnoldi_or_prima_fails(name, case):
+    text = (LOGS / name).read_text()
+    assert text.count("A ^ -> Y v\n") == 2
+    text = text.replace("A ^ -> Y v\n", f"A ^ -> Y v\n{PI_LINE}\n", 1)
+    found = read_log(text, case)
+    assert found.pi == {}
+    assert_problems(found, [rf"^line 13: report_dcalc -max: {re.escape(PI_LINE)} under "
+                            rf"{case.calculator}, which shows no pi model$"])
+
+
+def test_prima_log_missing_one_output_edge_fails():
+    found = read_case("prima_one_edge.txt", PRIMA_CASE)
+    assert set(found.loads) == {("max", "fall"), ("min", "rise"), ("min", "fall")}
+    assert_problems(found, [r"^report_dcalc -max: no arc to the output rise$"])
+
+
+@pytest.mark.parametrize("case", [PAIR_CASE,
+                                  dataclasses.replace(PAIR_CASE, calculator="dmp_ceff_two_pole")])
+def test_log_without_a_pi_model_fails_under_the_dmp_calculators(case):
+    bounds = r" fF, against 17\.6135 to 17\.6176 fF of wire and pins$"
+    assert_problems(read_case("arnoldi.txt", case), [
+        r"^report_dcalc -max: output rise has no pi model; it is loaded by 17\.6175" + bounds,
+        r"^report_dcalc -max: output fall has no pi model; it is loaded by 17\.6174" + bounds,
+        r"^report_dcalc -min: output rise has no pi model; it is loaded by 17\.6136" + bounds,
+        r"^report_dcalc -min: output fall has no pi model; it is loaded by 17\.6137" + bounds,
+    ])
+
+
+def test_whole_log_passes_under_dmp_ceff_two_pole():
+    found = read_case("whole.txt", dataclasses.replace(PAIR_CASE, calculator="dmp_ceff_two_pole"))
+    assert found.whole, found.problems
+
+
+@pytest.mark.parametrize("calculator", ["lumped_cap", "ccs_ceff", "Arnoldi", "prima ", ""])
+def test_unknown_calculator_raises(calculator):
+    with pytest.raises(StaError, match="unknown delay calculator"):
+        dataclasses.replace(PAIR_CASE, calculator=calculator)
+
+
+def script_lines(tmp_path, case, parasitics="pair_45nm.pi_tcl.tcl"):
+    return reading_script([tmp_path / "lib.lib"], tmp_path / "pair_45nm.v",
+                          tmp_path / parasitics, case, tmp_path / "sta").splitlines()
+
+
+@pytest.mark.parametrize("calculator", CALCULATORS)
+def test_script_sets_the_calculator_of_the_case(tmp_path, calculator):
+    lines = script_lines(tmp_path, dataclasses.replace(PAIR_CASE, calculator=calculator))
+    assert [line for line in lines if line.startswith("set_delay_calculator ")] == [
+        f"set_delay_calculator {calculator}"]
+
+
+# case analysis
+
+def test_case_analysis_is_set_after_the_parasitics_and_before_the_reports(tmp_path):
+    case = dataclasses.replace(PAIR_CASE, case_analysis=(("b", 1), ("c", 0), ("d[0]", 1)))
+    lines = script_lines(tmp_path, case)
+    start = lines.index("source {../pair_45nm.pi_tcl.tcl}")
+    assert lines[start + 1:start + 4] == ["set_case_analysis 1 b", "set_case_analysis 0 c",
+                                          "set_case_analysis 1 {d\\[0\\]}"]
+    assert start + 4 < lines.index('puts "jiffy-wire: section annotation"')
+    assert sum(line.startswith("set_case_analysis") for line in lines) == 3
+
+
+def test_no_case_analysis_by_default(tmp_path):
+    assert not [line for line in script_lines(tmp_path, PAIR_CASE) if "set_case_analysis" in line]
+
+
+@pytest.mark.parametrize("entry, message", [
+    (("b", 2), "neither 0 nor 1"),
+    (("b", -1), "neither 0 nor 1"),
+    (("b", True), "neither 0 nor 1"),
+    (("b", 1.0), "neither 0 nor 1"),
+    (("b", "1"), "neither 0 nor 1"),
+    (("b", None), "neither 0 nor 1"),
+    (("", 1), "the port needs a name"),
+    ((None, 1), "the port needs a name"),
+    (("b",), "not a \\(port, value\\) pair"),
+    (("b", 1, 0), "not a \\(port, value\\) pair"),
+    ("b1", "not a \\(port, value\\) pair"),
+    (("b c", 1), "cannot be written for Tcl"),
+    (("{b}", 0), "cannot be written for Tcl"),
+])
+def test_bad_case_analysis_raises(entry, message):
+    with pytest.raises(StaError, match=message):
+        dataclasses.replace(PAIR_CASE, case_analysis=(("a", 0), entry))
+
+
+# kit warnings
+
+KIT_FOLDER = "/opt/orfs/flow/platforms/asap7/lib/NLDM/"
+KIT_FILE = "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz"
+PROJECT_LIBERTY = "/work/main/build/lib/tt_0p70v_25c/jiffywire_asap7_tt_0p70v_25c.lib"
+
+
+def kit_text():
+    return (LOGS / "kit_warnings.txt").read_text()
+
+
+def test_kit_warnings_are_accepted_and_counted():
+    found = read_case("kit_warnings.txt")
+    assert found.whole, found.problems
+    assert [number for number, _ in found.accepted] == list(range(1, 11))
+    for _, line in found.accepted:
+        assert re.fullmatch(rf"Warning 1212: {re.escape(KIT_FOLDER + KIT_FILE)} line \d+, "
+                            r"timing group from output port\.", line), line
+    assert set(found.pi) == {(a, e) for a in ("max", "min") for e in ("rise", "fall")}
+
+
+def test_kit_warning_by_base_name_alone_is_accepted():
+    found = read_log(variant(kit_text(), KIT_FOLDER, "", count=10), PAIR_CASE)
+    assert found.whole, found.problems
+    assert len(found.accepted) == 10
+
+
+@pytest.mark.parametrize("old, new", [
+    (KIT_FOLDER + KIT_FILE, PROJECT_LIBERTY),
+    (KIT_FILE, "asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407.lib.gz"),
+    (KIT_FILE, "asap7sc7p5t_SIMPLE_SRAM_TT_nldm_211120.lib.gz"),
+    (KIT_FILE, "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz"),
+    (KIT_FILE, "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib"),
+    (KIT_FILE, "old_" + KIT_FILE),
+    (KIT_FILE, KIT_FILE + "/FAx1.lib"),
+    ("Warning 1212:", "Warning 1213:"),
+    ("Warning 1212:", "Warning 1211:"),
+    ("Warning 1212:", "Error 1212:"),
+    ("from output port.", "from output port"),
+])
+def test_other_warning_or_file_fails(old, new):
+    lines = kit_text().splitlines(keepends=True)
+    assert old in lines[3]
+    lines[3] = lines[3].replace(old, new)
+    found = read_log("".join(lines), PAIR_CASE)
+    assert [number for number, _ in found.accepted] == [1, 2, 3, 5, 6, 7, 8, 9, 10]
+    assert_problems(found, [rf"^line 4: .*{re.escape(new)}"])
+
+
+@pytest.mark.parametrize("marker, problem", [
+    ("jiffy-wire: section limits\n", r"^line 139: Warning 1212: "),
+    ("jiffy-wire: end\n", r"^line 147: Warning 1212: "),
+])
+def test_kit_warning_after_the_first_section_fails(marker, problem):
+    line = kit_text().splitlines(keepends=True)[0]
+    found = read_log(variant(kit_text(), marker, marker + line), PAIR_CASE)
+    assert len(found.accepted) == 10
+    assert_problems(found, [problem])
+
+
+def test_kit_warning_files_are_the_simple_liberties_that_the_kit_gives():
+    kit = kits.find_kit()
+    assert KIT_WARNINGS[1212][1] == {kit.liberty("SIMPLE", flavour, process).name
+                                     for flavour in kits.FLAVOURS for process in kits.PROCESSES}
+
+
+@pytest.mark.parametrize("group, count", [("SIMPLE", 10), ("INVBUF", 0)])
+def test_opensta_warns_only_as_listed_on_each_kit_liberty(tmp_path, group, count):
+    kit = kits.find_kit()
+    for flavour in kits.FLAVOURS:
+        for process in kits.PROCESSES:
+            path = kit.liberty(group, flavour, process)
+            script = tmp_path / f"{path.name}.tcl"
+            script.write_text(f"read_liberty {{{path}}}\n")
+            run = subprocess.run([sta_path(), "-no_init", "-no_splash", "-exit", script.name],
+                                 cwd=tmp_path, capture_output=True, text=True,
+                                 stdin=subprocess.DEVNULL)
+            lines = (run.stdout + run.stderr).splitlines()
+            assert run.returncode == 0, lines
+            assert len(lines) == count, (path.name, lines)
+            assert all(kit_warning(line) for line in lines), (path.name, lines)
+            assert all(f"/{path.name} line " in line for line in lines), (path.name, lines)
+
+
+# run paths
+
+@pytest.mark.parametrize("place, named", [
+    ("nets/pair_45nm.v", "../pair_45nm.v"),
+    ("nets/sta/pair_45nm.v", "pair_45nm.v"),
+    ("nets/inputs/pair_45nm.v", "../inputs/pair_45nm.v"),
+    ("pair_45nm.v", None),
+    ("nets2/pair_45nm.v", None),
+])
+def test_script_names_files_below_the_folder_parent_relatively(tmp_path, place, named):
+    verilog = tmp_path / place
+    script = reading_script([Path("lib.lib")], verilog, verilog.with_suffix(".spef"), PAIR_CASE,
+                            tmp_path / "nets" / "sta").splitlines()
+    named = named or str(verilog.resolve())
+    assert f"read_verilog {{{named}}}" in script
+    assert f"read_spef {{{named.removesuffix('.v')}.spef}}" in script
+    assert f"read_liberty {{{Path('lib.lib').resolve()}}}" in script
+
+
 # OpenSTA runs
 
 @dataclasses.dataclass
@@ -663,3 +875,68 @@ def test_escaped_load_gets_its_elmore_delay(escaped):
 def test_escaped_load_is_read_whole(escaped):
     _, _, found = escaped
     assert found.whole, found.problems
+
+
+# calculators, kit Liberty and run paths
+
+@pytest.mark.parametrize("calculator", CALCULATORS)
+def test_opensta_reads_the_detailed_rc_spef_whole_under_each_calculator(pair, calculator):
+    case = dataclasses.replace(pair.case, calculator=calculator)
+    found = pair.check(pair.detailed_rc, case=case, folder=f"sta_{calculator}")
+    assert found.whole, found.problems
+    assert bool(found.pi) == (calculator not in ("arnoldi", "prima"))
+    assert len(found.loads) == 4
+    script = pair.folder / f"sta_{calculator}" / f"{pair.detailed_rc.name}.sta.tcl"
+    assert f"set_delay_calculator {calculator}" in script.read_text().splitlines()
+
+
+def test_arnoldi_and_prima_against_dmp_ceff_elmore(pair):
+    found = {calculator: pair.check(pair.detailed_rc, folder=f"sta_against_{calculator}",
+                                    case=dataclasses.replace(pair.case, calculator=calculator))
+             for calculator in ("dmp_ceff_elmore", "arnoldi", "prima")}
+    assert found["arnoldi"].wires != found["dmp_ceff_elmore"].wires
+    assert found["arnoldi"].arrivals != found["dmp_ceff_elmore"].arrivals
+    # prima needs output waveforms in the Liberty and falls back to
+    # dmp_ceff_elmore on an NLDM one, so its timing is that of dmp here
+    assert found["prima"].wires == found["dmp_ceff_elmore"].wires
+    assert found["prima"].arrivals == found["dmp_ceff_elmore"].arrivals
+
+
+def test_pi_tcl_form_under_arnoldi_fails(pair):
+    case = dataclasses.replace(pair.case, calculator="arnoldi")
+    found = pair.check(pair.pi_tcl, case=case, folder="sta_arnoldi_tcl")
+    assert "driver drv/Y of a written net is unannotated" in found.problems
+    for load in ("load_s1/A", "load_s2/A"):
+        assert found.wires[load] == {"rise": (0.0, 0.0), "fall": (0.0, 0.0)}
+
+
+def test_opensta_with_a_kit_liberty_accepts_its_warnings(pair):
+    kit = kits.find_kit().liberty("SIMPLE", "R", "tt")
+    found = check_reading([kit] + pair.liberties, pair.verilog, pair.detailed_rc,
+                          pair.folder / "sta_kit", pair.case)
+    assert found.whole, found.problems
+    assert [number for number, _ in found.accepted] == list(range(1, 11))
+    assert all(kit_warning(line) and str(kit) in line for _, line in found.accepted)
+
+
+def test_kept_script_runs_again_after_its_folder_is_renamed(pair, tmp_path):
+    staging = tmp_path / "pair_45nm.partial.x1y2"
+    staging.mkdir()
+    for path in (pair.verilog, pair.detailed_rc):
+        (staging / path.name).write_text(path.read_text())
+    found = check_reading(pair.liberties, staging / pair.verilog.name,
+                          staging / pair.detailed_rc.name, staging / "sta", pair.case)
+    assert found.whole, found.problems
+    script = f"{pair.detailed_rc.name}.sta.tcl"
+    lines = (staging / "sta" / script).read_text().splitlines()
+    assert f"read_verilog {{../{pair.verilog.name}}}" in lines
+    assert f"read_spef {{../{pair.detailed_rc.name}}}" in lines
+
+    final = staging.rename(tmp_path / "pair_45nm")
+    run = subprocess.run([sta_path(), "-no_init", "-no_splash", "-exit", script],
+                         cwd=final / "sta", capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    again = read_log(run.stdout + run.stderr, pair.case)
+    assert run.returncode == 0
+    assert again.whole, again.problems
+    assert again.arrivals == found.arrivals

@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -13,10 +14,35 @@ MARK = "jiffy-wire: section "
 END = "jiffy-wire: end"
 EDGES = {"^": "rise", "v": "fall"}
 
+CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima")
+# report_dcalc under these prints no pi model, only a table lookup at the
+# net's whole capacitance
+NO_PI_MODEL = frozenset({"arnoldi", "prima"})
+
+# warnings that kit Liberty files raise when read and that the check counts
+# in Reading.accepted instead of failing: number -> (message, base names as
+# Kit.liberty builds them)
+KIT_WARNINGS = {
+    # FAx1 and HAxp5 in every SIMPLE file time SN from their output CON,
+    # an arc that OpenSTA keeps and only warns about
+    1212: ("timing group from output port.", frozenset({
+        "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz",
+        "asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz",
+        "asap7sc7p5t_SIMPLE_RVT_FF_nldm_211120.lib.gz",
+        "asap7sc7p5t_SIMPLE_LVT_TT_nldm_211120.lib.gz",
+        "asap7sc7p5t_SIMPLE_LVT_SS_nldm_211120.lib.gz",
+        "asap7sc7p5t_SIMPLE_LVT_FF_nldm_211120.lib.gz",
+        "asap7sc7p5t_SIMPLE_SLVT_TT_nldm_211120.lib.gz",
+        "asap7sc7p5t_SIMPLE_SLVT_SS_nldm_211120.lib.gz",
+        "asap7sc7p5t_SIMPLE_SLVT_FF_nldm_211120.lib.gz",
+    })),
+}
+
 # decimals that report_dcalc, report_edges and report_arrival print
 DIGITS = 4
 
 _NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+_WARNING = re.compile(r"^Warning (\d+): (.+) line \d+, (.+)$")
 _FOUND = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 _ENTRY = re.compile(r"^ (\S+)$")
 _LOAD = re.compile(r"^  (\S+)$")
@@ -37,6 +63,8 @@ _LIMIT_KIND = re.compile(r"^max (slew|capacitance)$")
 _LIMIT_HEAD = re.compile(r"^Pin\s+Limit\s+(Slew|Cap)\s+Slack$")
 _LIMIT_ROW = re.compile(rf"^(\S+)\s+({_NUMBER})\s+({_NUMBER})\s+({_NUMBER}) \((VIOLATED|MET)\)$")
 _RULE = re.compile(r"^-+$")
+_TCL_PLAIN = re.compile(r"^[A-Za-z0-9_]+$")
+_TCL_REFUSED = re.compile(r"[{}\s\\]")
 _ARRIVAL_PIN = re.compile(r"^pin (\S+)$")
 _ARRIVAL = re.compile(rf"^ r ({_NUMBER}):({_NUMBER}) f ({_NUMBER}):({_NUMBER})$")
 
@@ -57,7 +85,9 @@ class ReadingCase:
     """What an OpenSTA run on one written net must show. Pins are
     (instance, pin); `expected` holds the drivers that carry no wire by
     design and `written` those of the nets that the files write. c2 + c1
-    must lie from `pi_low_ff` to `pi_high_ff`."""
+    must lie from `pi_low_ff` to `pi_high_ff` under the dmp calculators.
+    `case_analysis` holds (input port, 0 or 1) pairs set before the
+    reports."""
     module: str
     expected: frozenset
     written: frozenset
@@ -67,9 +97,36 @@ class ReadingCase:
     pi_low_ff: float
     pi_high_ff: float
     slew_ps: float
+    calculator: str = "dmp_ceff_elmore"
+    case_analysis: tuple = ()
+
+    def __post_init__(self):
+        if self.calculator not in CALCULATORS:
+            raise StaError(f"unknown delay calculator {self.calculator!r}: known are "
+                           + ", ".join(CALCULATORS))
+        for entry in self.case_analysis:
+            if not isinstance(entry, (tuple, list)) or len(entry) != 2:
+                raise StaError(f"case analysis {entry!r} is not a (port, value) pair")
+            port, value = entry
+            if not isinstance(port, str) or not port:
+                raise StaError(f"case analysis {entry!r}: the port needs a name")
+            if type(value) is not int or value not in (0, 1):
+                raise StaError(f"case analysis on {port}: value {value!r} is neither 0 nor 1")
+            tcl_port_name(port)
 
     def arrival_pins(self):
         return [self.driver_pin] + list(self.load_pins)
+
+
+def tcl_port_name(port):
+    """A port's name for a Tcl command, escaped as tcl_pin_name escapes a
+    pin's."""
+    if _TCL_PLAIN.fullmatch(port):
+        return port
+    if _TCL_REFUSED.search(port):
+        raise StaError(f"port {port!r}: a brace, blank or backslash in a name cannot be "
+                       "written for Tcl")
+    return "{" + re.sub(r"([\[\]*?/])", r"\\\1", port) + "}"
 
 
 def pi_total_bounds(wire_ff, pins, digits=DIGITS):
@@ -102,7 +159,8 @@ class Reading:
     """What OpenSTA's reports on one written net showed, and every way in
     which the log fails the reading check. `pi` and `loads` are keyed by
     (analysis, output edge), `wires` by load pin and edge, `arrivals` by
-    pin and (edge, analysis)."""
+    pin and (edge, analysis). `accepted` holds each kit warning that was
+    let pass, as (line number, text)."""
     unannotated: list = field(default_factory=list)
     partial: dict = field(default_factory=dict)
     pi: dict = field(default_factory=dict)
@@ -111,6 +169,7 @@ class Reading:
     violations: list = field(default_factory=list)
     arrivals: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
+    accepted: list = field(default_factory=list)
 
     @property
     def whole(self):
@@ -122,9 +181,22 @@ def _not_read(problems, number, line):
                                           else f"not read: {line}"))
 
 
-def split_log(text, problems):
+def kit_warning(line):
+    """Whether the line is one of KIT_WARNINGS, its file known by base
+    name whatever folder OpenSTA names."""
+    found = _WARNING.match(line)
+    if not found:
+        return False
+    number, path, message = found.groups()
+    listed = KIT_WARNINGS.get(int(number))
+    return listed is not None and message == listed[0] and path.rsplit("/", 1)[-1] in listed[1]
+
+
+def split_log(text, problems, accepted=None):
     """{section: [(line number, text)]} of a log; a line outside every
-    section, a section given twice or missing, and a missing end fail."""
+    section, a section given twice or missing, and a missing end fail.
+    A kit warning ahead of the first section, where read_liberty prints,
+    goes to `accepted` instead."""
     sections, current, ended = {}, None, False
     for number, line in enumerate(text.splitlines(), 1):
         line = line.rstrip()
@@ -142,6 +214,9 @@ def split_log(text, problems):
             sections.setdefault(name, [])
             continue
         if not line:
+            continue
+        if not sections and accepted is not None and kit_warning(line):
+            accepted.append((number, line))
             continue
         if current is None or ended:
             _not_read(problems, number, line)
@@ -203,9 +278,12 @@ def read_annotation(lines, case, reading):
 
 
 def read_dcalc(lines, analysis, case, reading):
-    """Both arcs from the path input to the driver's output must carry a
-    pi model whose c2 + c1 is the wire and the sinks' pins."""
+    """Both arcs from the path input to the driver's output must be shown.
+    Under the dmp calculators each carries a pi model whose c2 + c1 is the
+    wire and the sinks' pins; under arnoldi and prima none may, because a
+    pi model there means that another calculator ran."""
     where = f"report_dcalc -{analysis}"
+    pi_expected = case.calculator not in NO_PI_MODEL
     arc = None
     for number, line in lines:
         head = _ARC.match(line)
@@ -221,6 +299,9 @@ def read_dcalc(lines, analysis, case, reading):
         pi, load = _PI.match(line), _LOAD_CAPACITANCE.match(line)
         if (pi or load) and arc is None:
             reading.problems.append(f"line {number}: {where}: {line} comes before any arc")
+        elif pi and not pi_expected:
+            reading.problems.append(f"line {number}: {where}: {line} under {case.calculator}, "
+                                    "which shows no pi model")
         elif pi:
             reading.pi[arc] = tuple(float(pi.group(k)) for k in (1, 2, 3))
         elif load:
@@ -232,6 +313,8 @@ def read_dcalc(lines, analysis, case, reading):
         key = (analysis, edge)
         if key not in reading.loads:
             reading.problems.append(f"{where}: no arc to the output {edge}")
+        elif not pi_expected:
+            continue
         elif key not in reading.pi:
             shown = reading.loads[key]
             reading.problems.append(
@@ -324,7 +407,7 @@ def read_arrivals(lines, case, reading):
 
 def read_log(text, case):
     reading = Reading()
-    sections = split_log(text, reading.problems)
+    sections = split_log(text, reading.problems, reading.accepted)
     read_annotation(sections.get("annotation", []), case, reading)
     for analysis in ("max", "min"):
         read_dcalc(sections.get(f"dcalc {analysis}", []), analysis, case, reading)
@@ -334,26 +417,40 @@ def read_log(text, case):
     return reading
 
 
-def parasitics_command(path):
-    """A SPEF is read, a Tcl form of the pi model is sourced."""
+def run_path(path, folder=None):
+    """`path` as a script run in `folder` names it: relative where it lies
+    below the folder's parent, so that a kept script still runs after the
+    staging folder is renamed, else absolute."""
     path = Path(path).resolve()
+    if folder is not None:
+        folder = Path(folder).resolve()
+        if path.is_relative_to(folder.parent):
+            return os.path.relpath(path, folder)
+    return str(path)
+
+
+def parasitics_command(path, folder=None):
+    """A SPEF is read, a Tcl form of the pi model is sourced."""
+    path = Path(path)
     if path.suffix == ".spef":
-        return f"read_spef {{{path}}}"
+        return f"read_spef {{{run_path(path, folder)}}}"
     if path.suffix == ".tcl":
-        return f"source {{{path}}}"
-    raise StaError(f"{path}: neither a SPEF nor a Tcl file")
+        return f"source {{{run_path(path, folder)}}}"
+    raise StaError(f"{path.resolve()}: neither a SPEF nor a Tcl file")
 
 
-def reading_script(liberties, verilog, parasitics, case):
+def reading_script(liberties, verilog, parasitics, case, folder=None):
     template = Template(resources.files("jiffywire.sta").joinpath("reading.tcl").read_text())
     arrivals = "\n".join(f'puts {{pin {"/".join(pin)}}}\nreport_arrival {tcl_pin_name(*pin)} '
                          f"-digits {DIGITS}" for pin in case.arrival_pins())
+    case_analysis = "\n".join(f"set_case_analysis {value} {tcl_port_name(port)}"
+                               for port, value in case.case_analysis)
     return template.substitute(
         liberties="\n".join(f"read_liberty {{{Path(path).resolve()}}}" for path in liberties),
-        verilog=Path(verilog).resolve(), module=case.module,
-        parasitics=parasitics_command(parasitics), slew_ps=f"{case.slew_ps:g}",
-        input_pin=tcl_pin_name(*case.input_pin), driver_pin=tcl_pin_name(*case.driver_pin),
-        digits=DIGITS, arrivals=arrivals)
+        verilog=run_path(verilog, folder), module=case.module, calculator=case.calculator,
+        parasitics=parasitics_command(parasitics, folder), case_analysis=case_analysis,
+        slew_ps=f"{case.slew_ps:g}", input_pin=tcl_pin_name(*case.input_pin),
+        driver_pin=tcl_pin_name(*case.driver_pin), digits=DIGITS, arrivals=arrivals)
 
 
 def check_reading(liberties, verilog, parasitics, folder, case):
@@ -362,7 +459,7 @@ def check_reading(liberties, verilog, parasitics, folder, case):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{Path(parasitics).name}.sta.tcl"
-    script.write_text(reading_script(liberties, verilog, parasitics, case))
+    script.write_text(reading_script(liberties, verilog, parasitics, case, folder))
     run = subprocess.run([sta_path(), "-no_init", "-no_splash", "-exit", script.name],
                          cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = run.stdout + run.stderr

@@ -1,8 +1,9 @@
 ${liberties}
 read_verilog {${verilog}}
 link_design ${module}
-set_delay_calculator dmp_ceff_elmore
+set_delay_calculator ${calculator}
 ${parasitics}
+${case_analysis}
 # the reports below are read in ps and fF whatever the Liberty's units
 set_cmd_units -time ps -capacitance fF -resistance kohm
 set_input_transition ${slew_ps} [all_inputs]

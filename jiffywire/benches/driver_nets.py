@@ -1,0 +1,741 @@
+import dataclasses
+import os
+import re
+import statistics
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from jiffywire import nets
+from jiffywire.benches import report
+from jiffywire.driver_nets import check_grid, load_driver_nets
+from jiffywire.drivers import characterise, library
+from jiffywire.drivers import corners as corner_table
+from jiffywire.drivers import kit as kits
+from jiffywire.drivers.liberty_header import read_pin_capacitance
+from jiffywire.pending import PendingError, read_pending
+from jiffywire.spice.driver_net import MAX_STEP_S, NetDeckSetup, driver_net_deck
+from jiffywire.spice.measure import spice_name
+from jiffywire.spice.runner import run_decks, worker_count
+from jiffywire.sta.reading import check_reading
+from jiffywire.technology import technology
+from jiffywire.writers.netlist import tree_netlist
+
+COMMAND = "jiffy-wire bench driver-nets"
+CONFIGURATION = "signoff/drivers-corners.toml"
+NETS = "tests/cases/driver_nets.json"
+REPORT = "doc/reports/driver_nets.txt"
+
+BOUND_PCT, FLOOR_PS = 5.0, 2.0
+# the step pair must agree within this share of the bound at every sink
+STEP_PAIR_SHARE = 0.1
+
+# the class rule: a net is wire-dominated when the wire takes at least
+# CLASS_SHARE of a sink's arrival in OpenSTA under dmp_ceff_elmore on the
+# detailed RC SPEF with the project's Liberty at the first slew; a
+# wire-dominated net is read under arnoldi from ARNOLDI_SHARE on, where
+# one Elmore pole per sink runs early (doc/nets.rst gives the run)
+CLASS_SHARE = 0.15
+ARNOLDI_SHARE = 0.45
+DRIVER_READ = ("pi_tcl", "dmp_ceff_elmore")
+WIRE_READ = ("detailed_rc", "dmp_ceff_elmore")
+STRONG_WIRE_READ = ("detailed_rc", "arnoldi")
+CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima")
+
+# the kit ships Liberty at these conditions only
+KIT_CORNERS = ("tt_0p70v_25c", "ss_0p63v_100c", "ff_0p77v_0c")
+_MISS_ITEM = re.compile(r"^(?P<corner>[a-z0-9_]+)/(?P<net>[A-Za-z][A-Za-z0-9_]*)/"
+                        r"(?P<slew>\d+(?:\.\d+)?)ps$")
+
+
+class DriverNetsBenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Setup:
+    """One corner of the bench: its header and the driver's netlist as
+    signoff gives them (or as the full run writes them), and the Liberty
+    files OpenSTA reads."""
+    corner: object
+    header: Path
+    driver_netlist: Path
+    liberty: Path
+    kit_liberties: tuple
+    folder: Path
+
+
+@dataclass
+class Point:
+    """One sink, input edge and slew of a net: ngspice's delay and OpenSTA's
+    arrival, in s."""
+    net: str
+    corner: str
+    slew_ps: float
+    edge: str
+    sink: str
+    analysis: str
+    liberty: str
+    read: str
+    spice: float
+    sta: float
+    spice_rc: float = None
+
+    @property
+    def error_ps(self):
+        return (self.sta - self.spice) * 1e12
+
+    @property
+    def error_pct(self):
+        return 100.0 * (self.sta - self.spice) / abs(self.spice)
+
+    @property
+    def bound_ps(self):
+        return nets.bound_ps(self.spice, BOUND_PCT, FLOOR_PS)
+
+    @property
+    def percent_class(self):
+        """The 5% term is the larger one."""
+        return BOUND_PCT / 100.0 * abs(self.spice) * 1e12 >= FLOOR_PS
+
+    @property
+    def passes(self):
+        return abs(self.error_ps) <= self.bound_ps
+
+    @property
+    def inductance_share_pct(self):
+        if self.spice_rc is None:
+            return None
+        return 100.0 * (self.spice - self.spice_rc) / abs(self.spice)
+
+
+@dataclass
+class NetRun:
+    entry: object
+    models: object
+    files: object
+    arc: object
+    total_ff: float
+    corner: str = ""
+    net_class: str = ""
+    wire_share: float = None
+    spice: dict = field(default_factory=dict)
+    reads: dict = field(default_factory=dict)
+    points: list = field(default_factory=list)
+    step_pairs: list = field(default_factory=list)
+
+
+def worst(values, key):
+    """The item with the largest |key|; the first met wins a tie."""
+    found = None
+    for value in values:
+        if found is None or abs(key(value)) > abs(key(found)):
+            found = value
+    return found
+
+
+def read_label(form, calculator):
+    return f"{'pi Tcl' if form == 'pi_tcl' else 'detailed RC SPEF'} under {calculator}"
+
+
+def signoff_setup(cell, kit, build, environ=None):
+    """The corner, header and driver netlist that signoff gives a
+    [[bench]] with `cell`; the driver's netlist must define it."""
+    environ = os.environ if environ is None else environ
+    missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                 "SIGNOFF_DIR") if not environ.get(name)]
+    if missing:
+        raise DriverNetsBenchError(f"{', '.join(missing)} not set: run this bench from signoff "
+                                   "(signoff run or signoff sim), or give --full")
+    corner = corner_table.corner(environ["SIGNOFF_CORNER"])
+    netlist = Path(environ["SIGNOFF_NETLIST"])
+    header = Path(environ["SIGNOFF_HEADER"])
+    for path in (netlist, header):
+        if not path.is_file():
+            raise DriverNetsBenchError(f"{path} does not exist")
+    if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", netlist.read_text(),
+                     re.IGNORECASE | re.MULTILINE):
+        raise DriverNetsBenchError(f"{netlist} does not define {cell}")
+    return _setup(corner, header, netlist, kit, build, Path(environ["SIGNOFF_DIR"]))
+
+
+def own_setup(cell, corner, kit, build):
+    """The same header as signoff writes for a corner, and the project's
+    copy of the kit netlist, for the full run outside signoff."""
+    folder = Path(build) / "driver_nets" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* {corner.name}\n.include {kit.models(corner.process)}\n"
+                      f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
+    netlist = characterise.convert(kit, cell, build).destination
+    return _setup(corner, header, netlist, kit, build, folder)
+
+
+def _setup(corner, header, netlist, kit, build, folder):
+    liberty = library.library_path(build, corner)
+    if not liberty.is_file():
+        raise DriverNetsBenchError(
+            f"{liberty} does not exist: run jiffy-wire characterise --configuration "
+            f"{CONFIGURATION} first")
+    return Setup(corner, header, netlist, liberty, (), Path(folder))
+
+
+def kit_liberties(kit, cells, corner):
+    """The kit's Liberty files that hold `cells` at its own conditions;
+    none at a corner where the kit ships none."""
+    if corner.name not in KIT_CORNERS:
+        return ()
+    paths = []
+    for cell in cells:
+        flavour = kits.cell_flavour(cell)
+        path = kit.liberty(kit.liberty_group(cell, flavour, corner.process), flavour,
+                           corner.process)
+        if path not in paths:
+            paths.append(path)
+    return tuple(paths)
+
+
+def driver_arc(kit, cell_name, corner, build, path_pin):
+    """The driver cell prepared at the corner, and its arc from the path
+    input with the other inputs at the side state that the cell's own DC
+    runs find."""
+    init = characterise.spiceinit(kit)
+    cell = characterise.prepare_cell(kit, cell_name, corner.process, build)
+    values, _ = run_decks([characterise.dc_deck(cell, corner, kit)], build, spiceinit=init)
+    arcs = characterise.arcs_of(cell, characterise.logic_of(cell, corner, values[0]))
+    chosen = [arc for arc in arcs if arc.pin == path_pin]
+    if len(chosen) != 1:
+        raise DriverNetsBenchError(f"{cell_name}: {len(chosen)} arcs from the path input "
+                                   f"{path_pin}")
+    return cell, chosen[0]
+
+
+def case_analysis(arc):
+    """The side inputs as the netlist's ports: the driver's input pins in
+    lower case."""
+    return tuple((pin.lower(), int(level)) for pin, level in arc.side)
+
+
+def prepare_nets(entries, selected, kit, setup, build, command, commit):
+    """Writes the files of every selected net and prepares its driver."""
+    sink_pins = nets.cell_pins(kit, entries.sink_cell)
+    runs = []
+    for entry in selected:
+        tech = technology(entry.node_nm)
+        netlist = tree_netlist(entry.tree, tech.node_nm, entry.driver,
+                               nets.cell_pins(kit, entry.driver), entries.sink_cell, sink_pins)
+        models = nets.net_models(entry.tree, tech, netlist, setup.liberty, setup.corner.name)
+        folder = setup.folder / "nets" / entry.name
+        files = nets.write_files(models, folder, command, commit)
+        driver = next(i for i in netlist.instances if i.name == netlist.driver[0])
+        path_pin = next(pin for pin, net in driver.pins if net == netlist.path_input)
+        _, arc = driver_arc(kit, entry.driver, setup.corner, build, path_pin)
+        runs.append(NetRun(entry, models, files, arc, 0.0, setup.corner.name))
+    return runs
+
+
+def net_decks(run, cell, entries, setup, kit, build, slews, inductance_off, step_pair):
+    sink_conversion = characterise.convert(kit, entries.sink_cell, build)
+    driver_ports = characterise.convert(kit, cell.name, build).ports
+    deck_setup = NetDeckSetup(
+        setup.corner.name, setup.corner.vdd, setup.header.resolve(),
+        setup.driver_netlist.resolve(),
+        None if entries.sink_cell == cell.name else sink_conversion.destination,
+        driver_ports, sink_conversion.ports)
+    sink_input = next(pin for pin, d in nets.cell_pins(kit, entries.sink_cell).items()
+                      if d == "INPUT")
+    sink_output = next(pin for pin, d in nets.cell_pins(kit, entries.sink_cell).items()
+                       if d == "OUTPUT")
+    decks = []
+    for slew in slews:
+        for edge in ("rise", "fall"):
+            forms = [("rlc", True, MAX_STEP_S)]
+            if step_pair:
+                forms.append(("half", True, MAX_STEP_S / 2))
+            if inductance_off:
+                forms.append(("rc", False, MAX_STEP_S))
+            for form, inductance, step in forms:
+                deck = driver_net_deck(
+                    run.entry.name, cell, run.arc, entries.sink_cell, (sink_input, sink_output),
+                    run.models.tree, run.models.tech, run.models.sections, deck_setup, edge,
+                    slew, inductance, step)
+                decks.append(((slew, edge, form), deck))
+    return decks
+
+
+def sta_case(run, slew, calculator, liberty_pins=None):
+    case = run.models.reading_case()
+    changes = {"slew_ps": slew, "calculator": calculator,
+               "case_analysis": case_analysis(run.arc)}
+    if liberty_pins is not None:
+        low, high = nets.pi_total_bounds(run.models.wire_capacitance * 1e15,
+                                         [liberty_pins[s] for s in run.models.tree.sinks])
+        changes.update(pi_low_ff=low, pi_high_ff=high)
+    return dataclasses.replace(case, **changes)
+
+
+def chosen_read(run):
+    """The parasitics form and calculator that the class rule gives."""
+    if run.net_class == "driver":
+        return DRIVER_READ
+    return STRONG_WIRE_READ if run.wire_share >= ARNOLDI_SHARE else WIRE_READ
+
+
+def sta_jobs(run, setup, slews, phase, full, kit_pins):
+    """(key, liberties, parasitics, case) of the OpenSTA runs of a net.
+    The first phase is the class rule's run; the second the chosen read
+    with the project's Liberty and with the kit's, and in the full run
+    every calculator beside."""
+    forms = run.files.sta_forms()
+    wanted = set()
+    if phase == "class":
+        wanted.add(("project", "detailed_rc", "dmp_ceff_elmore"))
+    else:
+        form, calculator = chosen_read(run)
+        wanted.add(("project", form, calculator))
+        if setup.kit_liberties:
+            wanted.add(("kit", form, calculator))
+        if full:
+            wanted |= {("project", "detailed_rc", c) for c in CALCULATORS}
+            wanted.add(("project", "pi_tcl", "dmp_ceff_elmore"))
+    jobs = []
+    for slew in (slews[:1] if phase == "class" else slews):
+        for liberty, form, calculator in sorted(wanted):
+            key = (liberty, form, calculator, slew)
+            if form not in forms or key in run.reads:
+                continue
+            liberties = [setup.liberty] if liberty == "project" else list(setup.kit_liberties)
+            pins = kit_pins if liberty == "kit" and form == "detailed_rc" else None
+            jobs.append((key, liberties, forms[form], sta_case(run, slew, calculator, pins)))
+    return jobs
+
+
+def run_sta(runs, setup, slews, phase, full, kit_pins):
+    jobs = [(run, job) for run in runs for job in sta_jobs(run, setup, slews, phase, full, kit_pins)]
+
+    def one(item):
+        run, (key, liberties, parasitics, case) = item
+        liberty, form, calculator, slew = key
+        folder = run.files.folder / "sta" / f"{liberty}_{form}_{calculator}_s{slew:g}"
+        return check_reading(liberties, run.files.verilog, parasitics, folder, case)
+
+    with ThreadPoolExecutor(max_workers=worker_count(len(jobs))) as pool:
+        readings = list(pool.map(one, jobs))
+    for (run, (key, *_)), reading in zip(jobs, readings):
+        run.reads[key] = reading
+
+
+def wire_share(run, slew):
+    """The largest share of a sink's arrival that lies after the driver's
+    output pin, over sinks, edges, min and max, under dmp_ceff_elmore on
+    the detailed RC SPEF with the project's Liberty."""
+    reading = run.reads[("project", "detailed_rc", "dmp_ceff_elmore", slew)]
+    driver = "/".join(run.models.netlist.driver)
+    if driver not in reading.arrivals:
+        raise DriverNetsBenchError(f"net {run.entry.name}: OpenSTA gave no arrival at {driver}")
+    shares = []
+    for instance, pin in run.models.netlist.loads.values():
+        name = f"{instance}/{pin}"
+        if name not in reading.arrivals:
+            raise DriverNetsBenchError(f"net {run.entry.name}: OpenSTA gave no arrival at {name}")
+        for key, value in reading.arrivals[name].items():
+            if value <= 0:
+                raise DriverNetsBenchError(f"net {run.entry.name}: arrival {value} ps at {name}")
+            shares.append((value - reading.arrivals[driver][key]) / value)
+    return max(shares)
+
+
+def net_class(share):
+    return "wire" if share >= CLASS_SHARE else "driver"
+
+
+def sink_points(run, setup, slew, key, label):
+    reading = run.reads.get(key)
+    if reading is None:
+        return []
+    points = []
+    for sink, (instance, pin) in run.models.netlist.loads.items():
+        name = f"{instance}/{pin}"
+        if name not in reading.arrivals:
+            raise DriverNetsBenchError(f"net {run.entry.name} at {setup.corner.name}: OpenSTA "
+                                       f"gave no arrival at {name} ({label})")
+        for edge in ("rise", "fall"):
+            values = run.spice[(slew, edge, "rlc")]
+            rc = run.spice.get((slew, edge, "rc"))
+            node = f"d_{spice_name(sink)}"
+            output_edge = run.arc.output_edge(edge)
+            for analysis in ("max", "min"):
+                points.append(Point(
+                    run.entry.name, setup.corner.name, slew, edge, sink, analysis, key[0], label,
+                    values[node], reading.arrivals[name][(output_edge, analysis)] * 1e-12,
+                    None if rc is None else rc[node]))
+    return points
+
+
+def step_pairs(run, slews):
+    pairs = []
+    for slew in slews:
+        for edge in ("rise", "fall"):
+            half = run.spice.get((slew, edge, "half"))
+            if half is None:
+                continue
+            values = run.spice[(slew, edge, "rlc")]
+            for sink in run.models.tree.sinks:
+                node = f"d_{spice_name(sink)}"
+                bound = nets.bound_ps(values[node], BOUND_PCT, FLOOR_PS)
+                pairs.append((abs(values[node] - half[node]) * 1e12 / bound,
+                              f"{run.entry.name} {edge} {slew:g} ps {sink}"))
+    return pairs
+
+
+def listed_misses(rows):
+    """{(corner, net, slew in ps): row} of the rows
+    driver_nets:miss:CORNER/NET/SLEWps."""
+    found = {}
+    prefix = "driver_nets:miss:"
+    for row in rows:
+        if row.key.startswith(prefix):
+            match = _MISS_ITEM.match(row.key[len(prefix):])
+            if match is None:
+                raise PendingError(f"pending row {row.key} (line {row.line}): item must be "
+                                   "CORNER/NET/SLEWps")
+            key = (match.group("corner"), match.group("net"), float(match.group("slew")))
+            if key in found:
+                raise PendingError(f"pending row {row.key} (line {row.line}) is listed twice")
+            found[key] = row
+    return found
+
+
+def chosen_points(run, liberty="project"):
+    """The points of the chosen read, with the project's or the kit's
+    Liberty."""
+    label = read_label(*chosen_read(run))
+    return [p for p in run.points if p.liberty == liberty and p.read == label]
+
+
+def missed_slews(run):
+    """The input slews at which some point of the chosen read misses."""
+    return sorted({p.slew_ps for p in chosen_points(run) if not p.passes})
+
+
+def net_missed(run, listed=()):
+    """A net is left out at its corner when it misses at a slew run here,
+    or when a row lists a miss at a slew that only the full run has."""
+    run_slews = {p.slew_ps for p in chosen_points(run)}
+    return bool(missed_slews(run)) or any(
+        (corner, net) == (run.corner, run.entry.name) and slew not in run_slews
+        for corner, net, slew in listed)
+
+
+def miss_row(run, slew):
+    missed = [p for p in chosen_points(run) if not p.passes and p.slew_ps == slew]
+    point = worst(missed, error_over_bound)
+    inductive = [p for p in missed if p.inductance_share_pct is not None
+                 and abs(p.inductance_share_pct) / 100 * abs(p.spice) * 1e12
+                 >= abs(p.error_ps) / 2]
+    return (f"driver_nets:miss:{point.corner}/{point.net}/{slew:g}ps  OpenSTA with the project's "
+            f"Liberty ({point.read}) misses ngspice by {point.error_pct:+.2f}% "
+            f"({point.error_ps:+.2f} ps at {point.sink}, input {point.edge}), bound 5% or 2 ps"
+            + ("; an inductive net, whose inductance OpenSTA does not see" if inductive else "")
+            + "; left out of the written models at this corner")
+
+
+def suggested_rows(runs):
+    return [miss_row(run, slew) for run in runs for slew in missed_slews(run)]
+
+
+def pending_mismatches(runs, listed, corner, slews, every_net):
+    """Every miss at a slew run here without its row, and every row at
+    this corner and slew whose net passes there. A row of a net that is
+    not run is a problem only when `every_net` holds (the full run)."""
+    problems = []
+    by_name = {run.entry.name: run for run in runs}
+    for run in runs:
+        for slew in missed_slews(run):
+            if (corner, run.entry.name, slew) not in listed:
+                problems.append(f"{run.entry.name} at {corner} misses at {slew:g} ps and has no "
+                                f"driver_nets:miss:{corner}/{run.entry.name}/{slew:g}ps row")
+    for (row_corner, name, slew), row in listed.items():
+        if row_corner != corner or slew not in slews:
+            continue
+        if name not in by_name:
+            if every_net:
+                problems.append(f"{row.key} names no net of {NETS}")
+        elif slew not in missed_slews(by_name[name]):
+            problems.append(f"{row.key} is listed but its net passes at {slew:g} ps")
+    return problems
+
+
+def error_over_bound(point):
+    return abs(point.error_ps) / point.bound_ps
+
+
+def figures(runs, setup, pairs, problems, listed=()):
+    """The bench's figures at one corner. The driver-plus-wire figure is
+    the worst error as a share of its bound, 5% or 2 ps, whichever is
+    larger, over every point of the nets that are not left out."""
+    kept = [run for run in runs if not net_missed(run, listed)]
+    unjudged = [run.entry.name for run in kept if not chosen_points(run)]
+    if unjudged:
+        raise DriverNetsBenchError(f"at {setup.corner.name}, no point of the chosen read on "
+                                   + ", ".join(unjudged))
+    judged = [p for run in kept for p in chosen_points(run)]
+    if not judged:
+        raise DriverNetsBenchError(f"no net kept at {setup.corner.name}, so nothing is judged")
+    if not pairs:
+        raise DriverNetsBenchError(f"no step pair at {setup.corner.name}")
+    reads = [reading for run in runs for reading in run.reads.values()]
+    worst_point = worst(judged, error_over_bound)
+    values = {
+        "error_over_bound": error_over_bound(worst_point),
+        "worst_error_pct": worst_point.error_pct,
+        "worst_error_ps": worst_point.error_ps,
+        "points": len(judged),
+        "nets": len(kept),
+        "nets_left_out": len(runs) - len(kept),
+        "files_read": len(reads),
+        "files_failed": sum(not r.whole for r in reads),
+        "step_pair_share": max(share for share, _ in pairs),
+        "pending_mismatches": len(problems),
+    }
+    if setup.kit_liberties:
+        kit = [p for run in kept for p in chosen_points(run, "kit")]
+        if not kit:
+            raise DriverNetsBenchError(f"no kit Liberty point at {setup.corner.name}")
+        values["kit_median_pct"] = statistics.median(abs(p.error_pct) for p in kit)
+    return values
+
+
+def run_corner(cell, setup, kit, entries, build, commit, full, log):
+    """Every net that `cell` drives at one corner: decks, written files,
+    OpenSTA runs and comparisons; returns (runs, step pairs)."""
+    selected = [n for n in entries.nets if n.driver == cell and (full or n.ci)]
+    if not selected:
+        raise DriverNetsBenchError(f"{entries.path}: no net driven by {cell}")
+    slews = entries.slews_ps if full else entries.slews_ps[:1]
+
+    # sizes against the index of the corner's Liberty
+    pins = read_pin_capacitance(setup.liberty, entries.sink_cell, sink_input_pin(kit, entries))
+    driver = characterise.prepare_cell(kit, cell, setup.corner.process, build)
+    grids = {cell: (driver.grid.slews_ps, driver.grid.loads_ff)}
+    totals = check_grid(dataclasses.replace(entries, nets=tuple(selected)), grids,
+                        pins.greatest * 1e15, setup.corner.name)
+
+    runs = prepare_nets(entries, selected, kit, setup, build, COMMAND, commit)
+    for run in runs:
+        run.total_ff = totals[run.entry.name]
+    decks, keys = [], []
+    for run in runs:
+        for key, deck in net_decks(run, driver, entries, setup, kit, build, slews, full, True):
+            decks.append(deck)
+            keys.append((run, key))
+    values, fresh = run_decks(decks, build, spiceinit=characterise.spiceinit(kit))
+    for (run, key), value in zip(keys, values):
+        run.spice[key] = value
+    log(f"{cell} at {setup.corner.name}: {len(decks)} decks ({fresh} run)")
+
+    kit_pins = None
+    if setup.kit_liberties:
+        group = [p for p in setup.kit_liberties
+                 if entries.sink_cell in kits.liberty_cells(p)]
+        pin = read_pin_capacitance(group[0], entries.sink_cell, sink_input_pin(kit, entries))
+        kit_pins = {sink: pin for run in runs for sink in run.models.tree.sinks}
+
+    # the class rule's run comes first, since it sets the read
+    run_sta(runs, setup, slews, "class", full, kit_pins)
+    for run in runs:
+        run.wire_share = wire_share(run, slews[0])
+        run.net_class = net_class(run.wire_share)
+        if run.net_class != run.entry.net_class:
+            raise DriverNetsBenchError(
+                f"{entries.path}: net {run.entry.name}: listed as {run.entry.net_class}-"
+                f"dominated, but the wire takes {run.wire_share:.1%} of a sink's arrival at "
+                f"{setup.corner.name}, so the rule (wire-dominated from {CLASS_SHARE:.0%}) makes "
+                f"it {run.net_class}-dominated")
+    run_sta(runs, setup, slews, "read", full, kit_pins)
+    for run in runs:
+        for slew in slews:
+            for (liberty, form, calculator, s) in list(run.reads):
+                if s == slew:
+                    run.points += sink_points(run, setup, slew, (liberty, form, calculator, s),
+                                              read_label(form, calculator))
+        run.step_pairs = step_pairs(run, slews)
+    return runs
+
+
+def sink_input_pin(kit, entries):
+    return next(pin for pin, d in nets.cell_pins(kit, entries.sink_cell).items()
+                if d == "INPUT")
+
+
+def setup_with_kit(setup, kit, cells):
+    return dataclasses.replace(setup, kit_liberties=kit_liberties(kit, cells, setup.corner))
+
+
+def corner_report(cell, setup, runs, values, problems, commit, wall):
+    lines = [f"generated by {COMMAND} --cell {cell} at commit {commit}",
+             f"{cell} at {setup.corner.name} ({setup.corner.process}, {setup.corner.vdd:g} V, "
+             f"{setup.corner.temp:g} C); wire resistivity at the paper's values, not scaled "
+             "with temperature", wall, ""]
+    lines += point_table(runs)
+    lines += ["", "figures:"] + [f"  {k} = {v:.4g}" if isinstance(v, float) else f"  {k} = {v}"
+                                 for k, v in values.items()]
+    lines += ["", "OpenSTA reading problems:"]
+    found = [f"  {run.entry.name} {key}: {problem}" for run in runs
+             for key, reading in run.reads.items() for problem in reading.problems]
+    lines += found or ["  none"]
+    lines += ["", "pending list problems:"] + [f"  {p}" for p in problems or ["none"]]
+    return lines
+
+
+def point_table(runs):
+    """One line per corner, net, sink, input edge and slew: ngspice, the
+    inductance's share, and OpenSTA's chosen read with each Liberty."""
+    lines = [f"{'corner':<14} {'net':<12} {'sink':<10} {'in':<4} {'slew':>4} {'ngspice':>8} "
+             f"{'L %':>6}  {'read':<16} {'project':>8} {'error %':>8} {'ps':>6}  {'kit':>8} "
+             f"{'error %':>8}"]
+    for run in runs:
+        label = read_label(*chosen_read(run))
+        kit = {(p.sink, p.edge, p.slew_ps): p for p in chosen_points(run, "kit")
+               if p.analysis == "max"}
+        for p in chosen_points(run):
+            if p.analysis != "max":
+                continue
+            share = "-" if p.inductance_share_pct is None else f"{p.inductance_share_pct:+.3f}"
+            other = kit.get((p.sink, p.edge, p.slew_ps))
+            kit_text = (f"{other.sta * 1e12:>8.2f} {other.error_pct:>+8.2f}" if other
+                        else f"{'-':>8} {'-':>8}")
+            lines.append(f"{p.corner:<14} {p.net:<12} {p.sink:<10} {p.edge:<4} {p.slew_ps:>4g} "
+                         f"{p.spice * 1e12:>8.2f} {share:>6}  {SHORT_READS[label]:<16} "
+                         f"{p.sta * 1e12:>8.2f} {p.error_pct:>+8.2f} {p.error_ps:>+6.2f}  "
+                         f"{kit_text}" + ("" if p.passes else "  miss"))
+    return lines
+
+
+def run(cell, build="build", pending="signoff/pending", nets_file=NETS,
+        configuration=CONFIGURATION, out=sys.stdout, log=sys.stderr):
+    """One cell at the corner that signoff gives; prints its figures."""
+    started = time.monotonic()
+    kit = kits.find_kit()
+    commit = report.commit()
+    cells, _ = library.configuration_cells(configuration)
+    entries = load_driver_nets(nets_file, cells)
+    setup = setup_with_kit(signoff_setup(cell, kit, build), kit, [cell, entries.sink_cell])
+    runs = run_corner(cell, setup, kit, entries, build, commit, False,
+                      lambda line: print(line, file=log, flush=True))
+    listed = listed_misses(read_pending(pending))
+    problems = pending_mismatches(runs, listed, setup.corner.name, entries.slews_ps[:1], False)
+    pairs = [pair for r in runs for pair in r.step_pairs]
+    values = figures(runs, setup, pairs, problems, listed)
+    lines = corner_report(cell, setup, runs, values, problems, commit,
+                          report.wall_time(started))
+    suggested = suggested_rows(runs)
+    report.write(build, f"driver_nets_{cell}_{setup.corner.name}", lines, suggested, log)
+    report.print_figures(values, out)
+    return values
+
+
+SHORT_READS = {read_label("detailed_rc", c): c for c in CALCULATORS}
+SHORT_READS[read_label("pi_tcl", "dmp_ceff_elmore")] = "pi Tcl"
+
+
+def calculator_table(runs):
+    """Per net and corner, the worst |error| over its bound of each read
+    with the project's Liberty, the chosen one marked."""
+    reads = list(SHORT_READS)
+    lines = [f"{'cell':<21} {'corner':<14} {'net':<12} {'class':<6} {'share':>5} "
+             + " ".join(f"{SHORT_READS[r]:>17}" for r in reads)]
+    for run in runs:
+        chosen = read_label(*chosen_read(run))
+        cells = []
+        for read in reads:
+            points = [p for p in run.points if p.liberty == "project" and p.read == read]
+            text = f"{max(map(error_over_bound, points)):.3f}" if points else "-"
+            cells.append(f"{text + ('*' if read == chosen else ' '):>17}")
+        lines.append(f"{run.entry.driver:<21} {run.points[0].corner:<14} {run.entry.name:<12} "
+                     f"{run.net_class:<6} {run.wire_share:>5.2f} " + " ".join(cells))
+    return lines
+
+
+def summary_table(runs):
+    """Per cell and corner, the driver-plus-wire figure of the chosen reads
+    over the nets kept, the kit median, each calculator's worst over the
+    wire-dominated nets beside it, and the nets left out."""
+    beside = [read_label("detailed_rc", c) for c in ("dmp_ceff_elmore", "dmp_ceff_two_pole",
+                                                      "arnoldi")]
+    lines = [f"{'cell':<21} {'corner':<14} {'points':>6} {'worst/bound':>11} {'worst %':>8} "
+             f"{'kit median %':>12} "
+             + " ".join(f"{SHORT_READS[r]:>17}" for r in beside) + "  left out"]
+    groups = {}
+    for run in runs:
+        groups.setdefault((run.entry.driver, run.corner), []).append(run)
+    for (cell, corner), group in groups.items():
+        kept = [p for run in group if not net_missed(run) for p in chosen_points(run)]
+        kit = [p for run in group if not net_missed(run) for p in chosen_points(run, "kit")]
+        left = [f"{run.entry.name} ({worst(chosen_points(run), error_over_bound).error_pct:+.2f}%)"
+                for run in group if net_missed(run)]
+        top = worst(kept, error_over_bound)
+        median = f"{statistics.median(abs(p.error_pct) for p in kit):.2f}" if kit else "-"
+        others = []
+        for read in beside:
+            points = [p for run in group if run.net_class == "wire" for p in run.points
+                      if p.liberty == "project" and p.read == read]
+            others.append(f"{max(map(error_over_bound, points)):>17.3f}" if points
+                          else f"{'-':>17}")
+        lines.append(f"{cell:<21} {corner:<14} {len(kept):>6} "
+                     + (f"{error_over_bound(top):>11.3f} {top.error_pct:>+8.2f}" if top
+                        else f"{'-':>11} {'-':>8}")
+                     + f" {median:>12} " + " ".join(others) + f"  {', '.join(left) or 'none'}")
+    return lines
+
+
+def run_full(build="build", pending="signoff/pending", nets_file=NETS,
+             configuration=CONFIGURATION, out=sys.stdout,
+             log=sys.stderr, destination=REPORT, cells=None, corners=None):
+    """Every net, slew and edge of every cell at every corner of the
+    configuration, with L = 0 runs and every calculator beside the chosen
+    read, outside signoff; writes the committed report."""
+    started = time.monotonic()
+    kit = kits.find_kit()
+    commit = report.commit()
+    listed_cells, listed_corners = library.configuration_cells(configuration)
+    entries = load_driver_nets(nets_file, listed_cells)
+    table = corner_table.load_corners()
+    runs = []
+    for corner_name in corners or listed_corners:
+        corner = corner_table.corner(corner_name, table)
+        for cell in cells or sorted({n.driver for n in entries.nets}):
+            setup = setup_with_kit(own_setup(cell, corner, kit, build), kit,
+                                   [cell, entries.sink_cell])
+            runs += run_corner(cell, setup, kit, entries, build, commit, True,
+                               lambda line: print(line, file=log, flush=True))
+    lines = [f"generated by {COMMAND} --full at commit {commit}",
+             "every net of " + nets_file + " at every corner of " + configuration
+             + ", both slews and edges, an L = 0 run of each, and OpenSTA with each calculator; "
+             "wire resistivity at the paper's values at every temperature",
+             report.wall_time(started), ""]
+    lines += ["driver plus wire per cell and corner: the chosen read of each net with the "
+              "project's Liberty against ngspice (worst |error| over the bound, 5% or 2 ps, "
+              "whichever is larger), the kit's Liberty at its own corners (median |error|), and "
+              "each calculator on the detailed RC SPEF of the wire-dominated nets (worst |error| "
+              "over the bound)", ""]
+    lines += summary_table(runs)
+    lines += ["", "worst |error| over the bound per net and corner with each calculator "
+                  "(* the read that the class rule chooses; prima falls back to "
+                  "dmp_ceff_elmore on an NLDM Liberty)", ""]
+    lines += calculator_table(runs)
+    lines += ["", "every point (max analysis; L %: share of the ngspice delay that the "
+                  "inductance accounts for, from the L = 0 run)", ""] + point_table(runs)
+    suggested = suggested_rows(runs)
+    lines += ["", "rows for signoff/pending:"] + [f"  {row}" for row in suggested or ["none"]]
+    listed = listed_misses(read_pending(pending))
+    problems = [problem for corner in sorted({run.corner for run in runs})
+                for problem in pending_mismatches([r for r in runs if r.corner == corner], listed,
+                                                  corner, entries.slews_ps, True)]
+    lines += ["", "pending list problems:"] + [f"  {p}" for p in problems or ["none"]]
+    Path(destination).parent.mkdir(parents=True, exist_ok=True)
+    Path(destination).write_text("\n".join(lines) + "\n")
+    print("\n".join(lines[:4]), file=out)
+    return runs

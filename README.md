@@ -1,6 +1,6 @@
 # jiffy-wire
 
-jiffy-wire computes the moments and the equivalent-Elmore 50% delay of every node of an RLC interconnect tree, and checks each figure against ngspice. The method is that of "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay under width, thickness and dielectric-height variation: d00 and the sensitivities d0j at every node by the paper's Galerkin chain, with mean and sigma. Each d0j is held to the ngspice difference at z_j = +1 and -1, and the mean and sigma to a 200-sample ngspice Monte Carlo with bootstrap intervals. Release 3 has begun with the drivers: INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL are characterised from the kit's netlists in ngspice into the project's own Liberty at nine corners, the six automotive mission corners (-40 C and 125 C at TT, SS and FF) among them. For every net it writes a Verilog netlist, a detailed SPEF, and the driving-point pi model with the Elmore delay at each load as OpenSTA commands, as a reduced SPEF and as a subcircuit, plays each model back against the full tree in ngspice, and has OpenSTA prove each file that it is given read whole and used on both edges at min and max. The other driver cells, power, the SDF and the driver-plus-wire comparison are still to come, and `signoff/pending` lists each of them.
+jiffy-wire computes the moments and the equivalent-Elmore 50% delay of every node of an RLC interconnect tree, and checks each figure against ngspice. The method is that of "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay under width, thickness and dielectric-height variation: d00 and the sensitivities d0j at every node by the paper's Galerkin chain, with mean and sigma. Each d0j is held to the ngspice difference at z_j = +1 and -1, and the mean and sigma to a 200-sample ngspice Monte Carlo with bootstrap intervals. Release 3 has begun with the drivers: INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL are characterised from the kit's netlists in ngspice into the project's own Liberty at nine corners, the six automotive mission corners (-40 C and 125 C at TT, SS and FF) among them. For every net it writes a Verilog netlist, a detailed SPEF, and the driving-point pi model with the Elmore delay at each load as OpenSTA commands, as a reduced SPEF and as a subcircuit, plays each model back against the full tree in ngspice, and has OpenSTA prove each file that it is given read whole and used on both edges at min and max. Each of the three cells drives nets of `tests/cases/driver_nets.json` at the transistor level in ngspice at every corner, and OpenSTA's delay to each sink, with the project's Liberty and the written parasitics, is held to it within 5% or 2 ps. The other driver cells, power, the SDF and whole timed paths are still to come, and `signoff/pending` lists each of them with the driver nets that miss.
 
 ## Set-up and use
 
@@ -45,6 +45,12 @@ The command plays each model back against the full tree in ngspice, has OpenSTA 
       drv/Y capacitance 64.71 fF past its max_capacitance of 46.08 fF
 
 `jiffy-wire bench nets` does the same on every bundled tree and technology and on `branch`, with INVx1_ASAP7_75t_R as driver and loads at tt_0p70v_25c, and writes `build/reports/nets.txt`. `doc/nets.rst` describes the files, their checks and the rules of every OpenSTA run.
+
+The driver-plus-wire bench runs under signoff, one `[[bench]]` per driver cell in `signoff/drivers-corners.toml` (`python3 -m jiffywire bench driver-nets --cell CELL`, at the corner, header and netlist that signoff gives). Per cell and corner, CI runs one driver-dominated and one branched wire-dominated net at the first slew of the list, both input edges, each deck at a 1 ps step and at half of it, and OpenSTA with the project's Liberty of that corner (and with the kit's at its three corners). `jiffy-wire driver-nets check tests/cases/driver_nets.json` reads the list alone and prints its nets. Outside CI,
+
+    jiffy-wire bench driver-nets --full
+
+runs every net at both slews, an L = 0 run of each deck, and OpenSTA with every delay calculator beside the chosen one, at every corner, and rewrites `doc/reports/driver_nets.txt` (about 1 minute on 8 cores once the Liberty of every corner exists; it needs `jiffy-wire characterise --configuration signoff/drivers-corners.toml` first). Wire resistivity stays at the paper's values at every temperature.
 
 On a tree of your own (the format is under Trees below), the model alone, narrowed to one technology node, is
 
