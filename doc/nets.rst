@@ -39,7 +39,7 @@ For each net jiffy-wire writes the files that a timing flow reads: a Verilog net
 
 The driver's inputs become input ports named after its pins in lower case, and the first of them carries the path. Its output drives the net, which takes the tree's name. Each sink is the input of an instance ``load_SINK`` of the load cell, whose output drives the output port ``y_SINK``. A load cell must have one input. Pin names and directions come from the kit's LEF. ``--corner`` names the project's Liberty that OpenSTA reads and whose pin capacitances the pi model counts (tt_0p70v_25c by default). Where ``build/lib/CORNER/`` lacks that Liberty, or the Liberty lacks the driver or the load, the cells are characterised at that corner first, together with those that the file already holds. The command prints each file with the result of its checks and writes the same lines to ``MODULE.summary.txt``. It exits with 1 when the reduced model is withheld or a check fails, and with 2 on a bad tree file, technology, corner or cell.
 
-The files are written into a staging folder, ``build/nets/MODULE.partial.*``, and are renamed to ``build/nets/MODULE/`` only when every check of the net has passed, so a folder under the module's own name always holds checked files. Before anything is written, the earlier output of the module is removed, whether good or failed, together with any staging folder that a killed run left. A net whose reduced model is withheld, or whose playback or OpenSTA check fails, is renamed to ``build/nets/MODULE.failed/`` instead, with ``FAILED.txt`` listing the failed checks. A run stopped by an error or an interrupt (an ngspice time-out, Ctrl-C) does the same for every net that it had begun, with the reason in ``FAILED.txt``. The OpenSTA scripts under ``sta/`` name the staging folder in which they ran. The bench writes its nets the same way, so the three nets at 22 nm whose pi model misses stand under ``MODULE.failed``.
+The files are written into a staging folder, ``build/nets/MODULE.partial.*``, and are renamed to ``build/nets/MODULE/`` only when every check of the net has passed, so a folder under the module's own name always holds checked files. Before anything is written, the earlier output of the module is removed, whether good or failed, together with any staging folder that a killed run left. A net whose reduced model is withheld, or whose playback or OpenSTA check fails, is renamed to ``build/nets/MODULE.failed/`` instead, with ``FAILED.txt`` listing the failed checks. A run stopped by an error or an interrupt (an ngspice time-out, Ctrl-C) does the same for every net that it had begun, with the reason in ``FAILED.txt``. The OpenSTA scripts under ``sta/`` name the Verilog and the parasitics by paths relative to ``sta/``, so a kept script runs again after its folder has been renamed. The bench writes its nets the same way, so the three nets at 22 nm whose pi model misses stand under ``MODULE.failed``.
 
 Pi model
 --------
@@ -134,7 +134,7 @@ The samples in ``doc/samples/`` (``branch_45nm.v``, both detailed forms, ``branc
 Reading by OpenSTA
 ------------------
 
-Each file that OpenSTA is given is proved by OpenSTA itself, in a process of its own. The script ``jiffywire/sta/reading.tcl`` reads the project's Liberty of the corner, the written Verilog and one file (``read_spef`` for the detailed RC SPEF, ``source`` for the Tcl form), selects ``dmp_ceff_elmore``, sets a 30 ps input slew on every input, and prints six marked sections. The log reader in ``jiffywire/sta/reading.py`` fails a file on any of the following.
+Each file that OpenSTA is given is proved by OpenSTA itself, in a process of its own. The script ``jiffywire/sta/reading.tcl`` reads the project's Liberty of the corner, the written Verilog and one file (``read_spef`` for the detailed RC SPEF, ``source`` for the Tcl form), selects the run's delay calculator (``dmp_ceff_elmore`` unless a bench names another), sets any side input with ``set_case_analysis``, sets the input slew on every input, and prints six marked sections. The log reader in ``jiffywire/sta/reading.py`` fails a file on any of the following.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ Each file that OpenSTA is given is proved by OpenSTA itself, in a process of its
      - a partly annotated driver, a driver of the written net named, or a set of unannotated drivers other than the input ports and each load cell's output, which carry no wire by design
    * - dcalc max, dcalc min
      - ``report_dcalc`` of the driver's arc from the path input, ``-max`` and ``-min``
-     - an output edge missing, or shown without a pi model, or with c2 + c1 off the wire capacitance plus the sinks' pins
+     - an output edge missing, or, under ``dmp_ceff_elmore`` and ``dmp_ceff_two_pole``, shown without a pi model or with c2 + c1 off the wire capacitance plus the sinks' pins. Under ``arnoldi`` and ``prima`` no pi model is shown, and one that is shown fails, because another calculator then ran
    * - edges
      - ``report_edges -from`` the driver's output
      - a load without a wire edge, or with 0.000 (or less) on either edge at min or max, or an edge to a pin that is not a load
@@ -158,7 +158,7 @@ Each file that OpenSTA is given is proved by OpenSTA itself, in a process of its
      - ``report_arrival`` of the driver's output and of every load
      - a pin without its rise and fall arrivals at min and max
 
-Beyond these, every warning, error or line that the reader cannot place fails, as does a missing or repeated section, a log cut short before its end line and a non-zero exit of OpenSTA. Each run keeps its script and log in ``sta/`` beside the files.
+Beyond these, every warning, error or line that the reader cannot place fails, with one exception. The kit's SIMPLE Liberty files print warning 1212 ("timing group from output port") ten times each, for output-port arcs of FAx1 and HAxp5, and the reader accepts exactly that warning, with its exact text and ahead of the first section, from the nine SIMPLE files that the project reads (``KIT_WARNINGS`` in ``jiffywire/sta/reading.py``). It keeps each accepted line. The same warning from any other file, the project's own Liberty included, fails. So does a missing or repeated section, a log cut short before its end line and a non-zero exit of OpenSTA. Each run keeps its script and log in ``sta/`` beside the files.
 
 c2 + c1 may lie from the wire capacitance plus the least of each pin's Liberty values (``capacitance``, ``rise_capacitance``, ``fall_capacitance`` and their ranges) to the wire plus the greatest, widened by one unit in the fourth decimal for the rounding of c2 and c1 in the report. OpenSTA counts a pin's rise or fall value by edge, and the low end of its range under ``-min``. A dropped edge shows the pins alone, about 1.2 fF against tens of fF, which this catches by orders of magnitude. Delays are read from ``report_edges`` and ``report_arrival`` only. ``report_dcalc`` prints nothing for a wire arc, and its Delay line under ``arnoldi`` is a table lookup at the full capacitance rather than the delay timed.
 
@@ -179,7 +179,7 @@ The rules below hold for every OpenSTA run of the project. ``doc/probes/opensta_
    * - The pi Tcl form is timed under ``dmp_ceff_elmore`` only.
      - Under ``dmp_ceff_two_pole`` its loads got 0.000 ps of wire, and ``arnoldi`` ignored the pi model and timed the pins alone (16.18 ps at a load against 92.53 ps), both without a message.
    * - The calculator for the detailed RC SPEF is chosen by measurement on the driver nets, and the rule is written with its run.
-     - On this net ``arnoldi`` gave arrivals of 86.99 ps (rise) and 82.99 ps (fall) at a load, against 92.53 and 79.45 ps from ``dmp_ceff_elmore`` and 92.68 and 79.67 ps from ``dmp_ceff_two_pole``. A review probe on a 95 um net at 22 and 45 nm found ``dmp_ceff_elmore`` and ``dmp_ceff_two_pole`` within 5% or 2 ps of transistor-level ngspice at all 64 sink delays, and ``arnoldi`` past it at 6 of 16 (up to +7.1%). The driver-plus-wire comparison measures the choice again. Until then the reading check and the Tcl-form comparison use ``dmp_ceff_elmore``.
+     - On this net ``arnoldi`` gave arrivals of 86.99 ps (rise) and 82.99 ps (fall) at a load, against 92.53 and 79.45 ps from ``dmp_ceff_elmore`` and 92.68 and 79.67 ps from ``dmp_ceff_two_pole``. A review probe on a 95 um net at 22 and 45 nm found ``dmp_ceff_elmore`` and ``dmp_ceff_two_pole`` within 5% or 2 ps of transistor-level ngspice at all 64 sink delays, and ``arnoldi`` past it at 6 of 16 (up to +7.1%). The driver-plus-wire bench measured the choice again on nets inside the Liberty's index (Driver nets below). ``jiffy-wire write`` and the nets bench read under ``dmp_ceff_elmore``.
 
 The Tcl form against the detailed SPEF
 --------------------------------------
@@ -263,4 +263,295 @@ The figures below are from ``jiffy-wire bench nets`` at commit 9fa804f (``doc/re
      - the detailed playback moves by 91.2% (the same run)
      - must fail ``spef_playback_pct``
 
-The pi model misses on three nets at 22 nm, where the wire's resistance is three to six times the driver's 5 kohm (``line``, 14.8 kohm, -10.8%; ``balanced``, -19.0%; ``unbalanced``, -15.8%, all in delay). Their slews are within 0.3%, but the pi model's single far capacitor charges too late to hold the driving point's 50% crossing. These nets keep their detailed SPEF, get no reduced model, and stand in ``signoff/pending`` with their figures. They are the wire-dominated nets that the driver-plus-wire comparison will time with the detailed SPEF. No net failed the element check.
+The pi model misses on three nets at 22 nm, where the wire's resistance is three to six times the driver's 5 kohm (``line``, 14.8 kohm, -10.8%; ``balanced``, -19.0%; ``unbalanced``, -15.8%, all in delay). Their slews are within 0.3%, but the pi model's single far capacitor charges too late to hold the driving point's 50% crossing. These nets keep their detailed SPEF, get no reduced model, and stand in ``signoff/pending`` with their figures. They load INVx1 past its index, so the driver-plus-wire bench below uses wire-dominated nets of its own, sized inside it. No net failed the element check.
+
+Driver nets
+-----------
+
+The driver-plus-wire bench holds OpenSTA's delay from a driver cell's input to every sink against a transistor-level ngspice run of the same net. ``tests/cases/driver_nets.json`` lists the nets: for each of INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL a short driver-dominated fork and a branched wire-dominated tree, and for INVx1 a tapped line as well, every sink the input of an INVx1_ASAP7_75t_R. The input slews (30 and 250 ps) lie between the Liberty's index points, the second in its last interval. At each corner the bench stops when a net's wire and sink pins lie outside its driver's load index, or a slew on or outside the slew index, and every OpenSTA run fails on a ``max_capacitance`` or ``max_transition`` violation, so no table is extrapolated. The nets fit the kit's index at all nine corners, and no axis was extended. A bad entry in the list (an unknown cell, a sink that is not in the tree, a class or key that is wrong) stops ``jiffy-wire driver-nets check`` and the bench with one line and exit status 2.
+
+The reference deck (``jiffywire/spice/templates/driver_net.sp``) includes the corner's header and the driver's netlist as signoff gives them to a ``[[bench]]`` with ``cell``, and the project's copy of the INVx1 netlist for the sinks of the other two drivers. The tree is the full RLC ladder at the nominal bench's sections. The input is a straight ramp whose 10 to 90% time is the slew, the side input of NAND2x2 is held at the level that the cell's own DC runs find sensitising (B high), and OpenSTA gets the same level by ``set_case_analysis``. The delay to a sink runs from the input's 50% to the sink's 50%, by the Liberty's thresholds. Each deck runs at a 1 ps largest step and at 0.5 ps, and the two delays must agree at every sink within a tenth of the bound. Wire resistivity stays at the paper's values at every temperature.
+
+OpenSTA reads the project's Liberty of the corner, built in the same CI run, with the net's Verilog and parasitics, each read in a process of its own and proved whole as above. The class of a net and its parasitics follow from the share of a sink's arrival that lies after the driver's output pin, in OpenSTA under ``dmp_ceff_elmore`` on the detailed RC SPEF at the first slew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of the arrival in the wire
+     - Class
+     - Read as
+   * - under 15%
+     - driver-dominated
+     - the pi Tcl form under ``dmp_ceff_elmore``
+   * - 15% to 45%
+     - wire-dominated
+     - the detailed RC SPEF under ``dmp_ceff_elmore``
+   * - 45% and more
+     - wire-dominated
+     - the detailed RC SPEF under ``arnoldi``
+
+The rule was set by ``jiffy-wire bench driver-nets --full``, which times every net with every calculator beside the chosen read (``doc/reports/driver_nets.txt``, at commit 18e840d). The forks take 1 to 12% of their arrival in the wire and the wire-dominated nets 20 to 68%. Up to a share of 0.44, one Elmore pole per sink (``dmp_ceff_elmore``) held every sink within 0.86 of the bound, while ``arnoldi`` missed every INVx1 wire-dominated net at every corner, by 1.8 to 3.1 times the bound. From a share of 0.49 on, ``dmp_ceff_elmore`` missed the NAND2x2 net at TT and FF and the BUFx8 net at FF, by up to 1.46 times the bound, where ``arnoldi`` held all but the cases listed below. ``dmp_ceff_two_pole`` missed on 15 of the 27 wire-dominated nets and corners (every NAND2x2 one and the BUFx8 one at TT and FF), so it is not chosen, and ``prima`` falls back to ``dmp_ceff_elmore`` on an NLDM Liberty, with the same arrivals to the fourth decimal. The class in the list must match the rule at every corner, or the bench stops.
+
+With the kit's Liberty at its three corners, OpenSTA times the same reads, and their median error is the kit row (25%, the bound for plain netlists).
+
+CI runs the bench through signoff at each of the nine corners, one ``[[bench]]`` per driver cell, with one driver-dominated and one wire-dominated net per cell at 30 ps and both edges (216 decks with the step pair). Its rows in ``signoff/drivers-corners.toml`` are the worst error as a share of its bound (``*_driver_plus_wire``, at most 1), the kit median at the kit's corners (``*_kit_median``, 25%), the step pair (``*_step_pair``, a tenth), the files that failed the reading check (``*_files_failed``) and the agreement of ``signoff/pending`` with the misses (``*_pending``). A net that misses at a corner and slew is left out of the written models there, stands in ``signoff/pending`` as ``driver_nets:miss:CORNER/NET/SLEWps`` with its error, and leaves the figure, which covers the nets kept. A row at the second slew can only be checked by the full run.
+
+The table below is from ``jiffy-wire bench driver-nets --full`` at commit 18e840d, over both slews, both edges and every net of the list. The chosen read is the worst error of the read that the rule picks, as a share of the bound (5% or 2 ps, whichever is larger), over the nets kept, and Worst is that error in percent. The kit median is over the same reads with the kit's Liberty. The three calculator columns give the worst of each on the detailed RC SPEF of the cell's wire-dominated nets, as a share of the bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Chosen read
+     - Worst
+     - Kit median
+     - ``dmp_ceff_elmore``
+     - ``dmp_ceff_two_pole``
+     - ``arnoldi``
+     - Left out
+   * - BUFx8
+     - tt_0p70v_m40c
+     - 0.766
+     - +3.83%
+     - -
+     - 0.767
+     - 1.198
+     - 0.766
+     - -
+   * - BUFx8
+     - tt_0p70v_125c
+     - 0.656
+     - +3.28%
+     - -
+     - 0.965
+     - 1.174
+     - 0.656
+     - -
+   * - BUFx8
+     - ss_0p63v_m40c
+     - 0.181
+     - +0.90%
+     - -
+     - 0.541
+     - 0.551
+     - 2.537
+     - buf_branch (+12.69%)
+   * - BUFx8
+     - ss_0p63v_125c
+     - 0.739
+     - +3.69%
+     - -
+     - 0.802
+     - 0.542
+     - 0.739
+     - -
+   * - BUFx8
+     - ff_0p77v_m40c
+     - 0.515
+     - +2.58%
+     - -
+     - 1.046
+     - 1.520
+     - 0.515
+     - -
+   * - BUFx8
+     - ff_0p77v_125c
+     - 0.448
+     - +2.24%
+     - -
+     - 1.140
+     - 1.578
+     - 0.448
+     - -
+   * - BUFx8
+     - tt_0p70v_25c
+     - 0.731
+     - +3.65%
+     - 2.06%
+     - 0.833
+     - 1.180
+     - 0.731
+     - -
+   * - BUFx8
+     - ss_0p63v_100c
+     - 0.773
+     - +3.86%
+     - 1.80%
+     - 0.757
+     - 0.528
+     - 0.773
+     - -
+   * - BUFx8
+     - ff_0p77v_0c
+     - 0.506
+     - +2.53%
+     - 1.90%
+     - 1.055
+     - 1.533
+     - 0.506
+     - -
+   * - INVx1
+     - tt_0p70v_m40c
+     - 0.633
+     - +3.95%
+     - -
+     - 0.447
+     - 0.674
+     - 2.709
+     - -
+   * - INVx1
+     - tt_0p70v_125c
+     - 0.643
+     - +3.65%
+     - -
+     - 0.481
+     - 0.646
+     - 2.313
+     - -
+   * - INVx1
+     - ss_0p63v_m40c
+     - 0.860
+     - +4.30%
+     - -
+     - 0.513
+     - 0.619
+     - 2.178
+     - -
+   * - INVx1
+     - ss_0p63v_125c
+     - 0.810
+     - +4.05%
+     - -
+     - 0.504
+     - 0.581
+     - 1.861
+     - -
+   * - INVx1
+     - ff_0p77v_m40c
+     - 0.434
+     - +3.52%
+     - -
+     - 0.312
+     - 0.629
+     - 3.096
+     - -
+   * - INVx1
+     - ff_0p77v_125c
+     - 0.443
+     - +3.30%
+     - -
+     - 0.356
+     - 0.651
+     - 2.672
+     - -
+   * - INVx1
+     - tt_0p70v_25c
+     - 0.653
+     - +3.87%
+     - 1.43%
+     - 0.443
+     - 0.640
+     - 2.540
+     - -
+   * - INVx1
+     - ss_0p63v_100c
+     - 0.823
+     - +4.12%
+     - 2.91%
+     - 0.507
+     - 0.587
+     - 1.902
+     - -
+   * - INVx1
+     - ff_0p77v_0c
+     - 0.445
+     - +3.50%
+     - 1.74%
+     - 0.309
+     - 0.640
+     - 2.988
+     - -
+   * - NAND2x2
+     - tt_0p70v_m40c
+     - 0.989
+     - +4.95%
+     - -
+     - 1.055
+     - 1.630
+     - 0.989
+     - -
+   * - NAND2x2
+     - tt_0p70v_125c
+     - 0.722
+     - +3.61%
+     - -
+     - 1.118
+     - 1.507
+     - 0.722
+     - -
+   * - NAND2x2
+     - ss_0p63v_m40c
+     - 0.760
+     - +3.80%
+     - -
+     - 0.760
+     - 1.141
+     - 2.263
+     - -
+   * - NAND2x2
+     - ss_0p63v_125c
+     - 0.841
+     - +4.21%
+     - -
+     - 0.841
+     - 1.111
+     - 0.366
+     - -
+   * - NAND2x2
+     - ff_0p77v_m40c
+     - 0.205
+     - +4.58%
+     - -
+     - 1.408
+     - 2.186
+     - 1.369
+     - nand_branch (+6.84%)
+   * - NAND2x2
+     - ff_0p77v_125c
+     - 0.180
+     - +3.69%
+     - -
+     - 1.456
+     - 1.973
+     - 1.380
+     - nand_branch (+6.90%)
+   * - NAND2x2
+     - tt_0p70v_25c
+     - 0.817
+     - +4.09%
+     - 5.59%
+     - 1.104
+     - 1.593
+     - 0.817
+     - -
+   * - NAND2x2
+     - ss_0p63v_100c
+     - 0.860
+     - +4.30%
+     - 5.19%
+     - 0.860
+     - 1.144
+     - 0.402
+     - -
+   * - NAND2x2
+     - ff_0p77v_0c
+     - 0.201
+     - +4.36%
+     - 6.20%
+     - 1.438
+     - 2.140
+     - 1.309
+     - nand_branch (+6.54%)
+
+Four nets miss. ``buf_branch`` at ss_0p63v_m40c is +12.7% late under ``arnoldi`` at 30 ps (share 0.55), where ``dmp_ceff_elmore`` would have held it within 0.54 of the bound, and ``nand_branch`` at the three FF corners is +6.5 to +6.9% late at 250 ps under ``arnoldi`` (share 0.57 to 0.62), where every calculator misses. No miss is inductive: the L = 0 runs move no sink delay by more than 0.34%. Inductance reaches OpenSTA only through the SDF, which is still to come.
