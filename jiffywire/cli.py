@@ -313,10 +313,20 @@ def check_pending(args):
 def check_driver_nets(args):
     cells, _ = library.configuration_cells(args.configuration)
     entries = load_driver_nets(args.file, cells)
+    totals = {}
+    if args.corner:
+        table = corner_table.load_corners()
+        kit = find_kit()
+        for name in args.corner:
+            corner = corner_table.corner(name, table)
+            totals[name] = driver_nets_bench.check_sizes(
+                entries, entries.nets, kit, corner, library.library_path(args.build, corner),
+                args.build)
     for net in entries.nets:
         print(f"{net.name:<16} {net.driver:<22} {net.net_class:<6} "
               f"{'ci' if net.ci else '-':<2} {net.node_nm} nm {len(net.tree.sinks):>3} sinks "
-              f"{wire_capacitance_ff(net):>9.3f} fF wire")
+              f"{wire_capacitance_ff(net):>9.3f} fF wire"
+              + "".join(f", {totals[name][net.name]:.3f} fF in all at {name}" for name in totals))
     return 0
 
 
@@ -386,6 +396,10 @@ def main(argv=None):
                                    metavar="FILE",
                                    help="signoff configuration whose cells the drivers and the "
                                         "sink cell must be (default signoff/drivers-corners.toml)")
+    driver_nets_check.add_argument("--corner", action="append", metavar="NAME",
+                                   help="also check every slew and load against the drivers' "
+                                        "index with the project's Liberty at this corner "
+                                        "(repeatable)")
     args = parser.parse_args(argv)
 
     handlers = {"run": run, "compare": compare, "bench": run_bench, "pending": check_pending,

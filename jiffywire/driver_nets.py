@@ -1,12 +1,10 @@
-import json
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from jiffywire.moments import build_ladder
 from jiffywire.technology import technology
-from jiffywire.tree import Tree, TreeError, parse_tree
+from jiffywire.tree import Tree, TreeError, parse_tree, read_json
 
 NET_CLASSES = ("driver", "wire")
 
@@ -146,17 +144,7 @@ def _coverage(path, nets):
 
 def load_driver_nets(path, cells=None):
     path = str(path)
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DriverNetsError(f"{path}: cannot read: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise DriverNetsError(f"{path}: cannot read: not UTF-8 text") from None
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise DriverNetsError(f"{path}: invalid JSON at line {error.lineno} column "
-                              f"{error.colno}: {error.msg}") from None
+    data = read_json(path, DriverNetsError)
     if not isinstance(data, dict):
         raise DriverNetsError(f"{path}: the top level must be a JSON object")
 

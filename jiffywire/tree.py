@@ -86,7 +86,7 @@ def _name(source, record, data, key):
 def _unknown_keys(source, record, data, allowed):
     extra = sorted(set(data) - allowed)
     if extra:
-        _fail(source, record, "unknown field " + ", ".join(f"'{k}'" for k in extra))
+        _fail(source, record, "unknown field " + ", ".join(repr(k) for k in extra))
 
 
 def _segment(source, index, data):
@@ -94,7 +94,7 @@ def _segment(source, index, data):
     if not isinstance(data, dict):
         _fail(source, record, "must be an object")
     if isinstance(data.get("name"), str):
-        record = f"segment '{data['name']}'"
+        record = f"segment {data['name']!r}"
     _unknown_keys(source, record, data, _SEGMENT_KEYS)
 
     name = _name(source, record, data, "name")
@@ -207,15 +207,21 @@ def parse_tree(data, source="<tree>"):
     return Tree(name, root, technologies, tuple(segments), tuple(data["sinks"]), graph)
 
 
+def read_json(path, error=TreeError):
+    """The JSON value of a file; a file that can't be read, is not UTF-8
+    or is not JSON raises `error` with one line that names it."""
+    try:
+        text = Path(path).read_text()
+    except OSError as failure:
+        raise error(f"{path}: cannot read: {failure.strerror}") from None
+    except UnicodeDecodeError:
+        raise error(f"{path}: cannot read: not UTF-8 text") from None
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as failure:
+        raise error(f"{path}: invalid JSON at line {failure.lineno} column {failure.colno}: "
+                    f"{failure.msg}") from None
+
+
 def load_tree(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise TreeError(f"{path}: cannot read: {error.strerror}") from None
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise TreeError(f"{path}: invalid JSON at line {error.lineno} column {error.colno}: "
-                        f"{error.msg}") from None
-    return parse_tree(data, str(path))
+    return parse_tree(read_json(path), str(path))

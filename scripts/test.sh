@@ -43,7 +43,7 @@ echo "driver-plus-wire bench, per cell and corner as signoff ran it:"
 for report in build/reports/driver_nets_*.txt; do
     cell_corner=$(basename "$report" .txt)
     line=$(grep -m1 '^wall time' "$report")
-    figure=$(grep -m1 'error_over_bound' "$report")
+    figure=$(grep -m1 'error_over_bound' "$report" | sed 's/^ *//')
     echo "  ${cell_corner#driver_nets_}: $figure, $line"
 done
 

@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import tomllib
@@ -789,3 +790,86 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert main(["bench", "driver-nets", "--cell", "INVx1_ASAP7_75t_R"]) == 1
     assert "SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+# the error quoted in a row
+
+@pytest.mark.parametrize("quoted, agrees", [("+8.00", True), ("+8.01", True), ("+7.99", True),
+                                            ("+8.03", False), ("+7.97", False), ("-8.00", False)])
+def test_row_quotes_the_measured_error(tmp_path, quoted, agrees):
+    row = f"driver_nets:miss:{CORNER}/nand_branch/30ps  misses ngspice by {quoted}% at west_end"
+    problems = bench.pending_mismatches([missing_run(error_ps=8.0)], pending(tmp_path, row),
+                                        CORNER, [SLEW], False)
+    if agrees:
+        assert problems == []
+    else:
+        assert problems == [f"driver_nets:miss:{CORNER}/nand_branch/30ps quotes {quoted}%, "
+                            "measured +8.00%"]
+
+
+def test_row_without_a_quoted_error_fails(tmp_path):
+    row = f"driver_nets:miss:{CORNER}/nand_branch/30ps  misses by a lot"
+    assert bench.pending_mismatches([missing_run()], pending(tmp_path, row), CORNER, [SLEW],
+                                    False) == [f"driver_nets:miss:{CORNER}/nand_branch/30ps "
+                                               "quotes no error%, measured +8.00%"]
+
+
+def test_class_rule_from_a_broken_log_fails():
+    run = shares_run(("east_end", "west_end"), SHARE_ARRIVALS)
+    run.reads[("project", "detailed_rc", "dmp_ceff_elmore", SLEW)].problems.append(
+        "line 3: not read: garbage")
+    with pytest.raises(DriverNetsBenchError, match="reading check: line 3: not read: garbage"):
+        bench.wire_share(run, SLEW)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_inductive_follows_the_quoted_point(order):
+    # the worst miss is not inductive; a smaller one moves by its whole error at L = 0
+    points = [point("nand_branch", 10.0, sink="east_end", rc_ps=100.5),
+              point("nand_branch", 6.0, sink="west_end", rc_ps=94.0)]
+    if order:
+        points.reverse()
+    row = bench.miss_row(net_run("nand_branch", points), SLEW)
+    assert "east_end" in row
+    assert "inductive" not in row
+    points = [point("nand_branch", 10.0, sink="east_end", rc_ps=95.0),
+              point("nand_branch", 6.0, sink="west_end", rc_ps=100.2)]
+    if order:
+        points.reverse()
+    assert "inductive" in bench.miss_row(net_run("nand_branch", points), SLEW)
+
+
+# sizes against the index from the command line
+
+def big_load(tmp_path, length_um):
+    data = json.loads(Path("tests/cases/driver_nets.json").read_text())
+    for net in data["nets"]:
+        if net["name"] == "inv_branch":
+            net["tree"]["segments"][0]["length_um"] = length_um
+    path = tmp_path / "driver_nets.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("length_um, status", [(60, 0), (250, 2)])
+def test_check_with_a_corner_stops_on_a_load_past_the_index(liberty_build, tmp_path, capsys,
+                                                            length_um, status):
+    from jiffywire.cli import main
+    path = big_load(tmp_path, length_um)
+    assert main(["--build", str(liberty_build), "driver-nets", "check", str(path),
+                 "--corner", "tt_0p70v_25c"]) == status
+    captured = capsys.readouterr()
+    if status:
+        assert captured.out == ""
+        assert captured.err.count("\n") == 1
+        assert f"{path}: net inv_branch: total load" in captured.err
+        assert "lies above INVx1_ASAP7_75t_R's load index 0.72 to 46.08 fF" in captured.err
+    else:
+        assert "fF in all at tt_0p70v_25c" in captured.out
+
+
+def test_check_with_a_corner_without_its_liberty_fails(tmp_path, capsys):
+    from jiffywire.cli import main
+    assert main(["--build", str(tmp_path), "driver-nets", "check", "tests/cases/driver_nets.json",
+                 "--corner", "tt_0p70v_25c"]) == 1
+    assert "run jiffy-wire characterise" in capsys.readouterr().err

@@ -110,3 +110,23 @@ def test_taps_lie_inside_their_segment(taps, good):
     else:
         with pytest.raises(TreeError, match="segment 'wire' tap #1: "):
             parse_tree(tree_data(taps=taps))
+
+
+@pytest.mark.parametrize("segment", [
+    {"name": "east\nwest", "parent": "drv", "child": "end", "length_um": 10},
+    {"name": "east", "parent": "drv", "child": "end", "length_um": 10, "odd\nkey": 1},
+])
+def test_a_line_break_in_a_name_or_key_stays_on_one_line(segment):
+    data = {"name": "t", "root": "drv", "technologies": [22], "segments": [segment],
+            "sinks": ["end"]}
+    with pytest.raises(TreeError) as caught:
+        parse_tree(data, "case.json")
+    assert "\n" not in str(caught.value)
+    assert "\\n" in str(caught.value)
+
+
+def test_a_tree_file_that_is_not_utf8_fails_on_one_line(tmp_path):
+    path = tmp_path / "latin.json"
+    path.write_bytes(b'{"name": "caf\xe9"}')
+    with pytest.raises(TreeError, match=r"latin\.json: cannot read: not UTF-8 text$"):
+        load_tree(path)

@@ -46,6 +46,10 @@ CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima")
 
 # the kit ships Liberty at these conditions only
 KIT_CORNERS = ("tt_0p70v_25c", "ss_0p63v_100c", "ff_0p77v_0c")
+_QUOTED_ERROR = re.compile(r"misses ngspice by ([+-]\d+\.\d+)%")
+# a quoted error may differ from the measured one by the rounding of its
+# two decimals and a little more
+QUOTE_TOLERANCE_PCT = 0.02
 _MISS_ITEM = re.compile(r"^(?P<corner>[a-z0-9_]+)/(?P<net>[A-Za-z][A-Za-z0-9_]*)/"
                         r"(?P<slew>\d+(?:\.\d+)?)ps$")
 
@@ -332,6 +336,9 @@ def wire_share(run, slew):
     output pin, over sinks, edges, min and max, under dmp_ceff_elmore on
     the detailed RC SPEF with the project's Liberty."""
     reading = run.reads[("project", "detailed_rc", "dmp_ceff_elmore", slew)]
+    if not reading.whole:
+        raise DriverNetsBenchError(f"net {run.entry.name}: the class rule's OpenSTA run failed "
+                                   "the reading check: " + "; ".join(reading.problems))
     driver = "/".join(run.models.netlist.driver)
     if driver not in reading.arrivals:
         raise DriverNetsBenchError(f"net {run.entry.name}: OpenSTA gave no arrival at {driver}")
@@ -429,16 +436,21 @@ def net_missed(run, listed=()):
         for corner, net, slew in listed)
 
 
+def inductive(point):
+    """The L = 0 run moves the ngspice delay by at least half the miss."""
+    return (point.inductance_share_pct is not None
+            and abs(point.inductance_share_pct) / 100 * abs(point.spice) * 1e12
+            >= abs(point.error_ps) / 2)
+
+
 def miss_row(run, slew):
     missed = [p for p in chosen_points(run) if not p.passes and p.slew_ps == slew]
     point = worst(missed, error_over_bound)
-    inductive = [p for p in missed if p.inductance_share_pct is not None
-                 and abs(p.inductance_share_pct) / 100 * abs(p.spice) * 1e12
-                 >= abs(p.error_ps) / 2]
     return (f"driver_nets:miss:{point.corner}/{point.net}/{slew:g}ps  OpenSTA with the project's "
             f"Liberty ({point.read}) misses ngspice by {point.error_pct:+.2f}% "
             f"({point.error_ps:+.2f} ps at {point.sink}, input {point.edge}), bound 5% or 2 ps"
-            + ("; an inductive net, whose inductance OpenSTA does not see" if inductive else "")
+            + ("; an inductive net, whose inductance OpenSTA does not see" if inductive(point)
+               else "")
             + "; left out of the written models at this corner")
 
 
@@ -465,6 +477,14 @@ def pending_mismatches(runs, listed, corner, slews, every_net):
                 problems.append(f"{row.key} names no net of {NETS}")
         elif slew not in missed_slews(by_name[name]):
             problems.append(f"{row.key} is listed but its net passes at {slew:g} ps")
+        else:
+            missed = [p for p in chosen_points(by_name[name])
+                      if not p.passes and p.slew_ps == slew]
+            measured = worst(missed, error_over_bound).error_pct
+            quoted = _QUOTED_ERROR.search(row.reason)
+            if quoted is None or abs(float(quoted.group(1)) - measured) > QUOTE_TOLERANCE_PCT:
+                problems.append(f"{row.key} quotes {quoted.group(1) if quoted else 'no error'}%, "
+                                f"measured {measured:+.2f}%")
     return problems
 
 
@@ -508,6 +528,24 @@ def figures(runs, setup, pairs, problems, listed=()):
     return values
 
 
+def check_sizes(entries, selected, kit, corner, liberty, build):
+    """{net: total load in fF} of the selected nets, after checking their
+    slews and loads against the index of their drivers at the corner,
+    which is the characteriser's grid, with the sink pins of the
+    corner's Liberty."""
+    if not Path(liberty).is_file():
+        raise DriverNetsBenchError(
+            f"{liberty} does not exist: run jiffy-wire characterise --configuration "
+            f"{CONFIGURATION} first")
+    pins = read_pin_capacitance(liberty, entries.sink_cell, sink_input_pin(kit, entries))
+    grids = {}
+    for cell in sorted({net.driver for net in selected}):
+        grid = characterise.prepare_cell(kit, cell, corner.process, build).grid
+        grids[cell] = (grid.slews_ps, grid.loads_ff)
+    return check_grid(dataclasses.replace(entries, nets=tuple(selected)), grids,
+                      pins.greatest * 1e15, corner.name)
+
+
 def run_corner(cell, setup, kit, entries, build, commit, full, log):
     """Every net that `cell` drives at one corner: decks, written files,
     OpenSTA runs and comparisons; returns (runs, step pairs)."""
@@ -516,12 +554,8 @@ def run_corner(cell, setup, kit, entries, build, commit, full, log):
         raise DriverNetsBenchError(f"{entries.path}: no net driven by {cell}")
     slews = entries.slews_ps if full else entries.slews_ps[:1]
 
-    # sizes against the index of the corner's Liberty
-    pins = read_pin_capacitance(setup.liberty, entries.sink_cell, sink_input_pin(kit, entries))
+    totals = check_sizes(entries, selected, kit, setup.corner, setup.liberty, build)
     driver = characterise.prepare_cell(kit, cell, setup.corner.process, build)
-    grids = {cell: (driver.grid.slews_ps, driver.grid.loads_ff)}
-    totals = check_grid(dataclasses.replace(entries, nets=tuple(selected)), grids,
-                        pins.greatest * 1e15, setup.corner.name)
 
     runs = prepare_nets(entries, selected, kit, setup, build, COMMAND, commit)
     for run in runs:

@@ -46,7 +46,7 @@ The command plays each model back against the full tree in ngspice, has OpenSTA 
 
 `jiffy-wire bench nets` does the same on every bundled tree and technology and on `branch`, with INVx1_ASAP7_75t_R as driver and loads at tt_0p70v_25c, and writes `build/reports/nets.txt`. `doc/nets.rst` describes the files, their checks and the rules of every OpenSTA run.
 
-The driver-plus-wire bench runs under signoff, one `[[bench]]` per driver cell in `signoff/drivers-corners.toml` (`python3 -m jiffywire bench driver-nets --cell CELL`, at the corner, header and netlist that signoff gives). Per cell and corner, CI runs one driver-dominated and one branched wire-dominated net at the first slew of the list, both input edges, each deck at a 1 ps step and at half of it, and OpenSTA with the project's Liberty of that corner (and with the kit's at its three corners). `jiffy-wire driver-nets check tests/cases/driver_nets.json` reads the list alone and prints its nets. Outside CI,
+The driver-plus-wire bench runs under signoff, one `[[bench]]` per driver cell in `signoff/drivers-corners.toml` (`python3 -m jiffywire bench driver-nets --cell CELL`, at the corner, header and netlist that signoff gives). Per cell and corner, CI runs one driver-dominated and one branched wire-dominated net at the first slew of the list, both input edges, each deck at a 1 ps step and at half of it, and OpenSTA with the project's Liberty of that corner (and with the kit's at its three corners). `jiffy-wire driver-nets check tests/cases/driver_nets.json` reads the list alone and prints its nets, and with `--corner NAME` also checks every slew and net load against its driver's index with the project's Liberty of that corner. A bad entry, or a slew or load outside the index, stops either command with one line that names the file and entry, and exit status 2. Outside CI,
 
     jiffy-wire bench driver-nets --full
 
