@@ -12,7 +12,7 @@ and the tests, with the sign-off, are
 
     bash scripts/setup.sh && bash scripts/test.sh
 
-The tests characterise the driver Liberty afresh (`build/lib/CORNER/`), run `signoff run` on every configuration in `signoff/`, and map a design with Yosys on every Liberty written. `.ci/run` runs the second command and prints the wall time of each bench and of the whole. On a clean clone at commit 1909153, pinned to 2 cores (`taskset -c 0,1 bash .ci/run` with `CI=true` and an empty HOME), it took 1651 s, which leaves 32 of CI's 60 minutes. The unit tests took 78 s and the driver characterisation 464 s, so the driver configuration costs about 8 minutes. The nominal, sensitivity and Monte Carlo benches, which signoff runs side by side with the nets bench, took 253, 212 and 718 s, the nets bench 159 s, and the wire faults 98 s.
+The tests characterise the driver Liberty afresh (`build/lib/CORNER/`), run `signoff run` on every configuration in `signoff/`, and map a design with Yosys on every Liberty written. `.ci/run` runs the second command and prints the wall time of each bench and of the whole. On a clean clone at commit c3e55ff, pinned to 2 cores (`taskset -c 0,1 bash .ci/run` with `CI=true` and an empty HOME), it took 1913 s, which leaves 28 of CI's 60 minutes. The unit tests took 121 s and the driver characterisation 513 s. The spec stage of the driver configuration's sign-off, which runs the three driver-net benches at nine corners, took 138 s. The nominal, sensitivity and Monte Carlo benches, which signoff runs side by side with the nets bench, took 288, 264 and 719 s, the nets bench 136 s, and the wire faults 98 s.
 
 `jiffy-wire run` writes the per-node report to `build/reports/run.txt`: moments and delay, then d00, dW, dT, dH and sigma with the statistical domain, beside the other reading of the linear forms and the quadrature projection of the model's own delay. `--three-sigma W,T,H` sets the variation in percent of nominal (30,30,30 by default) and `--linear-forms projection` swaps the two readings. `jiffy-wire bench nominal` runs the ngspice reference on the bundled trees at 22, 32 and 45 nm, prints its figures as `name = value`, and writes the per-node table to `build/reports/nominal.txt`. `jiffy-wire bench sensitivity` moves W, T and H in turn to z = +1 and -1 in ngspice and compares each Galerkin d0j with the central difference, with the model's own difference beside it (`build/reports/sensitivity.txt`). `jiffy-wire bench montecarlo` runs 200 fixed draws of W, T and H on every bundled tree and technology in ngspice and compares the sample mean and sigma at every node with d00 and sigma, with 95% bootstrap intervals, the skew and tails at each sink and the error histograms of the linear model (`build/reports/montecarlo.txt`, and one PNG per tree and technology in `build/reports/montecarlo/`). `jiffy-wire bench table2` reruns the columns of the paper's Table 2 on the bundled line, under both readings of equation (10), and writes `build/reports/table2.txt`. It is a study and gates nothing. `jiffy-wire pending signoff/wires.toml` prints the open items and fails if an accuracy row stands among them.
 
