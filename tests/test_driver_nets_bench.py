@@ -384,8 +384,9 @@ def test_point_bound_just_past_each_limit(spice_ps, error_ps, passes):
 
 
 def test_percent_term_from_40_ps():
-    assert point("n", 0.0, 40.0).percent_class
-    assert not point("n", 0.0, 39.99).percent_class
+    assert point("n", 0.0, 40.0).bound_ps == pytest.approx(2.0)
+    assert point("n", 0.0, 40.2).bound_ps == pytest.approx(2.01)
+    assert point("n", 0.0, 39.8).bound_ps == pytest.approx(2.0)
 
 
 def test_class_rule_just_past_each_share():

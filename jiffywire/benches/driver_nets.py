@@ -100,11 +100,6 @@ class Point:
         return nets.bound_ps(self.spice, BOUND_PCT, FLOOR_PS)
 
     @property
-    def percent_class(self):
-        """The 5% term is the larger one."""
-        return BOUND_PCT / 100.0 * abs(self.spice) * 1e12 >= FLOOR_PS
-
-    @property
     def passes(self):
         return abs(self.error_ps) <= self.bound_ps
 
@@ -201,19 +196,12 @@ def kit_liberties(kit, cells, corner):
     return tuple(paths)
 
 
-def driver_arc(kit, cell_name, corner, build, path_pin):
-    """The driver cell prepared at the corner, and its arc from the path
-    input with the other inputs at the side state that the cell's own DC
-    runs find."""
-    init = characterise.spiceinit(kit)
-    cell = characterise.prepare_cell(kit, cell_name, corner.process, build)
-    values, _ = run_decks([characterise.dc_deck(cell, corner, kit)], build, spiceinit=init)
-    arcs = characterise.arcs_of(cell, characterise.logic_of(cell, corner, values[0]))
-    chosen = [arc for arc in arcs if arc.pin == path_pin]
-    if len(chosen) != 1:
-        raise DriverNetsBenchError(f"{cell_name}: {len(chosen)} arcs from the path input "
-                                   f"{path_pin}")
-    return cell, chosen[0]
+def driver_arcs(kit, cell, corner, build):
+    """The arcs of a prepared driver cell, each from one input with the
+    other inputs at the side state that the cell's own DC runs find."""
+    values, _ = run_decks([characterise.dc_deck(cell, corner, kit)], build,
+                          spiceinit=characterise.spiceinit(kit))
+    return characterise.arcs_of(cell, characterise.logic_of(cell, corner, values[0]))
 
 
 def case_analysis(arc):
@@ -222,8 +210,9 @@ def case_analysis(arc):
     return tuple((pin.lower(), int(level)) for pin, level in arc.side)
 
 
-def prepare_nets(entries, selected, kit, setup, build, command, commit):
-    """Writes the files of every selected net and prepares its driver."""
+def prepare_nets(entries, selected, kit, setup, arcs, command, commit):
+    """Writes the files of every selected net, and finds the driver's arc
+    from the netlist's path input among `arcs`."""
     sink_pins = nets.cell_pins(kit, entries.sink_cell)
     runs = []
     for entry in selected:
@@ -231,40 +220,47 @@ def prepare_nets(entries, selected, kit, setup, build, command, commit):
         netlist = tree_netlist(entry.tree, tech.node_nm, entry.driver,
                                nets.cell_pins(kit, entry.driver), entries.sink_cell, sink_pins)
         models = nets.net_models(entry.tree, tech, netlist, setup.liberty, setup.corner.name)
-        folder = setup.folder / "nets" / entry.name
-        files = nets.write_files(models, folder, command, commit)
+        files = nets.write_files(models, setup.folder / "nets" / entry.name, command, commit)
         driver = next(i for i in netlist.instances if i.name == netlist.driver[0])
         path_pin = next(pin for pin, net in driver.pins if net == netlist.path_input)
-        _, arc = driver_arc(kit, entry.driver, setup.corner, build, path_pin)
-        runs.append(NetRun(entry, models, files, arc, 0.0, setup.corner.name))
+        chosen = [arc for arc in arcs if arc.pin == path_pin]
+        if len(chosen) != 1:
+            raise DriverNetsBenchError(f"{entry.driver}: {len(chosen)} arcs from the path input "
+                                       f"{path_pin}")
+        runs.append(NetRun(entry, models, files, chosen[0], 0.0, setup.corner.name))
     return runs
 
 
-def net_decks(run, cell, entries, setup, kit, build, slews, inductance_off, step_pair):
+def deck_setup(cell, entries, setup, kit, build):
+    """What every deck of one driver at one corner shares, and the sink
+    cell's (input, output) pins."""
     sink_conversion = characterise.convert(kit, entries.sink_cell, build)
     driver_ports = characterise.convert(kit, cell.name, build).ports
-    deck_setup = NetDeckSetup(
+    shared = NetDeckSetup(
         setup.corner.name, setup.corner.vdd, setup.header.resolve(),
         setup.driver_netlist.resolve(),
         None if entries.sink_cell == cell.name else sink_conversion.destination,
         driver_ports, sink_conversion.ports)
-    sink_input = next(pin for pin, d in nets.cell_pins(kit, entries.sink_cell).items()
-                      if d == "INPUT")
-    sink_output = next(pin for pin, d in nets.cell_pins(kit, entries.sink_cell).items()
-                       if d == "OUTPUT")
+    pins = nets.cell_pins(kit, entries.sink_cell)
+    return shared, (next(pin for pin, d in pins.items() if d == "INPUT"),
+                    next(pin for pin, d in pins.items() if d == "OUTPUT"))
+
+
+def net_decks(run, cell, sink_cell, shared, sink_pins, slews, inductance_off, step_pair):
+    """((slew, edge, form), deck) of one net: the reference at the 1 ps
+    step, and at half of it and without inductance where asked."""
+    forms = [("rlc", True, MAX_STEP_S)]
+    if step_pair:
+        forms.append(("half", True, MAX_STEP_S / 2))
+    if inductance_off:
+        forms.append(("rc", False, MAX_STEP_S))
     decks = []
     for slew in slews:
         for edge in ("rise", "fall"):
-            forms = [("rlc", True, MAX_STEP_S)]
-            if step_pair:
-                forms.append(("half", True, MAX_STEP_S / 2))
-            if inductance_off:
-                forms.append(("rc", False, MAX_STEP_S))
             for form, inductance, step in forms:
                 deck = driver_net_deck(
-                    run.entry.name, cell, run.arc, entries.sink_cell, (sink_input, sink_output),
-                    run.models.tree, run.models.tech, run.models.sections, deck_setup, edge,
-                    slew, inductance, step)
+                    run.entry.name, cell, run.arc, sink_cell, sink_pins, run.models.tree,
+                    run.models.tech, run.models.sections, shared, edge, slew, inductance, step)
                 decks.append(((slew, edge, form), deck))
     return decks
 
@@ -547,8 +543,8 @@ def check_sizes(entries, selected, kit, corner, liberty, build):
 
 
 def run_corner(cell, setup, kit, entries, build, commit, full, log):
-    """Every net that `cell` drives at one corner: decks, written files,
-    OpenSTA runs and comparisons; returns (runs, step pairs)."""
+    """Every net that `cell` drives at one corner: written files, decks,
+    OpenSTA runs and comparisons, one NetRun each."""
     selected = [n for n in entries.nets if n.driver == cell and (full or n.ci)]
     if not selected:
         raise DriverNetsBenchError(f"{entries.path}: no net driven by {cell}")
@@ -556,13 +552,15 @@ def run_corner(cell, setup, kit, entries, build, commit, full, log):
 
     totals = check_sizes(entries, selected, kit, setup.corner, setup.liberty, build)
     driver = characterise.prepare_cell(kit, cell, setup.corner.process, build)
+    arcs = driver_arcs(kit, driver, setup.corner, build)
+    shared, sink_pins = deck_setup(driver, entries, setup, kit, build)
 
-    runs = prepare_nets(entries, selected, kit, setup, build, COMMAND, commit)
-    for run in runs:
-        run.total_ff = totals[run.entry.name]
+    runs = prepare_nets(entries, selected, kit, setup, arcs, COMMAND, commit)
     decks, keys = [], []
     for run in runs:
-        for key, deck in net_decks(run, driver, entries, setup, kit, build, slews, full, True):
+        run.total_ff = totals[run.entry.name]
+        for key, deck in net_decks(run, driver, entries.sink_cell, shared, sink_pins, slews,
+                                   full, True):
             decks.append(deck)
             keys.append((run, key))
     values, fresh = run_decks(decks, build, spiceinit=characterise.spiceinit(kit))

@@ -7,7 +7,7 @@ from importlib import resources
 from pathlib import Path
 from string import Template
 
-from jiffywire.writers.pi import tcl_pin_name
+from jiffywire.writers.pi import tcl_name, tcl_pin_name
 
 SECTIONS = ("annotation", "dcalc max", "dcalc min", "edges", "limits", "arrivals")
 MARK = "jiffy-wire: section "
@@ -63,8 +63,6 @@ _LIMIT_KIND = re.compile(r"^max (slew|capacitance)$")
 _LIMIT_HEAD = re.compile(r"^Pin\s+Limit\s+(Slew|Cap)\s+Slack$")
 _LIMIT_ROW = re.compile(rf"^(\S+)\s+({_NUMBER})\s+({_NUMBER})\s+({_NUMBER}) \((VIOLATED|MET)\)$")
 _RULE = re.compile(r"^-+$")
-_TCL_PLAIN = re.compile(r"^[A-Za-z0-9_]+$")
-_TCL_REFUSED = re.compile(r"[{}\s\\]")
 _ARRIVAL_PIN = re.compile(r"^pin (\S+)$")
 _ARRIVAL = re.compile(rf"^ r ({_NUMBER}):({_NUMBER}) f ({_NUMBER}):({_NUMBER})$")
 
@@ -119,14 +117,7 @@ class ReadingCase:
 
 
 def tcl_port_name(port):
-    """A port's name for a Tcl command, escaped as tcl_pin_name escapes a
-    pin's."""
-    if _TCL_PLAIN.fullmatch(port):
-        return port
-    if _TCL_REFUSED.search(port):
-        raise StaError(f"port {port!r}: a brace, blank or backslash in a name cannot be "
-                       "written for Tcl")
-    return "{" + re.sub(r"([\[\]*?/])", r"\\\1", port) + "}"
+    return tcl_name((port,), StaError, f"port {port!r}")
 
 
 def pi_total_bounds(wire_ff, pins, digits=DIGITS):

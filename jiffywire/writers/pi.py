@@ -28,18 +28,20 @@ _TCL_PLAIN = re.compile(r"^[A-Za-z0-9_]+$")
 _TCL_REFUSED = re.compile(r"[{}\s\\]")
 
 
+def tcl_name(names, error, label):
+    """OpenSTA's name of a hierarchical object for a Tcl command: plain
+    where every part is, else braced, with the characters that its
+    pattern matching reads (brackets, * and ?) and the hierarchy divider
+    escaped. A part that Tcl cannot hold raises `error`, naming `label`."""
+    if all(_TCL_PLAIN.fullmatch(name) for name in names):
+        return "/".join(names)
+    if any(_TCL_REFUSED.search(name) for name in names):
+        raise error(f"{label}: a brace, blank or backslash in a name cannot be written for Tcl")
+    return "{" + "/".join(re.sub(r"([\[\]*?/])", r"\\\1", name) for name in names) + "}"
+
+
 def tcl_pin_name(instance, pin):
-    """OpenSTA's name of a pin for a Tcl command: plain where both names
-    are, else braced, with the characters that its pattern matching reads
-    (brackets, * and ?) and the hierarchy divider escaped."""
-    if _TCL_PLAIN.fullmatch(instance) and _TCL_PLAIN.fullmatch(pin):
-        return f"{instance}/{pin}"
-    for name in (instance, pin):
-        if _TCL_REFUSED.search(name):
-            raise SpefError(f"pin {instance}/{pin}: a brace, blank or backslash in a name "
-                            "cannot be written for Tcl")
-    escaped = [re.sub(r"([\[\]*?/])", r"\\\1", name) for name in (instance, pin)]
-    return "{" + "/".join(escaped) + "}"
+    return tcl_name((instance, pin), SpefError, f"pin {instance}/{pin}")
 
 
 def pi_tcl(netlist, pi, elmore, comment):

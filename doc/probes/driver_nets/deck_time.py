@@ -1,9 +1,11 @@
 """Seconds per driver-net deck on one core: the CI decks of each driver cell
 (its CI nets at the first slew, both edges, at the 1 ps step and at half of
 it) run one at a time without the cache, at the corners given. Run from the
-project's root once the Liberty of those corners exists, pinned to one core:
+project's root once the Liberty of those corners exists, pinned to one core,
+with the checkout's own package first on the path, since the editable install
+may name another clone:
 
-    taskset -c 7 python3 doc/probes/driver_nets/deck_time.py ss_0p63v_m40c ff_0p77v_125c tt_0p70v_25c
+    PYTHONPATH=. taskset -c 7 python3 doc/probes/driver_nets/deck_time.py ss_0p63v_m40c tt_0p70v_25c ff_0p77v_125c
 """
 import sys
 import tempfile
@@ -31,11 +33,13 @@ def main(corner_names):
         for cell in entries.drivers():
             setup = bench.own_setup(cell, corner, kit, BUILD)
             selected = [net for net in entries.nets if net.driver == cell and net.ci]
-            runs = bench.prepare_nets(entries, selected, kit, setup, BUILD, "deck_time.py", "-")
             driver = characterise.prepare_cell(kit, cell, corner.process, BUILD)
+            arcs = bench.driver_arcs(kit, driver, corner, BUILD)
+            shared, sink_pins = bench.deck_setup(driver, entries, setup, kit, BUILD)
+            runs = bench.prepare_nets(entries, selected, kit, setup, arcs, "deck_time.py", "-")
             times = {"rlc": [], "half": []}
             for run in runs:
-                for key, deck in bench.net_decks(run, driver, entries, setup, kit, BUILD,
+                for key, deck in bench.net_decks(run, driver, entries.sink_cell, shared, sink_pins,
                                                  entries.slews_ps[:1], False, True):
                     with tempfile.TemporaryDirectory() as folder:
                         start = time.perf_counter()
