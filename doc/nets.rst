@@ -294,7 +294,7 @@ The rule was set by ``jiffy-wire bench driver-nets --full``, which times every n
 
 With the kit's Liberty at its three corners, OpenSTA times the same reads, and their median error over the nets kept is the kit row (25%, the bound for plain netlists). On a driver-dominated net the kit's Liberty gets the same pi Tcl form, whose pin capacitances are the project's, because that form carries the whole load. On the detailed RC SPEF OpenSTA adds the kit's own pin capacitances.
 
-CI runs the bench through signoff at each of the nine corners, one ``[[bench]]`` per driver cell, with one driver-dominated and one wire-dominated net per cell at 30 ps and both edges (216 decks with the step pair). A deck took 0.16 to 0.67 s on one core at the 1 ps step and 0.28 to 1.11 s at 0.5 ps, 35 s for the 72 CI decks of three corners (``taskset -c 7 python3 doc/probes/driver_nets/deck_time.py ss_0p63v_m40c tt_0p70v_25c ff_0p77v_125c`` at commit 6a77d77), so the 216 decks cost about 105 core-seconds. With the OpenSTA runs, the three benches took 138 s at nine corners in the 2-core CI run at commit c3e55ff. Its rows in ``signoff/drivers-corners.toml`` are the worst error as a share of its bound (``*_driver_plus_wire``, at most 1), the kit median at the kit's corners (``*_kit_median``, 25%), the step pair (``*_step_pair``, a tenth), the files that failed the reading check (``*_files_failed``) and the agreement of ``signoff/pending`` with the misses (``*_pending``). A net that misses at a corner and slew is left out of the written models there, stands in ``signoff/pending`` as ``driver_nets:miss:CORNER/NET/SLEWps`` with its error, and leaves the figure, which covers the nets kept. A row at the second slew can only be checked by the full run.
+CI runs the bench through signoff at each of the nine corners, one ``[[bench]]`` per driver cell, with one driver-dominated and one wire-dominated net per cell at 30 ps and both edges (216 decks with the step pair). A deck took 0.16 to 0.53 s on one core at the 1 ps step and 0.25 to 0.77 s at 0.5 ps, 28 s for the 72 CI decks of three corners (``PYTHONPATH=. taskset -c 7 python3 doc/probes/driver_nets/deck_time.py ss_0p63v_m40c tt_0p70v_25c ff_0p77v_125c`` at commit 4e669a1), so the 216 decks cost about 83 core-seconds. With the OpenSTA runs, the three benches took 138 s at nine corners in the 2-core CI run at commit c3e55ff. Its rows in ``signoff/drivers-corners.toml`` are the worst error as a share of its bound (``*_driver_plus_wire``, at most 1), the kit median at the kit's corners (``*_kit_median``, 25%), the step pair (``*_step_pair``, a tenth), the files that failed the reading check (``*_files_failed``) and the agreement of ``signoff/pending`` with the misses (``*_pending``). A net that misses at a corner and slew is left out of the written models there, stands in ``signoff/pending`` as ``driver_nets:miss:CORNER/NET/SLEWps`` with its error, and leaves the figure, which covers the nets kept. A row at the second slew can only be checked by the full run.
 
 The table below is from ``jiffy-wire bench driver-nets --full`` at commit 6a77d77, over both slews, both edges and every net of the list. The chosen read is the worst error of the read that the rule picks, as a share of the bound (5% or 2 ps, whichever is larger), over the nets kept, and Worst is that error in percent. The kit median is over the same reads with the kit's Liberty. The three calculator columns give the worst of each on the detailed RC SPEF of the cell's wire-dominated nets, as a share of the bound.
 
