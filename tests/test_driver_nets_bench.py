@@ -874,3 +874,18 @@ def test_check_with_a_corner_without_its_liberty_fails(tmp_path, capsys):
     assert main(["--build", str(tmp_path), "driver-nets", "check", "tests/cases/driver_nets.json",
                  "--corner", "tt_0p70v_25c"]) == 1
     assert "run jiffy-wire characterise" in capsys.readouterr().err
+
+
+# limits that make OpenSTA extrapolate
+
+def test_a_limit_violation_stops_the_bench():
+    from jiffywire.sta.reading import Violation
+    run = net_run("inv_branch", [])
+    run.reads[("project", "detailed_rc", "dmp_ceff_elmore", SLEW)] = Reading()
+    bench.check_limits([run], CORNER)
+    run.reads[("kit", "detailed_rc", "arnoldi", SLEW)] = Reading(violations=[
+        Violation("slew", "load_east_end/A", 320.5, 320.0, -0.5)])
+    with pytest.raises(DriverNetsBenchError,
+                       match=r"1 limits violated.*inv_branch \(kit Liberty, 30 ps\): "
+                             r"load_east_end/A slew 320\.5 ps past its max_transition of 320 ps"):
+        bench.check_limits([run], CORNER)

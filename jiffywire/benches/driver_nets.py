@@ -587,6 +587,7 @@ def run_corner(cell, setup, kit, entries, build, commit, full, log):
                 f"{setup.corner.name}, so the rule (wire-dominated from {CLASS_SHARE:.0%}) makes "
                 f"it {run.net_class}-dominated")
     run_sta(runs, setup, slews, "read", full, kit_pins)
+    check_limits(runs, setup.corner.name)
     for run in runs:
         for slew in slews:
             for (liberty, form, calculator, s) in list(run.reads):
@@ -595,6 +596,19 @@ def run_corner(cell, setup, kit, entries, build, commit, full, log):
                                               read_label(form, calculator))
         run.step_pairs = step_pairs(run, slews)
     return runs
+
+
+def check_limits(runs, corner):
+    """A net past its driver's max_capacitance or a sink slew past
+    max_transition would be timed by extrapolating the Liberty's tables,
+    so any violation that OpenSTA reports stops the bench."""
+    found = [f"{run.entry.name} ({key[0]} Liberty, {key[3]:g} ps): {violation.text()}"
+             for run in runs for key, reading in run.reads.items()
+             for violation in reading.violations]
+    if found:
+        raise DriverNetsBenchError(f"at {corner}, {len(found)} limits violated, so OpenSTA "
+                                   "extrapolates: " + "; ".join(found[:3])
+                                   + ("; ..." if len(found) > 3 else ""))
 
 
 def sink_input_pin(kit, entries):
