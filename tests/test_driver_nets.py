@@ -285,7 +285,7 @@ def inverter_totals(nets):
 def test_total_just_above_the_last_load_point_fails(nets):
     totals = inverter_totals(nets)
     heaviest = max(totals, key=totals.get)
-    assert heaviest == "inv_branch"
+    assert heaviest == "inv_line"
     last = totals[heaviest] - 1e-6
     assert last > max(value for name, value in totals.items() if name != heaviest)
     with pytest.raises(DriverNetsError,
@@ -304,7 +304,7 @@ def test_total_just_below_the_last_load_point_passes(nets):
 def test_pin_capacitance_pushes_a_total_past_the_last_load_point(nets):
     totals = inverter_totals(nets)
     last = max(totals.values()) + 1e-6
-    with pytest.raises(DriverNetsError, match="net inv_branch: total load"):
+    with pytest.raises(DriverNetsError, match="net inv_line: total load"):
         check_grid(nets, grids(inv=(SLEWS, (0.1, 1.0, last))), PIN_FF + 1e-6, CORNER)
 
 
