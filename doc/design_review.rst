@@ -202,7 +202,7 @@ Before the Release 3 work was handed out, one reviewer with the requirements, th
      - high
      - The driver-net bench as first planned is 544 decks, which at the probe's 5 to 20 ps steps does not fit the CI budget.
      - CI runs per cell and corner one driver-dominated and one branched wire-dominated net at one unseen slew and both edges, each at the 1 ps step and at half of it (216 decks, of which 108 are the half-step pair). The second slew, the L = 0 runs and a third net go into ``jiffy-wire bench driver-nets --full``.
-     - The rows ``*_step_pair`` hold every sink's difference between the two steps to a tenth of the bound at every corner (at most 0.0066 of it in the sign-off run of the three benches). ``doc/probes/driver_nets/deck_time.py`` at commit 4e669a1 measured 0.39 s a deck on average on one core (72 CI decks at three corners), about 83 core-seconds for the 216. In the 2-core CI run at commit c3e55ff the three benches took 138 s at nine corners, and the README gives the whole run's time.
+     - The rows ``*_step_pair`` hold every sink's difference between the two steps to a tenth of the bound at every corner (at most 0.0066 of it in ``signoff run signoff/drivers-corners.toml`` at commit 4f1b184). ``doc/probes/driver_nets/deck_time.py`` at the same commit measured 0.44 s a deck on average on one core (72 CI decks at three corners), about 95 core-seconds for the 216. In the 2-core CI run at commit c3e55ff the three benches took 138 s at nine corners, and the README gives the whole run's time.
    * - E6
      - medium
      - signoff runs the nominal and sensitivity benches side by side in one checkout, and each bench's pool named its run folders ``build/runs/worker1`` to ``workerN``, so two ngspice processes could share a run folder. One cold sign-off run failed its spec and faults stages beside another checkout's CI and passed when run again.

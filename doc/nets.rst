@@ -290,13 +290,13 @@ OpenSTA reads the project's Liberty of the corner, built in the same CI run, wit
      - wire-dominated
      - the detailed RC SPEF under ``arnoldi``
 
-The rule was set by ``jiffy-wire bench driver-nets --full``, which times every net with every calculator beside the chosen read (``doc/reports/driver_nets.txt``, at commit 6a77d77). The forks take 1 to 12% of their arrival in the wire and the wire-dominated nets 20 to 68%. Up to a share of 0.44, one Elmore pole per sink (``dmp_ceff_elmore``) held every sink within 0.86 of the bound, while ``arnoldi`` missed every INVx1 wire-dominated net at every corner, by 1.8 to 3.1 times the bound. From a share of 0.49 on, ``dmp_ceff_elmore`` missed the NAND2x2 net at TT and FF and the BUFx8 net at FF, by up to 1.46 times the bound, where ``arnoldi`` held all but the cases listed below. ``dmp_ceff_two_pole`` missed on 15 of the 27 wire-dominated nets and corners (every NAND2x2 one and the BUFx8 one at TT and FF), so it is not chosen, and ``prima`` falls back to ``dmp_ceff_elmore`` on an NLDM Liberty, with the same arrivals to the fourth decimal. The class in the list must match the rule at every corner, or the bench stops.
+The rule was set by ``jiffy-wire bench driver-nets --full``, which times every net with every calculator beside the chosen read (``doc/reports/driver_nets.txt``, at commit 7e96e7a). The forks take 1 to 12% of their arrival in the wire and the wire-dominated nets 17 to 68%. Up to a share of 0.44, one Elmore pole per sink (``dmp_ceff_elmore``) held every sink within 0.86 of the bound, while ``arnoldi`` missed every INVx1 wire-dominated net at every corner, by 1.7 to 3.1 times the bound. From a share of 0.49 on, ``dmp_ceff_elmore`` missed the NAND2x2 net at TT and FF and the BUFx8 net at FF, by up to 1.46 times the bound, where ``arnoldi`` held all but the cases listed below. ``dmp_ceff_two_pole`` missed on 15 of the 36 wire-dominated nets and corners (every NAND2x2 one and the BUFx8 one at TT and FF), so it is not chosen, and ``prima`` falls back to ``dmp_ceff_elmore`` on an NLDM Liberty, with the same arrivals to the fourth decimal. The class in the list must match the rule at every corner, or the bench stops.
 
 With the kit's Liberty at its three corners, OpenSTA times the same reads, and their median error over the nets kept is the kit row (25%, the bound for plain netlists). On a driver-dominated net the kit's Liberty gets the same pi Tcl form, whose pin capacitances are the project's, because that form carries the whole load. On the detailed RC SPEF OpenSTA adds the kit's own pin capacitances.
 
-CI runs the bench through signoff at each of the nine corners, one ``[[bench]]`` per driver cell, with one driver-dominated and one wire-dominated net per cell at 30 ps and both edges (216 decks with the step pair). A deck took 0.16 to 0.53 s on one core at the 1 ps step and 0.25 to 0.77 s at 0.5 ps, 28 s for the 72 CI decks of three corners (``PYTHONPATH=. taskset -c 7 python3 doc/probes/driver_nets/deck_time.py ss_0p63v_m40c tt_0p70v_25c ff_0p77v_125c`` at commit 4e669a1), so the 216 decks cost about 83 core-seconds. With the OpenSTA runs, the three benches took 138 s at nine corners in the 2-core CI run at commit c3e55ff. Its rows in ``signoff/drivers-corners.toml`` are the worst error as a share of its bound (``*_driver_plus_wire``, at most 1), the kit median at the kit's corners (``*_kit_median``, 25%), the step pair (``*_step_pair``, a tenth), the files that failed the reading check (``*_files_failed``) and the agreement of ``signoff/pending`` with the misses (``*_pending``). A net that misses at a corner and slew is left out of the written models there, stands in ``signoff/pending`` as ``driver_nets:miss:CORNER/NET/SLEWps`` with its error, and leaves the figure, which covers the nets kept. A row at the second slew can only be checked by the full run.
+CI runs the bench through signoff at each of the nine corners, one ``[[bench]]`` per driver cell, with one driver-dominated and one wire-dominated net per cell at 30 ps and both edges (216 decks with the step pair). A deck took 0.18 to 0.51 s on one core at the 1 ps step and 0.29 to 0.87 s at 0.5 ps, 32 s for the 72 CI decks of three corners (``PYTHONPATH=. taskset -c 7 python3 doc/probes/driver_nets/deck_time.py ss_0p63v_m40c tt_0p70v_25c ff_0p77v_125c`` at commit 4f1b184), so the 216 decks cost about 95 core-seconds. With the OpenSTA runs, the three benches took 138 s at nine corners in the 2-core CI run at commit c3e55ff, whose ``inv_branch`` was 15 um longer. Its rows in ``signoff/drivers-corners.toml`` are the worst error as a share of its bound (``*_driver_plus_wire``, at most 1), the kit median at the kit's corners (``*_kit_median``, 25%), the step pair (``*_step_pair``, a tenth), the files that failed the reading check (``*_files_failed``) and the agreement of ``signoff/pending`` with the misses (``*_pending``). A net that misses at a corner and slew is left out of the written models there, stands in ``signoff/pending`` as ``driver_nets:miss:CORNER/NET/SLEWps`` with its error, and leaves the figure, which covers the nets kept. A row at the second slew can only be checked by the full run.
 
-The table below is from ``jiffy-wire bench driver-nets --full`` at commit 6a77d77, over both slews, both edges and every net of the list. The chosen read is the worst error of the read that the rule picks, as a share of the bound (5% or 2 ps, whichever is larger), over the nets kept, and Worst is that error in percent. The kit median is over the same reads with the kit's Liberty. The three calculator columns give the worst of each on the detailed RC SPEF of the cell's wire-dominated nets, as a share of the bound.
+The table below is from ``jiffy-wire bench driver-nets --full`` at commit 7e96e7a, over both slews, both edges and every net of the list. The chosen read is the worst error of the read that the rule picks, as a share of the bound (5% or 2 ps, whichever is larger), over the nets kept, and Worst is that error in percent. The kit median is over the same reads with the kit's Liberty. The three calculator columns give the worst of each on the detailed RC SPEF of the cell's wire-dominated nets, as a share of the bound.
 
 .. list-table::
    :header-rows: 1
@@ -398,7 +398,7 @@ The table below is from ``jiffy-wire bench driver-nets --full`` at commit 6a77d7
      - -
      - 0.447
      - 0.674
-     - 2.709
+     - 2.656
      - -
    * - INVx1
      - tt_0p70v_125c
@@ -407,7 +407,7 @@ The table below is from ``jiffy-wire bench driver-nets --full`` at commit 6a77d7
      - -
      - 0.481
      - 0.646
-     - 2.313
+     - 2.302
      - -
    * - INVx1
      - ss_0p63v_m40c
@@ -416,7 +416,7 @@ The table below is from ``jiffy-wire bench driver-nets --full`` at commit 6a77d7
      - -
      - 0.513
      - 0.619
-     - 2.178
+     - 2.107
      - -
    * - INVx1
      - ss_0p63v_125c
@@ -424,16 +424,16 @@ The table below is from ``jiffy-wire bench driver-nets --full`` at commit 6a77d7
      - +4.05%
      - -
      - 0.504
-     - 0.581
-     - 1.861
+     - 0.586
+     - 1.840
      - -
    * - INVx1
      - ff_0p77v_m40c
      - 0.434
      - +3.52%
      - -
-     - 0.312
-     - 0.629
+     - 0.310
+     - 0.642
      - 3.096
      - -
    * - INVx1
@@ -452,24 +452,24 @@ The table below is from ``jiffy-wire bench driver-nets --full`` at commit 6a77d7
      - 1.43%
      - 0.443
      - 0.640
-     - 2.540
+     - 2.505
      - -
    * - INVx1
      - ss_0p63v_100c
      - 0.823
      - +4.12%
-     - 2.91%
-     - 0.507
-     - 0.587
-     - 1.902
+     - 2.87%
+     - 0.508
+     - 0.600
+     - 1.876
      - -
    * - INVx1
      - ff_0p77v_0c
      - 0.445
      - +3.50%
-     - 1.74%
+     - 1.70%
      - 0.309
-     - 0.640
+     - 0.641
      - 2.988
      - -
    * - NAND2x2
