@@ -79,7 +79,7 @@ First review
      - medium
      - Trees of 1 mm load a cell far past the kit's last load index.
      - Driver nets are sized inside the load index, and the axis is extended only where a bench net needs it.
-     - ``check_grid`` in ``jiffywire/driver_nets.py`` stops the driver-net bench when a net's wire and sink pins lie outside its driver's load index, or a slew lies on or outside the slew index, at the corner it runs. ``test_driver_nets.py`` covers a total just past each end of the index. Every OpenSTA run of the bench reads ``report_check_types``, and a net past ``max_capacitance`` or ``max_transition`` fails it. The bench's nets lie inside the kit's index at all nine corners, so no axis was extended.
+     - ``check_grid`` in ``jiffywire/driver_nets.py`` stops the driver-net bench when a net's wire and sink pins lie outside its driver's load index, or a slew lies on or outside the slew index, at the corner it runs. ``test_driver_nets.py`` covers a total just past each end of the index. Every OpenSTA run of the bench reads ``report_check_types``, and any ``max_capacitance`` or ``max_transition`` violation stops the bench (``test_driver_nets_bench.py::test_a_limit_violation_stops_the_bench``); that check shortened ``inv_branch``, whose sinks slewed past 320 ps at SS with the 250 ps input. The bench's nets lie inside the kit's index at all nine corners, so no axis was extended.
 
 Second reading
 --------------

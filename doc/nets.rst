@@ -268,7 +268,7 @@ The pi model misses on three nets at 22 nm, where the wire's resistance is three
 Driver nets
 -----------
 
-The driver-plus-wire bench holds OpenSTA's delay from a driver cell's input to every sink against a transistor-level ngspice run of the same net. ``tests/cases/driver_nets.json`` lists the nets: for each of INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL a short driver-dominated fork and a branched wire-dominated tree, and for INVx1 a tapped line as well, every sink the input of an INVx1_ASAP7_75t_R. The input slews (30 and 250 ps) lie between the Liberty's index points, the second in its last interval. At each corner the bench stops when a net's wire and sink pins lie outside its driver's load index, or a slew on or outside the slew index, and every OpenSTA run fails on a ``max_capacitance`` or ``max_transition`` violation, so no table is extrapolated. The nets fit the kit's index at all nine corners, and no axis was extended. A bad entry in the list (an unknown cell, a sink that is not in the tree, a class or key that is wrong) stops ``jiffy-wire driver-nets check`` and the bench with one line and exit status 2.
+The driver-plus-wire bench holds OpenSTA's delay from a driver cell's input to every sink against a transistor-level ngspice run of the same net. ``tests/cases/driver_nets.json`` lists the nets: for each of INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL a short driver-dominated fork and a branched wire-dominated tree, and for INVx1 a tapped line as well, every sink the input of an INVx1_ASAP7_75t_R. The input slews (30 and 250 ps) lie between the Liberty's index points, the second in its last interval. At each corner the bench stops when a net's wire and sink pins lie outside its driver's load index, or a slew on or outside the slew index, and when any of its OpenSTA runs reports a ``max_capacitance`` or ``max_transition`` violation, so no table is extrapolated. The nets fit the kit's index at all nine corners, and no axis was extended. The slew limit set the size of ``inv_branch``: at 100 um its sinks slewed up to 343 ps at SS 100 and 125 C with the 250 ps input, past INVx1's 320 ps, so it was cut to 85 um. A bad entry in the list (an unknown cell, a sink that is not in the tree, a class or key that is wrong) stops ``jiffy-wire driver-nets check`` and the bench with one line and exit status 2.
 
 The reference deck (``jiffywire/spice/templates/driver_net.sp``) includes the corner's header and the driver's netlist as signoff gives them to a ``[[bench]]`` with ``cell``, and the project's copy of the INVx1 netlist for the sinks of the other two drivers. The tree is the full RLC ladder at the nominal bench's sections. The input is a straight ramp whose 10 to 90% time is the slew, the side input of NAND2x2 is held at the level that the cell's own DC runs find sensitising (B high), and OpenSTA gets the same level by ``set_case_analysis``. The delay to a sink runs from the input's 50% to the sink's 50%, by the Liberty's thresholds. Each deck runs at a 1 ps largest step and at 0.5 ps, and the two delays must agree at every sink within a tenth of the bound. Wire resistivity stays at the paper's values at every temperature.
 
