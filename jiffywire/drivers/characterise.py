@@ -187,7 +187,7 @@ def arcs_of(cell, table):
     return arcs
 
 
-def _thresholds(header, edge):
+def slew_thresholds(header, edge):
     upper = getattr(header, f"slew_upper_threshold_pct_{edge}") / 100
     lower = getattr(header, f"slew_lower_threshold_pct_{edge}") / 100
     return lower, upper
@@ -196,7 +196,7 @@ def _thresholds(header, edge):
 def input_ramp_s(header, edge, slew_ps):
     """Full-swing time of the straight ramp whose threshold crossings are
     the index slew, as the library's slew derate reads it."""
-    lower, upper = _thresholds(header, edge)
+    lower, upper = slew_thresholds(header, edge)
     return slew_ps * 1e-12 * header.slew_derate_from_library / (upper - lower)
 
 
@@ -206,7 +206,7 @@ def transient_deck(cell, corner, kit, arc, input_edge, slew_ps, load_ff):
     output_edge = arc.output_edge(input_edge)
     ramp = input_ramp_s(header, input_edge, slew_ps)
     start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
-    lower, upper = _thresholds(header, output_edge)
+    lower, upper = slew_thresholds(header, output_edge)
     first, second = (lower, upper) if output_edge == "rise" else (upper, lower)
     if output_edge == "rise":
         settle = f"v({cell.output}) > {(1 - SETTLE_SHARE) * vdd!r}"

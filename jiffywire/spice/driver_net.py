@@ -3,7 +3,8 @@ from importlib import resources
 from pathlib import Path
 from string import Template
 
-from jiffywire.drivers.characterise import RAMP_START_S, SETTLE_SHARE, input_ramp_s
+from jiffywire.drivers.characterise import (RAMP_START_S, SETTLE_SHARE, input_ramp_s,
+                                           slew_thresholds)
 from jiffywire.spice.decks import Deck, ladder, wire_model
 from jiffywire.spice.measure import spice_name
 
@@ -36,11 +37,6 @@ class NetDeckSetup:
 def _template():
     return Template(resources.files("jiffywire.spice").joinpath("templates", "driver_net.sp")
                     .read_text())
-
-
-def _thresholds(header, edge):
-    return (getattr(header, f"slew_lower_threshold_pct_{edge}") / 100,
-            getattr(header, f"slew_upper_threshold_pct_{edge}") / 100)
 
 
 def _connect(ports, nodes, cell):
@@ -83,7 +79,7 @@ def driver_net_deck(net, cell, arc, sink_cell, sink_pins, tree, tech, sections, 
     ramp_end = RAMP_START_S + ramp
     input_mid = vdd * getattr(header, f"input_threshold_pct_{input_edge}") / 100
     output_mid = vdd * getattr(header, f"output_threshold_pct_{output_edge}") / 100
-    lower, upper = _thresholds(header, output_edge)
+    lower, upper = slew_thresholds(header, output_edge)
     first, second = (lower, upper) if output_edge == "rise" else (upper, lower)
 
     root = spice_name(tree.root)
