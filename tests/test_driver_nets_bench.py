@@ -411,7 +411,8 @@ def step_run(rlc_ps, half_ps, sinks=("east_end", "west_end")):
 
 
 def test_step_pair_share_matches_the_signoff_limit():
-    specs = tomllib.loads(CONFIGURATION.read_text())["spec"]
+    included = tomllib.loads(CONFIGURATION.read_text())["include"]
+    specs = [spec for path in included for spec in tomllib.loads((ROOT / path).read_text()).get("spec", [])]
     limits = {spec["max"] for spec in specs if spec["figure"].endswith(".step_pair_share")}
     assert limits == {STEP_PAIR_SHARE}
 
