@@ -164,12 +164,20 @@ def own_setup(cell, corner, kit, build):
     """The same header as signoff writes for a corner, and the project's
     copy of the kit netlist, for the full run outside signoff."""
     folder = Path(build) / "driver_nets" / corner.name
+    header = write_header(corner, kit, folder)
+    netlist = characterise.convert(kit, cell, build).destination
+    return _setup(corner, header, netlist, kit, build, folder)
+
+
+def write_header(corner, kit, folder):
+    """The header that signoff gives a deck at `corner`: models,
+    temperature and the `vdd` parameter."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f"* {corner.name}\n.include {kit.models(corner.process)}\n"
                       f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
-    netlist = characterise.convert(kit, cell, build).destination
-    return _setup(corner, header, netlist, kit, build, folder)
+    return header
 
 
 def _setup(corner, header, netlist, kit, build, folder):

@@ -3,8 +3,10 @@ $cell dc levels at $corner
 .include $netlist
 .temp $temp
 * abstol at 0.1 nA, looser than the default, lets the operating point of the
-* SLVT NAND2x2 converge at -40 C, where gmin and source stepping fail
-.options reltol=1e-4 abstol=1e-10
+* SLVT NAND2x2 converge at -40 C, where gmin and source stepping fail. The
+* 1 Tohm shunt at every node is the driver-net decks' (doc/nets.rst,
+* operating point), so that both reach the same operating point
+.options reltol=1e-4 abstol=1e-10 rshunt=1e12
 vvdd vdd 0 $vdd
 vvss vss 0 0
 $sources

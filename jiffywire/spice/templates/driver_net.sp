@@ -3,8 +3,13 @@ jiffy-wire driver net ${net}: ${driver} into tree ${tree} at ${node_nm} nm, inpu
 .include ${netlist}
 ${sink_netlist}
 * abstol at 0.1 nA lets the operating point of the SLVT cells converge at
-* -40 C, as in the characteriser's decks
-.options reltol=1e-4 abstol=1e-10
+* -40 C, as in the characteriser's decks. rshunt puts 1 Tohm from every node
+* to ground: with the models' gate tunnelling on (igcmod=1), Newton can fail
+* at the driver's first stage ("timestep too small, initial timepoint" at
+* xdrv.n_m0_d) or stop on a false point that no supply feeds, and raising
+* itl1 finds that false point. The shunt moved no delay of the bench by more
+* than 1e-3 of its bound (doc/nets.rst, operating point)
+.options reltol=1e-4 abstol=1e-10 rshunt=1e12
 vvdd vdd 0 ${vdd}
 vvss vss 0 0
 ${sides}
