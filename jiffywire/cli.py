@@ -8,7 +8,7 @@ from jiffywire.benches import common, montecarlo, nominal, sensitivity, table2
 from jiffywire.benches import driver_nets as driver_nets_bench
 from jiffywire.benches import nets as nets_bench
 from jiffywire.benches import report
-from jiffywire import nets
+from jiffywire import nets, read_rule
 from jiffywire.writers.netlist import NetlistError
 from jiffywire.writers.spef import SpefError
 from jiffywire.spef_reader import SpefReadError
@@ -211,13 +211,17 @@ def run_bench(args):
         print(f"jiffy-wire: no bench named {args.name!r} (known: {', '.join(BENCHES)})",
               file=sys.stderr)
         return 2
-    if args.name != "driver-nets" and (args.cell or args.full):
-        raise UsageError(f"bench {args.name}: --cell and --full belong to driver-nets")
+    if args.name != "driver-nets" and (args.cell or args.full or args.set_rule):
+        raise UsageError(f"bench {args.name}: --cell, --full and --set-rule belong to "
+                         "driver-nets")
     if args.name == "driver-nets":
         if args.full == bool(args.cell):
             raise UsageError("bench driver-nets: give --cell CELL (from signoff) or --full")
+        if args.set_rule and not args.full:
+            raise UsageError("bench driver-nets: --set-rule needs --full")
         if args.full:
-            driver_nets_bench.run_full(build=args.build)
+            driver_nets_bench.run_full(build=args.build, pending=args.pending,
+                                       set_rule=args.set_rule)
         else:
             driver_nets_bench.run(args.cell, build=args.build, pending=args.pending)
     elif args.name == "table2":
@@ -312,7 +316,7 @@ def check_pending(args):
 
 def check_driver_nets(args):
     cells, _ = library.configuration_cells(args.configuration)
-    entries = load_driver_nets(args.file, cells)
+    entries = load_driver_nets(args.file, cells, "rule" if args.rule else "bench")
     totals = {}
     if args.corner:
         table = corner_table.load_corners()
@@ -323,7 +327,7 @@ def check_driver_nets(args):
                 entries, entries.nets, kit, corner, library.library_path(args.build, corner),
                 args.build)
     for net in entries.nets:
-        print(f"{net.name:<16} {net.driver:<22} {net.net_class:<6} "
+        print(f"{net.name:<16} {net.driver:<22} {net.net_class or '-':<6} "
               f"{'ci' if net.ci else '-':<2} {net.node_nm} nm {len(net.tree.sinks):>3} sinks "
               f"{wire_capacitance_ff(net):>9.3f} fF wire"
               + "".join(f", {totals[name][net.name]:.3f} fF in all at {name}" for name in totals))
@@ -358,6 +362,11 @@ def main(argv=None):
     bench_parser.add_argument("--full", action="store_true",
                               help="driver-nets: every net, slew and corner, with L = 0 runs and "
                                    f"every calculator, into {driver_nets_bench.REPORT}")
+    bench_parser.add_argument("--set-rule", action="store_true",
+                              help="driver-nets with --full: run the rule's own list "
+                                   f"{driver_nets_bench.RULE_NETS} instead, set the read rule "
+                                   f"on it into jiffywire/{read_rule.RULE_FILE} and write "
+                                   f"{driver_nets_bench.RULE_REPORT}")
     pending_parser = commands.add_parser(
         "pending", help="print signoff/pending; fail if a [[spec]] row stands in it")
     pending_parser.add_argument("configuration", nargs="+")
@@ -396,6 +405,9 @@ def main(argv=None):
                                    metavar="FILE",
                                    help="signoff configuration whose cells the drivers and the "
                                         "sink cell must be (default signoff/drivers-corners.toml)")
+    driver_nets_check.add_argument("--rule", action="store_true",
+                                   help="the file is the read rule's list, which names no class "
+                                        "and no CI subset")
     driver_nets_check.add_argument("--corner", action="append", metavar="NAME",
                                    help="also check every slew and load against the drivers' "
                                         "index with the project's Liberty at this corner "
@@ -408,7 +420,7 @@ def main(argv=None):
     try:
         return handlers[args.command](args)
     except (TreeError, TechnologyError, UsageError, CornerError, LibraryError,
-            DriverNetsError) as error:
+            DriverNetsError, read_rule.RuleError) as error:
         print(f"jiffy-wire: {error}", file=sys.stderr)
         return 2
     except (PendingError, SpiceError, ConvergenceError, SolverError, montecarlo.MonteCarloError,

@@ -13,7 +13,10 @@ ON_POINT = 1e-9
 
 _NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 _KEYS = ("sink_cell", "slews_ps", "nets")
-_NET_KEYS = ("name", "driver", "class", "ci", "tree")
+# the bench's list names each net's class and CI's subset; the rule's list
+# names neither, since the rule finds the class at each corner
+_NET_KEYS = {"bench": ("name", "driver", "class", "ci", "tree"),
+             "rule": ("name", "driver", "tree")}
 
 
 class DriverNetsError(ValueError):
@@ -87,13 +90,13 @@ def _slews(path, value):
     return tuple(float(slew) for slew in value)
 
 
-def _net(path, index, data, cells, seen):
+def _net(path, index, data, cells, seen, role):
     record = f"net #{index}"
     if not isinstance(data, dict):
         _fail(path, record, "must be an object")
     if isinstance(data.get("name"), str) and _NAME.fullmatch(data["name"]):
         record = f"net {data['name']}"
-    _keys(path, record, data, _NET_KEYS)
+    _keys(path, record, data, _NET_KEYS[role])
 
     name = data["name"]
     if not isinstance(name, str) or not _NAME.fullmatch(name):
@@ -104,11 +107,12 @@ def _net(path, index, data, cells, seen):
     seen[name] = index
 
     driver = _cell(path, record, data["driver"], cells, "driver")
-    net_class = data["class"]
-    if net_class not in NET_CLASSES:
-        _fail(path, record, f"'class' must be \"driver\" or \"wire\", got {net_class!r}")
-    if not isinstance(data["ci"], bool):
-        _fail(path, record, f"'ci' must be true or false, got {data['ci']!r}")
+    net_class, ci = data.get("class"), data.get("ci", False)
+    if role == "bench":
+        if net_class not in NET_CLASSES:
+            _fail(path, record, f"'class' must be \"driver\" or \"wire\", got {net_class!r}")
+        if not isinstance(ci, bool):
+            _fail(path, record, f"'ci' must be true or false, got {ci!r}")
 
     # the tree's own message, with the file and the net in front
     try:
@@ -125,7 +129,7 @@ def _net(path, index, data, cells, seen):
         _fail(path, record, "sink " + ", ".join(f"'{sink}'" for sink in doubled)
                             + " named twice, which would count its pin twice")
 
-    return DriverNet(name, driver, net_class, data["ci"], tree, tree.technologies[0])
+    return DriverNet(name, driver, net_class, ci, tree, tree.technologies[0])
 
 
 def _coverage(path, nets):
@@ -142,7 +146,11 @@ def _coverage(path, nets):
                                         "net must have a node with two or more children")
 
 
-def load_driver_nets(path, cells=None):
+def load_driver_nets(path, cells=None, role="bench"):
+    """The bench's list of driver nets, or with `role` "rule" the list
+    that the read rule is set on."""
+    if role not in _NET_KEYS:
+        raise ValueError(f"unknown role {role!r}")
     path = str(path)
     data = read_json(path, DriverNetsError)
     if not isinstance(data, dict):
@@ -161,10 +169,11 @@ def load_driver_nets(path, cells=None):
         _fail(path, "key nets", "must be a non-empty list of nets")
 
     seen = {}
-    entries = tuple(_net(path, index, entry, cells, seen)
+    entries = tuple(_net(path, index, entry, cells, seen, role)
                     for index, entry in enumerate(data["nets"], 1))
     nets = DriverNets(path, sink_cell, slews, entries)
-    _coverage(path, nets)
+    if role == "bench":
+        _coverage(path, nets)
     return nets
 
 

@@ -341,3 +341,54 @@ def test_pin_capacitance_that_is_not_a_capacitance_fails(nets, pin_ff):
     with pytest.raises(DriverNetsError, match=rf"key sink_cell: pin capacitance of {INV} at "
                                               rf"{CORNER} must be a finite number of fF"):
         check_grid(nets, grids(), pin_ff, CORNER)
+
+
+@pytest.mark.parametrize("pin_ff, good", [(0.0, True), (0, True), (-1e-12, False)])
+def test_pin_capacitance_just_past_zero(nets, pin_ff, good):
+    if good:
+        totals = check_grid(nets, grids(), pin_ff, CORNER)
+        assert totals["inv_fork"] == pytest.approx(wire_capacitance_ff(nets.nets[0]))
+    else:
+        with pytest.raises(DriverNetsError, match="must be a finite number of fF, not negative"):
+            check_grid(nets, grids(), pin_ff, CORNER)
+
+
+# the read rule's list
+
+RULE_NETS = CASES / "driver_nets_rule.json"
+
+
+def test_committed_rule_list_covers_every_driver_and_node():
+    entries = load_driver_nets(RULE_NETS, CELLS, "rule")
+    assert len(entries.nets) >= len(load_driver_nets(NETS, CELLS).nets)
+    assert {net.node_nm for net in entries.nets} == {22, 32, 45}
+    assert set(entries.drivers()) == set(CELLS)
+    assert all(net.net_class is None and net.ci is False for net in entries.nets)
+    assert not {net.name for net in entries.nets} & {net.name for net in load_driver_nets(NETS).nets}
+
+
+def test_rule_list_with_a_class_or_ci_key_fails(tmp_path):
+    data = json.loads(RULE_NETS.read_text())
+    data["nets"][0]["ci"] = False
+    path = tmp_path / "rule.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(DriverNetsError, match=r"net inv_star: unknown key 'ci'; known are name, "
+                                              "driver, tree"):
+        load_driver_nets(path, CELLS, "rule")
+
+
+def test_bench_list_read_as_a_rule_list_fails():
+    with pytest.raises(DriverNetsError, match="net inv_fork: unknown key 'ci', 'class'"):
+        load_driver_nets(NETS, CELLS, "rule")
+
+
+def test_unknown_role_fails():
+    with pytest.raises(ValueError, match="unknown role 'judged'"):
+        load_driver_nets(NETS, CELLS, "judged")
+
+
+def test_check_command_reads_the_rule_list(capsys):
+    assert main(["driver-nets", "check", "--rule", str(RULE_NETS)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == len(load_driver_nets(RULE_NETS, CELLS, "rule").nets)
+    assert re.match(r"^inv_star +INVx1_ASAP7_75t_R +- +- +32 nm +3 sinks", lines[0])

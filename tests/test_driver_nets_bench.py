@@ -8,12 +8,11 @@ from types import SimpleNamespace
 import pytest
 
 from jiffywire.benches import driver_nets as bench
-from jiffywire.benches.driver_nets import (ARNOLDI_SHARE, CLASS_SHARE, DRIVER_READ,
-                                           STEP_PAIR_SHARE, STRONG_WIRE_READ, WIRE_READ,
-                                           DriverNetsBenchError, NetRun, Point)
+from jiffywire.benches.driver_nets import STEP_PAIR_SHARE, DriverNetsBenchError, NetRun, Point
 from jiffywire.driver_nets import load_driver_nets
 from jiffywire.drivers.characterise import RAMP_START_S, Arc
 from jiffywire.pending import PendingError, read_pending
+from jiffywire.read_rule import DRIVER_READ, STRONG_WIRE_READ, WIRE_READ
 from jiffywire.spice.decks import Deck
 from jiffywire.spice.driver_net import (DriverNetError, NetDeckSetup, crossing_measures,
                                         driver_net_deck)
@@ -134,7 +133,7 @@ def sink_run(arc, arrivals, spice=None):
     key = ("project", "detailed_rc", "arnoldi", SLEW)
     run = NetRun(entry=SimpleNamespace(name="nand_branch"), models=net_models(),
                  files=None, arc=arc, total_ff=30.0, corner=CORNER, net_class="wire",
-                 wire_share=0.5,
+                 wire_share=0.5, read=STRONG_WIRE_READ,
                  spice=spice or spice_values(60.0, 61.0, 70.0, 71.0),
                  reads={key: Reading(arrivals=arrivals)})
     return run, key
@@ -282,9 +281,10 @@ def point(net, error_ps, spice_ps=100.0, liberty="project", read=DRIVER_LABEL,
 
 
 def net_run(name, points, net_class="driver", share=0.05):
+    read = DRIVER_READ if net_class == "driver" else STRONG_WIRE_READ if share >= 0.45 else WIRE_READ
     return NetRun(entry=SimpleNamespace(name=name), models=None, files=None, arc=NEGATIVE,
                   total_ff=10.0, corner=CORNER, net_class=net_class, wire_share=share,
-                  points=points)
+                  points=points, read=read)
 
 
 @pytest.mark.parametrize("values, expected", [
@@ -389,15 +389,11 @@ def test_percent_term_from_40_ps():
     assert point("n", 0.0, 39.8).bound_ps == pytest.approx(2.0)
 
 
-def test_class_rule_just_past_each_share():
-    assert (CLASS_SHARE, ARNOLDI_SHARE) == (0.15, 0.45)
-    assert bench.net_class(CLASS_SHARE) == "wire"
-    assert bench.net_class(CLASS_SHARE - 1e-9) == "driver"
-    assert bench.chosen_read(net_run("n", [], "wire", ARNOLDI_SHARE)) == STRONG_WIRE_READ
-    assert bench.chosen_read(net_run("n", [], "wire", ARNOLDI_SHARE - 1e-9)) == WIRE_READ
-    assert bench.chosen_read(net_run("n", [], "wire", CLASS_SHARE)) == WIRE_READ
-    for share in (0.0, CLASS_SHARE - 1e-9, 0.9):
-        assert bench.chosen_read(net_run("n", [], "driver", share)) == DRIVER_READ
+def test_a_net_without_a_chosen_read_fails():
+    run = net_run("n", [])
+    run.read = None
+    with pytest.raises(DriverNetsBenchError, match=f"^net n at {CORNER}: no read chosen$"):
+        bench.chosen_read(run)
 
 
 def step_run(rlc_ps, half_ps, sinks=("east_end", "west_end")):

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jiffywire import nets
+from jiffywire import nets, read_rule
 from jiffywire.benches import report
 from jiffywire.driver_nets import check_grid, load_driver_nets
 from jiffywire.drivers import characterise, library
@@ -26,22 +26,14 @@ from jiffywire.writers.netlist import tree_netlist
 COMMAND = "jiffy-wire bench driver-nets"
 CONFIGURATION = "signoff/drivers-corners.toml"
 NETS = "tests/cases/driver_nets.json"
+RULE_NETS = "tests/cases/driver_nets_rule.json"
 REPORT = "doc/reports/driver_nets.txt"
+RULE_REPORT = "doc/reports/driver_nets_rule.txt"
 
 BOUND_PCT, FLOOR_PS = 5.0, 2.0
 # the step pair must agree within this share of the bound at every sink
 STEP_PAIR_SHARE = 0.1
 
-# the class rule: a net is wire-dominated when the wire takes at least
-# CLASS_SHARE of a sink's arrival in OpenSTA under dmp_ceff_elmore on the
-# detailed RC SPEF with the project's Liberty at the first slew; a
-# wire-dominated net is read under arnoldi from ARNOLDI_SHARE on, where
-# one Elmore pole per sink runs early (doc/nets.rst gives the run)
-CLASS_SHARE = 0.15
-ARNOLDI_SHARE = 0.45
-DRIVER_READ = ("pi_tcl", "dmp_ceff_elmore")
-WIRE_READ = ("detailed_rc", "dmp_ceff_elmore")
-STRONG_WIRE_READ = ("detailed_rc", "arnoldi")
 CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima")
 
 # the kit ships Liberty at these conditions only
@@ -50,6 +42,10 @@ _QUOTED_ERROR = re.compile(r"misses ngspice by ([+-]\d+\.\d+)%")
 # a quoted error may differ from the measured one by the rounding of its
 # two decimals and a little more
 QUOTE_TOLERANCE_PCT = 0.02
+# the misses of the bench's list, and of the rule's list, which writes no
+# model but keeps its misses listed all the same
+MISS_PREFIX = "driver_nets:miss:"
+RULE_MISS_PREFIX = "driver_nets_rule:miss:"
 _MISS_ITEM = re.compile(r"^(?P<corner>[a-z0-9_]+)/(?P<net>[A-Za-z][A-Za-z0-9_]*)/"
                         r"(?P<slew>\d+(?:\.\d+)?)ps$")
 
@@ -120,6 +116,7 @@ class NetRun:
     corner: str = ""
     net_class: str = ""
     wire_share: float = None
+    read: tuple = None
     spice: dict = field(default_factory=dict)
     reads: dict = field(default_factory=dict)
     points: list = field(default_factory=list)
@@ -285,26 +282,34 @@ def sta_case(run, slew, calculator, liberty_pins=None):
 
 
 def chosen_read(run):
-    """The parasitics form and calculator that the class rule gives."""
-    if run.net_class == "driver":
-        return DRIVER_READ
-    return STRONG_WIRE_READ if run.wire_share >= ARNOLDI_SHARE else WIRE_READ
+    """The parasitics form and calculator that the read rule gave the net
+    at its corner."""
+    if run.read is None:
+        raise DriverNetsBenchError(f"net {run.entry.name} at {run.corner}: no read chosen")
+    return run.read
+
+
+def choose_read(run, rule):
+    run.read = read_rule.choose(rule, run.entry.driver, run.corner, run.wire_share,
+                                "pi_tcl" in run.files.sta_forms())
 
 
 def sta_jobs(run, setup, slews, phase, full, kit_pins):
     """(key, liberties, parasitics, case) of the OpenSTA runs of a net.
-    The first phase is the class rule's run; the second the chosen read
-    with the project's Liberty and with the kit's, and in the full run
-    every calculator beside."""
+    The first phase is the share's run; the second the chosen read with
+    the project's Liberty and with the kit's, and in the full run every
+    calculator beside. While the rule is being set no read is chosen yet,
+    and the kit's Liberty is not run."""
     forms = run.files.sta_forms()
     wanted = set()
     if phase == "class":
         wanted.add(("project", "detailed_rc", "dmp_ceff_elmore"))
     else:
-        form, calculator = chosen_read(run)
-        wanted.add(("project", form, calculator))
-        if setup.kit_liberties:
-            wanted.add(("kit", form, calculator))
+        if run.read is not None:
+            form, calculator = run.read
+            wanted.add(("project", form, calculator))
+            if setup.kit_liberties:
+                wanted.add(("kit", form, calculator))
         if full:
             wanted |= {("project", "detailed_rc", c) for c in CALCULATORS}
             wanted.add(("project", "pi_tcl", "dmp_ceff_elmore"))
@@ -358,10 +363,6 @@ def wire_share(run, slew):
     return max(shares)
 
 
-def net_class(share):
-    return "wire" if share >= CLASS_SHARE else "driver"
-
-
 def sink_points(run, setup, slew, key, label):
     reading = run.reads.get(key)
     if reading is None:
@@ -401,11 +402,9 @@ def step_pairs(run, slews):
     return pairs
 
 
-def listed_misses(rows):
-    """{(corner, net, slew in ps): row} of the rows
-    driver_nets:miss:CORNER/NET/SLEWps."""
+def listed_misses(rows, prefix=MISS_PREFIX):
+    """{(corner, net, slew in ps): row} of the rows PREFIX CORNER/NET/SLEWps."""
     found = {}
-    prefix = "driver_nets:miss:"
     for row in rows:
         if row.key.startswith(prefix):
             match = _MISS_ITEM.match(row.key[len(prefix):])
@@ -447,22 +446,24 @@ def inductive(point):
             >= abs(point.error_ps) / 2)
 
 
-def miss_row(run, slew):
+def miss_row(run, slew, prefix=MISS_PREFIX):
     missed = [p for p in chosen_points(run) if not p.passes and p.slew_ps == slew]
     point = worst(missed, error_over_bound)
-    return (f"driver_nets:miss:{point.corner}/{point.net}/{slew:g}ps  OpenSTA with the project's "
+    return (f"{prefix}{point.corner}/{point.net}/{slew:g}ps  OpenSTA with the project's "
             f"Liberty ({point.read}) misses ngspice by {point.error_pct:+.2f}% "
             f"({point.error_ps:+.2f} ps at {point.sink}, input {point.edge}), bound 5% or 2 ps"
             + ("; an inductive net, whose inductance OpenSTA does not see" if inductive(point)
                else "")
-            + "; left out of the written models at this corner")
+            + ("; left out of the written models at this corner" if prefix == MISS_PREFIX
+               else "; a net of the read rule's list, which writes no model"))
 
 
-def suggested_rows(runs):
-    return [miss_row(run, slew) for run in runs for slew in missed_slews(run)]
+def suggested_rows(runs, prefix=MISS_PREFIX):
+    return [miss_row(run, slew, prefix) for run in runs for slew in missed_slews(run)]
 
 
-def pending_mismatches(runs, listed, corner, slews, every_net):
+def pending_mismatches(runs, listed, corner, slews, every_net, prefix=MISS_PREFIX,
+                       nets_file=NETS):
     """Every miss at a slew run here without its row, and every row at
     this corner and slew whose net passes there. A row of a net that is
     not run is a problem only when `every_net` holds (the full run)."""
@@ -472,13 +473,13 @@ def pending_mismatches(runs, listed, corner, slews, every_net):
         for slew in missed_slews(run):
             if (corner, run.entry.name, slew) not in listed:
                 problems.append(f"{run.entry.name} at {corner} misses at {slew:g} ps and has no "
-                                f"driver_nets:miss:{corner}/{run.entry.name}/{slew:g}ps row")
+                                f"{prefix}{corner}/{run.entry.name}/{slew:g}ps row")
     for (row_corner, name, slew), row in listed.items():
         if row_corner != corner or slew not in slews:
             continue
         if name not in by_name:
             if every_net:
-                problems.append(f"{row.key} names no net of {NETS}")
+                problems.append(f"{row.key} names no net of {nets_file}")
         elif slew not in missed_slews(by_name[name]):
             problems.append(f"{row.key} is listed but its net passes at {slew:g} ps")
         else:
@@ -550,9 +551,11 @@ def check_sizes(entries, selected, kit, corner, liberty, build):
                       pins.greatest * 1e15, corner.name)
 
 
-def run_corner(cell, setup, kit, entries, build, commit, full, log):
+def run_corner(cell, setup, kit, entries, build, commit, full, log, rule):
     """Every net that `cell` drives at one corner: written files, decks,
-    OpenSTA runs and comparisons, one NetRun each."""
+    OpenSTA runs and comparisons, one NetRun each. Each net's class and
+    read at the corner follow from its wire share and the read rule; with
+    no rule (while it is set) none is chosen."""
     selected = [n for n in entries.nets if n.driver == cell and (full or n.ci)]
     if not selected:
         raise DriverNetsBenchError(f"{entries.path}: no net driven by {cell}")
@@ -583,17 +586,13 @@ def run_corner(cell, setup, kit, entries, build, commit, full, log):
         pin = read_pin_capacitance(group[0], entries.sink_cell, sink_input_pin(kit, entries))
         kit_pins = {sink: pin for run in runs for sink in run.models.tree.sinks}
 
-    # the class rule's run comes first, since it sets the read
+    # the share's run comes first, since it sets the read
     run_sta(runs, setup, slews, "class", full, kit_pins)
     for run in runs:
         run.wire_share = wire_share(run, slews[0])
-        run.net_class = net_class(run.wire_share)
-        if run.net_class != run.entry.net_class:
-            raise DriverNetsBenchError(
-                f"{entries.path}: net {run.entry.name}: listed as {run.entry.net_class}-"
-                f"dominated, but the wire takes {run.wire_share:.1%} of a sink's arrival at "
-                f"{setup.corner.name}, so the rule (wire-dominated from {CLASS_SHARE:.0%}) makes "
-                f"it {run.net_class}-dominated")
+        run.net_class = read_rule.net_class(run.wire_share)
+        if rule is not None:
+            choose_read(run, rule)
     run_sta(runs, setup, slews, "read", full, kit_pins)
     check_limits(runs, setup.corner.name)
     for run in runs:
@@ -669,16 +668,17 @@ def point_table(runs):
 
 
 def run(cell, build="build", pending="signoff/pending", nets_file=NETS,
-        configuration=CONFIGURATION, out=sys.stdout, log=sys.stderr):
+        configuration=CONFIGURATION, out=sys.stdout, log=sys.stderr, rule_path=None):
     """One cell at the corner that signoff gives; prints its figures."""
     started = time.monotonic()
     kit = kits.find_kit()
     commit = report.commit()
     cells, _ = library.configuration_cells(configuration)
     entries = load_driver_nets(nets_file, cells)
+    rule = read_rule.load_rule(rule_path)
     setup = setup_with_kit(signoff_setup(cell, kit, build), kit, [cell, entries.sink_cell])
     runs = run_corner(cell, setup, kit, entries, build, commit, False,
-                      lambda line: print(line, file=log, flush=True))
+                      lambda line: print(line, file=log, flush=True), rule)
     listed = listed_misses(read_pending(pending))
     problems = pending_mismatches(runs, listed, setup.corner.name, entries.slews_ps[:1], False)
     pairs = [pair for r in runs for pair in r.step_pairs]
@@ -696,10 +696,11 @@ SHORT_READS[read_label("pi_tcl", "dmp_ceff_elmore")] = "pi Tcl"
 
 
 def calculator_table(runs):
-    """Per net and corner, the worst |error| over its bound of each read
+    """Per net and corner, the class that the list gives (if any) and the
+    one at the corner, and the worst |error| over its bound of each read
     with the project's Liberty, the chosen one marked."""
     reads = list(SHORT_READS)
-    lines = [f"{'cell':<21} {'corner':<14} {'net':<12} {'class':<6} {'share':>5} "
+    lines = [f"{'cell':<21} {'corner':<14} {'net':<12} {'listed':<6} {'class':<6} {'share':>5} "
              + " ".join(f"{SHORT_READS[r]:>17}" for r in reads)]
     for run in runs:
         chosen = read_label(*chosen_read(run))
@@ -708,19 +709,21 @@ def calculator_table(runs):
             points = [p for p in run.points if p.liberty == "project" and p.read == read]
             text = f"{max(map(error_over_bound, points)):.3f}" if points else "-"
             cells.append(f"{text + ('*' if read == chosen else ' '):>17}")
-        lines.append(f"{run.entry.driver:<21} {run.points[0].corner:<14} {run.entry.name:<12} "
-                     f"{run.net_class:<6} {run.wire_share:>5.2f} " + " ".join(cells))
+        lines.append(f"{run.entry.driver:<21} {run.corner:<14} {run.entry.name:<12} "
+                     f"{run.entry.net_class or '-':<6} {run.net_class:<6} {run.wire_share:>5.2f} "
+                     + " ".join(cells))
     return lines
 
 
-def summary_table(runs):
-    """Per cell and corner, the driver-plus-wire figure of the chosen reads
-    over the nets kept, the kit median, each calculator's worst over the
-    wire-dominated nets beside it, and the nets left out."""
+def summary_table(runs, rule):
+    """Per cell and corner, the share from which the rule reads a
+    wire-dominated net under arnoldi, the driver-plus-wire figure of the
+    chosen reads over the nets kept, the kit median, each calculator's
+    worst over the wire-dominated nets beside it, and the nets left out."""
     beside = [read_label("detailed_rc", c) for c in ("dmp_ceff_elmore", "dmp_ceff_two_pole",
                                                       "arnoldi")]
-    lines = [f"{'cell':<21} {'corner':<14} {'points':>6} {'worst/bound':>11} {'worst %':>8} "
-             f"{'kit median %':>12} "
+    lines = [f"{'cell':<21} {'corner':<14} {'arnoldi':>7} {'points':>6} {'worst/bound':>11} "
+             f"{'worst %':>8} {'kit median %':>12} "
              + " ".join(f"{SHORT_READS[r]:>17}" for r in beside) + "  left out"]
     groups = {}
     for run in runs:
@@ -738,24 +741,52 @@ def summary_table(runs):
                       if p.liberty == "project" and p.read == read]
             others.append(f"{max(map(error_over_bound, points)):>17.3f}" if points
                           else f"{'-':>17}")
-        lines.append(f"{cell:<21} {corner:<14} {len(kept):>6} "
+        threshold = rule.threshold(cell, corner)
+        lines.append(f"{cell:<21} {corner:<14} "
+                     + (f"{threshold:>7.4f}" if threshold is not None else f"{'never':>7}")
+                     + f" {len(kept):>6} "
                      + (f"{error_over_bound(top):>11.3f} {top.error_pct:>+8.2f}" if top
                         else f"{'-':>11} {'-':>8}")
                      + f" {median:>12} " + " ".join(others) + f"  {', '.join(left) or 'none'}")
     return lines
 
 
-def run_full(build="build", pending="signoff/pending", nets_file=NETS,
-             configuration=CONFIGURATION, out=sys.stdout,
-             log=sys.stderr, destination=REPORT, cells=None, corners=None):
+def measured(runs):
+    """What the rule is set on: each net's share at its corner and the
+    worst error over the bound of the detailed RC SPEF under
+    dmp_ceff_elmore and under arnoldi."""
+    found = []
+    for run in runs:
+        errors = []
+        for calculator in ("dmp_ceff_elmore", "arnoldi"):
+            label = read_label("detailed_rc", calculator)
+            points = [p for p in run.points if p.liberty == "project" and p.read == label]
+            if not points:
+                raise DriverNetsBenchError(f"net {run.entry.name} at {run.corner}: no point "
+                                           f"of the {label} to set the rule on")
+            errors.append(max(map(error_over_bound, points)))
+        found.append(read_rule.Measured(run.entry.driver, run.corner, run.entry.name,
+                                        run.wire_share, *errors))
+    return found
+
+
+def run_full(build="build", pending="signoff/pending", nets_file=None,
+             configuration=CONFIGURATION, out=sys.stdout, log=sys.stderr, destination=None,
+             cells=None, corners=None, set_rule=False, rule_path=None):
     """Every net, slew and edge of every cell at every corner of the
     configuration, with L = 0 runs and every calculator beside the chosen
-    read, outside signoff; writes the committed report."""
+    read, outside signoff; writes the committed report. With `set_rule`,
+    the rule's own list is run instead and the read rule is set on it and
+    written before the reads are chosen."""
     started = time.monotonic()
+    nets_file = nets_file or (RULE_NETS if set_rule else NETS)
+    destination = destination or (RULE_REPORT if set_rule else REPORT)
+    rule_path = rule_path or read_rule.default_path()
     kit = kits.find_kit()
     commit = report.commit()
     listed_cells, listed_corners = library.configuration_cells(configuration)
-    entries = load_driver_nets(nets_file, listed_cells)
+    entries = load_driver_nets(nets_file, listed_cells, "rule" if set_rule else "bench")
+    rule = None if set_rule else read_rule.load_rule(rule_path)
     table = corner_table.load_corners()
     runs = []
     for corner_name in corners or listed_corners:
@@ -764,30 +795,42 @@ def run_full(build="build", pending="signoff/pending", nets_file=NETS,
             setup = setup_with_kit(own_setup(cell, corner, kit, build), kit,
                                    [cell, entries.sink_cell])
             runs += run_corner(cell, setup, kit, entries, build, commit, True,
-                               lambda line: print(line, file=log, flush=True))
-    lines = [f"generated by {COMMAND} --full at commit {commit}",
-             "every net of " + nets_file + " at every corner of " + configuration
-             + ", both slews and edges, an L = 0 run of each, and OpenSTA with each calculator; "
-             "wire resistivity at the paper's values at every temperature",
+                               lambda line: print(line, file=log, flush=True), rule)
+    command = f"{COMMAND} --full" + (" --set-rule" if set_rule else "")
+    if set_rule:
+        Path(rule_path).write_text(read_rule.rule_text(
+            read_rule.set_rule(measured(runs)), nets_file,
+            f"generated by {command} at commit {commit}"))
+        rule = read_rule.load_rule(rule_path)
+        for run in runs:
+            choose_read(run, rule)
+    lines = [f"generated by {command} at commit {commit}",
+             f"every net of {nets_file} at every corner of {configuration}, both slews and "
+             "edges, an L = 0 run of each, and OpenSTA with each calculator; wire resistivity at "
+             "the paper's values at every temperature",
              report.wall_time(started), ""]
     lines += ["driver plus wire per cell and corner: the chosen read of each net with the "
               "project's Liberty against ngspice (worst |error| over the bound, 5% or 2 ps, "
               "whichever is larger), the kit's Liberty at its own corners (median |error|), and "
               "each calculator on the detailed RC SPEF of the wire-dominated nets (worst |error| "
               "over the bound)", ""]
-    lines += summary_table(runs)
+    lines += summary_table(runs, rule)
     lines += ["", "worst |error| over the bound per net and corner with each calculator "
-                  "(* the read that the class rule chooses; prima falls back to "
-                  "dmp_ceff_elmore on an NLDM Liberty)", ""]
+                  f"(listed: the class that {nets_file} gives, if any; class: the class at the "
+                  f"corner, wire-dominated from a share of {read_rule.CLASS_SHARE}; * the read that "
+                  f"the rule of {rule.source} chooses; prima falls back to dmp_ceff_elmore on an "
+                  "NLDM Liberty)", ""]
     lines += calculator_table(runs)
     lines += ["", "every point (max analysis; L %: share of the ngspice delay that the "
                   "inductance accounts for, from the L = 0 run)", ""] + point_table(runs)
-    suggested = suggested_rows(runs)
+    prefix = RULE_MISS_PREFIX if set_rule else MISS_PREFIX
+    suggested = suggested_rows(runs, prefix)
     lines += ["", "rows for signoff/pending:"] + [f"  {row}" for row in suggested or ["none"]]
-    listed = listed_misses(read_pending(pending))
+    listed = listed_misses(read_pending(pending), prefix)
     problems = [problem for corner in sorted({run.corner for run in runs})
-                for problem in pending_mismatches([r for r in runs if r.corner == corner], listed,
-                                                  corner, entries.slews_ps, True)]
+                for problem in pending_mismatches([r for r in runs if r.corner == corner],
+                                                  listed, corner, entries.slews_ps, True,
+                                                  prefix, nets_file)]
     lines += ["", "pending list problems:"] + [f"  {p}" for p in problems or ["none"]]
     Path(destination).parent.mkdir(parents=True, exist_ok=True)
     Path(destination).write_text("\n".join(lines) + "\n")
