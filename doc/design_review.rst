@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-A design review of the plan found thirteen faults before any design work, and a second reading of the plan raised five further cases. A second review round after Release 1 found six more, D1 to D6, and a third round before Release 3 found E1 to E6. Building the nets found B1, and a fourth round at the review of Release 3's first landings found F1 to F5. Each round changed the plan where its findings fell. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at the commits named in ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``.
+A design review of the plan found thirteen faults before any design work, and a second reading of the plan raised five further cases. A second review round after Release 1 found six more, D1 to D6, and a third round before Release 3 found E1 to E6. Building the nets found B1, and a fourth round at the review of Release 3's first landings found F1 to F5, and a fifth round at the review of the driver-plus-wire landing found G1 to G4. Each round changed the plan where its findings fell. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at the commits named in ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``.
 
 First review
 ------------
@@ -248,6 +248,36 @@ Two probes at the review of the drivers and nets issues ran the written files th
      - The README's example (``fork`` at 45 nm behind INVx1) loads 63.5 fF on a table that ends at 46.08 fF, and OpenSTA extrapolated without a message.
      - ``jiffy-wire write`` runs ``report_check_types -max_capacitance -max_slew -violators`` with the project's Liberty of its corner and prints each violation with its value and limit. The README's example is ``branch``, which passes, and the README shows a violation on ``fork``.
      - ``test_cli.py::test_write_prints_the_drivers_max_capacitance_violation`` and ``test_write_within_the_limits_prints_no_violation``. The nets bench reports the count (132 on the 15 bundled trees, none on ``branch``).
+
+Fifth review round
+------------------
+
+The project's full driver-net bench was run at the review on nine nets that it had never seen. The rule that picks each net's read had been set on the judged nets and missed at four points, the bench stopped on two nets whose class changes at the SS corners, and one transistor deck failed its operating point. One reviewer with the requirements, the plan and the change then worked cases through it against the SDF and the timed paths still to come. G1 belongs to the SDF and waits in ``signoff/pending`` under ``unbuilt:nets:sdf``. The operating point is covered under Operating point in ``doc/nets.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G2
+     - high
+     - OpenSTA has one delay calculator per process, and switching within a session reuses the first reduction. A mapped path through ``nand_branch`` (``arnoldi`` by the first rule), ``inv_fork`` (pi Tcl form) and ``inv_branch`` cannot be read by a per-net rule: under ``arnoldi`` the Tcl form is ignored (16.18 against 92.53 ps) and ``inv_branch`` misses by 2.26 times the bound.
+     - The rule picks one calculator per OpenSTA run, and per net only a form valid under it. A run of more than one net is timed under ``dmp_ceff_elmore`` throughout, with each net's pi Tcl form or detailed RC SPEF, and says so (``read_rule.design_reads``).
+     - ``test_read_rule.py::test_several_nets_name_one_calculator`` and ``test_a_lone_net_keeps_its_calculator``. The timed-paths row, which reads a design this way, is not built yet and stands in ``signoff/pending``.
+   * - G3
+     - high
+     - A net's R, C and driver do not change with the corner, while ``arnoldi``'s error does: ``buf_branch`` at a share of 0.55 was 2.54 times the bound at ss_0p63v_m40c and 0.74 at ss_0p63v_125c. A rule of share, driver, R and C alone cannot make that split, and the first rule had been set on the nets that it judged.
+     - The corner is an input of the rule. The threshold from which ``arnoldi`` reads a wire-dominated net is set per driver and corner on ``tests/cases/driver_nets_rule.json`` (15 nets) by ``jiffy-wire bench driver-nets --full --set-rule``, never on the judged list, and ``arnoldi`` is chosen only where that list shows it within the bound. A net's class is found at each corner, and a class that differs between corners no longer stops the bench.
+     - The rule's result on its own list and on the judged list, per driver and corner, in ``doc/nets.rst`` (Results, runs at 103d1b6 and 6ea5fd9): ``buf_branch`` at ss_0p63v_m40c is now read under ``dmp_ceff_elmore`` (0.54 of the bound), and ``inv_rib`` is read by its class at every corner. ``test_read_rule.py`` covers each threshold from both sides and the setting of the rule, and ``test_driver_nets_orchestration.py`` runs the bench on stubbed results.
+   * - G4
+     - medium
+     - A side-state driver's class depends on its state: an AOI22xp5 net at a share of 0.47 in its fastest A1 state is at 0.41 to 0.43 in the slowest, across the band where the calculators trade places.
+     - The rule's list is to hold every driver in its fastest and slowest states, with the class set per state, and a net whose states disagree is read under one stated calculator in uncased runs and listed.
+     - Not built: the side-state cells are not characterised yet, and ``unbuilt:nets:read_rule_side_states`` in ``signoff/pending`` holds it.
 
 Found while building
 --------------------

@@ -93,6 +93,8 @@ Each arc, input edge and grid point is one ngspice transient (``jiffywire/driver
 
 A behavioural source goes high once the ramp has ended and the output lies within 1% of its final rail, and ``stop when`` ends the run there. A run that reaches the 20 ns window without settling, a failed measure, a missing or garbled value, a transition that is not positive or an input charge of the wrong sign stops the characterisation and names the deck. No point gets a default or an interpolated value.
 
+Every deck, transient and DC, sets ``rshunt=1e12`` (1 Tohm from every node to ground), as the driver-net decks do, so that both reach the same operating point. The models' gate tunnelling left one driver-net deck without an operating point at ss_0p63v_m40c (Operating point in ``doc/nets.rst``). Characterised with and without the shunt, the three cells at the nine corners moved no delay or transition value by more than 3.1e-3 of the 5% or 2 ps bound, and no pin capacitance by more than 1.6e-4 of its value, since the input's charge now counts the shunt at the input node (``python3 doc/probes/operating_point/liberty_diff.py`` on the libraries before and after commit ac4019c).
+
 The largest time step is 1/40 of the input's full swing, at least 0.05 ps and at most 1 ps. ``PYTHONPATH=. python3 doc/probes/drivers_step/step_pair.py`` at a527230 ran the three cells at the grid corners and centre with a fifth of that step. The largest move of a delay or a transition was 0.132% of the finer run. The decks run with ``reltol=1e-4`` and ``abstol=1e-10``. With the default abstol of 1 pA, the operating point of the SLVT NAND2x2 with A high and B low at tt_0p70v_m40c failed gmin and source stepping, and the transient operating point that ngspice then tried ran for minutes.
 
 The measurement is tested against closed forms in ``tests/test_characterise.py``. A resistor from A to Y stands in for the cell, so the load sees a ramp through an RC, and the 50% delay and the 10 to 90% transition are solved from the ramp response of the RC. Both match within 0.2%, the falling edge mirrors the rising one, and the charge that the input source gives equals C times the output voltage at the end of the run. Cases just inside and just past the 1% settle share, a swapped output edge, a missing printed value and a run too short to settle must fail.

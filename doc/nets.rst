@@ -178,8 +178,10 @@ The rules below hold for every OpenSTA run of the project. ``doc/probes/opensta_
      - ``get_property`` of a pin's arrival before any report ended OpenSTA with a segmentation fault.
    * - The pi Tcl form is timed under ``dmp_ceff_elmore`` only.
      - Under ``dmp_ceff_two_pole`` its loads got 0.000 ps of wire, and ``arnoldi`` ignored the pi model and timed the pins alone (16.18 ps at a load against 92.53 ps), both without a message.
-   * - The calculator for the detailed RC SPEF is chosen by measurement on the driver nets, and the rule is written with its run.
-     - On this net ``arnoldi`` gave arrivals of 86.99 ps (rise) and 82.99 ps (fall) at a load, against 92.53 and 79.45 ps from ``dmp_ceff_elmore`` and 92.68 and 79.67 ps from ``dmp_ceff_two_pole``. A review probe on a 95 um net at 22 and 45 nm found ``dmp_ceff_elmore`` and ``dmp_ceff_two_pole`` within 5% or 2 ps of transistor-level ngspice at all 64 sink delays, and ``arnoldi`` past it at 6 of 16 (up to +7.1%). The driver-plus-wire bench measured the choice again on nets inside the Liberty's index (Driver nets below). ``jiffy-wire write`` and the nets bench read under ``dmp_ceff_elmore``.
+   * - The calculator for the detailed RC SPEF is chosen per driver and corner by a rule set on nets of its own, and the rule is written with its run.
+     - On this net ``arnoldi`` gave arrivals of 86.99 ps (rise) and 82.99 ps (fall) at a load, against 92.53 and 79.45 ps from ``dmp_ceff_elmore`` and 92.68 and 79.67 ps from ``dmp_ceff_two_pole``. A review probe on a 95 um net at 22 and 45 nm found ``dmp_ceff_elmore`` and ``dmp_ceff_two_pole`` within 5% or 2 ps of transistor-level ngspice at all 64 sink delays, and ``arnoldi`` past it at 6 of 16 (up to +7.1%). The driver-plus-wire bench measured the choice again on nets inside the Liberty's index (Read rule below). ``jiffy-wire write`` and the nets bench read under ``dmp_ceff_elmore``.
+   * - A run of more than one net names one calculator, ``dmp_ceff_elmore``, and says so.
+     - ``sta::set_delay_calculator`` takes only the algorithm. In review, a mapped path through ``nand_branch`` (``arnoldi`` by the first rule), ``inv_fork`` (pi Tcl form) and ``inv_branch`` could not be read by the per-net rule: under ``arnoldi`` the Tcl form was ignored (16.18 against 92.53 ps) and ``inv_branch`` missed by 2.26 times the bound. ``read_rule.design_reads`` gives such a run ``dmp_ceff_elmore`` and each net a form valid under it (``tests/test_read_rule.py``).
 
 The Tcl form against the detailed SPEF
 --------------------------------------
@@ -268,11 +270,21 @@ The pi model misses on three nets at 22 nm, where the wire's resistance is three
 Driver nets
 -----------
 
-The driver-plus-wire bench holds OpenSTA's delay from a driver cell's input to every sink against a transistor-level ngspice run of the same net. ``tests/cases/driver_nets.json`` lists the nets: for each of INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL a short driver-dominated fork and a branched wire-dominated tree, and for INVx1 a tapped line as well, every sink the input of an INVx1_ASAP7_75t_R. The input slews (30 and 250 ps) lie between the Liberty's index points, the second in its last interval. At each corner the bench stops when a net's wire and sink pins lie outside its driver's load index, or a slew on or outside the slew index, and when any of its OpenSTA runs reports a ``max_capacitance`` or ``max_transition`` violation, so no table is extrapolated. The nets fit the kit's index at all nine corners, and no axis was extended. The slew limit set the size of ``inv_branch``: at 100 um its sinks slewed up to 343 ps at SS 100 and 125 C with the 250 ps input, past INVx1's 320 ps, so it was cut to 85 um. A bad entry in the list (an unknown cell, a sink that is not in the tree, a class or key that is wrong) stops ``jiffy-wire driver-nets check`` and the bench with one line and exit status 2.
+The driver-plus-wire bench holds OpenSTA's delay from a driver cell's input to every sink against a transistor-level ngspice run of the same net. ``tests/cases/driver_nets.json`` lists the nets: for each of INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL a short driver-dominated fork and a branched wire-dominated tree, for INVx1 a tapped line and a line with a rib at 22 nm, and for BUFx8 a tapped 220 um line at 32 nm, every sink the input of an INVx1_ASAP7_75t_R. The last two are the nets of the operating point below. Each net names the class that it was sized for, which picks CI's subset, and the bench finds its class again at every corner. The input slews (30 and 250 ps) lie between the Liberty's index points, the second in its last interval. At each corner the bench stops when a net's wire and sink pins lie outside its driver's load index, or a slew on or outside the slew index, and when any of its OpenSTA runs reports a ``max_capacitance`` or ``max_transition`` violation, so no table is extrapolated. The nets fit the kit's index at all nine corners, and no axis was extended. The slew limit set the size of ``inv_branch``: at 100 um its sinks slewed up to 343 ps at SS 100 and 125 C with the 250 ps input, past INVx1's 320 ps, so it was cut to 85 um. A bad entry in the list (an unknown cell, a sink that is not in the tree, a class or key that is wrong) stops ``jiffy-wire driver-nets check`` and the bench with one line and exit status 2.
 
 The reference deck (``jiffywire/spice/templates/driver_net.sp``) includes the corner's header and the driver's netlist as signoff gives them to a ``[[bench]]`` with ``cell``, and the project's copy of the INVx1 netlist for the sinks of the other two drivers. The tree is the full RLC ladder at the nominal bench's sections. The input is a straight ramp whose 10 to 90% time is the slew, the side input of NAND2x2 is held at the level that the cell's own DC runs find sensitising (B high), and OpenSTA gets the same level by ``set_case_analysis``. The delay to a sink runs from the input's 50% to the sink's 50%, by the Liberty's thresholds. Each deck runs at a 1 ps largest step and at 0.5 ps, and the two delays must agree at every sink within a tenth of the bound. Wire resistivity stays at the paper's values at every temperature.
 
-OpenSTA reads the project's Liberty of the corner, built in the same CI run, with the net's Verilog and parasitics, each read in a process of its own and proved whole as above. The class of a net and its parasitics follow from the share of a sink's arrival that lies after the driver's output pin, in OpenSTA under ``dmp_ceff_elmore`` on the detailed RC SPEF at the first slew.
+Operating point
+~~~~~~~~~~~~~~~
+
+Every transistor deck, the driver-net decks and the characteriser's alike, sets ``rshunt=1e12``, which places 1 Tohm from every node to ground. Without it, ``buf_taps`` (BUFx8 into a 220 um line at 32 nm, tapped at 70 and 150 um) fails at ss_0p63v_m40c with a rising input at either slew: ngspice's gmin and source stepping fail and the run stops with "Timestep too small; initial timepoint: trouble with node xdrv.n_m0_d", the output of BUFx8's first stage. Every node of the converted cell has a path through a resistor or a channel to a port, so no node floats by topology. The fault lies in the models' gate-to-channel tunnelling (``igcmod=1`` in the kit's model files): with a copy of the SS models whose ``igcmod`` is 0, the same deck converges without the shunt. A higher DC iteration limit (``itl1=500``) converges too, but onto a false point that no supply feeds: 11 uA runs along the wire while the supplies deliver 50 pA, the net stands 15 mV off its rail, and every sink is 0.26 ps early. The shunt, the shunt at 1e14 and the model copy without tunnelling give the same delays within 0.0001 ps. ``doc/probes/operating_point/shunt.py`` runs each of these means (``PYTHONPATH=. python3 doc/probes/operating_point/shunt.py`` at commit 8affef8).
+
+The same probe ran every deck of the judged list (nine nets, nine corners, both slews and edges, RLC at the 1 ps step, 324 decks) with and without the shunt. The shunt moved no delay by more than 7.1e-4 of its bound, and only the two ``buf_taps`` decks failed without it. The characteriser's decks carry the same shunt. Characterised with and without it (``python3 doc/probes/operating_point/liberty_diff.py`` on the Liberty of the three cells at nine corners before and after commit ac4019c), no delay or transition value moved by more than 3.1e-3 of its bound (a NAND2x2 fall transition at ss_0p63v_m40c, 29.4969 against 29.5031 ps), and no pin capacitance by more than 1.6e-4 of its value, because the input's charge now counts the shunt at the input node as well. ``tests/test_operating_point.py`` runs the ``buf_taps`` deck and the ``inv_rib`` deck (INVx1 into a 55 um line at 22 nm, 18 nm wide, with a 14 um rib at 25 um, at ff_0p77v_0c, falling input at 45 ps, RC), and holds every sink to the same deck without the shunt on the model copy without tunnelling, within a hundredth of the bound. A search over 229 tapped BUFx8 lines at 32 nm (180 to 260 um, taps moved by 5 to 20 um, three corners) found no other deck that fails without the shunt, so the test keeps the geometry of the review's deck. The ``inv_rib`` deck converged without the shunt and with ``itl1=500`` here, unlike the review's run, and stands as a second net of its kind. A deck that still fails stops the bench with the deck named and is never given a value.
+
+Read rule
+~~~~~~~~~
+
+OpenSTA reads the project's Liberty of the corner, built in the same CI run, with the net's Verilog and parasitics, each read in a process of its own and proved whole as above. How a net is read at a corner follows from what is known before any transistor run: the share of a sink's arrival that lies after the driver's output pin, in OpenSTA under ``dmp_ceff_elmore`` on the detailed RC SPEF at the first slew (the largest over sinks, edges, min and max), the driver cell, and the corner. The corner is needed because a net's R and C do not change with it, while the calculators' errors do. The rule lives in ``jiffywire/read_rule.py``, apart from the bench, so that ``jiffy-wire write`` and the SDF can use it too.
 
 .. list-table::
    :header-rows: 1
@@ -282,276 +294,61 @@ OpenSTA reads the project's Liberty of the corner, built in the same CI run, wit
      - Read as
    * - under 15%
      - driver-dominated
-     - the pi Tcl form under ``dmp_ceff_elmore``
-   * - 15% to 45%
+     - the pi Tcl form under ``dmp_ceff_elmore`` (the detailed RC SPEF where the net has no pi model)
+   * - 15% up to the driver's and corner's threshold
      - wire-dominated
      - the detailed RC SPEF under ``dmp_ceff_elmore``
-   * - 45% and more
+   * - from the threshold
      - wire-dominated
      - the detailed RC SPEF under ``arnoldi``
 
-The rule was set by ``jiffy-wire bench driver-nets --full``, which times every net with every calculator beside the chosen read (``doc/reports/driver_nets.txt``, at commit 7e96e7a). The forks take 1 to 12% of their arrival in the wire and the wire-dominated nets 17 to 68%. Up to a share of 0.44, one Elmore pole per sink (``dmp_ceff_elmore``) held every sink within 0.86 of the bound, while ``arnoldi`` missed every INVx1 wire-dominated net at every corner, by 1.7 to 3.1 times the bound. From a share of 0.49 on, ``dmp_ceff_elmore`` missed the NAND2x2 net at TT and FF and the BUFx8 net at FF, by up to 1.46 times the bound, where ``arnoldi`` held all but the cases listed below. ``dmp_ceff_two_pole`` missed on 15 of the 36 wire-dominated nets and corners (every NAND2x2 one and the BUFx8 one at TT and FF), so it is not chosen, and ``prima`` falls back to ``dmp_ceff_elmore`` on an NLDM Liberty, with the same arrivals to the fourth decimal. The class in the list must match the rule at every corner, or the bench stops.
+The class boundary chooses a form, not an accuracy: on every net of both lists the pi Tcl form and the detailed RC SPEF under ``dmp_ceff_elmore`` lie within 0.003 of the bound of each other (both reports). A net whose class differs between corners is read by its class at each corner. ``inv_rib`` is wire-dominated at six corners and driver-dominated at the three SS corners (share 0.11 to 0.12).
+
+The threshold is set per driver and corner on a list of its own, ``tests/cases/driver_nets_rule.json``, by ``jiffy-wire bench driver-nets --full --set-rule``, which runs that list as the full run runs the judged one and writes ``jiffywire/read_rule.toml`` (with the command and commit in its first line) and ``doc/reports/driver_nets_rule.txt``. The judged list never sets it. The rule's list holds 15 nets, five per driver, at 22, 32 and 45 nm: stars and forks, branched trees, an H-tree, tapped lines and a hook, with shares from 0.01 to 0.75 and nets on both sides of 0.15 and of every threshold that it set. Its nets were sized with OpenSTA alone (``doc/probes/driver_nets/shares.py``), to pass every limit at every corner. For each driver and corner, its wire-dominated nets are taken in order of share. The threshold is the share of one of them such that ``arnoldi`` holds every net from it up within the bound, or there is none. Of those choices the one with the fewest nets past the bound wins, then the one with the least worst error over the bound, and a tie goes to ``dmp_ceff_elmore``. Each threshold is written rounded down to four decimals. ``arnoldi`` is therefore chosen only where the rule's list shows it within the bound there.
+
+OpenSTA keeps one delay calculator per process (``sta::set_delay_calculator`` takes only the algorithm, and a switch within a session reuses the first reduction), so the rule picks one calculator per run. A run of one net takes its own read. A design, a path or a script with more than one net is timed under ``dmp_ceff_elmore`` throughout, with each net's pi Tcl form or detailed RC SPEF (``read_rule.design_reads``), and says so. The rule covers INVx1, BUFx8 and NAND2x2. The side-state cells join its list in their fastest and slowest states when they are characterised, and ``signoff/pending`` says so.
+
+Results
+~~~~~~~
+
+The table below gives, per driver and corner, the threshold that the rule set, and the worst error of the chosen reads over the bound (5% or 2 ps, whichever is larger) on the rule's list (``jiffy-wire bench driver-nets --full --set-rule`` at commit 103d1b6, ``doc/reports/driver_nets_rule.txt``) and on the judged list (``jiffy-wire bench driver-nets --full`` at commit 6ea5fd9, ``doc/reports/driver_nets.txt``), over both slews, both edges, min and max and the nets kept. The kit median is over the same reads of the judged list with the kit's Liberty at its three corners. A dash in the first column means that ``arnoldi`` is never chosen there.
+
+=======  =============  ============  ===========  =======================================  ===========  ============  ====================
+Cell     Corner         arnoldi from  Rule's list  Left out                                 Judged list  Kit median %  Left out
+=======  =============  ============  ===========  =======================================  ===========  ============  ====================
+INVx1    tt_0p70v_m40c  -             0.882        -                                        0.633        -             -
+INVx1    tt_0p70v_125c  -             0.875        -                                        0.643        -             -
+INVx1    ss_0p63v_m40c  -             0.832        inv_star (+5.78%)                        0.860        -             -
+INVx1    ss_0p63v_125c  -             0.793        inv_star (+5.39%)                        0.810        -             -
+INVx1    ff_0p77v_m40c  -             0.569        inv_taps (+5.09%)                        0.633        -             -
+INVx1    ff_0p77v_125c  -             0.944        -                                        0.586        -             -
+INVx1    tt_0p70v_25c   -             0.897        -                                        0.653        1.52          -
+INVx1    ss_0p63v_100c  -             0.804        inv_star (+5.49%)                        0.823        2.48          -
+INVx1    ff_0p77v_0c    -             0.970        -                                        0.630        1.93          -
+BUFx8    tt_0p70v_m40c  0.1582        0.761        -                                        0.766        -             -
+BUFx8    tt_0p70v_125c  0.4475        0.655        -                                        0.705        -             -
+BUFx8    ss_0p63v_m40c  -             0.701        -                                        0.541        -             -
+BUFx8    ss_0p63v_125c  0.3566        0.818        -                                        0.739        -             -
+BUFx8    ff_0p77v_m40c  0.1998        0.534        -                                        0.515        -             -
+BUFx8    ff_0p77v_125c  0.1836        0.457        -                                        0.448        -             -
+BUFx8    tt_0p70v_25c   0.1507        0.730        -                                        0.731        1.64          -
+BUFx8    ss_0p63v_100c  0.3588        0.853        -                                        0.773        3.43          -
+BUFx8    ff_0p77v_0c    0.1947        0.521        -                                        0.506        1.90          -
+NAND2x2  tt_0p70v_m40c  -             0.842        nand_hook (+5.22%)                       0.253        -             nand_branch (+5.28%)
+NAND2x2  tt_0p70v_125c  0.1576        0.801        -                                        0.722        -             -
+NAND2x2  ss_0p63v_m40c  -             0.879        -                                        0.760        -             -
+NAND2x2  ss_0p63v_125c  0.1824        0.561        -                                        0.441        -             -
+NAND2x2  ff_0p77v_m40c  -             0.768        nand_hook (+8.50%), nand_reach (-6.35%)  0.205        -             nand_branch (+7.04%)
+NAND2x2  ff_0p77v_125c  -             0.638        nand_hook (+7.82%), nand_reach (-6.68%)  0.180        -             nand_branch (+7.28%)
+NAND2x2  tt_0p70v_25c   -             0.967        nand_hook (+5.38%)                       0.282        6.43          nand_branch (+5.52%)
+NAND2x2  ss_0p63v_100c  0.1839        0.603        -                                        0.441        5.17          -
+NAND2x2  ff_0p77v_0c    -             0.737        nand_hook (+8.37%), nand_reach (-6.38%)  0.201        6.20          nand_branch (+7.19%)
+=======  =============  ============  ===========  =======================================  ===========  ============  ====================
+
+``arnoldi`` is never chosen for INVx1: on the rule's list it misses INVx1's wire-dominated nets by 1.7 to 2.9 times the bound at every corner, and by 1.8 to 3.1 times on the judged list. For BUFx8 it is chosen from a share of 0.15 to 0.45 at every corner but ss_0p63v_m40c, where it misses by 2.6 times the bound on both lists, and for NAND2x2 from 0.16 to 0.18 at tt_0p70v_125c, ss_0p63v_125c and ss_0p63v_100c. At tt_0p70v_m40c and tt_0p70v_25c it would hold ``nand_hook`` (share 0.42 to 0.43) but misses ``nand_reach`` (0.61 to 0.63), so no threshold serves both, ``dmp_ceff_elmore`` is kept, and ``nand_hook`` stays a miss there, as does ``nand_branch`` of the judged list (share 0.51 to 0.53), which ``arnoldi`` would have held.
+
+On the judged list five net and corner pairs miss, all ``nand_branch`` at 250 ps: +5.3 to +5.5% at tt_0p70v_m40c and tt_0p70v_25c, and +7.0 to +7.3% at the three FF corners, where every calculator misses (``dmp_ceff_elmore`` 1.41 to 1.46 and ``arnoldi`` 1.31 to 1.38 times the bound). The rule's own list misses at twelve pairs: ``nand_reach`` at 30 ps at the three FF corners, which no calculator holds; ``nand_hook`` at 250 ps at the three FF corners, tt_0p70v_m40c and tt_0p70v_25c, which ``arnoldi`` holds at four of those five but only from a threshold under which ``nand_reach`` misses; ``inv_taps`` at ff_0p77v_m40c (+5.09% under ``dmp_ceff_elmore``, ``arnoldi`` 2.85 times the bound); and ``inv_star``, a driver-dominated INVx1 star at 32 nm whose pi Tcl form is 5.4 to 5.8% late at the three SS corners with the 30 ps input, an error in the driver's own delay (the wire takes 1% of the arrival) rather than in the wire. Each stands in ``signoff/pending``, under ``driver_nets:miss`` for the judged list and ``driver_nets_rule:miss`` for the rule's list, which writes no model, and the full run of each list reports every row and miss that disagree. No miss is inductive: the L = 0 runs move no sink delay by more than 0.34%. Inductance reaches OpenSTA only through the SDF, which is still to come.
 
 With the kit's Liberty at its three corners, OpenSTA times the same reads, and their median error over the nets kept is the kit row (25%, the bound for plain netlists). On a driver-dominated net the kit's Liberty gets the same pi Tcl form, whose pin capacitances are the project's, because that form carries the whole load. On the detailed RC SPEF OpenSTA adds the kit's own pin capacitances.
 
-CI runs the bench through signoff at each of the nine corners, one ``[[bench]]`` per driver cell, with one driver-dominated and one wire-dominated net per cell at 30 ps and both edges (216 decks with the step pair). A deck took 0.18 to 0.51 s on one core at the 1 ps step and 0.29 to 0.87 s at 0.5 ps, 32 s for the 72 CI decks of three corners (``PYTHONPATH=. taskset -c 7 python3 doc/probes/driver_nets/deck_time.py ss_0p63v_m40c tt_0p70v_25c ff_0p77v_125c`` at commit 4f1b184), so the 216 decks cost about 95 core-seconds. With the OpenSTA runs, the three benches took 138 s at nine corners in the 2-core CI run at commit c3e55ff, whose ``inv_branch`` was 15 um longer. Its rows in ``signoff/drivers-corners.toml`` are the worst error as a share of its bound (``*_driver_plus_wire``, at most 1), the kit median at the kit's corners (``*_kit_median``, 25%), the step pair (``*_step_pair``, a tenth), the files that failed the reading check (``*_files_failed``) and the agreement of ``signoff/pending`` with the misses (``*_pending``). A net that misses at a corner and slew is left out of the written models there, stands in ``signoff/pending`` as ``driver_nets:miss:CORNER/NET/SLEWps`` with its error, and leaves the figure, which covers the nets kept. A row at the second slew can only be checked by the full run.
-
-The table below is from ``jiffy-wire bench driver-nets --full`` at commit 7e96e7a, over both slews, both edges and every net of the list. The chosen read is the worst error of the read that the rule picks, as a share of the bound (5% or 2 ps, whichever is larger), over the nets kept, and Worst is that error in percent. The kit median is over the same reads with the kit's Liberty. The three calculator columns give the worst of each on the detailed RC SPEF of the cell's wire-dominated nets, as a share of the bound.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Corner
-     - Chosen read
-     - Worst
-     - Kit median
-     - ``dmp_ceff_elmore``
-     - ``dmp_ceff_two_pole``
-     - ``arnoldi``
-     - Left out
-   * - BUFx8
-     - tt_0p70v_m40c
-     - 0.766
-     - +3.83%
-     - -
-     - 0.767
-     - 1.198
-     - 0.766
-     - -
-   * - BUFx8
-     - tt_0p70v_125c
-     - 0.656
-     - +3.28%
-     - -
-     - 0.965
-     - 1.174
-     - 0.656
-     - -
-   * - BUFx8
-     - ss_0p63v_m40c
-     - 0.181
-     - +0.90%
-     - -
-     - 0.541
-     - 0.551
-     - 2.537
-     - buf_branch (+12.69%)
-   * - BUFx8
-     - ss_0p63v_125c
-     - 0.739
-     - +3.69%
-     - -
-     - 0.802
-     - 0.542
-     - 0.739
-     - -
-   * - BUFx8
-     - ff_0p77v_m40c
-     - 0.515
-     - +2.58%
-     - -
-     - 1.046
-     - 1.520
-     - 0.515
-     - -
-   * - BUFx8
-     - ff_0p77v_125c
-     - 0.448
-     - +2.24%
-     - -
-     - 1.140
-     - 1.578
-     - 0.448
-     - -
-   * - BUFx8
-     - tt_0p70v_25c
-     - 0.731
-     - +3.65%
-     - 2.06%
-     - 0.833
-     - 1.180
-     - 0.731
-     - -
-   * - BUFx8
-     - ss_0p63v_100c
-     - 0.773
-     - +3.86%
-     - 1.80%
-     - 0.757
-     - 0.528
-     - 0.773
-     - -
-   * - BUFx8
-     - ff_0p77v_0c
-     - 0.506
-     - +2.53%
-     - 1.90%
-     - 1.055
-     - 1.533
-     - 0.506
-     - -
-   * - INVx1
-     - tt_0p70v_m40c
-     - 0.633
-     - +3.95%
-     - -
-     - 0.447
-     - 0.674
-     - 2.656
-     - -
-   * - INVx1
-     - tt_0p70v_125c
-     - 0.643
-     - +3.65%
-     - -
-     - 0.481
-     - 0.646
-     - 2.302
-     - -
-   * - INVx1
-     - ss_0p63v_m40c
-     - 0.860
-     - +4.30%
-     - -
-     - 0.513
-     - 0.619
-     - 2.107
-     - -
-   * - INVx1
-     - ss_0p63v_125c
-     - 0.810
-     - +4.05%
-     - -
-     - 0.504
-     - 0.586
-     - 1.840
-     - -
-   * - INVx1
-     - ff_0p77v_m40c
-     - 0.434
-     - +3.52%
-     - -
-     - 0.310
-     - 0.642
-     - 3.096
-     - -
-   * - INVx1
-     - ff_0p77v_125c
-     - 0.443
-     - +3.30%
-     - -
-     - 0.356
-     - 0.651
-     - 2.672
-     - -
-   * - INVx1
-     - tt_0p70v_25c
-     - 0.653
-     - +3.87%
-     - 1.43%
-     - 0.443
-     - 0.640
-     - 2.505
-     - -
-   * - INVx1
-     - ss_0p63v_100c
-     - 0.823
-     - +4.12%
-     - 2.87%
-     - 0.508
-     - 0.600
-     - 1.876
-     - -
-   * - INVx1
-     - ff_0p77v_0c
-     - 0.445
-     - +3.50%
-     - 1.70%
-     - 0.309
-     - 0.641
-     - 2.988
-     - -
-   * - NAND2x2
-     - tt_0p70v_m40c
-     - 0.989
-     - +4.95%
-     - -
-     - 1.055
-     - 1.630
-     - 0.989
-     - -
-   * - NAND2x2
-     - tt_0p70v_125c
-     - 0.722
-     - +3.61%
-     - -
-     - 1.118
-     - 1.507
-     - 0.722
-     - -
-   * - NAND2x2
-     - ss_0p63v_m40c
-     - 0.760
-     - +3.80%
-     - -
-     - 0.760
-     - 1.141
-     - 2.263
-     - -
-   * - NAND2x2
-     - ss_0p63v_125c
-     - 0.841
-     - +4.21%
-     - -
-     - 0.841
-     - 1.111
-     - 0.366
-     - -
-   * - NAND2x2
-     - ff_0p77v_m40c
-     - 0.205
-     - +4.58%
-     - -
-     - 1.408
-     - 2.186
-     - 1.369
-     - nand_branch (+6.84%)
-   * - NAND2x2
-     - ff_0p77v_125c
-     - 0.180
-     - +3.69%
-     - -
-     - 1.456
-     - 1.973
-     - 1.380
-     - nand_branch (+6.90%)
-   * - NAND2x2
-     - tt_0p70v_25c
-     - 0.817
-     - +4.09%
-     - 5.59%
-     - 1.104
-     - 1.593
-     - 0.817
-     - -
-   * - NAND2x2
-     - ss_0p63v_100c
-     - 0.860
-     - +4.30%
-     - 5.19%
-     - 0.860
-     - 1.144
-     - 0.402
-     - -
-   * - NAND2x2
-     - ff_0p77v_0c
-     - 0.201
-     - +4.36%
-     - 6.20%
-     - 1.438
-     - 2.140
-     - 1.309
-     - nand_branch (+6.54%)
-
-Four nets miss. ``buf_branch`` at ss_0p63v_m40c is +12.7% late under ``arnoldi`` at 30 ps (share 0.55), where ``dmp_ceff_elmore`` would have held it within 0.54 of the bound, and ``nand_branch`` at the three FF corners is +6.5 to +6.9% late at 250 ps under ``arnoldi`` (share 0.57 to 0.62), where every calculator misses. No miss is inductive: the L = 0 runs move no sink delay by more than 0.34%. Inductance reaches OpenSTA only through the SDF, which is still to come.
+CI runs the bench through signoff at each of the nine corners, one ``[[bench]]`` per driver cell, with one driver-dominated and one wire-dominated net per cell at 30 ps and both edges (216 decks with the step pair), the same subset as before the rule was set apart. A deck took 0.18 to 0.51 s on one core at the 1 ps step and 0.29 to 0.87 s at 0.5 ps, 32 s for the 72 CI decks of three corners (``PYTHONPATH=. taskset -c 7 python3 doc/probes/driver_nets/deck_time.py ss_0p63v_m40c tt_0p70v_25c ff_0p77v_125c`` at commit 4f1b184, before the shunt), so the 216 decks cost about 95 core-seconds. Its rows in ``signoff/drivers-corners.limits.toml``, the locked copy that ``signoff/drivers-corners.toml`` includes, are the worst error as a share of its bound (``*_driver_plus_wire``, at most 1), the kit median at the kit's corners (``*_kit_median``, 25%), the step pair (``*_step_pair``, a tenth), the files that failed the reading check (``*_files_failed``) and the agreement of ``signoff/pending`` with the misses (``*_pending``). A net that misses at a corner and slew is left out of the written models there, stands in ``signoff/pending`` as ``driver_nets:miss:CORNER/NET/SLEWps`` with its error, and leaves the figure, which covers the nets kept. A row at the second slew can only be checked by the full run. ``tests/test_driver_nets_orchestration.py`` runs the CI bench and both full runs on stubbed ngspice and OpenSTA results, and checks the decks per slew, the reads and the report's tables.

@@ -7,6 +7,8 @@ operating point. Run from the project's root once the Liberty of those
 corners exists, with the checkout's own package first on the path:
 
     PYTHONPATH=. python3 doc/probes/operating_point/shunt.py tests/cases/driver_nets.json
+
+and with the read rule's list as well (--rule tests/cases/driver_nets_rule.json).
 """
 import re
 import sys
@@ -68,9 +70,9 @@ def pair(deck):
     return run(deck), run(deck, deck.text.replace(SHUNT, ""))
 
 
-def effect(path, corner_names):
+def effect(path, corner_names, role="bench"):
     cells, _ = library.configuration_cells(bench.CONFIGURATION)
-    entries = load_driver_nets(path, cells)
+    entries = load_driver_nets(path, cells, role)
     jobs = [item for name in corner_names for item in decks(entries, name)]
     worst, failed = (0.0, None), []
     with ProcessPoolExecutor() as pool:
@@ -128,6 +130,9 @@ def _without_tunnelling(text):
 
 
 if __name__ == "__main__":
-    listed = sys.argv[1] if len(sys.argv) > 1 else bench.NETS
-    effect(listed, sys.argv[2:] or library.configuration_cells(bench.CONFIGURATION)[1])
+    arguments = sys.argv[1:]
+    role = "rule" if arguments[:1] == ["--rule"] else "bench"
+    arguments = arguments[1:] if role == "rule" else arguments
+    listed = arguments[0] if arguments else bench.NETS
+    effect(listed, arguments[1:] or library.configuration_cells(bench.CONFIGURATION)[1], role)
     review(bench.NETS)

@@ -46,11 +46,15 @@ The command plays each model back against the full tree in ngspice, has OpenSTA 
 
 `jiffy-wire bench nets` does the same on every bundled tree and technology and on `branch`, with INVx1_ASAP7_75t_R as driver and loads at tt_0p70v_25c, and writes `build/reports/nets.txt`. `doc/nets.rst` describes the files, their checks and the rules of every OpenSTA run.
 
-The driver-plus-wire bench runs under signoff, one `[[bench]]` per driver cell in `signoff/drivers-corners.toml` (`python3 -m jiffywire bench driver-nets --cell CELL`, at the corner, header and netlist that signoff gives). Per cell and corner, CI runs one driver-dominated and one branched wire-dominated net at the first slew of the list, both input edges, each deck at a 1 ps step and at half of it, and OpenSTA with the project's Liberty of that corner (and with the kit's at its three corners). `jiffy-wire driver-nets check tests/cases/driver_nets.json` reads the list alone and prints its nets, and with `--corner NAME` also checks every slew and net load against its driver's index with the project's Liberty of that corner. A bad entry, or a slew or load outside the index, stops either command with one line that names the file and entry, and exit status 2. Outside CI,
+The driver-plus-wire bench runs under signoff, one `[[bench]]` per driver cell in `signoff/drivers-corners.toml` (`python3 -m jiffywire bench driver-nets --cell CELL`, at the corner, header and netlist that signoff gives). Per cell and corner, CI runs one driver-dominated and one branched wire-dominated net at the first slew of the list, both input edges, each deck at a 1 ps step and at half of it, and OpenSTA with the project's Liberty of that corner (and with the kit's at its three corners). Each net is read at each corner as the read rule (`jiffywire/read_rule.py`, with its thresholds in `jiffywire/read_rule.toml`) chooses from the net's wire share, its driver and the corner: the pi Tcl form, or the detailed RC SPEF under `dmp_ceff_elmore` or `arnoldi`. `jiffy-wire driver-nets check tests/cases/driver_nets.json` reads the list alone and prints its nets, and with `--corner NAME` also checks every slew and net load against its driver's index with the project's Liberty of that corner. A bad entry, or a slew or load outside the index, stops either command with one line that names the file and entry, and exit status 2. Outside CI,
 
     jiffy-wire bench driver-nets --full
 
-runs every net at both slews, an L = 0 run of each deck, and OpenSTA with every delay calculator beside the chosen one, at every corner, and rewrites `doc/reports/driver_nets.txt` (about 1 minute on 8 cores once the Liberty of every corner exists; it needs `jiffy-wire characterise --configuration signoff/drivers-corners.toml` first). Wire resistivity stays at the paper's values at every temperature.
+runs every net at both slews, an L = 0 run of each deck, and OpenSTA with every delay calculator beside the chosen one, at every corner, and rewrites `doc/reports/driver_nets.txt` (about 1 minute on 8 cores once the Liberty of every corner exists; it needs `jiffy-wire characterise --configuration signoff/drivers-corners.toml` first). The rule is set apart from the nets that it judges, on a list of its own, by
+
+    jiffy-wire bench driver-nets --full --set-rule
+
+which runs every net of `tests/cases/driver_nets_rule.json` in the same way, sets the threshold from which `arnoldi` reads a wire-dominated net for each driver and corner, and rewrites `jiffywire/read_rule.toml` and `doc/reports/driver_nets_rule.txt` (about 1.5 minutes on 8 cores). `jiffy-wire driver-nets check --rule` reads that list. Wire resistivity stays at the paper's values at every temperature.
 
 On a tree of your own (the format is under Trees below), the model alone, narrowed to one technology node, is
 
@@ -69,7 +73,7 @@ Four tools serve the developers. `scripts/moments_scaling.py` times m1 and m2, n
 | tool | used for |
 |---|---|
 | ngspice | every reference figure, run in batch mode from the deck templates in `jiffywire/spice/templates` |
-| signoff | the project's sign-off, configured in `signoff/wires.toml`, which includes the locked accuracy rows of `signoff/wires.limits.toml` (a copy of the project's lock, never edited), and in `signoff/drivers-corners.toml`, which judges the driver Liberty of INVx1, BUFx8 and NAND2x2 at all nine corners |
+| signoff | the project's sign-off, configured in `signoff/wires.toml`, which includes the locked accuracy rows of `signoff/wires.limits.toml` (a copy of the project's lock, never edited), and in `signoff/drivers-corners.toml`, which judges the driver Liberty of INVx1, BUFx8 and NAND2x2 at all nine corners and their driver nets, and includes the locked rows of `signoff/drivers-corners.limits.toml` |
 | matplotlib | the Monte Carlo plots, written under `build/reports/` and never committed |
 | OpenSTA | reads the written Liberty (in signoff's own check), and the written Verilog with the detailed RC SPEF or the pi Tcl form in the project's reading check (`jiffywire/sta/reading.tcl`) |
 | Yosys | maps a design with every written Liberty, and proves the map by SAT |
