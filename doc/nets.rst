@@ -279,7 +279,7 @@ Operating point
 
 Every transistor deck, the driver-net decks and the characteriser's alike, sets ``rshunt=1e12``, which places 1 Tohm from every node to ground. Without it, ``buf_taps`` (BUFx8 into a 220 um line at 32 nm, tapped at 70 and 150 um) fails at ss_0p63v_m40c with a rising input at either slew: ngspice's gmin and source stepping fail and the run stops with "Timestep too small; initial timepoint: trouble with node xdrv.n_m0_d", the output of BUFx8's first stage. Every node of the converted cell has a path through a resistor or a channel to a port, so no node floats by topology. The fault lies in the models' gate-to-channel tunnelling (``igcmod=1`` in the kit's model files): with a copy of the SS models whose ``igcmod`` is 0, the same deck converges without the shunt. A higher DC iteration limit (``itl1=500``) converges too, but onto a false point that no supply feeds: 11 uA runs along the wire while the supplies deliver 50 pA, the net stands 15 mV off its rail, and every sink is 0.26 ps early. The shunt, the shunt at 1e14 and the model copy without tunnelling give the same delays within 0.0001 ps. ``doc/probes/operating_point/shunt.py`` runs each of these means (``PYTHONPATH=. python3 doc/probes/operating_point/shunt.py`` at commit 8affef8).
 
-The same probe ran every deck of the judged list (nine nets, nine corners, both slews and edges, RLC at the 1 ps step, 324 decks) with and without the shunt. The shunt moved no delay by more than 7.1e-4 of its bound, and only the two ``buf_taps`` decks failed without it. The characteriser's decks carry the same shunt. Characterised with and without it (``python3 doc/probes/operating_point/liberty_diff.py`` on the Liberty of the three cells at nine corners before and after commit ac4019c), no delay or transition value moved by more than 3.1e-3 of its bound (a NAND2x2 fall transition at ss_0p63v_m40c, 29.4969 against 29.5031 ps), and no pin capacitance by more than 1.6e-4 of its value, because the input's charge now counts the shunt at the input node as well. ``tests/test_operating_point.py`` runs the ``buf_taps`` deck and the ``inv_rib`` deck (INVx1 into a 55 um line at 22 nm, 18 nm wide, with a 14 um rib at 25 um, at ff_0p77v_0c, falling input at 45 ps, RC), and holds every sink to the same deck without the shunt on the model copy without tunnelling, within a hundredth of the bound. A search over 229 tapped BUFx8 lines at 32 nm (180 to 260 um, taps moved by 5 to 20 um, three corners) found no other deck that fails without the shunt, so the test keeps the geometry of the review's deck. The ``inv_rib`` deck converged without the shunt and with ``itl1=500`` here, unlike the review's run, and stands as a second net of its kind. A deck that still fails stops the bench with the deck named and is never given a value.
+The same probe ran every deck of the judged list (nine nets, nine corners, both slews and edges, RLC at the 1 ps step, 324 decks) with and without the shunt. The shunt moved no delay by more than 7.1e-4 of its bound, and only the two ``buf_taps`` decks failed without it. On the rule's list (15 nets, 540 decks, ``--rule tests/cases/driver_nets_rule.json`` at commit 85692d5) it moved no delay by more than 1.1e-3 of its bound, at a driver pin, which no row judges, and every deck converged without it. The characteriser's decks carry the same shunt. Characterised with and without it (``python3 doc/probes/operating_point/liberty_diff.py`` on the Liberty of the three cells at nine corners before and after commit ac4019c), no delay or transition value moved by more than 3.1e-3 of its bound (a NAND2x2 fall transition at ss_0p63v_m40c, 29.4969 against 29.5031 ps), and no pin capacitance by more than 1.6e-4 of its value, because the input's charge now counts the shunt at the input node as well. ``tests/test_operating_point.py`` runs the ``buf_taps`` deck and the ``inv_rib`` deck (INVx1 into a 55 um line at 22 nm, 18 nm wide, with a 14 um rib at 25 um, at ff_0p77v_0c, falling input at 45 ps, RC), and holds every sink to the same deck without the shunt on the model copy without tunnelling, within a hundredth of the bound. A search over 229 tapped BUFx8 lines at 32 nm (180 to 260 um, taps moved by 5 to 20 um, three corners) found no other deck that fails without the shunt, so the test keeps the geometry of the review's deck. The ``inv_rib`` deck converged without the shunt and with ``itl1=500`` here, unlike the review's run, and stands as a second net of its kind. A deck that still fails stops the bench with the deck named and is never given a value.
 
 Read rule
 ~~~~~~~~~
