@@ -304,7 +304,7 @@ OpenSTA reads the project's Liberty of the corner, built in the same CI run, wit
 
 The class boundary chooses a form, not an accuracy: on every net of both lists the pi Tcl form and the detailed RC SPEF under ``dmp_ceff_elmore`` lie within 0.003 of the bound of each other (both reports). A net whose class differs between corners is read by its class at each corner. ``inv_rib`` is wire-dominated at six corners and driver-dominated at the three SS corners (share 0.11 to 0.12).
 
-The threshold is set per driver and corner on a list of its own, ``tests/cases/driver_nets_rule.json``, by ``jiffy-wire bench driver-nets --full --set-rule``, which runs that list as the full run runs the judged one and writes ``jiffywire/read_rule.toml`` (with the command and commit in its first line) and ``doc/reports/driver_nets_rule.txt``. The judged list never sets it. The rule's list holds 15 nets, five per driver, at 22, 32 and 45 nm: stars and forks, branched trees, an H-tree, tapped lines and a hook, with shares from 0.01 to 0.75 and nets on both sides of 0.15 and of every threshold that it set. Its nets were sized with OpenSTA alone (``doc/probes/driver_nets/shares.py``), to pass every limit at every corner. For each driver and corner, its wire-dominated nets are taken in order of share. The threshold is the share of one of them such that ``arnoldi`` holds every net from it up within the bound, or there is none. Of those choices the one with the fewest nets past the bound wins, then the one with the least worst error over the bound, and a tie goes to ``dmp_ceff_elmore``. Each threshold is written rounded down to four decimals. ``arnoldi`` is therefore chosen only where the rule's list shows it within the bound there.
+The threshold is set per driver and corner on a list of its own, ``tests/cases/driver_nets_rule.json``, by ``jiffy-wire bench driver-nets --full --set-rule``, which runs that list as the full run runs the judged one and writes ``jiffywire/read_rule.toml`` (with the command and commit in its first line) and ``doc/reports/driver_nets_rule.txt``. The judged list never sets it. The rule's list holds 15 nets, five per driver, at 22, 32 and 45 nm: stars and forks, branched trees, an H-tree, tapped lines and a hook, with shares from 0.01 to 0.75 and nets on both sides of 0.15 and of every threshold that it set. Its nets were sized with OpenSTA alone (``doc/probes/driver_nets/shares.py``, which checks the limits under ``dmp_ceff_elmore`` at both slews), and the full run's own limit check, under every calculator, then cut ``inv_narrow``'s trunk from 52 to 46 um, whose sinks slewed 324 ps at ss_0p63v_125c with the 250 ps input against INVx1's 320 ps. For each driver and corner, its wire-dominated nets are taken in order of share. The threshold is the share of one of them such that ``arnoldi`` holds every net from it up within the bound, or there is none. Of those choices the one with the fewest nets past the bound wins, then the one with the least worst error over the bound, and a tie goes to ``dmp_ceff_elmore``. Each threshold is written rounded down to four decimals. ``arnoldi`` is therefore chosen only where the rule's list shows it within the bound there.
 
 OpenSTA keeps one delay calculator per process (``sta::set_delay_calculator`` takes only the algorithm, and a switch within a session reuses the first reduction), so the rule picks one calculator per run. A run of one net takes its own read. A design, a path or a script with more than one net is timed under ``dmp_ceff_elmore`` throughout, with each net's pi Tcl form or detailed RC SPEF (``read_rule.design_reads``), and says so. The rule covers INVx1, BUFx8 and NAND2x2. The side-state cells join its list in their fastest and slowest states when they are characterised, and ``signoff/pending`` says so.
 
