@@ -16,7 +16,6 @@ STRONG_WIRE_READ = ("detailed_rc", "arnoldi")
 # OpenSTA keeps one delay calculator per process, so a run with more than
 # one net takes this one for all, with each net in a form valid under it
 DESIGN_CALCULATOR = "dmp_ceff_elmore"
-FORMS = {"dmp_ceff_elmore": ("pi_tcl", "detailed_rc"), "arnoldi": ("detailed_rc",)}
 
 RULE_FILE = "read_rule.toml"
 _KEYS = ("generated", "list", "class_share", "drivers", "corners", "arnoldi_from")
@@ -77,16 +76,13 @@ def choose(rule, driver, corner, share, has_pi=True):
 def design_reads(reads):
     """One calculator for an OpenSTA run of several nets, and each net's
     form under it. A lone net keeps its own read; more than one are timed
-    under DESIGN_CALCULATOR, a net that the rule reads under another
-    calculator in its detailed RC SPEF."""
+    under DESIGN_CALCULATOR, under which both forms are valid, so each net
+    keeps its form (an arnoldi net its detailed RC SPEF)."""
     if not reads:
         raise RuleError("no net to time")
+    forms = {net: form for net, (form, _) in reads.items()}
     if len(reads) == 1:
-        ((net, (form, calculator)),) = reads.items()
-        return calculator, {net: form}
-    forms = {}
-    for net, (form, calculator) in reads.items():
-        forms[net] = form if form in FORMS[DESIGN_CALCULATOR] else "detailed_rc"
+        return next(iter(reads.values()))[1], forms
     return DESIGN_CALCULATOR, forms
 
 
