@@ -4,7 +4,6 @@
 # are compared with the non-intrusive projection of the model's own delay.
 # The factor k of the domain test (statistics.DOMAIN_K) is set from it.
 import copy
-import json
 import sys
 from pathlib import Path
 
@@ -13,11 +12,12 @@ import numpy as np
 from jiffywire import galerkin
 from jiffywire.benches.common import BUNDLED_TREES
 from jiffywire.benches.report import commit
+from jiffywire.json_file import read_json
 from jiffywire.moments import tree_moments
 from jiffywire.statistics import (DELAY_POINTS, DOMAIN_K, Variation, model_delay_projection,
                                   settled_form_moments)
 from jiffywire.technology import technology
-from jiffywire.tree import parse_tree
+from jiffywire.tree import TreeError, parse_tree
 
 # the Monte Carlo bounds on mean and sigma
 MEAN_BOUND_PCT = 7.5
@@ -150,7 +150,7 @@ def main(out=Path("doc/reports/statistical_domain.txt"), cases=Path("tests/cases
              ""]
     summary, failing_q, passing_q, spreads = [], [], [], []
     for name in BUNDLED_TREES:
-        data = json.loads((cases / f"{name}.json").read_text())
+        data = read_json(cases / f"{name}.json", TreeError)
         for node_nm in data["technologies"]:
             tech = technology(node_nm)
             for segment, centre in crossings(data, tech):

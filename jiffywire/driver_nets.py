@@ -2,9 +2,10 @@ import math
 import re
 from dataclasses import dataclass
 
+from jiffywire.json_file import read_json
 from jiffywire.moments import build_ladder
 from jiffywire.technology import technology
-from jiffywire.tree import Tree, TreeError, parse_tree, read_json
+from jiffywire.tree import Tree, TreeError, parse_tree
 
 NET_CLASSES = ("driver", "wire")
 
@@ -124,10 +125,6 @@ def _net(path, index, data, cells, seen, role):
     if len(tree.technologies) != 1:
         _fail(path, record, "tree must list exactly one technology, got "
                             + ", ".join(f"{node} nm" for node in tree.technologies))
-    doubled = sorted({sink for sink in tree.sinks if tree.sinks.count(sink) > 1})
-    if doubled:
-        _fail(path, record, "sink " + ", ".join(f"'{sink}'" for sink in doubled)
-                            + " named twice, which would count its pin twice")
 
     return DriverNet(name, driver, net_class, ci, tree, tree.technologies[0])
 

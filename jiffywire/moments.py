@@ -12,6 +12,8 @@ from jiffywire.technology import with_width
 # sections of a whole ladder, whatever the tree; past it no moment pass
 # runs and no deck is written, which bounds ngspice's memory and time
 MAX_LADDER_SECTIONS = 1 << 15
+# sections per piece of the moment pass's first ladder
+START_SECTIONS = 8
 
 
 class ConvergenceError(RuntimeError):
@@ -26,8 +28,9 @@ def check_ladder_size(tree, sections):
     pieces = tree.graph.number_of_edges()
     if pieces * sections > MAX_LADDER_SECTIONS:
         raise LadderSizeError(
-            f"tree '{tree.name}': {sections} sections per piece on {pieces} pieces make "
-            f"{pieces * sections}, past the ladder limit of {MAX_LADDER_SECTIONS} sections")
+            f"{tree.source}: tree '{tree.name}': {sections} sections per piece on {pieces} "
+            f"pieces make {pieces * sections}, past the ladder limit of {MAX_LADDER_SECTIONS} "
+            "sections")
 
 
 @dataclass
@@ -163,7 +166,8 @@ def ladder_moments(ladder, product=np.multiply):
     return m1, m2, inductive, (y1, y2, y3)
 
 
-def tree_moments(tree, tech, start_sections=8, max_sections=1 << 16, tolerance=1e-4, loads=None):
+def tree_moments(tree, tech, start_sections=START_SECTIONS, max_sections=1 << 16, tolerance=1e-4,
+                 loads=None):
     """Doubles the sections per piece until m1 moves less than
     `tolerance` of m1 and b2 = m1^2 - m2 less than `tolerance` of m1^2
     at every tree node. `loads` as for build_ladder."""

@@ -1,11 +1,11 @@
-import json
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import networkx as nx
 
+from jiffywire.json_file import read_json
+from jiffywire.moments import START_SECTIONS, LadderSizeError, check_ladder_size
 from jiffywire.technology import NODES, technology
 
 # bounds of every length and width, in um and in multiples of the node's
@@ -49,6 +49,7 @@ class Tree:
     segments: tuple
     sinks: tuple
     graph: nx.DiGraph
+    source: str = "<tree>"
 
     def nodes(self):
         """Every node but the root, parents before children."""
@@ -198,30 +199,26 @@ def parse_tree(data, source="<tree>"):
 
     if not isinstance(data["sinks"], list) or not data["sinks"]:
         _fail(source, "tree", "'sinks' must be a non-empty list of node names")
+    listed = set()
     for sink in data["sinks"]:
         if sink == root:
             _fail(source, f"sink {sink!r}", "is the root, the driving point, which can't be a sink")
         if not isinstance(sink, str) or sink not in graph:
             _fail(source, f"sink {sink!r}", "unknown node")
+        if sink in listed:
+            _fail(source, f"sink {sink!r}", "named twice in 'sinks', which would load it twice")
+        listed.add(sink)
 
-    return Tree(name, root, technologies, tuple(segments), tuple(data["sinks"]), graph)
+    tree = Tree(name, root, technologies, tuple(segments), tuple(data["sinks"]), graph, source)
 
-
-def read_json(path, error=TreeError):
-    """The JSON value of a file; a file that can't be read, is not UTF-8
-    or is not JSON raises `error` with one line that names it."""
+    # the coarsest ladder of the moment pass must fit, so that a tree too
+    # big for any run stops here rather than after a library is built
     try:
-        text = Path(path).read_text()
-    except OSError as failure:
-        raise error(f"{path}: cannot read: {failure.strerror}") from None
-    except UnicodeDecodeError:
-        raise error(f"{path}: cannot read: not UTF-8 text") from None
-    try:
-        return json.loads(text)
-    except json.JSONDecodeError as failure:
-        raise error(f"{path}: invalid JSON at line {failure.lineno} column {failure.colno}: "
-                    f"{failure.msg}") from None
+        check_ladder_size(tree, START_SECTIONS)
+    except LadderSizeError as error:
+        raise TreeError(str(error)) from None
+    return tree
 
 
 def load_tree(path):
-    return parse_tree(read_json(path), str(path))
+    return parse_tree(read_json(path, TreeError), str(path))

@@ -67,7 +67,7 @@ def test_branches():
     ("unknown_driver", r"net inv_fork: unknown cell INVx2_ASAP7_75t_R as driver"),
     ("unknown_sink_cell", r"key sink_cell: unknown cell BUFx2_ASAP7_75t_R as sink_cell"),
     ("unknown_sink", r"net inv_fork: sink 'far_end': unknown node"),
-    ("twice_sink", r"net inv_fork: sink 'east_end' named twice"),
+    ("twice_sink", r"net inv_fork: sink 'east_end': named twice"),
     ("duplicate_name", r"net inv_fork: name used twice, first by net #1"),
     ("tree_name", r"net inv_fork: tree is named 'fork', not after its net"),
     ("two_technologies", r"net inv_fork: tree must list exactly one technology, got 22 nm, 45 nm"),

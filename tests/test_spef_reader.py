@@ -299,9 +299,12 @@ def test_numbered_node_past_the_writer_s_pass(tmp_path):
 
 
 def test_other_delimiter_names_numbered_nodes(tmp_path):
-    text = written().replace("*DELIMITER :", "*DELIMITER .").replace("tiny:", "tiny.")
+    # the pins take the new delimiter too, since ':' is then a special character
+    header, body = written().split("*D_NET", 1)
+    text = header.replace("*DELIMITER :", "*DELIMITER .") + "*D_NET" + body.replace(":", ".")
     net = read_text(tmp_path, text)["tiny"]
     assert any(a == "tiny.1" for a, _ in net.capacitors)
+    assert set(net.pins) == {"drv.Y", "load_mid.A", "load_e.A"}
     check_elements(net)
 
 

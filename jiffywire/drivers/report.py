@@ -1,9 +1,9 @@
 import csv
-import json
 import statistics
 from pathlib import Path
 
 from jiffywire.drivers.midpoints import bound_share
+from jiffywire.json_file import read_json
 
 
 class ReportError(ValueError):
@@ -14,10 +14,7 @@ def _load(path):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"no signoff report {path}")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path}: {error}") from None
+    return read_json(path, ReportError)
 
 
 def arc_errors(report):

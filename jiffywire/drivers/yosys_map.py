@@ -1,5 +1,4 @@
 import argparse
-import json
 import os
 import re
 import shutil
@@ -8,6 +7,8 @@ import sys
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from jiffywire.json_file import read_json
 
 RUN_LIMIT = 300
 SAT_LIMIT = 60
@@ -151,7 +152,8 @@ def check_cells(netlist, liberty, work):
     _yosys("cells", f"read_verilog {_quoted(netlist)}\nproc\n"
                     f"write_json {_quoted(listing)}\n", work, liberty)
     try:
-        modules = json.loads(listing.read_text())["modules"]
+        modules = read_json(listing, lambda message: MapError(f"{liberty}: cell listing "
+                                                              f"{message}"))["modules"]
         used = Counter(cell["type"] for module in modules.values()
                        for cell in module.get("cells", {}).values())
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:

@@ -9,6 +9,7 @@ import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from jiffywire.json_file import read_json
 from jiffywire.spice import measure
 
 SPICEINIT = "set num_threads=1\n"
@@ -105,7 +106,7 @@ class Cache:
         path = self.folder / f"{key}.json"
         if not path.is_file():
             return None
-        return json.loads(path.read_text())
+        return read_json(path, SpiceError)
 
     def put(self, key, values):
         self.folder.mkdir(parents=True, exist_ok=True)
