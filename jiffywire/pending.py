@@ -8,7 +8,9 @@ _KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[^\s:]+){1,2}$")
 
 
 class PendingError(ValueError):
-    pass
+    """The pending list or a configuration cannot be read, or a row is not
+    in its form. A row that reads but disagrees with a measurement is not
+    raised: the benches report it among their pending list problems."""
 
 
 @dataclass(frozen=True)
@@ -23,10 +25,17 @@ def read_pending(path):
     lines and lines starting with '#' are skipped; anything else that is
     not a row is an error."""
     path = Path(path)
-    if not path.is_file():
-        raise PendingError(f"{path}: no pending list")
+    try:
+        content = path.read_bytes().decode()
+    except FileNotFoundError:
+        raise PendingError(f"{path}: no pending list") from None
+    except OSError as error:
+        raise PendingError(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        line = error.object[:error.start].count(b"\n") + 1
+        raise PendingError(f"{path}:{line}: not UTF-8 text") from None
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(content.splitlines(), 1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
@@ -58,9 +67,29 @@ def node_rows(rows, name, check):
 
 def _read_toml(path):
     try:
-        return tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        return tomllib.loads(Path(path).read_bytes().decode())
+    except OSError as error:
+        raise PendingError(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        line = error.object[:error.start].count(b"\n") + 1
+        raise PendingError(f"{path}:{line}: cannot read: not UTF-8 text") from None
+    except tomllib.TOMLDecodeError as error:
         raise PendingError(f"{path}: cannot read: {error}") from None
+
+
+SHAPES = (("name", str, "a name"), ("kind", str, "a name"), ("models", dict, "a [models] table"),
+          ("spec", list, "a list of [[spec]] tables"))
+
+
+def _shaped(path, data):
+    """Stops on a key that guarded_rows reads whose value has the wrong type."""
+    for key, kind, text in SHAPES:
+        if key in data and not isinstance(data[key], kind):
+            raise PendingError(f"{path}: {key} = {data[key]!r} is not {text}")
+    for index, spec in enumerate(data.get("spec", []), 1):
+        if not isinstance(spec, dict) or not isinstance(spec.get("name"), str) or not spec["name"]:
+            raise PendingError(f"{path}: [[spec]] #{index} has no name")
+    return data
 
 
 # signoff's accuracy checks of a written Liberty (models page): a miss
@@ -74,14 +103,18 @@ def guarded_rows(configuration_path):
     checks of its Liberty, if it writes one. Every one of them bounds an
     error against ngspice or guards this list, so none may stand in it."""
     path = Path(configuration_path)
-    data = _read_toml(path)
+    data = _shaped(path, _read_toml(path))
     parts = [data]
 
     # include paths are relative to the project root, the folder above signoff/
     root = path.resolve().parent.parent
     included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        parts.append(_read_toml(root / name))
+    included = [included] if isinstance(included, str) else included
+    if not isinstance(included, list) or not all(isinstance(item, str) and item
+                                                 for item in included):
+        raise PendingError(f"{path}: include = {included!r} is not a list of paths")
+    for name in included:
+        parts.append(_shaped(root / name, _read_toml(root / name)))
 
     specs = [spec["name"] for part in parts for spec in part.get("spec", [])]
     kinds = {part["kind"] for part in parts if "kind" in part}

@@ -81,13 +81,21 @@ def load_corners(path=DEFAULT):
             data = tomllib.load(stream)
     except FileNotFoundError:
         raise CornerError(f"{path}: no such corner table") from None
+    except OSError as error:
+        raise CornerError(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        line = error.object[:error.start].count(b"\n") + 1
+        raise CornerError(f"{path}:{line}: not UTF-8 text") from None
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: {error}") from None
     unknown = sorted(set(data) - {"corner"})
     if unknown:
         raise CornerError(f"{path}: unknown key {', '.join(unknown)}; the table holds [[corner]] only")
     tables = data.get("corner")
-    if not isinstance(tables, list) or not tables:
+    if tables is not None and not isinstance(tables, list):
+        raise CornerError(f"{path}: corner = {tables!r} is not a list of [[corner]] "
+                          "tables")
+    if not tables:
         raise CornerError(f"{path}: no [[corner]] table")
     corners, seen = [], set()
     for index, table in enumerate(tables):

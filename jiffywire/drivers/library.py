@@ -31,29 +31,44 @@ def configuration_cells(path):
     data = _read_toml(path)
     included = data.get("include", [])
     included = [included] if isinstance(included, str) else included
+    if not isinstance(included, list) or not all(isinstance(item, str) and item
+                                                 for item in included):
+        raise LibraryError(f"{path}: include = {included!r} is not a list of paths")
     names = _corner_names(path, data)
     for other in included:
         names += _corner_names(other, _read_toml(other))
-    cells = data.get("library", {}).get("cells")
+
+    section = data.get("library", {})
+    if not isinstance(section, dict):
+        raise LibraryError(f"{path}: library = {section!r} is not a [library] table")
+    cells = section.get("cells")
     if not cells or not names:
         raise LibraryError(f"{path}: no [library] cells or no corners")
-    if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
+    if not isinstance(cells, list) or not all(isinstance(cell, str) and cell for cell in cells):
         raise LibraryError(f"{path}: [library] cells must be a list of cell names")
     return cells, names
 
 
 def _read_toml(path):
     try:
-        return tomllib.loads(Path(path).read_text())
+        text = Path(path).read_bytes().decode()
     except OSError as error:
         raise LibraryError(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        line = error.object[:error.start].count(b"\n") + 1
+        raise LibraryError(f"{path}:{line}: not UTF-8 text") from None
+    try:
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise LibraryError(f"{path}: not TOML: {error}") from None
 
 
 def _corner_names(path, data):
+    tables = data.get("corner", [])
+    if not isinstance(tables, list):
+        raise LibraryError(f"{path}: corner = {tables!r} is not a list of [[corner]] tables")
     names = []
-    for index, corner in enumerate(data.get("corner", []), 1):
+    for index, corner in enumerate(tables, 1):
         name = corner.get("name") if isinstance(corner, dict) else None
         if not isinstance(name, str) or not name:
             raise LibraryError(f"{path}: [[corner]] #{index} has no name")
