@@ -2,10 +2,10 @@ import datetime
 import shutil
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from jiffywire import __version__
+from jiffywire import __version__, read_rule
 from jiffywire.drivers import kit as kits
 from jiffywire.drivers import lef, library
 from jiffywire.drivers.liberty_header import read_pin_capacitance
@@ -15,6 +15,7 @@ from jiffywire.spef_reader import read_detailed, spice_elements
 from jiffywire.spice.decks import pin_loads, playback_deck, tree_playback_deck
 from jiffywire.spice.measure import spice_name
 from jiffywire.spice.runner import run_decks, worker_count
+from jiffywire.sta import ready
 from jiffywire.sta.reading import ReadingCase, StaError, check_reading, pi_total_bounds
 from jiffywire.writers.netlist import tree_netlist, write_verilog
 from jiffywire.writers.pi import pi_subcircuit, pi_tcl
@@ -29,7 +30,8 @@ SPEF_BOUND_PCT, SPEF_FLOOR_PS = 0.1, 0.01
 # RC SPEF, which OpenSTA reduces by the same three moments
 TCL_BOUND_PCT = 1.0
 
-# input slew of every OpenSTA run, between the kit grid's 20 and 40 ps
+# input slew of every OpenSTA run unless `write --slew` gives another,
+# between the kit grid's 20 and 40 ps
 STA_SLEW_PS = 30.0
 DEFAULT_CORNER = "tt_0p70v_25c"
 
@@ -64,6 +66,7 @@ class NetModels:
     pins: dict
     pi: object = None
     pi_error: str = ""
+    slew_ps: float = STA_SLEW_PS
 
     @property
     def label(self):
@@ -87,7 +90,11 @@ class NetModels:
             module=netlist.module, expected=frozenset(netlist.unwired_drivers()),
             written=frozenset({"/".join(netlist.driver)}), input_pin=(driver.name, input_pin),
             driver_pin=netlist.driver, load_pins=tuple(netlist.loads.values()),
-            pi_low_ff=low, pi_high_ff=high, slew_ps=STA_SLEW_PS)
+            pi_low_ff=low, pi_high_ff=high, slew_ps=self.slew_ps)
+
+    @property
+    def driver_cell(self):
+        return self.netlist.instances[0].cell
 
 
 def cell_pins(kit, cell):
@@ -103,7 +110,7 @@ def load_pin_capacitances(liberty, netlist):
     return {sink: found[cells[instance], pin] for sink, (instance, pin) in netlist.loads.items()}
 
 
-def net_models(tree, tech, netlist, liberty, corner):
+def net_models(tree, tech, netlist, liberty, corner, slew_ps=STA_SLEW_PS):
     pins = load_pin_capacitances(liberty, netlist)
     loads = {sink: pin.capacitance for sink, pin in pins.items()}
     moments = tree_moments(tree, tech)
@@ -113,7 +120,8 @@ def net_models(tree, tech, netlist, liberty, corner):
         tree=tree, tech=tech, netlist=netlist, sections=moments.sections,
         ladder=build_ladder(tree, tech, moments.sections), admittance=admittance,
         total_resistance=total_resistance(tree, tech),
-        elmore={sink: -loaded.m1[sink] for sink in tree.sinks}, corner=corner, pins=pins)
+        elmore={sink: -loaded.m1[sink] for sink in tree.sinks}, corner=corner, pins=pins,
+        slew_ps=slew_ps)
     pi = pi_model(admittance.y1, admittance.y2, admittance.y3)
     try:
         models.pi = check_pi(pi, models.total_resistance, models.label)
@@ -130,6 +138,8 @@ class NetFiles:
     reduced: Path = None
     pi: Path = None
     tcl: Path = None
+    liberty: Path = None
+    script: Path = None
 
     def remove_reduced(self):
         for path in (self.reduced, self.pi, self.tcl):
@@ -143,7 +153,8 @@ class NetFiles:
             return None if path is None else folder / path.name
         return NetFiles(folder, under(self.verilog),
                         {form: under(path) for form, path in self.spef.items()},
-                        under(self.reduced), under(self.pi), under(self.tcl))
+                        under(self.reduced), under(self.pi), under(self.tcl),
+                        under(self.liberty), under(self.script))
 
     def sta_forms(self):
         """The files that OpenSTA is given, by form: the detailed RC SPEF,
@@ -312,6 +323,9 @@ class NetResult:
     tcl: list = field(default_factory=list)
     summary: list = field(default_factory=list)
     problems: list = field(default_factory=list)
+    chosen: object = None
+    ready: object = None
+    ready_problems: list = field(default_factory=list)
 
     @property
     def pi_missed(self):
@@ -323,20 +337,24 @@ class NetResult:
         return self.reads["detailed_rc"].violations if "detailed_rc" in self.reads else []
 
 
-def output_folders(build, module):
-    """Where a net's files go: the folder of a net whose every check
-    passed, and the one that holds the files of a failed or stopped run."""
-    nets = Path(build) / "nets"
-    return nets / module, nets / f"{module}.failed"
+def output_folders(build, module, driver, corner):
+    """Where the files of one net, driver and corner go: the folder of a
+    set whose every check passed, and the one that holds the files of a
+    failed or stopped run. Sets of other drivers and corners of the same
+    module stand beside them."""
+    base = Path(build) / "nets" / module / driver
+    return base / corner, base / f"{corner}.failed"
 
 
-def _clear(build, module):
-    """Takes away an earlier run's output of the module, good or failed,
-    and any staging folder that a killed run left, before anything is
-    written, so that no file of an earlier run stands beside a later one."""
-    for folder in output_folders(build, module):
+def _clear(build, module, driver, corner):
+    """Takes away an earlier run's set of the same module, driver and
+    corner, good or failed, and any staging folder that a killed run left,
+    before anything is written, so that no file of an earlier run stands
+    beside a later one."""
+    good, failed = output_folders(build, module, driver, corner)
+    for folder in (good, failed):
         shutil.rmtree(folder, ignore_errors=True)
-    for staging in (Path(build) / "nets").glob(f"{module}.partial.*"):
+    for staging in good.parent.glob(f"{corner}.partial.*"):
         shutil.rmtree(staging, ignore_errors=True)
 
 
@@ -352,41 +370,44 @@ def _settle(files, destination, reasons):
 
 
 def process_nets(pairs, kit, driver, load, build, command, commit, corner=DEFAULT_CORNER,
-                 progress=None):
+                 progress=None, slew_ps=STA_SLEW_PS):
     """Writes every (tree, technology) net with the pin capacitances of the
     project's Liberty at `corner`, plays the written models back against
     the full tree in ngspice, withdraws the reduced models of a net whose
-    pi misses, and has OpenSTA read and time what is left. Each net is
-    written into a staging folder, build/nets/MODULE.partial.*, and moved
-    to build/nets/MODULE only once every check has passed; a net that
-    fails, or a run that stops, leaves its files in MODULE.failed."""
+    pi misses, has OpenSTA read and time what is left, and writes the
+    ready script of the read that the read rule chooses. Each set is
+    written into a staging folder, build/nets/MODULE/DRIVER/CORNER.partial.*,
+    and moved to build/nets/MODULE/DRIVER/CORNER only once every check has
+    passed; a set that fails, or a run that stops, leaves its files in
+    CORNER.failed."""
     pins = (driver, cell_pins(kit, driver), load, cell_pins(kit, load))
     netlists = [tree_netlist(tree, tech.node_nm, *pins) for tree, tech in pairs]
+    rule = read_rule.load_rule()
     liberty = library.ensure_library([driver, load], corner, build, progress)
-    models = [net_models(tree, tech, netlist, liberty, corner)
+    models = [net_models(tree, tech, netlist, liberty, corner, slew_ps)
               for (tree, tech), netlist in zip(pairs, netlists)]
 
-    nets = Path(build) / "nets"
-    nets.mkdir(parents=True, exist_ok=True)
     for m in models:
-        _clear(build, m.netlist.module)
+        _clear(build, m.netlist.module, driver, corner)
     files = []
     try:
         for m in models:
-            staging = Path(tempfile.mkdtemp(prefix=f"{m.netlist.module}.partial.", dir=nets))
+            parent = output_folders(build, m.netlist.module, driver, corner)[0].parent
+            parent.mkdir(parents=True, exist_ok=True)
+            staging = Path(tempfile.mkdtemp(prefix=f"{corner}.partial.", dir=parent))
             files.append(NetFiles(staging, None))
             files[-1] = write_files(m, staging, command, commit)
-        results, decks, fresh = _check_nets(models, files, build, liberty)
+        results, decks, fresh = _check_nets(models, files, build, liberty, rule, command, commit)
     except BaseException as error:
         reason = f"stopped before every check had run: {type(error).__name__}" + (
             f": {error}" if str(error) else "")
         for m, f in zip(models, files):
-            _settle(f, output_folders(build, m.netlist.module)[1], [reason])
+            _settle(f, output_folders(build, m.netlist.module, driver, corner)[1], [reason])
         raise
 
     for result in results:
         _, result.problems = write_summary(result)
-        good, failed = output_folders(build, result.models.netlist.module)
+        good, failed = output_folders(build, result.models.netlist.module, driver, corner)
         result.files = _settle(result.files, failed if result.problems else good,
                                result.problems)
         result.summary, _ = write_summary(result)
@@ -395,7 +416,7 @@ def process_nets(pairs, kit, driver, load, build, command, commit, corner=DEFAUL
     return results, decks, fresh
 
 
-def _check_nets(models, files, build, liberty):
+def _check_nets(models, files, build, liberty, rule, command, commit):
     decks, where = [], []
     for index, (m, f) in enumerate(zip(models, files)):
         for form, inductance in FORMS.items():
@@ -426,7 +447,113 @@ def _check_nets(models, files, build, liberty):
     for result, read in zip(results, reads):
         result.reads = read
         result.tcl = tcl_comparisons(result.models, read)
+    with ThreadPoolExecutor(max_workers=worker_count(len(results))) as pool:
+        list(pool.map(lambda r: ready_check(r, liberty, rule, build, command, commit), results))
     return results, len(decks), fresh
+
+
+def wire_share(reading, netlist, label):
+    """The largest share of a sink's arrival that lies after the driver's
+    output pin, over sinks, edges, min and max, in one OpenSTA reading."""
+    driver = "/".join(netlist.driver)
+    if driver not in reading.arrivals:
+        raise StaError(f"{label}: OpenSTA gave no arrival at {driver}")
+    shares = []
+    for instance, pin in netlist.loads.values():
+        name = f"{instance}/{pin}"
+        if name not in reading.arrivals:
+            raise StaError(f"{label}: OpenSTA gave no arrival at {name}")
+        for key, value in reading.arrivals[name].items():
+            if value <= 0:
+                raise StaError(f"{label}: arrival {value} ps at {name}")
+            shares.append((value - reading.arrivals[driver][key]) / value)
+    return max(shares)
+
+
+@dataclass
+class ChosenRead:
+    """The read rule's choice for one net at its corner. `threshold` is the
+    share from which arnoldi reads a wire-dominated net of the driver at
+    the corner: None where the rule sets none, and `in_rule` is False where
+    the rule's list holds neither."""
+    share: float
+    form: str
+    calculator: str
+    threshold: float = None
+    in_rule: bool = True
+    reading: object = None
+
+    def text(self, files):
+        if not self.in_rule:
+            where = "the read rule was not set for this driver and corner, so arnoldi is not chosen"
+        elif self.threshold is None:
+            where = "the read rule reads no net of this driver and corner under arnoldi"
+        else:
+            where = f"arnoldi from a share of {self.threshold:g} for this driver and corner"
+        return (f"wire share {self.share:.3f} of a sink's arrival, {read_rule.net_class(self.share)}-"
+                f"dominated from {read_rule.CLASS_SHARE:g} ({where}), so OpenSTA reads "
+                f"{files.sta_forms()[self.form].name} under {self.calculator}")
+
+
+def choose_read(models, reading, rule, has_pi):
+    share = wire_share(reading, models.netlist, f"net {models.label}")
+    driver, corner = models.driver_cell, models.corner
+    if driver in rule.drivers and corner in rule.corners:
+        form, calculator = read_rule.choose(rule, driver, corner, share, has_pi)
+        return ChosenRead(share, form, calculator, rule.threshold(driver, corner))
+    form, calculator = read_rule.class_read(share, has_pi)
+    return ChosenRead(share, form, calculator, in_rule=False)
+
+
+def ready_case(models, files, chosen):
+    netlist = models.netlist
+    return ready.ReadyCase(
+        module=netlist.module, corner=models.corner, liberty=files.liberty.name,
+        verilog=files.verilog.name, parasitics=files.sta_forms()[chosen.form].name,
+        calculator=chosen.calculator, slew_ps=models.slew_ps, driver_pin=netlist.driver,
+        sinks=dict(netlist.loads))
+
+
+def ready_check(result, liberty, rule, build, command, commit):
+    """Chooses the net's read at its corner from the detailed RC SPEF's
+    reading, has OpenSTA read that form under that calculator (a run of its
+    own where the reading check did not run it), and writes and runs the
+    ready script: the corner's Liberty, the Verilog and the chosen
+    parasitics, whose arrivals must equal the reading check's."""
+    m, f = result.models, result.files
+    reading = result.reads.get("detailed_rc")
+    if reading is None or not reading.whole:
+        result.ready_problems.append("no read chosen and no ready script written, because "
+                                     "OpenSTA's reading of the detailed RC SPEF failed")
+        return
+    try:
+        chosen = choose_read(m, reading, rule, "pi_tcl" in f.sta_forms())
+    except (StaError, read_rule.RuleError) as error:
+        result.ready_problems.append(f"no read chosen and no ready script written: {error}")
+        return
+    result.chosen = chosen
+    if chosen.calculator == "dmp_ceff_elmore":
+        chosen.reading = result.reads[chosen.form]
+    else:
+        path = f.sta_forms()[chosen.form]
+        case = replace(m.reading_case(), calculator=chosen.calculator)
+        chosen.reading = check_reading([liberty], f.verilog, path,
+                                       f.folder / "sta" / chosen.calculator, case)
+        if not chosen.reading.whole:
+            result.ready_problems.append(f"OpenSTA with {path.name} under {chosen.calculator}: "
+                                         + "; ".join(chosen.reading.problems))
+            return
+
+    f.liberty = f.folder / Path(liberty).name
+    shutil.copyfile(liberty, f.liberty)
+    f.script = f.folder / f"{m.netlist.module}.{m.corner}.sta.tcl"
+    case = ready_case(m, f, chosen)
+    f.script.write_text(ready.script(case, [
+        f"generated by {command} at commit {commit}",
+        f"net {m.netlist.net} (tree {m.tree.name} at {m.tech.node_nm} nm) behind "
+        f"{m.driver_cell} at {m.corner}: " + chosen.text(f),
+        f"run as: sta -no_init -exit {f.script.name}, from any folder"]))
+    result.ready = ready.run_ready(f.script, case, chosen.reading.arrivals, build)
 
 
 def write_summary(result):
@@ -435,8 +562,9 @@ def write_summary(result):
     problems names each check that failed."""
     m, f = result.models, result.files
     problems = []
-    lines = [f"jiffy-wire write: tree {m.tree.name} at {m.tech.node_nm} nm into {f.folder}",
-             f"  {f.verilog.name}"]
+    lines = [f"jiffy-wire write: tree {m.tree.name} at {m.tech.node_nm} nm, driver "
+             f"{m.driver_cell}, loads {m.netlist.instances[-1].cell}, corner {m.corner}, into "
+             f"{f.folder}", f"  {f.verilog.name}"]
     for form in FORMS:
         comparisons = [c for c in result.spef if c.what == f"{form} delay"]
         worst = max(comparisons, key=lambda c: abs(c.error_pct))
@@ -476,7 +604,7 @@ def write_summary(result):
         worst = max(result.tcl, key=lambda c: abs(c.error_pct))
         missed = not tcl_passes(result.tcl)
         lines.append(f"  {f.tcl.name} against {f.spef['detailed_rc'].name} in OpenSTA "
-                     f"(dmp_ceff_elmore, {STA_SLEW_PS:g} ps input slew): worst arrival "
+                     f"(dmp_ceff_elmore, {m.slew_ps:g} ps input slew): worst arrival "
                      f"{worst.error_pct:+.4f}% at {worst.where}, "
                      + ("past" if missed else "within") + f" {TCL_BOUND_PCT:g}%")
         if missed:
@@ -487,4 +615,30 @@ def write_summary(result):
         lines += [f"    {violation.text()}" for violation in result.violations]
     elif "detailed_rc" in result.reads:
         lines.append(f"  limits at {m.corner}: no max_capacitance or max_transition violated")
+    lines += ready_lines(result, problems)
     return lines, problems
+
+
+def ready_lines(result, problems):
+    """The read rule's choice and the ready script's run, with each of
+    their failures added to `problems`."""
+    m, f, chosen = result.models, result.files, result.chosen
+    lines = [f"  {problem}" for problem in result.ready_problems]
+    problems += result.ready_problems
+    if chosen is not None:
+        lines.insert(0, f"  read rule at {m.corner}: " + chosen.text(f))
+        if chosen.calculator != "dmp_ceff_elmore" and chosen.reading.whole:
+            lines.append(f"  OpenSTA used {f.sta_forms()[chosen.form].name} whole under "
+                         f"{chosen.calculator}: a wire delay at every load on both edges, at "
+                         "min and max")
+    if result.ready is not None:
+        if result.ready.problems:
+            lines.append(f"  {f.script.name} in OpenSTA: " + "; ".join(result.ready.problems))
+            problems.append(lines[-1].strip())
+        else:
+            lines.append(f"  {f.script.name}: reads {f.liberty.name}, {f.verilog.name} and "
+                         f"{f.sta_forms()[chosen.form].name} under {chosen.calculator} at "
+                         f"{m.slew_ps:g} ps input slew; run in OpenSTA from the build folder with no "
+                         "warning, every arrival equal to the reading check's within "
+                         f"{ready.ROUNDING_PS:g} ps")
+    return lines

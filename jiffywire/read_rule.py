@@ -65,7 +65,12 @@ def choose(rule, driver, corner, share, has_pi=True):
     before any transistor run."""
     if not math.isfinite(share) or share < 0:
         raise RuleError(f"wire share {share!r} of a {driver} net at {corner} is not a share")
-    threshold = rule.threshold(driver, corner)
+    return class_read(share, has_pi, rule.threshold(driver, corner))
+
+
+def class_read(share, has_pi=True, threshold=None):
+    """The read of a net's class, with arnoldi from `threshold` where one
+    is set."""
     if net_class(share) == "driver":
         return DRIVER_READ if has_pi else WIRE_READ
     if threshold is not None and share >= threshold:

@@ -155,7 +155,7 @@ def write(build, tree, node_nm, capsys):
 def test_write_a_tree_file(liberty_build, capsys):
     status, out = write(liberty_build, "fork", 45, capsys)
     assert status == 0
-    folder = liberty_build / "nets" / "fork_45nm"
+    folder = liberty_build / "nets" / "fork_45nm" / CELLS[1] / "tt_0p70v_25c"
     names = ["fork_45nm.v", "fork_45nm.detailed.spef", "fork_45nm.detailed_rc.spef",
              "fork_45nm.reduced.spef", "fork_45nm_pi.sp", "fork_45nm.tt_0p70v_25c.pi.tcl",
              "fork_45nm.summary.txt"]
@@ -163,7 +163,8 @@ def test_write_a_tree_file(liberty_build, capsys):
 
     # the Liberty was there already, so only the summary is printed
     assert (folder / "fork_45nm.summary.txt").read_text() == out
-    assert out.startswith("jiffy-wire write: tree fork at 45 nm into ")
+    assert out.startswith(f"jiffy-wire write: tree fork at 45 nm, driver {CELLS[1]}, loads "
+                          f"{CELLS[3]}, corner tt_0p70v_25c, into {folder}\n")
     for line in ("  OpenSTA used fork_45nm.detailed_rc.spef whole: ",
                  "  OpenSTA used fork_45nm.tt_0p70v_25c.pi.tcl whole: "):
         assert line in out
@@ -185,8 +186,9 @@ def test_write_withholds_a_pi_model_that_misses(liberty_build, capsys):
     assert status == 1
     assert "no reduced SPEF or pi model: at the driving point the pi model is -10.818% in delay" in out
     # a withheld model is a failed check, so the files stand under the failed name
-    assert not (liberty_build / "nets" / "line_22nm").exists()
-    folder = liberty_build / "nets" / "line_22nm.failed"
+    driver = liberty_build / "nets" / "line_22nm" / CELLS[1]
+    assert not (driver / "tt_0p70v_25c").exists()
+    folder = driver / "tt_0p70v_25c.failed"
     assert (folder / "line_22nm.detailed.spef").is_file()
     assert (folder / "line_22nm.summary.txt").read_text() == out
     assert "no reduced SPEF or pi model: at the driving point" in (folder / "FAILED.txt").read_text()

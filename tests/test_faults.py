@@ -15,7 +15,7 @@ def test_every_patch_is_a_fault_entry():
     config = tomllib.loads((ROOT / "signoff" / "wires.toml").read_text())
     listed = {entry["patch"] for entry in config["fault"]}
     assert {f"tests/faults/{p.name}" for p in FAULTS} == listed
-    assert len(FAULTS) == 9
+    assert len(FAULTS) == 10
 
 
 @pytest.mark.parametrize("patch", FAULTS, ids=lambda p: p.stem)

@@ -13,10 +13,17 @@ WRITE = ["write", str(CASES / "branch.json"), "--technology", "45", "--driver", 
 NAMES = ["branch_45nm.v", "branch_45nm.detailed.spef", "branch_45nm.detailed_rc.spef",
          "branch_45nm.reduced.spef", "branch_45nm_pi.sp", "branch_45nm.tt_0p70v_25c.pi.tcl",
          "branch_45nm.summary.txt"]
+# written once the read is chosen, after every other check
+READY = ["jiffywire_asap7_tt_0p70v_25c.lib", "branch_45nm.tt_0p70v_25c.sta.tcl"]
 
 
-def folders(build):
-    return sorted(path.name for path in (build / "nets").iterdir())
+def sets(build):
+    """The folders under the module's driver, one per corner and state."""
+    return sorted(path.name for path in (build / "nets" / "branch_45nm" / INV).iterdir())
+
+
+def corner_folder(build, state=""):
+    return build / "nets" / "branch_45nm" / INV / f"tt_0p70v_25c{state}"
 
 
 def stop_after_the_verilog(monkeypatch):
@@ -30,8 +37,8 @@ def test_run_stopped_after_the_first_file_leaves_nothing_under_the_module(
     stop_after_the_verilog(monkeypatch)
     with pytest.raises(KeyboardInterrupt):
         main(["--build", str(liberty_build)] + WRITE)
-    assert folders(liberty_build) == ["branch_45nm.failed"]
-    failed = liberty_build / "nets" / "branch_45nm.failed"
+    assert sets(liberty_build) == ["tt_0p70v_25c.failed"]
+    failed = corner_folder(liberty_build, ".failed")
     assert sorted(path.name for path in failed.iterdir()) == ["FAILED.txt", "branch_45nm.v"]
     assert "stopped before every check had run: KeyboardInterrupt" in (
         failed / "FAILED.txt").read_text()
@@ -39,9 +46,9 @@ def test_run_stopped_after_the_first_file_leaves_nothing_under_the_module(
 
 def test_failed_run_takes_away_an_earlier_good_output(liberty_build, monkeypatch, capsys):
     assert main(["--build", str(liberty_build)] + WRITE) == 0
-    good = liberty_build / "nets" / "branch_45nm"
-    assert folders(liberty_build) == ["branch_45nm"]
-    assert sorted(path.name for path in good.iterdir()) == sorted(NAMES + ["sta"])
+    good = corner_folder(liberty_build)
+    assert sets(liberty_build) == ["tt_0p70v_25c"]
+    assert sorted(path.name for path in good.iterdir()) == sorted(NAMES + READY + ["sta"])
     capsys.readouterr()
 
     # the played-back SPEF moved by 1% fails the real check of every sink
@@ -55,18 +62,19 @@ def test_failed_run_takes_away_an_earlier_good_output(liberty_build, monkeypatch
     monkeypatch.setattr(nets, "run_decks", shifted)
     assert main(["--build", str(liberty_build)] + WRITE) == 1
     out = capsys.readouterr().out
-    assert folders(liberty_build) == ["branch_45nm.failed"]
-    failed = liberty_build / "nets" / "branch_45nm.failed"
+    assert sets(liberty_build) == ["tt_0p70v_25c.failed"]
+    failed = corner_folder(liberty_build, ".failed")
     reasons = (failed / "FAILED.txt").read_text().splitlines()
     assert reasons[0] == "these files failed their checks and are not a model to use:"
     assert len(reasons) == 3 and all("sinks past 0.1% or 0.01 ps" in line for line in reasons[1:])
     assert (failed / "branch_45nm.summary.txt").read_text() == out
-    assert out.startswith(f"jiffy-wire write: tree branch at 45 nm into {failed}\n")
+    assert out.startswith(f"jiffy-wire write: tree branch at 45 nm, driver {INV}, loads {INV}, "
+                          f"corner tt_0p70v_25c, into {failed}\n")
 
     # a good run again takes the failed files away
     monkeypatch.setattr(nets, "run_decks", played)
     assert main(["--build", str(liberty_build)] + WRITE) == 0
-    assert folders(liberty_build) == ["branch_45nm"]
+    assert sets(liberty_build) == ["tt_0p70v_25c"]
 
 
 def test_stopped_run_takes_away_an_earlier_good_output(liberty_build, monkeypatch):
@@ -74,26 +82,27 @@ def test_stopped_run_takes_away_an_earlier_good_output(liberty_build, monkeypatc
     stop_after_the_verilog(monkeypatch)
     with pytest.raises(KeyboardInterrupt):
         main(["--build", str(liberty_build)] + WRITE)
-    assert folders(liberty_build) == ["branch_45nm.failed"]
+    assert sets(liberty_build) == ["tt_0p70v_25c.failed"]
 
 
 def test_staging_folder_of_a_killed_run_is_cleared(liberty_build):
-    staging = liberty_build / "nets" / "branch_45nm.partial.abc123"
+    staging = corner_folder(liberty_build, ".partial.abc123")
     staging.mkdir(parents=True)
     (staging / "branch_45nm.v").write_text("// cut\n")
     assert main(["--build", str(liberty_build)] + WRITE) == 0
-    assert folders(liberty_build) == ["branch_45nm"]
+    assert sets(liberty_build) == ["tt_0p70v_25c"]
 
 
 def test_headers_name_the_tree_file_and_not_its_path(liberty_build):
     assert main(["--build", str(liberty_build)] + WRITE) == 0
-    folder = liberty_build / "nets" / "branch_45nm"
+    folder = corner_folder(liberty_build)
     command = (f"jiffy-wire write branch.json --technology 45 --driver {INV} --load {INV} "
-               "--corner tt_0p70v_25c")
+               "--corner tt_0p70v_25c --slew 30")
     spef = (folder / "branch_45nm.detailed_rc.spef").read_text().splitlines()
     assert spef[0] == '*SPEF "IEEE 1481-1998"'
     assert f'*PROGRAM "{command}"' in spef
-    for name in ("branch_45nm.v", "branch_45nm_pi.sp", "branch_45nm.tt_0p70v_25c.pi.tcl"):
+    for name in ("branch_45nm.v", "branch_45nm_pi.sp", "branch_45nm.tt_0p70v_25c.pi.tcl",
+                 "branch_45nm.tt_0p70v_25c.sta.tcl"):
         first = (folder / name).read_text().splitlines()[0]
         assert f"generated by {command} at commit " in first, name
     assert str(CASES) not in "".join(path.read_text() for path in folder.iterdir()
@@ -108,8 +117,8 @@ def test_time_out_of_the_playback_leaves_the_files_under_the_failed_name(
     assert main(["--build", str(liberty_build)] + WRITE) == 1
     assert capsys.readouterr().err.splitlines() == [
         "jiffy-wire: deck playback_tree_branch_45nm_rlc_64: no result after 600 s"]
-    assert folders(liberty_build) == ["branch_45nm.failed"]
-    failed = liberty_build / "nets" / "branch_45nm.failed"
+    assert sets(liberty_build) == ["tt_0p70v_25c.failed"]
+    failed = corner_folder(liberty_build, ".failed")
     assert (failed / "FAILED.txt").read_text().splitlines()[1] == (
         "  stopped before every check had run: SpiceError: deck "
         "playback_tree_branch_45nm_rlc_64: no result after 600 s")

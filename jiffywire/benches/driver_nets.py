@@ -19,7 +19,7 @@ from jiffywire.pending import PendingError, read_pending
 from jiffywire.spice.driver_net import MAX_STEP_S, NetDeckSetup, driver_net_deck
 from jiffywire.spice.measure import spice_name
 from jiffywire.spice.runner import run_decks, worker_count
-from jiffywire.sta.reading import check_reading
+from jiffywire.sta.reading import StaError, check_reading
 from jiffywire.technology import technology
 from jiffywire.writers.netlist import tree_netlist
 
@@ -348,19 +348,10 @@ def wire_share(run, slew):
     if not reading.whole:
         raise DriverNetsBenchError(f"net {run.entry.name}: the class rule's OpenSTA run failed "
                                    "the reading check: " + "; ".join(reading.problems))
-    driver = "/".join(run.models.netlist.driver)
-    if driver not in reading.arrivals:
-        raise DriverNetsBenchError(f"net {run.entry.name}: OpenSTA gave no arrival at {driver}")
-    shares = []
-    for instance, pin in run.models.netlist.loads.values():
-        name = f"{instance}/{pin}"
-        if name not in reading.arrivals:
-            raise DriverNetsBenchError(f"net {run.entry.name}: OpenSTA gave no arrival at {name}")
-        for key, value in reading.arrivals[name].items():
-            if value <= 0:
-                raise DriverNetsBenchError(f"net {run.entry.name}: arrival {value} ps at {name}")
-            shares.append((value - reading.arrivals[driver][key]) / value)
-    return max(shares)
+    try:
+        return nets.wire_share(reading, run.models.netlist, f"net {run.entry.name}")
+    except StaError as error:
+        raise DriverNetsBenchError(str(error)) from None
 
 
 def sink_points(run, setup, slew, key, label):

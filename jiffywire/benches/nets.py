@@ -125,6 +125,8 @@ def figures(results, problems):
         "tcl_nets": sum(bool(r.tcl) for r in results),
         "files_read": len(reads),
         "files_failed": sum(not a.whole for a in reads),
+        "ready_scripts": sum(not ready_problems(r) for r in results),
+        "ready_failed": sum(bool(ready_problems(r)) for r in results),
         "limit_violations": sum(len(r.violations) for r in results),
         "pending_mismatches": len(problems),
     })
@@ -134,7 +136,7 @@ def figures(results, problems):
 def net_table(results):
     lines = [f"{'net':<16} {'n':>4} {'c2 fF':>8} {'rpi ohm':>9} {'c1 fF':>8} {'pi delay %':>10} "
              f"{'pi slew %':>9} {'spef worst %':>12} {'tcl %':>8} {'files':>5} {'read':<6} "
-             f"{'limits':>6} reduced model"]
+             f"{'limits':>6} {'share':>5} {'read':<11} {'script':<6} reduced model"]
     for r in results:
         m = r.models
         pi = (f"{m.pi.c2 * 1e15:>8.3f} {m.pi.rpi:>9.1f} {m.pi.c1 * 1e15:>8.3f}" if m.pi
@@ -146,8 +148,11 @@ def net_table(results):
         whole = "whole" if all(a.whole for a in r.reads.values()) else "FAILED"
         state = ("rejected" if m.pi_error else "withheld (pi miss)" if r.pi_missed
                  else "written")
+        share = f"{r.chosen.share:>5.2f}" if r.chosen else f"{'-':>5}"
+        script = "FAILED" if ready_problems(r) else "ran"
         lines.append(f"{m.label:<16} {m.sections:>4} {pi} {errors} {worst:>12.2e} {tcl} "
-                     f"{len(r.reads):>5} {whole:<6} {len(r.violations):>6} {state}")
+                     f"{len(r.reads):>5} {whole:<6} {len(r.violations):>6} {share} "
+                     f"{short_read(r):<11} {script:<6} {state}")
     return lines
 
 
@@ -157,7 +162,23 @@ def read_problems(results):
         forms = r.files.sta_forms()
         for form, reading in r.reads.items():
             lines += [f"  {forms[form]}: {problem}" for problem in reading.problems]
+        lines += [f"  {r.models.label}: {problem}" for problem in ready_problems(r)]
     return lines or ["  none"]
+
+
+def ready_problems(result):
+    """Why a net has no ready script that ran clean: no read chosen, the
+    chosen read's own OpenSTA run, or the script's run."""
+    if result.ready is None:
+        return result.ready_problems or ["no ready script was run"]
+    return result.ready_problems + result.ready.problems
+
+
+def short_read(result):
+    chosen = result.chosen
+    if chosen is None:
+        return "-"
+    return f"{'pi' if chosen.form == 'pi_tcl' else 'rc'}/{chosen.calculator.split('_')[0]}"
 
 
 def bench_report(results, problems, commit, decks, fresh, wall_time):
@@ -180,7 +201,10 @@ def bench_report(results, problems, commit, decks, fresh, wall_time):
              "against the full RLC tree; spef worst: both detailed forms at every sink; tcl: "
              "worst |%| of OpenSTA's arrivals with the pi Tcl form against the detailed RC SPEF "
              "(driver pin and loads, both edges, min and max); limits: max_capacitance and "
-             "max_transition violations, which make OpenSTA extrapolate", ""]
+             "max_transition violations, which make OpenSTA extrapolate; share: the wire's "
+             "share of a sink's arrival, from which the read rule chooses the read (pi Tcl form "
+             "or detailed RC SPEF, under dmp_ceff_elmore or arnoldi); script: the ready OpenSTA "
+             "script of that read, run and held to the reading check's arrivals", ""]
     lines += net_table(results)
     lines += ["", f"drivers that carry no wire by design, named by OpenSTA on every file "
                   f"(on {results[0].models.label}): {', '.join(expected)}",

@@ -121,12 +121,18 @@ def convert(kit, name, build):
     return kits.convert_cell(kit.netlist(kits.cell_flavour(name)), name, destination)
 
 
+def kit_header(kit, name, process):
+    """Flavour, Liberty group and header of the kit's Liberty that holds a
+    cell at a process."""
+    flavour = kits.cell_flavour(name)
+    group = kit.liberty_group(name, flavour, process)
+    return flavour, group, liberty_header.read_header(kit.liberty(group, flavour, process))
+
+
 def prepare_cell(kit, name, process, build, extra=None, conversion=None):
     """Converted netlist, header of the cell's own flavour and group, size
     and grid of one cell. Pin directions come from the kit's LEF."""
-    flavour = kits.cell_flavour(name)
-    group = kit.liberty_group(name, flavour, process)
-    header = liberty_header.read_header(kit.liberty(group, flavour, process))
+    flavour, group, header = kit_header(kit, name, process)
     conversion = conversion or convert(kit, name, build)
     lef_path = kit.lef(flavour)
     width, height = lef.cell_size(lef_path, name)
