@@ -4,6 +4,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from jiffywire.text_file import read_text
+
 _KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[^\s:]+){1,2}$")
 
 
@@ -24,16 +26,7 @@ def read_pending(path):
     """Rows of signoff/pending: a key, white space, a plain reason. Blank
     lines and lines starting with '#' are skipped; anything else that is
     not a row is an error."""
-    path = Path(path)
-    try:
-        content = path.read_bytes().decode()
-    except FileNotFoundError:
-        raise PendingError(f"{path}: no pending list") from None
-    except OSError as error:
-        raise PendingError(f"{path}: cannot read: {error.strerror}") from None
-    except UnicodeDecodeError as error:
-        line = error.object[:error.start].count(b"\n") + 1
-        raise PendingError(f"{path}:{line}: not UTF-8 text") from None
+    content = read_text(path, PendingError, "no pending list")
     rows = []
     for number, line in enumerate(content.splitlines(), 1):
         text = line.strip()
@@ -67,12 +60,7 @@ def node_rows(rows, name, check):
 
 def _read_toml(path):
     try:
-        return tomllib.loads(Path(path).read_bytes().decode())
-    except OSError as error:
-        raise PendingError(f"{path}: cannot read: {error.strerror}") from None
-    except UnicodeDecodeError as error:
-        line = error.object[:error.start].count(b"\n") + 1
-        raise PendingError(f"{path}:{line}: cannot read: not UTF-8 text") from None
+        return tomllib.loads(read_text(path, PendingError))
     except tomllib.TOMLDecodeError as error:
         raise PendingError(f"{path}: cannot read: {error}") from None
 

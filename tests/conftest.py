@@ -22,3 +22,20 @@ def liberty_build(tmp_path, project_liberty):
     (build / "lib").mkdir(parents=True)
     (build / "lib" / CORNER).symlink_to(project_liberty.parent, target_is_directory=True)
     return build
+
+
+@pytest.fixture
+def refused(tmp_path, capsys):
+    """Runs a command that must stop on a bad input: exit 2, nothing on
+    stdout, one line on stderr that holds `message`, and no build folder."""
+    from jiffywire.cli import main
+
+    def check(args, message):
+        build = tmp_path / "build"
+        assert main(["--build", str(build)] + args) == 2
+        captured = capsys.readouterr()
+        assert captured.out == ""
+        lines = captured.err.splitlines()
+        assert len(lines) == 1 and message in lines[0], captured.err
+        assert not build.exists()
+    return check

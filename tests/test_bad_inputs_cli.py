@@ -149,7 +149,7 @@ def test_pending_row_of_the_specification_is_a_failed_check(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("text, message", [
-    (b"[[spec]]\nname = \"m\xff\"\n", "wires.toml:2: cannot read: not UTF-8 text"),
+    (b"[[spec]]\nname = \"m\xff\"\n", "wires.toml:2: not UTF-8 text"),
     ("spec = 5\n", "spec = 5 is not a list of [[spec]] tables"),
     ("[[spec]]\nfigure = \"nominal.x\"\n", "[[spec]] #1 has no name"),
     ("include = 5\n[[spec]]\nname = \"m\"\n", "include = 5 is not a list of paths"),

@@ -44,17 +44,6 @@ def write(folder, name, text):
     return path
 
 
-def fails_at_the_command_line(args, message, tmp_path, capsys):
-    """Exit 2 with one line on stderr that holds `message`, and no build folder."""
-    build = tmp_path / "build"
-    assert main(["--build", str(build)] + args) == 2
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    lines = captured.err.splitlines()
-    assert len(lines) == 1 and message in lines[0], captured.err
-    assert not build.exists()
-
-
 # keys given twice
 
 LENGTH_TWICE = FORK.replace('"length_um": 120}', '"length_um": 45, "length_um": 4500}')
@@ -85,11 +74,10 @@ def test_tree_without_repeated_keys_passes(tmp_path):
 
 
 @pytest.mark.parametrize("command", [["run"], ["compare"], ["write", "--technology", "45"] + CELLS])
-def test_tree_key_given_twice_stops_the_command(tmp_path, capsys, command):
+def test_tree_key_given_twice_stops_the_command(tmp_path, refused, command):
     path = write(tmp_path, "twice.json", LENGTH_TWICE)
     args = command[:1] + [str(path)] + command[1:]
-    fails_at_the_command_line(args, f"{path}: key 'length_um' given twice at line 6", tmp_path,
-                              capsys)
+    refused(args, f"{path}: key 'length_um' given twice at line 6")
 
 
 def test_tree_key_given_twice_leaves_earlier_output_alone(tmp_path, capsys):
@@ -134,11 +122,10 @@ def test_driver_net_key_given_twice_fails(tmp_path, name, role, net):
         load_driver_nets(path, cells, role)
 
 
-def test_driver_net_key_given_twice_stops_the_check(tmp_path, capsys):
+def test_driver_net_key_given_twice_stops_the_check(tmp_path, refused):
     path = repeated_driver(CASES / "driver_nets.json", tmp_path)
-    fails_at_the_command_line(["driver-nets", "check", str(path), "--configuration",
-                               str(CONFIGURATION)],
-                              f"{path}: key 'driver' given twice at line 5", tmp_path, capsys)
+    refused(["driver-nets", "check", str(path), "--configuration", str(CONFIGURATION)],
+            f"{path}: key 'driver' given twice at line 5")
 
 
 def test_cached_run_with_a_key_given_twice_fails(tmp_path):
@@ -194,11 +181,11 @@ def test_sink_listed_twice_fails(tmp_path):
 
 
 @pytest.mark.parametrize("command", [["run"], ["write", "--technology", "45"] + CELLS])
-def test_sink_listed_twice_stops_the_command(tmp_path, capsys, command):
+def test_sink_listed_twice_stops_the_command(tmp_path, refused, command):
     path = write(tmp_path, "twice.json", FORK.replace('"sinks": ["far", "near"]',
                                                       '"sinks": ["near", "far", "near"]'))
     args = command[:1] + [str(path)] + command[1:]
-    fails_at_the_command_line(args, f"{path}: sink 'near': named twice", tmp_path, capsys)
+    refused(args, f"{path}: sink 'near': named twice")
 
 
 # ladder limit
@@ -233,11 +220,10 @@ def test_ladder_limit_while_doubling_names_the_file(tmp_path):
         tree_moments(tree, technology(45))
 
 
-def test_tree_past_the_ladder_limit_stops_the_command(tmp_path, capsys):
+def test_tree_past_the_ladder_limit_stops_the_command(tmp_path, refused):
     path = write(tmp_path, "comb.json", json.dumps(comb(4100)))
     for args in (["run", str(path)], ["write", str(path), "--technology", "45"] + CELLS):
-        fails_at_the_command_line(args, f"{path}: tree 'comb': 8 sections per piece on 4101 "
-                                        "pieces", tmp_path, capsys)
+        refused(args, f"{path}: tree 'comb': 8 sections per piece on 4101 pieces")
 
 
 # paths as given

@@ -114,14 +114,8 @@ BAD = [
 
 
 @pytest.mark.parametrize("args, message", BAD, ids=[" ".join(a[:1] + a[-1:]) for a, _ in BAD])
-def test_bad_input_is_one_line_and_writes_nothing(args, message, tmp_path, capsys):
-    build = tmp_path / "build"
-    assert main(["--build", str(build)] + args) == 2
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    lines = captured.err.splitlines()
-    assert len(lines) == 1 and message in lines[0], captured.err
-    assert not build.exists()
+def test_bad_input_is_one_line_and_writes_nothing(args, message, refused):
+    refused(args, message)
 
 
 def test_pending_fails_when_an_accuracy_row_stands(tmp_path, capsys):

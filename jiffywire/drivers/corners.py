@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from jiffywire.drivers import liberty_header
+from jiffywire.text_file import read_text
 
 DEFAULT = "signoff/corners/asap7.toml"
 KEYS = ("name", "process", "vdd", "temp", "lib")
@@ -77,15 +78,7 @@ def _corner(path, index, table):
 def load_corners(path=DEFAULT):
     path = Path(path)
     try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise CornerError(f"{path}: no such corner table") from None
-    except OSError as error:
-        raise CornerError(f"{path}: cannot read: {error.strerror}") from None
-    except UnicodeDecodeError as error:
-        line = error.object[:error.start].count(b"\n") + 1
-        raise CornerError(f"{path}:{line}: not UTF-8 text") from None
+        data = tomllib.loads(read_text(path, CornerError, "no such corner table"))
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: {error}") from None
     unknown = sorted(set(data) - {"corner"})

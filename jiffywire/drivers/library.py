@@ -4,6 +4,7 @@ import tomllib
 from pathlib import Path
 
 from jiffywire.drivers import characterise, corners as corner_table, kit as kits, liberty, midpoints
+from jiffywire.text_file import read_text
 
 GRIDS = Path(__file__).with_name("grids.toml")
 LIBRARY_PREFIX = "jiffywire_asap7"
@@ -50,13 +51,7 @@ def configuration_cells(path):
 
 
 def _read_toml(path):
-    try:
-        text = Path(path).read_bytes().decode()
-    except OSError as error:
-        raise LibraryError(f"{path}: cannot read: {error.strerror}") from None
-    except UnicodeDecodeError as error:
-        line = error.object[:error.start].count(b"\n") + 1
-        raise LibraryError(f"{path}:{line}: not UTF-8 text") from None
+    text = read_text(path, LibraryError)
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
