@@ -1,4 +1,6 @@
 import argparse
+import os
+import stat
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -13,6 +15,7 @@ from jiffywire.writers.netlist import NetlistError
 from jiffywire.writers.spef import SpefError
 from jiffywire.spef_reader import SpefReadError
 from jiffywire.sta.reading import StaError
+from jiffywire.drivers import characterise
 from jiffywire.drivers.characterise import CharacteriseError
 from jiffywire.drivers.corners import CornerError
 from jiffywire.drivers.kit import KitError, find_kit
@@ -28,7 +31,7 @@ from jiffywire.drivers import corners as corner_table, library
 from jiffywire.moments import ConvergenceError, tree_moments
 from jiffywire.quadrature import SolverError
 from jiffywire.spice.runner import SpiceError
-from jiffywire.pending import PendingError, guarded_rows_pending, read_pending
+from jiffywire.pending import PendingError, guarded_rows, guarded_rows_pending, read_pending
 from jiffywire.parasitics import mutual_inductance, per_unit_length
 from jiffywire.technology import EQUATION_10_READINGS, NODES, TechnologyError, technology
 from jiffywire.tree import TreeError, load_tree
@@ -185,9 +188,12 @@ def statistics_table(trees, technologies, variation, reading):
 
 def compare(args):
     """The model against the ngspice reference on the given trees, with the
-    nominal bench's table; signoff/pending is neither read nor written."""
+    nominal bench's table, or with the Monte Carlo bench's draws and table
+    under --montecarlo; signoff/pending is neither read nor written."""
     technologies = _technologies(args)
     trees = _trees(args, technologies)
+    if args.montecarlo:
+        return compare_montecarlo(trees, technologies, args.build)
     results, decks, fresh = nominal.simulate(trees, args.build, technologies)
     judged = [r for r in results if r.in_domain]
     misses = [r for r in judged if not r.passes]
@@ -198,6 +204,40 @@ def compare(args):
               f"{sum(abs(r.delay_error_pct) <= common.WITHIN_PCT for r in judged)} within 5%, "
               f"{len(misses)} past the bound" + (": " if misses else "")
               + ", ".join(r.label for r in misses)]
+    print("\n".join(lines))
+    return 0
+
+
+def compare_montecarlo(trees, technologies, build):
+    variation = statistics.Variation()
+    z = montecarlo.draws()
+    blocks, decks, fresh = montecarlo.simulate(trees, build, z, variation,
+                                               technologies=technologies)
+    results, _ = montecarlo.node_samples(blocks, variation)
+
+    three_sigma = ", ".join(f"{100 * f:g}%" for f in variation.three_sigma)
+    ladders = ", ".join(f"{tree.name} {sections} sections and {steps} steps"
+                        for tree in trees for sections, steps in [montecarlo.ladder(tree)])
+    lines = [f"jiffy-wire compare --montecarlo: {len(results)} nodes, the Monte Carlo bench's "
+             f"{len(z)} draws of (zW, zT, zH) with seed {montecarlo.SEED}, 3 sigma "
+             f"{three_sigma} of nominal (S held); {decks} step decks ({fresh} run, "
+             f"{decks - fresh} from the cache)",
+             f"ladders (pi sections per piece, steps of the window at the most): {ladders}",
+             f"bootstrap: {montecarlo.RESAMPLES} resamples with seed "
+             f"{montecarlo.BOOTSTRAP_SEED}, {100 * montecarlo.CONFIDENCE:g}% percentile "
+             "intervals of the sample mean and sigma (! marks a model outside its interval)",
+             f"bounds: mean {montecarlo.MEAN_BOUND_PCT:g}% and sigma "
+             f"{montecarlo.SIGMA_BOUND_PCT:g}% of the sample value, at nodes in the statistical "
+             "domain; shown, never gated", montecarlo.STATUS_KEY, ""]
+    lines += montecarlo.node_table(results, set())
+
+    inside = [r for r in results if r.in_domain]
+    misses = {name: [r.label for r in inside if not r.figure(name).passes]
+              for name in montecarlo.FIGURES}
+    lines += ["", f"{len(inside)} nodes in the statistical domain, {len(results) - len(inside)} "
+              "outside it with sample figures only"]
+    lines += [f"{len(labels)} {name}s past the bound" + (": " if labels else "")
+              + ", ".join(labels) for name, labels in misses.items()]
     print("\n".join(lines))
     return 0
 
@@ -275,20 +315,53 @@ def write_net(args):
     corner = corner_table.corner(args.corner)
     kit = find_kit()
     _known_cells(kit, [("--driver", args.driver), ("--load", args.load)])
+    slew = _write_slew(args.slew, kit, args.driver, corner)
     progress = lambda line: print(line, flush=True)
     try:
         results, _, _ = nets.process_nets([(tree, tech)], kit, args.driver, args.load, args.build,
                                           f"jiffy-wire write {Path(args.tree).name} --technology "
                                           f"{tech.node_nm} --driver {args.driver} --load "
-                                          f"{args.load} --corner {corner.name}",
-                                          report.commit(), corner.name, progress)
+                                          f"{args.load} --corner {corner.name} --slew {slew:g}",
+                                          report.commit(), corner.name, progress, slew)
     except NetlistError as error:
         raise UsageError(str(error)) from None
     print("\n".join(results[0].summary))
     return 1 if results[0].problems else 0
 
 
+def _write_slew(text, kit, driver, corner):
+    """The input slew of `write` in ps, inside the driver's slew index at
+    the corner, where OpenSTA interpolates and never extrapolates."""
+    try:
+        slew = float(text)
+    except ValueError:
+        raise UsageError(f"--slew {text}: not a number of ps") from None
+    index = characterise.kit_grid(characterise.kit_header(kit, driver, corner.process)[2],
+                                  driver).slews_ps
+    if not index[0] <= slew <= index[-1]:
+        raise UsageError(f"--slew {text}: outside {driver}'s slew index {index[0]:g} to "
+                         f"{index[-1]:g} ps at {corner.name}")
+    return slew
+
+
 def signoff_report(args):
+    name = args.name
+    configuration = Path("signoff") / f"{name}.toml"
+    source = Path(args.build) / "signoff" / name / "report.json"
+    try:
+        if not name or Path(name).name != name or name.startswith("."):
+            raise UsageError(f"report {name}: not a configuration name; give the stem of a "
+                             "file in signoff/, as drivers-corners")
+        if not configuration.is_file():
+            raise UsageError(f"report {name}: no configuration {configuration}")
+        if not guarded_rows(configuration)[2]:
+            raise UsageError(f"report {name}: {configuration} writes no Liberty, so its signoff "
+                             "run checks no arcs to report")
+        if not source.is_file():
+            raise UsageError(f"{source}: no signoff report of {name}; run 'signoff run "
+                             f"{configuration}' first")
+    except OSError as error:
+        raise UsageError(f"report {name}: {error.strerror}") from None
     lines = drivers_report(args.name, build=args.build,
                            header=[f"# jiffy-wire report {args.name} at {library.commit()}, from "
                                    f"{args.build}/signoff/{args.name}/report.json"])
@@ -301,12 +374,12 @@ def signoff_report(args):
 
 def check_pending(args):
     rows = read_pending(args.pending)
-    for row in rows:
-        print(f"{row.key}  {row.reason}")
-    print(f"{len(rows)} pending rows", file=sys.stderr)
     standing = []
     for configuration in args.configuration:
         standing += guarded_rows_pending(rows, configuration)
+    for row in rows:
+        print(f"{row.key}  {row.reason}")
+    print(f"{len(rows)} pending rows", file=sys.stderr)
     if standing:
         print("rows of the specification stand in the pending list: " + ", ".join(standing),
               file=sys.stderr)
@@ -334,6 +407,44 @@ def check_driver_nets(args):
     return 0
 
 
+def _joined_three_sigma(argv):
+    """The arguments with a --three-sigma value that starts with '-' joined
+    to its option, because argparse takes -30,30,30 for an option and
+    would stop with its usage instead of the command's own message."""
+    argv = list(sys.argv[1:] if argv is None else argv)
+    index = 0
+    while index < len(argv) - 1 and argv[index] != "--":
+        option, value = argv[index], argv[index + 1]
+        if (option.startswith("--th") and "--three-sigma".startswith(option)
+                and value.startswith("-")):
+            argv[index:index + 2] = [f"{option}={value}"]
+        index += 1
+    return argv
+
+
+def _build_folder(path):
+    """Stops on a --build that is not a folder and cannot be made one,
+    without making it."""
+    folder = probe = Path(path)
+    while True:
+        try:
+            mode = probe.stat().st_mode
+            break
+        except (FileNotFoundError, NotADirectoryError):
+            if probe.parent == probe:
+                raise UsageError(f"--build {path}: cannot be made") from None
+            probe = probe.parent
+        except OSError as error:
+            raise UsageError(f"--build {path}: {error.strerror}") from None
+    if probe != folder and not stat.S_ISDIR(mode):
+        raise UsageError(f"--build {path}: cannot be made, {probe} is not a folder")
+    if not stat.S_ISDIR(mode):
+        raise UsageError(f"--build {path}: is not a folder")
+    if not os.access(probe, os.W_OK | os.X_OK):
+        raise UsageError(f"--build {path}: " + ("is not writable" if probe == folder
+                                                 else f"cannot be made in {probe}"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jiffy-wire")
     parser.add_argument("--cases", default="tests/cases")
@@ -353,6 +464,11 @@ def main(argv=None):
             command.add_argument("--linear-forms", default="derivative",
                                  choices=statistics.LINEAR_FORMS,
                                  help="linear forms of R, C and L in z (default derivative)")
+        else:
+            command.add_argument("--montecarlo", action="store_true",
+                                 help=f"run the Monte Carlo bench's {montecarlo.SAMPLES} fixed "
+                                      "draws instead and compare the sample mean and sigma with "
+                                      "d00 and sigma")
     bench_parser = commands.add_parser("bench", help="a bench or study; prints name = value")
     bench_parser.add_argument("name", help="nominal, sensitivity, montecarlo, nets, driver-nets "
                                            "or table2")
@@ -392,6 +508,9 @@ def main(argv=None):
                               help="corner of the project's Liberty that OpenSTA reads and whose "
                                    f"pin capacitances the pi model counts (default "
                                    f"{nets.DEFAULT_CORNER}); characterised first if missing")
+    write_parser.add_argument("--slew", default=f"{nets.STA_SLEW_PS:g}", metavar="PS",
+                              help="input slew of every OpenSTA run and of the ready script, "
+                                   f"inside the driver's slew index (default {nets.STA_SLEW_PS:g})")
     report_parser = commands.add_parser(
         "report", help="per cell and corner, the arc errors and kit medians of a signoff run")
     report_parser.add_argument("name", help="the configuration's name, as drivers-corners")
@@ -412,18 +531,23 @@ def main(argv=None):
                                    help="also check every slew and load against the drivers' "
                                         "index with the project's Liberty at this corner "
                                         "(repeatable)")
-    args = parser.parse_args(argv)
+    args = parser.parse_args(_joined_three_sigma(argv))
 
     handlers = {"run": run, "compare": compare, "bench": run_bench, "pending": check_pending,
                 "characterise": characterise_cells, "report": signoff_report, "write": write_net,
                 "driver-nets": check_driver_nets}
     try:
+        # every command but pending, and driver-nets check without --corner, uses the build folder
+        if args.command != "pending" and not (args.command == "driver-nets" and not args.corner):
+            _build_folder(args.build)
+        if args.command == "bench" and args.name in BENCHES and args.name != "table2":
+            read_pending(args.pending)
         return handlers[args.command](args)
     except (TreeError, TechnologyError, UsageError, CornerError, LibraryError,
-            DriverNetsError, read_rule.RuleError) as error:
+            DriverNetsError, read_rule.RuleError, PendingError) as error:
         print(f"jiffy-wire: {error}", file=sys.stderr)
         return 2
-    except (PendingError, SpiceError, ConvergenceError, SolverError, montecarlo.MonteCarloError,
+    except (SpiceError, ConvergenceError, SolverError, montecarlo.MonteCarloError,
             CharacteriseError, KitError, LefError, LibertyError, LibertyHeaderError,
             LogicError, ReportError, StaError, SpefError, SpefReadError,
             nets_bench.NetsBenchError, driver_nets_bench.DriverNetsBenchError) as error:

@@ -217,10 +217,12 @@ def ladder(tree, ladders=None):
     return ladders.get(tree.name, (MC_SECTIONS, MC_TIME_STEPS))
 
 
-def simulate(trees, build, z, variation=statistics.Variation(), ladders=None):
+def simulate(trees, build, z, variation=statistics.Variation(), ladders=None, technologies=None):
     """ngspice delays of every node at every draw, as one (nodes, samples)
-    array per tree and technology."""
-    models = [(tree, technology(node_nm)) for tree in trees for node_nm in tree.technologies]
+    array per tree and technology, at every technology of each tree or only
+    at those given."""
+    models = [(tree, technology(node_nm)) for tree in trees for node_nm in tree.technologies
+              if technologies is None or node_nm in technologies]
     changes = [tuple(float(x) for x in change) for change in relative_changes(z, variation)]
     decks = [step_deck(tree, tech, *ladder(tree, ladders), change)
              for tree, tech in models for change in changes]
