@@ -279,6 +279,56 @@ The project's full driver-net bench was run at the review on nine nets that it h
      - The rule's list is to hold every driver in its fastest and slowest states, with the class set per state, and a net whose states disagree is read under one stated calculator in uncased runs and listed.
      - Not built: the side-state cells are not characterised yet, and ``unbuilt:nets:read_rule_side_states`` in ``signoff/pending`` holds it.
 
+Sixth review round
+------------------
+
+The project was tried as a new timing engineer would, from the README alone, on a 32 nm net with BUFx8 driving INVx1 loads at ss_0p63v_m40c and tt_0p70v_25c, and a fixed draw of 90 bad inputs (seed 20261222) was sent through 140 commands. 126 of those ended as promised, with exit 2 and one line naming the file, and no bad input left a file that looked checked. The rest, and what the newcomer could not do, follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - high
+     - ``write`` named its output folder by tree and technology only, so writing the net at tt_0p70v_25c removed the files written at ss_0p63v_m40c, and writing it with NAND2x2 removed the BUFx8 files.
+     - Each set goes to ``build/nets/MODULE/DRIVER/CORNER/``, complete in itself, and a write replaces only the set of its own driver and corner.
+     - ``test_ready_script.py::test_two_corners_and_two_drivers_stand_side_by_side`` (three writes, then a fourth that leaves the other two sets byte for byte).
+   * - H2
+     - medium
+     - The user's own script read every file without a warning, but ``report_checks -to load_far_end/A`` printed "No paths found.", because a load's input pin is no endpoint.
+     - ``write`` hands over a ready script per corner in the read that the read rule chooses, with the input slew of ``--slew``, and runs it against the reading check's arrivals (``doc/nets.rst``, Ready script).
+     - ``test_ready_script.py``; the ``ready_scripts`` and ``ready_scripts_run`` rows of ``signoff/wires.toml``, and the fault ``ready_script_slew``.
+   * - H3
+     - high
+     - A JSON object with a key given twice was taken at its last value: a tree with ``length_um`` 45 then 4500 was written at 4500 um, after the earlier good output had been removed.
+     - Every JSON file that the project reads goes through one loader (``jiffywire/json_file.py``) that refuses a repeated key with the file, line, key and object name.
+     - ``test_bad_inputs_readers.py``, the repeated-key cases for trees, driver-net lists, the run cache, the signoff report, the Yosys listing and the domain sweep.
+   * - H4
+     - medium
+     - A sink listed twice passed ``run``, and ``write`` then stopped with a message that named neither the file nor the record. A tree of 4,100 taps failed the ladder limit without naming its file.
+     - The tree reader refuses a repeated sink and a first ladder past the limit, and every ladder-limit message names the file.
+     - ``test_bad_inputs_readers.py::test_sink_listed_twice_fails`` and ``test_tree_past_the_ladder_limit_names_its_file``.
+   * - H5
+     - medium
+     - The SPEF reader took a byte that is not UTF-8 as a traceback, and accepted a file without ``*DATE`` or ``*DESIGN``, an unescaped ``;`` in a pin, ``*C_UNIT 1e308 FF``, an id ``x1``, a direction ``Q``, and a net with a node cut off from its driver.
+     - IEEE 1481's header lines are required once each and in order, names follow its escaping, each unit lies in ``UNIT_RANGE``, ids are positive integers, directions are I, O or B, and every node must reach the net's one driver pin through resistors or inductors.
+     - ``test_bad_inputs_readers.py``, one case per fault, each built from a SPEF that the project writes with one line changed.
+   * - H6
+     - low
+     - A configuration with ``corner = 5`` or not UTF-8, a pending path of 1,300 characters, a ``--build`` that names a plain file and ``--three-sigma -30,30,30`` ended in tracebacks, a late failure or argparse's usage. ``report nokit`` exited 1.
+     - Each is found before any work and ends in one line and exit 2. ``report`` takes only a configuration name of ``signoff/`` whose run writes a Liberty. The README gives every exit status.
+     - ``test_bad_inputs_cli.py``.
+   * - H7
+     - low
+     - The README opened with release history, left the columns of ``run`` and its ``outside`` nodes unexplained, did not say that ``run``'s delay has no driver, and gave no way to run the Monte Carlo reference on a tree of one's own.
+     - The README starts with what the package does and its set-up, gives the columns with their units, and ``jiffy-wire compare TREE --montecarlo`` runs the bench's draws on any tree.
+     - ``test_compare_montecarlo.py``.
+
 Found while building
 --------------------
 

@@ -558,6 +558,11 @@ Misses
 
 Sixteen stub ends miss, 14 on the mean and 12 on the sigma, and stand in ``signoff/pending``. They lie in the inductive range, with delays of 0.5 to 20 ps, where the two-pole form is 8 to 28% from the sample mean. The nominal row passes them only under its 2 ps floor, and the mean row has no floor. The sigma misses reach -36% to +104% on sigmas of 0.014 to 1.1 ps. Two of them lie within the stubs reference's own 7% of the bound (the 35 um end at 32 nm at +18.2% and the 100 um end at 32 nm at -16.7%), and so does one judged sigma that passes (the 75 um end at 45 nm at +12.3%), so these three could change sides on a finer reference. Every other listed miss lies well past what the reference can explain. No RC-dominated node misses.
 
+A tree of one's own
+^^^^^^^^^^^^^^^^^^^
+
+``jiffy-wire compare TREE.json --montecarlo`` runs the bench's draws on any tree, at 16 sections a piece and 1000 steps for a tree that is not bundled, and judges nothing. On ``tests/cases/branch.json`` at 45 nm (a 45 um trunk with branches of 30 and 20 um, zeta 0.58, delays near 2 ps) the model misses by the inductive-range margins of the stub ends. At 256 sections and 4000 steps the mean is 19% and 29% high at the two sinks and the sigma 57 to 62% high, and the finer ladders move the sample away from the model rather than toward it (``JIFFY_JOBS=3 python3 doc/probes/montecarlo_ladder/branch_ladders.py`` at commit 9250067). The bench's ladder carries its own 4.3 to 4.6% on the mean and 5.7 to 6.5% on the sigma there, more than a tenth of either bound, because the rule that set it holds for the bundled trees only. At the branch point the wavefront peaks at about 0.5 V above a plateau of 0.41 to 0.47 V, so about half the draws cross 50% on the front near 1.3 ps and the rest on the reflections near 2.3 ps (``python3 doc/probes/montecarlo_ladder/split_front.py``). The sample sigma there (0.38 to 0.47 ps) is the gap between those two clusters and does not settle as the ladder is refined, while the node is still shown as judged. ``tests/test_compare_montecarlo.py`` holds the two clusters and lists the mean and sigma misses as expected failures.
+
 Bootstrap intervals and the chance of a false fail
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 

@@ -6,7 +6,7 @@ For each net jiffy-wire writes the files that a timing flow reads: a Verilog net
 .. list-table::
    :header-rows: 1
 
-   * - File under ``build/nets/MODULE/`` (or ``MODULE.failed/``)
+   * - File under ``build/nets/MODULE/DRIVER/CORNER/`` (or ``CORNER.failed/``)
      - Contents
      - Read by
    * - ``MODULE.v``
@@ -27,19 +27,25 @@ For each net jiffy-wire writes the files that a timing flow reads: a Verilog net
    * - ``MODULE_pi.sp``
      - the pi model as ``.subckt MODULE_pi drive``
      - ngspice
+   * - ``MODULE.CORNER.sta.tcl``
+     - the ready script: reads the files beside it in the form and under the calculator that the read rule chooses, sets the input slew and reports every sink's arrival
+     - OpenSTA (``sta -no_init -exit MODULE.CORNER.sta.tcl``, from any folder)
+   * - ``jiffywire_asap7_CORNER.lib``
+     - a copy of the project's Liberty of the corner that every check of the set read
+     - the ready script
    * - ``MODULE.summary.txt``
      - the lines that ``jiffy-wire write`` prints
      - the user
 
-``MODULE`` is the tree's name and technology node, as ``branch_45nm``, and ``CORNER`` a corner of ``signoff/corners/asap7.toml``. A user gives OpenSTA the Verilog with either the detailed RC SPEF or the pi Tcl form. The detailed RC SPEF is the main input, because OpenSTA reduces it for every delay calculator and both analyses. The Tcl form is the reduced model for OpenSTA, and holds only for the corner whose Liberty it was computed with. The reduced SPEF is not given to OpenSTA, which keeps its pi model for one output edge only (see below). One tree is written by
+``MODULE`` is the tree's name and technology node, as ``branch_45nm``, ``DRIVER`` the driver cell and ``CORNER`` a corner of ``signoff/corners/asap7.toml``. Each set is complete in its folder, and the sets of other drivers and corners of the same module stand beside it. A user gives OpenSTA the Verilog with either the detailed RC SPEF or the pi Tcl form, or runs the ready script, which does so in the read that the read rule chooses. The detailed RC SPEF is the main input, because OpenSTA reduces it for every delay calculator and both analyses. The Tcl form is the reduced model for OpenSTA, and holds only for the corner whose Liberty it was computed with. The reduced SPEF is not given to OpenSTA, which keeps its pi model for one output edge only (see below). One tree is written by
 
 ::
 
     jiffy-wire write tests/cases/branch.json --technology 45 --driver INVx1_ASAP7_75t_R --load INVx1_ASAP7_75t_R
 
-The driver's inputs become input ports named after its pins in lower case, and the first of them carries the path. Its output drives the net, which takes the tree's name. Each sink is the input of an instance ``load_SINK`` of the load cell, whose output drives the output port ``y_SINK``. A load cell must have one input. Pin names and directions come from the kit's LEF. ``--corner`` names the project's Liberty that OpenSTA reads and whose pin capacitances the pi model counts (tt_0p70v_25c by default). Where ``build/lib/CORNER/`` lacks that Liberty, or the Liberty lacks the driver or the load, the cells are characterised at that corner first, together with those that the file already holds. The command prints each file with the result of its checks and writes the same lines to ``MODULE.summary.txt``. It exits with 1 when the reduced model is withheld or a check fails, and with 2 on a bad tree file, technology, corner or cell.
+The driver's inputs become input ports named after its pins in lower case, and the first of them carries the path. Its output drives the net, which takes the tree's name. Each sink is the input of an instance ``load_SINK`` of the load cell, whose output drives the output port ``y_SINK``. A load cell must have one input. Pin names and directions come from the kit's LEF. ``--corner`` names the project's Liberty that OpenSTA reads and whose pin capacitances the pi model counts (tt_0p70v_25c by default). ``--slew`` sets the input slew in ps of every OpenSTA run and of the ready script (30 ps by default), and must lie inside the driver's slew index at the corner (5 to 320 ps for the kit's cells), where OpenSTA interpolates its tables. Where ``build/lib/CORNER/`` lacks that Liberty, or the Liberty lacks the driver or the load, the cells are characterised at that corner first, together with those that the file already holds. The command prints each file with the result of its checks and writes the same lines to ``MODULE.summary.txt``. It exits with 1 when the reduced model is withheld or a check fails, and with 2 on a bad tree file, technology, corner, cell or slew.
 
-The files are written into a staging folder, ``build/nets/MODULE.partial.*``, and are renamed to ``build/nets/MODULE/`` only when every check of the net has passed, so a folder under the module's own name always holds checked files. Before anything is written, the earlier output of the module is removed, whether good or failed, together with any staging folder that a killed run left. A net whose reduced model is withheld, or whose playback or OpenSTA check fails, is renamed to ``build/nets/MODULE.failed/`` instead, with ``FAILED.txt`` listing the failed checks. A run stopped by an error or an interrupt (an ngspice time-out, Ctrl-C) does the same for every net that it had begun, with the reason in ``FAILED.txt``. The OpenSTA scripts under ``sta/`` name the Verilog and the parasitics by paths relative to ``sta/``, so a kept script runs again after its folder has been renamed. The bench writes its nets the same way, so the three nets at 22 nm whose pi model misses stand under ``MODULE.failed``.
+The files are written into a staging folder, ``build/nets/MODULE/DRIVER/CORNER.partial.*``, and are renamed to ``build/nets/MODULE/DRIVER/CORNER/`` only when every check of the set has passed, so a folder under the corner's own name always holds checked files. Before anything is written, the earlier set of the same module, driver and corner is removed, whether good or failed, together with any staging folder that a killed run left. Sets of other drivers and corners are left as they are. A write with another load cell replaces the set of its driver and corner, and its summary names the load. A set whose reduced model is withheld, or whose playback, OpenSTA or ready-script check fails, is renamed to ``CORNER.failed/`` instead, with ``FAILED.txt`` listing the failed checks. A run stopped by an error or an interrupt (an ngspice time-out, Ctrl-C) does the same for every net that it had begun, with the reason in ``FAILED.txt``. The OpenSTA scripts under ``sta/`` name the Verilog and the parasitics by paths relative to ``sta/``, so a kept script runs again after its folder has been renamed. The bench writes its nets the same way, so the three nets at 22 nm whose pi model misses stand under ``MODULE.failed``.
 
 Pi model
 --------
@@ -179,7 +185,7 @@ The rules below hold for every OpenSTA run of the project. ``doc/probes/opensta_
    * - The pi Tcl form is timed under ``dmp_ceff_elmore`` only.
      - Under ``dmp_ceff_two_pole`` its loads got 0.000 ps of wire, and ``arnoldi`` ignored the pi model and timed the pins alone (16.18 ps at a load against 92.53 ps), both without a message.
    * - The calculator for the detailed RC SPEF is chosen per driver and corner by a rule set on nets of its own, and the rule is written with its run.
-     - On this net ``arnoldi`` gave arrivals of 86.99 ps (rise) and 82.99 ps (fall) at a load, against 92.53 and 79.45 ps from ``dmp_ceff_elmore`` and 92.68 and 79.67 ps from ``dmp_ceff_two_pole``. A review probe on a 95 um net at 22 and 45 nm found ``dmp_ceff_elmore`` and ``dmp_ceff_two_pole`` within 5% or 2 ps of transistor-level ngspice at all 64 sink delays, and ``arnoldi`` past it at 6 of 16 (up to +7.1%). The driver-plus-wire bench measured the choice again on nets inside the Liberty's index (Read rule below). ``jiffy-wire write`` and the nets bench read under ``dmp_ceff_elmore``.
+     - On this net ``arnoldi`` gave arrivals of 86.99 ps (rise) and 82.99 ps (fall) at a load, against 92.53 and 79.45 ps from ``dmp_ceff_elmore`` and 92.68 and 79.67 ps from ``dmp_ceff_two_pole``. A review probe on a 95 um net at 22 and 45 nm found ``dmp_ceff_elmore`` and ``dmp_ceff_two_pole`` within 5% or 2 ps of transistor-level ngspice at all 64 sink delays, and ``arnoldi`` past it at 6 of 16 (up to +7.1%). The driver-plus-wire bench measured the choice again on nets inside the Liberty's index (Read rule below). ``jiffy-wire write`` and the nets bench check both forms under ``dmp_ceff_elmore``, and then the read that the rule chooses, in a run of its own where it is ``arnoldi``.
    * - A run of more than one net names one calculator, ``dmp_ceff_elmore``, and says so.
      - ``sta::set_delay_calculator`` takes only the algorithm. In review, a mapped path through ``nand_branch`` (``arnoldi`` by the first rule), ``inv_fork`` (pi Tcl form) and ``inv_branch`` could not be read by the per-net rule: under ``arnoldi`` the Tcl form was ignored (16.18 against 92.53 ps) and ``inv_branch`` missed by 2.26 times the bound. ``read_rule.design_reads`` gives such a run ``dmp_ceff_elmore`` and each net a form valid under it (``tests/test_read_rule.py``).
 
@@ -187,6 +193,26 @@ The Tcl form against the detailed SPEF
 --------------------------------------
 
 OpenSTA reduces a detailed SPEF under ``dmp_ceff_elmore`` by the same three admittance moments, with the pins of its Liberty at the sinks, so the Tcl form must time a net as its detailed RC SPEF does. Each net that has a reduced model is timed twice, once with each form, each in a fresh OpenSTA process with the same Liberty, driver and input slew. The arrival of the driver's output pin (which is the driver's delay, since the input arrives at 0) and of every load, on both edges at min and at max, must agree within 1%. ``jiffy-wire write`` prints the worst, and the ``pi_tcl_pct`` row of ``signoff/wires.toml`` holds it over the bench nets. The fault ``tests/faults/pi_tcl_units.patch`` states the Tcl form's capacitances in pF while they are written in fF, and must fail that row.
+
+Ready script
+------------
+
+``jiffy-wire write`` hands the user one OpenSTA script per written corner, ``MODULE.CORNER.sta.tcl``. It reads the copy of the corner's Liberty beside it, the Verilog, and the parasitics in the form that the read rule (Read rule, under Driver nets) chooses for the net's driver and corner, under the rule's calculator. It then sets the input slew of ``--slew`` on every input and prints the arrival of the driver's output and of every sink on both edges, at min and at max, in ps. Paths are taken relative to the script's own folder (``[info script]``), so the script runs from any folder and after the set has been moved. For ``branch`` at 45 nm behind INVx1 at tt_0p70v_25c (wire share 0.028) the rule reads the pi Tcl form, and the script prints (``jiffy-wire write tests/cases/branch.json --technology 45 --driver INVx1_ASAP7_75t_R --load INVx1_ASAP7_75t_R`` at commit 938dbc3, then ``sta -no_init -no_splash -exit`` on the script)
+
+::
+
+    arrivals in ps at tt_0p70v_25c, dmp_ceff_elmore on branch_45nm.tt_0p70v_25c.pi.tcl, 30 ps input slew: rise (r) and fall (f), each min:max
+    driver drv/Y
+     r 94.9087:94.9087 f 80.9270:80.9270
+    sink east_end load_east_end/A
+     r 97.2695:97.2695 f 83.2857:83.2857
+    sink west_end load_west_end/A
+     r 97.1075:97.1075 f 83.1240:83.1240
+    end of arrivals
+
+The choice is made from the reading check of the detailed RC SPEF under ``dmp_ceff_elmore`` at the write's slew: the wire share is the largest share of a sink's arrival that lies after the driver's output pin, over sinks, edges, min and max. Where the rule picks ``arnoldi``, the detailed RC SPEF is read again under it by the reading check, in a process of its own (its script and log under ``sta/arnoldi/``). A driver or corner that the rule's list does not hold is read by its class alone, never under ``arnoldi``, and the summary says so. A load input pin is no endpoint in OpenSTA, so ``report_checks -to load/A`` finds no path, while ``report_arrival`` and ``report_checks -unconstrained -through load/A`` give the arrival.
+
+Every script is run by ``write`` in a fresh OpenSTA process started in the build folder, not its own. The run fails the set on a non-zero exit, any line other than the title, the pin headings, their arrivals and the end line (a warning among them), a pin missing or given twice, or any arrival that differs from the reading check's of the same files by more than 1e-4 ps, the rounding of the four decimals that both print. The ``ready_scripts`` row of ``signoff/wires.toml`` holds every bench net to this, and ``ready_scripts_run`` counts the scripts that ran clean. The fault ``tests/faults/ready_script_slew.patch`` drops the input slew from the script, and must fail the first.
 
 Driver limits
 -------------
@@ -225,7 +251,7 @@ The written models are played back against the full tree, driven from a linear 2
 
 The detailed SPEF and the full tree are the same network, so only the writing and reading lie between them. Its discretisation is judged by the nominal bench's pair of section counts. Every delay here exceeds 10 ps and every driving-point delay and slew exceeds 40 ps, so the percentage is the larger bound throughout, and the ``*_floor`` rows of ``signoff/wires.limits.toml`` hold that. A net whose pi model misses keeps its detailed SPEF, gets no reduced model in any form, and stands in ``signoff/pending`` under ``nets:pi_miss`` with its figures.
 
-The reader stops, with the file, the line number and the reason, on anything that it cannot trust. A unit must be one of IEEE 1481's (``NS`` or ``PS``, ``PF`` or ``FF``, ``OHM`` or ``KOHM``, ``HENRY``, ``MH`` or ``UH``) with a positive multiplier. Every element value must be finite and positive. A zero element is refused like a negative one, because the writer never emits one, a zero resistance or inductance would join two nodes into one, and a zero capacitance can only come from a damaged file. Every node of a ``*D_NET`` must be a pin of its ``*CONN``, which comes first, or a numbered node ``NET:N`` of that net, and every pin and element id must be unique within its section. A resistor or inductor must join two different nodes, each net must hold ``*CAP`` and ``*RES`` lines, and every header line must come once, ahead of the first net, so that one set of units holds for the whole file. A ``*RES`` line repeated under its own id moved the played-back delay by only -0.053%, inside the 0.1% bound, which is why the reader refuses it rather than leaving it to the playback. ``tests/test_spef_reader.py`` holds one damaged sample per rule, and the committed samples, which must be read.
+The reader stops, with the file, the line number and the reason, on anything that it cannot trust. The file must be UTF-8, and IEEE 1481's fourteen header lines (``*SPEF`` to ``*BUS_DELIMITER`` and the four unit lines) must each come once and in the standard's order. A unit must be one of IEEE 1481's (``NS`` or ``PS``, ``PF`` or ``FF``, ``OHM`` or ``KOHM``, ``HENRY``, ``MH`` or ``UH``) with a multiplier from 1e-3 to 1e3 (``UNIT_RANGE``). A name may hold letters, digits, ``_`` and the divider, delimiter and bus characters that the header declares, and any other character must be escaped. Element ids must be positive integers and ``*CONN`` directions I, O or B, with exactly one O pin, the driver, and every node must reach that pin through resistors or inductors. Every element value must be finite and positive. A zero element is refused like a negative one, because the writer never emits one, a zero resistance or inductance would join two nodes into one, and a zero capacitance can only come from a damaged file. Every node of a ``*D_NET`` must be a pin of its ``*CONN``, which comes first, or a numbered node ``NET:N`` of that net, and every pin and element id must be unique within its section. A resistor or inductor must join two different nodes, each net must hold ``*CAP`` and ``*RES`` lines, and every header line must come once, ahead of the first net, so that one set of units holds for the whole file. A ``*RES`` line repeated under its own id moved the played-back delay by only -0.053%, inside the 0.1% bound, which is why the reader refuses it rather than leaving it to the playback. ``tests/test_spef_reader.py`` and ``tests/test_bad_inputs_readers.py`` hold one damaged sample per rule, and the committed samples, which must be read.
 
 The bench ``jiffy-wire bench nets`` writes and checks every bundled tree at each of its technology nodes, and ``branch`` at 22 and 45 nm, with INVx1_ASAP7_75t_R as driver and loads and the project's Liberty at tt_0p70v_25c, and prints the figures that ``signoff/wires.toml`` holds. Every bundled tree loads INVx1 past its ``max_capacitance``, so there OpenSTA compares the two forms on extrapolated tables; ``branch`` lies inside them. The fault ``tests/faults/spef_inductance_x1000.patch`` multiplies the writer's ``*INDUC`` values by 1000 and must fail the ``spef_playback_pct`` row.
 

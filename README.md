@@ -1,8 +1,8 @@
 # jiffy-wire
 
-jiffy-wire computes the moments and the equivalent-Elmore 50% delay of every node of an RLC interconnect tree, and checks each figure against ngspice. The method is that of "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay under width, thickness and dielectric-height variation: d00 and the sensitivities d0j at every node by the paper's Galerkin chain, with mean and sigma. Each d0j is held to the ngspice difference at z_j = +1 and -1, and the mean and sigma to a 200-sample ngspice Monte Carlo with bootstrap intervals. Release 3 has begun with the drivers: INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL are characterised from the kit's netlists in ngspice into the project's own Liberty at nine corners, the six automotive mission corners (-40 C and 125 C at TT, SS and FF) among them. For every net it writes a Verilog netlist, a detailed SPEF, and the driving-point pi model with the Elmore delay at each load as OpenSTA commands, as a reduced SPEF and as a subcircuit, plays each model back against the full tree in ngspice, and has OpenSTA prove each file that it is given read whole and used on both edges at min and max. Each of the three cells drives nets of `tests/cases/driver_nets.json` at the transistor level in ngspice at every corner, and OpenSTA's delay to each sink, with the project's Liberty and the written parasitics, is held to it within 5% or 2 ps. The other driver cells, power, the SDF and whole timed paths are still to come, and `signoff/pending` lists each of them with the driver nets that miss.
+jiffy-wire turns an RLC interconnect tree into the figures and files that a timing flow needs, and checks each against ngspice. For every node of a tree it gives the moments, the equivalent-Elmore 50% delay, and the statistical delay under width, thickness and dielectric-height variation (mean d00, the sensitivities d0W, d0T, d0H and sigma), after "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). For a tree behind a driver cell it writes a Verilog netlist, detailed SPEF, the driving-point pi model and a ready OpenSTA script, with the project's own Liberty of the driver and load cells, characterised from the ASAP7 netlists in ngspice at nine corners (the automotive -40 C and 125 C corners at TT, SS and FF among them).
 
-## Set-up and use
+## Set-up
 
 On a fresh machine, the main job on the bundled trees is
 
@@ -12,41 +12,138 @@ and the tests, with the sign-off, are
 
     bash scripts/setup.sh && bash scripts/test.sh
 
-The tests characterise the driver Liberty afresh (`build/lib/CORNER/`), run `signoff run` on every configuration in `signoff/`, and map a design with Yosys on every Liberty written. `.ci/run` runs the second command and prints the wall time of each bench and of the whole. On a clean clone at commit c3e55ff, pinned to 2 cores (`taskset -c 0,1 bash .ci/run` with `CI=true` and an empty HOME), it took 1913 s, which leaves 28 of CI's 60 minutes. The unit tests took 121 s and the driver characterisation 513 s. The spec stage of the driver configuration's sign-off, which runs the three driver-net benches at nine corners, took 138 s. The nominal, sensitivity and Monte Carlo benches, which signoff runs side by side with the nets bench, took 288, 264 and 719 s, the nets bench 136 s, and the wire faults 98 s.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Anything not yet met stands in `signoff/pending` with its reason.
 
-`jiffy-wire run` writes the per-node report to `build/reports/run.txt`: moments and delay, then d00, dW, dT, dH and sigma with the statistical domain, beside the other reading of the linear forms and the quadrature projection of the model's own delay. `--three-sigma W,T,H` sets the variation in percent of nominal (30,30,30 by default) and `--linear-forms projection` swaps the two readings. `jiffy-wire bench nominal` runs the ngspice reference on the bundled trees at 22, 32 and 45 nm, prints its figures as `name = value`, and writes the per-node table to `build/reports/nominal.txt`. `jiffy-wire bench sensitivity` moves W, T and H in turn to z = +1 and -1 in ngspice and compares each Galerkin d0j with the central difference, with the model's own difference beside it (`build/reports/sensitivity.txt`). `jiffy-wire bench montecarlo` runs 200 fixed draws of W, T and H on every bundled tree and technology in ngspice and compares the sample mean and sigma at every node with d00 and sigma, with 95% bootstrap intervals, the skew and tails at each sink and the error histograms of the linear model (`build/reports/montecarlo.txt`, and one PNG per tree and technology in `build/reports/montecarlo/`). `jiffy-wire bench table2` reruns the columns of the paper's Table 2 on the bundled line, under both readings of equation (10), and writes `build/reports/table2.txt`. It is a study and gates nothing. `jiffy-wire pending signoff/wires.toml` prints the open items and fails if an accuracy row stands among them.
+## Use
 
-The driver cells are characterised by hand with
+### The model on a tree
 
-    jiffy-wire characterise INVx1_ASAP7_75t_R --corner tt_0p70v_m40c
+`jiffy-wire run` computes the model on the given trees (the bundled trees when none is given) and prints a row per node in two tables, the nominal figures and the statistical ones, also written to `build/reports/run.txt`. The tree format is under Trees below, and `tests/cases/branch.json` is a small tree to start from.
 
-which writes one Liberty per corner under `build/lib/` and prints its progress by count. `--configuration signoff/drivers-corners.toml` takes the cells and corners that the sign-off configuration names, as CI does, and `--midpoints` then runs the grid rule of `doc/drivers.rst` (every midpoint of every table against ngspice, about 6 minutes on 8 cores for nine corners). The corners are those of `signoff/corners/asap7.toml`. A corner's library holds every cell characterised for it so far, because each run keeps the cells that the library already held. A cell that the kit lacks, an unknown corner, or a configuration that is missing, is not TOML or has a corner without a name stops the command with exit status 2 and one line, before any run. `jiffy-wire report drivers-corners` prints, per cell and corner, the delay or slew of signoff's last run that came nearest its bound and the median against the kit's tables, and `python3 -m jiffywire.drivers.yosys_map build/lib` maps `tests/cases/parity4.v` with every written Liberty and proves each map.
+    jiffy-wire run tests/cases/branch.json --technology 45
 
-The files that a timing flow reads are written for one tree, driver and load cell by
+`--technology` narrows the technology nodes run (22, 32 or 45, repeatable), `--three-sigma W,T,H` sets the variation in percent of nominal (30,30,30 by default) and `--linear-forms projection` swaps the two readings of the linear forms (`doc/model.rst`).
+
+The delay that `run` gives is the wire's own 50% delay from a step at the root, with no driver and no pin loads. It is not the wire delay that OpenSTA reports for the same net behind a cell, which depends on the driver's output slew and the loads' pins. For the delay behind a driver, write the net with `jiffy-wire write` and run its ready OpenSTA script (below).
+
+| column | unit | meaning |
+|---|---|---|
+| `m1 s` | s | first moment of the node's transfer function, which is the Elmore delay with its sign changed |
+| `m2 s^2` | s^2 | second moment |
+| `b2 s^2` | s^2 | m1^2 - m2; the model has a delay only where it is above zero |
+| `zeta`, `omega_n rad/s` | 1, rad/s | damping ratio and natural frequency of the equivalent second-order response |
+| `delay ps` | ps | equivalent-Elmore 50% delay, with the paper's reading of equation (10) |
+| `eps low ps`, `eps high ps` | ps | the same delay at the low and the high end of the permittivity range |
+| `domain` | | `in`, `out-nominal` (b2 <= 0) or `out-K` (q above 1/4) |
+| `q` | 1 | sqrt(K1^2 + K2^2 + K3^2) / K0, the distance from the edge of the statistical domain |
+| `d00 ps` | ps | mean delay |
+| `dW ps`, `dT ps`, `dH ps` | ps per sigma | the delay's sensitivity to width, thickness and dielectric height, each per standard deviation of its variation |
+| `sigma ps` | ps | standard deviation of the delay, the root sum of squares of dW, dT and dH |
+| `other d00`, `other sig` | ps | d00 and sigma under the other reading of the linear forms |
+| `quad d00`, `quad sig` | ps | the model's own delay projected onto (1, z) by a 7-point Gauss-Hermite rule per axis, a check of the Galerkin chain |
+| `mean %`, `sigma %` | % | d00 and sigma against `quad d00` and `quad sig` |
+
+A node marked `outside` (and `out-nominal`) has b2 <= 0, so the two-pole model has no real natural frequency there and gives no delay, mean or sigma. This happens near the root of a resistive line, where the step response is far from that of a second-order system (`doc/model.rst`, Equivalent-Elmore delay). On the bundled trees 48 nodes are outside: the taps in the first 55% of `line` and `short_line`, and nodes near the root of `balanced` and `unbalanced`. `signoff/pending` names each, and the nominal bench's report gives its ngspice delay. For such a node, take the ngspice delay that `jiffy-wire compare` prints, or write the net and read its detailed RC SPEF in OpenSTA. `out-K` marks a node whose variation reaches the edge of the statistical domain (`doc/model.rst`, The statistical domain), where the model gives the nominal delay but no mean or sigma.
+
+### The model against ngspice
+
+    jiffy-wire compare tests/cases/branch.json
+
+runs the ngspice reference of the nominal bench on the given trees and prints each node's model delay beside it, with the bound of 7.5% or 2 ps. With `--montecarlo` it runs the Monte Carlo bench's own 200 draws of width, thickness and dielectric height (seed 20110118, 3 sigma of 30% each, the bench's ladders) on the given trees, and prints for every node the sample mean and sigma with their 95% bootstrap intervals beside the model's d00 and sigma, with the bench's marks. The header gives the draws, the seed, the decks run and taken from the cache, and the ladder of each tree. A node outside the statistical domain is shown as `out`, with its sample figures and no model figure. `compare` gates nothing, neither reads nor writes `signoff/pending`, and writes no report. A tree that is not bundled runs at 16 sections a piece and 1000 steps. On short inductive nets (delays of a few ps, zeta below about 0.7) the model's mean and sigma can miss the sample widely: on `tests/cases/branch.json` at 45 nm the sinks miss by 14 to 23% on the mean and 66 to 73% on the sigma. A node whose waveform plateaus near 50% can show a sample in two clusters, whose sigma is then the gap between them (`doc/model.rst`, A tree of one's own).
+
+### Files for a timing flow
 
     jiffy-wire write tests/cases/branch.json --technology 45 --driver INVx1_ASAP7_75t_R --load INVx1_ASAP7_75t_R
 
-into `build/nets/branch_45nm/`. The pi model and the Elmore values count each sink's pin capacitance from the project's Liberty of one corner (`--corner`, tt_0p70v_25c by default, characterised first if `build/lib` lacks it), because OpenSTA takes a pi model as the driver's whole load.
+writes the net of one tree at one technology node, driven by a kit cell and loaded by one load cell per sink, into `build/nets/branch_45nm/INVx1_ASAP7_75t_R/tt_0p70v_25c/`. `--corner` names the corner of the project's Liberty that OpenSTA reads and whose pin capacitances the pi model counts (tt_0p70v_25c by default, characterised first if `build/lib` lacks it), and `--slew` the input slew in ps of every OpenSTA run and of the ready script (30 by default, inside the driver's slew index of 5 to 320 ps). Each driver and corner has its own folder, so the writes of one tree for two drivers and two corners stand side by side, and a write replaces only the set of its own driver and corner.
 
-| file | give it to |
+| file in `build/nets/MODULE/DRIVER/CORNER/` | give it to |
 |---|---|
-| `MODULE.v` | OpenSTA and Yosys, the netlist of the driver, the net and one load cell per sink |
-| `MODULE.detailed_rc.spef` | OpenSTA, under any delay calculator: the discretised tree without inductors, the main input |
-| `MODULE.CORNER.pi.tcl` | OpenSTA under `dmp_ceff_elmore` only, sourced after `link_design`: the pi model and Elmore delays as `sta::set_pi_model` and `sta::set_elmore` |
+| `MODULE.CORNER.sta.tcl` | OpenSTA: the ready script, which reads the files beside it in the read that the read rule chooses and reports every sink's arrival |
+| `jiffywire_asap7_CORNER.lib` | the ready script: a copy of the project's Liberty that every check of the set read |
+| `MODULE.v` | OpenSTA and Yosys: the driver, the net and one load cell per sink |
+| `MODULE.detailed_rc.spef` | OpenSTA, under any delay calculator: the discretised tree without inductors |
+| `MODULE.CORNER.pi.tcl` | OpenSTA under `dmp_ceff_elmore` only, sourced after `link_design`: the pi model and Elmore delays |
 | `MODULE.detailed.spef` | ngspice and tools that take inductance, never OpenSTA, which drops `*INDUC` and so opens every series inductor |
 | `MODULE.reduced.spef` | tools that read `*R_NET` whole, never OpenSTA 3.1.0, which keeps its pi model for the rising output edge at max only |
-| `MODULE_pi.sp` | ngspice, the pi model as a subcircuit |
+| `MODULE_pi.sp` | ngspice: the pi model as a subcircuit |
+| `MODULE.summary.txt` | the user: each file with the result of its checks, as the command printed it |
 
-The command plays each model back against the full tree in ngspice, has OpenSTA read the detailed RC SPEF and the Tcl form with the project's Liberty, each in a process of its own, proves that each is used on both output edges at min and at max, times the Tcl form against the detailed SPEF, and prints the result of each check (also in `MODULE.summary.txt`). The files are written into a staging folder, `build/nets/MODULE.partial.*`, and moved to `build/nets/MODULE/` only when every check has passed. An earlier output of the same module, good or failed, is removed before anything is written. When the pi model misses (and no reduced model is written) or a check fails, the files go to `build/nets/MODULE.failed/` instead, with the failed checks in `FAILED.txt` beside them, and the command exits with 1. A run that is stopped by an error or an interrupt does the same, and a run that is killed leaves only the staging folder, which the next run removes. The command exits with 2 on a bad tree file, technology, corner or cell. It also prints each `max_capacitance` and `max_transition` violation that OpenSTA reports, because OpenSTA then times the net by extrapolating the Liberty's tables. A violation leaves the exit status alone. `tests/cases/fork.json` at 45 nm behind INVx1, whose 63.5 fF of wire is past INVx1's last load index of 46.08 fF, prints
+The command prints what it wrote and how each file was checked, and writes the same lines to `MODULE.summary.txt` (`MODULE` is the tree's name and node, as `branch_45nm`). For the command above, at commit 938dbc3, it printed
+
+    jiffy-wire write: tree branch at 45 nm, driver INVx1_ASAP7_75t_R, loads INVx1_ASAP7_75t_R, corner tt_0p70v_25c, into build/nets/branch_45nm/INVx1_ASAP7_75t_R/tt_0p70v_25c
+      branch_45nm.v
+      branch_45nm.detailed.spef: 64 pi sections per piece, played back against the full tree, worst +0.0000% at east_end
+      branch_45nm.detailed_rc.spef: 64 pi sections per piece, played back against the full tree, worst +0.0000% at east_end
+      branch_45nm.reduced.spef, branch_45nm_pi.sp and branch_45nm.tt_0p70v_25c.pi.tcl: c2 2.744 fF, rpi 111.15 ohm, c1 17.95 fF with the sinks' pins at tt_0p70v_25c; at the driving point -0.041% in delay and -0.027% in slew against the full tree
+      OpenSTA used branch_45nm.detailed_rc.spef whole: a pi model of the wire and pins on both output edges at min and max, and a wire delay at every load on both edges
+      OpenSTA used branch_45nm.tt_0p70v_25c.pi.tcl whole: a pi model of the wire and pins on both output edges at min and max, and a wire delay at every load on both edges
+      branch_45nm.tt_0p70v_25c.pi.tcl against branch_45nm.detailed_rc.spef in OpenSTA (dmp_ceff_elmore, 30 ps input slew): worst arrival +0.0167% at load_east_end/A rise min, within 1%
+      limits at tt_0p70v_25c: no max_capacitance or max_transition violated
+      read rule at tt_0p70v_25c: wire share 0.028 of a sink's arrival, driver-dominated from 0.15 (the read rule reads no net of this driver and corner under arnoldi), so OpenSTA reads branch_45nm.tt_0p70v_25c.pi.tcl under dmp_ceff_elmore
+      branch_45nm.tt_0p70v_25c.sta.tcl: reads jiffywire_asap7_tt_0p70v_25c.lib, branch_45nm.v and branch_45nm.tt_0p70v_25c.pi.tcl under dmp_ceff_elmore at 30 ps input slew; run in OpenSTA from the build folder with no warning, every arrival equal to the reading check's within 0.0001 ps
+
+The ready script is run with
+
+    sta -no_init -exit build/nets/branch_45nm/INVx1_ASAP7_75t_R/tt_0p70v_25c/branch_45nm.tt_0p70v_25c.sta.tcl
+
+from any folder, and prints (after OpenSTA's banner; the `write` and `sta` commands above at commit 938dbc3)
+
+    arrivals in ps at tt_0p70v_25c, dmp_ceff_elmore on branch_45nm.tt_0p70v_25c.pi.tcl, 30 ps input slew: rise (r) and fall (f), each min:max
+    driver drv/Y
+     r 94.9087:94.9087 f 80.9270:80.9270
+    sink east_end load_east_end/A
+     r 97.2695:97.2695 f 83.2857:83.2857
+    sink west_end load_west_end/A
+     r 97.1075:97.1075 f 83.1240:83.1240
+    end of arrivals
+
+The arrivals count from the input port at 0 ps, so the driver's line is the cell's delay and each sink's the cell and wire. The rule reads this driver-dominated net (2.8% of a sink's arrival lies in the wire) by its pi Tcl form, and a wire-dominated net by its detailed RC SPEF under `dmp_ceff_elmore` or `arnoldi` (`doc/nets.rst`, Read rule). A load's input pin is no endpoint in OpenSTA, so in a script of your own `report_checks -to load_east_end/A` finds no path. Use `report_arrival load_east_end/A` or `report_checks -unconstrained -through load_east_end/A`.
+
+The command plays each model back against the full tree in ngspice, has OpenSTA read the detailed RC SPEF, the Tcl form and the chosen read with the project's Liberty, each in a process of its own, proves that each is used on both output edges at min and at max, times the Tcl form against the detailed SPEF, and runs the ready script, whose arrivals must equal the reading check's within 1e-4 ps. The files are written into a staging folder, `CORNER.partial.*`, and moved to `CORNER/` only when every check has passed. When the pi model misses (and no reduced model is written) or a check fails, they go to `CORNER.failed/` instead, with the failed checks in `FAILED.txt`, and the command exits with 1. It also prints each `max_capacitance` and `max_transition` violation that OpenSTA reports, because OpenSTA then times the net by extrapolating the Liberty's tables. A violation leaves the exit status alone. `tests/cases/fork.json` at 45 nm behind INVx1, whose 63.5 fF of wire is past INVx1's last load index of 46.08 fF, prints
 
     limits at tt_0p70v_25c: 3 violated, so OpenSTA times this net by extrapolating the Liberty's tables:
       load_far/A slew 627.83 ps past its max_transition of 320 ps
       load_near/A slew 626.94 ps past its max_transition of 320 ps
       drv/Y capacitance 64.71 fF past its max_capacitance of 46.08 fF
 
-`jiffy-wire bench nets` does the same on every bundled tree and technology and on `branch`, with INVx1_ASAP7_75t_R as driver and loads at tt_0p70v_25c, and writes `build/reports/nets.txt`. `doc/nets.rst` describes the files, their checks and the rules of every OpenSTA run.
+`doc/nets.rst` describes the files, their checks and the rules of every OpenSTA run.
 
-The driver-plus-wire bench runs under signoff, one `[[bench]]` per driver cell in `signoff/drivers-corners.toml` (`python3 -m jiffywire bench driver-nets --cell CELL`, at the corner, header and netlist that signoff gives). Per cell and corner, CI runs one driver-dominated and one branched wire-dominated net at the first slew of the list, both input edges, each deck at a 1 ps step and at half of it, and OpenSTA with the project's Liberty of that corner (and with the kit's at its three corners). Each net is read at each corner as the read rule (`jiffywire/read_rule.py`, with its thresholds in `jiffywire/read_rule.toml`) chooses from the net's wire share, its driver and the corner: the pi Tcl form, or the detailed RC SPEF under `dmp_ceff_elmore` or `arnoldi`. `jiffy-wire driver-nets check tests/cases/driver_nets.json` reads the list alone and prints its nets, and with `--corner NAME` also checks every slew and net load against its driver's index with the project's Liberty of that corner. A bad entry, or a slew or load outside the index, stops either command with one line that names the file and entry, and exit status 2. Outside CI,
+### Driver cells
+
+    jiffy-wire characterise INVx1_ASAP7_75t_R --corner tt_0p70v_m40c
+
+characterises kit cells from their netlists in ngspice and writes one Liberty per corner under `build/lib/CORNER/`, printing its progress by count. The corners are those of `signoff/corners/asap7.toml`. `--configuration signoff/drivers-corners.toml` takes the cells and corners that the sign-off configuration names, as CI does, and `--midpoints` then runs the grid rule of `doc/drivers.rst` (every midpoint of every table against ngspice, about 6 minutes on 8 cores for nine corners). A corner's library holds every cell characterised for it so far, because each run keeps the cells that the library already held. `jiffy-wire report drivers-corners` prints, per cell and corner, the delay or slew of signoff's last run that came nearest its bound and the median against the kit's tables, and `python3 -m jiffywire.drivers.yosys_map build/lib` maps `tests/cases/parity4.v` with every written Liberty and proves each map.
+
+### Exit statuses
+
+Every command ends with one of three statuses.
+
+| status | meaning |
+|---|---|
+| 0 | done; every check that the command makes passed |
+| 1 | a check failed, a model was withheld, or a tool (ngspice, OpenSTA) failed or timed out; what was written stands under a `.failed` name where the command writes files |
+| 2 | a bad input, found before anything is run or written: one line on stderr names the file and, where there is one, the record |
+
+A bad input stops every command before anything is run or written. This covers a tree file that can't be read, is not UTF-8 or not JSON, gives a key twice in one object, lists a sink twice, holds a value outside its bounds (Trees, below) or needs more than 32,768 sections at its first ladder. It also covers an unknown technology, corner or cell, a `--slew` outside the driver's slew index, a `--three-sigma` that is not three percentages (in either spelling), a configuration, corner table, driver-net list or pending list that can't be read, is not UTF-8 or holds a value of the wrong type, a `--build` that is not a folder and can't be made one, and a `report` name that is not a configuration of `signoff/` whose run writes a Liberty. `report` also exits with 2 when the configuration's last signoff run left no report, and says to run `signoff run` first. A tree that fits at its first ladder but reaches the limit while the moment pass doubles its sections exits with 1, as does a SPEF that `write` can't read back.
+
+## Benches and sign-off
+
+The tests characterise the driver Liberty afresh, run `signoff run` on every configuration in `signoff/`, and map a design with Yosys on every Liberty written. `.ci/run` runs the second set-up command and prints the wall time of each bench and of the whole. On a clean clone at commit c3e55ff, pinned to 2 cores (`taskset -c 0,1 bash .ci/run` with `CI=true` and an empty HOME), it took 1913 s, which leaves 28 of CI's 60 minutes. The unit tests took 121 s and the driver characterisation 513 s. The spec stage of the driver configuration's sign-off, which runs the three driver-net benches at nine corners, took 138 s. The nominal, sensitivity and Monte Carlo benches, which signoff runs side by side with the nets bench, took 288, 264 and 719 s, the nets bench 136 s, and the wire faults 98 s.
+
+Each bench prints its figures as `name = value` for signoff and writes a report under `build/reports/`.
+
+| command | what it runs | report |
+|---|---|---|
+| `jiffy-wire bench nominal` | the ngspice reference on the bundled trees at 22, 32 and 45 nm, against the model's delay | `nominal.txt` |
+| `jiffy-wire bench sensitivity` | W, T and H moved in turn to z = +1 and -1 in ngspice, each Galerkin d0j against the central difference, with the model's own difference beside it | `sensitivity.txt` |
+| `jiffy-wire bench montecarlo` | 200 fixed draws of W, T and H on every bundled tree and technology in ngspice, the sample mean and sigma at every node against d00 and sigma with 95% bootstrap intervals, the skew and tails at each sink and the error histograms of the linear model | `montecarlo.txt`, and one PNG per tree and technology in `montecarlo/` |
+| `jiffy-wire bench nets` | `write` on every bundled tree and technology and on `branch`, with INVx1_ASAP7_75t_R as driver and loads at tt_0p70v_25c | `nets.txt` |
+| `jiffy-wire bench table2` | the columns of the paper's Table 2 on the bundled line, under both readings of equation (10); a study that gates nothing | `table2.txt` |
+
+`jiffy-wire pending signoff/wires.toml` prints the open items and fails if an accuracy row stands among them.
+
+The driver-plus-wire bench runs under signoff, one `[[bench]]` per driver cell in `signoff/drivers-corners.toml` (`python3 -m jiffywire bench driver-nets --cell CELL`, at the corner, header and netlist that signoff gives). Per cell and corner, CI runs one driver-dominated and one branched wire-dominated net at the first slew of the list, both input edges, each deck at a 1 ps step and at half of it, and OpenSTA with the project's Liberty of that corner (and with the kit's at its three corners). Each net is read at each corner as the read rule (`jiffywire/read_rule.py`, with its thresholds in `jiffywire/read_rule.toml`) chooses from the net's wire share, its driver and the corner: the pi Tcl form, or the detailed RC SPEF under `dmp_ceff_elmore` or `arnoldi`. `jiffy-wire driver-nets check tests/cases/driver_nets.json` reads the list alone and prints its nets, and with `--corner NAME` also checks every slew and net load against its driver's index with the project's Liberty of that corner. Outside CI,
 
     jiffy-wire bench driver-nets --full
 
@@ -56,17 +153,11 @@ runs every net at both slews, an L = 0 run of each deck, and OpenSTA with every 
 
 which runs every net of `tests/cases/driver_nets_rule.json` in the same way, sets the threshold from which `arnoldi` reads a wire-dominated net for each driver and corner, and rewrites `jiffywire/read_rule.toml` and `doc/reports/driver_nets_rule.txt` (about 1.5 minutes on 8 cores). `jiffy-wire driver-nets check --rule` reads that list. Wire resistivity stays at the paper's values at every temperature.
 
-On a tree of your own (the format is under Trees below), the model alone, narrowed to one technology node, is
-
-    jiffy-wire run my_net.json --technology 22
-
-and the model beside the ngspice reference, with the nominal bench's per-node table, is
-
-    jiffy-wire compare my_net.json
-
-`compare` neither reads nor writes `signoff/pending`. A tree file that can't be read or is not a tree, or an unknown technology, stops either command with one line that names the file and record, and exit status 2, before anything is written. `tests/cases/branch.json` is a small tree to start from.
-
 Four tools serve the developers. `scripts/moments_scaling.py` times m1 and m2, nominal and as linear forms, on a 1 mm line of 10^4 to 10^6 sections, to show that the cost is linear. `python3 -m jiffywire.domain_sweep` sweeps the bundled trees across the edge of the statistical domain and rewrites `doc/reports/statistical_domain.txt`, from which the domain's factor k is set (about 4 minutes). `scripts/sensitivity_pair.py` reruns the sensitivity decks at twice the sections and half the time step and prints how far each ngspice difference moves (about 1 minute on 8 cores). `scripts/montecarlo_pair.py` runs the first 20 Monte Carlo draws on the bench's ladders and on 128 sections and 4000 steps and prints how far each sample mean and sigma moves (`doc/reports/montecarlo_pair.txt`). `scripts/update_pending.py` rewrites the node, sensitivity and Monte Carlo rows of `signoff/pending` from the last nominal, sensitivity and Monte Carlo benches, whose `pending_list`, `sensitivity_pending` and `montecarlo_pending` rows fail until the list and the measurement agree.
+
+## Releases
+
+Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay by the paper's Galerkin chain, each d0j held to the ngspice difference at z_j = +1 and -1 and the mean and sigma to a 200-sample ngspice Monte Carlo. Release 3 adds the drivers (INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL in the project's Liberty at nine corners), the files for a timing flow, and the driver nets of `tests/cases/driver_nets.json`, where OpenSTA's delay to each sink with the project's Liberty and the written parasitics is held to transistor-level ngspice within 5% or 2 ps. The other driver cells, power, the SDF and whole timed paths are still to come, and `signoff/pending` lists each of them with the driver nets that miss.
 
 ## Tools
 
@@ -79,7 +170,6 @@ Four tools serve the developers. `scripts/moments_scaling.py` times m1 and m2, n
 | Yosys | maps a design with every written Liberty, and proves the map by SAT |
 | ASAP7 | the cell netlists, BSIM-CMG models and OSDI file under `$PDK_ROOT/asap7`, and the platform's Liberty headers and LEF under `$FLOW_HOME/platforms/asap7` |
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Anything not yet met stands in `signoff/pending` with its reason.
 
 ## Trees
 
