@@ -3,6 +3,8 @@ import os
 import re
 from json.decoder import scanstring
 
+from jiffywire.text_file import read_text
+
 _SPACE = re.compile(r"[ \t\n\r]*")
 
 
@@ -100,13 +102,4 @@ def loads(text, source, error):
 def read_json(path, error):
     """The JSON value of a file as `loads` reads it; a file that can't be
     read or is not UTF-8 raises `error` too."""
-    # the path as given, the empty one as ''
-    source = os.fspath(path) or "''"
-    try:
-        with open(os.fspath(path), encoding="utf-8") as stream:
-            text = stream.read()
-    except OSError as failure:
-        raise error(f"{source}: cannot read: {failure.strerror}") from None
-    except UnicodeDecodeError:
-        raise error(f"{source}: cannot read: not UTF-8 text") from None
-    return loads(text, source, error)
+    return loads(read_text(path, error), os.fspath(path) or "''", error)

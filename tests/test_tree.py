@@ -128,5 +128,5 @@ def test_a_line_break_in_a_name_or_key_stays_on_one_line(segment):
 def test_a_tree_file_that_is_not_utf8_fails_on_one_line(tmp_path):
     path = tmp_path / "latin.json"
     path.write_bytes(b'{"name": "caf\xe9"}')
-    with pytest.raises(TreeError, match=r"latin\.json: cannot read: not UTF-8 text$"):
+    with pytest.raises(TreeError, match=r"latin\.json:\d+: not UTF-8 text$"):
         load_tree(path)
