@@ -35,8 +35,11 @@ class Rule:
     corners: tuple
     arnoldi_from: dict
 
+    def covers(self, driver, corner):
+        return driver in self.drivers and corner in self.corners
+
     def threshold(self, driver, corner):
-        if driver not in self.drivers or corner not in self.corners:
+        if not self.covers(driver, corner):
             raise RuleError(f"the read rule ({self.source}) holds no {driver} at {corner}; "
                             f"its list sets {', '.join(self.drivers)} at "
                             f"{', '.join(self.corners)}")

@@ -376,6 +376,18 @@ def read_limits(lines, reading):
             _not_read(reading.problems, number, line)
 
 
+def arrival_line(line):
+    """The match of one report_arrival line ( r min:max f min:max), or None."""
+    return _ARRIVAL.match(line)
+
+
+def arrival_values(found):
+    """{(edge, analysis): ps} of a matched report_arrival line."""
+    rise_min, rise_max, fall_min, fall_max = (float(x) for x in found.groups())
+    return {("rise", "min"): rise_min, ("rise", "max"): rise_max,
+            ("fall", "min"): fall_min, ("fall", "max"): fall_max}
+
+
 def read_arrivals(lines, case, reading):
     wanted = ["/".join(pin) for pin in case.arrival_pins()]
     pin = None
@@ -386,9 +398,7 @@ def read_arrivals(lines, case, reading):
             if pin not in wanted or pin in reading.arrivals:
                 reading.problems.append(f"line {number}: arrivals: {pin} is not asked for once")
         elif found and pin is not None and pin not in reading.arrivals:
-            rise_min, rise_max, fall_min, fall_max = (float(x) for x in found.groups())
-            reading.arrivals[pin] = {("rise", "min"): rise_min, ("rise", "max"): rise_max,
-                                     ("fall", "min"): fall_min, ("fall", "max"): fall_max}
+            reading.arrivals[pin] = arrival_values(found)
         else:
             _not_read(reading.problems, number, line)
     for name in wanted:

@@ -5,7 +5,7 @@ from importlib import resources
 from pathlib import Path
 from string import Template
 
-from jiffywire.sta.reading import DIGITS, StaError, sta_path
+from jiffywire.sta.reading import DIGITS, StaError, arrival_line, arrival_values, sta_path
 from jiffywire.writers.pi import tcl_pin_name
 
 END = "end of arrivals"
@@ -13,9 +13,7 @@ END = "end of arrivals"
 # within a unit of the last one
 ROUNDING_PS = 10.0 ** -DIGITS
 
-_NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 _HEAD = re.compile(r"^(driver|sink \S+) (\S+)$")
-_ARRIVAL = re.compile(rf"^ r ({_NUMBER}):({_NUMBER}) f ({_NUMBER}):({_NUMBER})$")
 _NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 
@@ -94,13 +92,11 @@ def read_ready_log(text, case):
 
     pin = None
     for number, line in numbered:
-        head, found = _HEAD.match(line), _ARRIVAL.match(line)
+        head, found = _HEAD.match(line), arrival_line(line)
         if head and wanted.get(head.group(1)) == head.group(2) and head.group(2) not in run.arrivals:
             pin = head.group(2)
         elif found and pin is not None and pin not in run.arrivals:
-            rise_min, rise_max, fall_min, fall_max = (float(x) for x in found.groups())
-            run.arrivals[pin] = {("rise", "min"): rise_min, ("rise", "max"): rise_max,
-                                 ("fall", "min"): fall_min, ("fall", "max"): fall_max}
+            run.arrivals[pin] = arrival_values(found)
             pin = None
         else:
             run.problems.append(f"line {number}: not read: {line}")
