@@ -1,5 +1,5 @@
 import argparse
-import os
+import signal
 import stat
 import sys
 from dataclasses import replace
@@ -10,7 +10,9 @@ from jiffywire.benches import common, montecarlo, nominal, sensitivity, table2
 from jiffywire.benches import driver_nets as driver_nets_bench
 from jiffywire.benches import nets as nets_bench
 from jiffywire.benches import report
-from jiffywire import nets, read_rule
+from jiffywire import nets, processes, read_rule
+from jiffywire import folders
+from jiffywire.folders import FolderError
 from jiffywire.writers.netlist import NetlistError
 from jiffywire.writers.spef import SpefError
 from jiffywire.spef_reader import SpefReadError
@@ -422,6 +424,10 @@ def _joined_three_sigma(argv):
     return argv
 
 
+# the folders under the build folder that commands write into
+BUILD_FOLDERS = ("cache", "runs", "locks", "lib", "kit", "nets", "reports", "driver_nets")
+
+
 def _build_folder(path):
     """Stops on a --build that is not a folder and cannot be made one,
     without making it."""
@@ -440,9 +446,15 @@ def _build_folder(path):
         raise UsageError(f"--build {path}: cannot be made, {probe} is not a folder")
     if not stat.S_ISDIR(mode):
         raise UsageError(f"--build {path}: is not a folder")
-    if not os.access(probe, os.W_OK | os.X_OK):
+    if folders.probe(probe):
         raise UsageError(f"--build {path}: " + ("is not writable" if probe == folder
                                                  else f"cannot be made in {probe}"))
+    for name in BUILD_FOLDERS:
+        inner = folder / name
+        if inner.is_dir() and folders.probe(inner):
+            raise UsageError(f"--build {path}: {inner} is not writable")
+        if inner.exists() and not inner.is_dir():
+            raise UsageError(f"--build {path}: {inner} is not a folder")
 
 
 def main(argv=None):
@@ -533,6 +545,11 @@ def main(argv=None):
                                         "(repeatable)")
     args = parser.parse_args(_joined_three_sigma(argv))
 
+    with processes.stopping_on_signals():
+        return _run_command(args)
+
+
+def _run_command(args):
     handlers = {"run": run, "compare": compare, "bench": run_bench, "pending": check_pending,
                 "characterise": characterise_cells, "report": signoff_report, "write": write_net,
                 "driver-nets": check_driver_nets}
@@ -544,12 +561,17 @@ def main(argv=None):
             read_pending(args.pending)
         return handlers[args.command](args)
     except (TreeError, TechnologyError, UsageError, CornerError, LibraryError,
-            DriverNetsError, read_rule.RuleError, PendingError) as error:
+            DriverNetsError, read_rule.RuleError, PendingError, FolderError) as error:
         print(f"jiffy-wire: {error}", file=sys.stderr)
         return 2
     except (SpiceError, ConvergenceError, SolverError, montecarlo.MonteCarloError,
             CharacteriseError, KitError, LefError, LibertyError, LibertyHeaderError,
             LogicError, ReportError, StaError, SpefError, SpefReadError,
-            nets_bench.NetsBenchError, driver_nets_bench.DriverNetsBenchError) as error:
+            nets_bench.NetsBenchError, driver_nets_bench.DriverNetsBenchError,
+            processes.ProcessError) as error:
         print(f"jiffy-wire: {error}", file=sys.stderr)
         return 1
+    except (KeyboardInterrupt, processes.Stopped) as error:
+        number = getattr(error, "signal_number", signal.SIGINT)
+        print(f"jiffy-wire: stopped by {signal.Signals(number).name}", file=sys.stderr)
+        return 128 + number

@@ -1,11 +1,13 @@
 import datetime
+import os
+import re
 import shutil
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from jiffywire import __version__, read_rule
+from jiffywire import __version__, folders, read_rule
 from jiffywire.drivers import kit as kits
 from jiffywire.drivers import lef, library
 from jiffywire.drivers.liberty_header import read_pin_capacitance
@@ -346,16 +348,24 @@ def output_folders(build, module, driver, corner):
     return base / corner, base / f"{corner}.failed"
 
 
+def _staging_name(corner):
+    return re.escape(corner) + r"\.partial\.(?P<pid>\d+)\..+"
+
+
 def _clear(build, module, driver, corner):
     """Takes away an earlier run's set of the same module, driver and
-    corner, good or failed, and any staging folder that a killed run left,
-    before anything is written, so that no file of an earlier run stands
-    beside a later one."""
+    corner, good or failed, and the staging folders of runs that no longer
+    exist, before anything is written, so that no file of an earlier run
+    stands beside a later one. Every folder is checked first, so that one
+    that can't be written or removed stops the write before any work."""
     good, failed = output_folders(build, module, driver, corner)
+    folders.writable(good.parent)
     for folder in (good, failed):
-        shutil.rmtree(folder, ignore_errors=True)
-    for staging in good.parent.glob(f"{corner}.partial.*"):
-        shutil.rmtree(staging, ignore_errors=True)
+        folders.removable(folder)
+    for folder in (good, failed):
+        folders.remove(folder)
+    folders.remove_stale(good.parent, _staging_name(corner),
+                         lambda name: f"{corner}.partial.{os.getpid()}.stale.{name}")
 
 
 def _settle(files, destination, reasons):
@@ -382,19 +392,27 @@ def process_nets(pairs, kit, driver, load, build, command, commit, corner=DEFAUL
     CORNER.failed."""
     pins = (driver, cell_pins(kit, driver), load, cell_pins(kit, load))
     netlists = [tree_netlist(tree, tech.node_nm, *pins) for tree, tech in pairs]
+    modules = sorted({netlist.module for netlist in netlists})
+    with folders.locks([(folders.lock_path(build, "nets", module), f"write of {module}")
+                        for module in modules]):
+        for module in modules:
+            _clear(build, module, driver, corner)
+        return _write_and_check(pairs, netlists, driver, load, build, command, commit, corner,
+                                progress, slew_ps)
+
+
+def _write_and_check(pairs, netlists, driver, load, build, command, commit, corner, progress,
+                     slew_ps):
     rule = read_rule.load_rule()
     liberty = library.ensure_library([driver, load], corner, build, progress)
     models = [net_models(tree, tech, netlist, liberty, corner, slew_ps)
               for (tree, tech), netlist in zip(pairs, netlists)]
 
-    for m in models:
-        _clear(build, m.netlist.module, driver, corner)
     files = []
     try:
         for m in models:
             parent = output_folders(build, m.netlist.module, driver, corner)[0].parent
-            parent.mkdir(parents=True, exist_ok=True)
-            staging = Path(tempfile.mkdtemp(prefix=f"{corner}.partial.", dir=parent))
+            staging = Path(tempfile.mkdtemp(prefix=f"{corner}.partial.{os.getpid()}.", dir=parent))
             files.append(NetFiles(staging, None))
             files[-1] = write_files(m, staging, command, commit)
         results, decks, fresh = _check_nets(models, files, build, liberty, rule, command, commit)

@@ -13,7 +13,7 @@ from jiffywire.drivers.report import ReportError, drivers_report
 from jiffywire.moments import MAX_LADDER_SECTIONS, START_SECTIONS, LadderSizeError, build_ladder
 from jiffywire.moments import tree_moments
 from jiffywire.spef_reader import UNIT_RANGE, SpefReadError, read_detailed
-from jiffywire.spice.runner import Cache, SpiceError
+from jiffywire.spice.runner import Cache
 from jiffywire.technology import technology
 from jiffywire.tree import TreeError, load_tree, parse_tree
 from jiffywire.writers.netlist import tree_netlist
@@ -128,15 +128,15 @@ def test_driver_net_key_given_twice_stops_the_check(tmp_path, refused):
             f"{path}: key 'driver' given twice at line 5")
 
 
-def test_cached_run_with_a_key_given_twice_fails(tmp_path):
+def test_cached_run_with_a_key_given_twice_is_a_miss(tmp_path, capsys):
     cache = Cache(tmp_path)
     cache.put("k", {"delay": {"n1": 1e-11}})
     assert cache.get("k") == {"delay": {"n1": 1e-11}}
     path = tmp_path / "k.json"
-    path.write_text('{\n "delay": {"n1": 1e-11,\n  "n1": 2e-11}\n}\n')
-    with pytest.raises(SpiceError, match=rf"^{re.escape(str(path))}: key 'n1' given twice at "
-                                         r"line 3 column 3$"):
-        cache.get("k")
+    path.write_text(path.read_text().replace('"n1": 1e-11', '"n1": 1e-11,\n   "n1": 2e-11'))
+    assert cache.get("k") is None
+    assert capsys.readouterr().err == (f"jiffy-wire: cache entry {path} is damaged (key 'n1' given twice "
+                                       "at line 7 column 4); its deck runs again\n")
 
 
 def test_signoff_report_with_a_key_given_twice_fails(tmp_path):

@@ -1,3 +1,5 @@
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -35,8 +37,7 @@ def stop_after_the_verilog(monkeypatch):
 def test_run_stopped_after_the_first_file_leaves_nothing_under_the_module(
         liberty_build, monkeypatch):
     stop_after_the_verilog(monkeypatch)
-    with pytest.raises(KeyboardInterrupt):
-        main(["--build", str(liberty_build)] + WRITE)
+    assert main(["--build", str(liberty_build)] + WRITE) == 130
     assert sets(liberty_build) == ["tt_0p70v_25c.failed"]
     failed = corner_folder(liberty_build, ".failed")
     assert sorted(path.name for path in failed.iterdir()) == ["FAILED.txt", "branch_45nm.v"]
@@ -80,17 +81,22 @@ def test_failed_run_takes_away_an_earlier_good_output(liberty_build, monkeypatch
 def test_stopped_run_takes_away_an_earlier_good_output(liberty_build, monkeypatch):
     assert main(["--build", str(liberty_build)] + WRITE) == 0
     stop_after_the_verilog(monkeypatch)
-    with pytest.raises(KeyboardInterrupt):
-        main(["--build", str(liberty_build)] + WRITE)
+    assert main(["--build", str(liberty_build)] + WRITE) == 130
     assert sets(liberty_build) == ["tt_0p70v_25c.failed"]
 
 
 def test_staging_folder_of_a_killed_run_is_cleared(liberty_build):
-    staging = corner_folder(liberty_build, ".partial.abc123")
-    staging.mkdir(parents=True)
-    (staging / "branch_45nm.v").write_text("// cut\n")
+    # a staging folder names the process that made it, and only one whose
+    # process no longer exists is cleared
+    ended = subprocess.Popen(["true"])
+    ended.wait()
+    staging = corner_folder(liberty_build, f".partial.{ended.pid}.abc123")
+    live = corner_folder(liberty_build, f".partial.{os.getpid()}.def456")
+    for folder in (staging, live):
+        folder.mkdir(parents=True)
+        (folder / "branch_45nm.v").write_text("// cut\n")
     assert main(["--build", str(liberty_build)] + WRITE) == 0
-    assert sets(liberty_build) == ["tt_0p70v_25c"]
+    assert sets(liberty_build) == ["tt_0p70v_25c", live.name]
 
 
 def test_headers_name_the_tree_file_and_not_its_path(liberty_build):

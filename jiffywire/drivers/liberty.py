@@ -1,4 +1,7 @@
 import math
+import os
+import threading
+from pathlib import Path
 
 from jiffywire.drivers import liberty_header
 from jiffywire.writers.netlist import unquotable
@@ -130,8 +133,13 @@ def write_library(path, library_name, corner, results, comment, revision):
     for result in results:
         lines += cell_group(result, vdd, templates[_grid_key(result.cell.grid)])
     lines.append("}")
+
+    # written beside and renamed, so that a reader never sees half a library
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    temporary = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}.partial")
+    temporary.write_text("\n".join(lines) + "\n")
+    temporary.replace(path)
     return path
 
 

@@ -8,6 +8,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from jiffywire import processes
 from jiffywire.json_file import read_json
 
 RUN_LIMIT = 300
@@ -104,9 +105,8 @@ def _run_yosys(step, script, work, subject):
 
     try:
         with log_path.open("w") as log:
-            result = subprocess.run([yosys_path(), "-s", script_path.name], cwd=work, env=env,
-                                    stdin=subprocess.DEVNULL, stdout=log,
-                                    stderr=subprocess.PIPE, text=True, timeout=RUN_LIMIT)
+            result = processes.run([yosys_path(), "-s", script_path.name], cwd=work, env=env,
+                                   stdout=log, timeout=RUN_LIMIT)
     except subprocess.TimeoutExpired:
         raise MapError(f"{subject}: yosys {step} timed out after {RUN_LIMIT} s "
                        f"(log {log_path})") from None

@@ -1,19 +1,21 @@
 import hashlib
 import json
-import multiprocessing
 import os
 import re
 import shutil
-import subprocess
+import sys
 import tempfile
-from concurrent.futures import ProcessPoolExecutor
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jiffywire.json_file import read_json
+from jiffywire import folders, processes
+from jiffywire.json_file import loads
 from jiffywire.spice import measure
 
 SPICEINIT = "set num_threads=1\n"
 RUN_LIMIT = 50000
+POOL_NAME = r"pool(?P<pid>\d+)-.+"
 _INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)", re.IGNORECASE | re.MULTILINE)
 _OSDI = re.compile(r"^\s*(?:pre_)?osdi\s+['\"]?([^'\"\s]+)", re.IGNORECASE | re.MULTILINE)
 
@@ -30,8 +32,7 @@ def ngspice_path():
 
 
 def ngspice_version():
-    result = subprocess.run([ngspice_path(), "-v"], capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, env=_environment(Path.cwd()))
+    result = processes.run([ngspice_path(), "-v"], env=_environment(Path.cwd()))
     for line in result.stdout.splitlines():
         if "ngspice-" in line:
             return line.strip(" *")
@@ -98,24 +99,91 @@ def cache_key(deck, spiceinit=None, version=None, spinit=None, settings=None):
     return digest.hexdigest()
 
 
+ENTRY_FIELDS = ("key", "sha256", "values")
+
+
+class _Damaged(Exception):
+    pass
+
+
+def canonical_text(values):
+    """The JSON text that an entry's checksum covers. Keys are sorted and
+    floats are written by repr, so values read back from an entry give
+    exactly the text that they were written from."""
+    return json.dumps(values, sort_keys=True, separators=(",", ":"))
+
+
+def values_digest(values):
+    return hashlib.sha256(canonical_text(values).encode()).hexdigest()
+
+
+def _fields(names):
+    return ("field " if len(names) == 1 else "fields ") + ", ".join(repr(name) for name in names)
+
+
+def _entry_values(data, key, source):
+    """The values of a whole entry. Any other entry raises _Damaged with
+    the reason."""
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as failure:
+        line = data.count(b"\n", 0, failure.start) + 1
+        raise _Damaged(f"not UTF-8 text at line {line}") from None
+    try:
+        entry = loads(text, source, _Damaged)
+    except _Damaged as failure:
+        raise _Damaged(str(failure).removeprefix(f"{source}: ")) from None
+    except RecursionError:
+        raise _Damaged("nested too deeply to read") from None
+
+    if not isinstance(entry, dict):
+        raise _Damaged("not a JSON object")
+    missing = [field for field in ENTRY_FIELDS if field not in entry]
+    extra = sorted(field for field in entry if field not in ENTRY_FIELDS)
+    if missing or extra:
+        reasons = ([f"{_fields(missing)} missing"] if missing else []) + \
+                  ([f"{_fields(extra)} not expected"] if extra else [])
+        raise _Damaged(", ".join(reasons))
+    if entry["key"] != key:
+        raise _Damaged("its key is not the file's own")
+    if entry["sha256"] != values_digest(entry["values"]):
+        raise _Damaged("checksum does not match its values")
+    return entry["values"]
+
+
 class Cache:
+    """Parsed values by key, one entry per file. An entry holds its own key
+    and the SHA-256 of its values, and one that fails either check is
+    named on stderr and read as a miss, so its deck runs again."""
+
     def __init__(self, folder):
         self.folder = Path(folder)
 
     def get(self, key):
         path = self.folder / f"{key}.json"
-        if not path.is_file():
+        try:
+            data = path.read_bytes()
+        except FileNotFoundError:
             return None
-        return read_json(path, SpiceError)
+        except OSError as failure:
+            raise SpiceError(f"{path}: cannot read: {failure.strerror}") from None
+        try:
+            return _entry_values(data, key, os.fspath(path))
+        except _Damaged as damage:
+            # one write per line, because other threads may report at once
+            sys.stderr.write(f"jiffy-wire: cache entry {path} is damaged ({damage}); its deck runs again\n")
+            return None
 
     def put(self, key, values):
         self.folder.mkdir(parents=True, exist_ok=True)
-        temporary = self.folder / f"{key}.json.{os.getpid()}"
-        temporary.write_text(json.dumps(values, indent=1, sort_keys=True))
+        entry = {"key": key, "sha256": values_digest(values), "values": values}
+        # threads of one process may write the same key
+        temporary = self.folder / f"{key}.json.{os.getpid()}.{threading.get_ident()}"
+        temporary.write_text(json.dumps(entry, indent=1, sort_keys=True))
         temporary.replace(self.folder / f"{key}.json")
 
 
-def run_in_folder(deck, run_folder, spiceinit=None):
+def run_in_folder(deck, run_folder, spiceinit=None, group=None):
     """Runs one deck with HOME in the run folder and returns its parsed
     values. Any ngspice error, failed measure or missing value raises."""
     spiceinit = SPICEINIT if spiceinit is None else spiceinit
@@ -126,9 +194,8 @@ def run_in_folder(deck, run_folder, spiceinit=None):
     deck_path.write_text(deck.text)
     log_path = run_folder / f"{deck.name}.log"
 
-    result = subprocess.run([ngspice_path(), "-b", deck_path.name], cwd=run_folder,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                            env=_environment(run_folder))
+    run = group.run if group is not None else processes.run
+    result = run([ngspice_path(), "-b", deck_path.name], cwd=run_folder, env=_environment(run_folder))
     output = result.stdout + "\n" + result.stderr
     log_path.write_text(output)
     if result.returncode != 0:
@@ -137,21 +204,6 @@ def run_in_folder(deck, run_folder, spiceinit=None):
         return measure.parse(deck, output)
     except measure.MeasureError as error:
         raise SpiceError(f"deck {deck.name}: {error} (log {log_path})") from None
-
-
-_worker_folder = None
-
-
-def _start_worker(pool_folder, counter):
-    global _worker_folder
-    with counter.get_lock():
-        counter.value += 1
-        number = counter.value
-    _worker_folder = Path(pool_folder) / f"worker{number}"
-
-
-def _run_job(deck, spiceinit):
-    return run_in_folder(deck, _worker_folder, spiceinit)
 
 
 def worker_count(jobs):
@@ -174,20 +226,41 @@ def run_decks(decks, build="build", spiceinit=None):
     missing = [i for i, value in enumerate(results) if value is None]
 
     if missing:
-        # benches run side by side in one checkout, so each pool takes a
-        # folder of its own and its workers number within it
-        base = Path(build) / "runs"
-        base.mkdir(parents=True, exist_ok=True)
+        base = folders.writable(Path(build) / "runs")
+        folders.remove_stale(base, POOL_NAME, lambda name: f"pool{os.getpid()}-stale-{name}")
         pool_folder = Path(tempfile.mkdtemp(prefix=f"pool{os.getpid()}-", dir=base))
-        context = multiprocessing.get_context("fork")
-        counter = context.Value("i", 0)
-        with ProcessPoolExecutor(max_workers=worker_count(len(missing)), mp_context=context,
-                                 initializer=_start_worker, initargs=(pool_folder, counter)) as pool:
-            futures = {i: pool.submit(_run_job, decks[i], spiceinit) for i in missing}
-            for i, future in futures.items():
-                results[i] = future.result()
-                cache.put(keys[i], results[i])
-
-        # a failed pool keeps its folders and logs for reading
-        shutil.rmtree(pool_folder)
+        _run_pool(decks, missing, keys, results, cache, pool_folder, spiceinit)
+        folders.remove(pool_folder)
     return results, len(missing)
+
+
+def _run_pool(decks, missing, keys, results, cache, pool_folder, spiceinit):
+    # ngspice runs in a child of its own, so threads are enough, and each
+    # takes a run folder of its own
+    group = processes.Group()
+    worker_folders = {}
+    numbering = threading.Lock()
+
+    def job(index):
+        with numbering:
+            thread = threading.get_ident()
+            if thread not in worker_folders:
+                worker_folders[thread] = pool_folder / f"worker{len(worker_folders) + 1}"
+            folder = worker_folders[thread]
+        return run_in_folder(decks[index], folder, spiceinit, group)
+
+    pool = ThreadPoolExecutor(max_workers=worker_count(len(missing)))
+    try:
+        futures = {i: pool.submit(job, i) for i in missing}
+        for i, future in futures.items():
+            results[i] = future.result()
+            cache.put(keys[i], results[i])
+    except BaseException as error:
+        group.stop()
+        pool.shutdown(wait=True, cancel_futures=True)
+        # a failed pool keeps its folders and logs for reading, until a
+        # later run finds its process gone; an interrupted one does not
+        if not isinstance(error, Exception):
+            folders.remove(pool_folder)
+        raise
+    pool.shutdown()

@@ -1,12 +1,12 @@
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
 from string import Template
 
+from jiffywire import processes
 from jiffywire.writers.pi import tcl_name, tcl_pin_name
 
 SECTIONS = ("annotation", "dcalc max", "dcalc min", "edges", "limits", "arrivals")
@@ -461,8 +461,7 @@ def check_reading(liberties, verilog, parasitics, folder, case):
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{Path(parasitics).name}.sta.tcl"
     script.write_text(reading_script(liberties, verilog, parasitics, case, folder))
-    run = subprocess.run([sta_path(), "-no_init", "-no_splash", "-exit", script.name],
-                         cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    run = processes.run([sta_path(), "-no_init", "-no_splash", "-exit", script.name], cwd=folder)
     log = run.stdout + run.stderr
     (folder / f"{Path(parasitics).name}.log").write_text(log)
     reading = read_log(log, case)

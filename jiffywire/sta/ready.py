@@ -1,10 +1,10 @@
 import re
-import subprocess
 from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
 from string import Template
 
+from jiffywire import processes
 from jiffywire.sta.reading import DIGITS, StaError, arrival_line, arrival_values, sta_path
 from jiffywire.writers.pi import tcl_pin_name
 
@@ -127,8 +127,7 @@ def run_ready(path, case, reference, cwd):
     which is not the script's folder, keeps its log beside the reading
     check's, and compares its arrivals with `reference`."""
     path = Path(path).resolve()
-    run = subprocess.run([sta_path(), "-no_init", "-no_splash", "-exit", str(path)], cwd=cwd,
-                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    run = processes.run([sta_path(), "-no_init", "-no_splash", "-exit", str(path)], cwd=cwd)
     log = run.stdout + run.stderr
     logs = path.parent / "sta"
     logs.mkdir(exist_ok=True)
