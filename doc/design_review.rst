@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-A design review of the plan found thirteen faults before any design work, and a second reading of the plan raised five further cases. A second review round after Release 1 found six more, D1 to D6, and a third round before Release 3 found E1 to E6. Building the nets found B1, and a fourth round at the review of Release 3's first landings found F1 to F5, and a fifth round at the review of the driver-plus-wire landing found G1 to G4. Each round changed the plan where its findings fell. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at the commits named in ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``.
+A design review of the plan found thirteen faults before any design work, and a second reading of the plan raised five further cases. A second review round after Release 1 found six more, D1 to D6, and a third round before Release 3 found E1 to E6. Building the nets found B1, and a fourth round at the review of Release 3's first landings found F1 to F5, and a fifth round at the review of the driver-plus-wire landing found G1 to G4. A newcomer's trial of Release 3 found N1 to N7, and a reliability probe of killed and concurrent runs found K1 to K5. The sixth round of the plan's review, on crosstalk, has no part built yet. Each round changed the plan where its findings fell. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at the commits named in ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``.
 
 First review
 ------------
@@ -279,8 +279,8 @@ The project's full driver-net bench was run at the review on nine nets that it h
      - The rule's list is to hold every driver in its fastest and slowest states, with the class set per state, and a net whose states disagree is read under one stated calculator in uncased runs and listed.
      - Not built: the side-state cells are not characterised yet, and ``unbuilt:nets:read_rule_side_states`` in ``signoff/pending`` holds it.
 
-Sixth review round
-------------------
+Newcomer trial
+--------------
 
 The project was tried as a new timing engineer would, from the README alone, on a 32 nm net with BUFx8 driving INVx1 loads at ss_0p63v_m40c and tt_0p70v_25c, and a fixed draw of 90 bad inputs (seed 20261222) was sent through 140 commands. 126 of those ended as promised, with exit 2 and one line naming the file, and no bad input left a file that looked checked. The rest, and what the newcomer could not do, follow.
 
@@ -293,41 +293,81 @@ The project was tried as a new timing engineer would, from the README alone, on 
      - Failing case
      - Fix
      - Covered by
-   * - H1
+   * - N1
      - high
      - ``write`` named its output folder by tree and technology only, so writing the net at tt_0p70v_25c removed the files written at ss_0p63v_m40c, and writing it with NAND2x2 removed the BUFx8 files.
      - Each set goes to ``build/nets/MODULE/DRIVER/CORNER/``, complete in itself, and a write replaces only the set of its own driver and corner.
      - ``test_ready_script.py::test_two_corners_and_two_drivers_stand_side_by_side`` (three writes, then a fourth that leaves the other two sets byte for byte).
-   * - H2
+   * - N2
      - medium
      - The user's own script read every file without a warning, but ``report_checks -to load_far_end/A`` printed "No paths found.", because a load's input pin is no endpoint.
      - ``write`` hands over a ready script per corner in the read that the read rule chooses, with the input slew of ``--slew``, and runs it against the reading check's arrivals (``doc/nets.rst``, Ready script).
      - ``test_ready_script.py``; the ``ready_scripts`` and ``ready_scripts_run`` rows of ``signoff/wires.toml``, and the fault ``ready_script_slew``.
-   * - H3
+   * - N3
      - high
      - A JSON object with a key given twice was taken at its last value: a tree with ``length_um`` 45 then 4500 was written at 4500 um, after the earlier good output had been removed.
      - Every JSON file that the project reads goes through one loader (``jiffywire/json_file.py``) that refuses a repeated key with the file, line, key and object name.
      - ``test_bad_inputs_readers.py``, the repeated-key cases for trees, driver-net lists, the run cache, the signoff report, the Yosys listing and the domain sweep.
-   * - H4
+   * - N4
      - medium
      - A sink listed twice passed ``run``, and ``write`` then stopped with a message that named neither the file nor the record. A tree of 4,100 taps failed the ladder limit without naming its file.
      - The tree reader refuses a repeated sink and a first ladder past the limit, and every ladder-limit message names the file.
      - ``test_bad_inputs_readers.py::test_sink_listed_twice_fails`` and ``test_tree_past_the_ladder_limit_names_its_file``.
-   * - H5
+   * - N5
      - medium
      - The SPEF reader took a byte that is not UTF-8 as a traceback, and accepted a file without ``*DATE`` or ``*DESIGN``, an unescaped ``;`` in a pin, ``*C_UNIT 1e308 FF``, an id ``x1``, a direction ``Q``, and a net with a node cut off from its driver.
      - IEEE 1481's header lines are required once each and in order, names follow its escaping, each unit lies in ``UNIT_RANGE``, ids are positive integers, directions are I, O or B, and every node must reach the net's one driver pin through resistors or inductors.
      - ``test_bad_inputs_readers.py``, one case per fault, each built from a SPEF that the project writes with one line changed.
-   * - H6
+   * - N6
      - low
      - A configuration with ``corner = 5`` or not UTF-8, a pending path of 1,300 characters, a ``--build`` that names a plain file and ``--three-sigma -30,30,30`` ended in tracebacks, a late failure or argparse's usage. ``report nokit`` exited 1.
      - Each is found before any work and ends in one line and exit 2. ``report`` takes only a configuration name of ``signoff/`` whose run writes a Liberty. The README gives every exit status.
      - ``test_bad_inputs_cli.py``.
-   * - H7
+   * - N7
      - low
      - The README opened with release history, left the columns of ``run`` and its ``outside`` nodes unexplained, did not say that ``run``'s delay has no driver, and gave no way to run the Monte Carlo reference on a tree of one's own.
      - The README starts with what the package does and its set-up, gives the columns with their units, and ``jiffy-wire compare TREE --montecarlo`` runs the bench's draws on any tree.
      - ``test_compare_montecarlo.py``.
+
+Reliability probe
+-----------------
+
+At main 8cd0f0e, ``write``, ``characterise`` and the nets bench were killed at chosen moments, run side by side in one checkout, and run on a damaged ngspice cache and on folders that could not be written. Every later normal run gave the clean run's figures, a killed run's staging folder was removed by the next write, no killed ngspice deck was cached, and a killed ``characterise`` left the library untouched. Five promises broke.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - high
+     - ``write`` sent SIGTERM or SIGKILL while its decks ran left its two pool workers alive, waiting forever under pid 1, and its ``build/runs/poolPID-*`` folder, which no later run removed. SIGINT printed a traceback.
+     - ngspice, OpenSTA and Yosys are started through ``setpriv --pdeathsig KILL``, so each dies with the thread that started it, and the decks run from threads, with no worker processes of their own. SIGINT and SIGTERM kill every child and end in one line with status 130 or 143. A run removes the pool folders of processes that no longer exist.
+     - ``test_killed_runs.py``. Before the repair, a pool killed by SIGKILL left two Python workers and two ngspice processes alive after 3 s.
+   * - K2
+     - high
+     - Two writes of one module at once: one failed every time, because the write's clean-up removed every staging folder of its corner, the other run's live one among them. A write beside ``bench nets`` made the bench lose all 18 nets.
+     - A staging folder carries its process id and is removed only when that process no longer exists. Writes of one module are serialised by a lock under ``build/locks``, and a run that waits says so in one line.
+     - ``test_concurrent_runs.py::test_two_writes_of_one_module_started_together_both_end_well``, which failed before the repair, and ``test_a_write_waits_for_the_module_and_says_so``.
+   * - K3
+     - high
+     - Two ``characterise`` runs of different cells at one corner both exited 0 and left one cell in the corner's library, because each read the library at its start and wrote the whole file at its end.
+     - The library of a corner is read, characterised and written under the corner's lock, so the second run keeps the first run's cell, and the file is written beside and renamed.
+     - ``test_concurrent_runs.py::test_two_characterise_runs_of_different_cells_at_one_corner_keep_both``, which failed before the repair with BUFx8 alone in the library.
+   * - K4
+     - high
+     - A truncated cache entry, one of garbage or ``{}`` stopped every later run with a traceback that named no file. An entry changed by +0.045% and still valid JSON was read as a measurement, and ``write`` passed with a worst error of +0.0446% where a clean run gives +0.0000%.
+     - Each entry holds its key and the SHA-256 of its values. An entry that fails either check is named in one line and its deck runs again.
+     - ``test_cache_damage.py``, whose truncated, garbage and changed-value cases each run the deck again and give the clean value.
+   * - K5
+     - medium
+     - With ``build/`` read-only, ``write`` and ``run`` ended in a traceback. With the output's parent read-only, the removal of the old output failed silently, every check ran, and the final rename failed, leaving a staging folder and no ``FAILED.txt``.
+     - A folder that a command writes into or removes is tried at the command's start by writing a file in it, because root ignores the mode bits, and one that fails stops the command with one line and exit 2. No removal ignores an error.
+     - ``test_unwritable_folders.py``, run by root through ``capsh`` without ``cap_dac_override``, ``cap_dac_read_search`` and ``cap_fowner``. The read-only ``build/`` case already passed before this repair, since the ``--build`` check of N6.
 
 Found while building
 --------------------

@@ -120,7 +120,7 @@ At a79ff86 the rule ran 8640 midpoints at all nine corners (17280 delays and tra
 The written Liberty
 -------------------
 
-One library per corner, ``build/lib/CORNER/jiffywire_asap7_CORNER.lib``, is written by ``jiffywire/drivers/liberty.py``. It holds every cell characterised at that corner so far. A run of ``characterise`` keeps the cells that the corner's library already held and characterises them again beside the new ones, mostly from the run cache, so a library never loses a cell (Yosys's ``abc`` needs at least three cell classes to map a design). CI removes ``build/lib`` first, so its libraries hold exactly the configuration's three cells.
+One library per corner, ``build/lib/CORNER/jiffywire_asap7_CORNER.lib``, is written by ``jiffywire/drivers/liberty.py``. It holds every cell characterised at that corner so far. A run of ``characterise`` keeps the cells that the corner's library already held and characterises them again beside the new ones, mostly from the run cache, so a library never loses a cell (Yosys's ``abc`` needs at least three cell classes to map a design). The library is read, characterised and written under a lock of its corner, ``build/locks/lib.CORNER.lock``, so two runs at one corner take turns, and it is written beside and renamed, so a reader never sees half of it. CI removes ``build/lib`` first, so its libraries hold exactly the configuration's three cells.
 
 Each library carries the kit header's units and thresholds, the corner's ``voltage_map``, nominal conditions and ``operating_conditions``, one ``lu_table_template`` per grid, shared by the cells that have it and named by its size as the kit names ``delay_template_7x7_x1`` (``delay_template_7x7_1``, then ``delay_template_7x7_2`` for another 7 by 7 grid), and for each cell its ``area``, ``pg_pin`` groups for VDD and VSS as the kit has them, input pins with ``capacitance``, ``rise_capacitance``, ``fall_capacitance`` and ``max_transition`` (the last slew index), and the output pin with its ``function``, ``max_capacitance`` (the last load index) and one ``timing`` group per arc with ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``. A table that is not the grid's size or holds a value that is not finite stops the writer. The library's ``comment`` attribute names the command that wrote the file and its ``revision`` the commit; a double quote, backslash or line break in either stops the writer. ``doc/samples/INVx1_ASAP7_75t_R_tt_0p70v_m40c.lib`` is a sample, written by ``jiffy-wire characterise INVx1_ASAP7_75t_R --corner tt_0p70v_m40c`` at 13a979f, whose tables are those of the earlier sample at a79ff86.
 

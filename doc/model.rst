@@ -92,7 +92,7 @@ At the open end of a distributed RC line zeta = sqrt(24)/4 = 1.2247 and d = 0.39
 The ngspice reference
 ---------------------
 
-The decks in ``jiffywire/spice/templates`` carry the geometry as ``.param`` lines and evaluate equations (8) to (13) in ngspice, so they share no parasitic code with the model. The time window and AC frequencies are sized from a bound written in the deck code, never from the model. Each run has its own folder with HOME set to it, one ngspice thread, and a cache keyed as the design review asks (deck, ngspice version, every init file, included and OSDI files, parser version). A failed run raises an error that names the deck and is never cached.
+The decks in ``jiffywire/spice/templates`` carry the geometry as ``.param`` lines and evaluate equations (8) to (13) in ngspice, so they share no parasitic code with the model. The time window and AC frequencies are sized from a bound written in the deck code, never from the model. Each run has its own folder with HOME set to it, one ngspice thread, and a cache keyed as the design review asks (deck, ngspice version, every init file, included and OSDI files, parser version). A failed run raises an error that names the deck and is never cached. Each cache entry holds its key and the SHA-256 of its parsed values, and an entry that fails either check is named on stderr and run again, never read. The decks of one call run from a thread pool, each thread with a run folder of its own, and each ngspice is started through ``setpriv --pdeathsig KILL`` so that it ends with the run.
 
 .. list-table::
    :header-rows: 1

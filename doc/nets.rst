@@ -45,7 +45,7 @@ For each net jiffy-wire writes the files that a timing flow reads: a Verilog net
 
 The driver's inputs become input ports named after its pins in lower case, and the first of them carries the path. Its output drives the net, which takes the tree's name. Each sink is the input of an instance ``load_SINK`` of the load cell, whose output drives the output port ``y_SINK``. A load cell must have one input. Pin names and directions come from the kit's LEF. ``--corner`` names the project's Liberty that OpenSTA reads and whose pin capacitances the pi model counts (tt_0p70v_25c by default). ``--slew`` sets the input slew in ps of every OpenSTA run and of the ready script (30 ps by default), and must lie inside the driver's slew index at the corner (5 to 320 ps for the kit's cells), where OpenSTA interpolates its tables. Where ``build/lib/CORNER/`` lacks that Liberty, or the Liberty lacks the driver or the load, the cells are characterised at that corner first, together with those that the file already holds. The command prints each file with the result of its checks and writes the same lines to ``MODULE.summary.txt``. It exits with 1 when the reduced model is withheld or a check fails, and with 2 on a bad tree file, technology, corner, cell or slew.
 
-The files are written into a staging folder, ``build/nets/MODULE/DRIVER/CORNER.partial.*``, and are renamed to ``build/nets/MODULE/DRIVER/CORNER/`` only when every check of the set has passed, so a folder under the corner's own name always holds checked files. Before anything is written, the earlier set of the same module, driver and corner is removed, whether good or failed, together with any staging folder that a killed run left. Sets of other drivers and corners are left as they are. A write with another load cell replaces the set of its driver and corner, and its summary names the load. A set whose reduced model is withheld, or whose playback, OpenSTA or ready-script check fails, is renamed to ``CORNER.failed/`` instead, with ``FAILED.txt`` listing the failed checks. A run stopped by an error or an interrupt (an ngspice time-out, Ctrl-C) does the same for every net that it had begun, with the reason in ``FAILED.txt``. The OpenSTA scripts under ``sta/`` name the Verilog and the parasitics by paths relative to ``sta/``, so a kept script runs again after its folder has been renamed. The bench writes its nets the same way, so the three nets at 22 nm whose pi model misses stand under ``MODULE.failed``.
+The files are written into a staging folder, ``build/nets/MODULE/DRIVER/CORNER.partial.PID.*`` with the id of the writing process, and are renamed to ``build/nets/MODULE/DRIVER/CORNER/`` only when every check of the set has passed, so a folder under the corner's own name always holds checked files. Before anything is written, the earlier set of the same module, driver and corner is removed, whether good or failed, together with the staging folders of processes that no longer exist. A folder that can't be written or removed stops the write with exit 2 before any of this. Writes of one module take turns by a lock, ``build/locks/nets.MODULE.lock``, so two writes of one net, or a write beside the nets bench, never touch each other's files. Sets of other drivers and corners are left as they are. A write with another load cell replaces the set of its driver and corner, and its summary names the load. A set whose reduced model is withheld, or whose playback, OpenSTA or ready-script check fails, is renamed to ``CORNER.failed/`` instead, with ``FAILED.txt`` listing the failed checks. A run stopped by an error or a signal (an ngspice time-out, SIGINT, SIGTERM) does the same for every net that it had begun, with the reason in ``FAILED.txt``. The OpenSTA scripts under ``sta/`` name the Verilog and the parasitics by paths relative to ``sta/``, so a kept script runs again after its folder has been renamed. The bench writes its nets the same way, so the three nets at 22 nm whose pi model misses stand under ``MODULE.failed``.
 
 Pi model
 --------

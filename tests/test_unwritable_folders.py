@@ -170,3 +170,15 @@ def test_a_folder_that_cannot_be_removed_raises_and_names_it(tmp_path, function)
     what = "cannot be removed" if function == "remove" else "cannot be written"
     assert result.stdout.startswith(f"{inner / 'x.log' if function == 'remove' else inner}: {what}")
     assert (inner / "x.log").is_file()
+
+
+def test_a_read_only_corner_folder_stops_characterise_before_any_run(tmp_path):
+    build = tmp_path / "build"
+    corner = build / "lib" / "tt_0p70v_25c"
+    corner.mkdir(parents=True)
+    read_only(corner)
+    result = without_override(["--build", build, "characterise", INV, "--corner", "tt_0p70v_25c"])
+    assert result.returncode == 2, result.stderr
+    assert result.stderr.splitlines() == [f"jiffy-wire: {corner}: cannot be written (Permission denied)"]
+    assert list(corner.iterdir()) == []
+    assert not (build / "runs").exists()

@@ -96,6 +96,8 @@ def build_libraries(cell_names, corner_names, build="build", progress=print, kit
     kit, chosen = _kit_and_corners(kit_name, corner_names)
     # the library of a corner is read, merged and written under its lock,
     # so that two runs of different cells at one corner both keep theirs
+    for corner in chosen:
+        folders.writable(library_path(build, corner).parent)
     with folders.locks([(folders.lock_path(build, "lib", corner.name), f"library of {corner.name}")
                         for corner in chosen]):
         return _build_locked(kit, chosen, cell_names, build, progress)

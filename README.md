@@ -100,7 +100,7 @@ from any folder, and prints (after OpenSTA's banner; the `write` and `sta` comma
 
 The arrivals count from the input port at 0 ps, so the driver's line is the cell's delay and each sink's the cell and wire. The rule reads this driver-dominated net (2.8% of a sink's arrival lies in the wire) by its pi Tcl form, and a wire-dominated net by its detailed RC SPEF under `dmp_ceff_elmore` or `arnoldi` (`doc/nets.rst`, Read rule). A load's input pin is no endpoint in OpenSTA, so in a script of your own `report_checks -to load_east_end/A` finds no path. Use `report_arrival load_east_end/A` or `report_checks -unconstrained -through load_east_end/A`.
 
-The command plays each model back against the full tree in ngspice, has OpenSTA read the detailed RC SPEF, the Tcl form and the chosen read with the project's Liberty, each in a process of its own, proves that each is used on both output edges at min and at max, times the Tcl form against the detailed SPEF, and runs the ready script, whose arrivals must equal the reading check's within 1e-4 ps. The files are written into a staging folder, `CORNER.partial.*`, and moved to `CORNER/` only when every check has passed. When the pi model misses (and no reduced model is written) or a check fails, they go to `CORNER.failed/` instead, with the failed checks in `FAILED.txt`, and the command exits with 1. It also prints each `max_capacitance` and `max_transition` violation that OpenSTA reports, because OpenSTA then times the net by extrapolating the Liberty's tables. A violation leaves the exit status alone. `tests/cases/fork.json` at 45 nm behind INVx1, whose 63.5 fF of wire is past INVx1's last load index of 46.08 fF, prints
+The command plays each model back against the full tree in ngspice, has OpenSTA read the detailed RC SPEF, the Tcl form and the chosen read with the project's Liberty, each in a process of its own, proves that each is used on both output edges at min and at max, times the Tcl form against the detailed SPEF, and runs the ready script, whose arrivals must equal the reading check's within 1e-4 ps. The files are written into a staging folder, `CORNER.partial.PID.*` with the id of the writing process, and moved to `CORNER/` only when every check has passed. When the pi model misses (and no reduced model is written) or a check fails, they go to `CORNER.failed/` instead, with the failed checks in `FAILED.txt`, and the command exits with 1. It also prints each `max_capacitance` and `max_transition` violation that OpenSTA reports, because OpenSTA then times the net by extrapolating the Liberty's tables. A violation leaves the exit status alone. `tests/cases/fork.json` at 45 nm behind INVx1, whose 63.5 fF of wire is past INVx1's last load index of 46.08 fF, prints
 
     limits at tt_0p70v_25c: 3 violated, so OpenSTA times this net by extrapolating the Liberty's tables:
       load_far/A slew 627.83 ps past its max_transition of 320 ps
@@ -113,19 +113,29 @@ The command plays each model back against the full tree in ngspice, has OpenSTA 
 
     jiffy-wire characterise INVx1_ASAP7_75t_R --corner tt_0p70v_m40c
 
-characterises kit cells from their netlists in ngspice and writes one Liberty per corner under `build/lib/CORNER/`, printing its progress by count. The corners are those of `signoff/corners/asap7.toml`. `--configuration signoff/drivers-corners.toml` takes the cells and corners that the sign-off configuration names, as CI does, and `--midpoints` then runs the grid rule of `doc/drivers.rst` (every midpoint of every table against ngspice, about 6 minutes on 8 cores for nine corners). A corner's library holds every cell characterised for it so far, because each run keeps the cells that the library already held. `jiffy-wire report drivers-corners` prints, per cell and corner, the delay or slew of signoff's last run that came nearest its bound and the median against the kit's tables, and `python3 -m jiffywire.drivers.yosys_map build/lib` maps `tests/cases/parity4.v` with every written Liberty and proves each map.
+characterises kit cells from their netlists in ngspice and writes one Liberty per corner under `build/lib/CORNER/`, printing its progress by count. The corners are those of `signoff/corners/asap7.toml`. `--configuration signoff/drivers-corners.toml` takes the cells and corners that the sign-off configuration names, as CI does, and `--midpoints` then runs the grid rule of `doc/drivers.rst` (every midpoint of every table against ngspice, about 6 minutes on 8 cores for nine corners). A corner's library holds every cell characterised for it so far, because each run keeps the cells that the library already held, and two runs at one corner take turns. `jiffy-wire report drivers-corners` prints, per cell and corner, the delay or slew of signoff's last run that came nearest its bound and the median against the kit's tables, and `python3 -m jiffywire.drivers.yosys_map build/lib` maps `tests/cases/parity4.v` with every written Liberty and proves each map.
 
 ### Exit statuses
 
-Every command ends with one of three statuses.
+Every command ends with one of these statuses.
 
 | status | meaning |
 |---|---|
 | 0 | done; every check that the command makes passed |
 | 1 | a check failed, a model was withheld, or a tool (ngspice, OpenSTA) failed or timed out; what was written stands under a `.failed` name where the command writes files |
-| 2 | a bad input, found before anything is run or written: one line on stderr names the file and, where there is one, the record |
+| 2 | a bad input or a folder that can't be written, found before anything is run or written: one line on stderr names the file or folder and, where there is one, the record |
+| 130 | stopped by SIGINT (Ctrl-C): one line, `jiffy-wire: stopped by SIGINT` |
+| 143 | stopped by SIGTERM: one line, `jiffy-wire: stopped by SIGTERM` |
 
-A bad input stops every command before anything is run or written. This covers a tree file that can't be read, is not UTF-8 or not JSON, gives a key twice in one object, lists a sink twice, holds a value outside its bounds (Trees, below) or needs more than 32,768 sections at its first ladder. It also covers an unknown technology, corner or cell, a `--slew` outside the driver's slew index, a `--three-sigma` that is not three percentages (in either spelling), a configuration, corner table, driver-net list or pending list that can't be read, is not UTF-8 or holds a value of the wrong type, a `--build` that is not a folder and can't be made one, and a `report` name that is not a configuration of `signoff/` whose run writes a Liberty. `report` also exits with 2 when the configuration's last signoff run left no report, and says to run `signoff run` first. A tree that fits at its first ladder but reaches the limit while the moment pass doubles its sections exits with 1, as does a SPEF that `write` can't read back.
+A bad input stops every command before anything is run or written. This covers a tree file that can't be read, is not UTF-8 or not JSON, gives a key twice in one object, lists a sink twice, holds a value outside its bounds (Trees, below) or needs more than 32,768 sections at its first ladder. It also covers an unknown technology, corner or cell, a `--slew` outside the driver's slew index, a `--three-sigma` that is not three percentages (in either spelling), a configuration, corner table, driver-net list or pending list that can't be read, is not UTF-8 or holds a value of the wrong type, a `--build` that is not a folder and can't be made one, a folder under it that a command writes into (`cache`, `runs`, `locks`, `lib`, `kit`, `nets`, `reports`, `driver_nets`) that is not a folder or can't be written, an output set of `write` that can't be removed, and a `report` name that is not a configuration of `signoff/` whose run writes a Liberty. `report` also exits with 2 when the configuration's last signoff run left no report, and says to run `signoff run` first. A tree that fits at its first ladder but reaches the limit while the moment pass doubles its sections exits with 1, as does a SPEF that `write` can't read back.
+
+### Stopped runs and runs side by side
+
+ngspice, OpenSTA and Yosys are each started through `setpriv --pdeathsig KILL`, so a child process ends with the run that started it, even when the run is killed with SIGKILL. On SIGINT or SIGTERM a run kills its children, removes its ngspice run folder, leaves the sets that `write` had begun under `CORNER.failed/` with the reason in `FAILED.txt`, and exits with 130 or 143. The ngspice runs of one pool share `build/runs/poolPID-*`, which is removed when the pool ends. A pool that failed keeps its folder and logs for reading, and the next run removes the folders of processes that no longer exist, as `write` does with their staging folders.
+
+Several runs may share one checkout and build folder. Writes of one module, and the runs that build the library of one corner, take turns by a lock under `build/locks`. A run that must wait prints `jiffy-wire: waiting for another run's write of MODULE to end` (or `library of CORNER`) and goes on when the lock is free. A corner's library is read and merged under its lock and written by rename, so no run drops another's cell.
+
+Each ngspice result in `build/cache/KEY.json` holds its key, its parsed values and the SHA-256 of those values. An entry that fails either check (cut short, not JSON, copied under another key, a value changed, or written by an older release) is named in one line, `jiffy-wire: cache entry build/cache/KEY.json is damaged (REASON); its deck runs again`, and is never read as a value. A missing entry prints nothing. A cache entry that can't be read at all, such as a folder in its place, stops the run with status 1.
 
 ## Benches and sign-off
 
@@ -168,6 +178,8 @@ Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8)
 | matplotlib | the Monte Carlo plots, written under `build/reports/` and never committed |
 | OpenSTA | reads the written Liberty (in signoff's own check), and the written Verilog with the detailed RC SPEF or the pi Tcl form in the project's reading check (`jiffywire/sta/reading.tcl`) |
 | Yosys | maps a design with every written Liberty, and proves the map by SAT |
+| setpriv (util-linux) | starts every ngspice, OpenSTA and Yosys process with a parent-death signal |
+| capsh (libcap2-bin) | the tests of unwritable folders, run by root without the capabilities that bypass the mode bits |
 | ASAP7 | the cell netlists, BSIM-CMG models and OSDI file under `$PDK_ROOT/asap7`, and the platform's Liberty headers and LEF under `$FLOW_HOME/platforms/asap7` |
 
 
