@@ -352,16 +352,21 @@ def _staging_name(corner):
     return re.escape(corner) + r"\.partial\.(?P<pid>\d+)\..+"
 
 
-def _clear(build, module, driver, corner):
-    """Takes away an earlier run's set of the same module, driver and
-    corner, good or failed, and the staging folders of runs that no longer
-    exist, before anything is written, so that no file of an earlier run
-    stands beside a later one. Every folder is checked first, so that one
-    that can't be written or removed stops the write before any work."""
+def _check_folders(build, module, driver, corner):
+    """Stops a write before any work where the set's folder can't be
+    written or an earlier set can't be removed."""
     good, failed = output_folders(build, module, driver, corner)
     folders.writable(good.parent)
     for folder in (good, failed):
         folders.removable(folder)
+
+
+def _clear(build, module, driver, corner):
+    """Takes away an earlier run's set of the same module, driver and
+    corner, good or failed, and the staging folders of runs that no longer
+    exist, before anything is written, so that no file of an earlier run
+    stands beside a later one."""
+    good, failed = output_folders(build, module, driver, corner)
     for folder in (good, failed):
         folders.remove(folder)
     folders.remove_stale(good.parent, _staging_name(corner),
@@ -396,7 +401,7 @@ def process_nets(pairs, kit, driver, load, build, command, commit, corner=DEFAUL
     with folders.locks([(folders.lock_path(build, "nets", module), f"write of {module}")
                         for module in modules]):
         for module in modules:
-            _clear(build, module, driver, corner)
+            _check_folders(build, module, driver, corner)
         return _write_and_check(pairs, netlists, driver, load, build, command, commit, corner,
                                 progress, slew_ps)
 
@@ -407,6 +412,8 @@ def _write_and_check(pairs, netlists, driver, load, build, command, commit, corn
     liberty = library.ensure_library([driver, load], corner, build, progress)
     models = [net_models(tree, tech, netlist, liberty, corner, slew_ps)
               for (tree, tech), netlist in zip(pairs, netlists)]
+    for netlist in netlists:
+        _clear(build, netlist.module, driver, corner)
 
     files = []
     try:

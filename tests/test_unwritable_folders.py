@@ -68,25 +68,16 @@ def written(liberty_build):
     return liberty_build
 
 
-def test_a_read_only_driver_folder_stops_write_before_any_work(written):
-    driver = written / "nets" / "branch_45nm" / INV
+@pytest.mark.parametrize("folder", [f"nets/branch_45nm/{INV}", f"nets/branch_45nm/{INV}/tt_0p70v_25c"],
+                         ids=["driver", "set"])
+def test_a_read_only_driver_folder_or_set_stops_write_before_any_work(written, folder):
+    folder = written / folder
     before = tree_listing(written)
-    read_only(driver)
+    read_only(folder)
     result = without_override(["--build", written, *WRITE])
     assert result.returncode == 2, result.stderr
     assert result.stderr.splitlines() == [
-        f"jiffy-wire: {driver}: cannot be written (Permission denied)"]
-    assert tree_listing(written) == before
-
-
-def test_a_read_only_set_stops_write_before_any_work(written):
-    good = written / "nets" / "branch_45nm" / INV / "tt_0p70v_25c"
-    before = tree_listing(written)
-    read_only(good)
-    result = without_override(["--build", written, *WRITE])
-    assert result.returncode == 2, result.stderr
-    assert result.stderr.splitlines() == [
-        f"jiffy-wire: {good}: cannot be written (Permission denied)"]
+        f"jiffy-wire: {folder}: cannot be written (Permission denied)"]
     assert tree_listing(written) == before
 
 
