@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, fields
 from importlib import resources
 from pathlib import Path
 from string import Template
@@ -57,9 +57,25 @@ class Cell:
 
 @dataclass(frozen=True)
 class Arc:
+    """An input to the output in one side state, `side` the levels of the
+    other inputs. `conditional` marks a pin with more than one sensitising
+    state, whose arcs carry their state as a when condition."""
     pin: str
     sense: str
     side: tuple
+    conditional: bool = False
+
+    @property
+    def when(self):
+        if not self.conditional:
+            return None
+        return " & ".join(pin if level else f"!{pin}" for pin, level in self.side)
+
+    @property
+    def sdf_cond(self):
+        if not self.conditional:
+            return None
+        return " && ".join(f"{pin} == 1'b{level}" for pin, level in self.side)
 
     def output_edge(self, input_edge):
         if self.sense == "positive_unate":
@@ -178,19 +194,50 @@ def logic_of(cell, corner, values):
 
 
 def arcs_of(cell, table):
-    """One arc per input. A pin with more than one sensitising side state
-    needs arcs with when conditions, which are not built here."""
+    """One arc per input and sensitising side state, found from the cell's
+    truth table. A pin with several states gets one arc per state, each
+    with its when condition."""
     arcs = []
     for pin in cell.inputs:
         states = logic.sensitising_states(table, pin)
         if not states:
             raise CharacteriseError(f"{cell.name}: input {pin} never changes the output")
-        if len(states) > 1:
-            raise CharacteriseError(f"{cell.name}: input {pin} has {len(states)} sensitising side "
-                                    "states, and side-state arcs are not built")
-        side, sense = states[0]
-        arcs.append(Arc(pin, sense, tuple(sorted(side.items()))))
+        for side, sense in states:
+            arcs.append(Arc(pin, sense, tuple(sorted(side.items())), len(states) > 1))
     return arcs
+
+
+def liberty_arcs(result):
+    """The arcs of the written library, each with its tables by input edge:
+    every state's arc, and after the states of a pin that share one sense
+    a default arc, read where no when holds, which carries at every point
+    the tables of the state with the largest delay. A pin whose states
+    differ in sense (XOR2) has no default arc."""
+    written = []
+    for pin in result.cell.inputs:
+        states = [arc for arc in result.arcs if arc.pin == pin]
+        written += [(arc, {edge: result.tables[(arc, edge)] for edge in ("rise", "fall")})
+                    for arc in states]
+        senses = {arc.sense for arc in states}
+        if len(states) > 1 and len(senses) == 1:
+            default = Arc(pin, senses.pop(), ())
+            written.append((default, {edge: slowest_tables([result.tables[(arc, edge)] for arc in states])
+                                      for edge in ("rise", "fall")}))
+    return written
+
+
+def slowest_tables(tables):
+    """At every point, each table's entry from the state whose delay is the
+    largest there; the first state wins a tie."""
+    rows, columns = len(tables[0].delay_ps), len(tables[0].delay_ps[0])
+    names = [f.name for f in fields(Tables)]
+    chosen = {name: [[None] * columns for _ in range(rows)] for name in names}
+    for i in range(rows):
+        for j in range(columns):
+            slowest = max(range(len(tables)), key=lambda k: (tables[k].delay_ps[i][j], -k))
+            for name in names:
+                chosen[name][i][j] = getattr(tables[slowest], name)[i][j]
+    return Tables(**chosen)
 
 
 def slew_thresholds(header, edge):

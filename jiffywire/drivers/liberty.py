@@ -3,7 +3,7 @@ import os
 import threading
 from pathlib import Path
 
-from jiffywire.drivers import liberty_header
+from jiffywire.drivers import characterise, liberty_header
 from jiffywire.writers.netlist import unquotable
 
 # units the tables are written in; the kit header must name the same
@@ -175,14 +175,17 @@ def cell_group(result, vdd, template):
               "      related_power_pin : VDD;",
               "      related_ground_pin : VSS;",
               f"      max_capacitance : {_number(cell.grid.loads_ff[-1])};"]
-    for arc in result.arcs:
+    for arc, by_edge in characterise.liberty_arcs(result):
         lines += ["      timing () {",
                   f"        related_pin : \"{arc.pin}\";",
                   f"        timing_sense : {arc.sense};",
                   "        timing_type : combinational;"]
         where = f"{cell.name} {arc.pin}->{cell.output}"
+        if arc.conditional:
+            lines += [f"        when : \"{arc.when}\";", f"        sdf_cond : \"{arc.sdf_cond}\";"]
+            where += f" when {arc.when}"
         for output_edge in ("rise", "fall"):
-            tables = result.tables[(arc, arc.input_edge(output_edge))]
+            tables = by_edge[arc.input_edge(output_edge)]
             lines += _table(f"cell_{output_edge}", template, cell.grid, tables.delay_ps, where)
             lines += _table(f"{output_edge}_transition", template, cell.grid, tables.transition_ps, where)
         lines.append("      }")
