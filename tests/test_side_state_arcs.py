@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from jiffywire.drivers import characterise as ch
+from jiffywire import processes
 from jiffywire.drivers import liberty, logic
 
 from test_liberty import COMMENT, CORNER, GRID, HEADER, REVISION, table
@@ -126,3 +127,59 @@ def test_liberty_writes_when_and_sdf_cond_and_the_default_last(tmp_path):
     a1 = [group for group in groups if 'related_pin : "A1";' in group]
     assert ['when : "A2 & !B1 & !B2";' in a1[0], "when" in a1[3]] == [True, False]
     assert 'sdf_cond : "A2 == 1\'b1 && B1 == 1\'b0 && B2 == 1\'b0";' in a1[0]
+
+
+XOR_PATHS = """read_liberty {library}
+read_verilog {verilog}
+link_design top
+create_clock -name vclk -period 1000
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [all_outputs]
+set_input_transition 10 [all_inputs]
+{case}
+puts "edges"
+report_edges -from u1/A -to u1/Y
+foreach edge {{rise fall}} {{
+  foreach out {{rise fall}} {{
+    puts "path $edge $out"
+    report_checks -${{edge}}_from a -${{out}}_to y -format end
+  }}
+}}
+"""
+
+
+def xor_paths(tmp_path, case=""):
+    xor = result_of("XOR2xp5_ASAP7_75t_R", XOR2,
+                    lambda arc, edge: tables(0 if arc.sense == "positive_unate" else 50, 100))
+    library = liberty.write_library(tmp_path / "xor.lib", "probe", CORNER, [xor], COMMENT, REVISION)
+    verilog = tmp_path / "top.v"
+    verilog.write_text("module top (a, b, y);\n  input a, b;\n  output y;\n"
+                       "  XOR2xp5_ASAP7_75t_R u1 (.A(a), .B(b), .Y(y));\nendmodule\n")
+    script = tmp_path / "paths.tcl"
+    script.write_text(XOR_PATHS.format(library=library, verilog=verilog, case=case))
+    result = processes.run(["sta", "-no_init", "-no_splash", "-exit", str(script)])
+    assert result.returncode == 0 and "Warning" not in result.stdout + result.stderr, result.stdout
+    sections = {}
+    for block in result.stdout.split("path ")[1:]:
+        head, _, body = block.partition("\n")
+        sections[tuple(head.split())] = "No paths found" not in body
+    return result.stdout, sections
+
+
+def test_opensta_times_both_senses_through_xor2(tmp_path):
+    out, paths = xor_paths(tmp_path)
+    assert paths == {("rise", "rise"): True, ("rise", "fall"): True,
+                     ("fall", "rise"): True, ("fall", "fall"): True}, out
+    edges = out.split("edges", 1)[1].split("path ", 1)[0]
+    arcs = {}
+    for block in edges.split("Condition: ")[1:]:
+        condition, *lines = block.splitlines()
+        arcs[condition] = sorted(" ".join(line.split()[:3]) for line in lines if " -> " in line
+                                 and "combinational" not in line)
+    assert arcs == {"B": ["^ -> v", "v -> ^"], "!B": ["^ -> ^", "v -> v"]}, edges
+
+
+def test_a_side_input_held_low_leaves_only_the_positive_sense(tmp_path):
+    out, paths = xor_paths(tmp_path, "set_case_analysis 0 b")
+    assert paths == {("rise", "rise"): True, ("rise", "fall"): False,
+                     ("fall", "rise"): False, ("fall", "fall"): True}, out
