@@ -1,7 +1,7 @@
 Driver cells
 ============
 
-Release 3 drives the wire trees from ASAP7 cells at automotive corners. The kit ships Liberty only at its own three conditions, so jiffy-wire characterises its driver cells itself with ngspice and writes one Liberty per corner under ``build/lib/CORNER/``. The cells are simulated from the kit's ``.sp`` netlists, the same extracted netlists that signoff simulates when it judges the written tables. No table, function, capacitance or area is taken from a shipped Liberty. The first three cells are built here.
+Release 3 drives the wire trees from ASAP7 cells at automotive corners. The kit ships Liberty only at its own three conditions, so jiffy-wire characterises its driver cells itself with ngspice and writes one Liberty per corner under ``build/lib/CORNER/``. The cells are simulated from the kit's ``.sp`` netlists, the same extracted netlists that signoff simulates when it judges the written tables. No table, function, capacitance or area is taken from a shipped Liberty. Six cells are built.
 
 .. list-table::
    :header-rows: 1
@@ -18,6 +18,15 @@ Release 3 drives the wire trees from ASAP7 cells at automotive corners. The kit 
    * - NAND2x2_ASAP7_75t_SL
      - A and B to Y, negative unate, the other input high
      - ``!(B * A)``
+   * - AOI22xp5_ASAP7_75t_L
+     - A1, A2, B1 and B2 to Y, negative unate, three side states each, with a default arc
+     - ``!((A1 * A2) + (B2 * B1))``
+   * - XOR2xp5_ASAP7_75t_R
+     - A and B to Y, positive unate with the other input low and negative unate with it high
+     - ``(!A * B) + (A * !B)``
+   * - MAJx2_ASAP7_75t_SL
+     - A, B and C to Y, positive unate, two side states each, with a default arc
+     - ``(A * B) + (A * C) + (B * C)``
 
 The characteriser runs by hand as
 
@@ -98,6 +107,13 @@ Every deck, transient and DC, sets ``rshunt=1e12`` (1 Tohm from every node to gr
 The largest time step is 1/40 of the input's full swing, at least 0.05 ps and at most 1 ps. ``PYTHONPATH=. python3 doc/probes/drivers_step/step_pair.py`` at a527230 ran the three cells at the grid corners and centre with a fifth of that step. The largest move of a delay or a transition was 0.132% of the finer run. The decks run with ``reltol=1e-4`` and ``abstol=1e-10``. With the default abstol of 1 pA, the operating point of the SLVT NAND2x2 with A high and B low at tt_0p70v_m40c failed gmin and source stepping, and the transient operating point that ngspice then tried ran for minutes.
 
 The measurement is tested against closed forms in ``tests/test_characterise.py``. A resistor from A to Y stands in for the cell, so the load sees a ramp through an RC, and the 50% delay and the 10 to 90% transition are solved from the ramp response of the RC. Both match within 0.2%, the falling edge mirrors the rising one, and the charge that the input source gives equals C times the output voltage at the end of the run. Cases just inside and just past the 1% settle share, a swapped output edge, a missing printed value and a run too short to settle must fail.
+
+Side states
+-----------
+
+The function of each cell is found from a DC operating point at every input vector, and each input's sensitising side states from that truth table: the levels of the other inputs under which a change of the input changes the output. None is listed by hand. An input with one such state (INVx1, BUFx8, NAND2x2) gets one arc, with the other inputs held at that state and no condition. An input with several gets one arc per state, each characterised with the side inputs held there and written with ``when`` and ``sdf_cond`` naming the state (``when : "A2 & !B1 & !B2"``, ``sdf_cond : "A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0"``). AOI22xp5 has three states per input and MAJx2 two.
+
+Where the states of an input share one sense, a default arc follows them, read by a tool where no ``when`` holds. At every grid point it carries the delay, transition and charge of the state whose delay is the largest there, because signoff holds a delay to the slowest side state that its condition allows, and a tie goes to the first state. Hold analysis reads the state arcs, since the fastest state can be 16 to 27% quicker (the A1 rise of AOI22xp5 in the design review's probe). The states of an XOR2 input differ in sense, so XOR2 has no default arc, and OpenSTA sees its pins as non-unate through the two conditional arcs. ``tests/test_side_state_arcs.py`` runs OpenSTA on a path through XOR2 and finds all four edge pairs, and with the other input held low by ``set_case_analysis`` only the two of the positive sense.
 
 Pin capacitance
 ---------------
