@@ -102,7 +102,7 @@ Each arc, input edge and grid point is one ngspice transient (``jiffywire/driver
 
 A behavioural source goes high once the ramp has ended and the output lies within 1% of its final rail, and ``stop when`` ends the run there. A run that reaches the 20 ns window without settling, a failed measure, a missing or garbled value, a transition that is not positive or an input charge of the wrong sign stops the characterisation and names the deck. No point gets a default or an interpolated value.
 
-Every deck, transient and DC, sets ``rshunt=1e12`` (1 Tohm from every node to ground), as the driver-net decks do, so that both reach the same operating point. The models' gate tunnelling left one driver-net deck without an operating point at ss_0p63v_m40c (Operating point in ``doc/nets.rst``). Characterised with and without the shunt, the three cells at the nine corners moved no delay or transition value by more than 3.1e-3 of the 5% or 2 ps bound, and no pin capacitance by more than 1.6e-4 of its value, since the input's charge now counts the shunt at the input node (``python3 doc/probes/operating_point/liberty_diff.py`` on the libraries before and after commit ac4019c).
+Every transient deck sets ``rshunt=1e12`` (1 Tohm from every node to ground), as the driver-net decks do, so that both reach the same operating point. The DC deck sets none, because the shunts at the extracted nodes would add their own current to the leakage (Power, below). The models' gate tunnelling left one driver-net deck without an operating point at ss_0p63v_m40c (Operating point in ``doc/nets.rst``). Characterised with and without the shunt, the three cells at the nine corners moved no delay or transition value by more than 3.1e-3 of the 5% or 2 ps bound, and no pin capacitance by more than 1.6e-4 of its value, since the input's charge now counts the shunt at the input node (``python3 doc/probes/operating_point/liberty_diff.py`` on the libraries before and after commit ac4019c).
 
 The largest time step is 1/40 of the input's full swing, at least 0.05 ps and at most 1 ps. ``PYTHONPATH=. python3 doc/probes/drivers_step/step_pair.py`` at a527230 ran the three cells at the grid corners and centre with a fifth of that step. The largest move of a delay or a transition was 0.132% of the finer run. The decks run with ``reltol=1e-4`` and ``abstol=1e-10``. With the default abstol of 1 pA, the operating point of the SLVT NAND2x2 with A high and B low at tt_0p70v_m40c failed gmin and source stepping, and the transient operating point that ngspice then tried ran for minutes.
 
@@ -140,7 +140,20 @@ One library per corner, ``build/lib/CORNER/jiffywire_asap7_CORNER.lib``, is writ
 
 Each library carries the kit header's units and thresholds, the corner's ``voltage_map``, nominal conditions and ``operating_conditions``, one ``lu_table_template`` per grid, shared by the cells that have it and named by its size as the kit names ``delay_template_7x7_x1`` (``delay_template_7x7_1``, then ``delay_template_7x7_2`` for another 7 by 7 grid), and for each cell its ``area``, ``pg_pin`` groups for VDD and VSS as the kit has them, input pins with ``capacitance``, ``rise_capacitance``, ``fall_capacitance`` and ``max_transition`` (the last slew index), and the output pin with its ``function``, ``max_capacitance`` (the last load index) and one ``timing`` group per arc with ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``. A table that is not the grid's size or holds a value that is not finite stops the writer. The library's ``comment`` attribute names the command that wrote the file and its ``revision`` the commit; a double quote, backslash or line break in either stops the writer. ``doc/samples/INVx1_ASAP7_75t_R_tt_0p70v_m40c.lib`` is a sample, written by ``jiffy-wire characterise INVx1_ASAP7_75t_R --corner tt_0p70v_m40c`` at 13a979f, whose tables are those of the earlier sample at a79ff86.
 
-The libraries hold no power yet. ``internal_power``, ``leakage_power`` and ``cell_leakage_power`` come with the next drivers issue and stand in ``signoff/pending`` until then, so signoff compares no energy or leakage.
+Power
+-----
+
+Each written arc has an ``internal_power`` group under the output pin, with the arc's ``related_pin``, its ``when`` where the arc is conditional (none for the default arc), ``related_pg_pin : VDD``, and ``rise_power`` and ``fall_power`` tables on the grid of its timing tables, each on a ``power_lut_template`` of the same indices. An entry is the internal energy of the transition that leaves the output rising or falling, defined as follows.
+
+- The transient deck integrates the current of the VDD source over the whole run, and the energy drawn is VDD times that charge.
+- Where the output rises, the energy that VDD gave the load is removed: C_load x VDD x V_end, where V_end is the output level at which the run stopped. C_load x VDD^2 is not used, because the run stops within 1% of the rail, and that term would remove up to 1% of C VDD^2 too much, which at the largest loads is as large as the internal energy itself (INVx1's rise_power at 46 fF fell from 0.24 to 0.034 fJ with it). A falling output takes nothing from VDD for its load.
+- The leakage over the run is removed: the leakage power of the input state before the switch, from the start of the run to the input's threshold crossing, and that of the state after it, from there to the end of the run.
+
+Energies are written in the library's energy unit, voltage_unit x current_unit x time_unit of the kit header (1 V x 1 mA x 1 ps = 1 fJ for ASAP7). A falling output's internal energy is often negative, because the rising input returns charge to VDD through the gates of the pull-up. Such entries are kept as measured, which Liberty allows. At tt_0p70v_25c, 46 of 49 fall_power entries of INVx1, 533 of 784 of AOI22xp5 and 94 of 196 of XOR2xp5 are negative, and no rise_power entry is (``jiffy-wire characterise INVx1_ASAP7_75t_R AOI22xp5_ASAP7_75t_L XOR2xp5_ASAP7_75t_R --corner tt_0p70v_25c`` at 78dc6f4 with the power change).
+
+The leakage power of an input state is the power that the VDD source and the inputs held high give at the DC operating point of that state, because signoff counts every source. It is written in the header's ``leakage_power_unit`` (1 pW for ASAP7), in one ``leakage_power`` group per state whose ``when`` names every input. ``cell_leakage_power`` is the mean over all input states. The DC deck has no shunt, since the shunts of the extracted nodes drew up to 3.5 times the leakage at -40 C (BUFx8 at tt_0p70v_m40c: 85.9 pW with them, 24.8 pW without).
+
+The measurement is tested in ``tests/test_power.py`` against hand calculations run through the project's own deck and conversion. A stand-in cell of two switches charges a load of C from VDD: the supply gives C VDD^2 within 0.1%, half of it is stored, and the internal energy is zero within the settle share. A falling output draws nothing from VDD, and the leakage of the stand-in is VDD^2 / R. signoff compares each pin's rise plus fall energy at one point and three leakage states per cell within a factor of 1.35. At tt_0p70v_25c the ratios were 0.97 to 1.01 for energy and within 1% for leakage, and at tt_0p70v_m40c BUFx8's energy was the furthest off, at 0.936.
 
 Sign-off
 --------

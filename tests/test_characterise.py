@@ -58,7 +58,7 @@ def test_ramp_into_rc_against_closed_form(rc_cell, tmp_path):
 
     deck = ch.transient_deck(cell, CORNER, kit, arc, "rise", 20.0, C_F * 1e15)
     values = runner.run_in_folder(deck, tmp_path / "run")
-    delay_ps, transition_ps, charge_fc = ch.read_transient(deck, values, CORNER, "rise", "rise")
+    delay_ps, transition_ps, charge_fc, _ = ch.read_transient(deck, values, CORNER, "rise", "rise")
 
     expected_delay = (crossing(vdd / 2, ramp, vdd) - ramp / 2) * 1e12
     expected_slew = (crossing(0.9 * vdd, ramp, vdd) - crossing(0.1 * vdd, ramp, vdd)) * 1e12
@@ -83,7 +83,7 @@ def test_falling_ramp_mirrors_the_rising_one(rc_cell, tmp_path):
 
 def values(**changes):
     base = {"cell_delay": 10e-12, "transition": 20e-12, "input_charge": -7e-16,
-            "end_time": 1e-10, "end_output": 0.7}
+            "supply_charge": -7e-16, "end_time": 1e-10, "end_output": 0.7}
     base.update(changes)
     return base
 
@@ -150,6 +150,6 @@ def test_pin_capacitance_takes_least_and_largest_in_either_order(rc_cell, order)
     arc = ch.Arc("A", "positive_unate", ())
     result = ch.CellResult(cell, "A", [arc])
     charges = [[0.35, 0.42][::order], [0.49, 0.28][::order]]
-    result.tables[(arc, "rise")] = ch.Tables([[0.0] * 2] * 2, [[1.0] * 2] * 2, charges)
+    result.tables[(arc, "rise")] = ch.Tables([[0.0] * 2] * 2, [[1.0] * 2] * 2, charges, [[0.1] * 2] * 2)
     low, high = result.capacitance_ff("A", "rise", 0.7)
     assert (low, high) == (pytest.approx(0.4), pytest.approx(0.7))

@@ -34,11 +34,11 @@ def inverter(name="INVx1_ASAP7_75t_R", header=HEADER, grid=GRID):
     cell = ch.Cell(name, "R", "INVBUF", ("VSS", "VDD", "A", "Y"), ("A",), "Y", Path("inv.sp"), header,
                    grid, 0.216, 0.27)
     arc = ch.Arc("A", "negative_unate", ())
-    result = ch.CellResult(cell, "!A", [arc])
+    result = ch.CellResult(cell, "!A", [arc], leakage={(("A", 0),): 35.0, (("A", 1),): 38.0})
     result.tables[(arc, "rise")] = ch.Tables(table(100, rows, columns), table(200, rows, columns),
-                                             [[0.42] * columns] * rows)
+                                             [[0.42] * columns] * rows, table(500, rows, columns))
     result.tables[(arc, "fall")] = ch.Tables(table(300, rows, columns), table(400, rows, columns),
-                                             [[-0.35] * columns] * rows)
+                                             [[-0.35] * columns] * rows, table(600, rows, columns))
     return result
 
 
@@ -164,7 +164,10 @@ def test_templates_read_back(tmp_path):
     assert {name: (t.index_1, t.index_2) for name, t in header.templates.items()} == {
         "delay_template_3x2_1": ((5, 10, 20), (0.72, 1.44)),
         "delay_template_3x2_2": ((5, 10, 20), (1.44, 2.88)),
-        "delay_template_4x3_1": ((5, 10, 20, 40), (0.72, 1.44, 2.88))}
+        "delay_template_4x3_1": ((5, 10, 20, 40), (0.72, 1.44, 2.88)),
+        "power_template_3x2_1": ((5, 10, 20), (0.72, 1.44)),
+        "power_template_3x2_2": ((5, 10, 20), (1.44, 2.88)),
+        "power_template_4x3_1": ((5, 10, 20, 40), (0.72, 1.44, 2.88))}
     assert kit.liberty_cells(path) == {result.cell.name: 1 for result in results}
 
 

@@ -60,12 +60,15 @@ def test_an_input_that_never_changes_the_output_fails():
 
 
 def tables(delay_offset, transition_offset):
-    return ch.Tables(table(delay_offset), table(transition_offset), table(delay_offset + 0.5))
+    return ch.Tables(table(delay_offset), table(transition_offset), table(delay_offset + 0.5),
+                     table(delay_offset + 0.25))
 
 
 def result_of(name, truth_table, tables_by_arc):
     result = ch.CellResult(cell(name, truth_table.inputs), logic.liberty_function(truth_table),
                            ch.arcs_of(cell(name, truth_table.inputs), truth_table))
+    result.leakage = {ch.state_key(result.cell, vector): 10.0 + index
+                      for index, vector in enumerate(logic.input_vectors(truth_table.inputs))}
     for arc in result.arcs:
         for edge in ("rise", "fall"):
             result.tables[(arc, edge)] = tables_by_arc(arc, edge)

@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass, field, fields
 from importlib import resources
 from pathlib import Path
@@ -23,7 +24,11 @@ STEP_MAX_S = 1e-12
 BATCH = 256
 
 SUPPLIES = ("VDD", "VSS")
-TRANSIENT_VALUES = ("cell_delay", "transition", "input_charge", "end_time", "end_output")
+TRANSIENT_VALUES = ("cell_delay", "transition", "input_charge", "supply_charge", "end_time",
+                    "end_output")
+# prefixes of the Liberty header's units
+UNIT_PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_UNIT = re.compile(r"(?P<number>\d+(?:\.\d*)?)(?P<prefix>[munpf]?)(?P<symbol>[A-Za-z]+)")
 
 
 class CharacteriseError(RuntimeError):
@@ -89,10 +94,11 @@ class Arc:
 @dataclass
 class Tables:
     """One arc and input edge over the grid: delays and transitions in ps,
-    input charge in fC, indexed [slew][load]."""
+    input charge in fC and internal energy in fJ, indexed [slew][load]."""
     delay_ps: list
     transition_ps: list
     charge_fc: list
+    energy_fj: list
 
 
 @dataclass
@@ -101,6 +107,9 @@ class CellResult:
     function: str
     arcs: list
     tables: dict = field(default_factory=dict)
+    # leakage power in the header's leakage_power_unit by input state, the
+    # state as ((pin, level), ...) in the order of cell.inputs
+    leakage: dict = field(default_factory=dict)
 
     def capacitance_ff(self, pin, input_edge, vdd):
         values = [abs(q) / vdd
@@ -173,16 +182,21 @@ def prepare_cell(kit, name, process, build, extra=None, conversion=None):
 def dc_deck(cell, corner, kit):
     vectors = logic.input_vectors(cell.inputs)
     sources = "\n".join(f"v{pin.lower()} {pin} 0 0" for pin in cell.inputs)
+    # power into the input sources, which the gate tunnelling of a high
+    # input draws from its driver
+    inputs = " + ".join(f"v({pin})*i(v{pin.lower()})" for pin in cell.inputs)
     lines = []
     for index, vector in enumerate(vectors):
         for pin, level in vector.items():
             lines.append(f"alter v{pin.lower()} dc={corner.vdd * level!r}")
-        lines += ["op", f"let level_{index} = v({cell.output})", f"print level_{index}"]
+        lines += ["op", f"let level_{index} = v({cell.output})", f"let supply_{index} = i(vvdd)",
+                  f"let inputs_{index} = {inputs}", f"print level_{index} supply_{index} inputs_{index}"]
     text = _template("dc.sp").substitute(
         cell=cell.name, corner=corner.name, models=kit.models(corner.process), netlist=cell.netlist,
         temp=corner.temp, vdd=corner.vdd, sources=sources, ports=" ".join(cell.ports),
         vectors="\n".join(lines))
-    names = tuple(f"level_{index}" for index in range(len(vectors)))
+    names = tuple(f"{quantity}_{index}" for index in range(len(vectors))
+                  for quantity in ("level", "supply", "inputs"))
     return Deck(f"{cell.name}_{corner.name}_dc", text, "values", names)
 
 
@@ -191,6 +205,52 @@ def logic_of(cell, corner, values):
     levels = [logic.read_level(cell.name, vector, values[f"level_{index}"], corner.vdd)
               for index, vector in enumerate(vectors)]
     return logic.truth_table(cell.name, cell.inputs, cell.output, levels)
+
+
+def unit_value(text, symbol):
+    """A unit of the Liberty header, such as 1mA, in its SI unit."""
+    found = _UNIT.fullmatch(str(text).strip())
+    if not found or found["symbol"] != symbol:
+        prefixes = ", ".join(prefix for prefix in UNIT_PREFIXES if prefix)
+        raise CharacteriseError(f"unit {text!r} is not a number and {symbol}, with or without "
+                                f"one of the prefixes {prefixes}")
+    return float(found["number"]) * UNIT_PREFIXES[found["prefix"]]
+
+
+def energy_unit_fj(header):
+    """The Liberty energy unit, voltage_unit x current_unit x time_unit of
+    the header, in fJ."""
+    return (unit_value(header.voltage_unit, "V") * unit_value(header.current_unit, "A")
+            * unit_value(header.time_unit, "s") / 1e-15)
+
+
+def state_key(cell, levels):
+    return tuple((pin, levels[pin]) for pin in cell.inputs)
+
+
+def state_when(state):
+    return " & ".join(pin if level else f"!{pin}" for pin, level in state)
+
+
+def leakage_of(cell, corner, values):
+    """Leakage power of every input state in the header's
+    leakage_power_unit: the power that the VDD source and the input
+    sources give at the state's operating point."""
+    unit_w = unit_value(cell.header.leakage_power_unit, "W")
+    leakage = {}
+    for index, vector in enumerate(logic.input_vectors(cell.inputs)):
+        state = state_key(cell, vector)
+        # ngspice counts a source's current into its positive node
+        current = -values[f"supply_{index}"]
+        if not current > 0:
+            raise CharacteriseError(f"{cell.name} at {corner.name}: VDD gives {current:.4g} A with "
+                                    f"{state_when(state)}, where a leakage current must flow out of it")
+        power = corner.vdd * current - values[f"inputs_{index}"]
+        if not power > 0:
+            raise CharacteriseError(f"{cell.name} at {corner.name}: the sources give {power:.4g} W with "
+                                    f"{state_when(state)}, where the leakage must draw power")
+        leakage[state] = power / unit_w
+    return leakage
 
 
 def arcs_of(cell, table):
@@ -253,6 +313,14 @@ def input_ramp_s(header, edge, slew_ps):
     return slew_ps * 1e-12 * header.slew_derate_from_library / (upper - lower)
 
 
+def input_crossing_s(header, edge, slew_ps):
+    """Time from the deck's start at which the input ramp crosses the
+    input threshold."""
+    share = getattr(header, f"input_threshold_pct_{edge}") / 100
+    swept = share if edge == "rise" else 1 - share
+    return RAMP_START_S + swept * input_ramp_s(header, edge, slew_ps)
+
+
 def transient_deck(cell, corner, kit, arc, input_edge, slew_ps, load_ff):
     header = cell.header
     vdd = corner.vdd
@@ -285,8 +353,9 @@ def transient_deck(cell, corner, kit, arc, input_edge, slew_ps, load_ff):
 
 
 def read_transient(deck, values, corner, input_edge, output_edge):
-    """Delay and transition in ps and the charge that the input source gave
-    in fC, after checking that the output settled at the far rail."""
+    """Delay and transition in ps, the charge that the input source gave in
+    fC and the energy that the VDD source gave in fJ, after checking that
+    the output settled at the far rail."""
     rail = corner.vdd if output_edge == "rise" else 0.0
     if abs(values["end_output"] - rail) > SETTLE_SHARE * corner.vdd * 1.0001:
         raise CharacteriseError(f"deck {deck.name}: output at {values['end_output']:.4g} V "
@@ -299,7 +368,49 @@ def read_transient(deck, values, corner, input_edge, output_edge):
     if (charge > 0) != (input_edge == "rise"):
         raise CharacteriseError(f"deck {deck.name}: input charge {charge:.4g} C has the wrong sign "
                                 f"for an input {input_edge}")
-    return values["cell_delay"] * 1e12, transition * 1e12, charge * 1e15
+
+    # a falling output can hand VDD back more than it takes (the input's
+    # coupling into VDD), so only a rising output has a sign to check
+    supply = -values["supply_charge"]
+    if output_edge == "rise" and not supply > 0:
+        raise CharacteriseError(f"deck {deck.name}: VDD gave {supply:.4g} C while the output rose, "
+                                "where it must give the load's charge")
+    return values["cell_delay"] * 1e12, transition * 1e12, charge * 1e15, corner.vdd * supply * 1e15
+
+
+def internal_energy_fj(drawn_fj, load_ff, vdd, output_edge, end_output, before_w, after_w, crossing_s,
+                       end_s):
+    """The energy that VDD gave over a run, less what it gave the load where
+    the output rises and less the leakage over the run: the state before
+    the switch up to the input's threshold crossing, the state after it
+    from there to the run's end."""
+    if not 0 < crossing_s < end_s:
+        raise CharacteriseError(f"input crossing at {crossing_s:.4g} s lies outside the run "
+                                f"from 0 to {end_s:.4g} s")
+    if not (before_w >= 0 and after_w >= 0):
+        raise CharacteriseError(f"leakage of {before_w:.4g} W before and {after_w:.4g} W after the "
+                                "switch must not be negative")
+
+    # the run stops with the output within the settle share of its rail, so
+    # VDD has charged the load to end_output and not to VDD. Taking C VDD^2
+    # would remove up to 1% of it too much, which at the largest loads is as
+    # much as the internal energy itself
+    load_fj = load_ff * vdd * end_output if output_edge == "rise" else 0.0
+    leakage_fj = (before_w * crossing_s + after_w * (end_s - crossing_s)) * 1e15
+    return drawn_fj - load_fj - leakage_fj
+
+
+def switch_leakage_w(result, arc, input_edge):
+    """Leakage power in W of the input state before and after an arc's
+    input edge."""
+    cell = result.cell
+    unit_w = unit_value(cell.header.leakage_power_unit, "W")
+    start = 0 if input_edge == "rise" else 1
+    states = [state_key(cell, {**dict(arc.side), arc.pin: level}) for level in (start, 1 - start)]
+    missing = [state_when(state) for state in states if state not in result.leakage]
+    if missing:
+        raise CharacteriseError(f"{cell.name}: no leakage for {', '.join(missing)}")
+    return tuple(result.leakage[state] * unit_w for state in states)
 
 
 def _grid_points(cell):
@@ -334,7 +445,8 @@ def characterise(kit, cell_names, corners, build="build", progress=print, extra_
     results = {corner.name: [] for corner in corners}
     for (corner, cell), values in zip(prepared, dc_values):
         table = logic_of(cell, corner, values)
-        results[corner.name].append(CellResult(cell, logic.liberty_function(table), arcs_of(cell, table)))
+        results[corner.name].append(CellResult(cell, logic.liberty_function(table), arcs_of(cell, table),
+                                               leakage=leakage_of(cell, corner, values)))
 
     # transients, every corner in one pool
     jobs = []
@@ -348,12 +460,23 @@ def characterise(kit, cell_names, corners, build="build", progress=print, extra_
     values = run_batched([job[-1] for job in jobs], build, init, progress, "characterised")
     for (corner, result, arc, edge, i, j, deck), value in zip(jobs, values):
         key = (arc, edge)
+        grid = result.cell.grid
         if key not in result.tables:
-            rows, columns = len(result.cell.grid.slews_ps), len(result.cell.grid.loads_ff)
-            result.tables[key] = Tables(*[[[math.nan] * columns for _ in range(rows)] for _ in range(3)])
-        delay, transition, charge = read_transient(deck, value, corner, edge, arc.output_edge(edge))
+            rows, columns = len(grid.slews_ps), len(grid.loads_ff)
+            result.tables[key] = Tables(*[[[math.nan] * columns for _ in range(rows)]
+                                          for _ in fields(Tables)])
+        output_edge = arc.output_edge(edge)
+        delay, transition, charge, drawn = read_transient(deck, value, corner, edge, output_edge)
+        before, after = switch_leakage_w(result, arc, edge)
+        crossing = input_crossing_s(result.cell.header, edge, grid.slews_ps[i])
+        try:
+            energy = internal_energy_fj(drawn, grid.loads_ff[j], corner.vdd, output_edge, value["end_output"],
+                                        before, after, crossing, value["end_time"])
+        except CharacteriseError as error:
+            raise CharacteriseError(f"deck {deck.name}: {error}") from None
         tables = result.tables[key]
         tables.delay_ps[i][j] = delay
         tables.transition_ps[i][j] = transition
         tables.charge_fc[i][j] = charge
+        tables.energy_fj[i][j] = energy
     return results

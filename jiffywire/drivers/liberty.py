@@ -3,7 +3,7 @@ import os
 import threading
 from pathlib import Path
 
-from jiffywire.drivers import characterise, liberty_header
+from jiffywire.drivers import characterise, liberty_header, logic
 from jiffywire.writers.netlist import unquotable
 
 # units the tables are written in; the kit header must name the same
@@ -55,6 +55,11 @@ def shared_header(cells):
     if tuple(first.capacitive_load_unit) != CAPACITIVE_LOAD_UNIT:
         raise LibertyError(f"{first.name}: capacitive_load_unit {first.capacitive_load_unit}, "
                            "tables are written in fF")
+    try:
+        characterise.energy_unit_fj(first)
+        characterise.unit_value(first.leakage_power_unit, "W")
+    except characterise.CharacteriseError as error:
+        raise LibertyError(f"{first.name}: {error}") from None
     return first
 
 
@@ -86,6 +91,11 @@ def template_names(cells):
         sizes[size] = sizes.get(size, 0) + 1
         names[key] = f"delay_template_{size}_{sizes[size]}"
     return names
+
+
+def power_template_name(name):
+    """The power_lut_template on the grid of a delay template."""
+    return "power_template" + name.removeprefix("delay_template")
 
 
 def write_library(path, library_name, corner, results, comment, revision):
@@ -130,6 +140,15 @@ def write_library(path, library_name, corner, results, comment, revision):
                   f"    index_2 ({index_2});",
                   "  }"]
 
+    # power tables need a power_lut_template, on the same grid
+    for (index_1, index_2), name in templates.items():
+        lines += [f"  power_lut_template ({power_template_name(name)}) {{",
+                  "    variable_1 : input_transition_time;",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f"    index_1 ({index_1});",
+                  f"    index_2 ({index_2});",
+                  "  }"]
+
     for result in results:
         lines += cell_group(result, vdd, templates[_grid_key(result.cell.grid)])
     lines.append("}")
@@ -143,14 +162,42 @@ def write_library(path, library_name, corner, results, comment, revision):
     return path
 
 
+def leakage_groups(result):
+    """The mean leakage over every input state, and one leakage_power group
+    per state."""
+    cell = result.cell
+    states = [characterise.state_key(cell, vector) for vector in logic.input_vectors(cell.inputs)]
+    unknown = [state for state in result.leakage if state not in states]
+    if unknown:
+        raise LibertyError(f"{cell.name}: leakage of {unknown[0]}, which is not a state of "
+                           f"{', '.join(cell.inputs)}")
+    lines = []
+    for state in states:
+        when = characterise.state_when(state)
+        value = result.leakage.get(state)
+        if value is None:
+            raise LibertyError(f"{cell.name}: no leakage power when {when}")
+        if not (math.isfinite(value) and value > 0):
+            raise LibertyError(f"{cell.name}: leakage power {value} when {when} is not a positive number")
+        lines += ["    leakage_power () {",
+                  f"      when : \"{when}\";",
+                  f"      value : {_number(value)};",
+                  "      related_pg_pin : VDD;",
+                  "    }"]
+    return sum(result.leakage[state] for state in states) / len(states), lines
+
+
 def cell_group(result, vdd, template):
     cell = result.cell
+    mean_leakage, leakage = leakage_groups(result)
     lines = [f"  cell ({cell.name}) {{",
              f"    area : {_number(cell.area)};",
+             f"    cell_leakage_power : {_number(mean_leakage)};",
              "    pg_pin (VDD) {", "      direction : input;", "      pg_type : primary_power;",
              "      voltage_name : \"VDD\";", "    }",
              "    pg_pin (VSS) {", "      direction : input;", "      pg_type : primary_ground;",
              "      voltage_name : \"VSS\";", "    }"]
+    lines += leakage
 
     # inputs
     for pin in cell.inputs:
@@ -188,6 +235,22 @@ def cell_group(result, vdd, template):
             tables = by_edge[arc.input_edge(output_edge)]
             lines += _table(f"cell_{output_edge}", template, cell.grid, tables.delay_ps, where)
             lines += _table(f"{output_edge}_transition", template, cell.grid, tables.transition_ps, where)
+        lines.append("      }")
+
+    # internal energy of the same arcs, in the library's energy unit
+    scale = characterise.energy_unit_fj(cell.header)
+    for arc, by_edge in characterise.liberty_arcs(result):
+        lines += ["      internal_power () {",
+                  f"        related_pin : \"{arc.pin}\";",
+                  "        related_pg_pin : VDD;"]
+        where = f"{cell.name} {arc.pin}->{cell.output}"
+        if arc.conditional:
+            lines.append(f"        when : \"{arc.when}\";")
+            where += f" when {arc.when}"
+        for output_edge in ("rise", "fall"):
+            energies = [[energy / scale for energy in row]
+                        for row in by_edge[arc.input_edge(output_edge)].energy_fj]
+            lines += _table(f"{output_edge}_power", power_template_name(template), cell.grid, energies, where)
         lines.append("      }")
     lines += ["    }", "  }"]
     return lines

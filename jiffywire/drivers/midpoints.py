@@ -66,7 +66,7 @@ def study(kit, corners, results, build="build", progress=print):
     values = ch.run_batched([job[-1] for job in jobs], build, ch.spiceinit(kit), progress, "midpoints")
     found = []
     for (corner, result, arc, edge, kind, slew, load, deck), value in zip(jobs, values):
-        delay, transition, _ = ch.read_transient(deck, value, corner, edge, arc.output_edge(edge))
+        delay, transition, _, _ = ch.read_transient(deck, value, corner, edge, arc.output_edge(edge))
         tables = result.tables[(arc, edge)]
         grid = result.cell.grid
         for quantity, table, spice in (("delay", tables.delay_ps, delay),

@@ -25,8 +25,9 @@ tran $step $stop_time 0 $max_step
 meas tran cell_delay trig v($pin) val=$input_mid $input_edge=1 targ v($output) val=$output_mid $output_edge=1
 meas tran transition trig v($output) val=$slew_first $output_edge=1 targ v($output) val=$slew_second $output_edge=1
 meas tran input_charge integ i(vin)
+meas tran supply_charge integ i(vvdd)
 let end_time = time[length(time) - 1]
 let end_output = v($output)[length(time) - 1]
-print cell_delay transition input_charge end_time end_output
+print cell_delay transition input_charge supply_charge end_time end_output
 .endc
 .end
