@@ -27,6 +27,7 @@ from jiffywire.drivers.liberty_header import LibertyHeaderError
 from jiffywire.drivers.library import LibraryError
 from jiffywire.drivers.logic import LogicError
 from jiffywire.drivers.report import ReportError, drivers_report
+from jiffywire.drivers import release
 from jiffywire.delay import tree_delays
 from jiffywire.driver_nets import DriverNetsError, load_driver_nets, wire_capacitance_ff
 from jiffywire.drivers import corners as corner_table, library
@@ -253,19 +254,29 @@ def run_bench(args):
         print(f"jiffy-wire: no bench named {args.name!r} (known: {', '.join(BENCHES)})",
               file=sys.stderr)
         return 2
-    if args.name != "driver-nets" and (args.cell or args.full or args.set_rule):
-        raise UsageError(f"bench {args.name}: --cell, --full and --set-rule belong to "
-                         "driver-nets")
+    if args.name != "driver-nets" and (args.cell or args.full or args.set_rule
+                                       or args.configuration != driver_nets_bench.CONFIGURATION):
+        raise UsageError(f"bench {args.name}: --cell, --configuration, --full and --set-rule "
+                         "belong to driver-nets")
     if args.name == "driver-nets":
         if args.full == bool(args.cell):
             raise UsageError("bench driver-nets: give --cell CELL (from signoff) or --full")
         if args.set_rule and not args.full:
             raise UsageError("bench driver-nets: --set-rule needs --full")
+        try:
+            files = driver_nets_bench.bench_files(args.configuration)
+        except driver_nets_bench.DriverNetsBenchError:
+            raise UsageError(f"bench driver-nets --configuration {args.configuration}: not one of "
+                             + ", ".join(driver_nets_bench.BENCH_FILES)) from None
+        if args.set_rule and files != driver_nets_bench.BENCH_FILES[driver_nets_bench.CONFIGURATION]:
+            raise UsageError("bench driver-nets: --set-rule runs on "
+                             f"{driver_nets_bench.CONFIGURATION} only")
         if args.full:
             driver_nets_bench.run_full(build=args.build, pending=args.pending,
-                                       set_rule=args.set_rule)
+                                       configuration=args.configuration, set_rule=args.set_rule)
         else:
-            driver_nets_bench.run(args.cell, build=args.build, pending=args.pending)
+            driver_nets_bench.run(args.cell, build=args.build, pending=args.pending,
+                                  configuration=args.configuration)
     elif args.name == "table2":
         table2.run(cases=args.cases, build=args.build)
     else:
@@ -275,18 +286,25 @@ def run_bench(args):
 
 def characterise_cells(args):
     cells, corners = list(args.cells), list(args.corner or [])
+    table = corner_table.load_corners()
+    library_set = command = None
     if args.configuration:
-        listed_cells, listed_corners = library.configuration_cells(args.configuration)
+        listed_cells, listed_corners, library_set = library.configuration_set(args.configuration,
+                                                                              table)
         cells = cells or listed_cells
         corners = corners or listed_corners
+        if library_set is not None:
+            command = " ".join(["jiffy-wire characterise", *args.cells,
+                                *(f"--corner {name}" for name in args.corner or []),
+                                f"--configuration {args.configuration}"])
     if not cells or not corners:
         raise UsageError("characterise: name cells and --corner, or give --configuration")
-    table = corner_table.load_corners()
     for name in corners:
         corner_table.corner(name, table)
     _known_cells(find_kit(), [("characterise", cell) for cell in cells])
     progress = lambda line: print(line, flush=True)
-    _, results = library.build_libraries(cells, corners, build=args.build, progress=progress)
+    _, results = library.build_libraries(cells, corners, build=args.build, progress=progress,
+                                         library_set=library_set, command=command)
     if args.midpoints:
         lines = library.midpoint_study(cells, corners, results, build=args.build, progress=progress)
         print("\n".join(lines))
@@ -374,6 +392,11 @@ def signoff_report(args):
     return 0
 
 
+def cut_release(args):
+    progress = lambda line: print(line, flush=True)
+    return release.release(args.configuration, args.build, args.report, args.pending, progress)
+
+
 def check_pending(args):
     rows = read_pending(args.pending)
     standing = []
@@ -394,13 +417,14 @@ def check_driver_nets(args):
     entries = load_driver_nets(args.file, cells, "rule" if args.rule else "bench")
     totals = {}
     if args.corner:
+        library_set = library.configuration_set(args.configuration)[2]
         table = corner_table.load_corners()
         kit = find_kit()
         for name in args.corner:
             corner = corner_table.corner(name, table)
             totals[name] = driver_nets_bench.check_sizes(
-                entries, entries.nets, kit, corner, library.library_path(args.build, corner),
-                args.build)
+                entries, entries.nets, kit, corner,
+                library.library_path(args.build, corner, library_set), args.build)
     for net in entries.nets:
         print(f"{net.name:<16} {net.driver:<22} {net.net_class or '-':<6} "
               f"{'ci' if net.ci else '-':<2} {net.node_nm} nm {len(net.tree.sinks):>3} sinks "
@@ -487,6 +511,11 @@ def main(argv=None):
     bench_parser.add_argument("--cell", metavar="CELL",
                               help="driver-nets: the driver cell of signoff's [[bench]], at the "
                                    "corner that signoff gives")
+    bench_parser.add_argument("--configuration", default=driver_nets_bench.CONFIGURATION,
+                              metavar="FILE",
+                              help="driver-nets: the signoff configuration whose cells, nets and "
+                                   f"Liberty it takes (default {driver_nets_bench.CONFIGURATION}, "
+                                   f"or {driver_nets_bench.CELLS_CONFIGURATION})")
     bench_parser.add_argument("--full", action="store_true",
                               help="driver-nets: every net, slew and corner, with L = 0 runs and "
                                    f"every calculator, into {driver_nets_bench.REPORT}")
@@ -504,7 +533,8 @@ def main(argv=None):
     characterise_parser.add_argument("--corner", action="append", metavar="NAME",
                                      help="a corner of signoff/corners/asap7.toml (repeatable)")
     characterise_parser.add_argument("--configuration", metavar="FILE",
-                                     help="take the cells and corners that a signoff configuration names")
+                                     help="take the cells and corners that a signoff configuration "
+                                          "names, and the library folder of its lib globs")
     characterise_parser.add_argument("--midpoints", action="store_true",
                                      help="then run every table's midpoints against ngspice, the grid rule")
     write_parser = commands.add_parser(
@@ -526,6 +556,13 @@ def main(argv=None):
     report_parser = commands.add_parser(
         "report", help="per cell and corner, the arc errors and kit medians of a signoff run")
     report_parser.add_argument("name", help="the configuration's name, as drivers-corners")
+    release_parser = commands.add_parser(
+        "release", help="the full driver library, judged by signoff run --release, into a report")
+    release_parser.add_argument("--configuration", default=release.CONFIGURATION, metavar="FILE",
+                                help=f"signoff configuration of the library (default "
+                                     f"{release.CONFIGURATION})")
+    release_parser.add_argument("--report", default=release.REPORT, metavar="FILE",
+                                help=f"where the report goes (default {release.REPORT})")
     driver_nets_parser = commands.add_parser(
         "driver-nets", help="the nets of the driver-plus-wire bench")
     driver_nets_actions = driver_nets_parser.add_subparsers(dest="action", required=True)
@@ -552,7 +589,7 @@ def main(argv=None):
 def _run_command(args):
     handlers = {"run": run, "compare": compare, "bench": run_bench, "pending": check_pending,
                 "characterise": characterise_cells, "report": signoff_report, "write": write_net,
-                "driver-nets": check_driver_nets}
+                "driver-nets": check_driver_nets, "release": cut_release}
     try:
         # every command but pending, and driver-nets check without --corner, uses the build folder
         if args.command != "pending" and not (args.command == "driver-nets" and not args.corner):
@@ -568,7 +605,7 @@ def _run_command(args):
             CharacteriseError, KitError, LefError, LibertyError, LibertyHeaderError,
             LogicError, ReportError, StaError, SpefError, SpefReadError,
             nets_bench.NetsBenchError, driver_nets_bench.DriverNetsBenchError,
-            processes.ProcessError) as error:
+            processes.ProcessError, release.ReleaseError) as error:
         print(f"jiffy-wire: {error}", file=sys.stderr)
         return 1
     except (KeyboardInterrupt, processes.Stopped) as error:

@@ -6,13 +6,17 @@ cd "$(dirname "$0")/.."
 
 python3 -m pytest -q
 
-# the driver Liberty of every corner, characterised afresh from ngspice
+# the driver Liberty of every corner and the six-cell sample, characterised afresh from ngspice
 start=$SECONDS
 rm -rf build/lib
 python3 -m jiffywire characterise --configuration signoff/drivers-corners.toml
 echo "driver characterisation took $((SECONDS - start)) s"
+start=$SECONDS
+python3 -m jiffywire characterise --configuration signoff/drivers-cells.toml
+echo "six-cell sample characterisation took $((SECONDS - start)) s"
 
-# the locked limits are included by their configuration, never run alone
+# the locked limits are included by their configuration, never run alone, and
+# signoff/release/ lies outside this loop: jiffy-wire release runs it
 configurations=()
 for file in signoff/*.toml; do
     case "$file" in
@@ -31,6 +35,7 @@ TMPDIR=/tmp python3 -m jiffywire.drivers.yosys_map build/lib --design tests/case
 
 echo "driver Liberty against signoff's own runs and the kit's tables:"
 python3 -m jiffywire report drivers-corners
+python3 -m jiffywire report drivers-cells
 
 # wall times of the benches as signoff ran them (the spec run, with a cold cache in CI)
 echo "bench wall times:"

@@ -212,7 +212,14 @@ def test_full_run_sets_the_rule_on_its_list(stubbed):
 
 
 @pytest.mark.parametrize("argv, message", [
-    (["bench", "nominal", "--set-rule"], "--cell, --full and --set-rule belong to driver-nets"),
+    (["bench", "nominal", "--set-rule"],
+     "--cell, --configuration, --full and --set-rule belong to driver-nets"),
+    (["bench", "nominal", "--configuration", "signoff/drivers-cells.toml"], "belong to driver-nets"),
+    (["bench", "driver-nets", "--full", "--configuration", "signoff/nokit.toml"],
+     "--configuration signoff/nokit.toml: not one of signoff/drivers-corners.toml, "
+     "signoff/drivers-cells.toml"),
+    (["bench", "driver-nets", "--full", "--set-rule", "--configuration",
+      "signoff/drivers-cells.toml"], "--set-rule runs on signoff/drivers-corners.toml only"),
     (["bench", "driver-nets", "--set-rule"], "give --cell CELL"),
     (["bench", "driver-nets", "--cell", INV, "--set-rule"], "--set-rule needs --full"),
     (["bench", "driver-nets", "--cell", INV, "--full"], "give --cell CELL"),

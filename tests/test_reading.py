@@ -273,7 +273,8 @@ def test_output_edge_given_twice_fails():
     text = whole_text().replace("A v -> Y ^", "A v -> Y v", 1)
     found = read_log(text, PAIR_CASE)
     assert not found.whole
-    assert any(re.match(r"^line 38: report_dcalc -max: output fall given twice$", p)
+    assert any(re.match(r"^line 38: report_dcalc -max: output fall given 2 times, where the driver "
+                        r"has 1 arc from A$", p)
                for p in found.problems), found.problems
     assert "report_dcalc -max: no arc to the output rise" in found.problems
 

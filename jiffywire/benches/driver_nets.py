@@ -1,4 +1,5 @@
 import dataclasses
+import functools
 import os
 import re
 import statistics
@@ -14,6 +15,7 @@ from jiffywire.driver_nets import check_grid, load_driver_nets
 from jiffywire.drivers import characterise, library
 from jiffywire.drivers import corners as corner_table
 from jiffywire.drivers import kit as kits
+from jiffywire.drivers import liberty_header
 from jiffywire.drivers.liberty_header import read_pin_capacitance
 from jiffywire.pending import PendingError, read_pending
 from jiffywire.spice.driver_net import MAX_STEP_S, NetDeckSetup, driver_net_deck
@@ -29,6 +31,15 @@ NETS = "tests/cases/driver_nets.json"
 RULE_NETS = "tests/cases/driver_nets_rule.json"
 REPORT = "doc/reports/driver_nets.txt"
 RULE_REPORT = "doc/reports/driver_nets_rule.txt"
+# the six-cell sample at tt_0p70v_25c judges the side-state drivers on nets
+# of their own, since a list holds the cells of one configuration
+CELLS_CONFIGURATION = "signoff/drivers-cells.toml"
+MISSING_LIBRARY = "run jiffy-wire characterise --configuration on its configuration first"
+# the nets, full-run report and pending prefix of each configuration
+BENCH_FILES = {CONFIGURATION: (NETS, REPORT, "driver_nets:miss:"),
+               CELLS_CONFIGURATION: ("tests/cases/driver_nets_cells.json",
+                                     "doc/reports/driver_nets_cells.txt",
+                                     "driver_nets_cells:miss:")}
 
 BOUND_PCT, FLOOR_PS = 5.0, 2.0
 # the step pair must agree within this share of the bound at every sink
@@ -122,6 +133,18 @@ class NetRun:
     points: list = field(default_factory=list)
     step_pairs: list = field(default_factory=list)
 
+    @property
+    def name(self):
+        """The net, and the side state of its driver where the path input
+        has several."""
+        return state_name(self.entry.name, self.arc)
+
+
+def state_name(net, arc):
+    if not arc.conditional:
+        return net
+    return net + "_" + "_".join(f"{pin}{'H' if level else 'L'}" for pin, level in arc.side)
+
 
 def worst(values, key):
     """The item with the largest |key|; the first met wins a tie."""
@@ -136,7 +159,18 @@ def read_label(form, calculator):
     return f"{'pi Tcl' if form == 'pi_tcl' else 'detailed RC SPEF'} under {calculator}"
 
 
-def signoff_setup(cell, kit, build, environ=None):
+def bench_files(configuration):
+    """The nets, report and pending prefix of a configuration, named from
+    the project's root or by its full path."""
+    root = Path(__file__).resolve().parents[2]
+    for name, files in BENCH_FILES.items():
+        if Path(configuration).resolve() == (root / name).resolve():
+            return files
+    raise DriverNetsBenchError(f"{configuration}: no driver-net list; the bench serves "
+                               + " and ".join(BENCH_FILES))
+
+
+def signoff_setup(cell, kit, build, environ=None, library_set=None):
     """The corner, header and driver netlist that signoff gives a
     [[bench]] with `cell`; the driver's netlist must define it."""
     environ = os.environ if environ is None else environ
@@ -154,16 +188,16 @@ def signoff_setup(cell, kit, build, environ=None):
     if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", netlist.read_text(),
                      re.IGNORECASE | re.MULTILINE):
         raise DriverNetsBenchError(f"{netlist} does not define {cell}")
-    return _setup(corner, header, netlist, kit, build, Path(environ["SIGNOFF_DIR"]))
+    return _setup(corner, header, netlist, kit, build, Path(environ["SIGNOFF_DIR"]), library_set)
 
 
-def own_setup(cell, corner, kit, build):
+def own_setup(cell, corner, kit, build, library_set=None):
     """The same header as signoff writes for a corner, and the project's
     copy of the kit netlist, for the full run outside signoff."""
     folder = Path(build) / "driver_nets" / corner.name
     header = write_header(corner, kit, folder)
     netlist = characterise.convert(kit, cell, build).destination
-    return _setup(corner, header, netlist, kit, build, folder)
+    return _setup(corner, header, netlist, kit, build, folder, library_set)
 
 
 def write_header(corner, kit, folder):
@@ -177,12 +211,10 @@ def write_header(corner, kit, folder):
     return header
 
 
-def _setup(corner, header, netlist, kit, build, folder):
-    liberty = library.library_path(build, corner)
+def _setup(corner, header, netlist, kit, build, folder, library_set=None):
+    liberty = library.library_path(build, corner, library_set)
     if not liberty.is_file():
-        raise DriverNetsBenchError(
-            f"{liberty} does not exist: run jiffy-wire characterise --configuration "
-            f"{CONFIGURATION} first")
+        raise DriverNetsBenchError(f"{liberty} does not exist: {MISSING_LIBRARY}")
     return Setup(corner, header, netlist, liberty, (), Path(folder))
 
 
@@ -215,9 +247,11 @@ def case_analysis(arc):
     return tuple((pin.lower(), int(level)) for pin, level in arc.side)
 
 
-def prepare_nets(entries, selected, kit, setup, arcs, command, commit):
-    """Writes the files of every selected net, and finds the driver's arc
-    from the netlist's path input among `arcs`."""
+def prepare_nets(entries, selected, kit, setup, arcs, command, commit, full=False):
+    """Writes the files of every selected net, and finds the driver's arcs
+    from the netlist's path input among `arcs`: its one arc, or where the
+    input has several side states, every state in the full run and the
+    fastest and slowest by the project's Liberty in CI, one run each."""
     sink_pins = nets.cell_pins(kit, entries.sink_cell)
     runs = []
     for entry in selected:
@@ -225,15 +259,34 @@ def prepare_nets(entries, selected, kit, setup, arcs, command, commit):
         netlist = tree_netlist(entry.tree, tech.node_nm, entry.driver,
                                nets.cell_pins(kit, entry.driver), entries.sink_cell, sink_pins)
         models = nets.net_models(entry.tree, tech, netlist, setup.liberty, setup.corner.name)
-        files = nets.write_files(models, setup.folder / "nets" / entry.name, command, commit)
         driver = next(i for i in netlist.instances if i.name == netlist.driver[0])
         path_pin = next(pin for pin, net in driver.pins if net == netlist.path_input)
         chosen = [arc for arc in arcs if arc.pin == path_pin]
-        if len(chosen) != 1:
-            raise DriverNetsBenchError(f"{entry.driver}: {len(chosen)} arcs from the path input "
-                                       f"{path_pin}")
-        runs.append(NetRun(entry, models, files, chosen[0], 0.0, setup.corner.name))
+        if not chosen:
+            raise DriverNetsBenchError(f"{entry.driver}: no arc from the path input {path_pin}")
+        if len(chosen) > 1 and not full:
+            chosen = extreme_states(setup.liberty, entry.driver, chosen)
+        for arc in chosen:
+            folder = setup.folder / "nets" / state_name(entry.name, arc)
+            files = nets.write_files(models, folder, command, commit)
+            runs.append(NetRun(entry, models, files, arc, 0.0, setup.corner.name))
     return runs
+
+
+def extreme_states(liberty, cell, arcs):
+    """The fastest and the slowest of an input's side-state arcs, by the
+    mean of their cell_rise and cell_fall tables in the project's Liberty;
+    a tie goes to the first arc."""
+    if not Path(liberty).is_file():
+        raise DriverNetsBenchError(f"{liberty}: no such file")
+    delays = arc_delays(liberty, cell, arcs[0].pin)
+    missing = [arc.when for arc in arcs if arc.when not in delays]
+    if missing:
+        raise DriverNetsBenchError(f"{liberty}: {cell} has no timing group from {arcs[0].pin} "
+                                   f"when {', '.join(missing)}")
+    order = sorted(range(len(arcs)), key=lambda k: (delays[arcs[k].when], k))
+    fastest, slowest = order[0], max(order, key=lambda k: (delays[arcs[k].when], -k))
+    return [arcs[fastest]] if fastest == slowest else [arcs[fastest], arcs[slowest]]
 
 
 def deck_setup(cell, entries, setup, kit, build):
@@ -264,7 +317,7 @@ def net_decks(run, cell, sink_cell, shared, sink_pins, slews, inductance_off, st
         for edge in ("rise", "fall"):
             for form, inductance, step in forms:
                 deck = driver_net_deck(
-                    run.entry.name, cell, run.arc, sink_cell, sink_pins, run.models.tree,
+                    run.name, cell, run.arc, sink_cell, sink_pins, run.models.tree,
                     run.models.tech, run.models.sections, shared, edge, slew, inductance, step)
                 decks.append(((slew, edge, form), deck))
     return decks
@@ -285,13 +338,19 @@ def chosen_read(run):
     """The parasitics form and calculator that the read rule gave the net
     at its corner."""
     if run.read is None:
-        raise DriverNetsBenchError(f"net {run.entry.name} at {run.corner}: no read chosen")
+        raise DriverNetsBenchError(f"net {run.name} at {run.corner}: no read chosen")
     return run.read
 
 
 def choose_read(run, rule):
-    run.read = read_rule.choose(rule, run.entry.driver, run.corner, run.wire_share,
-                                "pi_tcl" in run.files.sta_forms())
+    """The read rule's choice where its list sets the driver at the corner;
+    elsewhere (the side-state drivers, whose states the list does not hold
+    yet) the read of the net's class, with arnoldi never chosen."""
+    has_pi = "pi_tcl" in run.files.sta_forms()
+    if rule.covers(run.entry.driver, run.corner):
+        run.read = read_rule.choose(rule, run.entry.driver, run.corner, run.wire_share, has_pi)
+    else:
+        run.read = read_rule.class_read(run.wire_share, has_pi)
 
 
 def sta_jobs(run, setup, slews, phase, full, kit_pins):
@@ -321,8 +380,34 @@ def sta_jobs(run, setup, slews, phase, full, kit_pins):
                 continue
             liberties = [setup.liberty] if liberty == "project" else list(setup.kit_liberties)
             pins = kit_pins if liberty == "kit" and form == "detailed_rc" else None
-            jobs.append((key, liberties, forms[form], sta_case(run, slew, calculator, pins)))
+            case = dataclasses.replace(sta_case(run, slew, calculator, pins),
+                                       driver_arcs=driver_arc_count(liberties, run))
+            jobs.append((key, liberties, forms[form], case))
     return jobs
+
+
+def driver_arc_count(liberties, run):
+    """The timing groups from the driver's path input in whichever of the
+    Liberty files holds the driver."""
+    for path in liberties:
+        if run.entry.driver in kits.liberty_cells(path):
+            return len(arc_delays(path, run.entry.driver, run.arc.pin))
+    raise DriverNetsBenchError(f"no Liberty of {', '.join(map(str, liberties))} holds "
+                               f"{run.entry.driver}")
+
+
+def arc_delays(path, cell, pin):
+    stat = os.stat(path)
+    return _arc_delays(str(path), cell, pin, stat.st_mtime_ns, stat.st_size)
+
+
+# keyed by the file's time and size as well, so an edited file is read again
+@functools.lru_cache(maxsize=64)
+def _arc_delays(path, cell, pin, mtime_ns, size):
+    try:
+        return liberty_header.read_arc_delays(path, cell, pin)
+    except liberty_header.LibertyHeaderError as error:
+        raise DriverNetsBenchError(str(error)) from None
 
 
 def run_sta(runs, setup, slews, phase, full, kit_pins):
@@ -346,10 +431,10 @@ def wire_share(run, slew):
     the detailed RC SPEF with the project's Liberty."""
     reading = run.reads[("project", "detailed_rc", "dmp_ceff_elmore", slew)]
     if not reading.whole:
-        raise DriverNetsBenchError(f"net {run.entry.name}: the class rule's OpenSTA run failed "
+        raise DriverNetsBenchError(f"net {run.name}: the class rule's OpenSTA run failed "
                                    "the reading check: " + "; ".join(reading.problems))
     try:
-        return nets.wire_share(reading, run.models.netlist, f"net {run.entry.name}")
+        return nets.wire_share(reading, run.models.netlist, f"net {run.name}")
     except StaError as error:
         raise DriverNetsBenchError(str(error)) from None
 
@@ -362,7 +447,7 @@ def sink_points(run, setup, slew, key, label):
     for sink, (instance, pin) in run.models.netlist.loads.items():
         name = f"{instance}/{pin}"
         if name not in reading.arrivals:
-            raise DriverNetsBenchError(f"net {run.entry.name} at {setup.corner.name}: OpenSTA "
+            raise DriverNetsBenchError(f"net {run.name} at {setup.corner.name}: OpenSTA "
                                        f"gave no arrival at {name} ({label})")
         for edge in ("rise", "fall"):
             values = run.spice[(slew, edge, "rlc")]
@@ -371,7 +456,7 @@ def sink_points(run, setup, slew, key, label):
             output_edge = run.arc.output_edge(edge)
             for analysis in ("max", "min"):
                 points.append(Point(
-                    run.entry.name, setup.corner.name, slew, edge, sink, analysis, key[0], label,
+                    run.name, setup.corner.name, slew, edge, sink, analysis, key[0], label,
                     values[node], reading.arrivals[name][(output_edge, analysis)] * 1e-12,
                     None if rc is None else rc[node]))
     return points
@@ -389,7 +474,7 @@ def step_pairs(run, slews):
                 node = f"d_{spice_name(sink)}"
                 bound = nets.bound_ps(values[node], BOUND_PCT, FLOOR_PS)
                 pairs.append((abs(values[node] - half[node]) * 1e12 / bound,
-                              f"{run.entry.name} {edge} {slew:g} ps {sink}"))
+                              f"{run.name} {edge} {slew:g} ps {sink}"))
     return pairs
 
 
@@ -426,7 +511,7 @@ def net_missed(run, listed=()):
     or when a row lists a miss at a slew that only the full run has."""
     run_slews = {p.slew_ps for p in chosen_points(run)}
     return bool(missed_slews(run)) or any(
-        (corner, net) == (run.corner, run.entry.name) and slew not in run_slews
+        (corner, net) == (run.corner, run.name) and slew not in run_slews
         for corner, net, slew in listed)
 
 
@@ -445,7 +530,7 @@ def miss_row(run, slew, prefix=MISS_PREFIX):
             f"({point.error_ps:+.2f} ps at {point.sink}, input {point.edge}), bound 5% or 2 ps"
             + ("; an inductive net, whose inductance OpenSTA does not see" if inductive(point)
                else "")
-            + ("; left out of the written models at this corner" if prefix == MISS_PREFIX
+            + ("; left out of the written models at this corner" if prefix != RULE_MISS_PREFIX
                else "; a net of the read rule's list, which writes no model"))
 
 
@@ -459,12 +544,12 @@ def pending_mismatches(runs, listed, corner, slews, every_net, prefix=MISS_PREFI
     this corner and slew whose net passes there. A row of a net that is
     not run is a problem only when `every_net` holds (the full run)."""
     problems = []
-    by_name = {run.entry.name: run for run in runs}
+    by_name = {run.name: run for run in runs}
     for run in runs:
         for slew in missed_slews(run):
-            if (corner, run.entry.name, slew) not in listed:
-                problems.append(f"{run.entry.name} at {corner} misses at {slew:g} ps and has no "
-                                f"{prefix}{corner}/{run.entry.name}/{slew:g}ps row")
+            if (corner, run.name, slew) not in listed:
+                problems.append(f"{run.name} at {corner} misses at {slew:g} ps and has no "
+                                f"{prefix}{corner}/{run.name}/{slew:g}ps row")
     for (row_corner, name, slew), row in listed.items():
         if row_corner != corner or slew not in slews:
             continue
@@ -493,7 +578,7 @@ def figures(runs, setup, pairs, problems, listed=()):
     the worst error as a share of its bound, 5% or 2 ps, whichever is
     larger, over every point of the nets that are not left out."""
     kept = [run for run in runs if not net_missed(run, listed)]
-    unjudged = [run.entry.name for run in kept if not chosen_points(run)]
+    unjudged = [run.name for run in kept if not chosen_points(run)]
     if unjudged:
         raise DriverNetsBenchError(f"at {setup.corner.name}, no point of the chosen read on "
                                    + ", ".join(unjudged))
@@ -530,9 +615,7 @@ def check_sizes(entries, selected, kit, corner, liberty, build):
     which is the characteriser's grid, with the sink pins of the
     corner's Liberty."""
     if not Path(liberty).is_file():
-        raise DriverNetsBenchError(
-            f"{liberty} does not exist: run jiffy-wire characterise --configuration "
-            f"{CONFIGURATION} first")
+        raise DriverNetsBenchError(f"{liberty} does not exist: {MISSING_LIBRARY}")
     pins = read_pin_capacitance(liberty, entries.sink_cell, sink_input_pin(kit, entries))
     grids = {}
     for cell in sorted({net.driver for net in selected}):
@@ -557,7 +640,7 @@ def run_corner(cell, setup, kit, entries, build, commit, full, log, rule):
     arcs = driver_arcs(kit, driver, setup.corner, build)
     shared, sink_pins = deck_setup(driver, entries, setup, kit, build)
 
-    runs = prepare_nets(entries, selected, kit, setup, arcs, COMMAND, commit)
+    runs = prepare_nets(entries, selected, kit, setup, arcs, COMMAND, commit, full)
     decks, keys = [], []
     for run in runs:
         run.total_ff = totals[run.entry.name]
@@ -600,7 +683,7 @@ def check_limits(runs, corner):
     """A net past its driver's max_capacitance or a sink slew past
     max_transition would be timed by extrapolating the Liberty's tables,
     so any violation that OpenSTA reports stops the bench."""
-    found = [f"{run.entry.name} ({key[0]} Liberty, {key[3]:g} ps): {violation.text()}"
+    found = [f"{run.name} ({key[0]} Liberty, {key[3]:g} ps): {violation.text()}"
              for run in runs for key, reading in run.reads.items()
              for violation in reading.violations]
     if found:
@@ -627,7 +710,7 @@ def corner_report(cell, setup, runs, values, problems, commit, wall):
     lines += ["", "figures:"] + [f"  {k} = {v:.4g}" if isinstance(v, float) else f"  {k} = {v}"
                                  for k, v in values.items()]
     lines += ["", "OpenSTA reading problems:"]
-    found = [f"  {run.entry.name} {key}: {problem}" for run in runs
+    found = [f"  {run.name} {key}: {problem}" for run in runs
              for key, reading in run.reads.items() for problem in reading.problems]
     lines += found or ["  none"]
     lines += ["", "pending list problems:"] + [f"  {p}" for p in problems or ["none"]]
@@ -658,25 +741,29 @@ def point_table(runs):
     return lines
 
 
-def run(cell, build="build", pending="signoff/pending", nets_file=NETS,
+def run(cell, build="build", pending="signoff/pending", nets_file=None,
         configuration=CONFIGURATION, out=sys.stdout, log=sys.stderr, rule_path=None):
     """One cell at the corner that signoff gives; prints its figures."""
     started = time.monotonic()
     kit = kits.find_kit()
     commit = report.commit()
-    cells, _ = library.configuration_cells(configuration)
+    nets_file = nets_file or bench_files(configuration)[0]
+    cells, _, library_set = library.configuration_set(configuration)
     entries = load_driver_nets(nets_file, cells)
     rule = read_rule.load_rule(rule_path)
-    setup = setup_with_kit(signoff_setup(cell, kit, build), kit, [cell, entries.sink_cell])
+    setup = setup_with_kit(signoff_setup(cell, kit, build, library_set=library_set), kit,
+                           [cell, entries.sink_cell])
     runs = run_corner(cell, setup, kit, entries, build, commit, False,
                       lambda line: print(line, file=log, flush=True), rule)
-    listed = listed_misses(read_pending(pending))
-    problems = pending_mismatches(runs, listed, setup.corner.name, entries.slews_ps[:1], False)
+    prefix = bench_files(configuration)[2]
+    listed = listed_misses(read_pending(pending), prefix)
+    problems = pending_mismatches(runs, listed, setup.corner.name, entries.slews_ps[:1], False,
+                                  prefix)
     pairs = [pair for r in runs for pair in r.step_pairs]
     values = figures(runs, setup, pairs, problems, listed)
     lines = corner_report(cell, setup, runs, values, problems, commit,
                           report.wall_time(started))
-    suggested = suggested_rows(runs)
+    suggested = suggested_rows(runs, prefix)
     report.write(build, f"driver_nets_{cell}_{setup.corner.name}", lines, suggested, log)
     report.print_figures(values, out)
     return values
@@ -700,7 +787,7 @@ def calculator_table(runs):
             points = [p for p in run.points if p.liberty == "project" and p.read == read]
             text = f"{max(map(error_over_bound, points)):.3f}" if points else "-"
             cells.append(f"{text + ('*' if read == chosen else ' '):>17}")
-        lines.append(f"{run.entry.driver:<21} {run.corner:<14} {run.entry.name:<12} "
+        lines.append(f"{run.entry.driver:<21} {run.corner:<14} {run.name:<12} "
                      f"{run.entry.net_class or '-':<6} {run.net_class:<6} {run.wire_share:>5.2f} "
                      + " ".join(cells))
     return lines
@@ -722,7 +809,7 @@ def summary_table(runs, rule):
     for (cell, corner), group in groups.items():
         kept = [p for run in group if not net_missed(run) for p in chosen_points(run)]
         kit = [p for run in group if not net_missed(run) for p in chosen_points(run, "kit")]
-        left = [f"{run.entry.name} ({worst(chosen_points(run), error_over_bound).error_pct:+.2f}%)"
+        left = [f"{run.name} ({worst(chosen_points(run), error_over_bound).error_pct:+.2f}%)"
                 for run in group if net_missed(run)]
         top = worst(kept, error_over_bound)
         median = f"{statistics.median(abs(p.error_pct) for p in kit):.2f}" if kit else "-"
@@ -732,9 +819,11 @@ def summary_table(runs, rule):
                       if p.liberty == "project" and p.read == read]
             others.append(f"{max(map(error_over_bound, points)):>17.3f}" if points
                           else f"{'-':>17}")
-        threshold = rule.threshold(cell, corner)
+        # a driver outside the rule's list is read by its class alone
+        threshold = rule.threshold(cell, corner) if rule.covers(cell, corner) else None
         lines.append(f"{cell:<21} {corner:<14} "
-                     + (f"{threshold:>7.4f}" if threshold is not None else f"{'never':>7}")
+                     + (f"{threshold:>7.4f}" if threshold is not None else
+                        f"{'never' if rule.covers(cell, corner) else 'unset':>7}")
                      + f" {len(kept):>6} "
                      + (f"{error_over_bound(top):>11.3f} {top.error_pct:>+8.2f}" if top
                         else f"{'-':>11} {'-':>8}")
@@ -753,10 +842,10 @@ def measured(runs):
             label = read_label("detailed_rc", calculator)
             points = [p for p in run.points if p.liberty == "project" and p.read == label]
             if not points:
-                raise DriverNetsBenchError(f"net {run.entry.name} at {run.corner}: no point "
+                raise DriverNetsBenchError(f"net {run.name} at {run.corner}: no point "
                                            f"of the {label} to set the rule on")
             errors.append(max(map(error_over_bound, points)))
-        found.append(read_rule.Measured(run.entry.driver, run.corner, run.entry.name,
+        found.append(read_rule.Measured(run.entry.driver, run.corner, run.name,
                                         run.wire_share, *errors))
     return found
 
@@ -770,12 +859,12 @@ def run_full(build="build", pending="signoff/pending", nets_file=None,
     the rule's own list is run instead and the read rule is set on it and
     written before the reads are chosen."""
     started = time.monotonic()
-    nets_file = nets_file or (RULE_NETS if set_rule else NETS)
-    destination = destination or (RULE_REPORT if set_rule else REPORT)
+    nets_file = nets_file or (RULE_NETS if set_rule else bench_files(configuration)[0])
+    destination = destination or (RULE_REPORT if set_rule else bench_files(configuration)[1])
     rule_path = rule_path or read_rule.default_path()
     kit = kits.find_kit()
     commit = report.commit()
-    listed_cells, listed_corners = library.configuration_cells(configuration)
+    listed_cells, listed_corners, library_set = library.configuration_set(configuration)
     entries = load_driver_nets(nets_file, listed_cells, "rule" if set_rule else "bench")
     rule = None if set_rule else read_rule.load_rule(rule_path)
     table = corner_table.load_corners()
@@ -783,7 +872,7 @@ def run_full(build="build", pending="signoff/pending", nets_file=None,
     for corner_name in corners or listed_corners:
         corner = corner_table.corner(corner_name, table)
         for cell in cells or sorted({n.driver for n in entries.nets}):
-            setup = setup_with_kit(own_setup(cell, corner, kit, build), kit,
+            setup = setup_with_kit(own_setup(cell, corner, kit, build, library_set), kit,
                                    [cell, entries.sink_cell])
             runs += run_corner(cell, setup, kit, entries, build, commit, True,
                                lambda line: print(line, file=log, flush=True), rule)
@@ -814,7 +903,7 @@ def run_full(build="build", pending="signoff/pending", nets_file=None,
     lines += calculator_table(runs)
     lines += ["", "every point (max analysis; L %: share of the ngspice delay that the "
                   "inductance accounts for, from the L = 0 run)", ""] + point_table(runs)
-    prefix = RULE_MISS_PREFIX if set_rule else MISS_PREFIX
+    prefix = RULE_MISS_PREFIX if set_rule else bench_files(configuration)[2]
     suggested = suggested_rows(runs, prefix)
     lines += ["", "rows for signoff/pending:"] + [f"  {row}" for row in suggested or ["none"]]
     listed = listed_misses(read_pending(pending), prefix)

@@ -455,13 +455,21 @@ def _pin_capacitance(path, cell, pin, statements, scale):
 def read_pin_capacitance(path, cell, pin):
     """The capacitance of one input pin of one cell in a Liberty file,
     gzipped or plain, in the file's capacitive_load_unit turned into F."""
+    header, body = _cell_body(path, cell)
+    scale, unit = header.capacitive_load_unit
+    if unit.lower() not in FARADS:
+        raise LibertyHeaderError(f"{path}: capacitive_load_unit {unit} is not ff or pf")
+    pins = [part for part in body if part.kind == "group" and part.name == "pin" and part.args == (pin,)]
+    if len(pins) != 1:
+        raise LibertyHeaderError(f"{path}: cell {cell} has {len(pins)} groups pin ({pin})")
+    return _pin_capacitance(path, cell, pin, pins[0].body, scale * FARADS[unit.lower()])
+
+
+def _cell_body(path, cell):
     path = Path(path)
     if not path.is_file():
         raise LibertyHeaderError(f"{path}: no such file")
     header = read_header(path)
-    scale, unit = header.capacitive_load_unit
-    if unit.lower() not in FARADS:
-        raise LibertyHeaderError(f"{path}: capacitive_load_unit {unit} is not ff or pf")
     parser = _Parser(_tokens(_whole_text(path), path), path)
     parser.library()
     while True:
@@ -471,11 +479,37 @@ def read_pin_capacitance(path, cell, pin):
         if token.kind == "punct" and token.text == "}":
             break
         statement = parser.statement([f"library ({header.library})"])
-        if statement.kind != "group" or statement.name != "cell" or statement.args != (cell,):
-            continue
-        pins = [part for part in statement.body
-                if part.kind == "group" and part.name == "pin" and part.args == (pin,)]
-        if len(pins) != 1:
-            raise LibertyHeaderError(f"{path}: cell {cell} has {len(pins)} groups pin ({pin})")
-        return _pin_capacitance(path, cell, pin, pins[0].body, scale * FARADS[unit.lower()])
+        if statement.kind == "group" and statement.name == "cell" and statement.args == (cell,):
+            return header, statement.body
     raise LibertyHeaderError(f"{path}: no cell {cell}")
+
+
+def read_arc_delays(path, cell, pin):
+    """{when: mean delay} of every timing group of `cell` from `pin`, the
+    mean taken over every entry of its cell_rise and cell_fall tables, in
+    the file's time unit; a group without a condition has the key None."""
+    _, body = _cell_body(path, cell)
+    delays = {}
+    for output in (part for part in body if part.kind == "group" and part.name == "pin"):
+        for timing in (part for part in output.body if part.kind == "group" and part.name == "timing"):
+            simple = {part.name: part for part in timing.body if part.kind == "simple"}
+            if "related_pin" not in simple or simple["related_pin"].value != pin:
+                continue
+            when = simple["when"].value if "when" in simple else None
+            where = f"{path}: line {timing.line}: cell {cell} timing from {pin}"
+            if when in delays:
+                raise LibertyHeaderError(f"{where}: condition {when} given twice")
+            values = []
+            for name in ("cell_rise", "cell_fall"):
+                tables = [part for part in timing.body if part.kind == "group" and part.name == name]
+                if len(tables) != 1:
+                    raise LibertyHeaderError(f"{where}: {len(tables)} {name} tables")
+                rows = [part for part in tables[0].body if part.name == "values"]
+                if len(rows) != 1 or rows[0].kind != "complex":
+                    raise LibertyHeaderError(f"{where}: {name} has no values")
+                values += [_number(path, rows[0].line, name, text.strip())
+                           for row in rows[0].args for text in row.split(",")]
+            delays[when] = sum(values) / len(values)
+    if not delays:
+        raise LibertyHeaderError(f"{path}: cell {cell} has no timing group from {pin}")
+    return delays

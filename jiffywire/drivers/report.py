@@ -32,7 +32,9 @@ def arc_errors(report):
         values = item.get("ngspice_ps") or []
         if not values:
             raise ReportError(f"arcs item {item['name']} has a table value and no ngspice value")
-        spice = max(values, key=lambda value: abs(table - value))
+        # a default arc gives the range over its side states, and signoff holds
+        # it to the slowest; any other arc gives one value twice
+        spice = max(values)
         error = table - spice
         found.append((cell, corner, item["name"], table, spice, error, 100 * error / abs(spice)))
     return found

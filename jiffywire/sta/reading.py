@@ -85,7 +85,9 @@ class ReadingCase:
     design and `written` those of the nets that the files write. c2 + c1
     must lie from `pi_low_ff` to `pi_high_ff` under the dmp calculators.
     `case_analysis` holds (input port, 0 or 1) pairs set before the
-    reports."""
+    reports. `driver_arcs` counts the timing groups from the path input
+    in the Liberty, one per side state and a default, each of which
+    report_dcalc shows whatever the case analysis."""
     module: str
     expected: frozenset
     written: frozenset
@@ -97,6 +99,7 @@ class ReadingCase:
     slew_ps: float
     calculator: str = "dmp_ceff_elmore"
     case_analysis: tuple = ()
+    driver_arcs: int = 1
 
     def __post_init__(self):
         if self.calculator not in CALCULATORS:
@@ -276,6 +279,7 @@ def read_dcalc(lines, analysis, case, reading):
     where = f"report_dcalc -{analysis}"
     pi_expected = case.calculator not in NO_PI_MODEL
     arc = None
+    blocks = {}
     for number, line in lines:
         head = _ARC.match(line)
         if head:
@@ -283,9 +287,12 @@ def read_dcalc(lines, analysis, case, reading):
                 reading.problems.append(f"line {number}: {where}: arc {line} is not "
                                         f"{case.input_pin[1]} to {case.driver_pin[1]}")
             arc = (analysis, EDGES[head.group(4)])
-            if arc in reading.loads:
-                reading.problems.append(f"line {number}: {where}: output {arc[1]} given twice")
-            reading.loads[arc] = None
+            blocks.setdefault(arc, []).append([None, None])
+            if len(blocks[arc]) > case.driver_arcs:
+                reading.problems.append(f"line {number}: {where}: output {arc[1]} given "
+                                        f"{len(blocks[arc])} times, where the driver has "
+                                        f"{case.driver_arcs} arc{'s' if case.driver_arcs > 1 else ''}"
+                                        f" from {case.input_pin[1]}")
             continue
         pi, load = _PI.match(line), _LOAD_CAPACITANCE.match(line)
         if (pi or load) and arc is None:
@@ -294,26 +301,34 @@ def read_dcalc(lines, analysis, case, reading):
             reading.problems.append(f"line {number}: {where}: {line} under {case.calculator}, "
                                     "which shows no pi model")
         elif pi:
-            reading.pi[arc] = tuple(float(pi.group(k)) for k in (1, 2, 3))
+            blocks[arc][-1][0] = tuple(float(pi.group(k)) for k in (1, 2, 3))
         elif load:
-            reading.loads[arc] = float(load.group(1))
+            blocks[arc][-1][1] = float(load.group(1))
         elif not any(pattern.match(line) for pattern in _DCALC_OTHER):
             _not_read(reading.problems, number, line)
 
     for edge in EDGES.values():
         key = (analysis, edge)
-        if key not in reading.loads:
+        shown = blocks.get(key, [])
+        if not shown:
             reading.problems.append(f"{where}: no arc to the output {edge}")
-        elif not pi_expected:
             continue
-        elif key not in reading.pi:
-            shown = reading.loads[key]
-            reading.problems.append(
-                f"{where}: output {edge} has no pi model; it is loaded by "
-                + (f"{shown:g} fF" if shown is not None else "nothing shown")
-                + f", against {case.pi_low_ff:.4f} to {case.pi_high_ff:.4f} fF of wire and pins")
-        else:
-            c2, _, c1 = reading.pi[key]
+        if len(shown) < case.driver_arcs:
+            reading.problems.append(f"{where}: output {edge} given {len(shown)} times, where the "
+                                    f"driver has {case.driver_arcs} arcs from {case.input_pin[1]}")
+        reading.loads[key] = shown[0][1]
+        if not pi_expected:
+            continue
+        for pi, load in shown:
+            if pi is None:
+                reading.problems.append(
+                    f"{where}: output {edge} has no pi model; it is loaded by "
+                    + (f"{load:g} fF" if load is not None else "nothing shown")
+                    + f", against {case.pi_low_ff:.4f} to {case.pi_high_ff:.4f} fF of wire and "
+                    "pins")
+                continue
+            reading.pi[key] = pi
+            c2, _, c1 = pi
             if not case.pi_low_ff <= c2 + c1 <= case.pi_high_ff:
                 reading.problems.append(
                     f"{where}: output {edge}: c2 + c1 = {c2 + c1:.4f} fF, outside "
