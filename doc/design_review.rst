@@ -69,7 +69,7 @@ First review
      - high
      - CI had no budget for the driver-net bench or the Liberty it reads.
      - The driver-net bench in CI runs at the corners of a covering sample (D5).
-     - Release 3; pending as ``unbuilt:drivers:ci_sample``.
+     - ``signoff/drivers-corners.toml`` (three cells at nine corners) and ``signoff/drivers-cells.toml`` (six cells at tt_0p70v_25c) are built and judged whole in CI, each with its driver-net benches; the full library is judged outside CI by ``jiffy-wire release``.
    * - R12
      - high
      - Derivative-based linear forms bias sigma low, so a correct model fails the sigma row too often.
@@ -156,12 +156,12 @@ After Release 1 the plan was read again by one reviewer with only the requiremen
      - high
      - With one arc per side state and no case analysis, OpenSTA takes the slowest state for max and the fastest for min, while the transistor run holds one state. The AOI22xp5 A1 rise differs by 16 to 27% between states (S1), so min or max fails on driver-dominated nets.
      - OpenSTA runs once per state with ``set_case_analysis`` on the side inputs, against the ngspice run in the same state.
-     - Release 3; pending as ``unbuilt:nets:driver_plus_wire`` and in the AOI22xp5 and MAJx2 cell rows.
+     - ``tests/cases/driver_nets_cells.json`` under ``signoff/drivers-cells.toml``: each net of AOI22xp5, XOR2xp5 and MAJx2 runs once per side state of its path input, the fastest and slowest by the project's Liberty in CI and every state in ``jiffy-wire bench driver-nets --full --configuration signoff/drivers-cells.toml``, with ``set_case_analysis`` in OpenSTA. ``tests/test_side_state_arcs.py`` shows that OpenSTA times through the conditional arc that the case analysis selects.
    * - D5
      - medium
      - The full driver library had two paths in the plan. If CI's loop over ``signoff/*.toml`` finds it, it fails for want of the library or builds it, about 33 minutes on 2 cores on top of the rest.
      - One path, ``signoff/release/drivers.toml``, outside CI's loop and run by the release step, and a covering sample, ``signoff/drivers-sample.toml``, judged whole in CI.
-     - Issue 14 split the covering sample in two (E2 below). ``signoff/drivers-corners.toml`` is built and judged whole in CI, and ``signoff/drivers-cells.toml`` and ``signoff/release/drivers.toml`` stand in ``signoff/pending`` as ``unbuilt:drivers:ci_sample_cells`` and ``unbuilt:drivers:release_library``. ``scripts/test.sh`` prints the configurations that it runs, and leaves out the locked ``*.limits.toml`` files, which their configurations include. The corner table, ``signoff/corners/asap7.toml``, sits in a folder of its own so that the loop does not take it for a configuration.
+     - Issue 14 split the covering sample in two (E2 below). ``signoff/drivers-corners.toml`` and ``signoff/drivers-cells.toml`` are built and judged whole in CI, and ``signoff/release/drivers.toml`` is built and judged only by ``jiffy-wire release``, outside CI's loop. A fault confined to one unsampled cell at one unsampled corner (AOI22xp5, XOR2xp5 or MAJx2 at a corner other than tt_0p70v_25c) is therefore seen only by the release run. ``scripts/test.sh`` prints the configurations that it runs, and leaves out the locked ``*.limits.toml`` files, which their configurations include. The corner table, ``signoff/corners/asap7.toml``, sits in a folder of its own so that the loop does not take it for a configuration.
    * - D6
      - low
      - Figures quoted in the plan came from the printed exponent (210 to 240 fF for a 1 mm line, m2 crossing zero near 71 um at 45 nm, zeta 0.17 at the 20 um stub end).

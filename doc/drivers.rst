@@ -180,6 +180,13 @@ On values of 10 ps or more, the tables were -1.6% to +1.5% from signoff's runs a
 
 A cell, arc or corner that misses is left out of the written Liberty and listed in ``signoff/pending`` as ``drivers-corners:liberty:CELL/CORNER/present`` with its measured error. None is listed.
 
+Samples and release library
+---------------------------
+
+A sign-off configuration's library must hold exactly its cells, so each configuration names a library folder of its own through its corners' ``lib`` globs. ``build/lib/CORNER/*.lib`` is the shared library that ``write``, the benches and ``ensure_library`` read, and ``signoff/drivers-corners.toml`` writes it with INVx1, BUFx8 and NAND2x2 at the nine corners. ``build/lib/SET/CORNER/*.lib`` is a library set, written as ``jiffywire_asap7_SET_CORNER.lib`` under a lock of its own. ``signoff/drivers-cells.toml`` writes the set ``cells``, the six cells at tt_0p70v_25c, so CI judges every cell and every arc type, and Yosys maps a design with it as with every other library. A fault common to a cell or to a corner is therefore caught in CI, while a fault confined to a side-state cell at a corner other than tt_0p70v_25c is seen only by the release run.
+
+``jiffy-wire release`` builds the set ``release``, the six cells of ``signoff/release/drivers.toml`` at the nine corners, and judges it with ``signoff run --release``. It characterises each cell alone at each corner and takes the CPU time of its ngspice runs as that pair's cost, so the cost table is a true one only from a cold cache, which the report says. XOR2xp5 is left out at the three -40 C corners and listed in ``signoff/pending`` as ``drivers:liberty:XOR2xp5_ASAP7_75t_R/CORNER/present``, because the DC operating point of its state with A high and B low does not converge there without the 1 Tohm shunt, and with the shunt its current would be counted as leakage. The grid of every cell is taken from the TT file of its kit group, since the SIMPLE group's FF file (``asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407``) names its template ``delay_template_7x7`` with a load index twice the x1 one, and the TT and SS files give the same x1 template for every cell.
+
 Yosys maps a design
 -------------------
 

@@ -347,7 +347,8 @@ def project(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     verdict = {"line": "SIGNOFF PASS sample: 4 passed", "code": 0}
 
-    def build_libraries(cells, names, build, progress, library_set, command, costs, replace):
+    def build_libraries(cells, names, build, progress, library_set, command, costs, replace,
+                        left_out=()):
         assert (library_set, replace) == ("release", True)
         path = library.library_path(build, corners.corner(TT), library_set)
         path.parent.mkdir(parents=True)
@@ -430,15 +431,59 @@ def test_release_of_the_shared_libraries_is_refused(project, capsys):
     assert "the release needs build/lib/SET/CORNER/*.lib" in capsys.readouterr().err
 
 
-def test_the_error_of_a_state_arc_is_its_one_value_and_a_default_its_slowest():
+def test_a_default_delay_is_read_against_its_slowest_state_and_a_slew_its_nearest():
     from jiffywire.drivers.report import arc_errors
     cell = "AOI22xp5_ASAP7_75t_L"
     items = [{"name": f"{cell}/{TT}/delay/A1-Y/rise", "table_ps": 166.708,
               "ngspice_ps": [135.48308974369482, 167.32729586335418]},
              {"name": f"{cell}/{TT}/delay/A1-Y/fall", "table_ps": 60.0, "ngspice_ps": [62.0, 58.0]},
+             {"name": f"{cell}/{TT}/slew/A2-Y/fall/between", "table_ps": 50.2488,
+              "ngspice_ps": [51.293719979889936, 53.22556476290352]},
+             {"name": f"{cell}/{TT}/slew/A2-Y/rise", "table_ps": 53.0,
+              "ngspice_ps": [51.29, 53.22]},
              {"name": f"{cell}/{TT}/delay/A1-Y@A2&!B1&!B2/rise", "table_ps": 27.545,
               "ngspice_ps": [27.527681918381287, 27.527681918381287]}]
     found = {name.split("/", 2)[2]: spice for _, _, name, _, spice, _, _ in
              arc_errors({"checks": {"arcs": {"items": items}}})}
     assert found == {"delay/A1-Y/rise": 167.32729586335418, "delay/A1-Y/fall": 62.0,
+                     "slew/A2-Y/fall/between": 51.293719979889936, "slew/A2-Y/rise": 53.22,
                      "delay/A1-Y@A2&!B1&!B2/rise": 27.527681918381287}
+
+
+def test_pending_rows_of_the_liberty_form_name_the_pairs_left_out():
+    from jiffywire.pending import Row
+    cells = ["INVx1_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R"]
+    corners = ["tt_0p70v_m40c", "tt_0p70v_25c"]
+    rows = [Row("drivers:liberty:XOR2xp5_ASAP7_75t_R/tt_0p70v_m40c/present", "no DC point", 3),
+            Row("drivers-cells:liberty:INVx1_ASAP7_75t_R/tt_0p70v_25c/present", "other list", 4),
+            Row("unbuilt:drivers:release_library", "not run", 5)]
+    assert release.left_out_pairs(rows, "drivers", cells, corners) == {
+        ("XOR2xp5_ASAP7_75t_R", "tt_0p70v_m40c")}
+    for key in ("drivers:liberty:MAJx2_ASAP7_75t_SL/tt_0p70v_m40c/present",
+                "drivers:liberty:XOR2xp5_ASAP7_75t_R/ff_0p77v_0c/present",
+                "drivers:liberty:XOR2xp5_ASAP7_75t_R/tt_0p70v_m40c/absent",
+                "drivers:liberty:XOR2xp5_ASAP7_75t_R"):
+        with pytest.raises(release.ReleaseError, match=f"pending row {key} \\(line 9\\)"):
+            release.left_out_pairs([Row(key, "x", 9)], "drivers", cells, corners)
+
+
+def test_a_pair_left_out_is_not_characterised_and_a_corner_left_empty_fails(monkeypatch):
+    asked = []
+
+    def fake(kit, cells, corners_, build, progress, points):
+        asked.append((cells[0], corners_[0].name))
+        return {corners_[0].name: [cells[0]]}
+    monkeypatch.setattr(characterise, "characterise", fake)
+    monkeypatch.setattr(library, "extra_points", lambda: {})
+    tt, cold = (corners.corner(name) for name in ("tt_0p70v_25c", "tt_0p70v_m40c"))
+    groups = {("INVx1_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R"): [tt, cold]}
+    costs = {}
+    found = library._characterise_each(None, groups, "/nonexistent", None, costs,
+                                       {("XOR2xp5_ASAP7_75t_R", "tt_0p70v_m40c")})
+    assert asked == [("INVx1_ASAP7_75t_R", "tt_0p70v_25c"), ("XOR2xp5_ASAP7_75t_R", "tt_0p70v_25c"),
+                     ("INVx1_ASAP7_75t_R", "tt_0p70v_m40c")]
+    assert found == {"tt_0p70v_25c": ["INVx1_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R"],
+                     "tt_0p70v_m40c": ["INVx1_ASAP7_75t_R"]}
+    with pytest.raises(LibraryError, match="every cell is left out at tt_0p70v_m40c"):
+        library._characterise_each(None, {("XOR2xp5_ASAP7_75t_R",): [tt, cold]}, "/nonexistent",
+                                   None, {}, {("XOR2xp5_ASAP7_75t_R", "tt_0p70v_m40c")})

@@ -172,7 +172,9 @@ def prepare_cell(kit, name, process, build, extra=None, conversion=None):
     if len(outputs) != 1 or len(inputs) + 1 != len(signals):
         raise CharacteriseError(f"{name}: ports {' '.join(signals)} with LEF directions "
                                 f"{directions} are not one output and inputs")
-    grid = kit_grid(header, name)
+    # one grid per cell at every process, from the TT file: the SIMPLE group's
+    # FF file (asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407) names no x1 template
+    grid = kit_grid(header if process == "tt" else kit_header(kit, name, "tt")[2], name)
     if extra:
         grid = merge_grid(grid, extra.get("slews_ps", ()), extra.get("loads_ff", ()))
     return Cell(name, flavour, group, tuple(conversion.ports), inputs, outputs[0], conversion.destination,

@@ -155,7 +155,7 @@ class Cost:
 
 
 def build_libraries(cell_names, corner_names, build="build", progress=print, kit_name="asap7",
-                    library_set=None, command=None, costs=None, replace=False):
+                    library_set=None, command=None, costs=None, replace=False, left_out=()):
     """Characterises the cells at the corners and writes one Liberty per
     corner under build/lib/CORNER/, or build/lib/SET/CORNER/ for a library
     set. A corner's library keeps the cells that it held already,
@@ -163,7 +163,9 @@ def build_libraries(cell_names, corner_names, build="build", progress=print, kit
     that no run drops a cell from it; with `replace` it holds the cells
     asked and no others. With `costs`, a dict, each cell is characterised
     alone at each corner and costs[(cell, corner name)] gets its Cost.
-    `command` goes into each library's comment."""
+    `command` goes into each library's comment. The (cell, corner name)
+    pairs of `left_out` are neither characterised nor written, which only
+    the cell-by-cell run with `costs` takes."""
     kit, chosen = _kit_and_corners(kit_name, corner_names)
     # the library of a corner is read, merged and written under its lock,
     # so that two runs of different cells at one corner both keep theirs
@@ -171,10 +173,11 @@ def build_libraries(cell_names, corner_names, build="build", progress=print, kit
         folders.writable(library_path(build, corner, library_set).parent)
     with folders.locks([_lock(build, corner, library_set) for corner in chosen]):
         return _build_locked(kit, chosen, cell_names, build, progress, library_set, command,
-                             costs, replace)
+                             costs, replace, set(left_out))
 
 
-def _build_locked(kit, chosen, cell_names, build, progress, library_set, command, costs, replace):
+def _build_locked(kit, chosen, cell_names, build, progress, library_set, command, costs, replace,
+                  left_out):
     started = time.monotonic()
     asked = list(dict.fromkeys(cell_names))
 
@@ -188,13 +191,15 @@ def _build_locked(kit, chosen, cell_names, build, progress, library_set, command
                                     f"keeps {', '.join(held)} beside {', '.join(asked)}"))
         groups.setdefault(tuple(asked if replace else asked + held), []).append(corner)
 
+    if left_out and costs is None:
+        raise LibraryError("cells are left out only in a cell-by-cell run")
     if costs is None:
         results = {}
         for cells, group in groups.items():
             results.update(characterise.characterise(kit, list(cells), group, build, progress,
                                                      extra_points()))
     else:
-        results = _characterise_each(kit, groups, build, progress, costs)
+        results = _characterise_each(kit, groups, build, progress, costs, left_out)
 
     revision = commit()
     written = []
@@ -215,10 +220,11 @@ def _build_locked(kit, chosen, cell_names, build, progress, library_set, command
     return written, results
 
 
-def _characterise_each(kit, groups, build, progress, costs):
+def _characterise_each(kit, groups, build, progress, costs, left_out=()):
     # RUSAGE_CHILDREN gains a child's CPU time once it has been waited for,
     # and characterise waits for every ngspice run before it returns
-    pairs = [(cell, corner) for cells, group in groups.items() for corner in group for cell in cells]
+    pairs = [(cell, corner) for cells, group in groups.items() for corner in group for cell in cells
+             if (cell, corner.name) not in left_out]
     points = extra_points()
     cache = Path(build) / "cache"
     results = {}
@@ -232,6 +238,11 @@ def _characterise_each(kit, groups, build, progress, costs):
         seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         costs[(cell, corner.name)] = Cost(seconds, cache_entries(cache) - entries)
         results.setdefault(corner.name, []).extend(found[corner.name])
+    missing = [corner.name for group in groups.values() for corner in group
+               if corner.name not in results]
+    if missing:
+        raise LibraryError(f"every cell is left out at {', '.join(missing)}, so no library "
+                           "could be written there")
     return results
 
 

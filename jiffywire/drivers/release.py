@@ -166,6 +166,23 @@ def release_lines(name, build, costs, cache_note, rows, cells, verdict_line, pen
     return lines + ending, status
 
 
+def left_out_pairs(rows, name, cells, corners):
+    """(cell, corner) of every pending row NAME:liberty:CELL/CORNER/present,
+    the form in which signoff lets a cell stand out of a corner's library;
+    a row of that form that names another cell or corner is an error."""
+    prefix = f"{name}:liberty:"
+    found = set()
+    for row in rows:
+        if not row.key.startswith(prefix):
+            continue
+        parts = row.key[len(prefix):].split("/")
+        if len(parts) != 3 or parts[2] != "present" or parts[0] not in cells or parts[1] not in corners:
+            raise ReleaseError(f"pending row {row.key} (line {row.line}) is not "
+                               f"{prefix}CELL/CORNER/present for a cell and corner of the release")
+        found.add((parts[0], parts[1]))
+    return found
+
+
 def release(configuration, build, report_path, pending_path, progress=print):
     """Builds the full driver library, runs signoff --release on it and
     writes the release report. Returns the exit status."""
@@ -190,8 +207,13 @@ def release(configuration, build, report_path, pending_path, progress=print):
                   "corner served from it costs less than it would from cold")
     costs = {}
     command = f"jiffy-wire release --configuration {configuration}"
+    skipped = left_out_pairs(rows, name, cells, corners)
+    if progress and skipped:
+        progress("left out, as signoff/pending lists them: "
+                 + ", ".join(f"{cell} at {corner}" for cell, corner in sorted(skipped)))
     written, _ = library.build_libraries(cells, corners, build, progress, library_set=library_set,
-                                         command=command, costs=costs, replace=True)
+                                         command=command, costs=costs, replace=True,
+                                         left_out=skipped)
     if progress:
         progress("\n".join(["", "cost of the library:"] + cost_table(costs) + [""]))
 

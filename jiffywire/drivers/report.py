@@ -32,9 +32,13 @@ def arc_errors(report):
         values = item.get("ngspice_ps") or []
         if not values:
             raise ReportError(f"arcs item {item['name']} has a table value and no ngspice value")
-        # a default arc gives the range over its side states, and signoff holds
-        # it to the slowest; any other arc gives one value twice
-        spice = max(values)
+        # a default arc gives the range over its side states: signoff holds its
+        # delay to the slowest and takes its slew from any state, so the slew
+        # is read against the nearest; any other arc gives one value twice
+        if "/slew/" in item["name"]:
+            spice = min(values, key=lambda value: abs(table - value))
+        else:
+            spice = max(values)
         error = table - spice
         found.append((cell, corner, item["name"], table, spice, error, 100 * error / abs(spice)))
     return found

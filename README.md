@@ -113,7 +113,13 @@ The command plays each model back against the full tree in ngspice, has OpenSTA 
 
     jiffy-wire characterise INVx1_ASAP7_75t_R --corner tt_0p70v_m40c
 
-characterises kit cells from their netlists in ngspice and writes one Liberty per corner under `build/lib/CORNER/`, printing its progress by count. The corners are those of `signoff/corners/asap7.toml`. `--configuration signoff/drivers-corners.toml` takes the cells and corners that the sign-off configuration names, as CI does, and `--midpoints` then runs the grid rule of `doc/drivers.rst` (every midpoint of every table against ngspice, about 6 minutes on 8 cores for nine corners). A corner's library holds every cell characterised for it so far, because each run keeps the cells that the library already held, and two runs at one corner take turns. `jiffy-wire report drivers-corners` prints, per cell and corner, the delay or slew of signoff's last run that came nearest its bound and the median against the kit's tables, and `python3 -m jiffywire.drivers.yosys_map build/lib` maps `tests/cases/parity4.v` with every written Liberty and proves each map.
+characterises kit cells from their netlists in ngspice and writes one Liberty per corner under `build/lib/CORNER/`, printing its progress by count. The corners are those of `signoff/corners/asap7.toml`. Six cells are built: INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL, and AOI22xp5_ASAP7_75t_L, XOR2xp5_ASAP7_75t_R and MAJx2_ASAP7_75t_SL, whose inputs have several sensitising side states. Each side state is an arc of its own with `when` and `sdf_cond`, and a pin whose states share one sense also gets a default arc that carries the slowest state at every point. Each library holds `internal_power` per arc and edge, `leakage_power` per input state and `cell_leakage_power` (`doc/drivers.rst`, Side states and Power). A corner's library holds every cell characterised for it so far, because each run keeps the cells that the library already held, and two runs at one corner take turns.
+
+`--configuration FILE` takes the cells and corners that a sign-off configuration names, as CI does, and writes into the folder that the configuration's `lib` globs name. `signoff/drivers-corners.toml` (INVx1, BUFx8 and NAND2x2 at nine corners) writes the shared libraries of `build/lib/CORNER/`, which `write` and the benches read. `signoff/drivers-cells.toml` (the six cells at tt_0p70v_25c) writes `build/lib/cells/tt_0p70v_25c/jiffywire_asap7_cells_tt_0p70v_25c.lib`. A `lib` glob of another form than `build/lib/CORNER/*.lib` or `build/lib/SET/CORNER/*.lib` stops the command with exit status 2. `--midpoints` then runs the grid rule of `doc/drivers.rst` (every midpoint of every table against ngspice, about 6 minutes on 8 cores for nine corners). `jiffy-wire report NAME` prints, per cell and corner, the delay or slew of signoff's last run of `signoff/NAME.toml` that came nearest its bound (a default arc against its slowest state) and the median against the kit's tables, and `python3 -m jiffywire.drivers.yosys_map build/lib` maps `tests/cases/parity4.v` with every Liberty under `build/lib` and proves each map.
+
+    jiffy-wire release
+
+builds the release library, the six cells of `signoff/release/drivers.toml` at the nine corners, under `build/lib/release/`, one cell and corner at a time with its progress by count, and prints the cost of each in core-seconds (the CPU time of its ngspice runs, a true cost only from a cold cache, which the report says). A cell and corner that `signoff/pending` lists as `drivers:liberty:CELL/CORNER/present` is left out. It then runs `signoff run signoff/release/drivers.toml --release` (log in `build/reports/release_signoff.log`) and writes `doc/reports/release.txt`: the command and commit, and per cell and corner the worst arc error, the kit median where the kit has tables, the cost, signoff's verdict line and everything left out. It exits with 0 only on SIGNOFF PASS with an empty `signoff/pending`, and otherwise with 1, its last line saying that no release is cut while the list holds rows. It runs in `./build` only, since signoff reads the libraries there.
 
 ### Exit statuses
 
@@ -153,11 +159,11 @@ Each bench prints its figures as `name = value` for signoff and writes a report 
 
 `jiffy-wire pending signoff/wires.toml` prints the open items and fails if an accuracy row stands among them.
 
-The driver-plus-wire bench runs under signoff, one `[[bench]]` per driver cell in `signoff/drivers-corners.toml` (`python3 -m jiffywire bench driver-nets --cell CELL`, at the corner, header and netlist that signoff gives). Per cell and corner, CI runs one driver-dominated and one branched wire-dominated net at the first slew of the list, both input edges, each deck at a 1 ps step and at half of it, and OpenSTA with the project's Liberty of that corner (and with the kit's at its three corners). Each net is read at each corner as the read rule (`jiffywire/read_rule.py`, with its thresholds in `jiffywire/read_rule.toml`) chooses from the net's wire share, its driver and the corner: the pi Tcl form, or the detailed RC SPEF under `dmp_ceff_elmore` or `arnoldi`. `jiffy-wire driver-nets check tests/cases/driver_nets.json` reads the list alone and prints its nets, and with `--corner NAME` also checks every slew and net load against its driver's index with the project's Liberty of that corner. Outside CI,
+The driver-plus-wire bench runs under signoff, one `[[bench]]` per driver cell in `signoff/drivers-corners.toml` (`python3 -m jiffywire bench driver-nets --cell CELL`, at the corner, header and netlist that signoff gives). Per cell and corner, CI runs one driver-dominated and one branched wire-dominated net at the first slew of the list, both input edges, each deck at a 1 ps step and at half of it, and OpenSTA with the project's Liberty of that corner (and with the kit's at its three corners). Each net is read at each corner as the read rule (`jiffywire/read_rule.py`, with its thresholds in `jiffywire/read_rule.toml`) chooses from the net's wire share, its driver and the corner: the pi Tcl form, or the detailed RC SPEF under `dmp_ceff_elmore` or `arnoldi`. The side-state cells drive the nets of `tests/cases/driver_nets_cells.json` from `signoff/drivers-cells.toml` (`--configuration signoff/drivers-cells.toml`), at tt_0p70v_25c. Each net runs once per side state of its path input, in CI the fastest and the slowest by the project's Liberty and in the full run every state, with the side inputs held in the deck and by `set_case_analysis` in OpenSTA. Its rows in `signoff/pending` are `driver_nets_cells:miss:CORNER/NET_STATE/SLEWps`. The read rule is set on INVx1, BUFx8 and NAND2x2 only, so these drivers are read by their net's class, with `arnoldi` never chosen. `jiffy-wire driver-nets check tests/cases/driver_nets.json` reads the list alone and prints its nets (`--configuration signoff/drivers-cells.toml` for the second list), and with `--corner NAME` also checks every slew and net load against its driver's index with the project's Liberty of that corner. Outside CI,
 
     jiffy-wire bench driver-nets --full
 
-runs every net at both slews, an L = 0 run of each deck, and OpenSTA with every delay calculator beside the chosen one, at every corner, and rewrites `doc/reports/driver_nets.txt` (about 1 minute on 8 cores once the Liberty of every corner exists; it needs `jiffy-wire characterise --configuration signoff/drivers-corners.toml` first). The rule is set apart from the nets that it judges, on a list of its own, by
+runs every net at both slews, an L = 0 run of each deck, and OpenSTA with every delay calculator beside the chosen one, at every corner, and rewrites `doc/reports/driver_nets.txt` (about 1 minute on 8 cores once the Liberty of every corner exists; it needs `jiffy-wire characterise --configuration signoff/drivers-corners.toml` first), and with `--configuration signoff/drivers-cells.toml` rewrites `doc/reports/driver_nets_cells.txt` for the side-state cells (about 15 s). The rule is set apart from the nets that it judges, on a list of its own, by
 
     jiffy-wire bench driver-nets --full --set-rule
 
@@ -167,14 +173,14 @@ Four tools serve the developers. `scripts/moments_scaling.py` times m1 and m2, n
 
 ## Releases
 
-Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay by the paper's Galerkin chain, each d0j held to the ngspice difference at z_j = +1 and -1 and the mean and sigma to a 200-sample ngspice Monte Carlo. Release 3 adds the drivers (INVx1_ASAP7_75t_R, BUFx8_ASAP7_75t_R and NAND2x2_ASAP7_75t_SL in the project's Liberty at nine corners), the files for a timing flow, and the driver nets of `tests/cases/driver_nets.json`, where OpenSTA's delay to each sink with the project's Liberty and the written parasitics is held to transistor-level ngspice within 5% or 2 ps. The other driver cells, power, the SDF and whole timed paths are still to come, and `signoff/pending` lists each of them with the driver nets that miss.
+Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay by the paper's Galerkin chain, each d0j held to the ngspice difference at z_j = +1 and -1 and the mean and sigma to a 200-sample ngspice Monte Carlo. Release 3 adds the drivers (six ASAP7 cells with their side-state arcs and power in the project's Liberty, three of them judged at nine corners in CI and all six at tt_0p70v_25c, and all six at nine corners by `jiffy-wire release`), the files for a timing flow, and the driver nets of `tests/cases/driver_nets.json` and `tests/cases/driver_nets_cells.json`, where OpenSTA's delay to each sink with the project's Liberty and the written parasitics is held to transistor-level ngspice within 5% or 2 ps. The SDF and whole timed paths are still to come, and `signoff/pending` lists each of them with the driver nets and cells that miss.
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | ngspice | every reference figure, run in batch mode from the deck templates in `jiffywire/spice/templates` |
-| signoff | the project's sign-off, configured in `signoff/wires.toml`, which includes the locked accuracy rows of `signoff/wires.limits.toml` (a copy of the project's lock, never edited), and in `signoff/drivers-corners.toml`, which judges the driver Liberty of INVx1, BUFx8 and NAND2x2 at all nine corners and their driver nets, and includes the locked rows of `signoff/drivers-corners.limits.toml` |
+| signoff | the project's sign-off, configured in `signoff/wires.toml`, which includes the locked accuracy rows of `signoff/wires.limits.toml` (a copy of the project's lock, never edited), in `signoff/drivers-corners.toml`, which judges the driver Liberty of INVx1, BUFx8 and NAND2x2 at all nine corners and their driver nets, and includes the locked rows of `signoff/drivers-corners.limits.toml`, and in `signoff/drivers-cells.toml`, which judges the six cells at tt_0p70v_25c and the driver nets of the side-state cells with rows of its own (no lock holds them yet); `signoff/release/drivers.toml` is run by `jiffy-wire release` only |
 | matplotlib | the Monte Carlo plots, written under `build/reports/` and never committed |
 | OpenSTA | reads the written Liberty (in signoff's own check), and the written Verilog with the detailed RC SPEF or the pi Tcl form in the project's reading check (`jiffywire/sta/reading.tcl`) |
 | Yosys | maps a design with every written Liberty, and proves the map by SAT |
