@@ -131,23 +131,18 @@ def write_library(path, library_name, corner, results, comment, revision):
               "  }",
               f"  default_operating_conditions : {condition};"]
 
-    # one template per distinct grid, shared by the cells that have it
-    for (index_1, index_2), name in templates.items():
-        lines += [f"  lu_table_template ({name}) {{",
-                  "    variable_1 : input_net_transition;",
-                  "    variable_2 : total_output_net_capacitance;",
-                  f"    index_1 ({index_1});",
-                  f"    index_2 ({index_2});",
-                  "  }"]
-
-    # power tables need a power_lut_template, on the same grid
-    for (index_1, index_2), name in templates.items():
-        lines += [f"  power_lut_template ({power_template_name(name)}) {{",
-                  "    variable_1 : input_transition_time;",
-                  "    variable_2 : total_output_net_capacitance;",
-                  f"    index_1 ({index_1});",
-                  f"    index_2 ({index_2});",
-                  "  }"]
+    # one template per distinct grid, shared by the cells that have it, and
+    # the power tables' own kind of template on the same grid
+    for group, variable_1, named in (("lu_table_template", "input_net_transition", str),
+                                     ("power_lut_template", "input_transition_time",
+                                      power_template_name)):
+        for (index_1, index_2), name in templates.items():
+            lines += [f"  {group} ({named(name)}) {{",
+                      f"    variable_1 : {variable_1};",
+                      "    variable_2 : total_output_net_capacitance;",
+                      f"    index_1 ({index_1});",
+                      f"    index_2 ({index_2});",
+                      "  }"]
 
     for result in results:
         lines += cell_group(result, vdd, templates[_grid_key(result.cell.grid)])
