@@ -187,6 +187,20 @@ A sign-off configuration's library must hold exactly its cells, so each configur
 
 ``jiffy-wire release`` builds the set ``release``, the six cells of ``signoff/release/drivers.toml`` at the nine corners, and judges it with ``signoff run --release``. It characterises each cell alone at each corner and takes the CPU time of its ngspice runs as that pair's cost, so the cost table is a true one only from a cold cache, which the report says. XOR2xp5 is left out at the three -40 C corners and listed in ``signoff/pending`` as ``drivers:liberty:XOR2xp5_ASAP7_75t_R/CORNER/present``, because the DC operating point of its state with A high and B low does not converge there without the 1 Tohm shunt, and with the shunt its current would be counted as leakage. The grid of every cell is taken from the TT file of its kit group, since the SIMPLE group's FF file (``asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407``) names its template ``delay_template_7x7`` with a load index twice the x1 one, and the TT and SS files give the same x1 template for every cell.
 
+``doc/reports/release.txt`` is the report of one run, ``jiffy-wire release`` with ``JIFFY_JOBS=8`` on 8 cores from a cold cache, at 9ede5b7 (the report says 9ede5b7-dirty, because the working tree then also held a change to ``doc/nets.rst`` and a change to the Liberty writer that leaves its output the same, neither loaded by the run). signoff's verdict was SIGNOFF OPEN, with the liberty check open on XOR2xp5's absence at the three -40 C corners alone, which ``signoff/pending`` lists, and no release was cut, since the pending list holds rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, release run
+     - Value
+   * - Worst arc error over its bound, per cell over the nine corners
+     - INVx1 0.56, AOI22xp5 0.55, XOR2xp5 0.49, NAND2x2 0.38, MAJx2 0.32, BUFx8 0.28
+   * - Kit median, tt_0p70v_25c, ss_0p63v_100c, ff_0p77v_0c
+     - 2.09%, 3.02%, 1.57% over 6468 entries each (bound 25%)
+   * - Cost
+     - 3182 core-seconds for 51 cells and corners (21807 ngspice runs), about 8 minutes of wall time; per corner 3 to 5 core-seconds for INVx1, 24 to 41 for BUFx8, 29 to 45 for NAND2x2, 50 to 77 for XOR2xp5, 95 to 157 for AOI22xp5 and 100 to 145 for MAJx2
+
 Yosys maps a design
 -------------------
 

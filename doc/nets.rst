@@ -300,6 +300,25 @@ The driver-plus-wire bench holds OpenSTA's delay from a driver cell's input to e
 
 The reference deck (``jiffywire/spice/templates/driver_net.sp``) includes the corner's header and the driver's netlist as signoff gives them to a ``[[bench]]`` with ``cell``, and the project's copy of the INVx1 netlist for the sinks of the other two drivers. The tree is the full RLC ladder at the nominal bench's sections. The input is a straight ramp whose 10 to 90% time is the slew, the side input of NAND2x2 is held at the level that the cell's own DC runs find sensitising (B high), and OpenSTA gets the same level by ``set_case_analysis``. The delay to a sink runs from the input's 50% to the sink's 50%, by the Liberty's thresholds. Each deck runs at a 1 ps largest step and at 0.5 ps, and the two delays must agree at every sink within a tenth of the bound. Wire resistivity stays at the paper's values at every temperature.
 
+Side-state drivers
+~~~~~~~~~~~~~~~~~~
+
+AOI22xp5_ASAP7_75t_L, XOR2xp5_ASAP7_75t_R and MAJx2_ASAP7_75t_SL drive the nets of ``tests/cases/driver_nets_cells.json``, a list of their own because a list holds the cells of one sign-off configuration, and the bench runs them from ``signoff/drivers-cells.toml`` at tt_0p70v_25c. Each cell has a driver-dominated fork and a branched net listed as wire-dominated. At the 22 nm node's least width of 16.5 nm, AOI22xp5 and XOR2xp5 cannot reach a wire share of 0.15 within their slew index: a 110 um branched net of 18.8 fF already slewed to 331 ps at its sinks with a 30 ps input, past the 320 ps limit. Their branched nets are therefore 43 um long and driver-dominated at the corner (shares of 0.08 to 0.10), which the bench reports beside the listed class. MAJx2's branched net is wire-dominated (0.36).
+
+A net whose driver's path input has several side states runs once per state. The deck holds the side inputs at the state's levels, and OpenSTA gets the same levels by ``set_case_analysis``, under which it times the net through the conditional arc of that state alone. report_dcalc still shows every arc from the input, one per state and the default, and the reading check counts them against the Liberty's timing groups from that pin. In CI the bench runs the fastest and the slowest state of the path input, ranked by the mean of each state's ``cell_rise`` and ``cell_fall`` tables in the project's Liberty, and ``jiffy-wire bench driver-nets --full --configuration signoff/drivers-cells.toml`` runs every state at both slews and writes ``doc/reports/driver_nets_cells.txt``. A state's run is named by its net and the levels of the side inputs (``aoi_fork_A2H_B1L_B2L``), and its miss rows are ``driver_nets_cells:miss:CORNER/NET_STATE/SLEWps``. The read rule holds none of these drivers yet (``unbuilt:nets:read_rule_side_states``), so each net is read by its class: the pi Tcl form where it passes and the detailed RC SPEF under ``dmp_ceff_elmore`` otherwise.
+
+The full run at commit 48873b9 (``doc/reports/driver_nets_cells.txt``) gave the following, over every state of the path input, both slews, both edges, min and max, with the kit's Liberty beside the project's on the same reads.
+
+=========  =====================  ===========  ============  ==================================
+Cell       States of the input    Worst/bound  Kit median %  Left out
+=========  =====================  ===========  ============  ==================================
+AOI22xp5   3 (A1)                 0.937        2.25          -
+XOR2xp5    2 (A)                  0.796        1.69          ``xor_fork_BH`` at 30 ps (+5.11%)
+MAJx2      2 (A)                  0.486        1.93          -
+=========  =====================  ===========  ============  ==================================
+
+``xor_fork`` with B high misses by +5.11% (+2.26 ps at a fall of the output with the 30 ps input), where the kit's Liberty is +4.6% off on the same read, so the miss lies in the NLDM table's ramp against the cell's real waveform on a nearly unloaded fork. It is left out and listed in ``signoff/pending``. The two states of each MAJx2 input lie within 2% of each other, and the fastest and slowest states of AOI22xp5's A1 differ by about 10% in the Liberty's mean delay.
+
 Operating point
 ~~~~~~~~~~~~~~~
 
