@@ -131,7 +131,7 @@ The grid starts from the kit's ``delay_template_7x7_x1``: input slew 5 to 320 ps
 
 which characterises the grid and then runs ngspice directly at every midpoint between grid points: the centre of every grid interval, and the midpoint along each axis on the other axis's grid points. Each table's bilinear value there is compared with the direct run. A midpoint misses where the table is more than 5% or 2 ps from ngspice, whichever is larger, as signoff's arcs check counts it. A missed axis midpoint adds its slew or load to the cell's grid, and a missed centre whose axis midpoints all pass adds both of its coordinates. The points added are kept in ``jiffywire/drivers/grids.toml``, which the characteriser reads.
 
-At a79ff86 the rule ran 8640 midpoints at all nine corners (17280 delays and transitions) and found no miss, so no point was added to any cell (``doc/reports/drivers_midpoints.txt``). The nearest to its bound was the NAND2x2 B rise delay at 240 ps and 17.28 fF at tt_0p70v_125c, 3.97% low (0.79 of the bound). INVx1 reached 0.63 of its bound and BUFx8 0.34. The interpolation is tested in ``tests/test_table.py`` on a table whose corners all differ, off the grid in both axes and in the last interval.
+At a79ff86 the rule ran 8640 midpoints at all nine corners (17280 delays and transitions) and found no miss, so no point was added to any cell (``doc/reports/drivers_midpoints.txt``). The nearest to its bound was the NAND2x2 B rise delay at 240 ps and 17.28 fF at tt_0p70v_125c, 3.97% low (0.79 of the bound). INVx1 reached 0.63 of its bound and BUFx8 0.34. For the side-state cells the rule ran at tt_0p70v_25c only (``jiffy-wire characterise AOI22xp5_ASAP7_75t_L XOR2xp5_ASAP7_75t_R MAJx2_ASAP7_75t_SL --corner tt_0p70v_25c --midpoints`` at 78dc6f4, ``doc/reports/drivers_midpoints_side_states.txt``): 5280 midpoints over every state's tables, no miss, and the nearest to its bound the AOI22xp5 B2 rise delay at 240 ps and 8.64 fF (-2.80%, 0.56 of the bound). At the other eight corners these cells rest on signoff's between-point checks of the release run alone. The interpolation is tested in ``tests/test_table.py`` on a table whose corners all differ, off the grid in both axes and in the last interval.
 
 The written Liberty
 -------------------
