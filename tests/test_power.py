@@ -12,6 +12,7 @@ from jiffywire.drivers.corners import Corner
 from jiffywire.spice import runner
 from jiffywire.spice.decks import Deck
 
+from test_characterise import DECK, values
 from test_liberty import COMMENT, CORNER, GRID, HEADER, REVISION, inverter, table
 
 SPICE_CORNER = Corner("tt_0p70v_25c", "tt", 0.7, 25, ["build/lib/tt_0p70v_25c/*.lib"])
@@ -165,13 +166,7 @@ def test_negative_leakage_fails():
 
 
 def transient_values(**changes):
-    base = {"cell_delay": 10e-12, "transition": 20e-12, "input_charge": -7e-16,
-            "supply_charge": -7e-15, "end_time": 1e-10, "end_output": 0.7}
-    base.update(changes)
-    return base
-
-
-DECK = Deck("probe", "", "values", ch.TRANSIENT_VALUES)
+    return values(**{"supply_charge": -7e-15, **changes})
 
 
 def test_supply_charge_sign_on_a_rising_output():
