@@ -57,21 +57,24 @@ def crossing_measures(node, input_edge, output_edge, input_mid, output_mid, slew
             f"targ v({node}) val={slew_to!r} {output_edge}=1"]
 
 
-def deck_name(net, corner, edge, slew_ps, inductance, max_step):
+def deck_name(net, corner, edge, slew_ps, inductance, max_step, shift=(0.0, 0.0, 0.0)):
     form = "rlc" if inductance else "rc"
-    return (f"drvnet_{net}_{corner}_{edge}_s{slew_ps:g}_{form}_h{max_step * 1e12:g}"
-            .replace(".", "p"))
+    moved = "" if not any(shift) else "_w{:+.4g}_t{:+.4g}_h{:+.4g}".format(*shift)
+    return (f"drvnet_{net}_{corner}_{edge}_s{slew_ps:g}_{form}_h{max_step * 1e12:g}{moved}"
+            .replace(".", "p").replace("+", "u").replace("-", "d"))
 
 
 def driver_net_deck(net, cell, arc, sink_cell, sink_pins, tree, tech, sections, setup,
-                    input_edge, slew_ps, inductance=True, max_step=MAX_STEP_S):
+                    input_edge, slew_ps, inductance=True, max_step=MAX_STEP_S,
+                    shift=(0.0, 0.0, 0.0)):
     """The driver cell at the transistor level drives the full tree, every
     sink the input of a `sink_cell`. `cell` is the driver's prepared Cell
     (ports, output, Liberty header), `arc` the path input and its side
     state, `sink_pins` the sink cell's (input, output). The delay to each
     sink is from the input's threshold crossing to the sink's, both at the
     Liberty's thresholds, and the slew at each sink by its slew
-    thresholds."""
+    thresholds. `shift` moves W, T and H by those relative changes in the
+    deck's own parasitic equations."""
     header, vdd = cell.header, setup.vdd
     output_edge = arc.output_edge(input_edge)
     ramp = input_ramp_s(header, input_edge, slew_ps)
@@ -114,9 +117,9 @@ def driver_net_deck(net, cell, arc, sink_cell, sink_pins, tree, tech, sections, 
         sink_netlist=sink_netlist, vdd=repr(vdd), sides=sides, start_v=start, end_v=end,
         ramp_start=RAMP_START_S, ramp_end=repr(ramp_end),
         driver_ports=_connect(setup.driver_ports, nodes, cell.name),
-        wire_model=wire_model(tech), ladder=ladder(tree, sections, inductance),
+        wire_model=wire_model(tech, shift), ladder=ladder(tree, sections, inductance),
         sinks="\n".join(sinks), settle_test=" * ".join(settled), step=repr(max_step / 4),
         stop_time=repr(ramp_end + SETTLE_WINDOW_S), max_step=repr(max_step),
         measures="\n".join(measures), results=" ".join(results))
-    name = deck_name(net, setup.corner, input_edge, slew_ps, inductance, max_step)
+    name = deck_name(net, setup.corner, input_edge, slew_ps, inductance, max_step, shift)
     return Deck(name, text, "values", tuple(results) + ("end_time",))
