@@ -10,6 +10,8 @@ from jiffywire import processes
 from jiffywire.writers.pi import tcl_name, tcl_pin_name
 
 SECTIONS = ("annotation", "dcalc max", "dcalc min", "edges", "limits", "arrivals")
+# only a run with an SDF has this one
+SDF_SECTION = "sdf annotation"
 MARK = "jiffy-wire: section "
 END = "jiffy-wire: end"
 EDGES = {"^": "rise", "v": "fall"}
@@ -66,6 +68,18 @@ _RULE = re.compile(r"^-+$")
 _ARRIVAL_PIN = re.compile(r"^pin (\S+)$")
 _ARRIVAL = re.compile(rf"^ r ({_NUMBER}):({_NUMBER}) f ({_NUMBER}):({_NUMBER})$")
 
+# report_annotated_delay
+_SDF_HEAD = [re.compile(pattern) for pattern in (
+    r"^\s+Not$", r"^Delay type\s+Total\s+Annotated\s+Annotated$", r"^-+$")]
+SDF_ROWS = {"cell arcs": "cell", "internal net arcs": "internal net",
+            "net arcs from primary inputs": "primary input net",
+            "net arcs to primary outputs": "primary output net"}
+_SDF_ROW = re.compile(r"^(" + "|".join(SDF_ROWS) + r")\s+(\d+)\s+(\d+)\s+(\d+)$")
+_SDF_TOTAL = re.compile(r"^\s+(\d+)\s+(\d+)\s+(\d+)$")
+_SDF_LIST = re.compile(r"^(Annotated|Unannotated) Arcs$")
+_SDF_ARC = re.compile(r"^ (primary input net|primary output net|internal net|delay)\s+(\S+) -> "
+                      r"(\S+)(?: (.+))?$")
+
 
 class StaError(RuntimeError):
     pass
@@ -100,11 +114,18 @@ class ReadingCase:
     calculator: str = "dmp_ceff_elmore"
     case_analysis: tuple = ()
     driver_arcs: int = 1
+    sdf_arcs: tuple = ()
 
     def __post_init__(self):
         if self.calculator not in CALCULATORS:
             raise StaError(f"unknown delay calculator {self.calculator!r}: known are "
                            + ", ".join(CALCULATORS))
+        for entry in self.sdf_arcs:
+            if (not isinstance(entry, tuple) or len(entry) != 2
+                    or not all(isinstance(name, str) and name for name in entry)):
+                raise StaError(f"SDF arc {entry!r} is not a (from, to) pair of pin names")
+        if len(set(self.sdf_arcs)) != len(self.sdf_arcs):
+            raise StaError("an SDF arc is given twice")
         for entry in self.case_analysis:
             if not isinstance(entry, (tuple, list)) or len(entry) != 2:
                 raise StaError(f"case analysis {entry!r} is not a (port, value) pair")
@@ -154,7 +175,9 @@ class Reading:
     which the log fails the reading check. `pi` and `loads` are keyed by
     (analysis, output edge), `wires` by load pin and edge, `arrivals` by
     pin and (edge, analysis). `accepted` holds each kit warning that was
-    let pass, as (line number, text)."""
+    let pass, as (line number, text). With an SDF, `sdf_counts` holds
+    report_annotated_delay's (total, annotated, not annotated) by row and
+    the two lists its arcs as (kind, from, to)."""
     unannotated: list = field(default_factory=list)
     partial: dict = field(default_factory=dict)
     pi: dict = field(default_factory=dict)
@@ -164,6 +187,9 @@ class Reading:
     arrivals: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
     accepted: list = field(default_factory=list)
+    sdf_counts: dict = field(default_factory=dict)
+    sdf_annotated: list = field(default_factory=list)
+    sdf_unannotated: list = field(default_factory=list)
 
     @property
     def whole(self):
@@ -186,11 +212,11 @@ def kit_warning(line):
     return listed is not None and message == listed[0] and path.rsplit("/", 1)[-1] in listed[1]
 
 
-def split_log(text, problems, accepted=None):
+def split_log(text, problems, accepted=None, names=SECTIONS):
     """{section: [(line number, text)]} of a log; a line outside every
-    section, a section given twice or missing, and a missing end fail.
-    A kit warning ahead of the first section, where read_liberty prints,
-    goes to `accepted` instead."""
+    section, a section outside `names`, given twice or missing, and a
+    missing end fail. A kit warning ahead of the first section, where
+    read_liberty prints, goes to `accepted` instead."""
     sections, current, ended = {}, None, False
     for number, line in enumerate(text.splitlines(), 1):
         line = line.rstrip()
@@ -200,7 +226,7 @@ def split_log(text, problems, accepted=None):
             continue
         if line.startswith(MARK):
             name = line[len(MARK):]
-            if name not in SECTIONS:
+            if name not in names:
                 problems.append(f"line {number}: unknown section '{name}'")
             elif name in sections:
                 problems.append(f"line {number}: second '{name}' section")
@@ -218,7 +244,7 @@ def split_log(text, problems, accepted=None):
         sections[current].append((number, line))
     if not ended:
         problems.append("the log is cut short before its end line")
-    for name in SECTIONS:
+    for name in names:
         if name not in sections:
             problems.append(f"no '{name}' section in the log")
     return sections
@@ -421,15 +447,101 @@ def read_arrivals(lines, case, reading):
             reading.problems.append(f"arrivals: no arrival at {name}")
 
 
+def read_sdf_annotation(lines, case, reading):
+    """report_annotated_delay after read_sdf: every net arc of the case
+    annotated, each listed once, no other net arc, and no cell arc claimed.
+    The counts must agree with the lists."""
+    totals, current, seen = None, None, set()
+    for number, line in lines:
+        row, total = _SDF_ROW.match(line), _SDF_TOTAL.match(line)
+        heading, arc = _SDF_LIST.match(line), _SDF_ARC.match(line)
+        if row:
+            kind = SDF_ROWS[row.group(1)]
+            if kind in reading.sdf_counts:
+                reading.problems.append(f"line {number}: second '{row.group(1)}' row")
+            reading.sdf_counts[kind] = tuple(int(row.group(k)) for k in (2, 3, 4))
+        elif total and current is None:
+            if totals is not None:
+                reading.problems.append(f"line {number}: second total row")
+            totals = tuple(int(total.group(k)) for k in (1, 2, 3))
+        elif heading:
+            current = heading.group(1)
+            if current in seen:
+                reading.problems.append(f"line {number}: second '{line}' list")
+            seen.add(current)
+        elif arc and current is not None and (arc.group(1) == "delay" or not arc.group(4)):
+            entry = (arc.group(1), plain_name(arc.group(2)), plain_name(arc.group(3)))
+            listed = reading.sdf_annotated if current == "Annotated" else reading.sdf_unannotated
+            if entry in listed:
+                reading.problems.append(f"line {number}: {' '.join(entry)} listed twice")
+            listed.append(entry)
+        elif current is None and any(pattern.match(line) for pattern in _SDF_HEAD):
+            continue
+        else:
+            _not_read(reading.problems, number, line)
+
+    for title, kind in SDF_ROWS.items():
+        counts = reading.sdf_counts.get(kind)
+        if counts is None:
+            reading.problems.append(f"report_annotated_delay: no '{title}' row")
+        elif counts[0] != counts[1] + counts[2]:
+            reading.problems.append(f"report_annotated_delay: '{title}' counts {counts[0]}, "
+                                    f"not {counts[1]} annotated and {counts[2]} not")
+    if totals is None:
+        reading.problems.append("report_annotated_delay: no total row")
+    elif len(reading.sdf_counts) == len(SDF_ROWS) and totals != tuple(
+            sum(counts[k] for counts in reading.sdf_counts.values()) for k in range(3)):
+        reading.problems.append(f"report_annotated_delay: the total row {totals} is not the sum "
+                                "of the rows")
+    for title in ("Annotated", "Unannotated"):
+        if title not in seen:
+            reading.problems.append(f"report_annotated_delay: no '{title} Arcs' list")
+
+    cell = reading.sdf_counts.get("cell")
+    if cell is not None and cell[1]:
+        reading.problems.append(f"report_annotated_delay: {cell[1]} cell arcs counted as "
+                                "annotated, where the SDF holds none")
+    for kind, counts in reading.sdf_counts.items():
+        if kind != "cell" and counts[2]:
+            reading.problems.append(f"report_annotated_delay: {counts[2]} {kind} arcs not "
+                                    "annotated")
+        if kind != "cell" and "Annotated" in seen and counts[1] != sum(
+                entry[0] == kind for entry in reading.sdf_annotated):
+            reading.problems.append(f"report_annotated_delay: {counts[1]} {kind} arcs counted "
+                                    "as annotated and a different number listed")
+    if cell is not None and "Unannotated" in seen and cell[2] != sum(
+            entry[0] == "delay" for entry in reading.sdf_unannotated):
+        reading.problems.append(f"report_annotated_delay: {cell[2]} cell arcs counted as not "
+                                "annotated and a different number listed")
+
+    for kind, source, target in reading.sdf_annotated:
+        if kind == "delay":
+            reading.problems.append(f"cell arc {source} -> {target} is claimed annotated")
+        elif (source, target) not in case.sdf_arcs:
+            reading.problems.append(f"annotated net arc {source} -> {target} is not one of the "
+                                    "written net's arcs")
+    for kind, source, target in reading.sdf_unannotated:
+        if kind != "delay":
+            reading.problems.append(f"net arc {source} -> {target} is not annotated")
+    annotated = {(source, target) for kind, source, target in reading.sdf_annotated
+                 if kind != "delay"}
+    for source, target in case.sdf_arcs:
+        if (source, target) not in annotated:
+            reading.problems.append(f"net arc {source} -> {target} is not listed as annotated")
+
+
 def read_log(text, case):
     reading = Reading()
-    sections = split_log(text, reading.problems, reading.accepted)
+    names = SECTIONS + ((SDF_SECTION,) if case.sdf_arcs else ())
+    sections = split_log(text, reading.problems, reading.accepted, names)
     read_annotation(sections.get("annotation", []), case, reading)
     for analysis in ("max", "min"):
         read_dcalc(sections.get(f"dcalc {analysis}", []), analysis, case, reading)
     read_edges(sections.get("edges", []), case, reading)
     read_limits(sections.get("limits", []), reading)
     read_arrivals(sections.get("arrivals", []), case, reading)
+    if case.sdf_arcs:
+        read_sdf_annotation(sections.get(SDF_SECTION, []), case, reading)
     return reading
 
 
@@ -455,8 +567,32 @@ def parasitics_command(path, folder=None):
     raise StaError(f"{path.resolve()}: neither a SPEF nor a Tcl file")
 
 
-def reading_script(liberties, verilog, parasitics, case, folder=None):
+def sdf_command(path, folder=None):
+    path = Path(path)
+    if path.suffix != ".sdf":
+        raise StaError(f"{path.resolve()}: not an SDF file")
+    return f"read_sdf {{{run_path(path, folder)}}}"
+
+
+def _sdf_lines(sdf, case, folder):
+    """The read_sdf line after the parasitics and the annotation section
+    after the arrivals; both empty without an SDF, so that the script
+    stays as it was. A case that expects an SDF must be given one, and the
+    other way round."""
+    if sdf is None and not case.sdf_arcs:
+        return "", ""
+    if sdf is None:
+        raise StaError("the case expects an SDF and none is given")
+    if not case.sdf_arcs:
+        raise StaError(f"{Path(sdf).name}: the case names no net arc for the SDF to annotate")
+    return ("\n" + sdf_command(sdf, folder),
+            f'\nputs "{MARK}{SDF_SECTION}"\nreport_annotated_delay -cell -net -from_in_ports '
+            "-to_out_ports -report_annotated -report_unannotated")
+
+
+def reading_script(liberties, verilog, parasitics, case, folder=None, sdf=None):
     template = Template(resources.files("jiffywire.sta").joinpath("reading.tcl").read_text())
+    sdf_read, sdf_report = _sdf_lines(sdf, case, folder)
     arrivals = "\n".join(f'puts {{pin {"/".join(pin)}}}\nreport_arrival {tcl_pin_name(*pin)} '
                          f"-digits {DIGITS}" for pin in case.arrival_pins())
     case_analysis = "\n".join(f"set_case_analysis {value} {tcl_port_name(port)}"
@@ -466,19 +602,22 @@ def reading_script(liberties, verilog, parasitics, case, folder=None):
         verilog=run_path(verilog, folder), module=case.module, calculator=case.calculator,
         parasitics=parasitics_command(parasitics, folder), case_analysis=case_analysis,
         slew_ps=f"{case.slew_ps:g}", input_pin=tcl_pin_name(*case.input_pin),
-        driver_pin=tcl_pin_name(*case.driver_pin), digits=DIGITS, arrivals=arrivals)
+        driver_pin=tcl_pin_name(*case.driver_pin), digits=DIGITS, arrivals=arrivals,
+        sdf_read=sdf_read, sdf_report=sdf_report)
 
 
-def check_reading(liberties, verilog, parasitics, folder, case):
-    """One fresh OpenSTA process on one written file in `folder`, which
-    keeps its script and log; a non-zero exit is a problem too."""
+def check_reading(liberties, verilog, parasitics, folder, case, sdf=None):
+    """One fresh OpenSTA process on one written file in `folder`, and the
+    SDF beside it where one is given; the folder keeps the script and log.
+    A non-zero exit is a problem too."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    script = folder / f"{Path(parasitics).name}.sta.tcl"
-    script.write_text(reading_script(liberties, verilog, parasitics, case, folder))
+    stem = Path(parasitics).name + ("" if sdf is None else f".{Path(sdf).name}")
+    script = folder / f"{stem}.sta.tcl"
+    script.write_text(reading_script(liberties, verilog, parasitics, case, folder, sdf))
     run = processes.run([sta_path(), "-no_init", "-no_splash", "-exit", script.name], cwd=folder)
     log = run.stdout + run.stderr
-    (folder / f"{Path(parasitics).name}.log").write_text(log)
+    (folder / f"{stem}.log").write_text(log)
     reading = read_log(log, case)
     if run.returncode != 0:
         reading.problems.append(f"OpenSTA exited with status {run.returncode}")

@@ -2,7 +2,7 @@ ${liberties}
 read_verilog {${verilog}}
 link_design ${module}
 set_delay_calculator ${calculator}
-${parasitics}
+${parasitics}${sdf_read}
 ${case_analysis}
 # the reports below are read in ps and fF whatever the Liberty's units
 set_cmd_units -time ps -capacitance fF -resistance kohm
@@ -18,5 +18,5 @@ report_edges -from ${driver_pin} -digits ${digits}
 puts "jiffy-wire: section limits"
 report_check_types -max_capacitance -max_slew -violators
 puts "jiffy-wire: section arrivals"
-${arrivals}
+${arrivals}${sdf_report}
 puts "jiffy-wire: end"
