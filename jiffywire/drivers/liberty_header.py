@@ -513,3 +513,120 @@ def read_arc_delays(path, cell, pin):
     if not delays:
         raise LibertyHeaderError(f"{path}: cell {cell} has no timing group from {pin}")
     return delays
+
+
+# delay and transition tables of one arc
+
+ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLE = "total_output_net_capacitance"
+
+
+@dataclass(frozen=True)
+class ArcTable:
+    """One table of an arc with index_1 the input slew and index_2 the
+    load, in the file's units; values[i][j] belongs to slews[i] and
+    loads[j]."""
+    name: str
+    slews: tuple
+    loads: tuple
+    values: tuple
+
+
+@dataclass(frozen=True)
+class ArcTables:
+    cell: str
+    pin: str
+    output: str
+    when: str
+    header: Header
+    tables: MappingProxyType
+
+
+def _table_values(path, table, where):
+    rows = [part for part in table.body if part.name == "values"]
+    if len(rows) != 1 or rows[0].kind != "complex" or not rows[0].args:
+        raise LibertyHeaderError(f"{path}: line {table.line}: {where}: {table.name} has no "
+                                 "values")
+    return tuple(tuple(_number(path, rows[0].line, f"{where} {table.name}", text.strip())
+                       for text in row.split(","))
+                 for row in rows[0].args)
+
+
+def _arc_table(path, header, table, where):
+    if table.kind != "group" or len(table.args) != 1:
+        raise LibertyHeaderError(f"{path}: line {table.line}: {where}: {table.name} garbled")
+    template = {t.name: t for t in header.lu_table_template}.get(table.args[0])
+    if template is None:
+        raise LibertyHeaderError(f"{path}: line {table.line}: {where}: {table.name} names no "
+                                 f"lu_table_template {table.args[0]!r}")
+    variables = (template.variable_1, template.variable_2)
+    if variables[0] == LOAD_VARIABLE and variables[1] in SLEW_VARIABLES:
+        swapped = True
+    elif variables[0] in SLEW_VARIABLES and variables[1] == LOAD_VARIABLE:
+        swapped = False
+    else:
+        raise LibertyHeaderError(f"{path}: line {table.line}: {where}: {table.name} on template "
+                                 f"{template.name} of {', '.join(map(str, variables))}, not the "
+                                 "input slew and the output load")
+
+    indices = {"index_1": template.index_1, "index_2": template.index_2}
+    for part in table.body:
+        if part.name in indices:
+            if part.kind != "complex":
+                raise LibertyHeaderError(f"{path}: line {part.line}: {where}: {table.name} "
+                                         f"{part.name} garbled")
+            indices[part.name] = _index(path, part.line, f"{where} {table.name} {part.name}",
+                                        part.args)
+    values = _table_values(path, table, where)
+    first, second = indices["index_1"], indices["index_2"]
+    if len(values) != len(first) or any(len(row) != len(second) for row in values):
+        raise LibertyHeaderError(f"{path}: line {table.line}: {where}: {table.name} values are "
+                                 f"not {len(first)} by {len(second)}, as its index")
+    if swapped:
+        first, second = second, first
+        values = tuple(zip(*values))
+    return ArcTable(table.name, first, second, values)
+
+
+def read_arc_tables(path, cell, pin, when=None, output=None):
+    """cell_rise, cell_fall, rise_transition and fall_transition of the
+    combinational timing group of `cell` from input `pin` under `when`
+    (None for the group without a condition), on output pin `output`,
+    which may be left out where only one output has such a group."""
+    header, body = _cell_body(path, cell)
+    found = []
+    for group in (part for part in body if part.kind == "group" and part.name == "pin"):
+        if output is not None and group.args != (output,):
+            continue
+        for timing in (part for part in group.body
+                       if part.kind == "group" and part.name == "timing"):
+            simple = {part.name: part.value for part in timing.body if part.kind == "simple"}
+            if simple.get("related_pin") != pin or simple.get("when") != when:
+                continue
+            if simple.get("timing_type", "combinational") != "combinational":
+                continue
+            found.append((group.args[0] if group.args else "", timing))
+    condition = "without a condition" if when is None else f"when {when}"
+    if not found:
+        raise LibertyHeaderError(f"{path}: cell {cell} has no combinational timing group from "
+                                 f"{pin} {condition}" + (f" on {output}" if output else ""))
+    if len(found) > 1:
+        where = ", ".join(f"{name} line {timing.line}" for name, timing in found)
+        raise LibertyHeaderError(f"{path}: cell {cell} has {len(found)} timing groups from {pin} "
+                                 f"{condition} ({where}); name the output")
+
+    output, timing = found[0]
+    where = f"cell {cell} timing from {pin} {condition}"
+    tables = {}
+    for part in timing.body:
+        if part.name not in ARC_TABLES:
+            continue
+        if part.name in tables:
+            raise LibertyHeaderError(f"{path}: line {part.line}: {where}: {part.name} given twice")
+        tables[part.name] = _arc_table(path, header, part, where)
+    missing = [name for name in ARC_TABLES if name not in tables]
+    if missing:
+        raise LibertyHeaderError(f"{path}: line {timing.line}: {where}: {', '.join(missing)} "
+                                 "missing")
+    return ArcTables(cell, pin, output, when, header, MappingProxyType(tables))
