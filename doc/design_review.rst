@@ -151,7 +151,7 @@ After Release 1 the plan was read again by one reviewer with only the requiremen
      - high
      - OpenSTA takes the first value of an SDF triple for min and the last for max and never reads the middle one. A (mean - 3 sigma : mean : mean + 3 sigma) triple against a transistor run at nominal geometry fails 5% once the wire is more than about 17% of the path.
      - A nominal SDF (mean : mean : mean) for the driver-plus-wire row, and a spread SDF whose min and max are compared with transistor runs at z = -3 d0/sigma and +3 d0/sigma.
-     - Release 3; pending as ``unbuilt:nets:sdf``.
+     - ``tests/test_sdf_reading.py::test_opensta_reads_min_and_max_and_never_the_middle_value`` runs OpenSTA on a written SDF: min and max reach the arrivals and a change of the middle value alone leaves the log the same. The SDF rows stand in ``signoff/pending`` as ``unbuilt:nets:sdf``.
    * - D4
      - high
      - With one arc per side state and no case analysis, OpenSTA takes the slowest state for max and the fastest for min, while the transistor run holds one state. The AOI22xp5 A1 rise differs by 16 to 27% between states (S1), so min or max fails on driver-dominated nets.

@@ -293,6 +293,15 @@ The figures below are from ``jiffy-wire bench nets`` at commit 9fa804f (``doc/re
 
 The pi model misses on three nets at 22 nm, where the wire's resistance is three to six times the driver's 5 kohm (``line``, 14.8 kohm, -10.8%; ``balanced``, -19.0%; ``unbalanced``, -15.8%, all in delay). Their slews are within 0.3%, but the pi model's single far capacitor charges too late to hold the driving point's 50% crossing. These nets keep their detailed SPEF, get no reduced model, and stand in ``signoff/pending`` with their figures. They load INVx1 past its index, so the driver-plus-wire bench below uses wire-dominated nets of its own, sized inside it. No net failed the element check.
 
+SDF
+---
+
+The SDF carries the wire's delay with its spread to a timing tool, since neither SPEF nor SDF holds a sigma. ``jiffywire/writers/sdf.py`` writes two files per net and corner, ``MODULE.CORNER.nominal.sdf`` (mean:mean:mean of the interconnect delay) and ``MODULE.CORNER.spread.sdf`` (mean - 3 sigma : mean : mean + 3 sigma), with one ``INTERCONNECT`` per net arc of the netlist inside a single ``CELL`` of the module's type and a rise and a fall triple each. The zero-length arcs from the input ports and to the output ports are written as zero, because OpenSTA keeps its own wire delay for an arc that the file does not name and says nothing. Names are escaped as in SPEF, and a bare SDF keyword or a name with a leading digit is escaped too, because OpenSTA's lexer rejects it otherwise. A missing, non-finite or negative value, or a min above its max, stops the writer and names the net, the sink and the edge. ``doc/samples/branch_45nm.tt_0p70v_25c.nominal.sdf`` and ``.spread.sdf`` show the format with placeholder values (``python3 scripts/sdf_sample.py``).
+
+The reading check reads the SDF after the parasitics, and ``report_annotated_delay -cell -net -from_in_ports -to_out_ports -report_annotated -report_unannotated`` must list every net arc as annotated and no cell arc. OpenSTA reads the min of a triple for min analysis and the max for max analysis and never the middle value: in ``tests/test_sdf_reading.py`` the sink arrival less the pin's equals the triple's min and max within 1e-4 ps, and a change of the middle value alone leaves the log byte for byte the same.
+
+The interconnect value of a sink (``jiffywire/interconnect.py``) is its delay less the driver pin's, both from the threshold crossing of a Thevenin driver at the tree's root: a linear ramp behind a resistance Rd, fitted so that, driving the net's total load (c1 + c2 of the pi model), it gives the project's Liberty transition at that load and the same growth of the transition between 0.75 and 1.25 times it, with the ramp's start putting the delay on the Liberty's. A sink's moments from the source are m1' = m1 - Rd y1 and m2' = m2 - Rd y1 m1 + Rd^2 y1^2 - Rd y2, and its delay is the 50% crossing of the ramp response of 1/(1 + b1 s + b2 s^2). The pin's b2' is Rd y2 < 0, so its delay comes from the exact ramp response of Rd into the pi model. The mean and sigma are the Gauss-Hermite projection of the value under 3 sigma of W, T and H at 30% of nominal, with the driver held at its nominal fit. Against ideal ramps behind Rd on the read rule's RC ladders (``doc/probes/interconnect/readings.py`` at ef09138) the pin was within 5.14% (1.06 ps) and the pin-to-sink time within 3.78% (1.92 ps), slow at 267 of 288 points. Against transistor runs of the same nets (``doc/probes/interconnect/driver_fit.py``), the fitted driver left 9 of 144 pin-to-sink points past 5% or 2 ps at tt_0p70v_25c and 23 at ss_0p63v_m40c, worst +12.6%, because the cell behaves more like a current source than a resistance, so no single Rd matches the Liberty's slope of delay and of slew with load. ``write`` does not write the SDF yet, and the rows that would hold it to transistor runs stand in ``signoff/pending`` as ``unbuilt:nets:sdf``.
+
 Driver nets
 -----------
 
