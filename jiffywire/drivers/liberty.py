@@ -4,7 +4,7 @@ import threading
 from pathlib import Path
 
 from jiffywire.drivers import characterise, liberty_header, logic
-from jiffywire.writers.netlist import unquotable
+from jiffywire.writers.netlist import quoted
 
 # units the tables are written in; the kit header must name the same
 TIME_UNIT = "1ps"
@@ -64,11 +64,7 @@ def shared_header(cells):
 
 
 def _string(value, what):
-    text = str(value)
-    bad = unquotable(text)
-    if bad:
-        raise LibertyError(f"{what} {text!r} holds {bad}, which a Liberty string cannot hold")
-    return f'"{text}"'
+    return quoted(value, what, LibertyError, "a Liberty string")
 
 
 def _grid_key(grid):

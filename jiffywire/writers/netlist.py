@@ -69,6 +69,16 @@ def unquotable(text):
     return ", ".join(repr(c) for c in sorted(bad))
 
 
+def quoted(text, what, error, holder):
+    """`text` in double quotes, or `error` naming the characters that a
+    quoted string of `holder` (as "a SPEF quoted string") cannot hold."""
+    text = str(text)
+    bad = unquotable(text)
+    if bad:
+        raise error(f"{what} {text!r} holds {bad}, which {holder} cannot hold")
+    return f'"{text}"'
+
+
 def spef_name(name):
     return "".join(c if _SPEF_PLAIN.match(c) else f"\\{c}" for c in name)
 

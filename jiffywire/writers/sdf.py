@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from jiffywire import __version__
-from jiffywire.writers.netlist import spef_name, unquotable
+from jiffywire.writers.netlist import quoted, spef_name
 
 EDGES = ("rise", "fall")
 SIGMAS = 3.0
@@ -89,11 +89,7 @@ def timescale(time_unit):
 
 
 def _qstring(text, what):
-    text = str(text)
-    bad = unquotable(text)
-    if bad:
-        raise SdfError(f"{what} {text!r} holds {bad}, which an SDF quoted string cannot hold")
-    return f'"{text}"'
+    return quoted(text, what, SdfError, "an SDF quoted string")
 
 
 def _number(value, where):

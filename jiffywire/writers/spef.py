@@ -1,6 +1,6 @@
 import math
 
-from jiffywire.writers.netlist import spef_name, unquotable
+from jiffywire.writers.netlist import quoted, spef_name
 
 # SPEF units, and the factor from SI to each
 T_UNIT, C_UNIT, R_UNIT, L_UNIT = "1 PS", "1 FF", "1 KOHM", "1 HENRY"
@@ -24,11 +24,7 @@ def _value(number, net, what):
 
 
 def _qstring(text, what):
-    text = str(text)
-    bad = unquotable(text)
-    if bad:
-        raise SpefError(f"{what} {text!r} holds {bad}, which a SPEF quoted string cannot hold")
-    return f'"{text}"'
+    return quoted(text, what, SpefError, "a SPEF quoted string")
 
 
 def header(netlist, notes, date, program, version):
