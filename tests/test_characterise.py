@@ -62,10 +62,10 @@ def test_ramp_into_rc_against_closed_form(rc_cell, tmp_path):
 
     expected_delay = (crossing(vdd / 2, ramp, vdd) - ramp / 2) * 1e12
     expected_slew = (crossing(0.9 * vdd, ramp, vdd) - crossing(0.1 * vdd, ramp, vdd)) * 1e12
-    assert delay_ps == pytest.approx(expected_delay, rel=2e-3)
-    assert transition_ps == pytest.approx(expected_slew, rel=2e-3)
+    assert delay_ps == pytest.approx(expected_delay, rel=2e-3, abs=0)
+    assert transition_ps == pytest.approx(expected_slew, rel=2e-3, abs=0)
     # the charge given so far sits on the load
-    assert charge_fc == pytest.approx(C_F * values["end_output"] * 1e15, rel=2e-3)
+    assert charge_fc == pytest.approx(C_F * values["end_output"] * 1e15, rel=2e-3, abs=0)
     assert values["end_output"] > (1 - ch.SETTLE_SHARE) * vdd
 
 
@@ -76,9 +76,9 @@ def test_falling_ramp_mirrors_the_rising_one(rc_cell, tmp_path):
     fall = ch.transient_deck(cell, CORNER, kit, arc, "fall", 20.0, 10.0)
     up = ch.read_transient(rise, runner.run_in_folder(rise, tmp_path / "rise"), CORNER, "rise", "rise")
     down = ch.read_transient(fall, runner.run_in_folder(fall, tmp_path / "fall"), CORNER, "fall", "fall")
-    assert down[0] == pytest.approx(up[0], rel=2e-3)
-    assert down[1] == pytest.approx(up[1], rel=2e-3)
-    assert down[2] == pytest.approx(-up[2], rel=2e-3)
+    assert down[0] == pytest.approx(up[0], rel=2e-3, abs=0)
+    assert down[1] == pytest.approx(up[1], rel=2e-3, abs=0)
+    assert down[2] == pytest.approx(-up[2], rel=2e-3, abs=0)
 
 
 def values(**changes):

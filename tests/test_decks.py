@@ -138,12 +138,12 @@ def test_ngspice_evaluates_the_moved_geometry(shift, tmp_path, monkeypatch):
                     thickness=tech.thickness * (1 + shift[1]),
                     dielectric_height=tech.dielectric_height * (1 + shift[2]))
     wire = per_unit_length(moved, length)
-    assert values["rr"] == pytest.approx(wire.resistance, rel=1e-9)
-    assert values["ct"] == pytest.approx(wire.capacitance, rel=1e-9)
-    assert values["lt"] == pytest.approx(wire.inductance, rel=1e-9)
+    assert values["rr"] == pytest.approx(wire.resistance, rel=1e-9, abs=0)
+    assert values["ct"] == pytest.approx(wire.capacitance, rel=1e-9, abs=0)
+    assert values["lt"] == pytest.approx(wire.inductance, rel=1e-9, abs=0)
     # a segment of its own width moves by the same fraction
     wide = per_unit_length(replace(moved, width=96e-9 * (1 + shift[0])), length)
-    assert values["rw"] == pytest.approx(wide.resistance, rel=1e-9)
+    assert values["rw"] == pytest.approx(wide.resistance, rel=1e-9, abs=0)
     assert re.search(r" s=(\S+)", text).group(1) == repr(tech.spacing)
 
 

@@ -178,9 +178,9 @@ def test_negative_unate_input_rise_takes_the_sink_fall():
 def test_positive_unate_input_rise_takes_the_sink_rise():
     run, key = sink_run(POSITIVE, SINK_ARRIVALS)
     found = by_place(bench.sink_points(run, setup(), SLEW, key, STRONG_LABEL))
-    assert found[("east_end", "rise", "max")].sta == pytest.approx(51e-12, rel=1e-12)
-    assert found[("east_end", "rise", "min")].sta == pytest.approx(50e-12, rel=1e-12)
-    assert found[("west_end", "fall", "max")].sta == pytest.approx(43e-12, rel=1e-12)
+    assert found[("east_end", "rise", "max")].sta == pytest.approx(51e-12, rel=1e-12, abs=0)
+    assert found[("east_end", "rise", "min")].sta == pytest.approx(50e-12, rel=1e-12, abs=0)
+    assert found[("west_end", "fall", "max")].sta == pytest.approx(43e-12, rel=1e-12, abs=0)
 
 
 def test_sink_points_carry_the_inductance_free_run():
@@ -188,7 +188,7 @@ def test_sink_points_carry_the_inductance_free_run():
     spice[(SLEW, "fall", "rc")] = {"d_t_east_end": 66e-12, "d_t_west_end": 67e-12}
     run, key = sink_run(NEGATIVE, SINK_ARRIVALS, spice)
     found = by_place(bench.sink_points(run, setup(), SLEW, key, STRONG_LABEL))
-    assert found[("west_end", "fall", "max")].spice_rc == pytest.approx(67e-12, rel=1e-12)
+    assert found[("west_end", "fall", "max")].spice_rc == pytest.approx(67e-12, rel=1e-12, abs=0)
     assert found[("west_end", "rise", "max")].spice_rc is None
 
 
@@ -257,8 +257,8 @@ def test_crossing_delay_against_the_closed_form(tmp_path, ramp, tau, within, edg
     values = run_in_folder(rc_deck(f"rc_{edge}", ramp, tau, edge), tmp_path)
     delay = crossing(0.5, ramp, tau) - ramp / 2
     slew = crossing(0.9, ramp, tau) - crossing(0.1, ramp, tau)
-    assert values["d_n"] == pytest.approx(delay, rel=TOLERANCE)
-    assert values["s_n"] == pytest.approx(slew, rel=TOLERANCE)
+    assert values["d_n"] == pytest.approx(delay, rel=TOLERANCE, abs=0)
+    assert values["s_n"] == pytest.approx(slew, rel=TOLERANCE, abs=0)
 
     # the waveform with the ramp or the time constant doubled lies outside
     for wrong in (crossing(0.5, 2 * ramp, tau), crossing(0.5, ramp, 2 * tau)):
@@ -328,12 +328,12 @@ def test_worst_point_in_either_order_of_the_nets(order):
     runs = [figure_runs()[k] for k in order]
     pairs = [PAIRS[k] for k in order]
     values = bench.figures(runs, setup(), pairs, [])
-    assert values["error_over_bound"] == pytest.approx(0.8, rel=1e-9)
-    assert values["worst_error_ps"] == pytest.approx(-4.0, rel=1e-9)
-    assert values["worst_error_pct"] == pytest.approx(-4.0, rel=1e-9)
+    assert values["error_over_bound"] == pytest.approx(0.8, rel=1e-9, abs=0)
+    assert values["worst_error_ps"] == pytest.approx(-4.0, rel=1e-9, abs=0)
+    assert values["worst_error_pct"] == pytest.approx(-4.0, rel=1e-9, abs=0)
     assert values["points"] == 4
     assert (values["nets"], values["nets_left_out"]) == (2, 1)
-    assert values["step_pair_share"] == pytest.approx(0.07, rel=1e-12)
+    assert values["step_pair_share"] == pytest.approx(0.07, rel=1e-12, abs=0)
     assert "kit_median_pct" not in values
 
 
@@ -721,7 +721,7 @@ def test_kit_median_only_with_kit_liberties():
     assert "kit_median_pct" not in bench.figures([first, second], setup(), PAIRS, [])
     values = bench.figures([first, second], setup((Path("kit.lib"),)), PAIRS, [])
     # |4.95|, |-10| and |2| of the chosen reads
-    assert values["kit_median_pct"] == pytest.approx(4.95, rel=1e-9)
+    assert values["kit_median_pct"] == pytest.approx(4.95, rel=1e-9, abs=0)
 
 
 def test_kit_liberties_without_a_kit_point_fail():
@@ -748,7 +748,7 @@ def test_listed_net_is_left_out_of_the_figures(tmp_path):
     listed = pending(tmp_path, f"driver_nets:miss:{CORNER}/nand_branch/250ps  misses")
     values = bench.figures([first, second], setup(), PAIRS, [], listed)
     assert (values["nets"], values["nets_left_out"]) == (1, 1)
-    assert values["error_over_bound"] == pytest.approx(0.6, rel=1e-9)
+    assert values["error_over_bound"] == pytest.approx(0.6, rel=1e-9, abs=0)
 
 
 def test_stale_row_at_a_slew_run_here_keeps_the_net(tmp_path):

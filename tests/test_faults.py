@@ -70,7 +70,7 @@ def test_sign_faults_leave_mean_sigma_dt_and_dh(name, tmp_path):
     for label, (d00, dw, dt, dh, mean, sigma) in clean.items():
         after = planted[label]
         assert after[1] == pytest.approx(-dw, rel=1e-12, abs=1e-30), label
-        assert after[0] == pytest.approx(d00, rel=1e-12), label
+        assert after[0] == pytest.approx(d00, rel=1e-12, abs=0), label
         for before, now in zip((dt, dh, mean, sigma), after[2:]):
             assert now == pytest.approx(before, rel=1e-12, abs=1e-30), label
     assert any(abs(values[1]) > 1e-12 for values in clean.values())

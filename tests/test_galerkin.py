@@ -63,7 +63,7 @@ def test_printed_m20_from_j_0_is_the_reading(line_end):
     # equation (24) sums m1j^2 from j = 0, which holds m10^2 once, as the reading does
     closed, solved = line_end
     printed = np.sum(closed["m1"] ** 2)
-    assert printed == pytest.approx(solved["M2"][0], rel=1e-12)
+    assert printed == pytest.approx(solved["M2"][0], rel=1e-12, abs=0)
     twice = closed["m1"][0] ** 2 + printed
     assert abs(twice / solved["M2"][0] - 1) > 0.5
 
@@ -73,7 +73,7 @@ def test_printed_smaller_root_is_not_the_solver_root(line_end):
     k0, kj = closed["K"][0], closed["K"][1:]
     smaller = np.sqrt(k0 - np.sqrt(k0 ** 2 - np.sum(kj ** 2))) / np.sqrt(2)
     assert smaller < 0.2 * solved["M1"][0]
-    assert solved["M1"][0] == pytest.approx(np.sqrt(k0), rel=0.01)
+    assert solved["M1"][0] == pytest.approx(np.sqrt(k0), rel=0.01, abs=0)
 
     # it solves M1 M1 = K too, but vanishes with the variation
     rule = Rule(SOLVER_POINTS)

@@ -175,8 +175,8 @@ def test_load_at_the_end_of_a_line_by_hand():
     assert loaded.m1["e"] == pytest.approx(-(r * c / 2 + r * load), rel=1e-9, abs=0)
     assert loaded.admittance[0] == pytest.approx(c + load, rel=1e-12, abs=0)
     # the load counted twice, or at the driving end, must miss
-    assert loaded.m1["e"] != pytest.approx(-(r * c / 2 + 2 * r * load), rel=1e-3)
-    assert loaded.m1["e"] != pytest.approx(-r * c / 2, rel=1e-3)
+    assert loaded.m1["e"] != pytest.approx(-(r * c / 2 + 2 * r * load), rel=1e-3, abs=0)
+    assert loaded.m1["e"] != pytest.approx(-r * c / 2, rel=1e-3, abs=0)
 
 
 def test_load_moves_the_ladder_node_of_its_tree_node_only():

@@ -93,8 +93,8 @@ def test_bootstrap_resamples_every_row_alike():
     values = normal_sample()
     means, sigmas = bootstrap(np.vstack([values, values, 2 * values]))
     assert np.array_equal(means[0], means[1]) and np.array_equal(sigmas[0], sigmas[1])
-    assert means[2] == pytest.approx(2 * means[0], rel=1e-12)
-    assert sigmas[2] == pytest.approx(2 * sigmas[0], rel=1e-12)
+    assert means[2] == pytest.approx(2 * means[0], rel=1e-12, abs=0)
+    assert sigmas[2] == pytest.approx(2 * sigmas[0], rel=1e-12, abs=0)
 
 
 def test_bootstrap_repeats_with_its_seed():
@@ -118,11 +118,11 @@ def test_bootstrap_refuses_a_nan_delay():
 
 
 def test_interval_is_the_linear_percentile():
-    assert interval(np.arange(101), 0.9) == pytest.approx([5.0, 95.0], rel=1e-12)
-    assert interval(np.arange(101)) == pytest.approx([2.5, 97.5], rel=1e-12)
+    assert interval(np.arange(101), 0.9) == pytest.approx([5.0, 95.0], rel=1e-12, abs=0)
+    assert interval(np.arange(101)) == pytest.approx([2.5, 97.5], rel=1e-12, abs=0)
     low, high = interval(np.vstack([np.arange(101), 2 * np.arange(101)]), 0.9)
-    assert low == pytest.approx([5.0, 10.0], rel=1e-12)
-    assert high == pytest.approx([95.0, 190.0], rel=1e-12)
+    assert low == pytest.approx([5.0, 10.0], rel=1e-12, abs=0)
+    assert high == pytest.approx([95.0, 190.0], rel=1e-12, abs=0)
 
 
 # false fail chance
@@ -170,7 +170,7 @@ def test_other_reading_is_judged_from_other():
     node = samples("a", 100.0, 10.0, other=(107.51, 11.49))
     assert not node.figure("mean", "other").passes
     assert node.figure("sigma", "other").passes
-    assert node.figure("mean", "other").model == pytest.approx(107.51e-12, rel=1e-12)
+    assert node.figure("mean", "other").model == pytest.approx(107.51e-12, rel=1e-12, abs=0)
     assert node.figure("mean").passes
 
 
@@ -197,8 +197,8 @@ def test_unknown_figure_or_reading_fails(name, reading):
 def test_sample_sigma_is_unbiased():
     node = NodeSamples("line", 22, "a", True, np.array([1.0, 2.0, 3.0, 4.0]) * 1e-12, None,
                        None, (0, 0), (0, 0))
-    assert node.sample_mean == pytest.approx(2.5e-12, rel=1e-12)
-    assert node.sample_sigma == pytest.approx(math.sqrt(5.0 / 3.0) * 1e-12, rel=1e-12)
+    assert node.sample_mean == pytest.approx(2.5e-12, rel=1e-12, abs=0)
+    assert node.sample_sigma == pytest.approx(math.sqrt(5.0 / 3.0) * 1e-12, rel=1e-12, abs=0)
 
 
 def test_skew_is_the_adjusted_fisher_pearson():
@@ -206,17 +206,17 @@ def test_skew_is_the_adjusted_fisher_pearson():
     node = NodeSamples("line", 22, "a", True, np.array([0.0, 0.0, 0.0, 1.0, 5.0]) * 1e-12,
                        None, None, (0, 0), (0, 0))
     expected = 9.936 / 3.76 ** 1.5 * math.sqrt(5 * 4) / (5 - 2)
-    assert node.skew == pytest.approx(expected, rel=1e-9)
-    assert expected == pytest.approx(2.0315, rel=1e-4)
+    assert node.skew == pytest.approx(expected, rel=1e-9, abs=0)
+    assert expected == pytest.approx(2.0315, rel=1e-4, abs=0)
 
 
 def test_tails_of_the_sample_and_the_model():
     node = NodeSamples("line", 22, "a", True, np.arange(10.0) * 1e-12, (100e-12, 3e-12, 4e-12, 0.0),
                        None, (0, 0), (0, 0))
     # linear percentile: positions 0.05 * 9 and 0.95 * 9
-    assert node.sample_tails() == pytest.approx((0.45e-12, 8.55e-12), rel=1e-12)
+    assert node.sample_tails() == pytest.approx((0.45e-12, 8.55e-12), rel=1e-12, abs=0)
     spread = 1.6448536269514722 * 5e-12
-    assert node.model_tails() == pytest.approx((100e-12 - spread, 100e-12 + spread), rel=1e-12)
+    assert node.model_tails() == pytest.approx((100e-12 - spread, 100e-12 + spread), rel=1e-12, abs=0)
     assert node.model_tails((50e-12, 0.0, 0.0, 2e-12)) == pytest.approx(
         (50e-12 - 2e-12 * 1.6448536269514722, 50e-12 + 2e-12 * 1.6448536269514722), rel=1e-12)
 
@@ -460,7 +460,7 @@ def test_node_samples_join_the_model_and_the_bootstrap():
     results, sigmas = montecarlo.node_samples([(tree, technology(22), delays)], resamples=300)
     assert [(r.node, r.sink) for r in results] == [("a", False), ("b", True)]
     assert sigmas.shape == (2, 300)
-    assert results[1].sample_mean == pytest.approx(4e-12, rel=1e-12)
+    assert results[1].sample_mean == pytest.approx(4e-12, rel=1e-12, abs=0)
     low, high = results[1].mean_interval
     assert low < 4e-12 < high
     model = statistics.tree_statistics(tree, technology(22), quadrature=False)[0][1]

@@ -141,10 +141,10 @@ def test_worst_and_least_in_both_orders():
     second.spef[0].reference = second.spef[0].value = 150e-12
     for order in ([first, second], [second, first]):
         values, where = bench.figures(order, [])
-        assert values["pi_delay_pct"] == pytest.approx(2.0, rel=1e-9)
-        assert values["pi_slew_pct"] == pytest.approx(3.0, rel=1e-9)
-        assert values["spef_delay_pct"] == pytest.approx(0.05, rel=1e-6)
-        assert values["spef_delay_min_ps"] == pytest.approx(150.0, rel=1e-12)
+        assert values["pi_delay_pct"] == pytest.approx(2.0, rel=1e-9, abs=0)
+        assert values["pi_slew_pct"] == pytest.approx(3.0, rel=1e-9, abs=0)
+        assert values["spef_delay_pct"] == pytest.approx(0.05, rel=1e-6, abs=0)
+        assert values["spef_delay_min_ps"] == pytest.approx(150.0, rel=1e-12, abs=0)
         assert where["pi_delay_pct"].startswith("b/22nm")
         assert where["pi_slew_pct"].startswith("a/22nm")
 
@@ -171,12 +171,12 @@ def test_least_figures_in_both_orders():
     least(second.tcl[1], 20e-12, 0.1)
     for order in ([first, second, missed], [missed, second, first]):
         values, _ = bench.figures(order, [])
-        assert values["pi_delay_min_ps"] == pytest.approx(70.0, rel=1e-12)
-        assert values["pi_slew_min_ps"] == pytest.approx(90.0, rel=1e-12)
-        assert values["spef_delay_min_ps"] == pytest.approx(150.0, rel=1e-12)
-        assert values["tcl_arrival_min_ps"] == pytest.approx(20.0, rel=1e-12)
-        assert values["pi_delay_pct"] == pytest.approx(2.0, rel=1e-9)
-        assert values["pi_slew_pct"] == pytest.approx(3.0, rel=1e-9)
+        assert values["pi_delay_min_ps"] == pytest.approx(70.0, rel=1e-12, abs=0)
+        assert values["pi_slew_min_ps"] == pytest.approx(90.0, rel=1e-12, abs=0)
+        assert values["spef_delay_min_ps"] == pytest.approx(150.0, rel=1e-12, abs=0)
+        assert values["tcl_arrival_min_ps"] == pytest.approx(20.0, rel=1e-12, abs=0)
+        assert values["pi_delay_pct"] == pytest.approx(2.0, rel=1e-9, abs=0)
+        assert values["pi_slew_pct"] == pytest.approx(3.0, rel=1e-9, abs=0)
         assert values["pi_missed"] == 1
 
 
@@ -184,7 +184,7 @@ def test_missed_pi_is_left_out_of_the_rows():
     kept = result("a/22nm", delay_pct=1.0)
     missed = result("b/22nm", delay_pct=-19.0)
     values, _ = bench.figures([kept, missed], [])
-    assert values["pi_delay_pct"] == pytest.approx(1.0, rel=1e-9)
+    assert values["pi_delay_pct"] == pytest.approx(1.0, rel=1e-9, abs=0)
     assert values["pi_missed"] == 1 and values["pi_models"] == 1
 
 
@@ -309,9 +309,9 @@ def test_worst_tcl_arrival_and_least_reference_in_both_orders():
     second.tcl[1].reference = second.tcl[1].value = 20e-12
     for order in ([first, second], [second, first]):
         values, where = bench.figures(order, [])
-        assert values["tcl_arrival_pct"] == pytest.approx(0.6, rel=1e-9)
+        assert values["tcl_arrival_pct"] == pytest.approx(0.6, rel=1e-9, abs=0)
         assert where["tcl_arrival_pct"] == "a/22nm tcl arrival at load_s1/A rise max"
-        assert values["tcl_arrival_min_ps"] == pytest.approx(20.0, rel=1e-12)
+        assert values["tcl_arrival_min_ps"] == pytest.approx(20.0, rel=1e-12, abs=0)
         assert values["tcl_nets"] == 2
         assert values["limit_violations"] == 4
 
@@ -361,8 +361,8 @@ def test_tcl_comparisons_by_hand():
                                         for edge, analysis in KEYS}
     far = next(c for c in found if c.where == "load_s2/A fall max")
     # 30 + 3 ps against 1.005 times that, in s
-    assert (far.value, far.reference) == pytest.approx((33.165e-12, 33e-12), rel=1e-12)
-    assert all(c.error_pct == pytest.approx(0.5, rel=1e-9) for c in found)
+    assert (far.value, far.reference) == pytest.approx((33.165e-12, 33e-12), rel=1e-12, abs=0)
+    assert all(c.error_pct == pytest.approx(0.5, rel=1e-9, abs=0) for c in found)
     assert all(c.net == "fork/45nm" and c.what == "tcl arrival" for c in found)
 
 

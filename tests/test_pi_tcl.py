@@ -57,9 +57,9 @@ def test_pi_tcl_values_by_hand():
     elmore = {"mid": 8.4e-12, "e": 27.5e-12}
     lines = commands(pi_tcl(netlist(), pi, elmore, []))
     _, _, c2, rpi, c1 = lines[1].split()
-    assert (float(c2), float(rpi), float(c1)) == pytest.approx((3.2, 1.875, 41.6), rel=1e-9)
+    assert (float(c2), float(rpi), float(c1)) == pytest.approx((3.2, 1.875, 41.6), rel=1e-9, abs=0)
     values = {line.split()[2]: float(line.split()[3]) for line in lines[2:]}
-    assert values == pytest.approx({"load_mid/A": 8.4, "load_e/A": 27.5}, rel=1e-9)
+    assert values == pytest.approx({"load_mid/A": 8.4, "load_e/A": 27.5}, rel=1e-9, abs=0)
 
 
 def test_pi_tcl_keeps_nine_digits():

@@ -47,12 +47,12 @@ def test_single_capacitor_against_hand_calculation(tmp_path):
     (values,), _ = run_decks([deck], tmp_path)
     delay = crossing(0.5) - RAMP / 2
     slew = crossing(0.9) - crossing(0.1)
-    assert values["d_n1"] == pytest.approx(delay, rel=1e-3)
-    assert values["s_n1"] == pytest.approx(slew, rel=1e-3)
+    assert values["d_n1"] == pytest.approx(delay, rel=1e-3, abs=0)
+    assert values["s_n1"] == pytest.approx(slew, rel=1e-3, abs=0)
 
     # doubled tau or 10 to 50% time must miss
-    assert values["d_n1"] != pytest.approx(crossing(0.5, 2 * TAU) - RAMP / 2, rel=1e-3)
-    assert values["d_n1"] != pytest.approx(crossing(0.5) - crossing(0.1), rel=1e-3)
+    assert values["d_n1"] != pytest.approx(crossing(0.5, 2 * TAU) - RAMP / 2, rel=1e-3, abs=0)
+    assert values["d_n1"] != pytest.approx(crossing(0.5) - crossing(0.1), rel=1e-3, abs=0)
 
 
 def test_small_capacitor_tells_the_ramp_time(tmp_path):
@@ -131,6 +131,6 @@ def test_detailed_spef_plays_back_as_the_tree(tmp_path, project_liberty):
 
     sinks = [f"d_{spice_name(sink)}" for sink in tree.sinks]
     for name in sinks:
-        assert read_back[name] == pytest.approx(reference[name], rel=1e-6), name
+        assert read_back[name] == pytest.approx(reference[name], rel=1e-6, abs=0), name
     errors = [abs(wrong[name] / reference[name] - 1.0) for name in sinks]
     assert max(errors) > 1e-6, errors

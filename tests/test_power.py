@@ -71,8 +71,8 @@ def test_leakage_of_the_switch_cell_is_vdd_squared_over_r(switch_cell, tmp_path)
     supply_pw = SPICE_CORNER.vdd ** 2 / LEAK_OHM / 1e-12
     gate_pw = SPICE_CORNER.vdd ** 2 / GATE_OHM / 1e-12
     # a 1 Tohm shunt at VDD alone would add 0.1%
-    assert leakage == {(("A", 0),): pytest.approx(supply_pw, rel=1e-4),
-                       (("A", 1),): pytest.approx(supply_pw + gate_pw, rel=1e-4)}
+    assert leakage == {(("A", 0),): pytest.approx(supply_pw, rel=1e-4, abs=0),
+                       (("A", 1),): pytest.approx(supply_pw + gate_pw, rel=1e-4, abs=0)}
 
 
 def test_rising_output_draws_c_vdd_squared_and_stores_half(switch_cell, tmp_path, monkeypatch):
@@ -82,8 +82,8 @@ def test_rising_output_draws_c_vdd_squared_and_stores_half(switch_cell, tmp_path
     drawn, values, internal = switched(cell, kit, tmp_path, "rise")
     cv2_fj = C_F * SPICE_CORNER.vdd ** 2 * 1e15
     stored_fj = C_F * values["end_output"] ** 2 / 2 * 1e15
-    assert drawn == pytest.approx(cv2_fj, rel=5e-3)
-    assert stored_fj == pytest.approx(cv2_fj / 2, rel=5e-3)
+    assert drawn == pytest.approx(cv2_fj, rel=5e-3, abs=0)
+    assert stored_fj == pytest.approx(cv2_fj / 2, rel=5e-3, abs=0)
     assert abs(internal) < 1e-3 * cv2_fj
 
 
@@ -437,5 +437,5 @@ def test_opensta_reads_the_power_groups_without_a_word(tmp_path):
     # leakage of 35 and 38 pW
     row = next(line.split() for line in output.splitlines() if line.strip().endswith(" u1"))
     internal, leakage = float(row[0]), float(row[2])
-    assert internal == pytest.approx((600 + 500) / 2 * 1e-15 / 1e-9, rel=1e-5)
-    assert leakage == pytest.approx(36.5e-12, rel=1e-5)
+    assert internal == pytest.approx((600 + 500) / 2 * 1e-15 / 1e-9, rel=1e-5, abs=0)
+    assert leakage == pytest.approx(36.5e-12, rel=1e-5, abs=0)

@@ -691,7 +691,9 @@ def test_committed_logs_match_the_live_net(pair):
     for pin in pair.models.pins.values():
         assert (pin.cell, pin.pin) == (INV_A.cell, INV_A.pin)
         for name in ("capacitance", "least", "greatest"):
-            assert getattr(pin, name) == pytest.approx(getattr(INV_A, name), rel=1e-9), name
+            # in fF to the bounds' own 1e-5 fF, a tenth of the logs' last printed digit
+            assert getattr(pin, name) * 1e15 == pytest.approx(getattr(INV_A, name) * 1e15,
+                                                              abs=1e-5), name
     assert pair.case == dataclasses.replace(PAIR_CASE, pi_low_ff=pair.case.pi_low_ff,
                                             pi_high_ff=pair.case.pi_high_ff)
     assert pair.case.pi_low_ff == pytest.approx(PAIR_CASE.pi_low_ff, abs=1e-5)

@@ -72,9 +72,9 @@ def test_open_rc_line_ladder():
     pi = pi_model(y1, y2, y3)
     assert_pi(pi, C / 6, 12 * R / 25, 5 * C / 6, rel=3 / sections ** 2)
     # leading error terms
-    assert (pi.c2 / (C / 6) - 1) * sections ** 2 == pytest.approx(2.5, rel=1e-3)
-    assert (pi.rpi / (12 * R / 25) - 1) * sections ** 2 == pytest.approx(0.75, rel=1e-3)
-    assert (pi.c1 / (5 * C / 6) - 1) * sections ** 2 == pytest.approx(-0.5, rel=1e-3)
+    assert (pi.c2 / (C / 6) - 1) * sections ** 2 == pytest.approx(2.5, rel=1e-3, abs=0)
+    assert (pi.rpi / (12 * R / 25) - 1) * sections ** 2 == pytest.approx(0.75, rel=1e-3, abs=0)
+    assert (pi.c1 / (5 * C / 6) - 1) * sections ** 2 == pytest.approx(-0.5, rel=1e-3, abs=0)
 
 
 def test_swapped_near_and_far_capacitors_fail_the_hand_comparison():
@@ -82,7 +82,7 @@ def test_swapped_near_and_far_capacitors_fail_the_hand_comparison():
     _, _, _, admittance = ladder_moments(rc_line(2000, R, C))
     for pi, rel in ((exact, 1e-12), (pi_model(*admittance), 3 / 2000 ** 2)):
         swapped = PiModel(c2=pi.c1, rpi=pi.rpi, c1=pi.c2)
-        assert swapped.c2 == pytest.approx(5 * C / 6, rel=rel)
+        assert swapped.c2 == pytest.approx(5 * C / 6, rel=rel, abs=0)
         assert_pi(pi, C / 6, 12 * R / 25, 5 * C / 6, rel)
         with pytest.raises(AssertionError, match=re.escape("c2 (near the driver)")):
             assert_pi(swapped, C / 6, 12 * R / 25, 5 * C / 6, rel)

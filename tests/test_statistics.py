@@ -44,7 +44,7 @@ def test_derivative_forms_scale_by_sigma():
     wire = per_unit_length(tech, 1e-3)
     assert forms[0, 0] == wire.resistance
     # 3 sigma of 30% is sigma of 10% of nominal: dR/dW * 0.1 W = -0.1 R
-    assert forms[0, 1] == pytest.approx(-0.1 * wire.resistance, rel=1e-12)
+    assert forms[0, 1] == pytest.approx(-0.1 * wire.resistance, rel=1e-12, abs=0)
     assert forms[2, 3] == pytest.approx(slopes.capacitance[2] * 0.1 * tech.dielectric_height,
                                         rel=1e-12)
     assert forms[1, 3] == 0 and forms[0, 3] == 0
@@ -102,8 +102,8 @@ def test_no_variation_gives_the_nominal_delay():
     for r in results:
         assert r.in_domain == delays[r.node].in_domain
         if r.in_domain:
-            assert r.mean == pytest.approx(delays[r.node].delay, rel=1e-9)
-            assert r.sigma == 0 and r.quadrature[0] == pytest.approx(r.mean, rel=1e-9)
+            assert r.mean == pytest.approx(delays[r.node].delay, rel=1e-9, abs=0)
+            assert r.sigma == 0 and r.quadrature[0] == pytest.approx(r.mean, rel=1e-9, abs=0)
 
 
 def test_line_end_against_a_hand_calculation():
@@ -114,11 +114,11 @@ def test_line_end_against_a_hand_calculation():
     end = next(r for r in results if r.node == "n1000")
     for j in (1, 2, 3):
         ratio = forms[0, j] / forms[0, 0] + forms[2, j] / forms[2, 0]
-        assert end.d[j] / end.d[0] == pytest.approx(ratio, rel=0.02)
+        assert end.d[j] / end.d[0] == pytest.approx(ratio, rel=0.02, abs=0)
     # the expected figures of the design review (finding D2)
-    assert end.d[1] * 1e12 == pytest.approx(-96.0, rel=0.01)
-    assert end.d[2] * 1e12 == pytest.approx(-33.9, rel=0.01)
-    assert end.sigma * 1e12 == pytest.approx(101.9, rel=0.01)
+    assert end.d[1] * 1e12 == pytest.approx(-96.0, rel=0.01, abs=0)
+    assert end.d[2] * 1e12 == pytest.approx(-33.9, rel=0.01, abs=0)
+    assert end.sigma * 1e12 == pytest.approx(101.9, rel=0.01, abs=0)
 
 
 def test_domain_limit_on_each_side():
@@ -209,7 +209,7 @@ def test_model_delays_at_moved_geometry_match_the_nominal_model():
         delays = tree_delays(tree_moments(tree, moved))
         for row, node in enumerate(tree.nodes()):
             if delays[node].in_domain:
-                assert found[row, column] == pytest.approx(delays[node].delay, rel=1e-9)
+                assert found[row, column] == pytest.approx(delays[node].delay, rel=1e-9, abs=0)
             else:
                 assert np.isnan(found[row, column])
     # 10% wider is faster at the line end, by about a tenth
@@ -226,5 +226,5 @@ def test_model_delay_projection_has_settled():
                                              points=statistics.DELAY_POINTS + 2)
     inside = np.isfinite(coarse[:, 0])
     assert inside.sum() == 2
-    assert coarse[inside] == pytest.approx(fine[inside], rel=1e-6)
+    assert coarse[inside] == pytest.approx(fine[inside], rel=1e-6, abs=0)
     assert np.all(np.isnan(coarse[~inside]))
