@@ -523,10 +523,9 @@ class ChosenRead:
 def choose_read(models, reading, rule, has_pi):
     share = wire_share(reading, models.netlist, f"net {models.label}")
     driver, corner = models.driver_cell, models.corner
+    form, calculator = read_rule.net_read(rule, driver, corner, share, has_pi)
     if rule.covers(driver, corner):
-        form, calculator = read_rule.choose(rule, driver, corner, share, has_pi)
         return ChosenRead(share, form, calculator, rule.threshold(driver, corner))
-    form, calculator = read_rule.class_read(share, has_pi)
     return ChosenRead(share, form, calculator, in_rule=False)
 
 

@@ -71,6 +71,14 @@ def choose(rule, driver, corner, share, has_pi=True):
     return class_read(share, has_pi, rule.threshold(driver, corner))
 
 
+def net_read(rule, driver, corner, share, has_pi=True):
+    """The rule's read where its list sets the driver at the corner, and
+    elsewhere the read of the net's class, with arnoldi never chosen."""
+    if rule.covers(driver, corner):
+        return choose(rule, driver, corner, share, has_pi)
+    return class_read(share, has_pi)
+
+
 def class_read(share, has_pi=True, threshold=None):
     """The read of a net's class, with arnoldi from `threshold` where one
     is set."""

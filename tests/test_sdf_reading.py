@@ -12,8 +12,10 @@ from jiffywire.sta.reading import (SDF_SECTION, Reading, ReadingCase, StaError, 
                                    reading_script, split_log, sta_path)
 from jiffywire.technology import technology
 from jiffywire.tree import load_tree
-from jiffywire.writers.netlist import Instance, Netlist, tree_netlist, write_verilog
+from jiffywire.writers.netlist import tree_netlist, write_verilog
 from jiffywire.writers.sdf import arc_names, nominal_sdf, sdf_text, spread_sdf, write_sdf_pair
+
+from test_sdf_writer import ESCAPED
 
 CASES = Path(__file__).parent / "cases"
 LOGS = CASES / "sta"
@@ -392,14 +394,6 @@ def test_opensta_reads_min_and_max_and_never_the_middle_value(branch):
             assert sink - pin == pytest.approx(spread, rel=0, abs=2.0001e-4)
 
 
-ESCAPED = Netlist(
-    module="odd_45nm", inputs=("DELAY",), outputs=("y.e", "y[2]", "1y"), wires=("n",),
-    instances=(Instance("drv", INV, (("A", "DELAY"), ("Y", "n"))),
-               Instance("load[1]", INV, (("A", "n"), ("Y", "y.e"))),
-               Instance("load/2", INV, (("A", "n"), ("Y", "y[2]"))),
-               Instance("9load", INV, (("A", "n"), ("Y", "1y")))),
-    net="n", driver=("drv", "Y"),
-    loads={"e": ("load[1]", "A"), "f": ("load/2", "A"), "g": ("9load", "A")}, path_input="DELAY")
 
 
 def test_opensta_finds_every_escaped_name(tmp_path, project_liberty):

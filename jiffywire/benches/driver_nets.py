@@ -343,14 +343,9 @@ def chosen_read(run):
 
 
 def choose_read(run, rule):
-    """The read rule's choice where its list sets the driver at the corner;
-    elsewhere (the side-state drivers, whose states the list does not hold
-    yet) the read of the net's class, with arnoldi never chosen."""
-    has_pi = "pi_tcl" in run.files.sta_forms()
-    if rule.covers(run.entry.driver, run.corner):
-        run.read = read_rule.choose(rule, run.entry.driver, run.corner, run.wire_share, has_pi)
-    else:
-        run.read = read_rule.class_read(run.wire_share, has_pi)
+    # the side-state drivers are not in the rule's list yet, so read by class
+    run.read = read_rule.net_read(rule, run.entry.driver, run.corner, run.wire_share,
+                                  "pi_tcl" in run.files.sta_forms())
 
 
 def sta_jobs(run, setup, slews, phase, full, kit_pins):
