@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-A design review of the plan found thirteen faults before any design work, and a second reading of the plan raised five further cases. A second review round after Release 1 found six more, D1 to D6, and a third round before Release 3 found E1 to E6. Building the nets found B1, and a fourth round at the review of Release 3's first landings found F1 to F5, and a fifth round at the review of the driver-plus-wire landing found G1 to G4. A newcomer's trial of Release 3 found N1 to N7, and a reliability probe of killed and concurrent runs found K1 to K5. The sixth round of the plan's review, on crosstalk, has no part built yet. Each round changed the plan where its findings fell. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at the commits named in ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``.
+A design review of the plan found thirteen faults before any design work, and a second reading of the plan raised five further cases. A second review round after Release 1 found six more, D1 to D6, and a third round before Release 3 found E1 to E6. Building the nets found B1, later readings of the documents and benches found B2 and B3, and a fourth round at the review of Release 3's first landings found F1 to F5, and a fifth round at the review of the driver-plus-wire landing found G1 to G4. A newcomer's trial of Release 3 found N1 to N7, and a reliability probe of killed and concurrent runs found K1 to K5. The sixth round of the plan's review, on crosstalk, has no part built yet. Each round changed the plan where its findings fell. Each finding is kept here with the case that fails, its severity, what was done, and the test or run that covers it. Where the part is not built yet, the release that adds it is named and the rule stands in ``signoff/pending``. Bench figures come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at the commits named in ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``.
 
 First review
 ------------
@@ -386,3 +386,8 @@ Found while building
      - A detailed SPEF with each inductor in series with its resistor, as IEEE 1481 reads two-terminal elements, is read by OpenSTA with ``*INDUC`` dropped and so with every series branch open. The loads then hang off an open branch and OpenSTA reports the driver partly unannotated. Finding R7 had assumed that only the inductance would be lost.
      - The detailed SPEF is written in two forms. ``MODULE.detailed.spef`` keeps the inductors in series and is played back in ngspice. ``MODULE.detailed_rc.spef`` is the same tree without them and is the form that OpenSTA reads. Inductance reaches OpenSTA only through the SDF, as the plan has it.
      - ``test_reading.py::test_detailed_rlc_spef_leaves_loads_on_an_open_branch``; the ``spef_playback_pct`` row covers both forms.
+   * - B2
+     - medium
+     - The 5% or 2 ps of the driver nets read as holding in a run of several nets, but ``dmp_ceff_elmore`` misses ``buf_branch`` at three FF corners.
+     - The README and ``doc/nets.rst`` limit it to a net timed alone.
+     - ``doc/reports/driver_nets.txt``.

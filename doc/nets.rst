@@ -187,7 +187,7 @@ The rules below hold for every OpenSTA run of the project. ``doc/probes/opensta_
    * - The calculator for the detailed RC SPEF is chosen per driver and corner by a rule set on nets of its own, and the rule is written with its run.
      - On this net ``arnoldi`` gave arrivals of 86.99 ps (rise) and 82.99 ps (fall) at a load, against 92.53 and 79.45 ps from ``dmp_ceff_elmore`` and 92.68 and 79.67 ps from ``dmp_ceff_two_pole``. A review probe on a 95 um net at 22 and 45 nm found ``dmp_ceff_elmore`` and ``dmp_ceff_two_pole`` within 5% or 2 ps of transistor-level ngspice at all 64 sink delays, and ``arnoldi`` past it at 6 of 16 (up to +7.1%). The driver-plus-wire bench measured the choice again on nets inside the Liberty's index (Read rule below). ``jiffy-wire write`` and the nets bench check both forms under ``dmp_ceff_elmore``, and then the read that the rule chooses, in a run of its own where it is ``arnoldi``.
    * - A run of more than one net names one calculator, ``dmp_ceff_elmore``, and says so.
-     - ``sta::set_delay_calculator`` takes only the algorithm. In review, a mapped path through ``nand_branch`` (``arnoldi`` by the first rule), ``inv_fork`` (pi Tcl form) and ``inv_branch`` could not be read by the per-net rule: under ``arnoldi`` the Tcl form was ignored (16.18 against 92.53 ps) and ``inv_branch`` missed by 2.26 times the bound. ``read_rule.design_reads`` gives such a run ``dmp_ceff_elmore`` and each net a form valid under it (``tests/test_read_rule.py``).
+     - ``sta::set_delay_calculator`` takes only the algorithm. In review, a mapped path through ``nand_branch`` (``arnoldi`` by the first rule), ``inv_fork`` (pi Tcl form) and ``inv_branch`` could not be read by the per-net rule: under ``arnoldi`` the Tcl form was ignored (16.18 against 92.53 ps) and ``inv_branch`` missed by 2.26 times the bound. ``read_rule.design_reads`` gives such a run ``dmp_ceff_elmore`` and each net a form valid under it (``tests/test_read_rule.py``). Nets that the rule reads under ``arnoldi`` lose its accuracy there (Read rule).
 
 The Tcl form against the detailed SPEF
 --------------------------------------
@@ -360,7 +360,7 @@ The class boundary chooses a form, not an accuracy: on every net of both lists t
 
 The threshold is set per driver and corner on a list of its own, ``tests/cases/driver_nets_rule.json``, by ``jiffy-wire bench driver-nets --full --set-rule``, which runs that list as the full run runs the judged one and writes ``jiffywire/read_rule.toml`` (with the command and commit in its first line) and ``doc/reports/driver_nets_rule.txt``. The judged list never sets it. The rule's list holds 15 nets, five per driver, at 22, 32 and 45 nm: stars and forks, branched trees, an H-tree, tapped lines and a hook, with shares from 0.01 to 0.75 and nets on both sides of 0.15 and of every threshold that it set. Its nets were sized with OpenSTA alone (``doc/probes/driver_nets/shares.py``, which checks the limits under ``dmp_ceff_elmore`` at both slews), and the full run's own limit check, under every calculator, then cut ``inv_narrow``'s trunk from 52 to 46 um, whose sinks slewed 324 ps at ss_0p63v_125c with the 250 ps input against INVx1's 320 ps. For each driver and corner, its wire-dominated nets are taken in order of share. The threshold is the share of one of them such that ``arnoldi`` holds every net from it up within the bound, or there is none. Of those choices the one with the fewest nets past the bound wins, then the one with the least worst error over the bound, and a tie goes to ``dmp_ceff_elmore``. Each threshold is written rounded down to four decimals. ``arnoldi`` is therefore chosen only where the rule's list shows it within the bound there.
 
-OpenSTA keeps one delay calculator per process (``sta::set_delay_calculator`` takes only the algorithm, and a switch within a session reuses the first reduction), so the rule picks one calculator per run. A run of one net takes its own read. A design, a path or a script with more than one net is timed under ``dmp_ceff_elmore`` throughout, with each net's pi Tcl form or detailed RC SPEF (``read_rule.design_reads``), and says so. The rule covers INVx1, BUFx8 and NAND2x2. The side-state cells join its list in their fastest and slowest states when they are characterised, and ``signoff/pending`` says so.
+OpenSTA keeps one delay calculator per process (``sta::set_delay_calculator`` takes only the algorithm, and a switch within a session reuses the first reduction), so the rule picks one calculator per run. A run of one net takes its own read. A design, a path or a script with more than one net is timed under ``dmp_ceff_elmore`` throughout, with each net's pi Tcl form or detailed RC SPEF (``read_rule.design_reads``), and says so. Such a run does not hold 5% or 2 ps on a wire-dominated net that the rule reads under ``arnoldi``. Under ``dmp_ceff_elmore`` ``buf_branch`` misses the bound by 1.05 to 1.14 times at the three FF corners (``doc/reports/driver_nets.txt``), and ``fork`` at 22 nm behind BUFx8_ASAP7_75t_R fails at the TT and FF corners, early in every case. The rule covers INVx1, BUFx8 and NAND2x2. The side-state cells join its list in their fastest and slowest states when they are characterised, and ``signoff/pending`` says so.
 
 Results
 ~~~~~~~

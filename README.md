@@ -173,7 +173,7 @@ Four tools serve the developers. `scripts/moments_scaling.py` times m1 and m2, n
 
 ## Releases
 
-Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay by the paper's Galerkin chain, each d0j held to the ngspice difference at z_j = +1 and -1 and the mean and sigma to a 200-sample ngspice Monte Carlo. Release 3 adds the drivers (six ASAP7 cells with their side-state arcs and power in the project's Liberty, three of them judged at nine corners in CI and all six at tt_0p70v_25c, and all six at nine corners by `jiffy-wire release`), the files for a timing flow, and the driver nets of `tests/cases/driver_nets.json` and `tests/cases/driver_nets_cells.json`, where OpenSTA's delay to each sink with the project's Liberty and the written parasitics is held to transistor-level ngspice within 5% or 2 ps. The SDF writer (`jiffywire/writers/sdf.py`, proved whole in OpenSTA, with a format sample from `python3 scripts/sdf_sample.py` under `doc/samples/`) and the interconnect value with the driver's resistance (`jiffywire/interconnect.py`) are built and tested, but `write` does not write the SDF yet and its accuracy rows are not built. They and whole timed paths are still to come, and `signoff/pending` lists each of them with the driver nets and cells that miss.
+Release 1 holds the nominal chain: Table 1 geometry, the parasitic equations (8) to (13) with equation (10) read from the paper's Table 2, m1 and m2 at every node, and the delay of equation (21). Release 2 adds the statistical delay by the paper's Galerkin chain, each d0j held to the ngspice difference at z_j = +1 and -1 and the mean and sigma to a 200-sample ngspice Monte Carlo. Release 3 adds the drivers (six ASAP7 cells with their side-state arcs and power in the project's Liberty, three of them judged at nine corners in CI and all six at tt_0p70v_25c, and all six at nine corners by `jiffy-wire release`), the files for a timing flow, and the driver nets of `tests/cases/driver_nets.json` and `tests/cases/driver_nets_cells.json`, where OpenSTA's delay to each sink with the project's Liberty and the written parasitics is held to transistor-level ngspice within 5% or 2 ps when the net is timed alone in the read that the read rule chooses; a run of several nets uses `dmp_ceff_elmore`, which misses on some wire-dominated nets (`doc/nets.rst`, Read rule). The SDF writer (`jiffywire/writers/sdf.py`, proved whole in OpenSTA, with a format sample from `python3 scripts/sdf_sample.py` under `doc/samples/`) and the interconnect value with the driver's resistance (`jiffywire/interconnect.py`) are built and tested, but `write` does not write the SDF yet and its accuracy rows are not built. They and whole timed paths are still to come, and `signoff/pending` lists each of them with the driver nets and cells that miss.
 
 ## Tools
 
