@@ -56,6 +56,25 @@ class Tree:
         return [n for n in nx.topological_sort(self.graph) if n != self.root]
 
 
+def root_branches(tree):
+    """One tree for each piece that leaves the root, holding that piece and
+    everything below it, in the order of the root's pieces; a tree with one
+    such piece is returned as it is. Each branch is named TREE_NODE after
+    the first node of its piece."""
+    firsts = list(tree.graph.successors(tree.root))
+    if len(firsts) == 1:
+        return [tree]
+    branches = []
+    for first in firsts:
+        below = {first} | nx.descendants(tree.graph, first)
+        segments = tuple(s for s in tree.segments if s.child in below)
+        graph = tree.graph.subgraph({tree.root} | below).copy()
+        sinks = tuple(s for s in tree.sinks if s in below)
+        branches.append(Tree(f"{tree.name}_{first}", tree.root, tree.technologies, segments,
+                             sinks, graph, tree.source))
+    return branches
+
+
 def _fail(source, record, message):
     raise TreeError(f"{source}: {record}: {message}")
 

@@ -14,6 +14,7 @@ from jiffywire.benches.common import (DELAY_BOUND_PCT, SPICE_SECTIONS, TIME_STEP
 from jiffywire.benches.pending_rows import montecarlo_rows, named_mismatches
 from jiffywire.pending import read_pending
 from jiffywire.spice.decks import step_deck
+from jiffywire.spice.reference import Ladder, Reference
 from jiffywire.spice.runner import run_decks
 from jiffywire.technology import technology
 
@@ -33,6 +34,13 @@ CONFIDENCE = 0.95
 MC_SECTIONS = SPICE_SECTIONS // 4
 MC_TIME_STEPS = TIME_STEPS // 2
 LADDERS = {"stubs": (SPICE_SECTIONS, MC_TIME_STEPS)}
+
+# the reference is settled on the first draws against a finer ladder: each
+# judged mean and sigma over those draws may move by a tenth of its bound
+SETTLE_DRAWS = 10
+SETTLE_SHARE = 0.1
+SETTLE_LADDERS = {"stubs": Ladder(2 * SPICE_SECTIONS, 16000, True)}
+SETTLE_DEFAULT = Ladder(2 * MC_SECTIONS, 2 * MC_TIME_STEPS)
 
 # mean of the equivalent-Elmore class (finding R1), sigma as specified
 MEAN_BOUND_PCT = DELAY_BOUND_PCT
@@ -236,6 +244,100 @@ def simulate(trees, build, z, variation=statistics.Variation(), ladders=None, te
         delays = np.array([[run[node] for run in runs] for node in tree.nodes()])
         blocks.append((tree, tech, delays))
     return blocks, len(decks), fresh
+
+
+def settle_ladder(tree, ladders=None):
+    ladders = SETTLE_LADDERS if ladders is None else ladders
+    return ladders.get(tree.name, SETTLE_DEFAULT)
+
+
+def settle(trees, build, z, variation=statistics.Variation(), technologies=None, ladders=None):
+    """ngspice delays of every node at the first SETTLE_DRAWS draws on the
+    finer ladder of each tree, as (tree, technology, (nodes, draws))."""
+    models = [(tree, technology(node_nm)) for tree in trees for node_nm in tree.technologies
+              if technologies is None or node_nm in technologies]
+    changes = [tuple(float(x) for x in change)
+               for change in relative_changes(z[:SETTLE_DRAWS], variation)]
+    references = [Reference(tree, tech, settle_ladder(tree, ladders), change)
+                  for tree, tech in models for change in changes]
+    decks = [deck for reference in references for deck in reference.decks]
+    values, fresh = run_decks(decks, build)
+    blocks, first = [], 0
+    for index, (tree, tech) in enumerate(models):
+        runs = []
+        for reference in references[index * len(changes):(index + 1) * len(changes)]:
+            count = len(reference.decks)
+            runs.append(reference.delays(values[first:first + count]))
+            first += count
+        blocks.append((tree, tech, np.array([[run[node] for run in runs]
+                                             for node in tree.nodes()])))
+    return blocks, len(decks), fresh
+
+
+@dataclass(frozen=True)
+class Settled:
+    """A judged mean or sigma over the first draws on the bench's ladder and
+    on the finer one, and the move as a share of the figure's bound."""
+
+    label: str
+    name: str
+    bench: float
+    finer: float
+    bound_pct: float
+
+    @property
+    def share(self):
+        return abs(self.bench - self.finer) / (self.bound_pct / 100.0 * abs(self.finer))
+
+    @property
+    def settled(self):
+        return self.share <= SETTLE_SHARE
+
+
+def settled_figures(results, blocks, left_out):
+    """A Settled for every judged mean and sigma. `blocks` hold the finer
+    ladder's delays at the first draws of every node of `results`; a node
+    without them fails."""
+    finer = {}
+    for tree, tech, delays in blocks:
+        if len(delays) != len(tree.nodes()):
+            raise MonteCarloError(f"tree '{tree.name}' at {tech.name}: {len(delays)} rows of "
+                                  f"settle delays for {len(tree.nodes())} nodes")
+        for node, row in zip(tree.nodes(), delays):
+            finer[(tree.name, tech.node_nm, node)] = np.asarray(row, float)
+    found = []
+    for name in FIGURES:
+        for f in judged_figures(results, left_out, name):
+            key = (f.tree, f.node_nm, f.node)
+            if key not in finer:
+                raise MonteCarloError(f"{f.label}: no delays on the finer ladder")
+            draws = len(finer[key])
+            result = next(r for r in results if (r.tree, r.node_nm, r.node) == key)
+            if draws < 2 or len(result.delays) < draws:
+                raise MonteCarloError(f"{f.label}: {draws} settle draws against "
+                                      f"{len(result.delays)} samples")
+            measure = np.mean if name == "mean" else sample_sigma
+            found.append(Settled(f.label, name, float(measure(result.delays[:draws])),
+                                 float(measure(finer[key])), f.bound_pct))
+    return found
+
+
+def settle_values(settled):
+    """The worst share and where it is, and the count of figures past a tenth."""
+    if not settled:
+        raise MonteCarloError("no judged figure was settled")
+    share, worst = report.worst(settled, "share")
+    return ({"reference_settle_share": share,
+             "reference_unsettled": sum(not s.settled for s in settled)},
+            {"reference_settle_share": f"{worst.name} at {worst.label}"})
+
+
+def settle_table(settled):
+    lines = [f"{'tree/node':<24} {'figure':<6} {'bench ps':>9} {'finer ps':>9} {'share':>6}"]
+    for s in settled:
+        lines.append(f"{s.label:<24} {s.name:<6} {s.bench * 1e12:>9.4f} {s.finer * 1e12:>9.4f} "
+                     f"{s.share:>6.3f}{'' if s.settled else ' !'}")
+    return lines
 
 
 def node_samples(blocks, variation=statistics.Variation(), resamples=RESAMPLES):
@@ -462,6 +564,11 @@ def run(cases="tests/cases", build="build", pending="signoff/pending",
     problems, left_out = named_mismatches(everything, read_pending(pending), "montecarlo",
                                           FIGURES)
     values, where = figures(results, sigmas, left_out, problems)
+    finer, finer_decks, finer_fresh = settle(trees, build, z, variation)
+    settled = settled_figures(results, finer, left_out)
+    settle_found, settle_where = settle_values(settled)
+    values.update(settle_found)
+    where.update(settle_where)
     plots = write_plots(results, z, Path(build) / "reports" / "montecarlo")
 
     three_sigma = ", ".join(f"{100 * f:g}%" for f in variation.three_sigma)
@@ -479,6 +586,11 @@ def run(cases="tests/cases", build="build", pending="signoff/pending",
              f"bounds: mean {MEAN_BOUND_PCT:g}% and sigma {SIGMA_BOUND_PCT:g}% of the sample "
              "value, at nodes in the statistical domain; model: d00 and the root sum of squares "
              "of d0j under derivative forms",
+             f"settled: each judged mean and sigma over the first {SETTLE_DRAWS} draws on the "
+             "bench's ladder against a finer one (" + ", ".join(
+                 f"{tree.name} {settle_ladder(tree).describe()}" for tree in trees)
+             + f", each branch of the root in a deck of its own window; {finer_decks} decks, "
+             f"{finer_fresh} run), which may move it by {SETTLE_SHARE:g} of its bound",
              report.wall_time(started), "", STATUS_KEY, ""]
     lines += node_table(results, left_out)
     lines += ["", "worst nodes:"] + [f"  {name}: {label}" for name, label in where.items()]
@@ -495,6 +607,9 @@ def run(cases="tests/cases", build="build", pending="signoff/pending",
               f"{100 * (1 - TAIL):g}% points against the normal model's"] + sink_table(results)
     lines += ["", "error of the linear model d00 + sum d0j zjk against ngspice sample k:"]
     lines += histogram_lines(results, z)
+    lines += ["", f"judged figures over the first {SETTLE_DRAWS} draws on the bench's ladder "
+              "and on the finer one, and the move as a share of the bound (! past "
+              f"{SETTLE_SHARE:g}):"] + settle_table(settled)
     lines += ["", f"{len(outside)} nodes outside the statistical domain, no figure given; "
               "sample mean and sigma:"]
     lines += [f"  {r.label}: {r.sample_mean * 1e12:.3f} ps, {r.sample_sigma * 1e12:.3f} ps"
