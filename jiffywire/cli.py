@@ -219,8 +219,7 @@ def compare_montecarlo(trees, technologies, build):
     results, _ = montecarlo.node_samples(blocks, variation)
 
     three_sigma = ", ".join(f"{100 * f:g}%" for f in variation.three_sigma)
-    ladders = ", ".join(f"{tree.name} {sections} sections and {steps} steps"
-                        for tree in trees for sections, steps in [montecarlo.ladder(tree)])
+    ladders = ", ".join(f"{tree.name} {montecarlo.ladder(tree).describe()}" for tree in trees)
     lines = [f"jiffy-wire compare --montecarlo: {len(results)} nodes, the Monte Carlo bench's "
              f"{len(z)} draws of (zW, zT, zH) with seed {montecarlo.SEED}, 3 sigma "
              f"{three_sigma} of nominal (S held); {decks} step decks ({fresh} run, "

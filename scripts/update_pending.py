@@ -17,8 +17,10 @@ SENSITIVITY_HEADING = ("# sensitivity misses (a Galerkin d0j past its class boun
                        "every written model")
 MONTECARLO_HEADING = ("# Monte Carlo misses (mean or sigma past its bound against 200 ngspice "
                       "samples), left out of every written model")
+UNSETTLED_HEADING = ("# figures whose ngspice reference does not settle against the finer "
+                     "ladder: not judged, left out of every written model")
 HEADINGS = (MISS_HEADING, DOMAIN_HEADING, STATISTICS_HEADING, SENSITIVITY_HEADING,
-            MONTECARLO_HEADING)
+            MONTECARLO_HEADING, UNSETTLED_HEADING)
 
 
 def main():
@@ -44,7 +46,9 @@ def main():
     domain = [line for line in suggested if line.startswith("nodes:domain:")]
     spread = [line for line in suggested if line.startswith("statistics:domain:")]
     sensitivity = [line for line in suggested if line.startswith("sensitivity:")]
-    montecarlo = [line for line in suggested if line.startswith("montecarlo:")]
+    montecarlo = [line for line in suggested if line.startswith("montecarlo:miss-")]
+    unsettled = [line for line in suggested
+                 if line.startswith(("nodes:unsettled:", "montecarlo:unsettled-"))]
 
     kept = [line for line in lines if not line.startswith(("nodes:", "statistics:",
                                                            "sensitivity:", "montecarlo:"))]
@@ -53,10 +57,11 @@ def main():
     kept[kept.index(STATISTICS_HEADING) + 1:kept.index(STATISTICS_HEADING) + 1] = spread
     kept[kept.index(SENSITIVITY_HEADING) + 1:kept.index(SENSITIVITY_HEADING) + 1] = sensitivity
     kept[kept.index(MONTECARLO_HEADING) + 1:kept.index(MONTECARLO_HEADING) + 1] = montecarlo
+    kept[kept.index(UNSETTLED_HEADING) + 1:kept.index(UNSETTLED_HEADING) + 1] = unsettled
     PENDING.write_text("\n".join(kept) + "\n")
     print(f"{PENDING}: {len(misses)} misses, {len(domain)} nodes outside the domain, "
           f"{len(spread)} outside the statistical domain, {len(sensitivity)} sensitivity "
-          f"misses and {len(montecarlo)} Monte Carlo misses")
+          f"misses, {len(montecarlo)} Monte Carlo misses and {len(unsettled)} unsettled figures")
 
 
 if __name__ == "__main__":

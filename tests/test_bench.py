@@ -9,12 +9,12 @@ from jiffywire.statistics import NodeStatistics
 
 
 def node(name, delay_ps, spice_ps, m1=-1e-10, m1_spice=-1e-10, m2=4e-21, m2_spice=4e-21,
-         tree="line", node_nm=22, coarse_ps=None):
+         tree="line", node_nm=22, finer_ps=None):
     delay = None if delay_ps is None else delay_ps * 1e-12
     return NodeResult(tree=tree, node_nm=node_nm, node=name, m1=m1, m2=m2, inductive=0.0,
                       b2=(m1 * m1 - m2), zeta=None if delay is None else 1.2, delay=delay,
                       m1_spice=m1_spice, m2_spice=m2_spice, delay_spice=spice_ps * 1e-12,
-                      delay_spice_coarse=(coarse_ps or spice_ps) * 1e-12)
+                      delay_spice_finer=(finer_ps or spice_ps) * 1e-12)
 
 
 def test_worst_either_order():

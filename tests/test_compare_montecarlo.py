@@ -134,8 +134,10 @@ def test_stubs_keep_the_bench_ladder(tmp_path, capsys, monkeypatch):
     tree.write_text(FORK.read_text().replace('"fork"', '"stubs"'))
     assert main(["--build", str(tmp_path / "build"), "compare", str(tree), "--montecarlo",
                  "--technology", "22"]) == 0
-    assert ": stubs 64 sections and 1000 steps" in capsys.readouterr().out
-    assert all(d.name.endswith("_64_1000") for d in seen)
+    assert ": stubs 64 and 128 sections extrapolated, 8000 steps" in capsys.readouterr().out
+    assert len(seen) == 400
+    assert all(d.name.endswith("_64_8000") for d in seen[::2])
+    assert all(d.name.endswith("_128_8000") for d in seen[1::2])
 
 
 def test_technology_narrows_the_runs(tmp_path, capsys, monkeypatch):

@@ -11,6 +11,7 @@ from jiffywire.benches.montecarlo import (MonteCarloError, NodeSamples, bootstra
                                           text_histogram, write_plots)
 from jiffywire.benches.pending_rows import montecarlo_rows, named_mismatches
 from jiffywire.pending import PendingError, Row
+from jiffywire.spice.reference import extrapolate
 from jiffywire.spice.runner import SpiceError
 from jiffywire import statistics
 from jiffywire.statistics import Variation
@@ -412,18 +413,24 @@ def test_simulate_ladders_and_draw_order(monkeypatch):
     z = draws(3)
     blocks, count, fresh = simulate([small_tree("stubs", [22]), small_tree("two", [22, 45])],
                                     "unused", z)
-    assert (count, fresh, len(seen)) == (9, 9, 9)
-    assert all(deck.name.endswith("_64_1000") for deck in seen[:3])
-    assert all(deck.name.endswith("_16_1000") for deck in seen[3:])
+    # the stubs run each draw at 64 and 128 sections, the other trees once
+    assert (count, fresh, len(seen)) == (12, 12, 12)
+    assert all(deck.name.endswith("_64_8000") for deck in seen[:6:2])
+    assert all(deck.name.endswith("_128_8000") for deck in seen[1:6:2])
+    assert all(deck.name.endswith("_16_1000") for deck in seen[6:])
     assert [(tree.name, tech.node_nm) for tree, tech, _ in blocks] == [
         ("stubs", 22), ("two", 22), ("two", 45)]
 
     changes = relative_changes(z, Variation())
-    for block in range(3):
-        for k, change in enumerate(changes):
-            shift = "".join(f"_{name}{value:+g}" for name, value in zip("wth", change))
-            assert shift in seen[3 * block + k].name
-    assert np.allclose(blocks[1][2], np.array([[4, 5, 6], [8, 10, 12]]) * 1e-12, rtol=1e-12,
+    for k, change in enumerate(changes):
+        shift = "".join(f"_{name}{value:+g}" for name, value in zip("wth", change))
+        assert shift in seen[2 * k].name and shift in seen[2 * k + 1].name
+        for block in (1, 2):
+            assert shift in seen[6 + 3 * (block - 1) + k].name
+    # the stubs' delays are the limit of each pair: runs 1 and 2, 3 and 4, 5 and 6
+    assert np.allclose(blocks[0][2][0], [extrapolate(k * 1e-12, (k + 1) * 1e-12)
+                                         for k in (1, 3, 5)], rtol=1e-12, atol=0)
+    assert np.allclose(blocks[1][2], np.array([[7, 8, 9], [14, 16, 18]]) * 1e-12, rtol=1e-12,
                        atol=0)
     assert blocks[2][2].shape == (2, 3)
 

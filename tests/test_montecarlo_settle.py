@@ -114,3 +114,30 @@ def test_settle_runs_the_finer_ladder_on_the_first_draws(monkeypatch):
     assert blocks[0][2].shape == (2, montecarlo.SETTLE_DRAWS)
     ladder = montecarlo.settle_ladder(tree())
     assert all(d.name.endswith(f"_{ladder.sections}_{ladder.time_steps}") for d in seen)
+
+
+# rows of signoff/pending for figures whose reference does not settle
+
+from jiffywire.benches.pending_rows import named_mismatches, unsettled_rows  # noqa: E402
+from jiffywire.pending import Row  # noqa: E402
+
+
+def test_unsettled_rows_are_suggested_just_past_a_tenth():
+    settled = [Settled("line/22nm/a", "sigma", 10.16e-12, 10e-12, 15.0, ("line", 22, "a", "sigma")),
+               Settled("line/22nm/b", "sigma", 10.14e-12, 10e-12, 15.0, ("line", 22, "b", "sigma"))]
+    rows = unsettled_rows(settled, montecarlo.SETTLE_SHARE)
+    assert rows == ["montecarlo:unsettled-sigma:line/22nm/a  the sample sigma of the first draws "
+                    "moves from 10.1600 ps on the bench's ladder to 10.0000 ps on the finer one, "
+                    "0.107 of its bound; the reference does not settle here within the bench's "
+                    "budget, so the figure is not judged and is left out"]
+
+
+def test_unsettled_rows_are_left_to_their_own_check_and_unknown_kinds_are_problems():
+    rows = [Row("montecarlo:unsettled-sigma:line/22nm/a", "0.107 of its bound", 1),
+            Row("montecarlo:unknown-sigma:line/22nm/a", "x", 2)]
+    problems, listed = named_mismatches([], rows, "montecarlo", ("mean", "sigma"),
+                                        ("miss", "unsettled"))
+    assert problems == ["montecarlo:unknown-sigma:line/22nm/a is no montecarlo miss row"]
+    assert listed == set()
+    problems, _ = named_mismatches([], rows[:1], "montecarlo", ("mean", "sigma"))
+    assert problems == ["montecarlo:unsettled-sigma:line/22nm/a is no montecarlo miss row"]

@@ -2,16 +2,22 @@ from pathlib import Path
 
 from jiffywire.delay import tree_delays
 from jiffywire.moments import tree_moments
+from jiffywire.spice.reference import Ladder
 from jiffywire.spice.runner import SpiceError
 from jiffywire.technology import technology
 from jiffywire.tree import load_tree
 
 BUNDLED_TREES = ("line", "short_line", "stubs", "balanced", "unbalanced")
 
-# ngspice ladders: n pi sections per piece for the step reference, whose
-# error the nominal bench measures against 2n
+# ngspice ladders: n pi sections per piece for the step reference, settled
+# against the ladder of 2n sections and twice the steps
 SPICE_SECTIONS = 64
 TIME_STEPS = 2000
+
+# the stubs' ends switch on a wave front: 64 and 128 sections extrapolated,
+# with 8000 steps of each stub's own window, set on lone stubs that no row
+# judges (doc/model.rst, The ngspice reference)
+STUB_LADDER = Ladder(SPICE_SECTIONS, 8000, True)
 
 # class bound of the equivalent-Elmore figures (findings R1 and D2): 7.5%
 # where 7.5% of the ngspice figure is at least 2 ps, and 2 ps below that

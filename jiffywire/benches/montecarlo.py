@@ -9,11 +9,11 @@ from scipy import stats
 
 from jiffywire import statistics
 from jiffywire.benches import report
-from jiffywire.benches.common import (DELAY_BOUND_PCT, SPICE_SECTIONS, TIME_STEPS, WITHIN_PCT,
-                                      bundled_trees, error_pct, node_delays)
-from jiffywire.benches.pending_rows import montecarlo_rows, named_mismatches
-from jiffywire.pending import read_pending
-from jiffywire.spice.decks import step_deck
+from jiffywire.benches.common import (DELAY_BOUND_PCT, SPICE_SECTIONS, STUB_LADDER, TIME_STEPS,
+                                      WITHIN_PCT, bundled_trees, error_pct)
+from jiffywire.benches.pending_rows import (listed_unsettled, montecarlo_rows, named_mismatches,
+                                            unsettled_rows)
+from jiffywire.pending import node_rows, read_pending
 from jiffywire.spice.reference import Ladder, Reference
 from jiffywire.spice.runner import run_decks
 from jiffywire.technology import technology
@@ -27,20 +27,17 @@ RESAMPLES = 2000
 BOOTSTRAP_SEED = 20110119
 CONFIDENCE = 0.95
 
-# ladders of the samples, (pi sections per piece, steps of the window): half
-# the sensitivity bench's steps everywhere, its sections on stubs, whose
-# ringing ends need them, and a quarter of them elsewhere; the pair study in
-# doc/reports/montecarlo_pair.txt measures what each costs in mean and sigma
-MC_SECTIONS = SPICE_SECTIONS // 4
-MC_TIME_STEPS = TIME_STEPS // 2
-LADDERS = {"stubs": (SPICE_SECTIONS, MC_TIME_STEPS)}
+# ladders of the samples: a quarter of the nominal bench's sections and half
+# its steps on the RC-dominated trees, whose settle shows that they suffice,
+# and the nominal bench's own ladder on the stubs
+LADDERS = {"stubs": STUB_LADDER}
+DEFAULT_LADDER = Ladder(SPICE_SECTIONS // 4, TIME_STEPS // 2)
 
-# the reference is settled on the first draws against a finer ladder: each
-# judged mean and sigma over those draws may move by a tenth of its bound
+# the reference is settled on the first draws against the ladder of twice
+# the sections and steps: each judged mean and sigma over those draws may
+# move by a tenth of its bound
 SETTLE_DRAWS = 10
 SETTLE_SHARE = 0.1
-SETTLE_LADDERS = {"stubs": Ladder(2 * SPICE_SECTIONS, 16000, True)}
-SETTLE_DEFAULT = Ladder(2 * MC_SECTIONS, 2 * MC_TIME_STEPS)
 
 # mean of the equivalent-Elmore class (finding R1), sigma as specified
 MEAN_BOUND_PCT = DELAY_BOUND_PCT
@@ -220,9 +217,9 @@ class Figure:
 
 
 def ladder(tree, ladders=None):
-    """(sections, steps) of the sample ladder of a tree."""
+    """The Ladder of the samples of a tree."""
     ladders = LADDERS if ladders is None else ladders
-    return ladders.get(tree.name, (MC_SECTIONS, MC_TIME_STEPS))
+    return ladders.get(tree.name, DEFAULT_LADDER)
 
 
 def simulate(trees, build, z, variation=statistics.Variation(), ladders=None, technologies=None):
@@ -231,34 +228,15 @@ def simulate(trees, build, z, variation=statistics.Variation(), ladders=None, te
     at those given."""
     models = [(tree, technology(node_nm)) for tree in trees for node_nm in tree.technologies
               if technologies is None or node_nm in technologies]
-    changes = [tuple(float(x) for x in change) for change in relative_changes(z, variation)]
-    decks = [step_deck(tree, tech, *ladder(tree, ladders), change)
-             for tree, tech in models for change in changes]
-    values, fresh = run_decks(decks, build)
-
-    blocks = []
-    for index, (tree, tech) in enumerate(models):
-        first = index * len(changes)
-        runs = [node_delays(values[first + k], decks[first + k], tree)
-                for k in range(len(changes))]
-        delays = np.array([[run[node] for run in runs] for node in tree.nodes()])
-        blocks.append((tree, tech, delays))
-    return blocks, len(decks), fresh
+    return _reference_blocks(models, build, relative_changes(z, variation),
+                             lambda tree: ladder(tree, ladders))
 
 
-def settle_ladder(tree, ladders=None):
-    ladders = SETTLE_LADDERS if ladders is None else ladders
-    return ladders.get(tree.name, SETTLE_DEFAULT)
-
-
-def settle(trees, build, z, variation=statistics.Variation(), technologies=None, ladders=None):
-    """ngspice delays of every node at the first SETTLE_DRAWS draws on the
-    finer ladder of each tree, as (tree, technology, (nodes, draws))."""
-    models = [(tree, technology(node_nm)) for tree in trees for node_nm in tree.technologies
-              if technologies is None or node_nm in technologies]
-    changes = [tuple(float(x) for x in change)
-               for change in relative_changes(z[:SETTLE_DRAWS], variation)]
-    references = [Reference(tree, tech, settle_ladder(tree, ladders), change)
+def _reference_blocks(models, build, changes, ladder_of):
+    """Every node's delay at every change, one (nodes, changes) array per
+    tree and technology, and the count of decks and of those run."""
+    changes = [tuple(float(x) for x in change) for change in changes]
+    references = [Reference(tree, tech, ladder_of(tree), change)
                   for tree, tech in models for change in changes]
     decks = [deck for reference in references for deck in reference.decks]
     values, fresh = run_decks(decks, build)
@@ -274,6 +252,19 @@ def settle(trees, build, z, variation=statistics.Variation(), technologies=None,
     return blocks, len(decks), fresh
 
 
+def settle_ladder(tree, ladders=None):
+    return ladder(tree, ladders).finer()
+
+
+def settle(trees, build, z, variation=statistics.Variation(), technologies=None, ladders=None):
+    """ngspice delays of every node at the first SETTLE_DRAWS draws on the
+    finer ladder of each tree, as (tree, technology, (nodes, draws))."""
+    models = [(tree, technology(node_nm)) for tree in trees for node_nm in tree.technologies
+              if technologies is None or node_nm in technologies]
+    return _reference_blocks(models, build, relative_changes(z[:SETTLE_DRAWS], variation),
+                             lambda tree: settle_ladder(tree, ladders))
+
+
 @dataclass(frozen=True)
 class Settled:
     """A judged mean or sigma over the first draws on the bench's ladder and
@@ -284,6 +275,7 @@ class Settled:
     bench: float
     finer: float
     bound_pct: float
+    key: tuple = ()
 
     @property
     def share(self):
@@ -318,7 +310,7 @@ def settled_figures(results, blocks, left_out):
                                       f"{len(result.delays)} samples")
             measure = np.mean if name == "mean" else sample_sigma
             found.append(Settled(f.label, name, float(measure(result.delays[:draws])),
-                                 float(measure(finer[key])), f.bound_pct))
+                                 float(measure(finer[key])), f.bound_pct, f.key))
     return found
 
 
@@ -421,8 +413,8 @@ def figures(results, sigmas, left_out, problems):
 
 
 STATUS_KEY = ("status: in (judged, within its bound), miss (judged, past its bound), "
-              "left (a listed miss, left out of the models), out (outside the statistical "
-              "domain, no figure)")
+              "left (a listed miss or unsettled reference, left out of the models), out "
+              "(outside the statistical domain, no figure)")
 
 
 def _status(figure, left_out):
@@ -561,25 +553,31 @@ def run(cases="tests/cases", build="build", pending="signoff/pending",
     blocks, decks, fresh = simulate(trees, build, z, variation)
     results, sigmas = node_samples(blocks, variation)
     everything = [r.figure(name) for r in results for name in FIGURES]
-    problems, left_out = named_mismatches(everything, read_pending(pending), "montecarlo",
-                                          FIGURES)
-    values, where = figures(results, sigmas, left_out, problems)
+    missed = {f.key for f in everything if f.in_domain and not f.passes}
+    rows = read_pending(pending)
+    problems, left_out = named_mismatches(everything, rows, "montecarlo", FIGURES,
+                                          ("miss", "unsettled"))
     finer, finer_decks, finer_fresh = settle(trees, build, z, variation)
     settled = settled_figures(results, finer, left_out)
-    settle_found, settle_where = settle_values(settled)
+    unsettled = {(*key, name): row for name in FIGURES
+                 for key, row in node_rows(rows, "montecarlo", f"unsettled-{name}").items()}
+    problems += listed_unsettled({s.key: s.share for s in settled}, unsettled, SETTLE_SHARE)
+    left_out |= set(unsettled)
+    values, where = figures(results, sigmas, left_out, problems)
+    settle_found, settle_where = settle_values([s for s in settled if s.key not in unsettled])
     values.update(settle_found)
     where.update(settle_where)
     plots = write_plots(results, z, Path(build) / "reports" / "montecarlo")
 
     three_sigma = ", ".join(f"{100 * f:g}%" for f in variation.three_sigma)
-    ladders = ", ".join(f"{tree.name} {sections} sections and {steps} steps"
-                        for tree in trees for sections, steps in [ladder(tree)])
+    ladders = ", ".join(f"{tree.name} {ladder(tree).describe()}" for tree in trees)
     outside = [r for r in results if not r.in_domain]
     lines = [f"generated by jiffy-wire bench montecarlo at commit {report.commit()}",
              f"Monte Carlo bench: {len(z)} draws of (zW, zT, zH) with seed {SEED}, 3 sigma "
              f"{three_sigma} of nominal (S held), one set for every tree and technology; "
              f"{decks} step decks ({fresh} run, {decks - fresh} from the cache)",
-             f"ladders (pi sections per piece, steps of the window at the most): {ladders}",
+             f"ladders (pi sections per piece, steps of the window at the most, each branch of the "
+             f"root in a deck of its own window): {ladders}",
              f"bootstrap: {RESAMPLES} resamples with seed {BOOTSTRAP_SEED}, "
              f"{100 * CONFIDENCE:g}% percentile intervals of the sample mean and sigma "
              "(! marks a model outside its interval)",
@@ -617,6 +615,8 @@ def run(cases="tests/cases", build="build", pending="signoff/pending",
     lines += ["", f"plots: {len(plots)} PNG files in {Path(build) / 'reports' / 'montecarlo'}"]
     lines += ["", "pending list problems:"] + [f"  {p}" for p in problems or ["none"]]
 
-    report.write(build, "montecarlo", lines, montecarlo_rows(everything), log)
+    report.write(build, "montecarlo", lines,
+                 montecarlo_rows(everything)
+                 + unsettled_rows([s for s in settled if s.key not in missed], SETTLE_SHARE), log)
     report.print_figures(values, out)
     return values

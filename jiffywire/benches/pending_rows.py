@@ -55,7 +55,28 @@ def listed_misses(results, listed, domain, figure):
     return problems
 
 
-def pending_mismatches(results, rows, prefix="nodes"):
+_QUOTED_SHARE = re.compile(r"(\d+\.\d+) of its bound")
+
+
+def listed_unsettled(shares, listed, limit):
+    """Problems of the rows that list figures whose ngspice reference does
+    not settle: a row that names no judged figure, one whose figure settles
+    within `limit` of its bound, and a quoted share that is not the measured
+    one. `shares` maps each judged figure's key to its settle share."""
+    problems = []
+    for key, row in listed.items():
+        share = shares.get(key)
+        if share is None:
+            problems.append(f"{row.key} names no judged figure of the bench")
+        elif share <= limit:
+            problems.append(f"{row.key} is listed as unsettled but settles ({share:.3f} of its "
+                            "bound)")
+        else:
+            problems += _quoted(row, _QUOTED_SHARE, share, 0.002, "share", ".3f")
+    return problems
+
+
+def pending_mismatches(results, rows, prefix="nodes", settle_limit=None):
     """Every way in which signoff/pending and the measured nodes disagree,
     including a row whose quoted figure is no longer the measured one."""
     missed = node_rows(rows, prefix, "miss")
@@ -69,7 +90,14 @@ def pending_mismatches(results, rows, prefix="nodes"):
     problems = listed_outside(results, node_rows(rows, prefix, "domain"), f"{prefix}:domain",
                               "the domain", quoted_delay)
     problems += listed_misses(by_key, missed, "the domain", "delay_error_pct")
-    return problems, set(missed)
+    left_out = set(missed)
+    if settle_limit is not None:
+        unsettled = node_rows(rows, prefix, "unsettled")
+        shares = {key: r.settle_share for key, r in by_key.items()
+                  if r.in_domain and key not in missed}
+        problems += listed_unsettled(shares, unsettled, settle_limit)
+        left_out |= set(unsettled)
+    return problems, left_out
 
 
 _QUOTED_B2 = re.compile(r"b2 = m1\^2 - m2 = (\S+) s\^2")
@@ -120,6 +148,14 @@ def sensitivity_mismatches(results, rows, prefix="sensitivity"):
                             [f"d{variable}" for variable in statistics.VARIABLES])
 
 
+def unsettled_rows(settled, limit, prefix="montecarlo"):
+    return [f"{prefix}:unsettled-{s.name}:{s.label}  the sample {s.name} of the first draws "
+            f"moves from {s.bench * 1e12:.4f} ps on the bench's ladder to {s.finer * 1e12:.4f} ps "
+            f"on the finer one, {s.share:.3f} of its bound; the reference does not settle here "
+            "within the bench's budget, so the figure is not judged and is left out"
+            for s in settled if s.share > limit]
+
+
 def montecarlo_rows(figures, prefix="montecarlo"):
     return [f"{prefix}:miss-{f.name}:{f.label}  {f.error_pct:+.2f}%, model {f.name} "
             f"{f.model * 1e12:.3f} ps against the sample {f.name} {f.sample * 1e12:.3f} ps "
@@ -128,11 +164,12 @@ def montecarlo_rows(figures, prefix="montecarlo"):
             for f in figures if f.in_domain and not f.passes]
 
 
-def named_mismatches(results, rows, prefix, names):
+def named_mismatches(results, rows, prefix, names, kinds=("miss",)):
     """Rows PREFIX:miss-NAME:TREE/NNnm/NODE against results keyed by
-    (tree, nm, node, name): the problems and the keys listed."""
+    (tree, nm, node, name): the problems and the keys listed. Rows of the
+    other `kinds` are left to their own checks."""
     by_key = {(r.tree, r.node_nm, r.node, r.name): r for r in results}
-    known = {f"{prefix}:miss-{name}" for name in names}
+    known = {f"{prefix}:{kind}-{name}" for kind in kinds for name in names}
     problems = [f"{row.key} is no {prefix} miss row" for row in rows
                 if row.key.startswith(f"{prefix}:") and row.key.rsplit(":", 1)[0] not in known]
     listed = {(*key, name): row for name in names

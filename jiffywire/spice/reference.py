@@ -14,6 +14,7 @@ reference is the limit of that sequence, (2^(2/3) d_2n - d_n) / (2^(2/3)
 - 1). Where the node does not switch on a front the pair agrees and the
 extrapolation moves the delay by no more than their difference."""
 from dataclasses import dataclass
+from functools import cached_property
 
 from jiffywire.spice.decks import step_deck
 from jiffywire.spice.runner import SpiceError
@@ -63,7 +64,7 @@ class Reference:
     ladder: Ladder
     shift: tuple = (0.0, 0.0, 0.0)
 
-    @property
+    @cached_property
     def decks(self):
         counts = ((self.ladder.sections, 2 * self.ladder.sections) if self.ladder.extrapolated
                   else (self.ladder.sections,))

@@ -11,6 +11,7 @@ import numpy as np
 from jiffywire import statistics
 from jiffywire.benches import montecarlo, nominal
 from jiffywire.spice.decks import step_deck
+from jiffywire.spice.reference import Ladder
 from jiffywire.technology import technology
 from jiffywire.tree import load_tree
 
@@ -46,7 +47,7 @@ def main():
               "(error of the model in %)")
         for sections, steps in LADDERS:
             blocks, _, _ = montecarlo.simulate([tree], args.build, z,
-                                               ladders={tree.name: (sections, steps)},
+                                               ladders={tree.name: Ladder(sections, steps)},
                                                technologies={NODE_NM})
             delays = blocks[0][2]
             cells = []

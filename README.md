@@ -169,7 +169,7 @@ runs every net at both slews, an L = 0 run of each deck, and OpenSTA with every 
 
 which runs every net of `tests/cases/driver_nets_rule.json` in the same way, sets the threshold from which `arnoldi` reads a wire-dominated net for each driver and corner, and rewrites `jiffywire/read_rule.toml` and `doc/reports/driver_nets_rule.txt` (about 1.5 minutes on 8 cores). `jiffy-wire driver-nets check --rule` reads that list. Wire resistivity stays at the paper's values at every temperature.
 
-Four tools serve the developers. `scripts/moments_scaling.py` times m1 and m2, nominal and as linear forms, on a 1 mm line of 10^4 to 10^6 sections, to show that the cost is linear. `python3 -m jiffywire.domain_sweep` sweeps the bundled trees across the edge of the statistical domain and rewrites `doc/reports/statistical_domain.txt`, from which the domain's factor k is set (about 4 minutes). `scripts/sensitivity_pair.py` reruns the sensitivity decks at twice the sections and half the time step and prints how far each ngspice difference moves (about 1 minute on 8 cores). `scripts/montecarlo_pair.py` runs the first 20 Monte Carlo draws on the bench's ladders and on 128 sections and 4000 steps and prints how far each sample mean and sigma moves (`doc/reports/montecarlo_pair.txt`). `scripts/update_pending.py` rewrites the node, sensitivity and Monte Carlo rows of `signoff/pending` from the last nominal, sensitivity and Monte Carlo benches, whose `pending_list`, `sensitivity_pending` and `montecarlo_pending` rows fail until the list and the measurement agree.
+Four tools serve the developers. `scripts/moments_scaling.py` times m1 and m2, nominal and as linear forms, on a 1 mm line of 10^4 to 10^6 sections, to show that the cost is linear. `python3 -m jiffywire.domain_sweep` sweeps the bundled trees across the edge of the statistical domain and rewrites `doc/reports/statistical_domain.txt`, from which the domain's factor k is set (about 4 minutes). `scripts/sensitivity_pair.py` reruns the sensitivity decks at twice the sections and half the time step and prints how far each ngspice difference moves (about 1 minute on 8 cores). `scripts/update_pending.py` rewrites the node, sensitivity and Monte Carlo rows of `signoff/pending` from the last nominal, sensitivity and Monte Carlo benches, whose `pending_list`, `sensitivity_pending` and `montecarlo_pending` rows fail until the list and the measurement agree.
 
 ## Releases
 
