@@ -146,7 +146,7 @@ After Release 1 the plan was read again by one reviewer with only the requiremen
      - high
      - With projected linear forms, the Galerkin chain at the 22 nm, 1 mm line end gives dW, dT = -100.2, -37.1 ps against -92.3, -32.6 ps for the exact distributed RC line (+8.6%, +13.7%), so no row holds the published d0j to ngspice. A row on the model's own difference passes at 5.1% and would pass a flipped d0W. Derivative forms give sigma 101.9 ps against 101.4 ps exact, projected forms 106.9 ps, which reverses R12.
      - Derivative linear forms, as the paper prints them. Each Galerkin d0j is compared with the ngspice difference at z_j = +1 and -1. The algebra is held to the same Galerkin equations solved numerically. Projection is reported and gates nothing.
-     - The chain with derivative forms and the numerical solver are built, with projection printed beside them by ``jiffy-wire run`` (``test_galerkin.py::test_closed_forms_agree_with_the_solver``, ``test_statistics.py::test_line_end_against_a_hand_calculation``). The sensitivity bench (``jiffy-wire bench sensitivity``) covers the finding: the rows ``dW_pct``, ``dW_ps``, ``dT_pct``, ``dT_ps`` and ``dH_ps`` hold every Galerkin d0j to the ngspice difference. At commit e804724 the 22 nm line end gave dW, dT = -95.68, -33.95 ps against -92.29, -32.60 ps from ngspice, and the worst nodes were 3.68%, 4.14% and 0.33 ps. The two dW sign faults (``w_form_sign``, ``d0w_sign``) fail both dW rows and leave the mean and sigma unchanged. The Monte Carlo bench prints the mean and sigma of both forms against 200 ngspice samples. On the projected forms the worst sigma error over the judged nodes is 18.1% against 12.3% on the derivative forms (commit fab8db5).
+     - The chain with derivative forms and the numerical solver are built, with projection printed beside them by ``jiffy-wire run`` (``test_galerkin.py::test_closed_forms_agree_with_the_solver``, ``test_statistics.py::test_line_end_against_a_hand_calculation``). The sensitivity bench (``jiffy-wire bench sensitivity``) covers the finding: the rows ``dW_pct``, ``dW_ps``, ``dT_pct``, ``dT_ps`` and ``dH_ps`` hold every Galerkin d0j to the ngspice difference. At commit e804724 the 22 nm line end gave dW, dT = -95.68, -33.95 ps against -92.29, -32.60 ps from ngspice, and the worst nodes were 3.68%, 4.14% and 0.33 ps. The two dW sign faults (``w_form_sign``, ``d0w_sign``) fail both dW rows and leave the mean and sigma unchanged. The Monte Carlo bench prints the mean and sigma of both forms against 200 ngspice samples. On the projected forms the worst sigma error over the judged nodes is 15.4% against 9.9% on the derivative forms (commit cc851a9).
    * - D3
      - high
      - OpenSTA takes the first value of an SDF triple for min and the last for max and never reads the middle one. A (mean - 3 sigma : mean : mean + 3 sigma) triple against a transistor run at nominal geometry fails 5% once the wire is more than about 17% of the path.
@@ -391,3 +391,8 @@ Found while building
      - The 5% or 2 ps of the driver nets read as holding in a run of several nets, but ``dmp_ceff_elmore`` misses ``buf_branch`` at three FF corners.
      - The README and ``doc/nets.rst`` limit it to a net timed alone.
      - ``doc/reports/driver_nets.txt``.
+   * - B3
+     - high
+     - At stub ends the ladder's crossing converges as n^(-2/3) and the whole tree's step missed short fronts; ``stubs/45nm/e100``'s mean passed while 9.72% off.
+     - Per-branch windows, the limit of 64 and 128 sections, settle rows.
+     - ``nominal_reference_settle``, ``montecarlo_reference_settle``.

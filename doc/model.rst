@@ -1,7 +1,7 @@
 The wire model
 ==============
 
-jiffy-wire follows "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 builds the nominal chain of that paper: the global-wire geometry of its Table 1, the parasitic equations (8) to (13), the moments of equation (16) at every node of a tree, and the equivalent-Elmore delay of equations (21) to (23). Release 2 adds the statistical delay of its sections 3 and 4, equations (14) to (35). The paper leaves some quantities open and has slips in others, so each reading below is derived again and named with the test that covers it. Figures of the nominal chain come from ``jiffy-wire bench nominal`` and ``jiffy-wire bench table2`` at commit caf6cd5, whose tables are committed as ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``. The section on the statistical delay names its own runs.
+jiffy-wire follows "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 builds the nominal chain of that paper: the global-wire geometry of its Table 1, the parasitic equations (8) to (13), the moments of equation (16) at every node of a tree, and the equivalent-Elmore delay of equations (21) to (23). Release 2 adds the statistical delay of its sections 3 and 4, equations (14) to (35). The paper leaves some quantities open and has slips in others, so each reading below is derived again and named with the test that covers it. Figures of the nominal chain come from ``jiffy-wire bench nominal`` at commit cc851a9 and ``jiffy-wire bench table2`` at commit caf6cd5, whose tables are committed as ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``. The section on the statistical delay names its own runs.
 
 Geometry and parasitics
 -----------------------
@@ -102,12 +102,18 @@ The decks in ``jiffywire/spice/templates`` carry the geometry as ``.param`` line
      - Reading
    * - step delay
      - ``step.sp``: a 1 fs ramp at the root, Gear integration, reltol 1e-4
-     - first 50% crossing at each node, from 64 sections per piece with the time step at most 1/2000 of the window and from 128 with 1/4000, with the finer run reported
+     - first 50% crossing at each node. Each branch of the root runs in a deck of its own, with the time step at most a given share of its own window. The RC-dominated trees run 64 sections per piece at 1/2000. The stubs run 64 and 128 sections at 1/8000, and the reference is the limit extrapolated from the pair (below). Every reference is settled against the ladder of twice the sections and steps
    * - m1 and m2
      - ``moments.sp``: AC points on twelve octaves, printed with 15 digits
      - m1 = Im(H)/omega, m2 = (1 - Re(H))/omega^2, extrapolated to zero frequency from the pair (omega, 2 omega) at which omega abs(m1) is nearest 2e-3
 
-The trapezoidal rule left numerical ringing on the inductive nodes, where the 64 and 128 section runs differed by up to 40%. Gear integration brought the in-domain nodes of ``line`` and ``short_line`` together to 0.01%. The finer run also halves the largest time step, so the pair shows both errors. At ringing nodes outside the domain the two runs still differ by up to 1.7% (the 40 um tap of ``short_line`` at 32 nm), and at stub ends by up to 0.68%, which the bench prints as ``spice_pair_pct``. A run with a tenth of the time step moved the 150 and 200 um stub ends at 45 nm by 0.071 and 0.078 ps (1.5% and 0.9%) and every other stub end by less than 0.02 ps (``python3 doc/probes/time_step/tenth_step.py`` at caf6cd5), so the reference there is good to about 0.1 ps. The figure gates nothing yet, and ``signoff/pending`` says so. A single AC pair for the whole tree lost the m2 of 20 um stubs in the solver's rounding (16% of m1^2), which is why each node takes its own octave.
+The trapezoidal rule left numerical ringing on the inductive nodes, where the 64 and 128 section runs differed by up to 40%, and Gear integration removed it. A single AC pair for the whole tree lost the m2 of 20 um stubs in the solver's rounding (16% of m1^2), which is why each node takes its own octave.
+
+A stub end whose wave front reaches it at more than half the step switches on the front, and on the distributed line its 50% delay is the time of flight l sqrt(LC). A pi ladder spreads the front over about n^(1/3) sections, so its crossing falls towards the time of flight only as n^(-2/3). A lone 100 um stub at 45 nm gives 3.018, 2.994, 2.979, 2.969 and 2.963 ps at 64, 128, 256, 512 and 1024 sections with 32000 steps of its window, against a flight of 2.951 ps (``python3 doc/probes/stub_reference/lone_stubs.py --nm 45 --lengths 100 --sections 64 128 256 512 1024 --steps 32000`` at cc851a9), so a pair of n and 2n understates the ladder's error by 1.7 times. The time step must also resolve the front. The ideal step holds the root, so the branches that leave it do not load one another, and each runs alone in its own window. Each stub therefore takes its step from its own window, not from the window of the tree's slowest stub.
+
+The stubs' reference is the limit of the pair of 64 and 128 sections at 8000 steps of the stub's own window, (2^(2/3) d_128 - d_64) / (2^(2/3) - 1) (``jiffywire/spice/reference.py``). That ladder was chosen on lone stubs of 25, 60, 120 and 250 um at the three nodes, which no bundled tree holds (``doc/probes/stub_reference/setting.txt``, the probe as committed at 07d92c1). There, at 8000 steps, the limit lies within 0.18% of the time of flight at each end whose front passes half the step, and within 0.21% of the 512-section run at the other ends. On the bundled stubs the nominal reference lies within 0.18% of the time of flight at all nine ends whose front passes half the step (``doc/probes/stub_reference/time_of_flight.txt``, a hand calculation from the parasitic equations, at cc851a9). Where the front does not carry the crossing, the pair agrees and the limit moves the delay by no more than their difference. The RC-dominated trees keep one run at 64 sections and 2000 steps.
+
+Each bench settles every figure that it judges against the ladder of twice the sections and steps, and the rows ``nominal_reference_settle`` and ``montecarlo_reference_settle`` of ``signoff/wires.toml`` allow a move of a tenth of the figure's bound. At cc851a9 the worst judged move is 0.018 of its bound in the nominal bench (the 100 um stub end at 32 nm) and 0.051 in the Monte Carlo. Two figures do not settle. The nominal delay of the 200 um stub end at 45 nm moves from 9.223 to 8.987 ps (0.118 of 2 ps): its front stops at 0.31 of the step, so the crossing falls in the ladder's ringing behind the front, and a lone stub settles at 8.888 ps only from 512 sections on (``lone_stubs.py --nm 45 --lengths 200 --sections 64 128 256 512 1024 --steps 500 1000 2000 4000`` at cc851a9). The Monte Carlo sigma of the 150 um end at 45 nm moves from 0.480 to 0.543 ps over the first ten draws (0.78 of 15%): its front stops at 0.48 of the step, so the draws cross either on the front or just behind it. Both are listed in ``signoff/pending`` as unsettled, are not judged, and are left out of the written models. Nodes outside the domain are not settled. The ringing taps of ``short_line`` move by up to 1.7% there. The sensitivity bench still runs each whole tree at 64 sections and 2000 steps of its window, without a settle row, and ``signoff/pending`` says so.
 
 Accuracy and the class bound
 ----------------------------
@@ -129,13 +135,13 @@ Accuracy and the class bound
      - 6.41% (stubs, 32 nm, 300 um end)
    * - delay, the other in-domain nodes
      - 2 ps
-     - 1.52 ps (stubs, 45 nm, 200 um end)
+     - 1.72 ps (stubs, 45 nm, 150 um end)
 
 The specification's delay bound is 5% or 2 ps. The equivalent-Elmore form is a whole class held at 7.5%, 1.5 times that bound, for a measured reason. It is 5.1% high at the open end of a distributed RC line by its own closed form, and the bench measured +5.13%, +5.24% and +5.70% at the end of the 1 mm line at 22, 32 and 45 nm under the 0.7571 reading (+5.13%, +5.22% and +5.61% under the printed one), so the measured reason stands. Every report also counts the nodes within 5% (71 of 102 in-domain nodes). The paper's 3.5% is not used as a pass mark.
 
-Inductive nodes near a line end miss 7.5% for another reason, and the class bound does not cover them. At 45 nm the 300 um tap of ``short_line`` is +6.24%, where the sum of C_k L_ik is 25% of b2. Three nodes miss and are left out of the written models, each listed in ``signoff/pending``: the 350 um tap of ``short_line`` at 45 nm (+7.77%, zeta 1.13, C_k L_ik 20% of b2), its 400 um end (+8.28%, zeta 1.10) and the 300 um stub end at 45 nm (+10.42%, 2.08 ps, zeta 1.04). The 350 um tap passed at +7.35% under the printed exponent. The lower C of the 0.7571 reading raises the inductive share of b2 there and moves it past the bound, so it is listed and the bound stays.
+Inductive nodes near a line end miss 7.5% for another reason, and the class bound does not cover them. At 45 nm the 300 um tap of ``short_line`` is +6.24%, where the sum of C_k L_ik is 25% of b2. Three nodes miss and are left out of the written models, each listed in ``signoff/pending``: the 350 um tap of ``short_line`` at 45 nm (+7.77%, zeta 1.13, C_k L_ik 20% of b2), its 400 um end (+8.28%, zeta 1.10) and the 300 um stub end at 45 nm (+10.36%, 2.07 ps, zeta 1.04). The 350 um tap passed at +7.35% under the printed exponent. The lower C of the 0.7571 reading raises the inductive share of b2 there and moves it past the bound, so it is listed and the bound stays.
 
-The 2 ps floor passes stub ends with large relative errors (the 45 nm, 150 um end is 32% high, 1.52 ps, and the 32 nm, 75 um end 37% high, 0.87 ps). The m2 row is what holds the inductance there: at 45 nm the sum of C_k L_ik is 28% of b2 at the 300 um stub end and 98% at the 20 um end, so dropping or scaling the inductance moves m2 by far more than 1% of m1^2. The planted faults show it (inductance times 1000 and times 0.001 both fail the m2 row).
+The 2 ps floor passes stub ends with large relative errors (the 45 nm, 150 um end is 38% high, 1.72 ps, and the 32 nm, 75 um end 46% high, 1.01 ps). The m2 row is what holds the inductance there: at 45 nm the sum of C_k L_ik is 28% of b2 at the 300 um stub end and 98% at the 20 um end, so dropping or scaling the inductance moves m2 by far more than 1% of m1^2. The planted faults show it (inductance times 1000 and times 0.001 both fail the m2 row).
 
 The Table 2 study
 -----------------
@@ -403,7 +409,7 @@ Two planted faults show that these rows catch a sign. ``tests/faults/w_form_sign
 Monte Carlo against ngspice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The mean d00 and the sigma of equation (35) are held to a 200-sample Monte Carlo in ngspice. ``jiffy-wire bench montecarlo`` draws 200 independent standard normals (zW, zT, zH) from a numpy generator with the fixed seed 20110118. One set of draws serves every bundled tree at 22, 32 and 45 nm, so the rows rest on one draw and not on fifteen. Each sample is the sensitivity bench's step deck at the drawn geometry (W, T and H moved by z_j times 10% of nominal, S held), so ngspice evaluates equations (8) to (13) itself at the exact geometry. A failed run or measure, or a node without a delay, fails the whole bench. No sample is dropped or drawn again. Each of the 3000 decks is cached by its own key.
+The mean d00 and the sigma of equation (35) are held to a 200-sample Monte Carlo in ngspice. ``jiffy-wire bench montecarlo`` draws 200 independent standard normals (zW, zT, zH) from a numpy generator with the fixed seed 20110118. One set of draws serves every bundled tree at 22, 32 and 45 nm, so the rows rest on one draw and not on fifteen. Each sample is the step reference at the drawn geometry (W, T and H moved by z_j times 10% of nominal, S held), so ngspice evaluates equations (8) to (13) itself at the exact geometry. A failed run or measure, or a node without a delay, fails the whole bench. No sample is dropped or drawn again. Each of the 12000 decks is cached by its own key.
 
 The sample mean and the sample sigma (n - 1 in the denominator) are the reference at every node in the statistical domain.
 
@@ -428,14 +434,14 @@ A mean or sigma past its bound is left out of every written model and listed in 
 Ladders
 ^^^^^^^
 
-The sample ladders are cut where the error allows it. Every sample runs at 1000 steps of the window, half the 2000 of the nominal bench's n run. The four RC-dominated trees (``line``, ``short_line``, ``balanced``, ``unbalanced``) run at 16 sections a piece, a quarter of n, and ``stubs`` at n = 64. ``python3 scripts/montecarlo_pair.py`` at commit fab8db5 ran the first 20 draws on these ladders and on the nominal bench's finer one (128 sections and 4000 steps), and ``doc/reports/montecarlo_pair.txt`` holds the result. On the RC-dominated trees no sample mean or sigma moved by more than 0.003%, far under a tenth of either bound (0.75% and 1.5%). On ``stubs`` the sample means moved by 0.44% at most, under a tenth of 7.5%, and the sample sigmas by up to 6.8% (the 150 um end at 45 nm), which is under half the 15% bound but not under a tenth of it. The 50% crossing of a ringing stub end moves with the ladder's own ringing, so the sigma of a few draws jitters by a few percent from one ladder to the next and does not settle as sections are added. ``python3 doc/probes/stub_ladder/lone_stub.py`` at commit fab8db5 ran a lone 150 um stub at 45 nm on the 20 draws with the stubs tree's window, and its end gave a sigma of 0.332, 0.324, 0.330 and 0.332 ps at 64, 128, 256 and 512 sections, against 0.165 and 0.293 ps at 16 and 32 sections. The stubs therefore keep 64 sections, and the reference there carries up to about 7% of the sigma. The step count moved none of these figures: 64 sections at 1000, 2000 and 4000 steps gave the same mean and sigma to four digits. With these ladders the bench took 653 s of the 1099 s of ``.ci/run`` on a clean clone at commit 27541c8 pinned to 2 cores, with a cold cache.
+The four RC-dominated trees (``line``, ``short_line``, ``balanced``, ``unbalanced``) run at 16 sections a piece and 1000 steps of the window, a quarter of the nominal bench's sections and half its steps. The stubs run on the nominal bench's own ladder, each stub in its own window at 64 and 128 sections with 8000 steps, extrapolated (The ngspice reference). The first ten draws also run on the ladder of twice the sections and steps, and ``montecarlo_reference_settle`` holds every judged sample mean and sigma of those draws to a tenth of its bound. At cc851a9 the RC-dominated trees moved by 0.000 of the bound at most and the stubs by 0.051 (the sigma of the 300 um end at 45 nm), and the sigma of the 150 um end at 45 nm, which moved by 0.78, is listed as unsettled. The stubs' 9600 decks take most of the bench: ``jiffy-wire bench nominal`` and ``jiffy-wire bench montecarlo`` took 13 min 15 s on 8 cores with a cold cache for the new decks.
 
 Results beside the paper's Table 3
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The paper ran 10,000 HSPICE samples on its own tree (its Fig. 3) and reports in Table 3 errors within 3.5% of mean and sigma. That tree is not one of the bundled trees, so its errors are printed beside the project's and never used as a pass mark.
 
-.. list-table:: Release 2 results, ``jiffy-wire bench montecarlo`` at commit fab8db5 (``doc/reports/montecarlo.txt``), beside the paper's Table 3
+.. list-table:: Release 2 results, ``jiffy-wire bench montecarlo`` at commit cc851a9 (``doc/reports/montecarlo.txt``), beside the paper's Table 3
    :header-rows: 1
 
    * - Tree
@@ -490,22 +496,22 @@ The paper ran 10,000 HSPICE samples on its own tree (its Fig. 3) and reports in 
    * - stubs
      - 22
      - 5 / 6
-     - +6.53
-     - +5.39
+     - +6.56
+     - +5.40
      - 0 / 6
      - +1.24 / -3.35
    * - stubs
      - 32
-     - 3 / 3
-     - +5.97
-     - +4.15
+     - 3 / 4
+     - +5.96
+     - +9.90
      - 0 / 3
      - -2.94 / -2.38
    * - stubs
      - 45
-     - 2 / 3
-     - +6.86
-     - +12.34
+     - 1 / 2
+     - -2.49
+     - +5.38
      - 0 / 2
      - -3.01 / -3.44
    * - balanced
@@ -551,12 +557,12 @@ The paper ran 10,000 HSPICE samples on its own tree (its Fig. 3) and reports in 
      - 5 / 6
      - -3.01 / -3.44
 
-On the RC-dominated trees every mean is within 6.42% and every sigma within 5.73%, which is further from ngspice than the paper's 3.5% and well inside both rows. At the line ends the two-pole form's own error (R1), less the 2% by which the derivative forms sit below the projected mean, leaves the mean 3.2 to 3.8% high, and the sigma lies 5.3 to 5.7% high. The balanced tree's sinks lie within 1.9% on the mean and 1.7% on the sigma. The worst judged figures are 6.86% (mean, ``stubs/45nm/e100``) and 12.34% (sigma, ``stubs/45nm/e75``), both on stub ends that pass.
+On the RC-dominated trees every mean is within 6.42% and every sigma within 5.73%, which is further from ngspice than the paper's 3.5% and well inside both rows. At the line ends the two-pole form's own error (R1), less the 2% by which the derivative forms sit below the projected mean, leaves the mean 3.2 to 3.8% high, and the sigma lies 5.3 to 5.7% high. The balanced tree's sinks lie within 1.9% on the mean and 1.7% on the sigma. The worst judged figures are 6.56% (mean, ``stubs/22nm/e75``) and 9.90% (sigma, ``stubs/32nm/e35``), both on stub ends that pass.
 
 Misses
 ^^^^^^
 
-Sixteen stub ends miss, 14 on the mean and 12 on the sigma, and stand in ``signoff/pending``. They lie in the inductive range, with delays of 0.5 to 20 ps, where the two-pole form is 8 to 28% from the sample mean. The nominal row passes them only under its 2 ps floor, and the mean row has no floor. The sigma misses reach -36% to +104% on sigmas of 0.014 to 1.1 ps. Two of them lie within the stubs reference's own 7% of the bound (the 35 um end at 32 nm at +18.2% and the 100 um end at 32 nm at -16.7%), and so does one judged sigma that passes (the 75 um end at 45 nm at +12.3%), so these three could change sides on a finer reference. Every other listed miss lies well past what the reference can explain. No RC-dominated node misses.
+Fifteen stub ends miss, 15 on the mean and 11 on the sigma, and stand in ``signoff/pending``. They lie in the inductive range, with delays of 0.5 to 20 ps, where the two-pole form is 7.8 to 33% from the sample mean. The nominal row passes them only under its 2 ps floor, and the mean row has no floor. Among them is the mean of the 100 um end at 45 nm, +9.72% (model 3.243 ps, sample 2.955 ps): its front passes half the step, and its nominal reference lies 0.13% above its time of flight. The sigma misses reach -46% to +83% on sigmas of 0.015 to 1.1 ps. The reference settles within a tenth of the bound at every judged figure, and the one figure whose reference does not settle (the sigma of the 150 um end at 45 nm) is listed apart as unsettled. No RC-dominated node misses.
 
 A tree of one's own
 ^^^^^^^^^^^^^^^^^^^
@@ -566,21 +572,21 @@ A tree of one's own
 Bootstrap intervals and the chance of a false fail
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-2000 resamples with the fixed seed 20110119, drawn once for all nodes of a tree and technology, give the 95% percentile interval of the sample mean and sigma at every node. The report marks a model outside its interval with ``!``. The interval of the mean reaches about 1.3% either side of the sample mean at the 22 nm line end, less than the form's own bias there, so only 53 of the 88 judged means lie inside it although all are within 7.5%. 89 of the 90 judged sigmas lie inside their interval, which reaches about 10% either side. ``test_montecarlo.py::test_bootstrap_intervals_against_normal_theory`` holds both widths on a normal sample of known sigma to 10% and 15% of the closed forms 2 x 1.96 s / sqrt(n) and 2 x 1.96 s / sqrt(2(n - 1)), which a factor of 2 fails.
+2000 resamples with the fixed seed 20110119, drawn once for all nodes of a tree and technology, give the 95% percentile interval of the sample mean and sigma at every node. The report marks a model outside its interval with ``!``. The interval of the mean reaches about 1.3% either side of the sample mean at the 22 nm line end, less than the form's own bias there, so only 53 of the 87 judged means lie inside it although all are within 7.5%. 89 of the 90 judged sigmas lie inside their interval, which reaches about 10% either side. ``test_montecarlo.py::test_bootstrap_intervals_against_normal_theory`` holds both widths on a normal sample of known sigma to 10% and 15% of the closed forms 2 x 1.96 s / sqrt(n) and 2 x 1.96 s / sqrt(2(n - 1)), which a factor of 2 fails.
 
-Beside the sigma row the bench prints the chance that a model equal to the true sigma fails 15% on a draw of 200. It is the share of resamples in which the sigma of some judged node lies more than 15% from the sample's, taken as the truth. At commit fab8db5 it is 17.0% over the 90 judged nodes together. The row stays at the specification's 15%. A miss on this one draw is listed, never redrawn.
+Beside the sigma row the bench prints the chance that a model equal to the true sigma fails 15% on a draw of 200. It is the share of resamples in which the sigma of some judged node lies more than 15% from the sample's, taken as the truth. At commit cc851a9 it is 1.3% over the 90 judged nodes together. The row stays at the specification's 15%. A miss on this one draw is listed, never redrawn.
 
 Skew and tails
 ^^^^^^^^^^^^^^
 
-The delay goes as 1/(WT) at RC nodes, so its distribution is skewed. At the RC sinks in the domain the sample skew is +0.57 to +0.60. There the normal model's 5% point lies -4.8 to +4.0% from the sample's and its 95% point -0.8 to +5.9%, so a normal tail is good to about 6% of the delay at these sinks. At stub ends the skew runs from -0.24 to +2.76, and the model's tails lie up to 35% from the sample's.
+The delay goes as 1/(WT) at RC nodes, so its distribution is skewed. At the RC sinks in the domain the sample skew is +0.57 to +0.60. There the normal model's 5% point lies -4.8 to +4.0% from the sample's and its 95% point -0.8 to +5.9%, so a normal tail is good to about 6% of the delay at these sinks. At stub ends the skew runs from -0.59 to +2.54, and the model's tails lie up to 42% from the sample's.
 
 Error histograms
 ^^^^^^^^^^^^^^^^
 
 For every node in the domain the bench takes the error of the linear model d00 + sum d0j z_jk against the ngspice delay of sample k. The report and the bench log print each as a twelve-bin text histogram with its mean, sigma and worst value. One PNG for each tree and technology goes to ``build/reports/montecarlo/``, with the per-node histograms and, at the sink of largest sigma, the sample histogram of the delay under the model's normal density, as the paper's Figs. 4 to 6 show. The PNGs and the sample values are not committed.
 
-The projected reading of the linear forms gives worst errors of 8.60% on the mean and 18.05% on the sigma over the judged nodes, both at stub ends (it is printed, never gated). That is what finding D2 predicted: projection keeps the form's own curvature, and the two-pole form's error then adds to it.
+The projected reading of the linear forms gives worst errors of 8.62% on the mean and 15.41% on the sigma over the judged nodes, both at stub ends (it is printed, never gated). That is what finding D2 predicted: projection keeps the form's own curvature, and the two-pole form's error then adds to it.
 
 Bundled trees
 -------------
