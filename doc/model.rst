@@ -111,7 +111,7 @@ The trapezoidal rule left numerical ringing on the inductive nodes, where the 64
 
 A stub end whose wave front reaches it at more than half the step switches on the front, and on the distributed line its 50% delay is the time of flight l sqrt(LC). A pi ladder spreads the front over about n^(1/3) sections, so its crossing falls towards the time of flight only as n^(-2/3). A lone 100 um stub at 45 nm gives 3.018, 2.994, 2.979, 2.969 and 2.963 ps at 64, 128, 256, 512 and 1024 sections with 32000 steps of its window, against a flight of 2.951 ps (``python3 doc/probes/stub_reference/lone_stubs.py --nm 45 --lengths 100 --sections 64 128 256 512 1024 --steps 32000`` at cc851a9), so a pair of n and 2n understates the ladder's error by 1.7 times. The time step must also resolve the front. The ideal step holds the root, so the branches that leave it do not load one another, and each runs alone in its own window. Each stub therefore takes its step from its own window, not from the window of the tree's slowest stub.
 
-The stubs' reference is the limit of the pair of 64 and 128 sections at 8000 steps of the stub's own window, (2^(2/3) d_128 - d_64) / (2^(2/3) - 1) (``jiffywire/spice/reference.py``). That ladder was chosen on lone stubs of 25, 60, 120 and 250 um at the three nodes, which no bundled tree holds (``doc/probes/stub_reference/setting.txt``, the probe as committed at 07d92c1). There, at 8000 steps, the limit lies within 0.18% of the time of flight at each end whose front passes half the step, and within 0.21% of the 512-section run at the other ends. On the bundled stubs the nominal reference lies within 0.18% of the time of flight at all nine ends whose front passes half the step (``doc/probes/stub_reference/time_of_flight.txt``, a hand calculation from the parasitic equations, at cc851a9). Where the front does not carry the crossing, the pair agrees and the limit moves the delay by no more than their difference. The RC-dominated trees keep one run at 64 sections and 2000 steps.
+The stubs' reference is the limit of the pair of 64 and 128 sections at 8000 steps of the stub's own window, (2^(2/3) d_128 - d_64) / (2^(2/3) - 1) (``jiffywire/spice/reference.py``). That ladder was chosen on lone stubs of 25, 60, 120 and 250 um at the three nodes, which no bundled tree holds (``doc/probes/stub_reference/setting.txt``, the probe as committed at 07d92c1). There, at 8000 steps, the limit lies within 0.18% of the time of flight at each end whose front passes half the step, and within 0.21% of the 512-section run at the other ends. On the bundled stubs the nominal reference lies within 0.18% of the time of flight at all nine ends whose front passes half the step (``doc/probes/stub_reference/time_of_flight.txt``, a hand calculation from the parasitic equations, at cc851a9). Elsewhere the limit moves the delay from the 128-section run by 1.70 times the pair's difference, and where the ladder rings behind the front the pair need not agree, which the settle rows below find. The RC-dominated trees keep one run at 64 sections and 2000 steps.
 
 Each bench settles every figure that it judges against the ladder of twice the sections and steps, and the rows ``nominal_reference_settle`` and ``montecarlo_reference_settle`` of ``signoff/wires.toml`` allow a move of a tenth of the figure's bound. At cc851a9 the worst judged move is 0.018 of its bound in the nominal bench (the 100 um stub end at 32 nm) and 0.051 in the Monte Carlo. Two figures do not settle. The nominal delay of the 200 um stub end at 45 nm moves from 9.223 to 8.987 ps (0.118 of 2 ps): its front stops at 0.31 of the step, so the crossing falls in the ladder's ringing behind the front, and a lone stub settles at 8.888 ps only from 512 sections on (``lone_stubs.py --nm 45 --lengths 200 --sections 64 128 256 512 1024 --steps 500 1000 2000 4000`` at cc851a9). The Monte Carlo sigma of the 150 um end at 45 nm moves from 0.480 to 0.543 ps over the first ten draws (0.78 of 15%): its front stops at 0.48 of the step, so the draws cross either on the front or just behind it. Both are listed in ``signoff/pending`` as unsettled, are not judged, and are left out of the written models. Nodes outside the domain are not settled. The ringing taps of ``short_line`` move by up to 1.7% there. The sensitivity bench still runs each whole tree at 64 sections and 2000 steps of its window, without a settle row, and ``signoff/pending`` says so.
 

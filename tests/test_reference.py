@@ -3,7 +3,7 @@ import re
 import pytest
 
 from jiffywire.benches.common import bundled_trees
-from jiffywire.spice.reference import Ladder, Reference, ReferenceError, extrapolate
+from jiffywire.spice.reference import Ladder, Reference, LadderError, extrapolate
 from jiffywire.spice.runner import SpiceError
 from jiffywire.technology import technology
 from jiffywire.tree import parse_tree, root_branches
@@ -126,7 +126,7 @@ def test_a_node_missing_from_either_run_of_a_pair_fails():
     reference = Reference(forked(), technology(45), Ladder(16, 1000, True))
     values = runs(reference)
     del values[3]["delay"]["b_end"]
-    with pytest.raises(ReferenceError, match="gave no delay at b_end"):
+    with pytest.raises(LadderError, match="gave no delay at b_end"):
         reference.delays(values)
     with pytest.raises(SpiceError, match="gave no delay at a_end"):
         reference.delays(runs(reference, drop="a_end"))
@@ -134,9 +134,9 @@ def test_a_node_missing_from_either_run_of_a_pair_fails():
 
 def test_a_wrong_count_of_runs_or_a_garbled_run_fails():
     reference = Reference(forked(), technology(45), Ladder(16, 1000, True))
-    with pytest.raises(ReferenceError, match="3 runs for 4 decks"):
+    with pytest.raises(LadderError, match="3 runs for 4 decks"):
         reference.delays(runs(reference)[:3])
     garbled = runs(reference)
     garbled[0] = {"values": {}}
-    with pytest.raises(ReferenceError, match="gave no delay at a_end"):
+    with pytest.raises(LadderError, match="gave no delay at a_end"):
         reference.delays(garbled)

@@ -226,10 +226,13 @@ def simulate(trees, build, z, variation=statistics.Variation(), ladders=None, te
     """ngspice delays of every node at every draw, as one (nodes, samples)
     array per tree and technology, at every technology of each tree or only
     at those given."""
-    models = [(tree, technology(node_nm)) for tree in trees for node_nm in tree.technologies
-              if technologies is None or node_nm in technologies]
-    return _reference_blocks(models, build, relative_changes(z, variation),
+    return _reference_blocks(_models(trees, technologies), build, relative_changes(z, variation),
                              lambda tree: ladder(tree, ladders))
+
+
+def _models(trees, technologies):
+    return [(tree, technology(node_nm)) for tree in trees for node_nm in tree.technologies
+            if technologies is None or node_nm in technologies]
 
 
 def _reference_blocks(models, build, changes, ladder_of):
@@ -259,9 +262,8 @@ def settle_ladder(tree, ladders=None):
 def settle(trees, build, z, variation=statistics.Variation(), technologies=None, ladders=None):
     """ngspice delays of every node at the first SETTLE_DRAWS draws on the
     finer ladder of each tree, as (tree, technology, (nodes, draws))."""
-    models = [(tree, technology(node_nm)) for tree in trees for node_nm in tree.technologies
-              if technologies is None or node_nm in technologies]
-    return _reference_blocks(models, build, relative_changes(z[:SETTLE_DRAWS], variation),
+    return _reference_blocks(_models(trees, technologies), build,
+                             relative_changes(z[:SETTLE_DRAWS], variation),
                              lambda tree: settle_ladder(tree, ladders))
 
 
@@ -297,6 +299,7 @@ def settled_figures(results, blocks, left_out):
                                   f"settle delays for {len(tree.nodes())} nodes")
         for node, row in zip(tree.nodes(), delays):
             finer[(tree.name, tech.node_nm, node)] = np.asarray(row, float)
+    by_node = {(r.tree, r.node_nm, r.node): r for r in results}
     found = []
     for name in FIGURES:
         for f in judged_figures(results, left_out, name):
@@ -304,7 +307,7 @@ def settled_figures(results, blocks, left_out):
             if key not in finer:
                 raise MonteCarloError(f"{f.label}: no delays on the finer ladder")
             draws = len(finer[key])
-            result = next(r for r in results if (r.tree, r.node_nm, r.node) == key)
+            result = by_node[key]
             if draws < 2 or len(result.delays) < draws:
                 raise MonteCarloError(f"{f.label}: {draws} settle draws against "
                                       f"{len(result.delays)} samples")

@@ -11,8 +11,9 @@ an LC ladder spreads over about n^(1/3) sections, so its crossing moves by
 a share of the time of flight that falls as n^(-2/3). A ladder marked
 extrapolated runs at n and 2n sections with the same time step, and the
 reference is the limit of that sequence, (2^(2/3) d_2n - d_n) / (2^(2/3)
-- 1). Where the node does not switch on a front the pair agrees and the
-extrapolation moves the delay by no more than their difference."""
+- 1). Elsewhere it moves the delay from d_2n by 1.70 times the pair's
+difference, and where the ladder rings behind the front the pair need not
+agree: the benches settle every judged figure against a finer ladder."""
 from dataclasses import dataclass
 from functools import cached_property
 
@@ -23,7 +24,7 @@ from jiffywire.tree import root_branches
 ORDER = 2.0 / 3.0
 
 
-class ReferenceError(SpiceError):
+class LadderError(SpiceError):
     pass
 
 
@@ -76,7 +77,7 @@ class Reference:
         a node without a delay fails."""
         decks = self.decks
         if len(values) != len(decks):
-            raise ReferenceError(f"{self.tree.name}: {len(values)} runs for {len(decks)} decks")
+            raise LadderError(f"{self.tree.name}: {len(values)} runs for {len(decks)} decks")
         per_branch = 2 if self.ladder.extrapolated else 1
         found = {}
         for first in range(0, len(decks), per_branch):
@@ -85,11 +86,11 @@ class Reference:
             missing = [node for node in deck.nodes
                        if any(node not in run.get("delay", {}) for run in runs)]
             if missing:
-                raise ReferenceError(f"deck {deck.name} gave no delay at " + ", ".join(missing))
+                raise LadderError(f"deck {deck.name} gave no delay at " + ", ".join(missing))
             for node in deck.nodes:
                 found[node] = (extrapolate(runs[0]["delay"][node], runs[1]["delay"][node])
                                if self.ladder.extrapolated else runs[0]["delay"][node])
         missing = [node for node in self.tree.nodes() if node not in found]
         if missing:
-            raise ReferenceError(f"{self.tree.name}: no branch holds " + ", ".join(missing))
+            raise LadderError(f"{self.tree.name}: no branch holds " + ", ".join(missing))
         return {node: found[node] for node in self.tree.nodes()}
