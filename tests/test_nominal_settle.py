@@ -2,7 +2,7 @@ import pytest
 
 from jiffywire.benches import nominal
 from jiffywire.benches.nominal import SETTLE_SHARE, figures, ladder
-from jiffywire.benches.common import STUB_LADDER, bundled_trees
+from jiffywire.benches.common import NOMINAL_STUB_LADDER, bundled_trees
 from jiffywire.spice.reference import Ladder
 from test_bench import node
 
@@ -39,7 +39,7 @@ def test_the_worst_settle_of_the_judged_nodes_wins_in_either_order(order):
 
 def test_the_stubs_take_their_own_ladder():
     trees = {tree.name: tree for tree in bundled_trees()}
-    assert ladder(trees["stubs"]) == STUB_LADDER == Ladder(64, 8000, True)
+    assert ladder(trees["stubs"]) == NOMINAL_STUB_LADDER == Ladder(256, 16000, True)
     assert ladder(trees["line"]) == Ladder(64, 2000)
 
 
@@ -54,10 +54,10 @@ def test_simulate_runs_each_reference_then_its_finer_ladder_then_ac(monkeypatch)
     monkeypatch.setattr(nominal, "run_decks", run_decks)
     tree = next(tree for tree in bundled_trees() if tree.name == "stubs")
     results, count, _ = nominal.simulate([tree], "unused", technologies={45})
-    # 8 stubs at 64 and 128 sections, then at 128 and 256, then one AC deck
+    # 8 stubs at 256 and 512 sections, then at 512 and 1024, then one AC deck
     assert count == 33 == len(seen)
-    assert seen[0].name.endswith("_64_8000") and seen[15].name.endswith("_128_8000")
-    assert seen[16].name.endswith("_128_16000") and seen[31].name.endswith("_256_16000")
+    assert seen[0].name.endswith("_256_16000") and seen[15].name.endswith("_512_16000")
+    assert seen[16].name.endswith("_512_32000") and seen[31].name.endswith("_1024_32000")
     assert seen[32].kind == "moments"
     e20 = next(r for r in results if r.node == "e20")
     assert e20.delay_spice == pytest.approx((2 ** (2 / 3) * 2 - 1) / (2 ** (2 / 3) - 1) * 1e-12,

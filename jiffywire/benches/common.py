@@ -14,10 +14,13 @@ BUNDLED_TREES = ("line", "short_line", "stubs", "balanced", "unbalanced")
 SPICE_SECTIONS = 64
 TIME_STEPS = 2000
 
-# the stubs' ends switch on a wave front: 64 and 128 sections extrapolated,
-# with 8000 steps of each stub's own window, set on lone stubs that no row
-# judges (doc/model.rst, The ngspice reference)
+# the stubs' ends switch on a wave front, or cross half the step in the
+# ladder's ringing behind it: the limit of 64 and 128 sections with 8000
+# steps of each stub's own window in the Monte Carlo, and of 256 and 512
+# sections with 16000 steps in the nominal bench, each set on lone stubs that
+# no row judges (doc/model.rst, The ngspice reference)
 STUB_LADDER = Ladder(SPICE_SECTIONS, 8000, True)
+NOMINAL_STUB_LADDER = Ladder(4 * SPICE_SECTIONS, 16000, True)
 
 # class bound of the equivalent-Elmore figures (findings R1 and D2): 7.5%
 # where 7.5% of the ngspice figure is at least 2 ps, and 2 ps below that

@@ -29,7 +29,7 @@ CONFIDENCE = 0.95
 
 # ladders of the samples: a quarter of the nominal bench's sections and half
 # its steps on the RC-dominated trees, whose settle shows that they suffice,
-# and the nominal bench's own ladder on the stubs
+# and on the stubs the limit of 64 and 128 sections (benches.common)
 LADDERS = {"stubs": STUB_LADDER}
 DEFAULT_LADDER = Ladder(SPICE_SECTIONS // 4, TIME_STEPS // 2)
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from jiffywire.benches import report
 from jiffywire.benches.common import (DELAY_BOUND_PCT, DELAY_FLOOR_PS, SPICE_SECTIONS,
-                                      STUB_LADDER, TIME_STEPS, WITHIN_PCT, bundled_trees,
+                                      NOMINAL_STUB_LADDER, TIME_STEPS, WITHIN_PCT, bundled_trees,
                                       error_pct, error_ps, floor_bound, model_results,
                                       within_bound)
 from jiffywire.benches.pending_rows import (pending_mismatches, statistics_mismatches,
@@ -16,7 +16,7 @@ from jiffywire.spice.runner import run_decks
 
 # the step reference of each tree, settled against the ladder of twice the
 # sections and steps, which may move a judged node by a tenth of its bound
-LADDERS = {"stubs": STUB_LADDER}
+LADDERS = {"stubs": NOMINAL_STUB_LADDER}
 DEFAULT_LADDER = Ladder(SPICE_SECTIONS, TIME_STEPS)
 SETTLE_SHARE = 0.1
 
