@@ -64,7 +64,7 @@ First review
      - high
      - A Monte Carlo at 2n sections would take 17 to 22 minutes on 2 cores.
      - Only the nominal step run uses the n and 2n pair. Budgets are per tree.
-     - The nominal bench runs n = 64 and 2n = 128 per piece for the step, and AC at 2n. The Monte Carlo runs the four RC-dominated trees at 16 sections and 1000 steps and the stubs on the nominal bench's ladder, and both benches settle every judged figure against twice the sections and steps (the model document, The ngspice reference). ``.ci/run`` prints the wall time of each bench and of the whole.
+     - The nominal bench runs 64 sections per piece for the step on the RC-dominated trees and the limit of 256 and 512 on the stubs, and AC at 128. The Monte Carlo runs the four RC-dominated trees at 16 sections and 1000 steps and the stubs at the limit of 64 and 128, and both benches settle every judged figure against twice the sections and steps (the model document, The ngspice reference). ``.ci/run`` prints the wall time of each bench and of the whole.
    * - R11
      - high
      - CI had no budget for the driver-net bench or the Liberty it reads.

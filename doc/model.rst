@@ -1,7 +1,7 @@
 The wire model
 ==============
 
-jiffy-wire follows "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 builds the nominal chain of that paper: the global-wire geometry of its Table 1, the parasitic equations (8) to (13), the moments of equation (16) at every node of a tree, and the equivalent-Elmore delay of equations (21) to (23). Release 2 adds the statistical delay of its sections 3 and 4, equations (14) to (35). The paper leaves some quantities open and has slips in others, so each reading below is derived again and named with the test that covers it. Figures of the nominal chain come from ``jiffy-wire bench nominal`` at commit cc851a9 and ``jiffy-wire bench table2`` at commit caf6cd5, whose tables are committed as ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``. The section on the statistical delay names its own runs.
+jiffy-wire follows "A statistical RCL interconnect delay model taking account of process variations" (Chinese Physics B, 2011). Release 1 builds the nominal chain of that paper: the global-wire geometry of its Table 1, the parasitic equations (8) to (13), the moments of equation (16) at every node of a tree, and the equivalent-Elmore delay of equations (21) to (23). Release 2 adds the statistical delay of its sections 3 and 4, equations (14) to (35). The paper leaves some quantities open and has slips in others, so each reading below is derived again and named with the test that covers it. Figures of the nominal chain come from ``jiffy-wire bench nominal`` at commit 5e0e6a0 and ``jiffy-wire bench table2`` at commit caf6cd5, whose tables are committed as ``doc/reports/nominal.txt`` and ``doc/reports/table2.txt``. The section on the statistical delay names its own runs.
 
 Geometry and parasitics
 -----------------------
@@ -102,7 +102,7 @@ The decks in ``jiffywire/spice/templates`` carry the geometry as ``.param`` line
      - Reading
    * - step delay
      - ``step.sp``: a 1 fs ramp at the root, Gear integration, reltol 1e-4
-     - first 50% crossing at each node. Each branch of the root runs in a deck of its own, with the time step at most a given share of its own window. The RC-dominated trees run 64 sections per piece at 1/2000. The stubs run 64 and 128 sections at 1/8000, and the reference is the limit extrapolated from the pair (below). Every reference is settled against the ladder of twice the sections and steps
+     - first 50% crossing at each node. Each branch of the root runs in a deck of its own, with the time step at most a given share of its own window. The RC-dominated trees run 64 sections per piece at 1/2000. The stubs run 256 and 512 sections at 1/16000 (64 and 128 at 1/8000 in the Monte Carlo), and the reference is the limit extrapolated from the pair (below). Every reference is settled against the ladder of twice the sections and steps
    * - m1 and m2
      - ``moments.sp``: AC points on twelve octaves, printed with 15 digits
      - m1 = Im(H)/omega, m2 = (1 - Re(H))/omega^2, extrapolated to zero frequency from the pair (omega, 2 omega) at which omega abs(m1) is nearest 2e-3
@@ -111,9 +111,9 @@ The trapezoidal rule left numerical ringing on the inductive nodes, where the 64
 
 A stub end whose wave front reaches it at more than half the step switches on the front, and on the distributed line its 50% delay is the time of flight l sqrt(LC). A pi ladder spreads the front over about n^(1/3) sections, so its crossing falls towards the time of flight only as n^(-2/3). A lone 100 um stub at 45 nm gives 3.018, 2.994, 2.979, 2.969 and 2.963 ps at 64, 128, 256, 512 and 1024 sections with 32000 steps of its window, against a flight of 2.951 ps (``python3 doc/probes/stub_reference/lone_stubs.py --nm 45 --lengths 100 --sections 64 128 256 512 1024 --steps 32000`` at cc851a9), so a pair of n and 2n understates the ladder's error by 1.7 times. The time step must also resolve the front. The ideal step holds the root, so the branches that leave it do not load one another, and each runs alone in its own window. Each stub therefore takes its step from its own window, not from the window of the tree's slowest stub.
 
-The stubs' reference is the limit of the pair of 64 and 128 sections at 8000 steps of the stub's own window, (2^(2/3) d_128 - d_64) / (2^(2/3) - 1) (``jiffywire/spice/reference.py``). That ladder was chosen on lone stubs of 25, 60, 120 and 250 um at the three nodes, which no bundled tree holds (``doc/probes/stub_reference/setting.txt``, the probe as committed at 07d92c1). There, at 8000 steps, the limit lies within 0.18% of the time of flight at each end whose front passes half the step, and within 0.21% of the 512-section run at the other ends. On the bundled stubs the nominal reference lies within 0.18% of the time of flight at all nine ends whose front passes half the step (``doc/probes/stub_reference/time_of_flight.txt``, a hand calculation from the parasitic equations, at cc851a9). Elsewhere the limit moves the delay from the 128-section run by 1.70 times the pair's difference, and where the ladder rings behind the front the pair need not agree, which the settle rows below find. The RC-dominated trees keep one run at 64 sections and 2000 steps.
+The stubs' reference is the limit of a pair of ladders, n and 2n sections with one step, (2^(2/3) d_2n - d_n) / (2^(2/3) - 1) (``jiffywire/spice/reference.py``). Both ladders were chosen on lone stubs that no bundled tree holds. The Monte Carlo's, 64 and 128 sections at 8000 steps of the stub's own window, was chosen on lone stubs of 25, 60, 120 and 250 um at the three nodes (``doc/probes/stub_reference/setting.txt``, the probe as committed at 07d92c1). There its limit lies within 0.18% of the time of flight at each end whose front passes half the step, and within 0.21% of the 512-section run at the other ends. On 33 lone stubs of 25 to 250 um it did not settle at every end: at 180 um and 45 nm, where the front stops at 0.37 of the step and the crossing falls in the ladder's ringing behind the front, it moved by 0.140 of the 2 ps bound to the finer ladder. The nominal bench's, 256 and 512 sections at 16000 steps, moved by 0.075 at most there (``doc/probes/stub_reference/settle_setting.txt`` from ``settle_ladders.py`` at 3db8f50). On the bundled stubs the nominal reference lies within 0.18% of the time of flight at all nine ends whose front passes half the step (``doc/probes/stub_reference/time_of_flight.txt``, a hand calculation from the parasitic equations, at 5e0e6a0). Elsewhere the limit moves the delay from the 2n run by 1.70 times the pair's difference, and where the ladder rings behind the front the pair need not agree, which the settle rows below find. The RC-dominated trees keep one run at 64 sections and 2000 steps.
 
-Each bench settles every figure that it judges against the ladder of twice the sections and steps, and the rows ``nominal_reference_settle`` and ``montecarlo_reference_settle`` of ``signoff/wires.toml`` allow a move of a tenth of the figure's bound. At cc851a9 the worst judged move is 0.018 of its bound in the nominal bench (the 100 um stub end at 32 nm) and 0.051 in the Monte Carlo. Two figures do not settle. The nominal delay of the 200 um stub end at 45 nm moves from 9.223 to 8.987 ps (0.118 of 2 ps): its front stops at 0.31 of the step, so the crossing falls in the ladder's ringing behind the front, and a lone stub settles at 8.888 ps only from 512 sections on (``lone_stubs.py --nm 45 --lengths 200 --sections 64 128 256 512 1024 --steps 500 1000 2000 4000`` at cc851a9). The Monte Carlo sigma of the 150 um end at 45 nm moves from 0.480 to 0.543 ps over the first ten draws (0.78 of 15%): its front stops at 0.48 of the step, so the draws cross either on the front or just behind it. Both are listed in ``signoff/pending`` as unsettled, are not judged, and are left out of the written models. Nodes outside the domain are not settled. The ringing taps of ``short_line`` move by up to 1.7% there. The sensitivity bench still runs each whole tree at 64 sections and 2000 steps of its window, without a settle row, and ``signoff/pending`` says so.
+Each bench settles every figure that it judges against the ladder of twice the sections and steps, and the rows ``nominal_reference_settle`` and ``montecarlo_reference_settle`` of ``signoff/wires.toml`` allow a move of a tenth of the figure's bound. The worst judged move is 0.008 of its bound in the nominal bench at 5e0e6a0 (the 200 um stub end at 45 nm, which a lone stub settles at 8.888 ps only from 512 sections on: ``lone_stubs.py --nm 45 --lengths 200 --sections 64 128 256 512 1024 --steps 500 1000 2000 4000`` at cc851a9), and 0.051 in the Monte Carlo at cc851a9. One figure does not settle: the Monte Carlo sigma of the 150 um end at 45 nm moves from 0.480 to 0.543 ps over the first ten draws (0.78 of 15%). Its front stops at 0.48 of the step, so the draws cross either on the front or just behind it. It is listed in ``signoff/pending`` as unsettled, is not judged, and is left out of the written models. Nodes outside the domain are not settled. The ringing taps of ``short_line`` move by up to 1.7% there. The sensitivity bench still runs each whole tree at 64 sections and 2000 steps of its window, without a settle row, and ``signoff/pending`` says so.
 
 Accuracy and the class bound
 ----------------------------
@@ -139,7 +139,7 @@ Accuracy and the class bound
 
 The specification's delay bound is 5% or 2 ps. The equivalent-Elmore form is a whole class held at 7.5%, 1.5 times that bound, for a measured reason. It is 5.1% high at the open end of a distributed RC line by its own closed form, and the bench measured +5.13%, +5.24% and +5.70% at the end of the 1 mm line at 22, 32 and 45 nm under the 0.7571 reading (+5.13%, +5.22% and +5.61% under the printed one), so the measured reason stands. Every report also counts the nodes within 5% (71 of 102 in-domain nodes). The paper's 3.5% is not used as a pass mark.
 
-Inductive nodes near a line end miss 7.5% for another reason, and the class bound does not cover them. At 45 nm the 300 um tap of ``short_line`` is +6.24%, where the sum of C_k L_ik is 25% of b2. Three nodes miss and are left out of the written models, each listed in ``signoff/pending``: the 350 um tap of ``short_line`` at 45 nm (+7.77%, zeta 1.13, C_k L_ik 20% of b2), its 400 um end (+8.28%, zeta 1.10) and the 300 um stub end at 45 nm (+10.36%, 2.07 ps, zeta 1.04). The 350 um tap passed at +7.35% under the printed exponent. The lower C of the 0.7571 reading raises the inductive share of b2 there and moves it past the bound, so it is listed and the bound stays.
+Inductive nodes near a line end miss 7.5% for another reason, and the class bound does not cover them. At 45 nm the 300 um tap of ``short_line`` is +6.24%, where the sum of C_k L_ik is 25% of b2. Three nodes miss and are left out of the written models, each listed in ``signoff/pending``: the 350 um tap of ``short_line`` at 45 nm (+7.77%, zeta 1.13, C_k L_ik 20% of b2), its 400 um end (+8.28%, zeta 1.10) and the 300 um stub end at 45 nm (+10.41%, 2.08 ps, zeta 1.04). The 350 um tap passed at +7.35% under the printed exponent. The lower C of the 0.7571 reading raises the inductive share of b2 there and moves it past the bound, so it is listed and the bound stays.
 
 The 2 ps floor passes stub ends with large relative errors (the 45 nm, 150 um end is 38% high, 1.72 ps, and the 32 nm, 75 um end 46% high, 1.01 ps). The m2 row is what holds the inductance there: at 45 nm the sum of C_k L_ik is 28% of b2 at the 300 um stub end and 98% at the 20 um end, so dropping or scaling the inductance moves m2 by far more than 1% of m1^2. The planted faults show it (inductance times 1000 and times 0.001 both fail the m2 row).
 
@@ -434,7 +434,7 @@ A mean or sigma past its bound is left out of every written model and listed in 
 Ladders
 ^^^^^^^
 
-The four RC-dominated trees (``line``, ``short_line``, ``balanced``, ``unbalanced``) run at 16 sections a piece and 1000 steps of the window, a quarter of the nominal bench's sections and half its steps. The stubs run on the nominal bench's own ladder, each stub in its own window at 64 and 128 sections with 8000 steps, extrapolated (The ngspice reference). The first ten draws also run on the ladder of twice the sections and steps, and ``montecarlo_reference_settle`` holds every judged sample mean and sigma of those draws to a tenth of its bound. At cc851a9 the RC-dominated trees moved by 0.000 of the bound at most and the stubs by 0.051 (the sigma of the 300 um end at 45 nm), and the sigma of the 150 um end at 45 nm, which moved by 0.78, is listed as unsettled. The stubs' 9600 decks take most of the bench: ``jiffy-wire bench nominal`` and ``jiffy-wire bench montecarlo`` took 13 min 15 s on 8 cores with a cold cache for the new decks.
+The four RC-dominated trees (``line``, ``short_line``, ``balanced``, ``unbalanced``) run at 16 sections a piece and 1000 steps of the window, a quarter of the nominal bench's sections and half its steps. The stubs run each stub in its own window at 64 and 128 sections with 8000 steps, extrapolated (The ngspice reference). The first ten draws also run on the ladder of twice the sections and steps, and ``montecarlo_reference_settle`` holds every judged sample mean and sigma of those draws to a tenth of its bound. At cc851a9 the RC-dominated trees moved by 0.000 of the bound at most and the stubs by 0.051 (the sigma of the 300 um end at 45 nm), and the sigma of the 150 um end at 45 nm, which moved by 0.78, is listed as unsettled. The stubs' 9600 decks take most of the bench, which took 1574 s of the 2367 s of ``.ci/run`` on a clean clone at 0e18ddf on 8 cores, with a cold cache.
 
 Results beside the paper's Table 3
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -145,7 +145,7 @@ Each ngspice result in `build/cache/KEY.json` holds its key, its parsed values a
 
 ## Benches and sign-off
 
-The tests characterise the driver Liberty afresh, run `signoff run` on every configuration in `signoff/`, and map a design with Yosys on every Liberty written. `.ci/run` runs the second set-up command and prints the wall time of each bench and of the whole. On a clean clone at commit cb71e07, pinned to 2 cores (`taskset -c 0,1 bash .ci/run` with `CI=true` and an empty HOME), it took 1399 s. That time is from before the stubs' step reference was made to converge (issue 41), which added about 4,900 core-seconds of Monte Carlo decks, so on 2 cores `.ci/run` would now take about 1399 + 2450 s and pass CI's 60 minutes; it has not been timed on 2 cores since. On 8 cores `jiffy-wire bench nominal` and `jiffy-wire bench montecarlo` took 13 min 15 s together, with a cold cache for the new decks, at cc851a9. The unit tests took 183 s, the driver characterisation at nine corners 279 s and the six-cell sample 136 s. The spec stages of the two driver configurations' sign-off, which run the driver-net benches, took 22 and 88 s. The nominal, sensitivity and Monte Carlo benches, which signoff runs side by side with the nets bench in a spec stage of 584 s, took 166, 152 and 426 s, the nets bench 85 s, and the wire faults 59 s. At commit c3e55ff the same run took 1913 s. On 8 cores at commit e5583b3 (clean clone, `CI=true`, empty HOME) the whole took 323 s, with the unit tests at 64 s, the driver characterisation at 69 s, the nominal, sensitivity, Monte Carlo and nets benches at 54, 50, 119 and 31 s, and the wire faults at 27 s. At commit 534a766, which adds the six-cell sample, power and the side-state driver nets, the same run took 521 s: the unit tests 121 s, the three-cell characterisation at nine corners 81 s and the six-cell sample 41 s, the nominal, sensitivity, Monte Carlo and nets benches 75, 68, 166 and 43 s, and the wire faults 43 s.
+The tests characterise the driver Liberty afresh, run `signoff run` on every configuration in `signoff/`, and map a design with Yosys on every Liberty written. `.ci/run` runs the second set-up command and prints the wall time of each bench and of the whole. On a clean clone at commit cb71e07, pinned to 2 cores (`taskset -c 0,1 bash .ci/run` with `CI=true` and an empty HOME), it took 1399 s. That was before the stubs' step reference was made to converge, which made the Monte Carlo bench about thirteen times dearer (117 s at 5416c0f, 1574 s now, on 8 cores). On 8 cores a clean clone's `.ci/run` at 0e18ddf took 2367 s, 1574 s of it in the Monte Carlo bench, so on 2 cores it would now pass CI's 60 minutes; it has not been timed on 2 cores since. The unit tests took 183 s, the driver characterisation at nine corners 279 s and the six-cell sample 136 s. The spec stages of the two driver configurations' sign-off, which run the driver-net benches, took 22 and 88 s. The nominal, sensitivity and Monte Carlo benches, which signoff runs side by side with the nets bench in a spec stage of 584 s, took 166, 152 and 426 s, the nets bench 85 s, and the wire faults 59 s. At commit c3e55ff the same run took 1913 s. On 8 cores at commit e5583b3 (clean clone, `CI=true`, empty HOME) the whole took 323 s, with the unit tests at 64 s, the driver characterisation at 69 s, the nominal, sensitivity, Monte Carlo and nets benches at 54, 50, 119 and 31 s, and the wire faults at 27 s. At commit 534a766, which adds the six-cell sample, power and the side-state driver nets, the same run took 521 s: the unit tests 121 s, the three-cell characterisation at nine corners 81 s and the six-cell sample 41 s, the nominal, sensitivity, Monte Carlo and nets benches 75, 68, 166 and 43 s, and the wire faults 43 s.
 
 Each bench prints its figures as `name = value` for signoff and writes a report under `build/reports/`.
 
