@@ -394,5 +394,5 @@ Found while building
    * - B3
      - high
      - At stub ends the ladder's crossing converges as n^(-2/3) and the whole tree's step missed short fronts; ``stubs/45nm/e100``'s mean passed while 9.72% off.
-     - Per-branch windows, the limit of 64 and 128 sections, settle rows.
+     - Per-branch windows, the limit of each ladder pair in n, settle rows.
      - ``nominal_reference_settle``, ``montecarlo_reference_settle``.
